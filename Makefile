@@ -27,7 +27,7 @@ all: cells
 check-pdk:
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "hatsel: PDK_ROOT is '$(PDK_ROOT)'; it must name the folder holding ihp-sg13g2 (e.g. /opt/pdk)"; exit 1; }
 
-# Every cell: build/mag/*.mag and build/gds/*.gds
+# Every cell: mag/*.mag (where users open them) and build/gds/*.gds
 cells: check-pdk
 	HATSEL_RUN=build_all $(MAGIC) build.tcl
 
@@ -83,7 +83,7 @@ test:
 	tclsh tests/run.tcl
 
 clean:
-	rm -rf $(B)
+	rm -rf $(B) mag
 
 # The demonstrator block (OpenROAD, the 4-bit shift register): make block
 include flow/block.mk

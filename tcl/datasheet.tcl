@@ -13,16 +13,53 @@ namespace eval hatsel {
         variable kit_corner
         file join [kit_dir] lib [dict get $kit_corner $corner].lib
     }
-    # The kit cell we set a cell beside.
-    proc kit_match {name} {
-        lassign [parse_name $name] func drive
-        switch -- $func {
-            inv - buf - fill - nor2 - mux2 { return sg13g2_${func}_$drive }
-            clkbuf { return sg13g2_buf_$drive }
-            tiehi - tielo { return sg13g2_$func }
-            dff17 - tgff24 { return sg13g2_dfrbp_1 }
-            default { return "" }
+    # The kit cell we set a cell beside: one line per family, func -> kit
+    # name, %d standing for our drive. A drive the kit lacks maps to the
+    # kit's largest of that kind (inv_12 -> sg13g2_inv_16, nand2_4 ->
+    # sg13g2_nand2_2); a family the kit lacks gets no row.
+    variable kit_of {
+        inv sg13g2_inv_%d       buf sg13g2_buf_%d      clkbuf sg13g2_buf_%d
+        fill sg13g2_fill_%d     decap sg13g2_decap_%d  antenna sg13g2_antennanp
+        nor2 sg13g2_nor2_%d     nand2 sg13g2_nand2_%d  mux2 sg13g2_mux2_%d
+        nand3 sg13g2_nand3_1    nor3 sg13g2_nor3_1     and2 sg13g2_and2_1
+        or2 sg13g2_or2_1        xor2 sg13g2_xor2_1     xnor2 sg13g2_xnor2_1
+        a21oi sg13g2_a21oi_1    o21ai sg13g2_o21ai_1
+        tiehi sg13g2_tiehi      tielo sg13g2_tielo
+        dlhq sg13g2_dlhq_1      lgcp sg13g2_lgcp_1
+        dff17 sg13g2_dfrbp_1    tgff24 sg13g2_dfrbp_1  dfrbp sg13g2_dfrbp_1
+        lrff19 sg13g2_dfrbp_1   tcff21 sg13g2_dfrbp_1
+    }
+    variable kit_macros ""
+    proc kit_macros {} {
+        variable kit_macros
+        if {$kit_macros eq ""} {
+            set fh [open [file join [kit_dir] lef sg13g2_stdcell.lef]]; set t [read $fh]; close $fh
+            set kit_macros [regexp -all -inline -line {^MACRO (\S+)} $t]
+            set kit_macros [lmap {- m} $kit_macros {set m}]
         }
+        return $kit_macros
+    }
+    proc kit_match {name} {
+        variable kit_of
+        lassign [parse_name $name] func drive
+        if {![dict exists $kit_of $func]} { return "" }
+        set pat [dict get $kit_of $func]
+        set have [kit_macros]
+        if {![string match *%d* $pat]} { return [expr {$pat in $have ? $pat : ""}] }
+        if {[string is integer -strict $drive] && [format $pat $drive] in $have} { return [format $pat $drive] }
+        set best ""; set bd -1
+        set re "^[string map {%d {(\d+)}} $pat]\$"
+        foreach m $have {
+            if {[regexp $re $m -> d] && $d > $bd} { set best $m; set bd $d }
+        }
+        return $best
+    }
+    # A committed view REL (e.g. lef/X.lef): from [viewdir] when it is there
+    # (hatsel::views just wrote it), else the repo's own.
+    proc view_in {rel} {
+        variable root
+        set f [file join [viewdir] $rel]
+        return [expr {[file exists $f] ? $f : [file join $root $rel]}]
     }
     # SIZE of MACRO in a LEF file: {w h} or "".
     proc lef_size {file macro} {
@@ -77,7 +114,7 @@ namespace eval hatsel {
         lassign [parse_name $name] func drive
         set e [dict get $registry $func]
         set kit [kit_match $name]
-        set lef [file join [viewdir] lef $name.lef]
+        set lef [view_in lef/$name.lef]
         lassign [lef_size $lef $name] w h
         set sw [hatsel::tpl::val site_w]
         set out "# $name\n\n"
@@ -121,21 +158,30 @@ namespace eval hatsel {
                 }
             }
         }
-        # extra lines other parts add (flops: clock gate count)
-        set extra [file join [builddir] datasheet $name.extra.md]
-        if {[file exists $extra]} { set fh [open $extra]; append out "\n[read $fh]"; close $fh }
-        # layout picture, rendered by KLayout from the built GDS
-        set gds [file join [builddir] gds $name.gds]
-        set png [file join [viewdir] docs cells $name.png]
-        if {[file exists $gds]} {
-            file mkdir [file dirname $png]
-            if {![catch {exec klayout -zz -r [file join $root checks render.py] -rd gds=$gds -rd cell=$name -rd out=$png 2>@1}]} {
-                append out "\n!\[layout of $name\]($name.png)\n"
-            }
+        # flops: clocked transistor gates counted on the CDL
+        set seq [dict get $e seq]
+        if {[dict exists $seq clocked_on]} {
+            if {[info commands ::clkgates] eq ""} { uplevel #0 [list source [file join $root checks clkgates.tcl]] }
+            set r [::clkgates [cdl_file $name] $name [dict get $seq clocked_on]]
+            append out "\nClocked gates (checks/clkgates.tcl on cdl/$name.cdl): [dict get $r total] ([dict get $r direct] tied to [dict get $seq clocked_on], [dict get $r local] through local clock inverters). Flop timing, power and PDP: docs/flops.md.\n"
         }
+        append out "\n!\[layout of $name\]($name.png)\n"
+        picture $name [file join [viewdir] docs cells $name.png]
         set f [file join [viewdir] docs cells $name.md]
         atomic $f { set fh [open $path w]; puts -nonewline $fh $out; close $fh }
         return $f
+    }
+
+    # The layout picture of NAME (checks/render.py, KLayout) from its GDS.
+    proc picture {name png} {
+        variable root
+        set gds [file join [builddir] gds $name.gds]
+        if {![file exists $gds]} { fail "no layout $gds for the picture of $name: run make cells first" }
+        file mkdir [file dirname $png]
+        if {[catch {exec klayout -zz -r [file join $root checks render.py] -rd gds=$gds -rd cell=$name -rd out=$png 2>@1} err]} {
+            fail "KLayout could not draw $name: [lindex [split $err \n] end]"
+        }
+        return $png
     }
 
     # docs/library.md: every cell beside the kit's matching cell.
@@ -148,7 +194,7 @@ namespace eval hatsel {
         append out "| cell | sites | um2 | delay ns | leak nW | kit cell | kit um2 | kit delay ns | kit leak nW | area ratio | delay ratio |\n"
         append out "|---|---|---|---|---|---|---|---|---|---|---|\n"
         foreach c [all_cells] {
-            lassign [lef_size [file join [viewdir] lef $c.lef] $c] w h
+            lassign [lef_size [view_in lef/$c.lef] $c] w h
             if {$w eq ""} continue
             set a [expr {$w * $h}]
             set n [cell_numbers [file join $root lib hs33_tt.lib] $c]

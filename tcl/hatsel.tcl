@@ -15,6 +15,18 @@ namespace eval hatsel {
         return [file join $root build]
     }
 
+    # Where Magic cells go: <repo>/mag, the path users type and script
+    # against. With $HATSEL_BUILD set (a damaged copy, a test's scratch
+    # build) the cells go to $HATSEL_BUILD/mag beside that build's gds/ and
+    # ext/, so a copy never overwrites the user's cells.
+    proc magdir {} {
+        variable root
+        if {[info exists ::env(HATSEL_BUILD)] && $::env(HATSEL_BUILD) ne ""} {
+            return [file join [builddir] mag]
+        }
+        return [file join $root mag]
+    }
+
     # A family: FUNC with DRIVES (empty: one cell without a drive suffix),
     # drawn by PROC, with PINS and a FUNCTION list {out expr ...}. A
     # sequential cell has an empty FUNCTION and SEQ, e.g. {clocked_on CLK
@@ -111,12 +123,20 @@ namespace eval hatsel {
         hatsel::tpl::derive
         hatsel::draw::begin $name
         [dict get $registry $func proc] $drive
-        return [save_cell $name]
+        set f [save_cell $name]
+        puts "hatsel: wrote $f ([cell_sites $name] sites)"
+        return $f
     }
 
-    # Save cell NAME (in memory) to build/mag/NAME.mag, atomically.
+    # Width in sites of the cell just drawn (its boundary, draw::finish).
+    proc cell_sites {name} {
+        set w [dict get $::hatsel::draw::geo width]
+        return [expr {round($w / [hatsel::tpl::val site_w])}]
+    }
+
+    # Save cell NAME (in memory) to mag/NAME.mag ([magdir]), atomically.
     proc save_cell {name} {
-        set magdir [file join [builddir] mag]
+        set magdir [magdir]
         set magfile [file join $magdir $name.mag]
         atomic $magfile {
             set tdir [file join [file dirname $path] .tmp.[pid]]

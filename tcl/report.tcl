@@ -1,23 +1,15 @@
 # tclsh tcl/report.tcl ?cells...? : datasheets and docs/library.md (make report)
+# The datasheet is hatsel::datasheet, the same code hatsel::views runs at the
+# Magic prompt: both write the same file.
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 source [file join [file dirname [file normalize [info script]]] hatsel.tcl]
 hatsel::tpl::derive
 set cells [expr {[llength $argv] ? $argv : [hatsel::all_cells]}]
-# flops: the clocked-gate count from the CDL goes into the datasheet
-source [file join $hatsel::root checks clkgates.tcl]
-foreach c $cells {
-    lassign [hatsel::parse_name $c] func
-    if {[dict get $hatsel::registry $func seq] eq ""} continue
-    set r [clkgates [file join $hatsel::root cdl $c.cdl]]
-    set f [file join [hatsel::builddir] datasheet $c.extra.md]
-    file mkdir [file dirname $f]
-    set fh [open $f w]
-    puts $fh "Clocked gates (checks/clkgates.tcl on cdl/$c.cdl): [dict get $r total] ([dict get $r direct] tied to CLK, [dict get $r local] through local clock inverters). Flop timing, power and PDP: docs/flops.md."
-    close $fh
-}
 set n 0
+set t0 [clock seconds]
 foreach c $cells {
     incr n
-    puts "hatsel: datasheet $n of [llength $cells]: [hatsel::datasheet $c]"
+    if {[catch {hatsel::datasheet $c} f]} { puts stderr $f; exit 1 }
+    puts "hatsel: datasheet $n of [llength $cells] ([expr {[clock seconds] - $t0}] s): $f"
 }
 puts "hatsel: [hatsel::library_report]"

@@ -28,7 +28,7 @@ namespace eval hatsel {
     # Make sure cell NAME is in memory (build it if Magic does not know it).
     proc ensure {name} {
         if {[lsearch -exact [cellname list allcells] $name] < 0} {
-            set mag [file join [builddir] mag $name.mag]
+            set mag [file join [magdir] $name.mag]
             if {[file exists $mag]} {
                 load [file rootname $mag] -silent
             } else {
@@ -199,7 +199,10 @@ namespace eval hatsel {
         set name [lindex $args 0]
         parse_name $name
         set out [list [write_lef $name] [write_verilog $name]]
-        if {[info commands ::hatsel::datasheet] ne ""} { lappend out [datasheet $name] }
+        # the datasheet's picture is drawn from the GDS of the cell as it is
+        # now (make report draws from build/gds, which make cells wrote)
+        write_gds $name
+        lappend out [datasheet $name]
         foreach f $out { puts "hatsel: wrote $f" }
         return $out
     }
