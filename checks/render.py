@@ -17,7 +17,9 @@ BG, TEXT, BOUND = 0x000000, 0xffffff, 0xff00ff   # the test looks for these
 # Shown layers, top of the picture first: (lyp name, gds layer/datatype,
 # stipple). Stipples let the layers beneath show through: solid for
 # contacts and vias, denser to sparser hatching going down.
-SHOW = [("Via2", "29/0", "solid"), ("Metal3", "30/0", "ldiag"),
+SHOW = [("Metal5", "67/0", "sparse"), ("Via4", "66/0", "solid"),
+        ("Metal4", "50/0", "rdiag"), ("Via3", "49/0", "solid"),
+        ("Via2", "29/0", "solid"), ("Metal3", "30/0", "ldiag"),
         ("Via1", "19/0", "solid"), ("Metal2", "10/0", "rdiag"),
         ("Cont", "6/0", "solid"), ("Metal1", "8/0", "m1"),
         ("Metal1", "8/2", "m1"), ("GatPoly", "5/0", "dots"),
@@ -125,9 +127,13 @@ if labels:
     for li in ly.layer_indexes():
         pins += [(s.text_string, s.dtext.x, s.dtext.y) for s in top.shapes(li).each() if s.is_text()]
 ly.delete_cells([c.cell_index() for c in ly.top_cells() if c.cell_index() != top.cell_index()])
+# the boundary of the top cell only (a block's placed cells keep theirs)
+lb = ly.layer(189, 4)
+own = pya.Region(top.shapes(lb))
 ly.flatten(top.cell_index(), -1, True)
-lb = ly.find_layer(189, 4)
-box = (top.bbox_per_layer(lb) if lb is not None and not top.shapes(lb).is_empty() else top.bbox()).to_dtype(ly.dbu)
+top.shapes(lb).clear()
+top.shapes(lb).insert(own)
+box = (top.bbox_per_layer(lb) if not own.is_empty() else top.bbox()).to_dtype(ly.dbu)
 full = top.bbox().to_dtype(ly.dbu)
 if size:
     ppu = size / max(full.width(), full.height())

@@ -50,6 +50,7 @@ set steps {
     views      {sh tests/test_views.sh}
     template   {sh tests/test_template.sh}
     badinput   {sh tests/test_badinput.sh}
+    user       {sh tests/test_user.sh}
     ties       {tclsh tests/test_ties.tcl}
     function   {tclsh tests/test_function.tcl}
     arcs       {tclsh tests/test_arcs.tcl}

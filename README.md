@@ -23,9 +23,21 @@ OpenSTA (`sta`), netgen, and the kit in `$PDK_ROOT/ihp-sg13g2`
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc build.tcl
     % hatsel::template show             ;# row height, site, rails, tracks, tap policy
-    % hatsel::cell inv -drive 8         ;# writes build/mag/hs33_inv_8.mag
-    % hatsel::views hs33_inv_8          ;# lef/hs33_inv_8.lef, verilog/hs33_inv_8.v
+    % hatsel::cell inv -drive 8         ;# hatsel: wrote <repo>/mag/hs33_inv_8.mag (16 sites)
+    % hatsel::views hs33_inv_8          ;# lef/, verilog/ and docs/cells/hs33_inv_8.md + .png
     % hatsel::char hs33_inv_8 -corner slow
+
+Magic cells live in `mag/` at the top of the repo (`hatsel::magdir`):
+open them there with `load mag/hs33_inv_8`, script against that path.
+`mag/` is ignored by git and rebuilt by `make cells`, like `build/`.
+With `HATSEL_BUILD=<folder>` set (a scratch build: the damaged copies of
+checks/mutate.tcl, a test's copy) everything built, the Magic cells too,
+goes under that folder (`<folder>/mag`, `<folder>/gds`, `<folder>/ext`),
+so a copy never overwrites the cells you are working on.
+
+`hatsel::views` writes the same datasheet, byte for byte, as `make report`
+(both call `hatsel::datasheet`; the picture is drawn from the cell's GDS,
+which `hatsel::views` writes first). The picture needs the cell built.
 
 With `HATSEL_RUN` set, build.tcl runs that Tcl in the `hatsel` namespace and
 quits: `HATSEL_RUN=build_all magic ... build.tcl` builds every cell (that is
@@ -60,7 +72,12 @@ is written to a temporary file and renamed.
 | hs33_tap | well and substrate tie |
 | hs33_fill_1/2/4 | spacers (fill_2/4 also tie; fill_1 carries floating n+/p+ strips to keep ThickGateOx continuous) |
 
-Datasheets: docs/cells/<cell>.md. Against the kit: docs/library.md.
+Datasheets: docs/cells/<cell>.md, each with a layout picture drawn by
+KLayout from the GDS (checks/render.py): the kit's layer colours
+(sg13g2.lyp), filled, pin names in white, the cell boundary in magenta, a
+scale bar; 100 px per um (a site is 48 px). Against the kit:
+docs/library.md (the kit counterpart of each family: one line in
+`kit_of`, tcl/datasheet.tcl).
 Flops: docs/flops_circuit.md (circuits), docs/flops.md (measurements).
 Block: docs/block.md. Damaged-copy guards: docs/guards.md.
 
@@ -68,12 +85,12 @@ Block: docs/block.md. Damaged-copy guards: docs/guards.md.
 
 | target | what |
 |---|---|
-| `make cells` | every cell from its generator: build/mag, build/gds |
+| `make cells` | every cell from its generator: mag/, build/gds |
 | `make extract` | Magic extraction: build/ext/<cell>.spice (simulation), .lvs.spice (netgen) |
 | `make views` | lef/, verilog/ (per cell and lef/hs33.lef, verilog/hs33.v) |
 | `make lib CORNERS="tt ss"` | Liberty lib/hs33_<corner>.lib from ngspice on the extracted netlists (docs/char.md) |
 | `make allcorners` | Liberty at tt, ss and ff, then the reports |
-| `make report` | datasheets and docs/library.md |
+| `make report` | datasheets with their layout pictures (docs/cells, needs `make cells`) and docs/library.md |
 | `make drc`, `make lvs` | kit sign-off (below) |
 | `make block` | the 4-bit shift register through OpenROAD with our platform (docs/block.md) |
 | `make test` | all of it from source, with every check |
@@ -96,7 +113,8 @@ Block: docs/block.md. Damaged-copy guards: docs/guards.md.
 | lib/ | Liberty, one file per corner | yes |
 | checks/ | KLayout scripts: sign-off arrays, DRC report, XOR against the kit | yes |
 | tests/ | the test runner and tests | yes |
-| build/mag, build/gds | Magic cells and GDS | no (rebuilt) |
+| mag/ | Magic cells (`hatsel::cell` writes here) | no (rebuilt) |
+| build/gds | GDS of every cell | no (rebuilt) |
 | build/ext | extracted netlists (simulation and LVS style) | no |
 | build/signoff | DRC/LVS GDS and reports | no |
 
