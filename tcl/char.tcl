@@ -142,7 +142,7 @@ namespace eval hatsel::char {
 
     # ---- cells ----------------------------------------------------------
     proc cell_area {cell} {
-        set mag [file join [magdir] $cell.mag]
+        set mag [file join [::hatsel::magdir] $cell.mag]
         if {![file readable $mag]} { fail "no layout '$mag' for $cell: build the cells first" }
         set f [open $mag]; set t [read $f]; close $f
         if {![regexp -line {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $t -> x0 y0 x1 y1]} {
