@@ -124,14 +124,17 @@ namespace eval hatsel {
         hatsel::draw::begin $name
         [dict get $registry $func proc] $drive
         set f [save_cell $name]
-        puts "hatsel: wrote $f ([cell_sites $name] sites)"
+        set n [cell_sites $name]
+        puts "hatsel: wrote $f ($n [expr {$n == 1 ? "site" : "sites"}])"
         return $f
     }
 
-    # Width in sites of the cell just drawn (its boundary, draw::finish).
+    # Width in sites of a saved cell: its FIXED_BBOX (the boundary) in the
+    # .mag file, in Magic internal units of 0.005 um (magscale 1 2).
     proc cell_sites {name} {
-        set w [dict get $::hatsel::draw::geo width]
-        return [expr {round($w / [hatsel::tpl::val site_w])}]
+        set fh [open [file join [magdir] $name.mag]]; set t [read $fh]; close $fh
+        if {![regexp -line {^string FIXED_BBOX (-?\d+) -?\d+ (-?\d+) -?\d+} $t -> x0 x1]} { return "?" }
+        return [expr {round(($x1 - $x0) * 0.005 / [hatsel::tpl::val site_w])}]
     }
 
     # Save cell NAME (in memory) to mag/NAME.mag ([magdir]), atomically.
