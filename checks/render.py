@@ -82,11 +82,17 @@ def annotate(ly, top, pins, bbox, h):
         reg.move(int(x / dbu) - (b.center().x if centre else b.left), int(y / dbu) - b.center().y)
         top.shapes(li_text).insert(reg)
         top.shapes(li_rim).insert(reg.sized(int(h * 0.08 / dbu)))
+    # a name on the top or bottom edge (the rails) goes just outside the
+    # boundary, so the rail and the frame stay in sight
     for s, x, y in pins:
+        if y >= bbox.top - 0.35:
+            y = bbox.top + 0.75 * h
+        elif y <= bbox.bottom + 0.35:
+            y = bbox.bottom - 0.75 * h
         put(s, x, y)
     # scale bar: a round length near a fifth of the width
     bar = max(v for v in (0.5, 1, 2, 5, 10, 20, 50, 100) if v <= max(0.5, bbox.width() / 5))
-    y, t = bbox.bottom - 1.2 * h, h / 5
+    y, t = bbox.bottom - 2.1 * h, h / 5
     top.shapes(li_text).insert(pya.DBox(bbox.left, y - t / 2, bbox.left + bar, y + t / 2).to_itype(dbu))
     for x in (bbox.left, bbox.left + bar):
         top.shapes(li_text).insert(pya.DBox(x - t / 2, y - 1.5 * t, x + t / 2, y + 1.5 * t).to_itype(dbu))
