@@ -71,6 +71,6 @@ namespace eval hatsel::cells {
     # even edges into the output stage.
     proc clkbuf {drive} { chain [list [expr {max(1, $drive / 2)}] $drive] A X; finish CORE }
 }
-hatsel::register inv    {1 2 4 8} ::hatsel::cells::inv    {A Y VDD VSS} {Y !A}
+hatsel::register inv    {1 2 4 8 12 16} ::hatsel::cells::inv    {A Y VDD VSS} {Y !A}
 hatsel::register buf    {1 2 4 8} ::hatsel::cells::buf    {A X VDD VSS} {X A}
-hatsel::register clkbuf {4 8}     ::hatsel::cells::clkbuf {A X VDD VSS} {X A}
+hatsel::register clkbuf {4 8 12 16} ::hatsel::cells::clkbuf {A X VDD VSS} {X A}

@@ -9,11 +9,21 @@
 namespace eval hatsel::cells {
     namespace path {::hatsel::rules ::hatsel::tpl ::hatsel::draw}
 
+    # Drive N: the output inverter has N fingers (X drains shared between
+    # finger pairs, sources on the rails), the rest stays as at drive 1.
     proc mux2 {drive} {
-        columns {
+        set slots {
             {c SB c SB} {S S} {c VSS c VDD} {SB S} {u m1 u m2} {A0 A0}
-            {c Yi c Yi} {A1 A1} {w m3 w m4} {S SB} {c VSS c VDD} {Yi Yi} {c X c X}
+            {c Yi c Yi} {A1 A1} {w m3 w m4} {S SB} {c VSS c VDD}
         }
+        set xcols {}
+        for {set f 0} {$f < $drive} {incr f} {
+            lappend slots {Yi Yi} [expr {$f % 2 == 0 ? {c X c X} : {c VSS c VDD}}]
+            if {$f % 2 == 0} { lappend xcols [expr {6 + $f}] }
+        }
+        columns $slots
+        # the output stage's gates share one poly bar and the pad of gate 5
+        polybar 5 [expr {4 + $drive}]
         set lo [val y_in]; set hi [val y_in_hi]
         # Via1 landing half-length (V1.a/2 + V1.c1) and a Metal2 track pitch
         set l [expr {[get v1_w] / 2.0 + [get v1_enc_end]}]
@@ -53,9 +63,11 @@ namespace eval hatsel::cells {
         pad 5 $lo
         via1 [gx 5] $lo
         m2path [list [cx 3] $y_yi [gx 5] $y_yi [gx 5] $lo]
-        # X
-        pin X {*}[vjoin 6] output signal
+        # X: its drain strips, joined by the output bar if more than one
+        foreach i $xcols { set r [vjoin $i] }
+        if {[llength $xcols] > 1} { bar [lindex $xcols 0] [lindex $xcols end] }
+        pin X {*}$r output signal
         finish CORE
     }
 }
-hatsel::register mux2 {1} ::hatsel::cells::mux2 {A0 A1 S X VDD VSS} {X (A0&!S)|(A1&S)}
+hatsel::register mux2 {1 2} ::hatsel::cells::mux2 {A0 A1 S X VDD VSS} {X (A0&!S)|(A1&S)}
