@@ -2,9 +2,9 @@
 #   tclsh tcl/charlib.tcl ?-corners "tt ss"? ?-cells "hs33_inv_1 ..."? ?-jobs N?
 #                         ?-netlist auto|ext|cdl|DIR? ?-out DIR?
 # writes <out>/hs33_<corner>.lib (default out: <repo>/lib), atomically.
-# Needs PDK_ROOT. Netlists: build/ext/<cell>.spice (extracted); with
-# -netlist auto a missing one falls back to cdl/<cell>.cdl with a warning,
-# refused when $CI is set.
+# Needs PDK_ROOT. Netlists: build/ext/<cell>.spice (extracted); a missing
+# one fails (run make extract): -netlist auto never takes the hand-written
+# CDL. -netlist cdl is for exploration only (marked in the file).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here char.tcl]
@@ -12,7 +12,7 @@ source [file join $here char.tcl]
 proc charlib_main {argv} {
     ::hatsel::check_pdk
     set o [hatsel::char::parse_opts charlib $argv [dict create \
-        -corners "tt ss" -cells "" -jobs [hatsel::char::nproc] \
+        -corners "tt ss" -cells "" -jobs [::hatsel::spice::jobs] \
         -netlist [hatsel::char::netlist_source] -out [file join $::hatsel::root lib]]]
     set corners {}
     foreach c [dict get $o -corners] {
@@ -34,6 +34,13 @@ proc charlib_main {argv} {
     set cells $keep
     if {![llength $cells]} { ::hatsel::fail "no characterizable cell given" }
 
+    # every netlist exists before anything runs (the extraction: a missing
+    # one stops here with one line, nothing written)
+    foreach c $cells {
+        if {[dict get [hatsel::char::cell_info $c] kind] ne "physical"} {
+            ::hatsel::spice::netfile $c [dict get $o -netlist]
+        }
+    }
     set tasks {}
     foreach corner $corners { foreach c $cells { lappend tasks [list $c $corner] } }
     # per-corner progress counters (cells with simulations)

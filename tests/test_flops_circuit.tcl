@@ -1,8 +1,13 @@
-# Flip-flop circuits from their CDL (issue 4, circuit part): function,
-# floating nodes, transparency at tt and ss, timing report at tt, clocked
-# gate count, transistor count, and three damaged copies of hs33_dff17 that
-# the checks must catch. Prints "PASS name" / "FAIL name: why"; exit 1 on
-# any FAIL. Run outputs: build/flops/.
+# Flip-flop circuits after extraction (issue 4, circuit part): function,
+# floating nodes (all eight states CLK x D x Q), transparency at tt and ss,
+# timing report at tt, clocked gate count, transistor count, and damaged
+# copies of hs33_dff17 that the checks must catch (one, cut_e_pullup, is a
+# real floating node that only the float check sees). The netlist is always
+# the extraction in <build>/ext: a missing one FAILS (make extract), the
+# hand-written CDL is never used in its place. Prints "PASS name" /
+# "FAIL name: why"; exit 1 on any FAIL. Run outputs: build/flops/.
+#   tclsh tests/test_flops_circuit.tcl ?CELL...?   (cells given: only their
+#   circuit checks, no clocked-gate count nor damaged copies)
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
@@ -12,35 +17,32 @@ set ::nfail 0
 proc pass {n {m ""}} { puts "PASS $n[expr {$m eq "" ? "" : " ($m)"}]" }
 proc fail {n m} { puts "FAIL $n: $m"; incr ::nfail }
 
-proc float_split {res} { flops::float_split $res }
-
 set want {hs33_dff17 17 hs33_tgff24 24}
+if {[llength $argv]} { set want [dict filter $want script {k v} {expr {$k in $argv}}] }
 foreach {cell n} $want {
     set cdl cdl/$cell.cdl
     set fh [open $cdl]; set t [read $fh]; close $fh
     set cnt [regexp -all -line {^M} $t]
     if {$cnt == $n} { pass ${cell}_count "$cnt transistors" } else { fail ${cell}_count "$cnt transistors, want $n" }
-    # after extraction when the layout exists (CI always extracts first);
-    # the hand-written CDL otherwise (the circuit proof before layout)
-    if {[file exists build/ext/$cell.spice]} {
-        set net build/ext/$cell.spice; set tag ext_$cell
-        puts "# $cell: Magic extraction build/ext/$cell.spice"
-    } else {
-        set net [flops::cdl2spice $cdl build/flops/$cell.spice]; set tag cdl_$cell
-        puts "# $cell: no extraction yet, hand-written CDL"
+    # the extraction or nothing: a missing one fails every circuit check
+    if {[catch {::hatsel::spice::netfile $cell ext} net]} {
+        foreach k {function transp float timing_tt} { fail ${cell}_$k $net }
+        continue
     }
-    set res [flops::run_all $cell [file normalize $net] $tag]
+    set tag ext_$cell
+    puts "# $cell: Magic extraction $net"
+    set res [flops::run_all $cell $net $tag]
     foreach k {function transp} {
         lassign [flops::verdict $res $k] ok why
         if {$ok} { pass ${cell}_$k "tt ss, $tag" } else { fail ${cell}_$k $why }
     }
-    lassign [float_split $res] ok why notes
-    if {$ok} { pass ${cell}_float "4 states Q=D, +-1 uA, tt ss" } else { fail ${cell}_float $why }
-    if {$notes ne ""} { puts "# NOTE ${cell}: states with D changed after the edge: $notes" }
+    lassign [flops::verdict $res float] ok why
+    if {$ok} { pass ${cell}_float "8 states CLK x D x Q, +-1 uA, tt ss" } else { fail ${cell}_float $why }
     lassign [lindex [dict get $res timing,tt] 0] ok t
     if {$ok && [llength $t] > 2} { pass ${cell}_timing_tt [join $t " "] } else { fail ${cell}_timing_tt $t }
 }
 
+if {[llength $argv]} { exit [expr {$::nfail ? 1 : 0}] }
 # clocked gates
 set r [clkgates cdl/hs33_tgff24.cdl]
 if {[dict get $r total] == 12} {
@@ -51,36 +53,57 @@ if {[dict get $r local] == 0 && [llength [dict get $r nets]] == 0} {
     pass clkgates_dff17 "direct [dict get $r direct], no local clock inverter"
 } else { fail clkgates_dff17 "local clock nets [dict get $r nets]" }
 
-# damaged copies of hs33_dff17 (build/flops/faults, never the source)
+# Damaged copies (build/flops/faults, never the source), from the CDL: a
+# check catches a fault when it fails on the copy; the float check only
+# with a (corner, state, node) that the intact CDL passes (the intact dff17
+# fails node k in the Q != D states, issue 13 item 7).
 set fdir build/flops/faults; file mkdir $fdir
-set fh [open cdl/hs33_dff17.cdl]; set src [read $fh]; close $fh
-set faults {
-    swap_d_clk    swap
-    cut_crosscpl  {{MNM3 Q QB VSS} {MNM3 Q cut_gate VSS}}
-    cut_e_slave   {{MPM2 QB Q e VDD} {MPM2 QB Q e_cut VDD}}
-    cut_e_pullup  {{MPM4 e x2 VDD} {MPM4 e_cut x2 VDD}}
+proc float_bad {res} {
+    set bad {}
+    dict for {k v} $res {
+        lassign [split $k ,] kd c
+        if {$kd ne "float"} continue
+        foreach e $v {
+            if {[llength $e] < 3} { lappend bad "$c error"; continue }
+            foreach {n x} [lindex $e 2] { if {[string match *!* $x]} { lappend bad "$c [join [lindex $e 1] {}] $n" } }
+        }
+    }
+    return $bad
 }
-foreach {name map} $faults {
+# swap: exchange the nets D and CLK on every device terminal
+set faults {
+    hs33_dff17 intact        {}
+    hs33_dff17 swap_d_clk    swap
+    hs33_dff17 cut_crosscpl  {{MNM3 Q QB VSS} {MNM3 Q cut_gate VSS}}
+    hs33_dff17 cut_e_slave   {{MPM2 QB Q e VDD} {MPM2 QB Q e_cut VDD}}
+    hs33_dff17 cut_e_pullup  {{MPM4 e x2 VDD} {MPM4 e_cut x2 VDD}}
+    hs33_tgff24 intact       {}
+    hs33_tgff24 cut_keeper   {{MN4 m3 cki m1} {MN4 m3 cki m1_cut} {MP4 m3 ckb m1} {MP4 m3 ckb m1_cut}}
+}
+foreach {cell name map} $faults {
+    set fh [open cdl/$cell.cdl]; set src [read $fh]; close $fh
     if {$map eq "swap"} {
-        # exchange the nets D and CLK on every device terminal
         set t ""
         foreach line [split $src \n] {
             if {[string match M* $line]} { set line [join [lmap w $line {expr {$w eq "D" ? "CLK" : ($w eq "CLK" ? "D" : $w)}}]] }
             append t $line \n
         }
     } else { set t [string map $map $src] }
-    if {$t eq $src} { fail fault_$name "substitution did not apply"; continue }
-    set f $fdir/hs33_dff17_$name.cdl
+    if {$name ne "intact" && $t eq $src} { fail fault_$name "substitution did not apply"; continue }
+    set f $fdir/${cell}_$name.cdl
     set fh [open $f w]; puts -nonewline $fh $t; close $fh
-    set net [flops::cdl2spice $f $fdir/hs33_dff17_$name.spice]
-    set res [flops::run_all hs33_dff17 [file normalize $net] fault_$name {tt} {function float transp} 0]
+    set net [flops::cdl2spice $f $fdir/${cell}_$name.spice]
+    set checks [expr {$name eq "intact" ? "float" : "function float transp"}]
+    set res [flops::run_all $cell [file normalize $net] fault_${cell}_$name {tt} $checks 0]
+    if {$name eq "intact"} { set base($cell) [float_bad $res]; continue }
     set caught {}
     foreach k {function transp} {
         lassign [flops::verdict $res $k] ok why
         if {!$ok} { lappend caught "$k ([string range $why 0 90])" }
     }
-    lassign [float_split $res] ok why notes
-    if {!$ok} { lappend caught "float ([string range $why 0 90])" }
-    if {[llength $caught]} { pass fault_$name "caught by [join $caught {; }]" } else { fail fault_$name "no check caught it" }
+    set new [lmap b [float_bad $res] {expr {$b in $base($cell) ? [continue] : $b}}]
+    if {[llength $new]} { lappend caught "float ([string range [join $new {, }] 0 90])" }
+    set nm [expr {$cell eq "hs33_dff17" ? "fault_$name" : "fault_${cell}_$name"}]
+    if {[llength $caught]} { pass $nm "caught by [join $caught {; }]" } else { fail $nm "no check caught it" }
 }
 exit [expr {$::nfail ? 1 : 0}]

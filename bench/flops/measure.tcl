@@ -36,18 +36,15 @@ namespace eval flopmeas {
             append d "meas tran qe find v($out) at=[fmt [expr {$tnom * 0.999}]]\n"
             append d "echo S $x \$&tq \$&qe\ndestroy all\n"
         }
-        append d "echo DONE\n.endc\n.end\n"
-        return [list $d [dict get $p tc] $V [dict get $p qedge]]
+        return [list [::hatsel::spice::done $d] [dict get $p tc] $V [dict get $p qedge]]
     }
 
     # -> list of {x_ns cq_ns dq_ns} for the clean captures (Q right at the
     # end), in sweep order
     proc parse_sweep {log tc V qedge what} {
-        if {[string first DONE $log] < 0} { error "ngspice failed for $what:\n[string range $log end-1500 end]" }
         set out {}
-        foreach l [split $log \n] {
-            if {![string match "S *" $l]} { continue }
-            lassign $l - x tq qe
+        foreach l [::hatsel::spice::lines $log S $what] {
+            lassign $l x tq qe
             if {![string is double -strict $tq] || $tq <= 0 || ![string is double -strict $qe]} { continue }
             set good [expr {$qedge eq "rise" ? $qe > 0.9 * $V : $qe < 0.1 * $V}]
             if {!$good} { continue }
@@ -96,17 +93,13 @@ namespace eval flopmeas {
         append d "meas tran idd avg i(vdd) from=[fmt $t0] to=[fmt $t1]\n"
         append d "meas tran pin avg pin from=[fmt $t0] to=[fmt $t1]\n"
         append d "let pdd = -idd * [fmt $V]\n"
-        append d "echo W $act $start \$&pdd \$&pin\necho DONE\n.endc\n.end\n"
-        return $d
+        return [::hatsel::spice::done "${d}echo W $act $start \$&pdd \$&pin\n"]
     }
 
     proc parse_power {log what} {
-        if {[string first DONE $log] < 0} { error "ngspice failed for $what:\n[string range $log end-1500 end]" }
-        foreach l [split $log \n] {
-            if {[string match "W *" $l]} {
-                lassign $l - act start pdd pin
-                return [list $pdd $pin]
-            }
+        foreach l [::hatsel::spice::lines $log W $what] {
+            lassign $l act start pdd pin
+            return [list $pdd $pin]
         }
         error "no power line for $what"
     }

@@ -1,0 +1,284 @@
+# HATSEL characterization of flip-flops, part 3: the jobs of one flop, their
+# reduction into tables, the Liberty groups and single points for tests.
+# Sourced by tcl/char.tcl (see charseq.tcl).
+
+namespace eval hatsel::char {
+    # ---- jobs -----------------------------------------------------------------
+    # Jobs of one flop task T: list of {deck-name deck-text meta}.
+    proc seq_jobs {info cinfo net {wf 1.0} {rows ""}} {
+        use slews loads seq_cslews
+        set cell [dict get $info name]
+        set ds [dict get $info dscale]
+        set jobs {}
+        foreach kind {setup_rise setup_fall hold_rise hold_fall} {
+            set j 0
+            foreach cs $seq_cslews {
+                set pts {}
+                set i 0
+                foreach dsl $seq_cslews { lappend pts [list ${i}_$j $dsl $cs]; incr i }
+                lappend jobs [list ${cell}_${kind}_$j.sp [seq_deck_con $info $cinfo $net $kind $pts] [list con $kind $j]]
+                incr j
+            }
+        }
+        set i 0
+        foreach s $slews {
+            set pts {}
+            set j 0
+            foreach l $loads { lappend pts [list ${i}_$j $s [expr {$l * $ds}]]; incr j }
+            lappend jobs [list ${cell}_cq$i.sp [seq_deck_cq $info $cinfo $net $pts $wf] [list cq $i]]
+            incr i
+        }
+        lappend jobs [list ${cell}_pins.sp [seq_deck_pins $info $cinfo $net] [list pins]]
+        lappend jobs [list ${cell}_misc.sp [seq_deck_misc $info $cinfo $net] [list misc]]
+        return $jobs
+    }
+
+    # Parse one job's log into the task's raw results (dict R).
+    proc seq_collect {R meta log V what} {
+        use seq_cslews seq_setup_range seq_tmax seq_hold_range seq_mpw_range
+        switch -- [lindex $meta 0] {
+            con {
+                lassign $meta - kind j
+                set rg [expr {[string match setup* $kind] ? $seq_setup_range : $seq_hold_range}]
+                set ranges [dict create]
+                for {set i 0} {$i < [llength $seq_cslews]} {incr i} { dict set ranges ${i}_$j $rg }
+                dict for {tag v} [seq_parse_bisect $log "$what $kind" $ranges] { dict set R con,$kind,$tag $v }
+            }
+            cq {
+                dict for {tag v} [seq_parse_cq $log "$what cq"] { dict set R cqraw,$tag $v }
+            }
+            pins { dict set R pins [seq_parse_pins $log $V "$what pins"] }
+            misc {
+                dict set R leak [seq_parse_leak $log $V "$what misc"]
+                set ranges [dict create]
+                foreach k {high low} { foreach v {1 0} { dict set ranges pw_${k}_$v $seq_mpw_range } }
+                # a width at the bracket's low end is a pass at any width:
+                # allowed here (lower bracket 0)
+                foreach l [::hatsel::spice::lines $log B "$what misc"] {
+                    lassign $l tag nom val nomok
+                    if {![string is double -strict $nomok] || $nomok != 1} { fail "$what $tag: no clean capture in the nominal run" }
+                    set v [expr {[num $val "$what $tag"] * 1e9}]
+                    if {$v > [lindex $seq_mpw_range 1] - 0.01} { fail "$what $tag: pulse width at the bracket end" }
+                    dict set R $tag $v
+                }
+            }
+        }
+        return $R
+    }
+
+    # Reduce raw results of a flop task into tables (dict), after all jobs.
+    # Returns {red unsettled-tags}.
+    proc seq_reduce {R info V} {
+        use slews loads cap_point seq_cslews seq_tlow
+        set ds [dict get $info dscale]
+        set pins [dict get $R pins]
+        set red [dict create]
+        # CLK pin: energy per edge (mean of both states), capacitance
+        set i 0
+        foreach s $slews {
+            lassign [dict get $pins c$i] f0 r0 f1 r1
+            set er [expr {([lindex $r0 0] + [lindex $r1 0]) / 2.0}]
+            set ef [expr {([lindex $f0 0] + [lindex $f1 0]) / 2.0}]
+            dict set red clk,$i [dict create rise $er fall $ef \
+                cin_rise [expr {([lindex $r0 1] + [lindex $r1 1]) / 2.0}] \
+                cin_fall [expr {([lindex $f0 1] + [lindex $f1 1]) / 2.0}]]
+            lassign [dict get $pins d$i] dr df
+            dict set red d,$i [dict create rise [lindex $dr 0] fall [lindex $df 0] \
+                cin_rise [lindex $dr 1] cin_fall [lindex $df 1]]
+            incr i
+        }
+        # clock-to-Q: energy less the clock pin's own rise energy
+        set unsettled {}
+        set i 0
+        foreach s $slews {
+            set j 0
+            foreach l $loads {
+                set load [expr {$l * $ds}]
+                set p [seq_reduce_cq [dict get $R cqraw,${i}_$j] $V $load]
+                if {![dict get $p settled]} { lappend unsettled ${i}_$j; incr j; continue }
+                foreach e {rise fall} {
+                    dict set p $e energy [expr {[dict get $p $e etot] - [dict get $red clk,$i rise]}]
+                }
+                dict set red pt,${i}_$j $p
+                incr j
+            }
+            incr i
+        }
+        # constraints (ns), and the check that every setup fits the low
+        # phase of the table benches
+        foreach kind {setup_rise setup_fall hold_rise hold_fall} {
+            for {set i 0} {$i < [llength $seq_cslews]} {incr i} {
+                for {set j 0} {$j < [llength $seq_cslews]} {incr j} {
+                    lassign [dict get $R con,$kind,${i}_$j] nom v
+                    dict set red con,$kind,${i}_$j $v
+                    if {[string match setup* $kind] && $v > $seq_tlow - 1.0} {
+                        fail "[dict get $info name]: setup [format %.3f $v] ns exceeds the bench low phase ($seq_tlow ns) less 1 ns"
+                    }
+                }
+            }
+        }
+        # every leakage state must still hold its Q at the reading
+        set k 0
+        foreach x [dict get $R leak] {
+            set q [expr {$k & 1}]
+            if {abs([lindex $x 1] - $q * $V) > 0.1 * $V} {
+                fail "[dict get $info name]: leakage state $k (CLK D Q = [expr {$k >> 2}] [expr {($k >> 1) & 1}] $q) lost its Q ([lindex $x 1] V)"
+            }
+            incr k
+        }
+        if {$k != 8} { fail "[dict get $info name]: $k leakage states, not 8" }
+        dict set red leak [dict get $R leak]
+        dict set red mpw_high [expr {max([dict get $R pw_high_1], [dict get $R pw_high_0])}]
+        dict set red mpw_low [expr {max([dict get $R pw_low_1], [dict get $R pw_low_0])}]
+        return [list $red $unsettled]
+    }
+
+    # Task T's result dict RES (seqraw filled) -> reduced tables. Clock-to-Q
+    # points that did not settle are re-run with a 4x, then 16x window.
+    proc seq_finish {t res njobs} {
+        use slews loads
+        set info [dict get $res info]
+        set cinfo [dict get $res cinfo]
+        set V [dict get $cinfo vdd]
+        set R [dict get $res seqraw]
+        set ds [dict get $info dscale]
+        set cell [dict get $info name]
+        set dir [rundir [dict get $res corner]]
+        foreach wf {4.0 16.0 0} {
+            lassign [seq_reduce $R $info $V] red uns
+            if {![llength $uns]} { return $red }
+            if {$wf == 0} { fail "$t: Q does not settle at clock-to-Q points $uns" }
+            set pts {}
+            foreach tag $uns {
+                lassign [split $tag _] i j
+                lappend pts [list $tag [lindex $slews $i] [expr {[lindex $loads $j] * $ds}]]
+            }
+            set deck ${cell}_cq_w[expr {int($wf)}].sp
+            set log [run_one $dir $deck [seq_deck_cq $info $cinfo [dict get $res net] $pts $wf]]
+            dict for {tag v} [seq_parse_cq $log "$t cq"] { dict set R cqraw,$tag $v }
+        }
+    }
+
+    # ---- Liberty text ---------------------------------------------------------
+    proc seq_table2 {name tmpl idx1 idx2 rows ind fmtp {fmt1 f5} {fmt2 f5}} {
+        set s "$ind$name ($tmpl) \{\n"
+        append s "$ind  index_1 ([qlist $idx1 $fmt1]);\n$ind  index_2 ([qlist $idx2 $fmt2]);\n"
+        append s "$ind  values ( \\\n"
+        append s "[join [lmap r $rows {format "%s    %s" $ind [qlist $r $fmtp]}] ", \\\n"] \\\n$ind  );\n$ind\}\n"
+        return $s
+    }
+    proc seq_table1 {name tmpl idx vals ind} {
+        set s "$ind$name ($tmpl) \{\n$ind  index_1 ([qlist $idx f5]);\n"
+        append s "$ind  values ([qlist $vals f5]);\n$ind\}\n"
+        return $s
+    }
+
+    # Extra templates of the library header.
+    proc seq_templates {} {
+        use slews seq_cslews
+        set n [llength $seq_cslews]
+        set s "  lu_table_template (constraint_${n}x$n) \{\n    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n"
+        append s "    index_1 ([qlist $seq_cslews f5]);\n    index_2 ([qlist $seq_cslews f5]);\n  \}\n"
+        append s "  power_lut_template (power_in_[llength $slews]) \{\n    variable_1 : input_transition_time;\n"
+        append s "    index_1 ([qlist $slews f5]);\n  \}\n"
+        return $s
+    }
+
+    proc seq_cell_text {res info cell ds} {
+        use slews loads cap_point seq_cslews
+        set red [dict get $res seqred]
+        lassign [seq_pins $info] ck dp qp
+        set n [llength $slews]x[llength $loads]
+        set nc [llength $seq_cslews]
+        set np [llength $slews]
+        set s "  cell ($cell) \{\n"
+        append s "    area : [f6 [dict get $info area]];\n"
+        append s [leak_text [lmap x [dict get $red leak] {lindex $x 0}] [list $ck $dp $qp]]
+        append s [pg_text]
+        append s "    ff (IQ, IQN) \{\n      next_state : \"$dp\";\n      clocked_on : \"$ck\";\n    \}\n"
+        set ci [lindex $cap_point 0]
+        foreach p [dict get $info inputs] {
+            set key [expr {$p eq $ck ? "clk" : "d"}]
+            set c [dict get $red $key,$ci]
+            append s "    pin ($p) \{\n      direction : input;\n      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
+            if {$p eq $ck} { append s "      clock : true;\n" }
+            append s "      capacitance : [f6 [expr {([dict get $c cin_rise] + [dict get $c cin_fall]) / 2.0}]];\n"
+            append s "      rise_capacitance : [f6 [dict get $c cin_rise]];\n      fall_capacitance : [f6 [dict get $c cin_fall]];\n"
+            append s "      max_transition : [f5 [lindex $slews end]];\n"
+            if {$p eq $ck} {
+                append s "      min_pulse_width_high : [f5 [dict get $red mpw_high]];\n"
+                append s "      min_pulse_width_low : [f5 [dict get $red mpw_low]];\n"
+            }
+            if {$p eq $dp} {
+                foreach ty {setup hold} {
+                    append s "      timing () \{\n        related_pin : \"$ck\";\n        timing_type : ${ty}_rising;\n"
+                    foreach e {rise fall} {
+                        set rows {}
+                        for {set i 0} {$i < $nc} {incr i} {
+                            set r {}
+                            for {set j 0} {$j < $nc} {incr j} { lappend r [dict get $red con,${ty}_$e,${i}_$j] }
+                            lappend rows $r
+                        }
+                        append s [seq_table2 ${e}_constraint constraint_${nc}x$nc $seq_cslews $seq_cslews $rows "        " f5]
+                    }
+                    append s "      \}\n"
+                }
+            }
+            append s "      internal_power () \{\n"
+            foreach e {rise fall} {
+                set v {}
+                for {set i 0} {$i < $np} {incr i} { lappend v [dict get $red $key,$i $e] }
+                append s [seq_table1 ${e}_power power_in_$np $slews $v "        "]
+            }
+            append s "      \}\n    \}\n"
+        }
+        # Q
+        set ls [lmap l $loads {expr {$l * $ds}}]
+        append s "    pin ($qp) \{\n      direction : output;\n      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
+        append s "      function : \"IQ\";\n      max_capacitance : [f6 [lindex $ls end]];\n"
+        append s "      timing () \{\n        related_pin : \"$ck\";\n        timing_sense : non_unate;\n        timing_type : rising_edge;\n"
+        foreach {nm edge field} {cell_rise rise delay rise_transition rise tran cell_fall fall delay fall_transition fall tran} {
+            append s [seq_table2 $nm delay_$n $slews $ls [seq_rows $red $edge $field] "        " f5 f5 f6]
+        }
+        append s "      \}\n      internal_power () \{\n        related_pin : \"$ck\";\n"
+        foreach {nm edge} {rise_power rise fall_power fall} {
+            append s [seq_table2 $nm power_$n $slews $ls [seq_rows $red $edge energy] "        " f5 f5 f6]
+        }
+        append s "      \}\n    \}\n  \}\n"
+        return $s
+    }
+
+    proc seq_rows {red edge field} {
+        use slews loads
+        set rows {}
+        for {set i 0} {$i < [llength $slews]} {incr i} {
+            set r {}
+            for {set j 0} {$j < [llength $loads]} {incr j} { lappend r [dict get $red pt,${i}_$j $edge $field] }
+            lappend rows $r
+        }
+        return $rows
+    }
+
+    # ---- single points (tests, report) ----------------------------------------
+    # Clock-to-Q at CLK slew SLEW (ns) and load LOAD (pF): dict rise/fall
+    # {delay tran etot}.
+    proc seq_simulate_cq {cell corner slew load args} {
+        lassign [point_setup $cell $corner $args] info cinfo net dir
+        foreach wf {1.0 4.0 16.0} {
+            set log [run_one $dir ${cell}_cqpoint.sp [seq_deck_cq $info $cinfo $net [list [list p $slew $load]] $wf]]
+            set p [seq_reduce_cq [dict get [seq_parse_cq $log "$cell cq point"] p] [dict get $cinfo vdd] $load]
+            if {[dict get $p settled]} { return $p }
+        }
+        fail "$cell: Q does not settle at slew $slew ns, load $load pF"
+    }
+
+    # Constraint KIND (setup_rise ...) at D slew DSL and CLK slew CSL (ns):
+    # {nominal_clock_to_Q_ns value_ns}
+    proc seq_simulate_con {cell corner kind dsl csl args} {
+        use seq_setup_range seq_tmax seq_hold_range
+        lassign [point_setup $cell $corner $args] info cinfo net dir
+        set log [run_one $dir ${cell}_conpoint.sp [seq_deck_con $info $cinfo $net $kind [list [list p $dsl $csl]]]]
+        set rg [expr {[string match setup* $kind] ? $seq_setup_range : $seq_hold_range}]
+        return [dict get [seq_parse_bisect $log "$cell $kind point" [dict create p $rg]] p]
+    }
+}

@@ -30,14 +30,52 @@ ff), `voltage_map` VDD/VSS, pg_pins VDD/VSS on every cell.
 
 ## Netlists
 
-`-netlist auto` (default; or env `HATSEL_CHAR_NETLIST`): `build/ext/<cell>.spice`
-(Magic extraction with parasitic caps); if missing, `cdl/<cell>.cdl` with a
-WARNING (M lines turned into X calls of the kit subcircuits, no parasitics).
-`-netlist ext` requires the extraction, `-netlist cdl` forces CDL, or give a
-folder of `<cell>.spice`. With `$CI` set, CDL is refused. The library comment
-says which netlists were used. Element lines of a subcircuit are sorted before
+`-netlist auto` (default; or env `HATSEL_CHAR_NETLIST`) and `-netlist ext`:
+`build/ext/<cell>.spice` (Magic extraction with parasitic caps, bodies tied to
+VDD/VSS as the row's taps tie them). A missing extraction stops the run before
+anything is simulated, with one line `hatsel: no extracted netlist '<file>' for
+<cell>: run make extract`, and nothing is written: a Liberty is never
+characterized from the hand-written CDL, CI or not (`tests/test_noext.tcl`).
+`-netlist cdl` takes `cdl/<cell>.cdl` for exploration only (a WARNING on stderr,
+and the library comment says "hand-written CDL, no parasitics"); a folder of
+`<cell>.spice` may be given too. Element lines of a subcircuit are sorted before
 simulation: the extractor lists the same caps in varying order, which otherwise
 changes the last digit of some power values.
+
+## Engine (tcl/spice.tcl)
+
+Every SPICE bench of the repository is a user of one engine, namespace
+`hatsel::spice`; none writes its own `.lib`/`.temp`/supply/instance lines or
+starts ngspice itself. Users: the characterizer (`tcl/charcomb.tcl`
+combinational tables and leakage, `tcl/charseq*.tcl` clock-to-Q, pins/power,
+setup/hold, pulse widths), the flop circuit benches (`bench/flops/flops.tcl`,
+`flopcheck.tcl`: function, floating nodes, transparency, timing;
+`measure.tcl`: data-to-Q and power for docs/flops.md), `tests/test_function.tcl`
+(truth tables) and `tests/test_ties.tcl` (tie DC).
+
+| proc | arguments | returns |
+|---|---|---|
+| `pvt` | NAME ?MODEL? | dict `name process model vdd temp`. NAME: `<process>_<v>V_<t>C` (process tt ss ff sf fs -> model section mos_<process>; v 3p00 3p30 3p60; t m40 25 125) or an alias typ/slow/fast, tt/ss/ff (= tt_3p30V_25C, ss_3p00V_125C, ff_3p60V_m40C). MODEL replaces the model section (e.g. mos_tt_mismatch). Unknown: one `hatsel:` line naming what is allowed |
+| `pvt_nominal` | | the 15 corners: each process at its nominal supply (ss 3.00 V, ff 3.60 V, others 3.30 V) at -40, 25, 125 C |
+| `netfile` | CELL ?MODE? | the netlist file: MODE auto/ext = `<build>/ext/CELL.spice` (missing: fails), cdl (exploration, warned), or a folder |
+| `subckt` | CELL FILE | dict `ports body text origin` (a .cdl is converted by `cdl2spice`; `text` is what a deck includes, elements in canonical order) |
+| `cdl2spice` | LINES ORIGIN | the kit-form CDL's M lines as X calls (the one conversion) |
+| `node` | PIN | deck node: `n_<pin>` lower case, `vdd`/`vss` for the rails |
+| `instance` | NAME SUBCKT PORTS PINS WHAT | the instance line, each port on its `node`; a port outside PINS or a pin missing fails |
+| `head` | -pvt DICT -title LINES -options WORDS -netlist TEXT -inst LINE | the deck head: `.lib cornerMOShv.lib <model>`, `.temp`, `.option ... num_threads=1`, the netlist, `vdd`/`vss` sources, the instance |
+| `done` | DECK | DECK with `echo DONE`, `.endc`, `.end` |
+| `rundir` | DIR | DIR made, with the kit's .spiceinit |
+| `run` | JOBS ?N? ?DONECMD? ?STARTCMD? | runs the decks (list of {dir deck}) N at a time (default `$HATSEL_JOBS`, else the cores), OMP_NUM_THREADS=1, PDK=ihp-sg13g2; the logs in job order |
+| `lines` | LOG TAG WHAT | the value lists of the log's `TAG ...` echo lines; fails (with the log's end) if ngspice did not reach DONE |
+| `num`, `fmt`, `slurp`, `write_file`, `jobs` | | a number or a `hatsel:` error; %.10g; file helpers; the pool size |
+
+A bench writes its stimulus and `.control` after `head`, ends with `done`,
+runs its decks with `run` and reads `lines`. The flop benches keep their own
+interface on top (`flops::head CELL NETFILE CORNER TITLE`, `deck_function`,
+`deck_float`, `deck_transp`, `deck_timing`, `check_*`, `run_all`, `verdict`,
+`float_split`, `run_decks`, `corner`, `cdl2spice`, `readnet`); `flops::corner`
+takes any engine name, and `flops::model` (or `flops::corner C MODEL`) replaces
+the model section for Monte Carlo.
 
 ## Measurement
 
