@@ -12,7 +12,7 @@ KIT_DRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 KIT_LVS  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 B        := build
 NPROC    := $(shell nproc)
-CORNERS  ?= tt ss
+CORNERS  ?= tt_3p30V_25C ss_3p00V_125C ff_3p60V_m40C
 
 # The cell list comes from the generators' registry: a new cell joins every
 # target below by registering itself in tcl/cells/.
@@ -59,15 +59,17 @@ lvs: $(B)/signoff/abut.gds
 
 signoff: drc lvs
 
-# Liberty, one file per corner: make lib CORNERS="tt ss"
+# Liberty, one file per corner: make lib CORNERS="typ ss_3p00V_m40C ..."
+# (PVT names <process>_<v>V_<t>C or the aliases typ slow fast / tt ss ff)
 lib: check-pdk
 	tclsh tcl/charlib.tcl -corners "$(CORNERS)"
 
-# Every corner the kit's hv models have a section for: Liberty at tt, ss
-# and ff (lib/hs33_ff.lib too), then the datasheets and the comparison.
-CORNERS_ALL := tt ss ff
+# The 15 PVT corners (mos_tt/ss/ff/sf/fs at -40, 25, 125 C, each process at
+# its nominal supply) into build/lib_all/ (not committed; the committed
+# typ/slow/fast files are written by make lib), then the datasheets and the
+# comparison with the kit.
 allcorners: check-pdk
-	tclsh tcl/charlib.tcl -corners "$(CORNERS_ALL)"
+	tclsh tcl/charlib.tcl -corners all -out $(B)/lib_all
 	tclsh tcl/report.tcl
 
 # docs/flops.md: the two flops measured after extraction (setup, hold,

@@ -54,7 +54,7 @@ check() {
 # ---- inputs: the library views the block needs
 inputs() {
   local ok=1
-  for f in lib/hs33_tt.lib lib/hs33_ss.lib lef/hs33.lef verilog/hs33.v; do
+  for f in lib/hs33_tt_3p30V_25C.lib lib/hs33_ss_3p00V_125C.lib lef/hs33.lef verilog/hs33.v; do
     [ -s "$f" ] || { echo "missing $f"; ok=0; }
   done
   for c in $(grep -o '^MACRO \S*' lef/hs33.lef | cut -d' ' -f2); do
@@ -62,8 +62,8 @@ inputs() {
   done
   for c in $(sed -n 's/^ *\(hs33_[a-z0-9_]*\) .*/\1/p' flow/design/shiftreg_gates.v | sort -u); do
     grep -q "^MACRO $c\$" lef/hs33.lef || { echo "no $c in lef/hs33.lef"; ok=0; }
-    grep -q "cell ($c)" lib/hs33_tt.lib || { echo "no $c in lib/hs33_tt.lib"; ok=0; }
-    grep -q "cell ($c)" lib/hs33_ss.lib || { echo "no $c in lib/hs33_ss.lib"; ok=0; }
+    grep -q "cell ($c)" lib/hs33_tt_3p30V_25C.lib || { echo "no $c in lib/hs33_tt_3p30V_25C.lib"; ok=0; }
+    grep -q "cell ($c)" lib/hs33_ss_3p00V_125C.lib || { echo "no $c in lib/hs33_ss_3p00V_125C.lib"; ok=0; }
     grep -q "module $c " verilog/hs33.v || { echo "no $c in verilog/hs33.v"; ok=0; }
   done
   [ $ok = 1 ] && echo "PASS inputs: library views present" || echo "FAIL inputs: library views missing"
@@ -147,7 +147,8 @@ if [ -s "$RES/6_final.gds" ]; then
   if grep -q "Netlists match" "$LOG/kit_lvs.log"; then echo "PASS kit_lvs: run_lvs.py --run_mode=deep, netlists match" | tee -a "$CHK"
   else echo "FAIL kit_lvs: netlists do not match (see ${LOG#$ROOT/}/kit_lvs.log)" | tee -a "$CHK"; fi
   for c in tt ss; do
-    stage "sta_$c" env LIB="$ROOT/lib/hs33_$c.lib" CORNER=$c RESULTS="$RES" sta -no_splash -exit flow/sta.tcl
+    pvt=$([ $c = tt ] && echo tt_3p30V_25C || echo ss_3p00V_125C)
+    stage "sta_$c" env LIB="$ROOT/lib/hs33_$pvt.lib" CORNER=$c RESULTS="$RES" sta -no_splash -exit flow/sta.tcl
     w=$(grep -c "^Warning" "$LOG/sta_$c.log"); e=$(grep -c "^Error" "$LOG/sta_$c.log")
     grep -q "^\(PASS\|FAIL\) sta_$c" "$LOG/sta_$c.log" || echo "FAIL sta_$c: no slack reported" | tee -a "$CHK"
     [ "$w$e" = 00 ] && echo "PASS sta_${c}_read: Liberty, netlist, SDC, SPEF read with no warning" | tee -a "$CHK" \

@@ -39,9 +39,9 @@ set cfg [slurp $dst.tmp/config.mk]
 set lines [split $cfg \n]
 set new {
     SC_LEF          {$(HATSEL_ROOT)/lef/hs33.lef}
-    SLOW_LIB_FILES  {$(HATSEL_ROOT)/lib/hs33_ss.lib $(ADDITIONAL_SLOW_LIBS)}
+    SLOW_LIB_FILES  {$(HATSEL_ROOT)/lib/hs33_ss_3p00V_125C.lib $(ADDITIONAL_SLOW_LIBS)}
     FAST_LIB_FILES  {$(ADDITIONAL_FAST_LIBS)}
-    TYP_LIB_FILES   {$(HATSEL_ROOT)/lib/hs33_tt.lib $(ADDITIONAL_TYP_LIBS)}
+    TYP_LIB_FILES   {$(HATSEL_ROOT)/lib/hs33_tt_3p30V_25C.lib $(ADDITIONAL_TYP_LIBS)}
     GDS_FILES       {$(sort $(wildcard $(HATSEL_ROOT)/build/gds/hs33_*.gds)) $(ADDITIONAL_GDS)}
     DONT_USE_CELLS  {hs33_tap hs33_fill_1 hs33_fill_2 hs33_fill_4}
     FILL_CELLS      {hs33_fill_4 hs33_fill_2 hs33_fill_1}

@@ -19,10 +19,10 @@ namespace eval hatsel::char {
     namespace import ::hatsel::spice::fmt ::hatsel::spice::num ::hatsel::spice::write_file \
         ::hatsel::spice::nproc ::hatsel::spice::warn
     # ---- corners --------------------------------------------------------
-    # short names keep their Liberty names (hs33_tt.lib, operating
-    # conditions tt); any PVT name of the engine is accepted as it is
-    variable long [dict create tt typ ss slow ff fast]
-    variable alias [dict create typ tt slow ss fast ff tt tt ss ss ff ff]
+    # Every corner is named by its PVT name (the engine's pvt: process,
+    # supply, temperature, e.g. ss_3p00V_125C); typ/slow/fast and tt/ss/ff
+    # are aliases of the three committed ones, whose long names these are.
+    variable long [dict create tt_3p30V_25C typ ss_3p00V_125C slow ff_3p60V_m40C fast]
 
     # ---- table indices --------------------------------------------------
     # input slew (ns, 20-80 %), and load (pF) per unit of drive strength:
@@ -53,13 +53,9 @@ namespace eval hatsel::char {
     proc fail {msg} { return -code error -errorcode HATSEL "hatsel: $msg" }
     # (Magic hides the clock command: ::tcl::clock::milliseconds is used)
 
-    # typ/slow/fast/tt/ss/ff -> tt/ss/ff; a PVT name -> itself; else the
-    # engine's one-line error naming what is allowed
-    proc corner_name {c} {
-        use alias
-        if {[dict exists $alias $c]} { return [dict get $alias $c] }
-        return [dict get [::hatsel::spice::pvt $c] name]
-    }
+    # A corner name or alias -> its PVT name; else the engine's one-line
+    # error naming what is allowed
+    proc corner_name {c} { return [dict get [::hatsel::spice::pvt $c] name] }
 
     # -> dict name model vdd temp process long
     proc corner {c} {

@@ -1,7 +1,9 @@
 # Characterize HATSEL cells and write one Liberty per corner.
-#   tclsh tcl/charlib.tcl ?-corners "tt ss"? ?-cells "hs33_inv_1 ..."? ?-jobs N?
-#                         ?-netlist auto|ext|cdl|DIR? ?-out DIR?
-# writes <out>/hs33_<corner>.lib (default out: <repo>/lib), atomically.
+#   tclsh tcl/charlib.tcl ?-corners "typ slow fast"? ?-cells "hs33_inv_1 ..."?
+#                         ?-jobs N? ?-netlist auto|ext|cdl|DIR? ?-out DIR?
+# -corners: PVT names (tt_3p30V_25C, ss_3p00V_m40C, ...), the aliases
+# typ/slow/fast (tt/ss/ff), or "all": the 15 corners of make allcorners.
+# writes <out>/hs33_<pvt name>.lib (default out: <repo>/lib), atomically.
 # Needs PDK_ROOT. Netlists: build/ext/<cell>.spice (extracted); a missing
 # one fails (run make extract): -netlist auto never takes the hand-written
 # CDL. -netlist cdl is for exploration only (marked in the file).
@@ -12,10 +14,12 @@ source [file join $here char.tcl]
 proc charlib_main {argv} {
     ::hatsel::check_pdk
     set o [hatsel::char::parse_opts charlib $argv [dict create \
-        -corners "tt ss" -cells "" -jobs [::hatsel::spice::jobs] \
+        -corners "typ slow fast" -cells "" -jobs [::hatsel::spice::jobs] \
         -netlist [hatsel::char::netlist_source] -out [file join $::hatsel::root lib]]]
     set corners {}
-    foreach c [dict get $o -corners] {
+    set cl [dict get $o -corners]
+    if {$cl eq "all"} { set cl [::hatsel::spice::pvt_nominal] }
+    foreach c $cl {
         set c [hatsel::char::corner_name $c]
         if {$c ni $corners} { lappend corners $c }
     }
@@ -44,12 +48,15 @@ proc charlib_main {argv} {
     set tasks {}
     foreach corner $corners { foreach c $cells { lappend tasks [list $c $corner] } }
     # per-corner progress counters (cells with simulations)
-    foreach corner $corners { set ::n($corner) 0; set ::tot($corner) 0 }
+    set k 0
+    foreach corner $corners { set ::n($corner) 0; set ::tot($corner) 0; set ::k($corner) [incr k] }
+    set ::ncorners [llength $corners]
     foreach t $tasks {
         lassign $t c corner
         if {[dict get [hatsel::char::cell_info $c] kind] ne "physical"} { incr ::tot($corner) }
     }
     set t0 [::tcl::clock::milliseconds]
+    set ::t0 $t0
     puts "hatsel: characterizing [llength $cells] cells at [join $corners {, }] with [dict get $o -jobs] jobs"
     flush stdout
     set res [hatsel::char::run_tasks $tasks -jobs [dict get $o -jobs] -netlist [dict get $o -netlist] \
@@ -67,7 +74,8 @@ proc charlib_main {argv} {
 proc charlib_progress {task secs} {
     lassign $task cell corner
     incr ::n($corner)
-    puts [format "\[corner %s\] cell %d of %d %s ... %.1f s" $corner $::n($corner) $::tot($corner) $cell $secs]
+    puts [format "\[corner %d of %d %s\] cell %d of %d %s ... %.1f s, elapsed %.0f s" $::k($corner) $::ncorners $corner \
+        $::n($corner) $::tot($corner) $cell $secs [expr {([::tcl::clock::milliseconds] - $::t0) / 1000.0}]]
     flush stdout
 }
 

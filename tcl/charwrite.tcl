@@ -23,7 +23,7 @@ namespace eval hatsel::char {
 
     proc corner_text {c} {
         set ci [corner $c]
-        return "[dict get $ci model] [format %.2f [dict get $ci vdd]] V [dict get $ci temp] C"
+        return "process [dict get $ci model], VDD [format %.2f [dict get $ci vdd]] V, T [dict get $ci temp] C"
     }
 
     proc lib_header {libname corner {netkind ""}} {
@@ -32,7 +32,7 @@ namespace eval hatsel::char {
         set V [format %.2f [dict get $ci vdd]]
         set T [dict get $ci temp]
         set s "library ($libname) \{\n"
-        append s "  comment : \"HATSEL 3.3 V cells, IHP SG13G2 thick oxide; corner $corner ([dict get $ci long]): [corner_text $corner]$netkind\";\n"
+        append s "  comment : \"HATSEL 3.3 V cells, IHP SG13G2 thick oxide; corner $corner[expr {[dict get $ci long] eq $corner ? "" : " ([dict get $ci long])"}]: [corner_text $corner]$netkind\";\n"
         append s "  delay_model : table_lookup;\n"
         append s "  time_unit : \"1ns\";\n  voltage_unit : \"1V\";\n  current_unit : \"1mA\";\n"
         append s "  pulling_resistance_unit : \"1kohm\";\n  leakage_power_unit : \"1nW\";\n"
@@ -43,7 +43,7 @@ namespace eval hatsel::char {
         }
         append s "  slew_derate_from_library : 1.0;\n"
         append s "  nom_process : 1;\n  nom_voltage : $V;\n  nom_temperature : $T;\n"
-        append s "  operating_conditions ($corner) \{\n    process : 1;\n    voltage : $V;\n    temperature : $T;\n  \}\n"
+        append s "  operating_conditions ($corner) \{\n    /* process [dict get $ci model] (cornerMOShv.lib), VDD $V V, T $T C */\n    process : 1;\n    voltage : $V;\n    temperature : $T;\n  \}\n"
         append s "  default_operating_conditions : $corner;\n"
         append s "  voltage_map (VDD, $V);\n  voltage_map (VSS, 0.00);\n"
         append s "  default_cell_leakage_power : 0;\n  default_fanout_load : 1;\n"

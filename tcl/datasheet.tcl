@@ -6,6 +6,8 @@ namespace eval hatsel {
     variable ds_slew 0.15
     variable ds_load 0.010
     variable ds_corners {tt ss}
+    # their Liberty files (lib/hs33_<PVT name>.lib)
+    variable ds_libs {tt tt_3p30V_25C ss ss_3p00V_125C}
     variable kit_corner {tt sg13g2_stdcell_typ_1p20V_25C ss sg13g2_stdcell_slow_1p08V_125C}
 
     proc kit_dir {} { file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell }
@@ -98,7 +100,7 @@ namespace eval hatsel {
             if {$p in {VDD VSS}} { set dir power } elseif {$p in $outs} { set dir output } else { set dir input }
             set c {}
             foreach corner $ds_corners {
-                set lf [file join $root lib hs33_$corner.lib]
+                set lf [file join $root lib hs33_[dict get $::hatsel::ds_libs $corner].lib]
                 lappend c [expr {[file exists $lf] && $dir eq "input" ? [f3 [hatsel::lib::pincap $lf $name $p]] : "-"}]
             }
             append out "| $p | $dir | [join $c { | }] |\n"
@@ -107,7 +109,7 @@ namespace eval hatsel {
         append out "\nDelay and transition (ns) on the first arc at input slew $ds_slew ns and load [expr {$ds_load * 1000}] fF; leakage averaged over input states (nW).\n\n"
         append out "| | arc | rise delay | fall delay | rise tran | fall tran | leakage |\n|---|---|---|---|---|---|---|\n"
         foreach corner $ds_corners {
-            set n [cell_numbers [file join $root lib hs33_$corner.lib] $name]
+            set n [cell_numbers [file join $root lib hs33_[dict get $::hatsel::ds_libs $corner].lib] $name]
             if {$n eq ""} { append out "| $name $corner | not characterized | | | | | |\n"; continue }
             append out "| $name $corner | [join [lreverse [dict get $n arc]] { -> }] |"
             foreach t {cell_rise cell_fall rise_transition fall_transition} { append out " [f3 [expr {[dict exists $n $t] ? [dict get $n $t] : ""}]] |" }
@@ -151,7 +153,7 @@ namespace eval hatsel {
             lassign [lef_size [file join [viewdir] lef $c.lef] $c] w h
             if {$w eq ""} continue
             set a [expr {$w * $h}]
-            set n [cell_numbers [file join $root lib hs33_tt.lib] $c]
+            set n [cell_numbers [file join $root lib hs33_tt_3p30V_25C.lib] $c]
             set d ""
             if {$n ne "" && [dict exists $n cell_rise] && [dict get $n cell_rise] ne "" && [dict get $n cell_fall] ne ""} {
                 set d [expr {([dict get $n cell_rise] + [dict get $n cell_fall]) / 2.0}]

@@ -325,7 +325,7 @@ proc write_report {out have R secs} {
     set leak [dict create]
     foreach x $cols {
         lassign $x cell c
-        set lib [file join $::hatsel::root lib hs33_$c.lib]
+        set lib [file join $::hatsel::root lib hs33_[hatsel::char::corner_name $c].lib]
         set body [expr {[file readable $lib] ? [hatsel::lib::cell $lib $cell] : ""}]
         foreach g [hatsel::lib::groups $body leakage_power] {
             dict set leak $cell,$c,[string trim [hatsel::lib::attr $g when] \"] [hatsel::lib::attr $g value]

@@ -66,9 +66,11 @@ namespace eval hatsel::spice {
         variable aliases
         set n $name
         if {[dict exists $aliases $n]} { set n [dict get $aliases $n] }
-        if {![regexp {^([a-z]+)_([0-9p]+)V_(m?[0-9]+)C$} $n -> p v t]
-            || $p ni $processes || ![dict exists $volts $v] || ![dict exists $temps $t]} {
+        if {![regexp {^([a-z]+)_([0-9p]+)V_(m?[0-9]+)C$} $n -> p v t]} {
             fail "unknown corner '$name'; corners are [pvt_allowed]"
+        }
+        foreach {x l what} [list $p $processes process $v [dict keys $volts] supply $t [dict keys $temps] temperature] {
+            if {$x ni $l} { fail "unknown $what '$x' in corner '$name'; corners are [pvt_allowed]" }
         }
         if {$model eq ""} { set model mos_$p }
         return [dict create name $n process $p model $model vdd [dict get $volts $v] temp [dict get $temps $t]]

@@ -1,12 +1,12 @@
 # The Verilog models' specify paths are the Liberty arcs: for every cell the
 # set of (input -> output) pairs of verilog/<cell>.v equals the set of
-# (related_pin -> pin) timing arcs of lib/hs33_tt.lib (setup/hold checks and
+# (related_pin -> pin) timing arcs of lib/hs33_tt_3p30V_25C.lib (setup/hold checks and
 # clock -> Q edges included).
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 source tcl/hatsel.tcl
-set lib lib/hs33_tt.lib
+set lib lib/hs33_tt_3p30V_25C.lib
 foreach cell [hatsel::all_cells] {
     set fh [open verilog/$cell.v]; set v [read $fh]; close $fh
     set va {}

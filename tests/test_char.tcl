@@ -1,6 +1,6 @@
 # Characterization checks: tclsh tests/test_char.tcl
 # Prints "PASS name" / "FAIL name: why"; exits non-zero on any FAIL.
-# Checks lib/hs33_<corner>.lib for the corners in $CORNERS (default "tt ss");
+# Checks lib/hs33_<corner>.lib for the corners in $CORNERS (default "tt_3p30V_25C ss_3p00V_125C");
 # HATSEL_LIB_DIR overrides the folder. Netlists for the re-simulation follow
 # HATSEL_CHAR_NETLIST as the library build does (default: build/ext).
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -10,7 +10,7 @@ set ::env(PDK) ihp-sg13g2
 source tcl/char.tcl
 
 set libdir [expr {[info exists ::env(HATSEL_LIB_DIR)] ? $::env(HATSEL_LIB_DIR) : "lib"}]
-set corners [expr {[info exists ::env(CORNERS)] ? $::env(CORNERS) : "tt ss"}]
+set corners [expr {[info exists ::env(CORNERS)] ? $::env(CORNERS) : "tt_3p30V_25C ss_3p00V_125C"}]
 set work [file join [hatsel::builddir] test_char]
 file mkdir $work
 set ::nfail 0
@@ -168,7 +168,7 @@ proc snapshot {} {
 }
 set cases {
     corner  {hatsel::char hs33_inv_1 -corner xx}
-            {^hatsel: unknown corner 'xx'; corners are: typ \(tt\), slow \(ss\), fast \(ff\)$}
+            {^hatsel: unknown corner 'xx'; corners are <process>_<supply>V_<temp>C .*typ/slow/fast/tt/ss/ff$}
     cell    {hatsel::char hs33_nope -corner typ}
             {^hatsel: unknown cell 'hs33_nope'; cells are: .*hs33_inv_1}
     option  {hatsel::char hs33_inv_1 -bogus 1}

@@ -1,12 +1,13 @@
 # Liberty regenerated from source equals the committed lib/: the whole
 # library is re-characterized from the extracted netlists into build/regen/lib
-# (the same command as make lib) and compared line by line; a difference
-# prints the cell, the group and both values.
+# (the same command as make lib: the three committed corners typ, slow, fast)
+# and compared line by line; a difference prints the cell, the group and both
+# values. The pool size is $HATSEL_JOBS, else the machine's cores.
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 source tcl/libdiff.tcl
-set corners [expr {[info exists ::env(CORNERS)] ? $::env(CORNERS) : "tt ss"}]
+set corners [expr {[info exists ::env(CORNERS)] ? $::env(CORNERS) : "tt_3p30V_25C ss_3p00V_125C ff_3p60V_m40C"}]
 set out build/regen/lib
 file delete -force $out; file mkdir $out
 set t [clock milliseconds]

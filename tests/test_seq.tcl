@@ -1,6 +1,6 @@
 # Flip-flop Liberty checks: tclsh tests/test_seq.tcl
 # Prints "PASS name" / "FAIL name: why"; exits non-zero on any FAIL.
-# For lib/hs33_<corner>.lib ($CORNERS, default "tt ss"; HATSEL_LIB_DIR
+# For lib/hs33_<corner>.lib ($CORNERS, default "tt_3p30V_25C ss_3p00V_125C"; HATSEL_LIB_DIR
 # overrides the folder) and every registered flip-flop (a `seq` entry):
 #   - OpenSTA reads the library with no warning;
 #   - the cell has its ff group, clock pin, rising_edge CLK->Q tables
@@ -19,7 +19,7 @@ set ::env(PDK) ihp-sg13g2
 source tcl/char.tcl
 
 set libdir [expr {[info exists ::env(HATSEL_LIB_DIR)] ? $::env(HATSEL_LIB_DIR) : "lib"}]
-set corners [expr {[info exists ::env(CORNERS)] ? $::env(CORNERS) : "tt ss"}]
+set corners [expr {[info exists ::env(CORNERS)] ? $::env(CORNERS) : "tt_3p30V_25C ss_3p00V_125C"}]
 set work [file join [hatsel::builddir] test_seq]
 file mkdir $work
 set ::nfail 0

@@ -2,7 +2,7 @@
 #   NETFILE: .spice (X-instance form, e.g. build/ext/CELL.spice) or .cdl
 #   (converted to build/flops/CELL.spice first: exploration only, never a
 #   release result). corners: tt, ss or PVT names such as ss_3p00V_m40C
-#   (default "tt ss"); checks default "function float transp timing".
+#   (default "tt ss", i.e. tt_3p30V_25C ss_3p00V_125C); checks default "function float transp timing".
 # Prints the float table, the timing and one PASS/FAIL line per check; the
 # float check decides on all eight states (CLK x D x Q).
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }

@@ -71,8 +71,8 @@ Block: docs/block.md. Damaged-copy guards: docs/guards.md.
 | `make cells` | every cell from its generator: build/mag, build/gds |
 | `make extract` | Magic extraction: build/ext/<cell>.spice (simulation), .lvs.spice (netgen) |
 | `make views` | lef/, verilog/ (per cell and lef/hs33.lef, verilog/hs33.v) |
-| `make lib CORNERS="tt ss"` | Liberty lib/hs33_<corner>.lib from ngspice on the extracted netlists (docs/char.md) |
-| `make allcorners` | Liberty at tt, ss and ff, then the reports |
+| `make lib` | Liberty lib/hs33_<corner>.lib at typ tt_3p30V_25C, slow ss_3p00V_125C, fast ff_3p60V_m40C (committed) from ngspice on the extracted netlists; `CORNERS="..."` any PVT name (docs/char.md) |
+| `make allcorners` | Liberty at the 15 PVT corners (mos_tt/ss/ff/sf/fs at -40, 25, 125 C) into build/lib_all/ (not committed), then the reports |
 | `make report` | datasheets and docs/library.md |
 | `make drc`, `make lvs` | kit sign-off (below) |
 | `make block` | the 4-bit shift register through OpenROAD with our platform (docs/block.md) |
@@ -93,7 +93,7 @@ Block: docs/block.md. Damaged-copy guards: docs/guards.md.
 | flow/ | OpenROAD platform edits, the shift register, block checks | yes |
 | cdl/ | hand-written LVS references (kit CDL form) | yes |
 | lef/, verilog/ | per-cell views and `hs33.lef` (SITE + macros), `hs33.v` | yes |
-| lib/ | Liberty, one file per corner | yes |
+| lib/ | Liberty at typ, slow, fast (hs33_tt_3p30V_25C, hs33_ss_3p00V_125C, hs33_ff_3p60V_m40C); the 12 other PVT corners are built by make allcorners into build/lib_all/ | yes |
 | checks/ | KLayout scripts: sign-off arrays, DRC report, XOR against the kit | yes |
 | tests/ | the test runner and tests | yes |
 | build/mag, build/gds | Magic cells and GDS | no (rebuilt) |

@@ -36,7 +36,7 @@ the run ends `block: N passed, N failed`. Results land in build/block
 
 Changed from the kit's platform, nothing else: SC_LEF lef/hs33.lef (SITE
 HS33Site and all macros; the tech LEF stays the kit's), LIB_FILES
-lib/hs33_tt.lib (SLOW lib/hs33_ss.lib), GDS_FILES build/gds/hs33_*.gds,
+lib/hs33_tt_3p30V_25C.lib (SLOW lib/hs33_ss_3p00V_125C.lib), GDS_FILES build/gds/hs33_*.gds,
 CDL_FILE cdl/*.cdl concatenated, PLACE_SITE HS33Site, TIEHI/TIELO
 hs33_tiehi Y / hs33_tielo Y, MIN_BUF hs33_buf_1, ABC_DRIVER hs33_buf_2,
 CTS_BUF_LIST hs33_clkbuf_4 hs33_clkbuf_8, FILL_CELLS hs33_fill_4/2/1,

@@ -1,32 +1,53 @@
 # Characterization (Liberty)
 
-    make lib                                   # = tclsh tcl/charlib.tcl -corners "tt ss"
-    tclsh tcl/charlib.tcl -corners "tt ss ff" -cells "hs33_inv_1 hs33_nor2_1" -jobs 4
+    make lib                                   # = tclsh tcl/charlib.tcl -corners "typ slow fast"
+    make lib CORNERS="sf_3p30V_m40C"           # any PVT name
+    make allcorners                            # the 15 corners into build/lib_all/, then the reports
+    tclsh tcl/charlib.tcl -corners "tt ss_3p00V_m40C" -cells "hs33_inv_1 hs33_nor2_1" -jobs 4
     hatsel::char hs33_inv_4 -corner slow       # tclsh or Magic prompt (after sourcing tcl/char.tcl)
-    hatsel::char hs33_tgff24 -corner slow      # flip-flops too (about 20 s with 8 jobs)
+    hatsel::char hs33_tgff24 -corner fs_3p30V_125C   # flip-flops too
     tclsh tests/test_char.tcl                  # checks (PASS/FAIL lines)
     tclsh tests/test_seq.tcl                   # flip-flop checks (PASS/FAIL lines)
+    tclsh tests/test_corners.tcl               # the three committed corners against each other
 
 `charlib.tcl` writes `lib/hs33_<corner>.lib` (all registered cells, one library
-per corner); `hatsel::char` writes `build/char/<corner>/<cell>.lib` (one cell).
-Both write a temporary file and rename it, and check every option, corner and
-cell name before simulating anything. Code: `tcl/char.tcl` (benches, ngspice
-pool, Liberty writer), `tcl/charseq.tcl` (flip-flop benches and Liberty
-groups), `tcl/charlib.tcl` (entry point). Decks and ngspice logs:
+per corner, named by its PVT name); `hatsel::char` writes
+`build/char/<corner>/<cell>.lib` (one cell). Both write a temporary file and
+rename it, and check every option, corner and cell name before simulating
+anything. Code: `tcl/spice.tcl` (the engine, below), `tcl/char.tcl` (cells,
+arcs, options, the command), `tcl/charcomb.tcl` (combinational benches, the task
+pool), `tcl/charwrite.tcl` (Liberty text), `tcl/charseq.tcl`, `charseqcon.tcl`,
+`charseqlib.tcl` (flip-flop benches, reduction and Liberty groups),
+`tcl/charlib.tcl` (entry point). Decks and ngspice logs:
 `build/char/<corner>/run-<pid>` (one folder per process, so that two runs at once
 do not overwrite each other's decks; folders of ended processes are removed by the
 next run).
 
 ## Corners
 
-| name        | model section (cornerMOShv.lib) | VDD    | T      |
-|-------------|---------------------------------|--------|--------|
-| typ / tt    | mos_tt                          | 3.30 V | 25 C   |
-| slow / ss   | mos_ss                          | 3.00 V | 125 C  |
-| fast / ff   | mos_ff                          | 3.60 V | -40 C  |
+Names in the kit's style: `<process>_<supply>V_<temperature>C`, process tt ss ff
+sf fs (model section `mos_<process>` of cornerMOShv.lib), supply 3p00 3p30 3p60
+(3.00 3.30 3.60 V), temperature m40 25 125 (-40 25 125 C). The engine accepts
+every combination (the flop grid uses the three supplies at every process);
+`make allcorners` builds the 15 where each process has its nominal supply:
 
-The `operating_conditions` group is named after the short corner name (tt, ss,
-ff), `voltage_map` VDD/VSS, pg_pins VDD/VSS on every cell.
+| process (model) | VDD    | names                                          |
+|-----------------|--------|------------------------------------------------|
+| tt (mos_tt)     | 3.30 V | tt_3p30V_m40C, **tt_3p30V_25C** (typ, tt), tt_3p30V_125C |
+| ss (mos_ss)     | 3.00 V | ss_3p00V_m40C, ss_3p00V_25C, **ss_3p00V_125C** (slow, ss) |
+| ff (mos_ff)     | 3.60 V | **ff_3p60V_m40C** (fast, ff), ff_3p60V_25C, ff_3p60V_125C |
+| sf (mos_sf)     | 3.30 V | sf_3p30V_m40C, sf_3p30V_25C, sf_3p30V_125C     |
+| fs (mos_fs)     | 3.30 V | fs_3p30V_m40C, fs_3p30V_25C, fs_3p30V_125C     |
+
+The three in bold are committed (lib/hs33_tt_3p30V_25C.lib,
+lib/hs33_ss_3p00V_125C.lib, lib/hs33_ff_3p60V_m40C.lib: `make lib`, compared
+byte for byte by tests/test_libregen.tcl); the other twelve are built into
+build/lib_all/ by `make allcorners` and not committed. An unknown name, process,
+supply or temperature stops `make lib`, charlib.tcl and `hatsel::char` with one
+line naming what is allowed, before anything is written. Each file's `comment`
+and its `operating_conditions` group (named after the corner) state the model
+section, supply and temperature; `nom_voltage`/`nom_temperature` and
+`voltage_map` VDD/VSS follow the corner, pg_pins VDD/VSS on every cell.
 
 ## Netlists
 
