@@ -18,10 +18,14 @@ namespace eval hatsel {
     # A family: FUNC with DRIVES (empty: one cell without a drive suffix),
     # drawn by PROC, with PINS and a FUNCTION list {out expr ...}. A
     # sequential cell has an empty FUNCTION and SEQ, e.g. {clocked_on CLK
-    # next_state D q Q} (a positive-edge D flip-flop).
-    proc register {func drives proc pins function {seq {}}} {
+    # next_state D q Q} (a positive-edge D flip-flop). MODEL describes a
+    # sequential kind the characterizer does not know (function and seq
+    # empty, so charlib leaves it out with a warning) for the Verilog
+    # writer: {kind latch enable G data D q Q} or {kind icg clock CLK
+    # enable GATE gclk GCLK}.
+    proc register {func drives proc pins function {seq {}} {model {}}} {
         variable registry
-        dict set registry $func [dict create drives $drives proc $proc pins $pins function $function seq $seq]
+        dict set registry $func [dict create drives $drives proc $proc pins $pins function $function seq $seq model $model]
     }
 
     proc cellname_of {func drive} {

@@ -15,6 +15,7 @@ namespace eval hatsel::rules {
     variable table {
         act_w        {0.15 Act.a   drc.tech}
         act_s        {0.21 Act.b   drc.tech}
+        act_area     {0.122 Act.d  drc.tech.area}
         gat_l_n      {0.45 Gat.a3  drc.tech}
         gat_s        {0.18 Gat.b   drc.tech}
         gat_s_hv     {0.25 Gat.b1  manual}
