@@ -20,7 +20,7 @@ CELLS    := $(shell tclsh tcl/list_cells.tcl)
 TAP      := hs33_tap
 ARRAY_CELLS := $(filter-out $(TAP),$(CELLS))
 
-.PHONY: all cells views extract signoff drc lvs lib allcorners report flops-report test clean check-pdk
+.PHONY: all cells views extract signoff drc lvs guards lib allcorners report flops-report test clean check-pdk
 
 all: cells
 
@@ -37,25 +37,40 @@ extract: check-pdk
 views: check-pdk
 	HATSEL_RUN='foreach c [all_cells] { write_lef $$c; write_verilog $$c }; write_library_views' $(MAGIC) build.tcl
 
-# Sign-off GDS: every cell alone between taps, the abutment array, LVS tops
+# Sign-off GDS: every cell alone between taps, the abutment array, LVS tops.
+# Taps in the array as far apart as the template's tap policy allows (LU.a
+# is checked where it bites): SPACING_UM from checks/tap_policy.tcl. The
+# previous GDS are deleted first, so a failed mkarray leaves none to be read.
+TAP_EVERY = $(word 2,$(shell tclsh checks/tap_policy.tcl))
 $(B)/signoff/abut.gds: $(wildcard $(B)/gds/*.gds)
+	rm -f $(B)/signoff/alone.gds $(B)/signoff/abut.gds $(B)/signoff/lvs.gds
 	$(KLAYOUT) -r checks/mkarray.py -rd gds_dir=$(B)/gds -rd out=$(B)/signoff \
-	  -rd cells="$(ARRAY_CELLS)" -rd tap=$(TAP) -rd tap_every=30
+	  -rd cells="$(ARRAY_CELLS)" -rd tap=$(TAP) -rd tap_every=$(TAP_EVERY)
+	test -f $(B)/signoff/alone.gds && test -f $(B)/signoff/abut.gds && test -f $(B)/signoff/lvs.gds
 
-# One kit DRC run per array GDS (KLayout start-up dominates), both at once
+# One kit DRC run per array GDS (KLayout start-up dominates), both at once.
+# The report must come from this run (drc.start), every rule table must have
+# finished and each run_drc.py's exit status is checked (checks/drc_report.py).
+DRC_MP ?= $(NPROC)
 drc: $(B)/signoff/abut.gds
-	rm -rf $(B)/signoff/drc_alone $(B)/signoff/drc_abut
-	$(PY) $(KIT_DRC) --path=$(B)/signoff/alone.gds --topcell=hs33_alone --run_dir=$(B)/signoff/drc_alone --no_density > $(B)/signoff/drc_alone.log 2>&1 & \
-	$(PY) $(KIT_DRC) --path=$(B)/signoff/abut.gds --topcell=hs33_abut --run_dir=$(B)/signoff/drc_abut --no_density > $(B)/signoff/drc_abut.log 2>&1; \
-	wait
-	python3 checks/drc_report.py $(B)/signoff/drc_alone $(B)/signoff/drc_abut
+	rm -rf $(B)/signoff/drc_alone $(B)/signoff/drc_abut $(B)/signoff/drc_alone.status $(B)/signoff/drc_abut.status
+	touch $(B)/signoff/drc.start
+	{ $(PY) $(KIT_DRC) --path=$(B)/signoff/alone.gds --topcell=hs33_alone --run_dir=$(B)/signoff/drc_alone --no_density --mp=$(DRC_MP) > $(B)/signoff/drc_alone.log 2>&1; \
+	  echo $$? > $(B)/signoff/drc_alone.status; } & \
+	$(PY) $(KIT_DRC) --path=$(B)/signoff/abut.gds --topcell=hs33_abut --run_dir=$(B)/signoff/drc_abut --no_density --mp=$(DRC_MP) > $(B)/signoff/drc_abut.log 2>&1; \
+	echo $$? > $(B)/signoff/drc_abut.status; wait
+	python3 checks/drc_report.py --since $(B)/signoff/drc.start \
+	  --status "$$(cat $(B)/signoff/drc_alone.status 2>/dev/null)" --status "$$(cat $(B)/signoff/drc_abut.status 2>/dev/null)" \
+	  $(B)/signoff/drc_alone $(B)/signoff/drc_abut
 
-# Kit LVS (deep) on every cell, placed between taps, against its CDL
+# Kit LVS (deep) on every cell, placed between taps, against its CDL. The
+# previous logs are deleted first; a log's last line is match, netlists
+# differ or ERROR (checks/lvs_cell.sh).
 lvs: $(B)/signoff/abut.gds
-	mkdir -p $(B)/signoff/lvs
+	rm -rf $(B)/signoff/lvs; mkdir -p $(B)/signoff/lvs
 	printf '%s\n' $(CELLS) | xargs -P $(NPROC) -I{} sh checks/lvs_cell.sh {} $(B)/signoff
-	@fail=0; for c in $(CELLS); do tail -1 $(B)/signoff/lvs/$$c.log; \
-	  tail -1 $(B)/signoff/lvs/$$c.log | grep -q ": match" || fail=1; done; exit $$fail
+	@fail=0; for c in $(CELLS); do l=$$(tail -n 1 $(B)/signoff/lvs/$$c.log 2>/dev/null); echo "$${l:-LVS $$c: ERROR no log}"; \
+	  case "$$l" in *": match"*) ;; *) fail=1;; esac; done; exit $$fail
 
 signoff: drc lvs
 
@@ -81,6 +96,11 @@ report: check-pdk
 
 test:
 	tclsh tests/run.tcl
+
+# docs/guards.md: every damaged copy and broken pipeline and whether its check
+# caught it (make test writes the same table to build/guards/guards.md only)
+guards: check-pdk
+	tclsh checks/mutate.tcl docs/guards.md
 
 clean:
 	rm -rf $(B)

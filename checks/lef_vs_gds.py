@@ -3,19 +3,26 @@
 # (Metal1 text 8/25) of the same name; the macro SIZE must equal the cell
 # boundary (189/4).
 #   klayout -zz -r checks/lef_vs_gds.py -rd lef=lef/hs33.lef -rd gds_dir=build/gds
-# Prints "PASS lefgds_<cell>" or "FAIL lefgds_<cell>: why" per macro.
+# Prints "PASS lefgds_<cell>" or "FAIL lefgds_<cell>: why" per macro; a
+# macro that cannot be checked (no GDS, no top cell of its name, an
+# unreadable file) FAILs that macro and the others are still checked. Ends
+# with "lefgds: N macros, N pass"; raises (non-zero exit) on any FAIL.
 import pya, os, re
 
 text = open(lef).read()  # noqa: F821
-for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1\s*$", text, re.S | re.M):
-    name, body = m.group(1), m.group(2)
+macros = list(re.finditer(r"^MACRO (\S+)\n(.*?)^END \1\s*$", text, re.S | re.M))
+npass = 0
+
+
+def check(name, body):
     path = os.path.join(gds_dir, name + ".gds")  # noqa: F821
     if not os.path.exists(path):
-        print("FAIL lefgds_%s: no GDS %s" % (name, path))
-        continue
+        return ["no GDS %s" % path]
     ly = pya.Layout()
     ly.read(path)
     cell = ly.cell(name)
+    if cell is None:
+        return ["%s has no cell named %s" % (path, name)]
     dbu = ly.dbu
     why = []
     m1 = pya.Region(cell.begin_shapes_rec(ly.layer(8, 0))).merged()
@@ -47,4 +54,22 @@ for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1\s*$", text, re.S | re.M):
             shape = m1.interacting(box)
             if not any(not shape.interacting(pya.Region(pya.Box(p, p).enlarged(1, 1))).is_empty() for p in labels[pin]):
                 why.append("pin %s rect %s not on the shape labelled %s" % (pin, r, pin))
-    print(("FAIL lefgds_%s: %s" % (name, "; ".join(why))) if why else "PASS lefgds_%s" % name)
+    return why
+
+
+for m in macros:
+    name = m.group(1)
+    try:
+        why = check(name, m.group(2))
+    except Exception as e:  # a crash on one macro fails it, not the rest
+        why = ["check crashed: %s" % str(e).splitlines()[0][:120]]
+    if why:
+        print("FAIL lefgds_%s: %s" % (name, "; ".join(why)))
+    else:
+        npass += 1
+        print("PASS lefgds_%s" % name)
+print("lefgds: %d macros, %d pass" % (len(macros), npass))
+if not macros:
+    print("FAIL lefgds: no MACRO in %s" % lef)  # noqa: F821
+if npass != len(macros) or not macros:
+    raise SystemExit(1)

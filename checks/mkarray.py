@@ -6,7 +6,11 @@
 #   abut.gds   top "hs33_abut": for each cell A a row A B A' B' ... over every
 #              other cell B (A', B' mirrored about y), rows mirrored about x in
 #              pairs so rails and wells are shared; taps inserted so no point
-#              is farther than tap_every um from a tap.
+#              logic cells between two taps span at most tap_every um. Make
+#              passes the template's own maximum tap spacing
+#              (checks/tap_policy.tcl: 81 sites), so the widest gaps of the
+#              array sit at the limit LU.a / LU.b are checked against; the
+#              largest gap built is printed.
 import pya, os
 
 gds_dir = gds_dir  # noqa: F821  (given with -rd)
@@ -28,7 +32,11 @@ def width(layout, cell):
     b = cell.bbox_per_layer(li)
     return b.width(), b.height()
 
+gaps = [0]
+
+
 def build(kind):
+    gaps[:] = [0]
     ly = pya.Layout()
     ly.dbu = 0.001
     lib = load_lib(ly)
@@ -53,12 +61,16 @@ def build(kind):
         since = 0
         for name, m in seq:
             w, _ = width(ly, lib[name])
+            if w > every * 1000:
+                raise SystemExit("mkarray: %s (%.2f um) is wider than tap_every %.2f um" % (name, w / 1000.0, every))
             if since + w > every * 1000:
+                gaps.append(since)
                 x += place(tap_name, x, y, False, flip)
                 since = 0
             place(name, x, y, m, flip)
             x += w
             since += w
+        gaps.append(since)
         x += place(tap_name, x, y, False, flip)
     if kind == "alone":
         # each cell between two taps, with a one-tap-wide gap of nothing beside:
@@ -84,7 +96,8 @@ def build(kind):
     tmp = os.path.join(out, ".tmp." + kind + ".gds")  # noqa: F821
     ly.write(tmp)
     os.replace(tmp, path)
-    print("mkarray: wrote %s (%s)" % (path, top.name))
+    print("mkarray: wrote %s (%s), largest tap-to-tap gap %.2f um (tap_every %.2f um)"
+          % (path, top.name, max(gaps) / 1000.0, every))
 
 def build_lvs():
     # one top per cell: tap + cell + tap, so the cell's well and substrate are

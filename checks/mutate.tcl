@@ -3,7 +3,11 @@
 # catch it run on the copy, and each (damage, check) prints
 #   PASS guard_<damage>_<check>   the check caught it
 #   FAIL guard_<damage>_<check>   the damaged copy passed the check
-# docs/guards.md gets the table with times.   tclsh checks/mutate.tcl
+# "Caught" means the check's tool ran to the end and reported the damage: a
+# tool that crashed or found no input is not a catch (FAIL).
+# The table with times goes to OUT (default build/guards/guards.md; `make
+# guards` writes docs/guards.md).   tclsh checks/mutate.tcl ?OUT?
+set out_md [expr {[llength $argv] ? [lindex $argv 0] : "build/guards/guards.md"}]
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
@@ -12,6 +16,7 @@ set M "magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/mag
 set PY /opt/eda/bin/python
 set KDRC $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 set rows {}
+set DRC_MP [expr {[info exists ::env(DRC_MP)] ? $::env(DRC_MP) : [exec nproc]}]
 
 proc sh {cmd} { catch {exec sh -c $cmd 2>@1} out; return $out }
 
@@ -24,21 +29,33 @@ proc magic_copy {dir cmd name mutation} {
     set out [sh "$M"]
     unset ::env(HATSEL_BUILD) ::env(HATSEL_RUN)
     if {![file exists $dir/gds/$name.gds]} { error "mutate: building $name in $dir failed: $out" }
+    # the damaged copy's own extraction: without it the benches would read nothing
+    if {![file exists $dir/ext/$name.spice]} { error "mutate: no extraction $dir/ext/$name.spice of the damaged $name: $out" }
     file copy -force build/gds/hs33_tap.gds $dir/gds/hs33_tap.gds
 }
-# Kit LVS of the copy (between taps, against the true CDL): caught if it differs.
+# Kit LVS of the copy (between taps, against the true CDL): caught only if
+# run_lvs.py ran to the end and reported a mismatch ("netlists differ"); an
+# ERROR (crash, no layout) is not a catch.
 proc lvs_catches {dir name} {
+    file delete -force $dir/signoff
     file mkdir $dir/signoff/lvs
-    sh "klayout -zz -r checks/mkarray.py -rd gds_dir=$dir/gds -rd out=$dir/signoff -rd cells=$name -rd tap=hs33_tap -rd tap_every=30 -rd kinds=lvs"
+    set every [lindex [sh "tclsh checks/tap_policy.tcl"] 1]
+    sh "klayout -zz -r checks/mkarray.py -rd gds_dir=$dir/gds -rd out=$dir/signoff -rd cells=$name -rd tap=hs33_tap -rd tap_every=$every -rd kinds=lvs"
     sh "sh checks/lvs_cell.sh $name $dir/signoff"
-    set l [lindex [split [string trim [sh "tail -1 $dir/signoff/lvs/$name.log"]] \n] end]
-    return [list [expr {![string match "*: match*" $l]}] $l]
+    set l [lindex [split [string trim [sh "tail -n 1 $dir/signoff/lvs/$name.log"]] \n] end]
+    return [list [string match "*: netlists differ*" $l] $l]
 }
-# Truth table after extraction of the copy: caught if any state fails.
-proc function_catches {dir name} {
-    set out [sh "tclsh tests/test_function.tcl $dir/ext $name"]
-    set f [regexp -all -line {^FAIL} $out]
-    return [list [expr {$f > 0}] "[regexp -all -line {^PASS} $out] corners pass, $f fail"]
+# Truth table after extraction of the copy: caught only by a state that was
+# simulated and came out wrong ("... -> Y=3.300 V (want 0)"); a missing
+# netlist or an ngspice that gave no results is not a catch.
+proc function_catches {dir name {script tests/test_function.tcl}} {
+    set out [sh "tclsh $script $dir/ext $name"]
+    set real [regexp -all -line {^FAIL function_\S+: .* -> \w+=[-0-9.]+ V \(want [01]\)} $out]
+    set np [regexp -all -line {^PASS} $out]
+    set err [regexp -all -line {^FAIL function_\S+: (no extracted netlist|\d+ of \d+ results)} $out]
+    set why "$np corners pass, $real fail in a simulated state"
+    if {$err || $real + $np == 0} { append why ", NOT RUN: [string range [string trim $out] 0 100]" }
+    return [list [expr {$real > 0 && !$err}] $why]
 }
 proc record {damage cell check t res} {
     lassign $res caught why
@@ -51,8 +68,9 @@ proc record {damage cell check t res} {
 set t [clock milliseconds]
 set d build/mutate/spacing
 magic_copy $d "set hatsel::rules::table \[dict replace \$hatsel::rules::table m1_s \[list \[expr {\[hatsel::rules::get m1_s\] - 0.005}\] M1.b damaged\]\]; cell inv -drive 2" hs33_inv_2 {}
-sh "$PY $KDRC --path=$d/gds/hs33_inv_2.gds --topcell=hs33_inv_2 --run_dir=$d/drc --no_density"
-set rep [sh "python3 checks/drc_report.py $d/drc"]
+set stamp [file join [file dirname $d] spacing.start]; close [open $stamp w]
+set st [expr {[catch {exec $PY $KDRC --path=$d/gds/hs33_inv_2.gds --topcell=hs33_inv_2 --run_dir=$d/drc --no_density --mp=$DRC_MP >& $d/drc.log} e opts] ? [lindex [dict get $opts -errorcode] end] : 0}]
+set rep [sh "python3 checks/drc_report.py --since $stamp --status $st $d/drc"]
 set m1b [lindex [regexp -inline -line {^DRC M1.b .*$} $rep] 0]
 record spacing_m1b hs33_inv_2 drc $t [list [expr {$m1b ne ""}] [expr {$m1b ne "" ? [string range [regsub -all {\s+} $m1b " "] 0 60] : "no M1.b marker"}]]
 
@@ -114,12 +132,19 @@ record lef_pin_moved hs33_inv_1 lef_vs_gds $t [list [regexp -line {^FAIL lefgds_
 foreach f [lsort [glob -nocomplain checks/mutate_*.tcl]] { source $f }
 
 # the report
-set fh [open docs/guards.md.tmp w]
-puts $fh "# Damaged copies (regenerated by checks/mutate.tcl)\n"
+file mkdir [file dirname $out_md]
+set commit [string trim [sh "git rev-parse --short HEAD"]]
+set fh [open $out_md.tmp w]
+puts $fh "# Damaged copies and broken pipelines (written by `make guards`, checks/mutate.tcl, at commit $commit)\n"
 puts $fh "Each damage is made in a copy under build/mutate/, never in the sources;"
-puts $fh "the check must catch it. Times are wall-clock on the machine that ran it.\n"
+puts $fh "the check must catch it. \"Caught\" means the check's tool ran to the end"
+puts $fh "and reported the damage. The pipeline guards (checks/mutate_pipeline.tcl)"
+puts $fh "break a check's own pipeline (no report folder, a crashing tool, a stale"
+puts $fh "log or report, a missing extraction) and require that the check FAILs"
+puts $fh "instead of passing. Times are wall-clock on the machine that ran it.\n"
 puts $fh "| damage | cell | check | result | time (s) | what the check said |"
 puts $fh "|---|---|---|---|---|---|"
 foreach r $rows { puts $fh "| [join [lmap x $r {string map {| /} $x}] { | }] |" }
 close $fh
-file rename -force docs/guards.md.tmp docs/guards.md
+file rename -force $out_md.tmp $out_md
+puts "mutate: wrote $out_md"

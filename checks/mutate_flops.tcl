@@ -1,10 +1,22 @@
 # Damaged copies of hs33_dff17 (sourced by checks/mutate.tcl): each made in
 # the layout copy by the generator plus a Magic edit, then caught by LVS
 # and by the flop benches on the copy's own extraction (tt).
+# Caught only by a FAIL the bench reached by simulating (function: samples
+# wrong; float: a node named in a state; transp: the bench's own verdict),
+# never by a bench error ("error: ...", ngspice that did not finish, no
+# netlist) or a missing verdict line.
 proc flops_catches {dir check} {
-    set out [sh "tclsh bench/flops/run.tcl hs33_dff17 $dir/ext/hs33_dff17.spice tt $check"]
+    set net $dir/ext/hs33_dff17.spice
+    if {![file exists $net]} { return [list 0 "NOT RUN: no extraction $net"] }
+    set out [sh "tclsh bench/flops/run.tcl hs33_dff17 $net tt $check"]
     set l [lindex [regexp -inline -line "^(PASS|FAIL) hs33_dff17_$check.*\$" $out] 0]
-    return [list [string match FAIL* $l] [string range $l 0 110]]
+    set real [expr {[string match FAIL* $l] && ![regexp {error:|did not finish|no result} $l]}]
+    switch -- $check {
+        function { set real [expr {$real && [string match "*samples wrong*" $l]}] }
+        float    { set real [expr {$real && [string match "*CLK=*" $l]}] }
+    }
+    if {$l eq ""} { set l "NOT RUN: no verdict line: [string range [string trim $out] 0 100]" }
+    return [list $real [string range $l 0 110]]
 }
 # swap two labels in the cell being edited (Magic): findlabel puts the box
 # on the label, which select area then picks up

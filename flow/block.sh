@@ -131,10 +131,13 @@ if [ -s "$RES/6_final.gds" ]; then
   }
   check route_drc route_drc
   kit_drc() {
-    rm -rf "$BLOCK_DIR/drc"
+    rm -rf "$BLOCK_DIR/drc"; touch "$BLOCK_DIR/drc.start"
     $PY "$KIT/drc/run_drc.py" --path="$RES/6_final.gds" --topcell=shiftreg --run_dir="$BLOCK_DIR/drc" --no_density
-    python3 checks/drc_report.py "$BLOCK_DIR/drc" && echo "PASS kit_drc: run_drc.py --no_density, 0 violations" \
-      || { echo "FAIL kit_drc: $(python3 checks/drc_report.py "$BLOCK_DIR/drc" | tail -1)"; return 1; }
+    local st=$? out
+    # a fresh report from this run, every rule table finished, the tool's status
+    out=$(python3 checks/drc_report.py --since "$BLOCK_DIR/drc.start" --status $st "$BLOCK_DIR/drc") \
+      && echo "PASS kit_drc: run_drc.py --no_density, every rule table run, 0 violations" \
+      || { echo "$out" | grep "^DRC\|^FAIL" | sed 's/^FAIL /  /'; echo "FAIL kit_drc: $(echo "$out" | tail -n 1)"; return 1; }
   }
   check kit_drc kit_drc
   kit_lvs() {
@@ -163,10 +166,13 @@ fi
 # pass; a copy with one pin moved off its shape must be caught
 lef_pins() {
   klayout -zz -r checks/lef_vs_gds.py -rd lef="$SC_LEF" -rd gds_dir=build/gds > "$BLOCK_DIR/lef_pins.txt" 2>&1
-  local np nf; np=$(grep -c "^PASS" "$BLOCK_DIR/lef_pins.txt"); nf=$(grep -c "^FAIL" "$BLOCK_DIR/lef_pins.txt")
+  local st=$? np nf nm
+  np=$(grep -c "^PASS" "$BLOCK_DIR/lef_pins.txt"); nf=$(grep -c "^FAIL" "$BLOCK_DIR/lef_pins.txt")
+  nm=$(grep -c "^MACRO " "$SC_LEF")
   sed -n 's/^FAIL /  /p' "$BLOCK_DIR/lef_pins.txt"
-  if [ "$np" -gt 0 ] && [ "$nf" = 0 ]; then echo "PASS lef_pins: $np macros, every LEF pin on its labelled Metal1 shape"
-  else echo "FAIL lef_pins: $nf of $((np + nf)) macros fail the LEF-vs-GDS pin check"; return 1; fi
+  # every MACRO of the LEF must have passed (a crash part-way leaves some unchecked)
+  if [ $st = 0 ] && [ "$nm" -gt 0 ] && [ "$np" = "$nm" ] && [ "$nf" = 0 ]; then echo "PASS lef_pins: $np of $nm macros, every LEF pin on its labelled Metal1 shape"
+  else echo "FAIL lef_pins: $np of $nm macros pass, $nf fail (status $st)"; return 1; fi
 }
 check lef_pins lef_pins
 if [ "$DAMAGED" != 1 ]; then

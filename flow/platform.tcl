@@ -8,7 +8,7 @@
 #   config.mk      library assignments replaced (list below), HATSEL's added
 #   make_tracks.tcl  Metal1/Metal2 tracks of docs/template.md
 #   pdn.tcl        followpins at our rail width (0.30)
-#   tapcell.tcl    hs33_tap at -distance 19.43 (docs/template.md)
+#   tapcell.tcl    hs33_tap at the template's -distance (hatsel::tpl::tap_policy)
 #   cells_latch.v, cells_clkgate.v  no kit cell (the library has no latch/ICG)
 #   sg13g2.lyt     absolute path to the layer map
 #   the kit's sg13g2_stdcell views are deleted from the copy, so nothing can
@@ -103,8 +103,13 @@ spit $dst.tmp/pdn.tcl $t
 # with a tie whatever the filler there: a row ending in the first hs33_fill_1
 # (floating n+ strips) put n+ within 1.0 um of the nBuLay the kit's DRC
 # derives from the wide NWell of two mirrored rows (NBL.e).
+# The distance is the template's own (LU.a/LU.b over two, tcl/template.tcl).
+if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
+source [file join $root tcl hatsel.tcl]
+hatsel::tpl::derive
+set tapd [lindex [hatsel::tpl::tap_policy] 1]
 set t [slurp $dst.tmp/tapcell.tcl]
-set t [subst1 tapcell $t "cut_rows" "cut_rows\ntapcell -tapcell_master \$::env(TAP_CELL_NAME) -endcap_master \$::env(TAP_CELL_NAME) -distance 19.43"]
+set t [subst1 tapcell $t "cut_rows" "cut_rows\ntapcell -tapcell_master \$::env(TAP_CELL_NAME) -endcap_master \$::env(TAP_CELL_NAME) -distance $tapd"]
 spit $dst.tmp/tapcell.tcl $t
 
 # ---- latch and clock-gate maps: the library has neither a latch nor an ICG

@@ -6,7 +6,13 @@ read_liberty $::env(LIB)
 read_verilog $r/6_final.v
 link_design shiftreg
 read_sdc $r/6_final.sdc
-if {[file exists $r/6_final.spef]} { read_spef $r/6_final.spef }
+# no SPEF, no verdict: timing without parasitics is not the routed block's
+if {![file exists $r/6_final.spef]} {
+    puts "Error: no SPEF $r/6_final.spef: parasitics not read"
+    puts "FAIL sta_$::env(CORNER): no SPEF $r/6_final.spef (the routed block's parasitics)"
+    exit 1
+}
+read_spef $r/6_final.spef
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
 set period [get_property [get_clocks CLK] period]

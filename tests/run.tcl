@@ -13,7 +13,9 @@ set t_all [clock milliseconds]
 proc elapsed {t} { format %.1f [expr {([clock milliseconds] - $t) / 1000.0}] }
 
 # Run a shell command, stream its PASS/FAIL lines, count them; a command that
-# exits non-zero without any FAIL line counts as one failure named NAME.
+# exits non-zero without any FAIL line, or that prints no PASS/FAIL line at
+# all, counts as one failure named NAME (a step that checked nothing is not
+# a pass).
 proc run {name cmd} {
     set t [clock milliseconds]
     puts "== $name ([clock format [clock seconds] -format %H:%M:%S])"
@@ -35,11 +37,31 @@ proc run {name cmd} {
         puts [join [lrange [split [string trim $txt] \n] end-8 end] \n]
     }
     if {!$rc && !$np && !$nf} {
-        incr ::pass
-        puts "  PASS $name"
+        incr ::fail
+        puts "  FAIL $name: printed no PASS/FAIL line (exit 0), see $log"
     }
     lappend ::stages [list $name [elapsed $t]]
     flush stdout
+}
+
+# tclsh tests/run.tcl -selftest: the runner's own guard (checks/mutate_pipeline.tcl)
+if {[lindex $argv 0] eq "-selftest"} {
+    set want {silent {0 1} crash {1 1} missing {0 1} good {1 0}}
+    set bad {}
+    foreach {name cmd} {
+        silent  {true}
+        crash   {echo "PASS selftest_before_crash"; exit 3}
+        missing {sh tests/no_such_test.sh}
+        good    {echo "PASS selftest_good"}
+    } {
+        set p0 $::pass; set f0 $::fail
+        run selftest_$name $cmd
+        set got [list [expr {$::pass - $p0}] [expr {$::fail - $f0}]]
+        if {$got ne [dict get $want $name]} { lappend bad "$name counted $got (pass fail), want [dict get $want $name]" }
+    }
+    if {[llength $bad]} { puts "FAIL runner_selftest: [join $bad {; }]"; exit 1 }
+    puts "PASS runner_selftest (a silent step, a crash after a PASS and a missing script each count as a FAIL)"
+    exit 0
 }
 
 set steps {
@@ -61,9 +83,8 @@ set steps {
     guards     {tclsh checks/mutate.tcl}
     block      {make -s block}
 }
-foreach f {test_char.tcl test_seq.tcl test_flops_circuit.tcl} {
-    if {[file exists tests/$f]} { lappend steps [file rootname $f] "tclsh tests/$f" }
-}
+# a missing test script is a FAIL (tclsh cannot open it), never a silent skip
+foreach f {test_char.tcl test_seq.tcl test_flops_circuit.tcl} { lappend steps [file rootname $f] "tclsh tests/$f" }
 foreach {name cmd} $steps { run $name $cmd }
 
 puts "\nstage times (s):"
