@@ -1,30 +1,93 @@
-# The Verilog models' specify paths are the Liberty arcs: for every cell the
-# set of (input -> output) pairs of verilog/<cell>.v equals the set of
-# (related_pin -> pin) timing arcs of lib/hs33_tt.lib (setup/hold checks and
-# clock -> Q edges included).
+# Timing arcs from three sources must agree, for every cell of the registry:
+#   Verilog   the specify paths of verilog/<cell>.v (setup/hold included);
+#   Liberty   the (related_pin -> pin) timing groups of lib/hs33_tt.lib and
+#             their timing_sense;
+#   function  derived here from the cell's logic, not from either writer:
+#             for a combinational output every input whose flip changes the
+#             output in some input state (truth-table sensitivity), with its
+#             unateness (positive: a rising input never makes the output
+#             fall; negative: the reverse; non_unate: both happen); for a
+#             flip-flop clocked_on -> q, and clocked_on -> each input of
+#             next_state (the setup/hold constraints).
+# Liberty senses are merged per pin pair (a non-unate input written as
+# when-conditioned positive and negative arcs merges to non_unate).
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 source tcl/hatsel.tcl
-set lib lib/hs33_tt.lib
+set lib [expr {[llength $argv] ? [lindex $argv 0] : "lib/hs33_tt.lib"}]
+
+proc evalfn {e vals} {
+    set x [string map {! "!" & "&&" | "||"} $e]
+    dict for {k v} $vals { set x [regsub -all "\\m$k\\M" $x $v] }
+    return [expr "($x) ? 1 : 0"]
+}
+proc vars {e} { lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $e] }
+# arcs of a cell from its function: dict "in->out" -> sense
+proc function_arcs {func} {
+    set e [dict get $hatsel::registry $func]
+    set arcs [dict create]
+    set seq [dict get $e seq]
+    if {$seq ne ""} {
+        set ck [dict get $seq clocked_on]
+        dict set arcs "$ck->[dict get $seq q]" edge
+        foreach v [vars [dict get $seq next_state]] { dict set arcs "$ck->$v" constraint }
+        return $arcs
+    }
+    foreach {o fx} [dict get $e function] {
+        set ins [vars $fx]
+        if {![llength $ins]} continue
+        foreach i $ins {
+            set rise 0; set fall 0
+            set others [lsearch -all -inline -not -exact $ins $i]
+            for {set k 0} {$k < (1 << [llength $others])} {incr k} {
+                set vals {}
+                set b 0
+                foreach p $others { dict set vals $p [expr {($k >> $b) & 1}]; incr b }
+                set y0 [evalfn $fx [dict merge $vals [list $i 0]]]
+                set y1 [evalfn $fx [dict merge $vals [list $i 1]]]
+                if {$y1 > $y0} { set rise 1 } elseif {$y1 < $y0} { set fall 1 }
+            }
+            if {!$rise && !$fall} continue
+            dict set arcs "$i->$o" [expr {$rise && $fall ? "non_unate" : ($rise ? "positive_unate" : "negative_unate")}]
+        }
+    }
+    return $arcs
+}
+
+set nfail 0
 foreach cell [hatsel::all_cells] {
+    lassign [hatsel::parse_name $cell] func
+    set fa [function_arcs $func]
     set fh [open verilog/$cell.v]; set v [read $fh]; close $fh
     set va {}
     foreach {- i o} [regexp -all -inline {\((?:posedge )?(\w+) =>\s*\(?(\w+)} $v] { lappend va "$i->$o" }
     foreach {- d c} [regexp -all -inline {\$setup\((\w+), posedge (\w+)} $v] { lappend va "$c->$d" }
     foreach {- c d} [regexp -all -inline {\$hold\(posedge (\w+), (\w+)} $v] { lappend va "$c->$d" }
-    set la {}
     set body [hatsel::lib::cell $lib $cell]
-    if {$body eq ""} { puts "FAIL arcs_$cell: not in $lib"; continue }
+    if {$body eq ""} { puts "FAIL arcs_$cell: not in $lib"; incr nfail; continue }
+    set ls [dict create]
     foreach it $body {
         if {[lindex $it 0] ne "group" || [lindex $it 1] ne "pin"} continue
         set pin [lindex $it 2 0]
         foreach tg [hatsel::lib::groups [lindex $it 3] timing] {
-            lappend la "[hatsel::lib::attr $tg related_pin]->$pin"
+            set k "[hatsel::lib::attr $tg related_pin]->$pin"
+            set ty [hatsel::lib::attr $tg timing_type]
+            set s [hatsel::lib::attr $tg timing_sense]
+            if {[string match *edge* $ty]} { set s edge } elseif {[regexp {setup|hold} $ty]} { set s constraint }
+            if {[dict exists $ls $k] && [dict get $ls $k] ne $s} { set s non_unate }
+            dict set ls $k $s
         }
     }
-    set va [lsort -unique $va]; set la [lsort -unique $la]
-    if {$va eq $la} { puts "PASS arcs_$cell ([expr {[llength $la] ? [join $la {, }] : {no arcs}}])" } else {
-        puts "FAIL arcs_$cell: Verilog {$va} Liberty {$la}"
+    set va [lsort -unique $va]; set la [lsort [dict keys $ls]]; set fk [lsort [dict keys $fa]]
+    set why {}
+    if {$va ne $fk} { lappend why "Verilog {$va}, function {$fk}" }
+    if {$la ne $fk} { lappend why "Liberty {$la}, function {$fk}" }
+    dict for {k s} $fa {
+        if {[dict exists $ls $k] && [dict get $ls $k] ne $s} { lappend why "$k sense: Liberty [dict get $ls $k], function $s" }
+    }
+    if {[llength $why]} { puts "FAIL arcs_$cell: [join $why {; }]"; incr nfail } else {
+        puts "PASS arcs_$cell ([expr {[dict size $fa] ? [join [lmap {k s} $fa {string cat $k " " $s}] {, }] : {no arcs}}])"
     }
 }
+exit [expr {$nfail ? 1 : 0}]

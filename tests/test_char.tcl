@@ -1,207 +1,249 @@
 # Characterization checks: tclsh tests/test_char.tcl
 # Prints "PASS name" / "FAIL name: why"; exits non-zero on any FAIL.
 # Checks lib/hs33_<corner>.lib for the corners in $CORNERS (default "tt ss");
-# HATSEL_LIB_DIR overrides the folder. Netlists for the re-simulation follow
-# HATSEL_CHAR_NETLIST as the library build does (default: build/ext).
+# HATSEL_LIB_DIR overrides the folder. For each corner:
+#   - OpenSTA reads it with no warning; liberty-parser (PyPI) parses it;
+#   - chain_delay: the arrival OpenSTA computes through a chain of our cells
+#     (tests/cases/char_chain.v) equals the chain simulated whole, within 10 %;
+#   - every arc of every combinational cell (every output, input and
+#     when-condition; an arc without a when at every side-input state that
+#     sensitizes it) re-simulated at the table's corner point (largest slew,
+#     largest load) and at an interior point (half-way between indices 3
+#     and 4): delay and output slew, rise and fall, against the Liberty's
+#     tables within 10 % (an arc with no when stands for several states: its
+#     value must lie within 10 % of the range the states give);
+#   - each input's rise/fall capacitance against the input charge of the
+#     interior-point edges over VDD, within 10 %;
+#   - leakage per input state (the when-groups) and the cell's mean, within
+#     10 % (or 1e-7 nW, ten units of the Liberty's last digit), from a DC
+#     operating point per state with its own supply.
+# The bench (tests/resim.tcl) shares no code with the characterizer: one
+# ngspice process per cell and corner, every point a separate instance of
+# the extracted cell with its own ramp source and load in one transient.
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
-set ::env(PDK) ihp-sg13g2
-source tcl/char.tcl
-
+source tests/resim.tcl
 set libdir [expr {[info exists ::env(HATSEL_LIB_DIR)] ? $::env(HATSEL_LIB_DIR) : "lib"}]
 set corners [expr {[info exists ::env(CORNERS)] ? $::env(CORNERS) : "tt ss"}]
-set work [file join [hatsel::builddir] test_char]
-file mkdir $work
+resim::setup test_char
+set work $resim::work
+set tol 0.10
 set ::nfail 0
 proc pass {n {why ""}} { puts "PASS $n[expr {$why ne "" ? " ($why)" : ""}]" }
 proc fail {n why} { incr ::nfail; puts "FAIL $n: $why" }
-proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
-proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
-
-# run OpenSTA on SCRIPT text, return combined output (and exit status)
+proc spit {f t} { resim::spit $f $t }
 proc sta_run {name script} {
     set f [file join $::work $name.tcl]
     spit $f "$script\nexit\n"
     set rc [catch {exec sta -no_init -no_splash -exit $f 2>@1} out]
     return [list $rc $out]
 }
+proc pct {x} { format %.1f [expr {$x * 100}] }
 
-# cells with timing in a Liberty text: cell -> {related_pin out first}
-proc lib_cells {text} {
-    set out [dict create]
-    foreach {- c} [regexp -all -inline {\n  cell \((\w+)\)} $text] { dict set out $c "" }
-    return $out
-}
-
-foreach corner $corners {
-    set lib [file normalize [file join $libdir hs33_$corner.lib]]
-    if {![file readable $lib]} {
-        fail lib_exists_$corner "no $lib (make lib)"
-        continue
+# ---- the deck of one combinational cell ------------------------------------
+# Returns {deck items}: items describe each instance for the comparison.
+proc cell_deck {lib cell ci} {
+    set V [dict get $ci vdd]
+    set pins [resim::pins $lib $cell]
+    set ins {}; set outs {}
+    dict for {p g} $pins {
+        if {[hatsel::lib::attr $g direction] eq "input"} { lappend ins $p } elseif {[hatsel::lib::attr $g direction] eq "output"} { lappend outs $p }
     }
-    set text [slurp $lib]
-
-    # 1. OpenSTA reads it with no warning and no error
-    lassign [sta_run read_$corner "read_liberty $lib"] rc out
-    if {$rc || [regexp -nocase {warning|error} $out]} {
-        fail sta_read_$corner "[string trim $out]"
-    } else { pass sta_read_$corner }
-
-    # 2. liberty-parser (PyPI) parses it
-    set py {import sys
-from liberty.parser import parse_liberty
-lib = parse_liberty(open(sys.argv[1]).read())
-print(len(lib.get_groups("cell")))}
-    if {[catch {exec python3 -c $py $lib 2>@1} out]} {
-        fail liberty_parser_$corner [lindex [split [string trim $out] \n] end]
-    } else { pass liberty_parser_$corner "$out cells" }
-
-    # 3. a chain of our cells through OpenSTA: a numeric path delay > 0
-    set v [file normalize tests/cases/char_chain.v]
-    lassign [sta_run chain_$corner [join [list \
-        "read_liberty $lib" "read_verilog $v" "link_design char_chain" \
-        "create_clock -name vclk -period 100" \
-        "set_input_delay 0 -clock vclk \[all_inputs\]" \
-        "set_output_delay 0 -clock vclk \[all_outputs\]" \
-        "set_input_transition 0.1 \[all_inputs\]" "set_load 0.01 \[all_outputs\]" \
-        "report_checks -digits 5"] \n]] rc out
-    if {!$rc && [regexp {(-?[0-9.]+)\s+data arrival time} $out -> arr] && $arr > 0} {
-        pass chain_delay_$corner "a -> inv_1 -> inv_4 -> inv_1 -> y: $arr ns"
-    } else { fail chain_delay_$corner "no positive arrival time: [string range $out 0 600]" }
-
-    # 4. Liberty vs simulation between table indices, one arc per cell
-    set cells {}
-    foreach c [dict keys [lib_cells $text]] {
-        if {[catch {hatsel::char::cell_info $c} info]} { fail sim_${c}_$corner $info; continue }
-        if {[dict get $info kind] ne "logic"} { continue }
-        lappend cells $c
-    }
-    if {![llength $cells]} { fail sim_$corner "no cell with timing in $lib" }
-    foreach c $cells {
-        set info [hatsel::char::cell_info $c]
-        # arc 0, and every arc written with a when (non-unate pins)
-        set arcs [dict get $info arcs]
-        set pick {0}
-        set i 0
-        foreach a $arcs { if {$i > 0 && [dict get $a when] ne ""} { lappend pick $i }; incr i }
-        # half-way between table indices 3 and 4 (0-based) of both tables,
-        # where linear interpolation is least exact
-        set sl $hatsel::char::slews
-        set ld $hatsel::char::loads
-        set slew [expr {([lindex $sl 3] + [lindex $sl 4]) / 2.0}]
-        set load [expr {([lindex $ld 3] + [lindex $ld 4]) / 2.0 * [dict get $info dscale]}]
-        set vf [file join $work one_$c.v]
-        set ports {}
-        set decl {}
-        set conn {}
-        foreach p [concat [dict get $info inputs] [dict get $info outputs]] {
-            lappend ports [string tolower $p]
-            lappend decl "[expr {$p in [dict get $info inputs] ? "input" : "output"}] [string tolower $p];"
-            lappend conn ".$p\([string tolower $p]\)"
-        }
-        spit $vf "module one ([join $ports {, }]);\n  [join $decl { }]\n  $c u1 ([join $conn {, }]);\nendmodule\n"
-        foreach ai $pick {
-            set arc [lindex $arcs $ai]
-            set in [dict get $arc in]
-            set o [dict get $arc out]
-            set name sim_${c}_${in}_$corner
-            if {[dict get $arc when] ne ""} { append name _[string map {& _ ! n} [dict get $arc when]] }
-            set cmds [list "read_liberty $lib" "read_verilog $vf" "link_design one"]
-            foreach p [dict get $info inputs] {
-                if {$p ne $in} { lappend cmds "set_case_analysis [dict get $arc state $p] \[get_ports [string tolower $p]\]" }
-            }
-            lappend cmds "set_input_transition $slew \[get_ports [string tolower $in]\]" \
-                "set_load $load \[get_ports [string tolower $o]\]" \
-                "report_dcalc -from u1/$in -to u1/$o -digits 6"
-            lassign [sta_run one_${c}_${ai}_$corner [join $cmds \n]] rc out
-            # OpenSTA lists one section per timing group ("Arc sense: ..."),
-            # in Liberty order; take the k-th one of this arc's sense, k
-            # counted among this pin pair's arcs of the same sense.
-            set k 0
-            for {set j 0} {$j < $ai} {incr j} {
-                set b [lindex $arcs $j]
-                if {[dict get $b in] eq $in && [dict get $b out] eq $o && [dict get $b sense] eq [dict get $arc sense]} { incr k }
-            }
-            set secs {}
-            foreach sec [lrange [split [string map {"Library: " "\x01"} $out] \x01] 1 end] {
-                if {[regexp "Arc sense: [dict get $arc sense]\n" $sec]} { lappend secs $sec }
-            }
-            set sta [dict create]
-            foreach blk [lrange [split [string map [list "\n$in " "\x01$in "] [lindex $secs $k]] \x01] 1 end] {
-                if {![regexp "^$in (\\^|v) -> $o (\\^|v)" $blk -> ie oe]} { continue }
-                set e [expr {$oe eq "^" ? "rise" : "fall"}]
-                if {[regexp {Delay = (-?[0-9.]+)} $blk -> d] && [regexp {\nSlew = (-?[0-9.]+)} $blk -> s]} {
-                    dict set sta $e [list $d $s]
+    set body ""; set ctl ""; set items {}; set k 0
+    set r [expr {1.0 / ([dict get $ci hi] - [dict get $ci lo])}]
+    set t0 0.2e-9; set wmax 0
+    foreach o $outs {
+        set fn [hatsel::lib::attr [dict get $pins $o] function]
+        foreach tg [hatsel::lib::groups [dict get $pins $o] timing] {
+            set in [hatsel::lib::attr $tg related_pin]
+            set sense [hatsel::lib::attr $tg timing_sense]
+            set w [hatsel::lib::attr $tg when]
+            set tabs [dict create]
+            foreach tn {cell_rise cell_fall rise_transition fall_transition} { dict set tabs $tn [resim::table $tg $tn] }
+            set side [lsearch -all -inline -not -exact $ins $in]
+            # the side-input states this group stands for
+            set sts {}
+            if {$w ne ""} { lappend sts [resim::when_state $w] } else {
+                foreach s [resim::states $side] {
+                    set y0 [resim::evalfn $fn [dict merge $s [list $in 0]]]
+                    set y1 [resim::evalfn $fn [dict merge $s [list $in 1]]]
+                    if {$y0 != $y1 && ($y1 > $y0) == ($sense eq "positive_unate")} { lappend sts $s }
                 }
             }
-            if {[dict size $sta] != 2} { fail $name "OpenSTA gave no rise and fall delay: [string range $out 0 400]"; continue }
-            if {[catch {hatsel::char::simulate_point $c $corner $ai $slew $load} sim]} {
-                fail $name $sim; continue
+            if {![llength $sts]} { error "$cell $in->$o: no side-input state sensitizes the arc" }
+            foreach pt [resim::points [dict get $tabs cell_rise]] {
+                lassign $pt tag slew load
+                set T [expr {$slew * $r * 1e-9}]
+                # window per edge: ramp plus a generous settling time
+                set W [expr {2 * $T + 4e-9 + 40e3 * $load * 1e-12}]
+                set wmax [expr {max($wmax, $W)}]
+                foreach s $sts {
+                    incr k
+                    set conn [dict create $in i$k $o o$k]
+                    foreach p $side { dict set conn $p [expr {[dict get $s $p] ? "vdd" : 0}] }
+                    foreach p $outs { if {$p ne $o} { dict set conn $p x${k}_$p } }
+                    append body [resim::inst d$k $cell $conn] \n "cl$k o$k 0 [resim::g [expr {$load * 1e-12}]]\n"
+                    lappend items [dict create k $k in $in out $o when $w state $s sense $sense tag $tag slew $slew load $load T $T tabs $tabs]
+                }
             }
-            set bad {}
-            set msg {}
-            foreach e {rise fall} {
-                lassign [dict get $sta $e] d s
-                set sd [dict get $sim $e delay]
-                set ss [dict get $sim $e tran]
-                set err [expr {abs($d - $sd) / max(abs($sd), 1e-6)}]
-                lappend msg [format "%s delay sim %.5f lib %.5f (%.1f %%), slew sim %.5f lib %.5f" $e $sd $d [expr {$err * 100}] $ss $s]
-                if {$err > 0.10} { lappend bad $e }
-            }
-            set what "$in->$o [dict get $arc sense] at [format %.3f $slew] ns, [format %.4f $load] pF: [join $msg {; }]"
-            if {[llength $bad]} { fail $name "$what -- beyond 10 %" } else { pass $name $what }
         }
     }
+    # edges: every input rises at t0 and falls at t1 = t0 + wmax
+    set t1 [expr {$t0 + $wmax}]; set tend [expr {$t1 + $wmax}]
+    set vh [resim::g [expr {$V * [dict get $ci in]}]]
+    set vo [resim::g [expr {$V * [dict get $ci out]}]]
+    set vlo [resim::g [expr {$V * [dict get $ci lo]}]]; set vhi [resim::g [expr {$V * [dict get $ci hi]}]]
+    foreach it $items {
+        set k [dict get $it k]; set T [dict get $it T]
+        append body [resim::pwl vi$k i$k $V $t0 $t1 $T]
+        set pos [expr {[dict get $it sense] eq "positive_unate"}]
+        foreach {e ie tstart tstop} [list 1 rise $t0 $t1 2 fall $t1 $tend] {
+            set oe [expr {($ie eq "rise") == $pos ? "rise" : "fall"}]
+            append ctl "meas tran d${e}_$k trig v(i$k) val=$vh $ie=1 targ v(o$k) val=$vo $oe=1 td=[resim::g $tstart]\n"
+            lassign [expr {$oe eq "rise" ? [list $vlo $vhi] : [list $vhi $vlo]}] a b
+            append ctl "meas tran s${e}_$k trig v(o$k) val=$a $oe=1 td=[resim::g $tstart] targ v(o$k) val=$b $oe=1 td=[resim::g $tstart]\n"
+            append ctl "meas tran q${e}_$k integ i(vi$k) from=[resim::g $tstart] to=[resim::g $tstop]\n"
+            append ctl "meas tran e${e}_$k find v(o$k) at=[resim::g [expr {$tstop - 1e-12}]]\n"
+        }
+    }
+    # leakage: one instance per input state, each on a supply of its own
+    set leak {}
+    foreach s [resim::states $ins] {
+        incr k
+        set conn [dict create VDD vl$k]
+        foreach p $ins { dict set conn $p [expr {[dict get $s $p] ? "vdd" : 0}] }
+        foreach p $outs { dict set conn $p x${k}_$p }
+        append body "vsl$k vl$k 0 [resim::g $V]\n" [resim::inst d$k $cell $conn] \n
+        lappend leak [list $k $s]
+    }
+    set tmin [lindex [lsort -real [lmap it $items {dict get $it T}]] 0]
+    set tmax [resim::g [expr {$tmin eq "" ? 20e-12 : min(20e-12, max(2e-12, $tmin / 4.0))}]]
+    set d [resim::head [list $cell] $ci "$cell at [dict get $ci model]"]
+    append d $body ".control\nset num_threads=1\noption noinit\nop\n"
+    foreach l $leak { append d "print -i(vsl[lindex $l 0])\n" }
+    if {[llength $items]} { append d "tran $tmax [resim::g $tend] 0 $tmax\n$ctl" }
+    append d ".endc\n.end\n"
+    return [list $d $items $leak]
 }
 
-# 5. bad input: one error line, nothing written
-proc snapshot {} {
-    set out {}
-    foreach d [list [file join [hatsel::builddir] char] lib] {
-        if {![file isdirectory $d]} { continue }
-        foreach f [exec find $d -path */run* -prune -o -type f -print] {
-            lappend out $f [file mtime $f] [file size $f]
+# leakage off: beyond 10 % and beyond 1e-7 nW (ten units of the Liberty's
+# last printed digit, %.8f nW: a tie cell's leakage is a few fW of solver
+# noise, printed as 0.00000000)
+proc leak_off {sim lib} { expr {abs($lib - $sim) > max($::tol * abs($sim), 1e-7)} }
+
+# ---- comparison of one cell --------------------------------------------------
+proc check_cell {lib cell corner ci items leak log} {
+    global tol
+    set v [resim::values $log]
+    set V [dict get $ci vdd]
+    # print lines of the op: "-i(vslK) = x"
+    set lk [dict create]
+    foreach {- kk x} [regexp -all -inline -line {^-i\(vsl(\d+)\)\s*=\s*([-+0-9.eE]+)} $log] { dict set lk $kk $x }
+    # arcs: group items by (in, out, when, point)
+    set groups [dict create]
+    foreach it $items { dict lappend groups [list [dict get $it in] [dict get $it out] [dict get $it when] [dict get $it tag]] $it }
+    set qin [dict create]
+    dict for {key its} $groups {
+        lassign $key in o w tag
+        set name sim_${cell}_${in}[expr {$w ne "" ? "_[string map {& _ ! n} $w]" : ""}]_${tag}_$corner
+        set it0 [lindex $its 0]
+        set slew [dict get $it0 slew]; set load [dict get $it0 load]; set tabs [dict get $it0 tabs]
+        set pos [expr {[dict get $it0 sense] eq "positive_unate"}]
+        set sims [dict create]; set bad {}
+        foreach it $its {
+            set k [dict get $it k]
+            foreach e {1 2} {
+                set oe [expr {($e == 1) == $pos ? "rise" : "fall"}]
+                foreach m {d s q e} { if {![dict exists $v $m${e}_$k]} { lappend bad "no measure $m${e}_$k (ngspice: [string range [string trim $log] end-200 end])" } }
+                if {[llength $bad]} break
+                set target [expr {$oe eq "rise" ? $V : 0.0}]
+                if {abs([dict get $v e${e}_$k] - $target) > 0.02 * $V} { lappend bad "output did not settle after the $oe edge" }
+                dict lappend sims ${oe}_delay [expr {[dict get $v d${e}_$k] * 1e9}]
+                dict lappend sims ${oe}_slew [expr {[dict get $v s${e}_$k] * 1e9}]
+                if {$tag eq "interior"} {
+                    dict lappend qin $in,[expr {$e == 1 ? "rise" : "fall"}] [expr {abs([dict get $v q${e}_$k]) / $V * 1e12}]
+                }
+            }
         }
+        if {[llength $bad]} { fail $name [join [lsort -unique $bad] "; "]; continue }
+        set msg {}; set off {}
+        foreach {q tn} {rise_delay cell_rise fall_delay cell_fall rise_slew rise_transition fall_slew fall_transition} {
+            set l [resim::at [dict get $tabs $tn] $slew $load]
+            set xs [lsort -real [dict get $sims $q]]
+            set lo [lindex $xs 0]; set hi [lindex $xs end]
+            set err [expr {$l < $lo ? [resim::rel $lo $l] : ($l > $hi ? [resim::rel $hi $l] : 0.0)}]
+            lappend msg [format "%s sim %s lib %.5f (%s %%)" $q [join [lmap x [lsort -unique $xs] {format %.5f $x}] /] $l [pct $err]]
+            if {$err > $tol} { lappend off $q }
+        }
+        set what [format "%s->%s at %.3f ns, %.4f pF, %d state(s): %s" $in $o $slew $load [llength $its] [join $msg {; }]]
+        if {[llength $off]} { fail $name "$what -- beyond [pct $tol] %: $off" } else { pass $name $what }
     }
-    return [lsort $out]
+    # input capacitance
+    set pins [resim::pins $lib $cell]
+    foreach key [lsort [dict keys $qin]] {
+        lassign [split $key ,] in e
+        set c [expr {[tcl::mathop::+ {*}[dict get $qin $key]] / [llength [dict get $qin $key]]}]
+        set l [hatsel::lib::attr [dict get $pins $in] ${e}_capacitance]
+        if {$l eq ""} { set l [hatsel::lib::attr [dict get $pins $in] capacitance] }
+        set err [resim::rel $c $l]
+        set n simcap_${cell}_${in}_${e}_$corner
+        set what [format "sim %.6f pF (input charge / VDD), lib %.6f pF (%s %%)" $c $l [pct $err]]
+        if {$err > $tol} { fail $n "$what -- beyond [pct $tol] %" } else { pass $n $what }
+    }
+    # leakage (nW), per state and the mean
+    set body [hatsel::lib::cell $lib $cell]
+    set lw [dict create]
+    foreach g [hatsel::lib::groups $body leakage_power] { dict set lw [hatsel::lib::attr $g when] [hatsel::lib::attr $g value] }
+    set sum 0.0; set bad {}; set n 0
+    foreach l $leak {
+        lassign $l kk s
+        if {![dict exists $lk $kk]} { lappend bad "no operating point for state $s"; continue }
+        set pw [expr {[dict get $lk $kk] * $V * 1e9}]
+        set sum [expr {$sum + $pw}]; incr n
+        set w [join [lmap {pin x} $s {expr {$x ? $pin : "!$pin"}}] &]
+        # a cell with no input (tie) has only cell_leakage_power
+        if {$w eq "" && ![dict size $lw]} continue
+        if {![dict exists $lw $w]} { lappend bad "no leakage_power when \"$w\""; continue }
+        set err [resim::rel $pw [dict get $lw $w]]
+        if {[leak_off $pw [dict get $lw $w]]} { lappend bad [format "%s sim %.3g lib %.3g nW (%s %%)" $w $pw [dict get $lw $w] [pct $err]] }
+    }
+    set mean [expr {$n ? $sum / $n : 0}]
+    set cl [hatsel::lib::attr $body cell_leakage_power]
+    if {$cl eq "" || [leak_off $mean $cl]} { lappend bad [format "mean sim %.3g lib %s nW" $mean $cl] }
+    set name simleak_${cell}_$corner
+    if {[llength $bad]} { fail $name [join $bad "; "] } else { pass $name [format "%d states within %s %%, mean sim %.3g nW lib %.3g nW" $n [pct $tol] $mean $cl] }
 }
-set cases {
-    corner  {hatsel::char hs33_inv_1 -corner xx}
-            {^hatsel: unknown corner 'xx'; corners are: typ \(tt\), slow \(ss\), fast \(ff\)$}
-    cell    {hatsel::char hs33_nope -corner typ}
-            {^hatsel: unknown cell 'hs33_nope'; cells are: .*hs33_inv_1}
-    option  {hatsel::char hs33_inv_1 -bogus 1}
-            {^hatsel: unknown option '-bogus' for hatsel::char; options: }
-    noval   {hatsel::char hs33_inv_1 -corner}
-            {^hatsel: option '-corner' needs a value$}
+
+source tests/char_chain.tcl
+foreach corner $corners {
+    set lib [file normalize [file join $libdir hs33_$corner.lib]]
+    if {![file readable $lib]} { fail lib_exists_$corner "no $lib (make lib)"; continue }
+    lassign [sta_run read_$corner "read_liberty $lib"] rc out
+    if {$rc || [regexp -nocase {warning|error} $out]} { fail sta_read_$corner [string trim $out] } else { pass sta_read_$corner }
+    set py "import sys\nfrom liberty.parser import parse_liberty\nlib = parse_liberty(open(sys.argv\[1\]).read())\nprint(len(lib.get_groups('cell')))"
+    if {[catch {exec python3 -c $py $lib 2>@1} out]} { fail liberty_parser_$corner [lindex [split [string trim $out] \n] end] } else { pass liberty_parser_$corner "$out cells" }
+    if {[catch {resim::corner $lib} ci]} { fail corner_$corner $ci; continue }
+    # the cells: every registered cell in the Liberty without a flip-flop
+    # group that has timing or leakage
+    set decks {}; set meta [dict create]; set cells {}
+    foreach cell [hatsel::all_cells] {
+        set body [hatsel::lib::cell $lib $cell]
+        if {$body eq ""} { fail sim_${cell}_$corner "not in $lib"; continue }
+        if {[llength [hatsel::lib::groups $body ff]] || [hatsel::lib::attr $body cell_leakage_power] eq ""} continue
+        lappend cells $cell
+        if {[catch {cell_deck $lib $cell $ci} r]} { fail sim_${cell}_$corner $r; continue }
+        set f [file join $work ${cell}_$corner.sp]
+        spit $f [lindex $r 0]
+        lappend decks $f; dict set meta $f [list $cell {*}[lrange $r 1 end]]
+    }
+    if {![llength $cells]} { fail sim_$corner "no combinational cell in $lib" }
+    lappend decks {*}[chain_decks $lib $corner $ci]
+    set logs [resim::run $decks]
+    dict for {f m} $meta {
+        lassign $m cell items leak
+        if {[catch {check_cell $lib $cell $corner $ci $items $leak [dict get $logs $f]} err]} { fail sim_${cell}_$corner $err }
+    }
+    chain_check $lib $corner $ci $logs
 }
-foreach {name cmd re} $cases {
-    set before [snapshot]
-    set script "source [file normalize tcl/char.tcl]\nif {\[catch {$cmd} e\]} { puts \$e; exit 1 }\nexit 0\n"
-    set f [file join $work bad_$name.tcl]
-    spit $f $script
-    set rc [catch {exec tclsh $f 2>@1} out]
-    regsub {\n?child process exited abnormally$} $out {} out
-    set lines [split [string trim $out] \n]
-    set after [snapshot]
-    if {!$rc} { fail bad_$name "no error from: $cmd" } elseif {[llength $lines] != 1} {
-        fail bad_$name "[llength $lines] lines: $out"
-    } elseif {![regexp $re [lindex $lines 0]]} { fail bad_$name "message: $out"
-    } elseif {$before ne $after} { fail bad_$name "files were written" } else { pass bad_$name $out }
-}
-foreach {name args re} {
-    charlib_corner {-corners "tt xx"} {^hatsel: unknown corner 'xx'}
-    charlib_cell   {-cells "hs33_inv_1 hs33_nope"} {^hatsel: unknown cell 'hs33_nope'}
-    charlib_option {-corner tt} {^hatsel: unknown option '-corner' for charlib}
-} {
-    set before [snapshot]
-    set rc [catch {exec tclsh tcl/charlib.tcl {*}$args -out $work/badlib 2>@1} out]
-    regsub {\n?child process exited abnormally$} $out {} out
-    set lines [split [string trim $out] \n]
-    set after [snapshot]
-    if {!$rc} { fail bad_$name "no error" } elseif {[llength $lines] != 1 || ![regexp $re $out]} {
-        fail bad_$name "output: $out"
-    } elseif {$before ne $after || [file exists $work/badlib]} { fail bad_$name "files were written" } else { pass bad_$name $out }
-}
+source tests/char_badinput.tcl
 exit [expr {$::nfail ? 1 : 0}]
