@@ -1,179 +1,213 @@
 # Flip-flop Liberty checks: tclsh tests/test_seq.tcl
 # Prints "PASS name" / "FAIL name: why"; exits non-zero on any FAIL.
 # For lib/hs33_<corner>.lib ($CORNERS, default "tt ss"; HATSEL_LIB_DIR
-# overrides the folder) and every registered flip-flop (a `seq` entry):
+# overrides the folder) and every registered flip-flop (a `seq` entry; pin
+# names from the entry):
 #   - OpenSTA reads the library with no warning;
 #   - the cell has its ff group, clock pin, rising_edge CLK->Q tables
-#     (>= 5 x 5), setup_rising/hold_rising tables (>= 3 x 3);
-#   - clock-to-Q (rise and fall) and setup (D rise and D fall), re-simulated
-#     half-way between table indices, lie within 10 % of the value OpenSTA
-#     interpolates from the tables (report_dcalc);
-#   - the same comparison run on a damaged copy of the library (CLK->Q
+#     (>= 5 x 5), setup_rising/hold_rising tables (>= 3 x 3), leakage per
+#     state, the pulse widths;
+#   - re-simulated by a bench of its own (tests/seq_bench.tcl, nothing of the
+#     characterizer's), at the table's corner point and an interior point:
+#     clock-to-Q and Q slew, rise and fall, within 10 % of the tables;
+#     setup and hold (each D edge): a capture at the Liberty's value plus the
+#     margin (10 % or 10 ps, the larger) passes and one at the value minus
+#     the margin fails; CLK and D rise/fall capacitance (input charge over
+#     VDD; CLK edges that do not change Q with D = Q = 0 and 1, D edges with
+#     CLK low and Q = 0 and 1: the Liberty's one value within 10 % of the
+#     range of these states); leakage per state and the mean within 10 % (or
+#     1e-7 nW) after 10 ms in the state;
+#   - the same comparison against a damaged copy of the library (CLK->Q
 #     cell_rise and the setup rise_constraint tables halved) must fail.
-# Netlists for the re-simulation follow HATSEL_CHAR_NETLIST as the library
-# build does (default: build/ext, CDL fallback outside CI).
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
-set ::env(PDK) ihp-sg13g2
-source tcl/char.tcl
-
+source tests/resim.tcl
+source tests/seq_bench.tcl
 set libdir [expr {[info exists ::env(HATSEL_LIB_DIR)] ? $::env(HATSEL_LIB_DIR) : "lib"}]
 set corners [expr {[info exists ::env(CORNERS)] ? $::env(CORNERS) : "tt ss"}]
-set work [file join [hatsel::builddir] test_seq]
-file mkdir $work
-set ::nfail 0
+resim::setup test_seq
+set work $resim::work
 set tol 0.10
+set ::nfail 0
 proc pass {n {why ""}} { puts "PASS $n[expr {$why ne "" ? " ($why)" : ""}]" }
 proc fail {n why} { incr ::nfail; puts "FAIL $n: $why" }
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
-proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
+proc pct {x} { format %.1f [expr {$x * 100}] }
 
-proc sta_run {name script} {
-    set f [file join $::work $name.tcl]
-    spit $f "$script\nexit\n"
-    set rc [catch {exec sta -no_init -no_splash -exit $f 2>@1} out]
-    return [list $rc $out]
+# the flops of the registry, with their pin names
+set flops [dict create]
+dict for {func e} $hatsel::registry {
+    set s [dict get $e seq]
+    if {$s eq ""} continue
+    set pins [dict create clk [dict get $s clocked_on] d [dict get $s next_state] q [dict get $s q]]
+    foreach c [hatsel::all_cells] { if {[lindex [hatsel::parse_name $c] 0] eq $func} { dict set flops $c $pins } }
 }
+if {![dict size $flops]} { fail seq_cells "no flip-flop in the registry" }
 
-# flip-flops of the registry
-set flops {}
-foreach c [hatsel::all_cells] {
-    if {[dict get [hatsel::char::cell_info $c] kind] eq "seq"} { lappend flops $c }
-}
-if {![llength $flops]} { fail seq_cells "no flip-flop in the registry" }
-
-# the test points: half-way between table indices 3 and 4 (CLK slew, load)
-# for clock-to-Q, between indices 1 and 2 (D slew, CLK slew) for setup
-set sl $hatsel::char::slews
-set ld $hatsel::char::loads
-set cs $hatsel::char::seq_cslews
-set cq_slew [expr {([lindex $sl 3] + [lindex $sl 4]) / 2.0}]
-set cq_load [expr {([lindex $ld 3] + [lindex $ld 4]) / 2.0}]
-set su_dslew [expr {([lindex $cs 1] + [lindex $cs 2]) / 2.0}]
-set su_cslew $su_dslew
-
-# OpenSTA values for CELL from LIB: dict cq_rise cq_fall setup_rise setup_fall
-proc sta_values {lib cell tag ds} {
-    global work cq_slew cq_load su_dslew su_cslew
-    set vf [file join $work one_$cell.v]
-    spit $vf "module one (d, clk, q);\n  input d; input clk; output q;\n  $cell u1 (.D(d), .CLK(clk), .Q(q));\nendmodule\n"
-    set cmds [list "read_liberty $lib" "read_verilog $vf" "link_design one" \
-        "set_input_transition $cq_slew \[get_ports clk\]" \
-        "set_load [expr {$cq_load * $ds}] \[get_ports q\]" \
-        "report_dcalc -from u1/CLK -to u1/Q -digits 6" \
-        "set_input_transition $su_cslew \[get_ports clk\]" \
-        "set_input_transition $su_dslew \[get_ports d\]" \
-        "report_dcalc -from u1/CLK -to u1/D -digits 6"]
-    lassign [sta_run sta_${cell}_$tag [join $cmds \n]] rc out
-    if {$rc} { error "OpenSTA: $out" }
-    set v [dict create]
-    foreach sec [lrange [split [string map {"Arc type: " "\x01"} $out] \x01] 1 end] {
-        set type [lindex [split $sec \n] 0]
-        foreach blk [lrange [split [string map {"\nCLK ^ -> " "\x01"} $sec] \x01] 1 end] {
-            if {![regexp {^(\w+) (\^|v)} $blk -> pin e]} { continue }
-            set e [expr {$e eq "^" ? "rise" : "fall"}]
-            if {[string match "Reg Clk to Q*" $type] && $pin eq "Q" && [regexp {Delay = (-?[0-9.]+)} $blk -> x]} {
-                dict set v cq_$e $x
-            }
-            if {$type eq "setup" && $pin eq "D" && [regexp {Check = (-?[0-9.]+)} $blk -> x]} {
-                dict set v setup_$e $x
-            }
+# the tables of CELL in LIB: dict cq (cell_rise tab) and the rest
+proc flop_tables {lib cell pins} {
+    set p [resim::pins $lib $cell]
+    set out [dict create]
+    foreach tg [hatsel::lib::groups [dict get $p [dict get $pins q]] timing] {
+        if {[hatsel::lib::attr $tg timing_type] eq "rising_edge"} {
+            foreach tn {cell_rise cell_fall rise_transition fall_transition} { dict set out $tn [resim::table $tg $tn] }
         }
     }
-    foreach k {cq_rise cq_fall setup_rise setup_fall} {
-        if {![dict exists $v $k]} { error "OpenSTA gave no $k: [string range $out 0 600]" }
+    foreach tg [hatsel::lib::groups [dict get $p [dict get $pins d]] timing] {
+        set ty [hatsel::lib::attr $tg timing_type]
+        foreach {tn e} {rise_constraint rise fall_constraint fall} {
+            if {$ty eq "setup_rising"} { dict set out setup_$e [resim::table $tg $tn] }
+            if {$ty eq "hold_rising"} { dict set out hold_$e [resim::table $tg $tn] }
+        }
     }
-    return $v
-}
-
-# compare simulation SIM (dict as sta_values) with OpenSTA values STA:
-# list of {key sim lib relerr bad}
-proc compare {sim sta} {
-    set out {}
-    foreach k {cq_rise cq_fall setup_rise setup_fall} {
-        set s [dict get $sim $k]
-        set l [dict get $sta $k]
-        set err [expr {abs($l - $s) / max(abs($s), 1e-6)}]
-        lappend out [list $k $s $l $err [expr {$err > $::tol}]]
+    foreach k {cell_rise cell_fall rise_transition fall_transition setup_rise setup_fall hold_rise hold_fall} {
+        if {![dict exists $out $k] || [dict get $out $k] eq ""} { error "$cell: no $k table in $lib" }
     }
     return $out
 }
-proc fmtcmp {c} {
-    join [lmap x $c {lassign $x k s l e; format "%s sim %.5f lib %.5f (%.1f %%)" $k $s $l [expr {$e * 100}]}] "; "
+
+# compare the simulation V (values) with the tables of LIB: list of {name ok msg}
+proc compare {lib cell corner pins items v ci} {
+    set tabs [flop_tables $lib $cell $pins]
+    set out {}
+    set V [dict get $ci vdd]
+    foreach it $items {
+        set k [dict get $it k]
+        if {[dict get $it kind] ne "cq"} continue
+        set tag [dict get $it tag]; set s [dict get $it slew]; set l [dict get $it load]
+        foreach {q m tn} {cq_rise cqr cell_rise cq_fall cqf cell_fall slew_rise slr rise_transition slew_fall slf fall_transition} {
+            set n seq_${cell}_${q}_${tag}_$corner
+            if {![dict exists $v ${m}_$k]} { lappend out [list $n 0 "no measure ${m}_$k"]; continue }
+            set x [expr {[dict get $v ${m}_$k] * 1e9}]; set lv [resim::at [dict get $tabs $tn] $s $l]
+            set err [resim::rel $x $lv]
+            lappend out [list $n [expr {$err <= $::tol}] [format "CLK slew %.3f ns, load %.4f pF: sim %.5f ns, lib %.5f ns (%s %%)" $s $l $x $lv [pct $err]]]
+        }
+    }
+    # constraints: group the three instances of each (kind, edge, point)
+    set con [dict create]
+    foreach it $items {
+        if {[dict get $it kind] ni {setup hold}} continue
+        dict set con [list [dict get $it kind] [dict get $it e] [dict get $it tag]] [dict get $it trial] $it
+        dict set con [list [dict get $it kind] [dict get $it e] [dict get $it tag]] ref [dict get $it ref]
+    }
+    dict for {key tr} $con {
+        lassign $key kind e tag
+        set n seq_${cell}_${kind}_${e}_${tag}_$corner
+        set ok {}
+        set rk [dict get $tr ref]
+        if {![dict exists $v cq_$rk]} { lappend out [list $n 0 "the reference capture failed (no clock-to-Q)"]; continue }
+        set rcq [dict get $v cq_$rk]
+        foreach trial {plus minus} {
+            set it [dict get $tr $trial]; set k [dict get $it k]
+            set want [expr {[dict get $it cap] ? $V : 0.0}]
+            set good [expr {[dict exists $v cq_$k] && [dict exists $v qe_$k] && abs([dict get $v qe_$k] - $want) <= 0.1 * $V
+                            && [dict get $v cq_$k] <= 1.10 * $rcq}]
+            dict set ok $trial [list $good [expr {[dict exists $v cq_$k] ? [format "%.4f" [expr {[dict get $v cq_$k] * 1e9}]] : "none"}]]
+        }
+        set it [dict get $tr plus]
+        set tab [dict get $tabs ${kind}_$e]
+        set lv [resim::at $tab [dict get $it dslew] [dict get $it cslew]]
+        set m [seqb::margin $lv]
+        set msg [format "D slew %.3f, CLK slew %.3f ns: lib %.5f ns; at +%.3f ns capture %s (cq %s), at -%.3f ns %s (cq %s); reference cq %.4f ns" \
+            [dict get $it dslew] [dict get $it cslew] $lv $m \
+            [expr {[lindex [dict get $ok plus] 0] ? "passes" : "FAILS"}] [lindex [dict get $ok plus] 1] $m \
+            [expr {[lindex [dict get $ok minus] 0] ? "passes" : "fails"}] [lindex [dict get $ok minus] 1] [expr {$rcq * 1e9}]]
+        # the trials were made at the undamaged value: a library whose value
+        # moved outside [trial-, trial+] is judged against the trials' bracket
+        set lo [expr {[dict get $tr minus value] - [dict get $tr minus margin]}]
+        set hi [expr {[dict get $tr plus value] + [dict get $tr plus margin]}]
+        set inside [expr {$lv - $m <= $lo + 1e-9 && $lv + $m >= $hi - 1e-9}]
+        lappend out [list $n [expr {[lindex [dict get $ok plus] 0] && ![lindex [dict get $ok minus] 0] && $inside}] $msg]
+    }
+    return $out
 }
 
+proc pin_checks {lib cell corner pins items v ci} {
+    set p [resim::pins $lib $cell]; set V [dict get $ci vdd]
+    foreach it $items {
+        if {[dict get $it kind] ne "cq" || [dict get $it tag] ne "interior"} continue
+        set k [dict get $it k]
+        # every measured edge of the pin (the states of docs above): the
+        # Liberty value must lie within 10 % of the range they give
+        foreach {pn pre e} [list [dict get $pins clk] qckr rise [dict get $pins clk] qckf fall [dict get $pins d] qdr rise [dict get $pins d] qdf fall] {
+            set n simcap_${cell}_${pn}_${e}_$corner
+            set cs {}
+            dict for {key x} $v { if {[regexp "^${pre}\[0-9a-z\]*_$k\$" $key]} { lappend cs [expr {abs($x) / $V * 1e12}] } }
+            if {[llength $cs] < 2} { fail $n "[llength $cs] measured edges (want 2 or more)"; continue }
+            set cs [lsort -real $cs]
+            set l [hatsel::lib::attr [dict get $p $pn] ${e}_capacitance]
+            if {$l eq ""} { set l [hatsel::lib::attr [dict get $p $pn] capacitance] }
+            set lo [lindex $cs 0]; set hi [lindex $cs end]
+            set err [expr {$l < $lo ? [resim::rel $lo $l] : ($l > $hi ? [resim::rel $hi $l] : 0.0)}]
+            set msg [format "sim %s pF over %d edges, lib %.6f pF (%s %% outside)" [join [lmap c $cs {format %.6f $c}] /] [llength $cs] $l [pct $err]]
+            if {$err > $::tol} { fail $n "$msg -- beyond [pct $::tol] %" } else { pass $n $msg }
+        }
+    }
+    # leakage
+    set body [hatsel::lib::cell $lib $cell]
+    set bad {}; set sum 0.0; set n 0
+    foreach it $items {
+        if {[dict get $it kind] ne "leak"} continue
+        set k [dict get $it k]; set s [dict get $it state]
+        set w [join [lmap {pin x} $s {expr {$x ? $pin : "!$pin"}}] &]
+        if {![dict exists $v lk_$k] || ![dict exists $v lq_$k]} { lappend bad "$w: no reading"; continue }
+        set q [dict get $s [dict get $pins q]]
+        if {abs([dict get $v lq_$k] - ($q ? $V : 0)) > 0.1 * $V} { lappend bad "$w: Q did not hold"; continue }
+        set pw [expr {-[dict get $v lk_$k] * $V * 1e9}]
+        set sum [expr {$sum + $pw}]; incr n
+        set lv ""
+        foreach g [hatsel::lib::groups $body leakage_power] { if {[hatsel::lib::attr $g when] eq $w} { set lv [hatsel::lib::attr $g value] } }
+        if {$lv eq "" || abs($lv - $pw) > max($::tol * abs($pw), 1e-7)} { lappend bad [format "%s sim %.3g lib %s nW" $w $pw $lv] }
+    }
+    set cl [hatsel::lib::attr $body cell_leakage_power]
+    set mean [expr {$n ? $sum / $n : 0}]
+    if {$cl eq "" || abs($cl - $mean) > max($::tol * abs($mean), 1e-7)} { lappend bad [format "mean sim %.3g lib %s nW" $mean $cl] }
+    set nm simleak_${cell}_$corner
+    if {[llength $bad]} { fail $nm [join $bad "; "] } else { pass $nm [format "%d states, mean sim %.3g nW lib %.3g nW" $n $mean $cl] }
+}
+
+source tests/seq_structure.tcl
 foreach corner $corners {
     set lib [file normalize [file join $libdir hs33_$corner.lib]]
     if {![file readable $lib]} { fail seq_lib_$corner "no $lib (make lib)"; continue }
-    set text [slurp $lib]
-    lassign [sta_run read_$corner "read_liberty $lib"] rc out
+    set rc [catch {exec sta -no_init -no_splash -exit [resim::spit $work/read_$corner.tcl "read_liberty $lib\nexit\n"; list $work/read_$corner.tcl] 2>@1} out]
     if {$rc || [regexp -nocase {warning|error} $out]} { fail seq_sta_read_$corner [string trim $out] } else { pass seq_sta_read_$corner }
-
-    # damaged copy: clock-to-Q cell_rise and setup rise_constraint halved
-    set dlib [file join $work damaged_$corner.lib]
-    set dtext ""
-    set state ""
-    foreach line [split $text \n] {
-        if {[regexp {^\s+timing_type : (\w+);} $line -> ty]} { set state $ty }
-        if {[regexp {^\s+(cell_rise|rise_constraint) \(} $line -> grp]} {
-            set half [expr {($grp eq "cell_rise" && $state eq "rising_edge") || ($grp eq "rise_constraint" && $state eq "setup_rising")}]
-        }
-        if {[info exists half] && $half && [regexp {^\s+"[-0-9., ]+"} $line] && ![regexp {index_} $line]} {
-            regsub -all {\-?[0-9]+\.[0-9]+} $line {[format %.5f [expr {\0 / 2.0}]]} line
-            set line [subst -novariables -nobackslashes $line]
-        }
-        if {[regexp {^\s+\}$} $line]} { set half 0 }
-        append dtext $line \n
-    }
-    spit $dlib [string range $dtext 0 end-1]
-
-    foreach cell $flops {
-        set name seq_${cell}_$corner
-        if {[string first "\n  cell ($cell) \{" $text] < 0} { fail $name "$cell is not in $lib (make lib)"; continue }
-        set info [hatsel::char::cell_info $cell]
-        set ds [dict get $info dscale]
-        # structure
-        set body [lindex [regexp -inline "\n  cell \\($cell\\) \\{.*?\n  \\}\n" $text] 0]
-        set miss {}
-        foreach re [list {ff \(IQ, IQN\) \{\s+next_state : "D";\s+clocked_on : "CLK";} {clock : true;} \
-                {function : "IQ";} {timing_type : rising_edge;} {timing_type : setup_rising;} \
-                {timing_type : hold_rising;} {cell_leakage_power : } {when : "CLK&D&Q";} \
-                {related_pin : "CLK";\s+rise_power} {min_pulse_width_high : }] {
-            if {![regexp $re $body]} { lappend miss $re }
-        }
-        set n7 "[llength $hatsel::char::slews]x[llength $hatsel::char::loads]"
-        set n3 "[llength $cs]x[llength $cs]"
-        if {[llength $hatsel::char::slews] < 5 || [llength $hatsel::char::loads] < 5 || [llength $cs] < 3} {
-            lappend miss "table sizes $n7 / $n3"
-        }
-        if {[llength $miss]} { fail ${name}_groups "missing: $miss" } else { pass ${name}_groups "ff, clock, rising_edge $n7, setup/hold $n3, leakage per state" }
-
-        # simulation at the test points
+    if {[catch {resim::corner $lib} ci]} { fail seq_corner_$corner $ci; continue }
+    set dlib [damaged_copy $lib $work/damaged_$corner.lib]
+    set decks {}; set meta [dict create]
+    dict for {cell pins} $flops {
+        if {![structure_ok $lib $cell $corner]} continue
         if {[catch {
-            set p [hatsel::char::seq_simulate_cq $cell $corner $cq_slew [expr {$cq_load * $ds}]]
-            set sim [dict create cq_rise [dict get $p rise delay] cq_fall [dict get $p fall delay]]
-            foreach e {rise fall} {
-                dict set sim setup_$e [lindex [hatsel::char::seq_simulate_con $cell $corner setup_$e $su_dslew $su_cslew] 1]
+            set tabs [flop_tables $lib $cell $pins]
+            set contabs {}
+            foreach k {setup hold} { foreach e {rise fall} { lappend contabs $k $e [dict get $tabs ${k}_$e] } }
+            set st {}
+            foreach g [hatsel::lib::groups [hatsel::lib::cell $lib $cell] leakage_power] { lappend st [resim::when_state [hatsel::lib::attr $g when]] }
+            lassign [seqb::deck $lib $cell $pins $ci [dict get $tabs cell_rise] $contabs $st] d l items
+        } err]} { fail seq_${cell}_$corner $err; continue }
+        set f $work/${cell}_$corner.sp
+        resim::spit $f $d; resim::spit $work/${cell}_${corner}_leak.sp $l
+        lappend decks $f $work/${cell}_${corner}_leak.sp; dict set meta $f [list $cell $pins $items]
+    }
+    set logs [resim::run $decks]
+    dict for {f m} $meta {
+        lassign $m cell pins items
+        set v [resim::values "[dict get $logs $f]\n[dict get $logs [file rootname $f]_leak.sp]"]
+        if {[catch {
+            foreach c [compare $lib $cell $corner $pins $items $v $ci] {
+                lassign $c n ok msg
+                if {$ok} { pass $n $msg } else { fail $n $msg }
             }
-        } err]} { fail ${name}_sim $err; continue }
-        set where [format "CLK->Q at CLK slew %.3f ns, load %.4f pF; setup at D slew %.3f, CLK slew %.3f ns" \
-            $cq_slew [expr {$cq_load * $ds}] $su_dslew $su_cslew]
-        if {[catch {sta_values $lib $cell $corner $ds} sta]} { fail ${name}_sta $sta; continue }
-        set c [compare $sim $sta]
-        foreach x $c {
-            lassign $x k s l e bad
-            set msg [format "%s sim %.5f ns, OpenSTA %.5f ns (%.1f %%)" $k $s $l [expr {$e * 100}]]
-            if {$bad} { fail ${name}_$k "$msg -- beyond 10 %; $where" } else { pass ${name}_$k $msg }
-        }
-        # the damaged copy must fail the same comparison on both halved tables
-        if {[catch {sta_values $dlib $cell damaged_$corner $ds} dsta]} { fail ${name}_damaged $dsta; continue }
-        set dc [compare $sim $dsta]
-        set caught {}
-        foreach x $dc { if {[lindex $x 4]} { lappend caught [lindex $x 0] } }
-        if {"cq_rise" in $caught && "setup_rise" in $caught} {
-            pass ${name}_damaged "halved tables caught: $caught"
-        } else { fail ${name}_damaged "damaged copy not caught (flagged: $caught): [fmtcmp $dc]" }
+            pin_checks $lib $cell $corner $pins $items $v $ci
+            # the damaged copy must fail on both halved tables
+            set caught {}
+            foreach c [compare $dlib $cell $corner $pins $items $v $ci] {
+                if {![lindex $c 1] && [regexp {_(cq_rise|setup_rise)_} [lindex $c 0] -> what]} { lappend caught $what }
+            }
+            set caught [lsort -unique $caught]
+            if {$caught eq {cq_rise setup_rise}} { pass seq_${cell}_${corner}_damaged "halved tables caught: $caught" } else {
+                fail seq_${cell}_${corner}_damaged "damaged copy not caught (flagged: $caught)" }
+        } err]} { fail seq_${cell}_$corner "$err (log: [string range [dict get $logs $f] end-300 end])" }
     }
 }
 exit [expr {$::nfail ? 1 : 0}]

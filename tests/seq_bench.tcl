@@ -1,0 +1,181 @@
+# The flip-flop deck of tests/test_seq.tcl (sourced; uses tests/resim.tcl).
+# One ngspice process per flop and corner; every instance of the extracted
+# flop has its own sources, load (and supply, for leakage) in one transient:
+#   cq      per table point: Q written 0 by a fast preset edge, D rises with
+#           CLK low, CLK edge (slew from the table) -> Q rises; CLK falls, D
+#           falls, next CLK edge -> Q falls; 8 ns of CLK low before each
+#           measured edge. Also the CLK and D input charges (D moved while
+#           CLK is low).
+#   con     per constraint table point and D edge: a reference capture (D
+#           5 ns clear of the edge) and two trials at the Liberty's value
+#           plus and minus the margin; load 0.01 pF.
+#   leak    per Liberty when-state (CLK, D, Q): Q written by an edge, then
+#           CLK and D set; I(VDD) of its own supply read after 10 ms (a
+#           second, long transient with Gear integration).
+# Criterion of a capture (the Liberty's setup/hold definition, docs/char.md):
+# Q ends within 10 % of the captured value's rail and its clock-to-Q (CLK
+# 50 % -> Q 50 %) is at most 1.10 x the reference capture's.
+namespace eval seqb {
+    # the preset: a fast CLK pulse with D low, high for 6 ns (a 2 ns pulse
+    # did not write Q of hs33_dff17 through 0.15 pF from the solver's
+    # operating point: its clock-to-Q there is over 3 ns)
+    variable presets {2.5e-9 8.5e-9}; variable t_low 8.5e-9; variable fast 0.02e-9
+    variable low_phase 8e-9; variable con_load 0.01; variable sep_ref 5e-9
+}
+proc seqb::win {T load} { expr {2 * $T + 4e-9 + 40e3 * $load * 1e-12} }
+# PWL text of a source from a list of {time value} corners
+proc seqb::src {name node pts} {
+    return "$name $node 0 pwl([join [lmap p $pts {format "%s %s" [resim::g [lindex $p 0]] [resim::g [lindex $p 1]]}] { }])\n"
+}
+# a ramp from A to B whose 50 % point is at T50, over R: two corners
+proc seqb::ramp {t50 r a b} { list [list [expr {$t50 - $r / 2.0}] $a] [list [expr {$t50 + $r / 2.0}] $b] }
+
+# Returns {timing_deck leakage_deck items}; PINS: dict clk d q names; CI the corner.
+proc seqb::deck {lib cell pins ci cqtab contabs leakstates} {
+    variable presets; variable t_low; variable fast; variable low_phase; variable con_load; variable sep_ref
+    set V [dict get $ci vdd]; set r [expr {1.0 / ([dict get $ci hi] - [dict get $ci lo])}]
+    set vh [resim::g [expr {$V * [dict get $ci in]}]]; set vo [resim::g [expr {$V * [dict get $ci out]}]]
+    set vlo [resim::g [expr {$V * [dict get $ci lo]}]]; set vhi [resim::g [expr {$V * [dict get $ci hi]}]]
+    set ck [dict get $pins clk]; set dp [dict get $pins d]; set qp [dict get $pins q]
+    set body ""; set ctl ""; set items {}; set k 0; set tend 0
+    set pre [list [list 0 0]]
+    foreach {a b} $presets { lappend pre {*}[ramp $a $fast 0 $V] {*}[ramp $b $fast $V 0] }
+    # ---- clock-to-Q (and, at the interior point, the pin charges) --------
+    foreach pt [resim::points $cqtab] {
+        lassign $pt tag slew load
+        incr k
+        set T [expr {$slew * $r * 1e-9}]; set W [win $T $load]
+        set ev [cq_events $k $T $W [expr {$tag eq "interior"}] $vh $vo $vlo $vhi $V]
+        lassign $ev cpts dpts mc end
+        set tend [expr {max($tend, $end)}]
+        append body [src vc$k c$k [concat $pre $cpts]] [src vd$k d$k [concat [list [list 0 0]] $dpts]]
+        append body [resim::inst f$k $cell [dict create $ck c$k $dp d$k $qp q$k]] \n "cl$k q$k 0 [resim::g [expr {$load * 1e-12}]]\n"
+        append ctl $mc
+        lappend items [dict create kind cq k $k tag $tag slew $slew load $load]
+    }
+    # ---- setup and hold -----------------------------------------------------
+    # CLK's 50 % point after 8 ns low, as for the clock-to-Q captures; one
+    # reference capture per captured value and CLK slew (D 5 ns clear)
+    set refs [dict create]
+    foreach {kind e tab} $contabs {
+        # the value captured and the D edge: setup rise: D rises s before
+        # CLK, 1 captured; hold rise: D rises h after CLK, 0 captured
+        set cap [expr {($kind eq "setup") == ($e eq "rise") ? 1 : 0}]
+        set pv [expr {$cap ? 0 : $V}]; set cv [expr {$cap ? $V : 0}]
+        foreach pt [resim::points $tab] {
+            lassign $pt tag dslew cslew
+            set v [resim::at $tab $dslew $cslew]
+            set m [margin $v]
+            set Td [expr {$dslew * $r * 1e-9}]; set Tc [expr {$cslew * $r * 1e-9}]
+            set W [win $Tc $con_load]
+            set tC [expr {$t_low + $low_phase + $Tc / 2}]
+            set tend [expr {max($tend, $tC + $Tc + $W + $sep_ref + $Td)}]
+            set trials [list plus [expr {($v + $m) * 1e-9}] minus [expr {($v - $m) * 1e-9}]]
+            if {![dict exists $refs $cap,$cslew]} { set trials [concat [list ref $sep_ref] $trials] }
+            foreach {trial sep} $trials {
+                incr k
+                # the preset captured the opposite value (pv) first
+                set dpts [list [list 0 $pv]]
+                if {$trial eq "ref"} {
+                    lappend dpts {*}[ramp [expr {$tC - $sep_ref}] $fast $pv $cv]
+                    dict set refs $cap,$cslew $k
+                } elseif {$kind eq "setup"} {
+                    lappend dpts {*}[ramp [expr {$tC - $sep}] $Td $pv $cv]
+                } else {
+                    # hold: D at the captured value from long before, then
+                    # leaving it SEP after the edge
+                    lappend dpts {*}[ramp [expr {$tC - $sep_ref}] $fast $pv $cv] {*}[ramp [expr {$tC + $sep}] $Td $cv $pv]
+                }
+                append body [src vc$k c$k [concat $pre [ramp $tC $Tc 0 $V]]]
+                append body [src vd$k d$k $dpts]
+                append body [resim::inst f$k $cell [dict create $ck c$k $dp d$k $qp q$k]] \n "cl$k q$k 0 [resim::g [expr {$con_load * 1e-12}]]\n"
+                set oe [expr {$cap ? "rise" : "fall"}]
+                set t0 [expr {$tC - $Tc}]
+                append ctl "meas tran cq_$k trig v(c$k) val=$vh rise=1 td=[resim::g $t0] targ v(q$k) val=$vo $oe=1 td=[resim::g $t0]\n"
+                append ctl "meas tran qe_$k find v(q$k) at=[resim::g [expr {$tC + $Tc + $W}]]\n"
+                if {$trial ne "ref"} {
+                    lappend items [dict create kind $kind e $e k $k tag $tag trial $trial cap $cap dslew $dslew cslew $cslew value $v margin $m ref [dict get $refs $cap,$cslew]]
+                }
+            }
+        }
+    }
+    set lbody ""
+    # ---- leakage ------------------------------------------------------------
+    foreach s $leakstates {
+        incr k
+        lassign [list [dict get $s $ck] [dict get $s $dp] [dict get $s $qp]] c d q
+        set qv [expr {$q ? $V : 0}]; set dv [expr {$d ? $V : 0}]
+        set cpts [lrange $pre 0 end-2]
+        if {!$c} { set cpts $pre }
+        append lbody [src vc$k c$k $cpts] [src vd$k d$k [concat [list [list 0 $qv]] [ramp [expr {$t_low + 1.5e-9}] $fast $qv $dv]]]
+        append lbody "vsl$k vl$k 0 [resim::g $V]\n" [resim::inst f$k $cell [dict create $ck c$k $dp d$k $qp q$k VDD vl$k]] \n
+        lappend items [dict create kind leak k $k state $s]
+    }
+    # the timing deck, and the leakage deck (a long transient, Gear, steps
+    # up to 100 us, I(VDD) of each state's supply after 10 ms)
+    set d [resim::head [list $cell] $ci "$cell at [dict get $ci model]"]
+    append d $body ".control\nset num_threads=1\noption noinit\ntran 40p [resim::g $tend] 0 40p\n$ctl.endc\n.end\n"
+    set l [resim::head [list $cell] $ci "$cell leakage at [dict get $ci model]"]
+    append l $lbody ".control\nset num_threads=1\noption noinit\noption method=gear\ntran 1n 10m 0 100u\n"
+    foreach it $items {
+        if {[dict get $it kind] ne "leak"} continue
+        set k [dict get $it k]
+        append l "meas tran lk_$k find i(vsl$k) at=10m\nmeas tran lq_$k find v(q$k) at=10m\n"
+    }
+    append l ".endc\n.end\n"
+    return [list $d $l $items]
+
+}
+# The CLK and D corners (after the preset) and the measures of a cq
+# instance K: Q 0 -> 1 captured (cqr, slr), Q 1 -> 0 (cqf, slf), each after
+# 8 ns of CLK low. With CAPS, the input charges around it: CLK rise/fall with
+# D = Q = 0 and with D = Q = 1 (edges that do not change Q), D rise/fall
+# with Q = 0 and with Q = 1 (CLK low). Returns {clk d measures end}.
+proc seqb::cq_events {k T W caps vh vo vlo vhi V} {
+    variable t_low; variable low_phase; variable ev
+    set ev [dict create k $k T $T W $W V $V cp {} dp {} mc "" cur [expr {$t_low + 1e-9}] lastfall $t_low d 0]
+    if {$caps} { ev_pulse r0 f0 }
+    ev_dmove [expr {$caps ? "qdr0" : ""}] 1
+    ev_capture r rise $vh $vo $vlo $vhi
+    ev_pulse "" [expr {$caps ? "f1" : ""}]
+    if {$caps} { ev_pulse r1 f1b }
+    ev_dmove [expr {$caps ? "qdf1" : ""}] 0
+    if {$caps} { ev_dmove qdr1 1; ev_dmove qdf1b 0 }
+    ev_capture f fall $vh $vo $vhi $vlo
+    ev_pulse "" [expr {$caps ? "f0b" : ""}]
+    if {$caps} { ev_dmove qdr0b 1; ev_dmove qdf0 0 }
+    return [list [dict get $ev cp] [dict get $ev dp] [dict get $ev mc] [expr {[dict get $ev cur] + 1e-9}]]
+}
+proc seqb::ev_meas {what src from to} {
+    variable ev
+    dict append ev mc "meas tran ${what}_[dict get $ev k] integ i($src[dict get $ev k]) from=[resim::g $from] to=[resim::g $to]\n"
+}
+# a CLK pulse from the cursor: rise (charge RTAG), high W, fall (FTAG)
+proc seqb::ev_pulse {rtag ftag} {
+    variable ev
+    dict with ev {
+        lappend cp {*}[ramp [expr {$cur + $T / 2}] $T 0 $V] {*}[ramp [expr {$cur + $W + $T / 2}] $T $V 0]
+        set c0 $cur; set lastfall [expr {$cur + $W + $T}]; set cur [expr {$cur + $W + $T + 2e-9}]
+    }
+    if {$rtag ne ""} { ev_meas qck$rtag vc $c0 [expr {$c0 + [dict get $ev W]}] }
+    if {$ftag ne ""} { ev_meas qck$ftag vc [expr {$c0 + [dict get $ev W]}] [dict get $ev cur] }
+}
+# D to value TO from the cursor (charge TAG)
+proc seqb::ev_dmove {tag to} {
+    variable ev
+    dict with ev {
+        lappend dp {*}[ramp [expr {$cur + $T / 2}] $T [expr {$d * $V}] [expr {$to * $V}]]
+        set c0 $cur; set d $to; set cur [expr {$cur + $T + 2e-9}]
+    }
+    if {$tag ne ""} { ev_meas $tag vd $c0 [dict get $ev cur] }
+}
+# the cursor moved to 8 ns of CLK low; the next pulse's rise is measured
+proc seqb::ev_capture {e oe vh vo a b} {
+    variable ev; variable low_phase
+    dict set ev cur [expr {max([dict get $ev cur], [dict get $ev lastfall] + $low_phase)}]
+    set t0 [resim::g [expr {[dict get $ev cur] - 1e-12}]]; set k [dict get $ev k]
+    dict append ev mc "meas tran cq${e}_$k trig v(c$k) val=$vh rise=1 td=$t0 targ v(q$k) val=$vo $oe=1 td=$t0\n"
+    dict append ev mc "meas tran sl${e}_$k trig v(q$k) val=$a $oe=1 td=$t0 targ v(q$k) val=$b $oe=1 td=$t0\n"
+}
+# margin of a constraint check: 10 % of the value or 10 ps, the larger
+proc seqb::margin {v} { expr {max(0.10 * abs($v), 0.010)} }
