@@ -145,6 +145,19 @@ puts $fh "instead of passing. Times are wall-clock on the machine that ran it.\n
 puts $fh "| damage | cell | check | result | time (s) | what the check said |"
 puts $fh "|---|---|---|---|---|---|"
 foreach r $rows { puts $fh "| [join [lmap x $r {string map {| /} $x}] { | }] |" }
+# guards that live inside the test scripts (each prints its own PASS/FAIL
+# line in `make test`); listed here so the whole set is in one place
+puts $fh "\n## Guards inside the test scripts (run by make test)\n"
+puts $fh "| guard | file | what is broken on purpose | what the check must see |"
+puts $fh "|---|---|---|---|"
+foreach {g f what sees} {
+    guard_lvs_crash_is_error tests/test_lvs.sh "CDL naming no such cell (run_lvs.py crashes); no lvs.gds over a stale \"match\" log" "LVS state ERROR, never \"differ\" or \"match\""
+    lvs_damaged_cdl_caught tests/test_lvs.sh "tiehi CDL with its pMOS gate on Y" "run_lvs.py ran to the end: netlists differ"
+    guard_lefgds_no_topcell tests/test_views.sh "one cell's GDS without its top cell" "that macro FAILs, every other macro still checked, non-zero exit"
+    guard_xor_fake_* tests/test_xor.sh "kit cells renamed, mirrored and shifted, kept under their kit name, instanced, and with one rectangle added, removed or shifted" "a FAIL line for each fake (XOR under 20 % of the cell's area, or a kit cell name)"
+    rules_manual_guard tests/test_rules.tcl "each manual rule offered the next rule's value" "refused (only the rule's own value, or a value its text states as its condition)"
+    seq_*_damaged tests/test_seq.tcl "CLK->Q cell_rise and setup rise_constraint tables halved" "the re-simulation flags both"
+} { puts $fh "| $g | $f | $what | $sees |" }
 close $fh
 file rename -force $out_md.tmp $out_md
 puts "mutate: wrote $out_md"

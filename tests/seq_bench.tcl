@@ -14,7 +14,12 @@
 #           second, long transient with Gear integration).
 # Criterion of a capture (the Liberty's setup/hold definition, docs/char.md):
 # Q ends within 10 % of the captured value's rail and its clock-to-Q (CLK
-# 50 % -> Q 50 %) is at most 1.10 x the reference capture's.
+# 50 % -> Q 50 %) is at most 1.10 x the reference capture's. The check
+# allows 2 points of push-out either side (the trial past the value passes
+# at <= 12 %, the one short of it fails or is pushed out >= 8 %): the
+# reference clock-to-Q of hs33_dff17 depends on how long CLK was low, and
+# where the push-out grows slowly a 1 % change of it moves the boundary by
+# tens of ps.
 namespace eval seqb {
     # the preset: a fast CLK pulse with D low, high for 6 ns (a 2 ns pulse
     # did not write Q of hs33_dff17 through 0.15 pF from the solver's
@@ -82,9 +87,10 @@ proc seqb::deck {lib cell pins ci cqtab contabs leakstates} {
                 } elseif {$kind eq "setup"} {
                     lappend dpts {*}[ramp [expr {$tC - $sep}] $Td $pv $cv]
                 } else {
-                    # hold: D at the captured value from long before, then
-                    # leaving it SEP after the edge
-                    lappend dpts {*}[ramp [expr {$tC - $sep_ref}] $fast $pv $cv] {*}[ramp [expr {$tC + $sep}] $Td $cv $pv]
+                    # hold: D at the captured value 5 ns before it leaves
+                    # again SEP after the edge (after the preset at least)
+                    set ta [expr {max($t_low + 0.5e-9, min($tC - $sep_ref, $tC + $sep - $Td / 2 - $sep_ref))}]
+                    lappend dpts {*}[ramp $ta $fast $pv $cv] {*}[ramp [expr {$tC + $sep}] $Td $cv $pv]
                 }
                 append body [src vc$k c$k [concat $pre [ramp $tC $Tc 0 $V]]]
                 append body [src vd$k d$k $dpts]
@@ -134,16 +140,17 @@ proc seqb::deck {lib cell pins ci cqtab contabs leakstates} {
 proc seqb::cq_events {k T W caps vh vo vlo vhi V} {
     variable t_low; variable low_phase; variable ev
     set ev [dict create k $k T $T W $W V $V cp {} dp {} mc "" cur [expr {$t_low + 1e-9}] lastfall $t_low d 0]
-    if {$caps} { ev_pulse r0 f0 }
-    ev_dmove [expr {$caps ? "qdr0" : ""}] 1
+    # D settles right after a CLK fall, 8 ns before the capturing edge; the
+    # charges are measured in earlier low phases, each closed by a pulse
+    # that does not change Q (D = Q)
+    if {$caps} { ev_pulse r0 f0; ev_dmove qdr0 1; ev_dmove qdf0 0; ev_pulse "" "" }
+    ev_dmove "" 1
     ev_capture r rise $vh $vo $vlo $vhi
     ev_pulse "" [expr {$caps ? "f1" : ""}]
-    if {$caps} { ev_pulse r1 f1b }
-    ev_dmove [expr {$caps ? "qdf1" : ""}] 0
-    if {$caps} { ev_dmove qdr1 1; ev_dmove qdf1b 0 }
+    if {$caps} { ev_pulse r1 f1b; ev_dmove qdf1 0; ev_dmove qdr1 1; ev_pulse "" "" }
+    ev_dmove "" 0
     ev_capture f fall $vh $vo $vhi $vlo
     ev_pulse "" [expr {$caps ? "f0b" : ""}]
-    if {$caps} { ev_dmove qdr0b 1; ev_dmove qdf0 0 }
     return [list [dict get $ev cp] [dict get $ev dp] [dict get $ev mc] [expr {[dict get $ev cur] + 1e-9}]]
 }
 proc seqb::ev_meas {what src from to} {
@@ -160,12 +167,15 @@ proc seqb::ev_pulse {rtag ftag} {
     if {$rtag ne ""} { ev_meas qck$rtag vc $c0 [expr {$c0 + [dict get $ev W]}] }
     if {$ftag ne ""} { ev_meas qck$ftag vc [expr {$c0 + [dict get $ev W]}] [dict get $ev cur] }
 }
-# D to value TO from the cursor (charge TAG)
+# D to value TO from the cursor (charge TAG, over the point's slew; no
+# TAG: a fast edge)
 proc seqb::ev_dmove {tag to} {
-    variable ev
+    variable ev; variable fast
+    set R [expr {$tag eq "" ? $fast : [dict get $ev T]}]
+    set gap [expr {$tag eq "" ? 0.1e-9 : 2e-9}]
     dict with ev {
-        lappend dp {*}[ramp [expr {$cur + $T / 2}] $T [expr {$d * $V}] [expr {$to * $V}]]
-        set c0 $cur; set d $to; set cur [expr {$cur + $T + 2e-9}]
+        lappend dp {*}[ramp [expr {$cur + $R / 2}] $R [expr {$d * $V}] [expr {$to * $V}]]
+        set c0 $cur; set d $to; set cur [expr {$cur + $R + $gap}]
     }
     if {$tag ne ""} { ev_meas $tag vd $c0 [dict get $ev cur] }
 }

@@ -11,8 +11,8 @@
 #     characterizer's), at the table's corner point and an interior point:
 #     clock-to-Q and Q slew, rise and fall, within 10 % of the tables;
 #     setup and hold (each D edge): a capture at the Liberty's value plus the
-#     margin (10 % or 10 ps, the larger) passes and one at the value minus
-#     the margin fails; CLK and D rise/fall capacitance (input charge over
+#     margin (10 % or 10 ps, the larger) passes (push-out <= 12 %) and one
+#     at the value minus the margin fails (push-out >= 8 % or no capture); CLK and D rise/fall capacitance (input charge over
 #     VDD; CLK edges that do not change Q with D = Q = 0 and 1, D edges with
 #     CLK low and Q = 0 and 1: the Liberty's one value within 10 % of the
 #     range of these states); leakage per state and the mean within 10 % (or
@@ -100,8 +100,11 @@ proc compare {lib cell corner pins items v ci} {
         foreach trial {plus minus} {
             set it [dict get $tr $trial]; set k [dict get $it k]
             set want [expr {[dict get $it cap] ? $V : 0.0}]
+            # plus: captured, push-out <= 12 %; minus: "good" (captured)
+            # only while the push-out stays under 8 % (seq_bench.tcl)
+            set lim [expr {$trial eq "plus" ? 1.12 : 1.08}]
             set good [expr {[dict exists $v cq_$k] && [dict exists $v qe_$k] && abs([dict get $v qe_$k] - $want) <= 0.1 * $V
-                            && [dict get $v cq_$k] <= 1.10 * $rcq}]
+                            && [dict get $v cq_$k] <= $lim * $rcq}]
             dict set ok $trial [list $good [expr {[dict exists $v cq_$k] ? [format "%.4f" [expr {[dict get $v cq_$k] * 1e9}]] : "none"}]]
         }
         set it [dict get $tr plus]

@@ -77,6 +77,7 @@ Block: docs/block.md. Damaged-copy guards: docs/guards.md.
 | `make drc`, `make lvs` | kit sign-off (below) |
 | `make block` | the 4-bit shift register through OpenROAD with our platform (docs/block.md) |
 | `make test` | all of it from source, with every check |
+| `make guards` | docs/guards.md: every damaged copy and broken pipeline, and whether its check caught it (`make test` writes the same table to build/guards/ only) |
 
 ## Where things are
 
