@@ -46,13 +46,14 @@ set t [clock milliseconds]
 after 20; close [open $pd/late.start w]
 lassign [exit_of "python3 checks/drc_report.py --since $pd/late.start $pd/drc_good"] st out
 record drc_stale_report hs33_inv_1 drc_report $t [list [expr {$st == 2 && [string match "*older than*" $out]}] "exit $st: [first_fail $out]"]
-# 4. the tool fails: run_drc.py on a top cell that is not in the GDS
+# 4. the tool fails: run_drc.py on a layout that is not there (it exits 1
+#    before writing anything), and a clean report read with status 1
 set t [clock milliseconds]
 close [open $pd/bad.start w]
-lassign [exit_of "$PY $KDRC --path=$gds --topcell=hs33_nosuchcell --run_dir=$pd/drc_badtop --no_density --mp=2 > $pd/drc_badtop.log 2>&1"] stt
-lassign [exit_of "python3 checks/drc_report.py --since $pd/bad.start --status $stt $pd/drc_badtop"] st out
+lassign [exit_of "$PY $KDRC --path=$pd/no_such.gds --topcell=hs33_inv_1 --run_dir=$pd/drc_badgds --no_density --mp=2 > $pd/drc_badgds.log 2>&1"] stt
+lassign [exit_of "python3 checks/drc_report.py --since $pd/bad.start --status $stt $pd/drc_badgds"] st out
 lassign [exit_of "python3 checks/drc_report.py --status 1 --tables 'activ metal1' $pd/drc_good"] st2 out2
-record drc_tool_failed hs33_inv_1 drc_report $t [list [expr {$stt != 0 && $st == 2 && $st2 == 2}] \
+record drc_tool_failed - drc_report $t [list [expr {$stt != 0 && $st == 2 && $st2 == 2}] \
     "run_drc.py exit $stt -> [first_fail $out]; a clean report with status 1 -> exit $st2"]
 # 5. mkarray fails (no cell GDS) over a previous clean run's folders:
 #    tests/test_drc.sh must FAIL every line and read no old report
@@ -116,4 +117,5 @@ record sta_no_spef - flow/sta.tcl $t [list [expr {$st != 0 && [regexp -line {^FA
 # ---- the test runner: a step that prints nothing, or crashes after a PASS --
 set t [clock milliseconds]
 lassign [exit_of "tclsh tests/run.tcl -selftest"] st out
-record runner_silent_step - tests/run.tcl $t [list [expr {$st == 0 && [regexp -line {^PASS runner_selftest} $out]}] [string range [string trim $out] 0 110]]
+set l [lindex [regexp -inline -line {^(PASS|FAIL) runner_selftest.*$} $out] 0]
+record runner_silent_step - tests/run.tcl $t [list [expr {$st == 0 && [string match PASS* $l]}] [string range $l 0 110]]
