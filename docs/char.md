@@ -135,18 +135,23 @@ read after 40 ns it gave 2.4 nA (a charging current, 1000 x the 10 ms value).
 A DC op cannot be used: with CLK high (or the slave closed) it lands between the
 two stable states (a test op drew 172 uA).
 
-Checks: `tclsh tests/test_seq.tcl` (for every registered flop and corner:
-OpenSTA reads the library with no warning; ff/clock/table groups present;
-clock-to-Q rise/fall half-way between indices 3 and 4 of slew and load, and
-setup for D rise and D fall half-way between indices 1 and 2 of both slews,
-re-simulated and compared with OpenSTA's `report_dcalc` interpolation: within
-10 %; the same comparison on a copy with the CLK->Q cell_rise and setup
-rise_constraint tables halved must fail). Measured 2026-12-16: clock-to-Q
-within 0.5 %, setup within 4.8 % (worst: hs33_tgff24 tt setup D fall, sim
-0.066 ns, table 0.069 ns); on the damaged copy (`CORNERS=tt
-HATSEL_LIB_DIR=<copy> tclsh tests/test_seq.tcl`) the cq_rise and setup_rise
-checks FAIL by 49-50 %. `tclsh tests/test_arcs.tcl` checks the flops' arcs
-against their Verilog models.
+Checks: `tclsh tests/test_char.tcl` and `tclsh tests/test_seq.tcl` re-simulate
+the library with a bench of their own (tests/resim.tcl, tests/seq_bench.tcl:
+no deck, stimulus or measure of tcl/char.tcl or tcl/charseq.tcl; corner,
+thresholds and tables read from the Liberty under test), one ngspice process
+per cell and corner with every point a separate instance of the extracted
+cell in one transient. Every arc of every cell (each input, each
+when-condition; an arc without a when at every side-input state that
+sensitizes it) at the table's corner point (largest slew and load) and
+half-way between indices 3 and 4: delay and output slew against the tables
+within 10 %; pin rise/fall capacitance (input charge / VDD) and leakage per
+state within 10 %; flops: clock-to-Q and Q slew, setup and hold bracketed
+at the Liberty's value +- max(10 %, 10 ps) by the 10 % push-out criterion
+(+- 2 points of push-out), CLK/D capacitance over Q states, leakage per
+state after 10 ms. Damaged copies (a halved table, a doubled pin
+capacitance, tripled leakage) must FAIL: docs/guards.md. `tclsh
+tests/test_arcs.tcl` checks the Verilog and Liberty arcs against arcs derived
+from each cell's function.
 
 ## Run time (measured 2026-12-16; 8-core host, other jobs running: load 1.5-3)
 
