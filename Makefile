@@ -11,7 +11,8 @@ PY       := /opt/eda/bin/python
 KIT_DRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 KIT_LVS  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 B        := build
-NPROC    := $(shell nproc)
+# nproc answers OMP_NUM_THREADS when it is set (tests/run.tcl sets it to 1)
+NPROC    := $(shell env -u OMP_NUM_THREADS nproc)
 CORNERS  ?= tt ss
 
 # The cell list comes from the generators' registry: a new cell joins every

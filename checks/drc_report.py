@@ -11,7 +11,9 @@
 #     tables are listed from the kit's deck folders (as run_drc.py lists them,
 #     with --no_density: feol, beol, forbidden, geometry, pin and the
 #     sg13g2_maximal deck), or given with --tables for a --table run; each
-#     must have its own log ending in "... completed in".
+#     must have its own log ending in "... completed in". With --mp=1
+#     run_drc.py runs every table in one KLayout ("main") plus the
+#     maximal deck: a folder holding a *_main.log expects those two.
 #   - with --status (one per RUN_DIR, in order), the tool's exit status is 0
 #     or the report has violations (run_drc.py exits 1 on violations).
 # Prints "DRC <rule> <count> <first places>" lines, then per folder
@@ -62,10 +64,10 @@ def args_of(argv):
 def run_problems(d, since, tables):
     """Reasons why run folder D cannot be believed (empty list: it can)."""
     if not os.path.isdir(d):
-        return ["no run folder %s (DRC did not run)" % d]
+        return ["no run folder %s (DRC did not run)" % d], 0
     dbs = sorted(glob.glob(os.path.join(d, "*.lyrdb")))
     if not dbs:
-        return ["no report database (*.lyrdb) in %s" % d]
+        return ["no report database (*.lyrdb) in %s" % d], 0
     why = []
     if since is not None:
         if not os.path.exists(since):
@@ -81,6 +83,8 @@ def run_problems(d, since, tables):
             why.append("table %s crashed (%s)" % (m.group(1), os.path.basename(lg)))
     # every expected table has its log, ending in "completed"
     logs = glob.glob(os.path.join(d, "*.log"))
+    if any(f.endswith("_main.log") for f in logs) and tables == expected_tables():
+        tables = ["main", "sg13g2_maximal"]     # single-process mode
     missing = []
     for t in tables:
         mine = [f for f in logs if f.endswith("_" + t + ".log")]
@@ -93,7 +97,7 @@ def run_problems(d, since, tables):
             missing.append(t)
     if missing:
         why.append("%d of %d rule tables did not finish: %s" % (len(missing), len(tables), " ".join(missing)))
-    return why
+    return why, len(tables)
 
 
 def count(d):
@@ -121,7 +125,7 @@ def main(argv):
     tables = o["tables"].split() if o["tables"] is not None else expected_tables()
     total, bad = 0, False
     for i, d in enumerate(o["dirs"]):
-        why = run_problems(d, o["since"], tables)
+        why, nt = run_problems(d, o["since"], tables)
         n = 0
         if not why:
             try:
@@ -136,7 +140,8 @@ def main(argv):
             bad = True
             print("FAIL drc_run %s: %s" % (d, "; ".join(why)))
         else:
-            print("DRC %s: %d violations (%d rule tables, fresh report)" % (d, n, len(tables)))
+            print("DRC %s: %d violations (%d rule table runs finished%s)"
+                  % (d, n, nt, ", report newer than the start" if o["since"] else ""))
         total += n
     print("DRC total violations: %s" % (total if not bad else "unknown (a run cannot be believed)"))
     return 2 if bad else (1 if total else 0)

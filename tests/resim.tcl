@@ -137,7 +137,8 @@ namespace eval resim {
     # ---- the pool: every deck in its own ngspice, at most JOBS at a time --
     proc jobs {} {
         if {[info exists ::env(RESIM_JOBS)]} { return $::env(RESIM_JOBS) }
-        set n [exec nproc]
+        # (nproc answers OMP_NUM_THREADS, which is 1 here)
+        set n [exec env -u OMP_NUM_THREADS nproc]
         return [expr {min($n, 3)}]
     }
     variable pending; variable logs; variable running
