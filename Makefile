@@ -52,7 +52,10 @@ $(B)/signoff/abut.gds: $(wildcard $(B)/gds/*.gds)
 # One kit DRC run per array GDS (KLayout start-up dominates), both at once.
 # The report must come from this run (drc.start), every rule table must have
 # finished and each run_drc.py's exit status is checked (checks/drc_report.py).
-DRC_MP ?= $(NPROC)
+# DRC_MP 1 (the kit's default): every table in one KLayout plus the maximal
+# deck, far cheaper than one KLayout per table (DRC_MP > 1) for our small
+# GDS; the report check handles both.
+DRC_MP ?= 1
 drc: $(B)/signoff/abut.gds
 	rm -rf $(B)/signoff/drc_alone $(B)/signoff/drc_abut $(B)/signoff/drc_alone.status $(B)/signoff/drc_abut.status
 	touch $(B)/signoff/drc.start

@@ -16,7 +16,7 @@ set M "magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/mag
 set PY /opt/eda/bin/python
 set KDRC $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 set rows {}
-set DRC_MP [expr {[info exists ::env(DRC_MP)] ? $::env(DRC_MP) : [exec env -u OMP_NUM_THREADS nproc]}]
+set DRC_MP [expr {[info exists ::env(DRC_MP)] ? $::env(DRC_MP) : 1}]
 
 proc sh {cmd} { catch {exec sh -c $cmd 2>@1} out; return $out }
 

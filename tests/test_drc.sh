@@ -10,7 +10,7 @@ B=${DRC_B:-build}
 S=$B/signoff
 rm -rf $S/alone.gds $S/abut.gds $S/lvs.gds $S/drc_alone $S/drc_abut $S/drc.start
 mkdir -p $S
-make -s drc B=$B DRC_MP=${DRC_MP:-$(env -u OMP_NUM_THREADS nproc)} > $B/signoff_drc.txt 2>&1
+make -s drc B=$B DRC_MP=${DRC_MP:-1} > $B/signoff_drc.txt 2>&1
 rc=$?
 grep "^DRC\|^FAIL\|^mkarray" $B/signoff_drc.txt
 for k in alone abut; do
