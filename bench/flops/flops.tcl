@@ -17,7 +17,23 @@ namespace eval flops {
     variable cload 10f
     variable margin 0.10   ;# fraction of VDD: level, float and glitch bound
 
-    proc corner {c} { variable corners; return [dict get $corners $c] }
+    # A corner: tt, ss (the table above) or a PVT name process_voltage_temp
+    # like tt_3p30V_25C, ss_3p00V_m40C (m40 = -40 C); "/SECTION" after it
+    # overrides the model section (e.g. tt_3p30V_25C/mos_tt_mismatch).
+    proc corner {c} {
+        variable corners
+        set sec ""
+        regexp {^(.*)/(mos_\w+)$} $c -> c sec
+        if {[dict exists $corners $c]} {
+            set r [dict get $corners $c]
+        } elseif {[regexp {^(tt|ss|ff|sf|fs)_(\d+)p(\d+)V_(m?)(\d+)C$} $c -> p vi vf m t]} {
+            set r [list mos_$p $vi.$vf [expr {$m eq "m" ? -$t : $t}]]
+        } else {
+            error "hatsel: unknown corner '$c' (tt, ss or process_voltage_temp like ss_3p00V_m40C)"
+        }
+        if {$sec ne ""} { lset r 0 $sec }
+        return $r
+    }
 
     # ---- netlists --------------------------------------------------------
     # CDL (kit form, M lines) -> X-instance SPICE subcircuit. The m= factor is

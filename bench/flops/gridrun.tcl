@@ -1,0 +1,199 @@
+# Runner, table and command line of the PVT grid and Monte Carlo
+# (sourced by bench/flops/grid.tcl; see there for what is checked).
+namespace eval grid {
+    # Run CHECKS at POINTS for DRIVERS (SEEDS: Monte Carlo samples, "" for
+    # none; with seeds the point's process section gets _mismatch). Decks go
+    # to build/flops/TAG, one ngspice per deck, JOBS at once, in chunks of
+    # one point so that progress can be printed. Returns a dict
+    # point,driver,seed -> list of {kind ok msg cq}.
+    proc run {cell net tag pts drivers checks {seeds {""}} {jobs 3} {quiet 0}} {
+        set dir [flops::rundir $tag]
+        set res {}
+        set n [expr {[llength $pts] * [llength $drivers] * [llength $seeds]}]
+        set i 0; set t0 [clock seconds]
+        # chunks: one point, every driver, up to 10 seeds
+        set chunks {}
+        foreach pt $pts {
+            for {set j 0} {$j < [llength $seeds]} {incr j 10} { lappend chunks [list $pt [lrange $seeds $j [expr {$j + 9}]]] }
+        }
+        foreach ch $chunks {
+            lassign $ch pt ss
+            set batch {}
+            foreach drv $drivers {
+                foreach s $ss {
+                    set p $pt
+                    if {$s ne ""} { set p "$pt/mos_[lindex [split $pt _] 0]_mismatch" }
+                    foreach jm [point_decks $cell $net $p $drv $dir $checks $s] {
+                        lappend batch [list $pt,$drv,$s {*}$jm]
+                    }
+                }
+            }
+            set logs [flops::run_decks [lmap b $batch {lindex $b 1}] $jobs]
+            set logs [retry_gear [lmap b $batch {lindex $b 1}] $logs $jobs]
+            set bad 0
+            foreach b $batch log $logs {
+                lassign $b key job meta
+                set v [judge $meta $log "$cell $key [lindex $job 1]"]
+                dict lappend res $key $v
+                if {![lindex $v 1]} { incr bad }
+            }
+            incr i [expr {[llength $drivers] * [llength $ss]}]
+            if {!$quiet} {
+                puts [format "# %4d of %d  %-16s %-10s %s  %4ds" $i $n $pt $drivers \
+                    [expr {$bad ? "$bad FAILED" : "ok"}] [expr {[clock seconds] - $t0}]]
+                flush stdout
+            }
+        }
+        return $res
+    }
+
+    # A deck that ngspice gave up on ("Timestep too small": seen with the
+    # extracted inverter driving D at ff -40 C, at a different time step by
+    # step size) runs again with other integration options, in turn; every
+    # retry is listed in ::grid::retried and printed. The circuit checks
+    # stay the same.
+    variable retried {}
+    variable fallbacks {{method=gear maxord=2} {rshunt=1e12} {method=trap trtol=1}}
+    proc retry_gear {jobs logs n} {
+        variable retried; variable fallbacks
+        set k 0
+        foreach opt $fallbacks {
+            set again {}; set idx {}
+            foreach job $jobs log $logs i [lsearch -all $jobs *] {
+                if {[string first "Timestep too small" $log] < 0} continue
+                lassign $job dir f
+                set fh [open $dir/$f]; set d [read $fh]; close $fh
+                regsub {\.option num_threads=1\n} $d ".option num_threads=1 $opt\n" d
+                lappend again [flops::writedeck $dir r[incr k]_$f $d]; lappend idx $i
+                lappend retried "$f ($opt)"
+            }
+            if {![llength $again]} break
+            foreach i $idx log [flops::run_decks $again $n] { lset logs $i $log }
+        }
+        return $logs
+    }
+
+    # Summary of one key's results: {ok cqrise cqfall why}
+    proc summary {vs} {
+        set ok 1; set cr 0; set cf 0; set why {}
+        foreach v $vs {
+            lassign $v kind k msg cq
+            if {!$k} { set ok 0; lappend why "$kind: $msg" }
+            if {[llength $cq] == 2} {
+                set cr [expr {max($cr, [lindex $cq 0])}]; set cf [expr {max($cf, [lindex $cq 1])}]
+            }
+        }
+        return [list $ok $cr $cf [join $why "; "]]
+    }
+
+    # Markdown table: one row per point, per driver pass/fail and the worst
+    # clock-to-Q (ns, Q rising / falling) over the random sequence.
+    proc table {res pts drivers} {
+        set hdr "| point |"; set sep "|---|"
+        foreach drv $drivers { append hdr " $drv | $drv clock-to-Q r/f (ns) |"; append sep "---|---|" }
+        set out [list $hdr $sep]
+        set fails {}
+        foreach pt $pts {
+            set row "| $pt |"
+            foreach drv $drivers {
+                if {![dict exists $res $pt,$drv,]} { append row " - | - |"; continue }
+                lassign [summary [dict get $res $pt,$drv,]] ok cr cf why
+                append row [format " %s | %.3f / %.3f |" [expr {$ok ? "pass" : "FAIL"}] $cr $cf]
+                if {!$ok} { lappend fails "$pt $drv: $why" }
+            }
+            lappend out $row
+        }
+        return [list [join $out \n] $fails]
+    }
+
+    # Monte Carlo summary over seeds at one point/driver: {nfail n cq-stats}
+    proc mc_summary {res pt drv seeds} {
+        set nf 0; set crs {}; set cfs {}; set why {}
+        foreach s $seeds {
+            lassign [summary [dict get $res $pt,$drv,$s]] ok cr cf w
+            if {!$ok} { incr nf; lappend why "seed $s: $w" }
+            if {$cr > 0} { lappend crs $cr; lappend cfs $cf }
+        }
+        return [list $nf [llength $seeds] [stats $crs] [stats $cfs] [lrange $why 0 2]]
+    }
+    proc stats {xs} {
+        if {![llength $xs]} { return {0 0 0 0} }
+        set n [llength $xs]; set m [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+        set v 0.0; foreach x $xs { set v [expr {$v + ($x - $m) ** 2}] }
+        return [list $m [expr {sqrt($v / max(1, $n - 1))}] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+
+    # The worst point of a grid run: a failing one if any, else the one with
+    # the largest clock-to-Q.
+    proc worst {res pts drivers} {
+        set best ""; set bv -1
+        foreach pt $pts {
+            foreach drv $drivers {
+                if {![dict exists $res $pt,$drv,]} continue
+                lassign [summary [dict get $res $pt,$drv,]] ok cr cf
+                set v [expr {$ok ? max($cr, $cf) : 1e9}]
+                if {$v > $bv} { set bv $v; set best $pt }
+            }
+        }
+        return $best
+    }
+}
+
+# ---- command line ------------------------------------------------------
+proc grid_main {argv} {
+    set usage "usage: tclsh bench/flops/grid.tcl CELL NETFILE ?-points all|ci|LIST? ?-drivers LIST? ?-checks LIST? ?-mc N? ?-mcpoints LIST? ?-jobs N? ?-tag NAME?"
+    if {[llength $argv] < 2 || [llength $argv] % 2} { puts stderr "hatsel: $usage"; exit 2 }
+    lassign $argv cell net
+    set o [dict create -points all -drivers {ideal inv1} -checks {function transp float} \
+        -mc 0 -mcpoints {tt_3p30V_25C worst} -mcchecks {function transp} -jobs 3 -tag grid_$cell]
+    foreach {k v} [lrange $argv 2 end] {
+        if {![dict exists $o $k]} { puts stderr "hatsel: unknown option $k; $usage"; exit 2 }
+        dict set o $k $v
+    }
+    if {![string is integer -strict [dict get $o -mc]] || ![string is integer -strict [dict get $o -jobs]]} {
+        puts stderr "hatsel: -mc and -jobs take integers"; exit 2
+    }
+    if {![file exists $net]} { puts stderr "hatsel: no netlist $net"; exit 2 }
+    set net [file normalize $net]
+    if {[file extension $net] eq ".cdl"} {
+        set net [flops::cdl2spice $net [file join $flops::root build flops $cell.spice]]
+    }
+    if {[catch {set pts [grid::points [dict get $o -points]]} e]} { puts stderr $e; exit 2 }
+    set drivers [dict get $o -drivers]
+    set checks [dict get $o -checks]
+    set jobs [dict get $o -jobs]
+    set tag [dict get $o -tag]
+    set bad 0
+    puts "# $cell ([file tail $net]): [llength $pts] points x drivers {$drivers}, checks {$checks}, $jobs jobs"
+    set res [grid::run $cell $net $tag $pts $drivers $checks {""} $jobs]
+    if {[llength $grid::retried]} { puts "# NOTE [llength $grid::retried] deck(s) rerun with other integration options after ngspice stopped (timestep too small): $grid::retried" }
+    lassign [grid::table $res $pts $drivers] tbl fails
+    puts $tbl
+    foreach f $fails { puts "# FAIL $f" }
+    set np [expr {[llength $pts] * [llength $drivers]}]
+    if {[llength $fails]} {
+        puts "FAIL ${cell}_grid: [llength $fails] of $np point/driver runs failed"; set bad 1
+    } else { puts "PASS ${cell}_grid ($np point/driver runs, checks $checks)" }
+    set nmc [dict get $o -mc]
+    if {$nmc > 0} {
+        set seeds {}; for {set s 1} {$s <= $nmc} {incr s} { lappend seeds $s }
+        set mpts {}
+        foreach p [dict get $o -mcpoints] {
+            if {$p eq "worst"} { set p [grid::worst $res $pts $drivers] }
+            if {$p ni $mpts} { lappend mpts $p }
+        }
+        foreach p $mpts {
+            foreach drv $drivers {
+                puts "# Monte Carlo $cell at $p, D by $drv: $nmc samples, checks [dict get $o -mcchecks]"
+                set r [grid::run $cell $net ${tag}_mc $p $drv [dict get $o -mcchecks] $seeds $jobs]
+                lassign [grid::mc_summary $r $p $drv $seeds] nf n sr sf why
+                set line [format "%s %s: %d of %d failed; clock-to-Q rise mean %.3f sd %.4f (%.3f-%.3f) ns, fall mean %.3f sd %.4f (%.3f-%.3f) ns" \
+                    $p $drv $nf $n {*}$sr {*}$sf]
+                puts "| MC | $line |"
+                if {$nf} { puts "FAIL ${cell}_mc $p $drv: $nf failed: $why"; set bad 1 } else { puts "PASS ${cell}_mc $p $drv ($n samples)" }
+            }
+        }
+    }
+    return $bad
+}
+if {[info exists ::argv0] && [file tail $::argv0] eq "grid.tcl"} { exit [grid_main $::argv] }
