@@ -36,7 +36,9 @@ namespace eval hatsel::draw {
     # PNET ?L?}: the same net gives one poly line, two nets a split gate, a
     # net "-" no transistor in that band (its diffusion stops at the
     # contacts either side), {- -} a diffusion break between two contacted
-    # columns (no poly); L defaults to the template's gate length.
+    # columns (no poly); L defaults to the template's gate length. A fifth
+    # element {WN WP} narrows the device of that gate in a band to WN / WP
+    # ("" = the band's full width): see narrow below.
     # Returns the cell width; geometry is kept for the procs below.
     proc columns {slots} {
         variable geo
@@ -82,8 +84,10 @@ namespace eval hatsel::draw {
                 lappend gates [dict create x0 $x x1 [expr {$x + $gl}] nets {- -}]
                 set x [expr {$x + $gl}]
             } else {
-                set gl [expr {[llength $s] > 2 ? [lindex $s 2] : $L}]
-                lappend gates [dict create x0 $x x1 [expr {$x + $gl}] nets [lrange $s 0 1]]
+                set gl [expr {[llength $s] > 2 && [lindex $s 2] ne "" ? [lindex $s 2] : $L}]
+                set g [dict create x0 $x x1 [expr {$x + $gl}] nets [lrange $s 0 1]]
+                if {[llength $s] > 3} { dict set g w [lindex $s 3] }
+                lappend gates $g
                 set x [expr {$x + $gl}]
             }
         }
@@ -131,6 +135,7 @@ namespace eval hatsel::draw {
             }
             if {$start ne ""} { rect $layer $start $y0 [dict get [lindex $sds2 end] x1] $y1 }
         }
+        narrow $g2 $sds2
         # gates: poly over the hv diffusion becomes hvnfet/hvpfet; a gate with
         # one band empty keeps its poly to the other band and the middle
         set ext [get gat_ext]
@@ -154,11 +159,53 @@ namespace eval hatsel::draw {
             foreach band {n p} {
                 lassign [dict get $s $band] k net
                 if {$k ne "c"} continue
-                sd_contact $i $band [expr {$net in {VDD VSS} ? "src" : "drn"}]
+                sd_contact $i $band [expr {$net in {VDD VSS} ? "src" : "drn"}] [dict get $geo slice,$i,$band]
             }
             incr i
         }
         return [dict get $geo width]
+    }
+
+    # Narrow devices. The band's diffusion under a gate with a width W
+    # smaller than the band keeps only a slice W high that holds the band's
+    # first contact row (Cnt.c above and below it); the diffusion beside
+    # the gate is cut back to the same slice for Gat.d on either side, so
+    # the field poly keeps Gat.d from the wider diffusion of the columns.
+    # Columns beside a narrow gate keep only the contacts inside the slice
+    # (the others would be Cnt.c short of the cut). Records slice,I,BAND.
+    proc slice_of {band w} {
+        set enc [get cnt_diff_enc]
+        set y0 [expr {[lindex [contacts $band src] 0 0] - $enc}]
+        set b0 [val [expr {$band eq "n" ? "yn0" : "yp0"}]]
+        set b1 [val [expr {$band eq "n" ? "yn1" : "yp1"}]]
+        if {$w < [get cnt_w] + 2 * $enc - 1e-6 || $y0 + $w > $b1 + 1e-6 || $y0 < $b0 - 1e-6} {
+            error "draw: no narrow $band device of W $w in the band (a contact row needs [expr {[get cnt_w] + 2 * $enc}])"
+        }
+        return [list [snap $y0] [snap [expr {$y0 + $w}]]]
+    }
+    proc narrow {gates sds} {
+        variable geo
+        set gd [get gat_diff_s]
+        for {set i 0} {$i < [llength $sds]} {incr i} { foreach b {n p} { dict set geo slice,$i,$b "" } }
+        set j 0
+        foreach g $gates {
+            if {[dict exists $g w]} {
+                foreach band {n p} w [dict get $g w] layer {hvndiff hvpdiff} {
+                    if {$w eq ""} continue
+                    set full [val [expr {$band eq "n" ? "wn" : "wp"}]]
+                    if {$w >= $full - 1e-6} continue
+                    lassign [slice_of $band $w] s0 s1
+                    set b0 [val [expr {$band eq "n" ? "yn0" : "yp0"}]]
+                    set b1 [val [expr {$band eq "n" ? "yn1" : "yp1"}]]
+                    set x0 [expr {[dict get $g x0] - $gd}]; set x1 [expr {[dict get $g x1] + $gd}]
+                    if {$s0 > $b0 + 1e-6} { erase_rect $layer $x0 $b0 $x1 $s0 }
+                    if {$s1 < $b1 - 1e-6} { erase_rect $layer $x0 $s1 $x1 $b1 }
+                    dict set geo slice,$j,$band [list $s0 $s1]
+                    dict set geo slice,[expr {$j + 1}],$band [list $s0 $s1]
+                }
+            }
+            incr j
+        }
     }
 
     # Split gates: the n half ends Cnt.d above its contact on the input level,
@@ -188,10 +235,16 @@ namespace eval hatsel::draw {
 
     # Contacts of column I in BAND and their Metal1: a source (src) strip runs
     # into the rail, a drain (drn) strip is strip_w wide for a Via1.
-    proc sd_contact {i band kind} {
+    proc sd_contact {i band kind {slice ""}} {
         variable geo
         set xc [sd $i xc]; set hw [expr {[get cnt_w] / 2.0}]
         set ys [contacts $band $kind]
+        if {$slice ne ""} {
+            # beside a narrow gate: only the contacts inside its slice
+            set enc [get cnt_diff_enc]
+            set ys [lmap y $ys {expr {[lindex $y 0] - $enc >= [lindex $slice 0] - 1e-6 &&
+                                      [lindex $y 1] + $enc <= [lindex $slice 1] + 1e-6 ? $y : [continue]}}]
+        }
         set ctype [expr {$band eq "n" ? "hvndc" : "hvpdc"}]
         foreach y $ys { rect $ctype [expr {$xc - $hw}] [lindex $y 0] [expr {$xc + $hw}] [lindex $y 1] }
         set ylo [expr {[lindex $ys 0 0] - [get m1_enc_end]}]

@@ -1,193 +1,183 @@
 # Flip-flop family: hs33_dff17, the 17-transistor single-phase flip-flop of
-# cdl/hs33_dff17.cdl (docs/flops_circuit.md: master x2/x3 written through
-# the clocked pass PM6, slave QB/Q written through NM4/NM5 over the clocked
-# foot NM6, virtual supplies e/f of the slave bistable, bridge PX).
+# cdl/hs33_dff17.cdl (docs/flops_circuit.md: master x2 written from D
+# through the clocked pass PM6, x3 = !x2; slave bistable QB/QS on the
+# virtual supplies e/f, written through the clocked passes NM4 and NE;
+# output inverter Q = !QB).
 #
-# Gate lengths are circuit choices, not layout rules: they are read from the
-# CDL's device table when the cell is drawn (one poly length per column, so
-# the devices sharing a column must agree).
+# Device widths and lengths are circuit choices, not layout rules: they are
+# read from the CDL when the cell is drawn. Narrow devices keep a slice of
+# their band (draw.tcl, narrow); a gate slot carries one poly length, so the
+# devices sharing a slot must agree (the split slot NM0/PM0 has L 0.9).
 #
-# One row, 15 gate columns (4 full columns: NM3/PM7, NM2/PM2, NM6/PX,
-# NM5/PM0; the other long nMOS are n-only columns, the other pMOS p-only
-# columns). Where a column has no device in a band that band's diffusion
-# breaks, so the nets on either side are free.
+# One row, 12 gate slots (g0..g11, g9 a diffusion break) and 13 columns
+# (C0..C12). Columns n net / p net ("stub": a contacted diffusion end tied
+# to VSS; "." no diffusion); gates n device / p device, gate net:
+#   C0  stub/D     g0  -/PM6 CLK        C1  x2/x2      g1  NM0 x3 / PM0 e (split)
+#   C2  VSS/VDD    g2  NM1/PM1 x2       C3  x3/x3      g3  NM4/- CLK
+#   C4  QB/QB      g4  NE CLK / PM2 QS (split)         C5  e/e
+#   g5  -/PX CLK   C6  ./f   g6  -/PM5 x3    C7  QB/VDD    g7  NM2/PM8 QS
+#   C8  VSS/f      g8  NM3/PM3 QB   C9  QS/QS   g9  break   C10 stub/e
+#   g10 -/PM4 x2   C11 VSS/VDD      g11 NO/PO QB            C12 Q/Q
 #
-# Columns (n net / p net; "." no diffusion, "stub" a contacted end or
-# filler piece tied to the rail) and gates (n/p device, "-" none):
-#   C0  Q/VDD   g0  NM3/PM7 QB      C1  VSS/e   g1  NM2/PM2 Q
-#   C2  QB/QB   g2  NM4/- x2 (long) C3  k/Q     g3  -/PM3 QB
-#   C4  k/f     g4  NM6/PX CLK      C5  VSS/e   g5  -/PM4 x2
-#   C6  VSS/VDD g6  -/PM8 Q         C7  ./f     g7  -/PM5 x3
-#   C8  Q/VDD   g8  NM5/PM0 x3 (long)            C9  k/x2
-#   g9  -/PM6 CLK  C10 ./D   g10 -/PM6 CLK      C11 x2/x2
-#   g11 NM0/- x3 (long)      C12 VSS/VDD        g12 -/PM1 x2
-#   C13 ./x3    g13 -/PM1 x2    C14 VSS/VDD     g14 NM1/- x2 (long)
-#   C15 x3/VDD(stub)
-# The VSS piece at C6 is a filler: without it the nMOS diffusion would break
-# for three gates and leave a notch in the ThickGateOx at the VSS edge,
-# which meets the mirrored row's ThickGateOx corner to corner (TGO.e).
-#
-# Routing (Metal1 levels lo/hi are the pad levels; "top" is a Metal1 track
-# between the pMOS drain strips and the VDD rail, free wherever no VDD
-# source strip rises; T1, T2 Metal2 above the upper pads, B1, B2 below the
-# lower pads, B1 at the bottom of the Metal2 band m2_ylo, B2 one wire and
-# space above it, so all Metal2 keeps M2.b from the grid's rail landings):
-#   QB   hi: pad 0 - C2 (n+p strip) - pad 3
-#   e    top: C1 - C5 (over the QB, Q and f drain strips)
-#   f    T2: C4 - C7
-#   k    Metal1 bar in the n band C3 - C4 (across the p-only gate 3), B1: C4 - C9
-#   Q    C0 (pin strip) lo pad 1; T1 pad 1 - C3 - pad 6 (its Via1 raised
-#        under the upper level, clear of B2); lo pad 6 - C8
-#   CLK  hi: pad 4 - pad 9 (pin), poly 9-10
-#   x2   lo: pad 2 - pad 5; B2: pad 2 - C11 (n strip up to B2, p strip at hi);
-#        top: C9 - C11; hi: C11 - pad 12, poly 12-14
-#   x3   poly 7-8, lo: pad 8 - pad 11 - C13 (p) - C15 (n)
-#   D    C10 pMOS strip (pin)
+# Routing. Metal1: lo and hi are the two pad levels between the bands; a
+# narrow pMOS leaves field above its slice, where a gate gets a third pad
+# ("top" pad) and Via1/Via2 up to Metal3. Metal2: B1, B2 below the lower
+# pads (B1 at the bottom of the Metal2 band), T1 above the upper pads.
+# Metal3: tracks M3a (T1 height), M3b (top-pad height), M3c (under the VDD
+# rail's Metal1, clear of it by M1.b at the Via1 landings).
+#   x2   hi: C1 strip - g2 pad (g1's pads are at lo and top); M3a: C1 - g10
+#        pad (Metal2 down to hi)
+#   x3   lo: C3 strip - g1 n pad; B1: C3 - g6 pad (lo)
+#   CLK  B2: g0, g3, g5 pads (lo); poly g3-g4 (n half); pin g3 pad
+#   e    g1 top pad; M3c: g1 - C5 - C10 (Via stacks on the strips)
+#   QS   lo: C9 strip - g7 pad; M3b: g4 top pad - g7 top pad
+#   f    hi: C6 strip - C8 strip (g6, g7 pads at lo)
+#   QB   T1: C4 strip - C7 (Metal2 down to the C7 nMOS strip); Metal2 at hi
+#        from C7 to the g8 pad (hi); B1: g8 - g11 pad (lo)
+#   D    C0 pMOS strip (pin);  Q  C12 strip (pin)
 namespace eval hatsel::cells {
     namespace path {::hatsel::rules ::hatsel::tpl ::hatsel::draw}
 
-    # Gate lengths (um) of the devices of CDL FILE: dict name -> l.
-    proc cdl_lengths {file} {
+    # Devices of CDL FILE: dict name -> {w l} (um).
+    proc cdl_sizes {file} {
         set fh [open $file]; set txt [read $fh]; close $fh
         set out [dict create]
         foreach line [split $txt \n] {
-            if {[regexp -nocase {^M(\S+)\s.*\sl=([0-9.eE+-]+)u?(\s|$)} $line -> name l]} {
-                dict set out $name [snap $l]
+            if {[regexp -nocase {^M(\S+)\s.*\sw=([0-9.eE+-]+)u?\s+l=([0-9.eE+-]+)u?(\s|$)} $line -> name w l]} {
+                dict set out $name [list [snap $w] [snap $l]]
             }
         }
         return $out
     }
-    # The one poly length of a column shared by DEVS (error if they differ).
-    proc column_l {lens devs} {
-        set l ""
-        foreach d $devs {
-            if {![dict exists $lens $d]} { error "dff17: device $d not in the CDL" }
-            set x [dict get $lens $d]
-            if {$l ne "" && $x != $l} { error "dff17: $devs share a gate column but have L $l and $x" }
-            set l $x
+    # Slot of gate nets NN/PN with devices DN/DP ("-" none): {NN PN L {WN WP}}.
+    proc slot {sz nn pn dn dp} {
+        set l ""; set ws {}
+        foreach d [list $dn $dp] {
+            if {$d eq "-"} { lappend ws ""; continue }
+            if {![dict exists $sz $d]} { error "dff17: device $d not in the CDL" }
+            lassign [dict get $sz $d] w x
+            if {$l ne "" && $x != $l} { error "dff17: $dn and $dp share a gate slot but have L $l and $x" }
+            set l $x; lappend ws $w
         }
-        return $l
+        return [list $nn $pn $l $ws]
+    }
+
+    # Pad on gate J above its narrow pMOS slice: Cnt.e from the slice.
+    proc top_pad {j} {
+        set s [dict get $::hatsel::draw::geo slice,[expr {$j + 1}],p]
+        if {$s eq ""} { error "dff17: gate $j has no narrow pMOS for a top pad" }
+        set y [snap [expr {[lindex $s 1] + [get cnt_poly_diff_s] + [get cnt_w] / 2.0}]]
+        pad $j $y
+        return $y
+    }
+    # Via1 + Via2 stack at (X, Y): Metal1 to Metal3, its Metal2 stretched
+    # along x to M2.d.
+    proc stack {x y {o v}} {
+        via1 $x $y $o; via2 $x $y $o
+        set h [expr {[get m2_w] / 2.0}]
+        set d [expr {[get m2_area] / [get m2_w] / 2.0}]
+        rect metal2 [expr {$x - $d}] [expr {$y - $h}] [expr {$x + $d}] [expr {$y + $h}]
     }
 
     proc dff17 {drive} {
-        set lens [cdl_lengths [file join $::hatsel::root cdl hs33_dff17.cdl]]
-        foreach {v devs} {
-            a {NM3 PM7} b {NM2 PM2} c {NM4} d {PM3} e {NM6 PX} f {PM4} g {PM8}
-            h {PM5} i {NM5 PM0} j {PM6} k {PM6} l {NM0} n {PM1} o {PM1} m {NM1}
-        } { set L($v) [column_l $lens $devs] }
-
+        set sz [cdl_sizes [file join $::hatsel::root cdl hs33_dff17.cdl]]
         columns [list \
-            {c Q c VDD}    [list QB QB $L(a)]   {c VSS c e}   [list Q Q $L(b)] \
-            {c QB c QB}    [list x2 - $L(c)]    {c k c Q}     [list - QB $L(d)] \
-            {c k c f}      [list CLK CLK $L(e)] {c VSS c e}   [list - x2 $L(f)] \
-            {c VSS c VDD}  [list - Q $L(g)]     {x - c f}     [list - x3 $L(h)] \
-            {c Q c VDD}    [list x3 x3 $L(i)]   {c k c x2}    [list - CLK $L(j)] \
-            {x - c D}      [list - CLK $L(k)]   {c x2 c x2}   [list x3 - $L(l)] \
-            {c VSS c VDD}  [list - x2 $L(n)]    {x - c x3}    [list - x2 $L(o)] \
-            {c VSS c VDD}  [list x2 - $L(m)]    {c x3 c VDD}]
+            {c VSS c D}   [slot $sz - CLK - PM6]    {c x2 c x2} \
+            [slot $sz x3 e NM0 PM0]                 {c VSS c VDD} \
+            [slot $sz x2 x2 NM1 PM1]                {c x3 c x3} \
+            [slot $sz CLK - NM4 -]                  {c QB c QB} \
+            [slot $sz CLK QS NE PM2]                {c e c e} \
+            [slot $sz - CLK - PX]                   {x - c f} \
+            [slot $sz - x3 - PM5]                   {c QB c VDD} \
+            [slot $sz QS QS NM2 PM8]                {c VSS c f} \
+            [slot $sz QB QB NM3 PM3]                {c QS c QS} \
+            {- -}                                   {c VSS c e} \
+            [slot $sz - x2 - PM4]                   {c VSS c VDD} \
+            [slot $sz QB QB NO PO]                  {c Q c Q}]
 
         set lo [val y_in]; set hi [val y_in_hi]
-        # Via1 landing half-length (V1.a/2 + V1.c1), Metal2 half width, and
-        # the step from a via landing to the next Metal2 wire (as tgff24)
-        set l [expr {[get v1_w] / 2.0 + [get v1_enc_end]}]
-        set h2 [expr {[get m2_w] / 2.0}]
-        set step [expr {$l + [get m2_s] + $h2}]
-        set t1 [snap [expr {$hi + $step}]]
-        set t2 [snap [expr {$t1 + $step}]]
-        # Below the lower pads there is one Metal2 band only (the power
-        # grid's via landings on the VSS rail: centres from m2_ylo). B1 at
-        # its bottom, B2 one M2.a + M2.b above; their Via1s lie along x (h)
-        # so that their Metal2 is no taller than the wire.
-        set a1 [expr {[get v1_w] / 2.0 + [get v1_enc]}]
         set hw1 [expr {[get m1_w] / 2.0}]
-        set b1 [snap [expr {max([val m2_ylo], [val rail_w] / 2.0 + [get m1_s] + $a1)}]]
+        set l [expr {[get v1_w] / 2.0 + [get v1_enc_end]}]
+        set a1 [expr {[get v1_w] / 2.0 + [get v1_enc]}]
+        set h2 [expr {[get m2_w] / 2.0}]
+        # Metal2: B1 at the bottom of the band, B2 one wire and space up,
+        # T1 one Via1 landing and M2.b above the upper pads
+        set b1 [val m2_ylo]
         set b2 [snap [expr {$b1 + [get m2_w] + [get m2_s]}]]
-        # B2 ends on the C11 nMOS strip below the lower level (M1.b)
-        if {$b2 + $a1 > $lo - $hw1 - [get m1_s] + 1e-6} {
-            error "dff17: no room for the C11 Via1 on B2 below the lower level"
-        }
-        # Q's Via1 on the gate-6 pad, raised to M1.b under the upper level
-        # (CLK) so that its landing keeps M2.b above B2
-        set yq6 [snap [expr {$hi - $hw1 - [get m1_s] - $l}]]
-        if {$yq6 - $l < $b2 + $h2 + [get m2_s] - 1e-6} {
-            error "dff17: no room between B2 and the raised gate-6 Via1"
-        }
-        # Metal1 track over the pMOS band: M1.b above the drain strips and
-        # below the VDD rail, centred
-        set pc [contacts p drn]
-        set ptop [expr {[lindex $pc end 1] + [get m1_enc_end]}]
+        set t1 [snap [expr {$hi + $l + [get m2_s] + $h2}]]
+        # Metal3 under the VDD rail: its Via1 landing ('h') keeps M1.b from
+        # the rail
         set rail0 [expr {[val height] - [val rail_w] / 2.0}]
-        set ytop [snap [expr {($ptop + $rail0) / 2.0}]]
-        if {$ytop - [get m1_w] / 2.0 < $ptop + [get m1_s] - 1e-6 ||
-            $ytop + [get m1_w] / 2.0 > $rail0 - [get m1_s] + 1e-6} {
-            error "dff17: no room for a Metal1 track over the pMOS drain strips"
+        set m3c [snap [expr {min([val m2_yhi], $rail0 - [get m1_s] - $a1)}]]
+
+        foreach i {1 3 4 5 9 12} { set strip($i) [vjoin $i] }
+
+        # x2: C1 - g2 pad at hi; M3a from C1 to the g10 pad
+        pad 2 $hi
+        strip_to 1 p $t1
+        hwire $hi [cx 1] [gx 2]
+        stack [cx 1] $t1
+        via2 [gx 10] $t1
+        pad 10 $hi; via1 [gx 10] $hi
+        m2path [list [gx 10] $t1 [gx 10] $hi]
+        m3path [list [cx 1] $t1 [gx 10] $t1]
+
+        # x3: C3 - g1 n pad at lo; B1 from C3 to the g6 pad (lo)
+        set pnx3 [pad 1 $lo]
+        hwire $lo [cx 3] [gx 1]
+        via1 [cx 3] $b1 h
+        pad 6 $lo; via1 [gx 6] $lo
+        m2path [list [cx 3] $b1 [gx 6] $b1 [gx 6] $lo]
+
+        # CLK: pads g0, g3, g5 at lo on B2; poly g3-g4 at lo
+        pad 0 $lo; set pclk [pad 3 $lo]; pad 5 $lo
+        polybar 3 4
+        foreach j {0 3 5} { via1 [gx $j] $lo }
+        m2path [list [gx 0] $lo [gx 0] $b2 [gx 5] $b2 [gx 5] $lo]
+        m2path [list [gx 3] $lo [gx 3] $b2]
+
+        # e: g1 top pad, C5 and C10 strips on M3c
+        set ye [top_pad 1]
+        via1 [gx 1] $ye
+        m2path [list [gx 1] $ye [gx 1] $m3c]
+        via2 [gx 1] $m3c h
+        foreach i {5 10} {
+            strip_to $i p [expr {$m3c + $a1}]
+            stack [cx $i] $m3c h
         }
-        # centre of the nMOS drain contact (the n-band Metal1 bar)
-        set nc [lindex [contacts n drn] 0]
-        set yn [snap [expr {([lindex $nc 0] + [lindex $nc 1]) / 2.0}]]
+        m3path [list [gx 1] $m3c [cx 10] $m3c]
 
-        # QB: upper level from the gate-0 pad over the QB strip to gate 3
-        vjoin 2
-        pad 0 $hi; pad 3 $hi
-        hwire $hi [gx 0] [gx 3]
+        # QS: C9 - g7 pad at lo; g4 and g7 top pads on M3b
+        pad 7 $lo
+        hwire $lo [gx 7] [cx 9]
+        set yq [top_pad 4]; top_pad 7
+        foreach j {4 7} { stack [gx $j] $yq }
+        m3path [list [gx 4] $yq [gx 7] $yq]
 
-        # e: the Metal1 track over the pMOS band, C1 to C5
-        set ytop1 [expr {$ytop + [get m1_w] / 2.0}]
-        strip_to 1 p $ytop1; strip_to 5 p $ytop1
-        hwire $ytop [cx 1] [cx 5]
+        # f: C6 - C8 at hi
+        foreach i {6 8} { strip_to $i p [expr {$hi - $hw1}] }
+        hwire $hi [cx 6] [cx 8]
 
-        # f: Metal2 T2 between the C4 and C7 strips
-        via1 [cx 4] $t2; via1 [cx 7] $t2
-        m2path [list [cx 4] $t2 [cx 7] $t2]
+        # QB: T1 from C4 down to the C7 nMOS strip, Metal2 at hi on to the
+        # g8 pad; B1 from g8 to the g11 pad (lo)
+        strip_to 4 p [expr {$t1 - $l}]
+        via1 [cx 4] $t1
+        # the C7 nMOS strip (one contact of a narrow device) grown to M1.d
+        lassign [dict get $::hatsel::draw::geo strip,7,n] s0 s1
+        set s1 [snap [expr {max($s1, $s0 + [get m1_area] / [val strip_w])}]]
+        strip_to 7 n $s1
+        set yn [expr {$s1 - $l}]
+        via1 [cx 7] $yn
+        pad 8 $hi; via1 [gx 8] $hi
+        m2path [list [cx 4] $t1 [cx 7] $t1 [cx 7] $hi [gx 8] $hi]
+        m2path [list [cx 7] $hi [cx 7] $yn]
+        pad 11 $lo; via1 [gx 11] $lo
+        m2path [list [gx 8] $hi [gx 8] $b1 [gx 11] $b1 [gx 11] $lo]
 
-        # k: n-band bar C3-C4 across the p-only gate 3, then B1 to C9
-        hwire $yn [cx 3] [cx 4]
-        via1 [cx 4] $b1 h; via1 [cx 9] $b1 h
-        m2path [list [cx 4] $b1 [cx 9] $b1]
-
-        # Q: C0 strip (the pin) to the gate-1 pad, T1 over to the C3 strip
-        # and the gate-6 pad, lower level on to the C8 strip
-        set qs [strip_to 0 n [expr {$lo + $hw1}]]
-        hwire $lo [cx 0] [gx 1]
-        pad 1 $lo; via1 [gx 1] $lo
-        via1 [cx 3] $t1
-        pad 6 $lo; via1 [gx 6] $yq6
-        m2path [list [gx 1] $lo [gx 1] $t1 [gx 6] $t1 [gx 6] $yq6]
-        strip_to 8 n [expr {$lo + $hw1}]
-        hwire $lo [gx 6] [cx 8]
-
-        # CLK: upper level from PX/NM6 to PM6a (the pin), poly to PM6b
-        pad 4 $hi
-        set pclk [pad 9 $hi]
-        hwire $hi [gx 4] [gx 9]
-        polybar 9 10
-
-        # x2: lower level between the NM4 and PM4 pads; B2 from the NM4 pad
-        # to C11 (its nMOS strip up to B2, its pMOS strip brought down to
-        # the upper level); the top track joins the C9 and C11 pMOS strips;
-        # upper level on to the pad of the PM1/NM1 poly group
-        pad 2 $lo; pad 5 $lo
-        hwire $lo [gx 2] [gx 5]
-        via1 [gx 2] $lo
-        strip_to 11 n $b2; via1 [cx 11] $b2 h
-        strip_to 11 p $hi; via1 [cx 11] $hi
-        m2path [list [gx 2] $lo [gx 2] $b2 [cx 11] $b2 [cx 11] $hi]
-        strip_to 9 p $ytop1; strip_to 11 p $ytop1
-        hwire $ytop [cx 9] [cx 11]
-        pad 12 $hi
-        hwire $hi [cx 11] [gx 12]
-        polybar 12 14
-
-        # x3: poly PM5-PM0/NM5, lower level to NM0 and the PM1/NM1 drains
-        polybar 7 8
-        pad 8 $lo; pad 11 $lo
-        strip_to 13 p [expr {$lo - $hw1}]; strip_to 15 n [expr {$lo + $hw1}]
-        hwire $lo [gx 8] [cx 15]
-
-        pin Q {*}$qs output signal
         pin CLK {*}$pclk input signal
-        lassign [dict get $::hatsel::draw::geo strip,10,p] d0 d1
-        pin D {*}[strip_to 10 p $d0] input signal
+        lassign [dict get $::hatsel::draw::geo strip,0,p] d0 d1
+        pin D {*}[strip_to 0 p $d0] input signal
+        pin Q {*}$strip(12) output signal
         finish CORE
     }
 }
