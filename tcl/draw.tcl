@@ -167,19 +167,26 @@ namespace eval hatsel::draw {
     }
 
     # Narrow devices. The band's diffusion under a gate with a width W
-    # smaller than the band keeps only a slice W high that holds the band's
-    # first contact row (Cnt.c above and below it); the diffusion beside
-    # the gate is cut back to the same slice for Gat.d on either side, so
-    # the field poly keeps Gat.d from the wider diffusion of the columns.
-    # Columns beside a narrow gate keep only the contacts inside the slice
-    # (the others would be Cnt.c short of the cut). Records slice,I,BAND.
+    # smaller than the band keeps a slice W high: in the nMOS band the slice
+    # holds the band's contact row (Cnt.c above and below it); in the pMOS
+    # band it lies against the VDD-side band edge, so that the ThickGateOx
+    # the GDS writer grows keeps one straight edge towards the mirrored row
+    # (TGO.e), with one contact in its middle. The diffusion beside the gate
+    # is cut back to the same slice for Gat.d on either side, so the field
+    # poly keeps Gat.d from the wider diffusion of the columns. Columns
+    # beside a narrow gate keep only contacts inside the slice (the others
+    # would be Cnt.c short of the cut). Records slice,I,BAND.
     proc slice_of {band w} {
         set enc [get cnt_diff_enc]
-        set y0 [expr {[lindex [contacts $band src] 0 0] - $enc}]
-        set b0 [val [expr {$band eq "n" ? "yn0" : "yp0"}]]
-        set b1 [val [expr {$band eq "n" ? "yn1" : "yp1"}]]
+        if {$band eq "n"} {
+            set b0 [val yn0]; set b1 [val yn1]
+            set y0 [expr {[lindex [contacts $band src] 0 0] - $enc}]
+        } else {
+            set b0 [val yp0]; set b1 [val yp1]
+            set y0 [expr {$b1 - $w}]
+        }
         if {$w < [get cnt_w] + 2 * $enc - 1e-6 || $y0 + $w > $b1 + 1e-6 || $y0 < $b0 - 1e-6} {
-            error "draw: no narrow $band device of W $w in the band (a contact row needs [expr {[get cnt_w] + 2 * $enc}])"
+            error "draw: no narrow $band device of W $w in the band (a contact needs [expr {[get cnt_w] + 2 * $enc}])"
         }
         return [list [snap $y0] [snap [expr {$y0 + $w}]]]
     }
@@ -244,6 +251,11 @@ namespace eval hatsel::draw {
             set enc [get cnt_diff_enc]
             set ys [lmap y $ys {expr {[lindex $y 0] - $enc >= [lindex $slice 0] - 1e-6 &&
                                       [lindex $y 1] + $enc <= [lindex $slice 1] + 1e-6 ? $y : [continue]}}]
+            if {![llength $ys]} {
+                # no row of the band fits: one contact in the slice's middle
+                set c [expr {([lindex $slice 0] + [lindex $slice 1]) / 2.0}]
+                set ys [list [list [snap [expr {$c - $hw}]] [snap [expr {$c + $hw}]]]]
+            }
         }
         set ctype [expr {$band eq "n" ? "hvndc" : "hvpdc"}]
         foreach y $ys { rect $ctype [expr {$xc - $hw}] [lindex $y 0] [expr {$xc + $hw}] [lindex $y 1] }

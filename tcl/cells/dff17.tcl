@@ -62,21 +62,27 @@ namespace eval hatsel::cells {
         return [list $nn $pn $l $ws]
     }
 
-    # Pad on gate J above its narrow pMOS slice: Cnt.e from the slice.
-    proc top_pad {j} {
+    # Pad on gate J of a narrow pMOS between the upper pads and the slice
+    # (which lies against the VDD side of the band): M1.b above the upper
+    # pads, Cnt.e below the slice.
+    proc mid_pad {j} {
         set s [dict get $::hatsel::draw::geo slice,[expr {$j + 1}],p]
-        if {$s eq ""} { error "dff17: gate $j has no narrow pMOS for a top pad" }
-        set y [snap [expr {[lindex $s 1] + [get cnt_poly_diff_s] + [get cnt_w] / 2.0}]]
+        if {$s eq ""} { error "dff17: gate $j has no narrow pMOS for a middle pad" }
+        set y [snapup [expr {[val y_in_hi] + [val pad_h] + [get m1_s]}]]
+        if {$y + [get cnt_w] / 2.0 > [lindex $s 0] - [get cnt_poly_diff_s] + 1e-6} {
+            error "dff17: no room for a pad on gate $j below its slice"
+        }
         pad $j $y
         return $y
     }
     # Via1 + Via2 stack at (X, Y): Metal1 to Metal3, its Metal2 stretched
-    # along x to M2.d.
-    proc stack {x y {o v}} {
+    # along x to M2.d, towards SIDE (-1 left, 0 both, 1 right).
+    proc stack {x y {o v} {side 0}} {
         via1 $x $y $o; via2 $x $y $o
         set h [expr {[get m2_w] / 2.0}]
-        set d [expr {[get m2_area] / [get m2_w] / 2.0}]
-        rect metal2 [expr {$x - $d}] [expr {$y - $h}] [expr {$x + $d}] [expr {$y + $h}]
+        set d [expr {[get m2_area] / [get m2_w]}]
+        set x0 [expr {$side > 0 ? $x - $h : ($side < 0 ? $x - $d + $h : $x - $d / 2.0)}]
+        rect metal2 $x0 [expr {$y - $h}] [expr {$x0 + $d}] [expr {$y + $h}]
     }
 
     proc dff17 {drive} {
@@ -99,31 +105,26 @@ namespace eval hatsel::cells {
         set hw1 [expr {[get m1_w] / 2.0}]
         set l [expr {[get v1_w] / 2.0 + [get v1_enc_end]}]
         set a1 [expr {[get v1_w] / 2.0 + [get v1_enc]}]
-        set h2 [expr {[get m2_w] / 2.0}]
-        # Metal2: B1 at the bottom of the band, B2 one wire and space up,
-        # T1 one Via1 landing and M2.b above the upper pads
+        # Metal2: B1 at the bottom of the band, B2 one wire and space up
         set b1 [val m2_ylo]
         set b2 [snap [expr {$b1 + [get m2_w] + [get m2_s]}]]
-        set t1 [snap [expr {$hi + $l + [get m2_s] + $h2}]]
-        # Metal3 under the VDD rail: its Via1 landing ('h') keeps M1.b from
-        # the rail
-        set rail0 [expr {[val height] - [val rail_w] / 2.0}]
-        set m3c [snap [expr {min([val m2_yhi], $rail0 - [get m1_s] - $a1)}]]
+        # Metal3: M3x (x2) at the top of the Metal2 band, M3e (e) M3.b
+        # below it, clear of M3x by its Via2 landings
+        set m3x [val m2_yhi]
+        set m3e [snapdown [expr {$m3x - [get m3_w] / 2.0 - [get m3_s] - [get v2_cut] / 2.0 - [get v2_enc_end]}]]
 
         foreach i {1 3 4 5 9 12} { set strip($i) [vjoin $i] }
 
-        # x2: C1 - g2 pad at hi; M3a from C1 to the g10 pad
+        # x2: C1 - g2 pad at hi; M3x from C1 to the g10 pad
         pad 2 $hi
-        strip_to 1 p $t1
         hwire $hi [cx 1] [gx 2]
-        stack [cx 1] $t1
-        via2 [gx 10] $t1
-        pad 10 $hi; via1 [gx 10] $hi
-        m2path [list [gx 10] $t1 [gx 10] $hi]
-        m3path [list [cx 1] $t1 [gx 10] $t1]
+        strip_to 1 p [expr {$m3x + $a1}]
+        stack [cx 1] $m3x h -1
+        pad 10 $hi; stack [gx 10] $hi
+        m3path [list [cx 1] $m3x [gx 10] $m3x [gx 10] $hi]
 
         # x3: C3 - g1 n pad at lo; B1 from C3 to the g6 pad (lo)
-        set pnx3 [pad 1 $lo]
+        pad 1 $lo
         hwire $lo [cx 3] [gx 1]
         via1 [cx 3] $b1 h
         pad 6 $lo; via1 [gx 6] $lo
@@ -136,32 +137,32 @@ namespace eval hatsel::cells {
         m2path [list [gx 0] $lo [gx 0] $b2 [gx 5] $b2 [gx 5] $lo]
         m2path [list [gx 3] $lo [gx 3] $b2]
 
-        # e: g1 top pad, C5 and C10 strips on M3c
-        set ye [top_pad 1]
-        via1 [gx 1] $ye
-        m2path [list [gx 1] $ye [gx 1] $m3c]
-        via2 [gx 1] $m3c h
+        # e: g1 middle pad, C5 and C10 strips on M3e
+        set ym [mid_pad 1]
+        via1 [gx 1] $ym
+        m2path [list [gx 1] $ym [gx 1] $m3e]
+        via2 [gx 1] $m3e h
         foreach i {5 10} {
-            strip_to $i p [expr {$m3c + $a1}]
-            stack [cx $i] $m3c h
+            lassign [dict get $::hatsel::draw::geo strip,$i,p] s0 s1
+            strip_to $i p [snap [expr {min($m3e - $a1, $s1 - [get m1_area] / [val strip_w])}]]
+            stack [cx $i] $m3e v -1
         }
-        m3path [list [gx 1] $m3c [cx 10] $m3c]
+        m3path [list [gx 1] $m3e [cx 10] $m3e]
 
-        # QS: C9 - g7 pad at lo; g4 and g7 top pads on M3b
+        # QS: C9 - g7 pad at lo; g4 and g7 middle pads on Metal3
         pad 7 $lo
         hwire $lo [gx 7] [cx 9]
-        set yq [top_pad 4]; top_pad 7
-        foreach j {4 7} { stack [gx $j] $yq }
-        m3path [list [gx 4] $yq [gx 7] $yq]
+        mid_pad 4; mid_pad 7
+        foreach j {4 7} { stack [gx $j] $ym }
+        m3path [list [gx 4] $ym [gx 7] $ym]
 
         # f: C6 - C8 at hi
         foreach i {6 8} { strip_to $i p [expr {$hi - $hw1}] }
         hwire $hi [cx 6] [cx 8]
 
-        # QB: T1 from C4 down to the C7 nMOS strip, Metal2 at hi on to the
+        # QB: Metal2 at hi from C4 over C7 (down to its nMOS strip) to the
         # g8 pad; B1 from g8 to the g11 pad (lo)
-        strip_to 4 p [expr {$t1 - $l}]
-        via1 [cx 4] $t1
+        via1 [cx 4] $hi
         # the C7 nMOS strip (one contact of a narrow device) grown to M1.d
         lassign [dict get $::hatsel::draw::geo strip,7,n] s0 s1
         set s1 [snap [expr {max($s1, $s0 + [get m1_area] / [val strip_w])}]]
@@ -169,7 +170,7 @@ namespace eval hatsel::cells {
         set yn [expr {$s1 - $l}]
         via1 [cx 7] $yn
         pad 8 $hi; via1 [gx 8] $hi
-        m2path [list [cx 4] $t1 [cx 7] $t1 [cx 7] $hi [gx 8] $hi]
+        m2path [list [cx 4] $hi [gx 8] $hi]
         m2path [list [cx 7] $hi [cx 7] $yn]
         pad 11 $lo; via1 [gx 11] $lo
         m2path [list [gx 8] $hi [gx 8] $b1 [gx 11] $b1 [gx 11] $lo]
