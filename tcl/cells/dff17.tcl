@@ -28,7 +28,7 @@
 #   x2   hi: C1 strip - g2 pad (g1's pads are at lo and top); M3a: C1 - g10
 #        pad (Metal2 down to hi)
 #   x3   lo: C3 strip - g1 n pad; B1: C3 - g6 pad (lo)
-#   CLK  B2: g0, g3, g5 pads (lo); poly g3-g4 (n half); pin g3 pad
+#   CLK  B2: g0, g4 (n half), g5 pads (lo); poly g3-g4; pin g3 pad
 #   e    g1 top pad; M3c: g1 - C5 - C10 (Via stacks on the strips)
 #   QS   lo: C9 strip - g7 pad; M3b: g4 top pad - g7 top pad
 #   f    hi: C6 strip - C8 strip (g6, g7 pads at lo)
@@ -130,12 +130,13 @@ namespace eval hatsel::cells {
         pad 6 $lo; via1 [gx 6] $lo
         m2path [list [cx 3] $b1 [gx 6] $b1 [gx 6] $lo]
 
-        # CLK: pads g0, g3, g5 at lo on B2; poly g3-g4 at lo
-        pad 0 $lo; set pclk [pad 3 $lo]; pad 5 $lo
+        # CLK: pads g0, g4 (n half), g5 at lo on B2; poly g3-g4 at lo; the
+        # pin is the g3 pad (no Via1 on it: the LEF pin keeps the whole pad)
+        pad 0 $lo; set pclk [pad 3 $lo]; pad 4 $lo; pad 5 $lo
         polybar 3 4
-        foreach j {0 3 5} { via1 [gx $j] $lo }
+        foreach j {0 4 5} { via1 [gx $j] $lo }
         m2path [list [gx 0] $lo [gx 0] $b2 [gx 5] $b2 [gx 5] $lo]
-        m2path [list [gx 3] $lo [gx 3] $b2]
+        m2path [list [gx 4] $lo [gx 4] $b2]
 
         # e: g1 middle pad, C5 and C10 strips on M3e
         set ym [mid_pad 1]
