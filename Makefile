@@ -20,7 +20,7 @@ CELLS    := $(shell tclsh tcl/list_cells.tcl)
 TAP      := hs33_tap
 ARRAY_CELLS := $(filter-out $(TAP),$(CELLS))
 
-.PHONY: all cells views extract signoff drc lvs lib allcorners report flops-report test clean check-pdk
+.PHONY: all cells views extract signoff drc lvs lib allcorners report flops-report flopgrid test clean check-pdk
 
 all: cells
 
@@ -74,6 +74,15 @@ allcorners: check-pdk
 # clock-to-Q, data-to-Q, power over data activity, PDP)
 flops-report: check-pdk
 	tclsh tcl/flops_report.tcl
+
+# A flip-flop at all 45 PVT points (mos_tt/ss/ff/sf/fs x 3.0/3.3/3.6 V x
+# -40/25/125 C), D from an ideal source and from hs33_inv_1, then Monte
+# Carlo (MC samples of the kit's mismatch) at tt and the worst point, on
+# its extracted netlist: make flopgrid CELL=hs33_dff17 MC=200
+CELL ?= hs33_dff17
+MC   ?= 200
+flopgrid: check-pdk
+	tclsh bench/flops/grid.tcl $(CELL) $(B)/ext/$(CELL).spice -mc $(MC) -jobs 3
 
 # Datasheets (docs/cells) and the comparison with the kit (docs/library.md)
 report: check-pdk

@@ -17,25 +17,26 @@ set t [clock milliseconds]; magic_copy $d "cell dff17" hs33_dff17 $swap
 record dff17_d_clk_swapped hs33_dff17 lvs $t [lvs_catches $d hs33_dff17]
 set t [clock milliseconds]; record dff17_d_clk_swapped hs33_dff17 function $t [flops_catches $d function]
 
-# the virtual-VDD node e losing its contact at column C1 (PM7 and PM2's
-# source): C1 and C5 carry e, joined in Metal1 over the drain strips
+# the virtual-VDD node e losing the contact of its pull-up PM4 (column C10,
+# the one contact of PM4's narrow slice): e keeps only PX and NE
 set mut {
-    set xc [hatsel::draw::cx 1]; set h [expr {[hatsel::rules::get cnt_w] / 2.0}]
-    foreach y [hatsel::tpl::contacts p drn] {
-        hatsel::draw::erase_rect hvpdc [expr {$xc - $h}] [lindex $y 0] [expr {$xc + $h}] [lindex $y 1]
-        hatsel::draw::rect hvpdiff [expr {$xc - $h}] [lindex $y 0] [expr {$xc + $h}] [lindex $y 1]
-        hatsel::draw::rect metal1 [expr {$xc - $h}] [lindex $y 0] [expr {$xc + $h}] [lindex $y 1]
-    }
+    set xc [hatsel::draw::cx 10]; set h [expr {[hatsel::rules::get cnt_w] / 2.0}]
+    lassign [dict get $::hatsel::draw::geo slice,10,p] s0 s1
+    set yc [expr {($s0 + $s1) / 2.0}]
+    hatsel::draw::erase_rect hvpdc [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
+    hatsel::draw::rect hvpdiff [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
+    hatsel::draw::rect metal1 [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
 }
 set d build/mutate/dff17_contact
 set t [clock milliseconds]; magic_copy $d "cell dff17" hs33_dff17 $mut
 record dff17_vvdd_contact_removed hs33_dff17 lvs $t [lvs_catches $d hs33_dff17]
 set t [clock milliseconds]; record dff17_vvdd_contact_removed hs33_dff17 floating_node $t [flops_catches $d float]
 
-# the slave cross-coupling cut: QB's upper-level wire from its drain strip
-# (C2) to the gates of NM3/PM7 (gate 0) broken over column C1
+# the slave cross-coupling cut: QS's lower-level wire from its drain strip
+# (C9) to the gates of NM2/PM8 (g7, and through Metal3 PM2's g4) broken
+# over column C8
 set mut {
-    set x [hatsel::draw::cx 1]; set y [hatsel::tpl::val y_in_hi]; set w [hatsel::rules::get m1_s]
+    set x [hatsel::draw::cx 8]; set y [hatsel::tpl::val y_in]; set w [hatsel::rules::get m1_s]
     hatsel::draw::erase_rect metal1 [expr {$x - $w / 2.0}] [expr {$y - $w}] [expr {$x + $w / 2.0}] [expr {$y + $w}]
 }
 set d build/mutate/dff17_cut

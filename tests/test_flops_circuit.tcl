@@ -56,8 +56,8 @@ set fdir build/flops/faults; file mkdir $fdir
 set fh [open cdl/hs33_dff17.cdl]; set src [read $fh]; close $fh
 set faults {
     swap_d_clk    swap
-    cut_crosscpl  {{MNM3 Q QB VSS} {MNM3 Q cut_gate VSS}}
-    cut_e_slave   {{MPM2 QB Q e VDD} {MPM2 QB Q e_cut VDD}}
+    cut_crosscpl  {{MNM3 QS QB VSS} {MNM3 QS cut_gate VSS}}
+    cut_e_slave   {{MPM2 QB QS e VDD} {MPM2 QB QS e_cut VDD}}
     cut_e_pullup  {{MPM4 e x2 VDD} {MPM4 e_cut x2 VDD}}
 }
 foreach {name map} $faults {

@@ -141,17 +141,25 @@ namespace eval grid {
 
 # ---- command line ------------------------------------------------------
 proc grid_main {argv} {
-    set usage "usage: tclsh bench/flops/grid.tcl CELL NETFILE ?-points all|ci|LIST? ?-drivers LIST? ?-checks LIST? ?-mc N? ?-mcpoints LIST? ?-jobs N? ?-tag NAME?"
+    set usage "usage: tclsh bench/flops/grid.tcl CELL NETFILE ?-points all|ci|LIST? ?-drivers LIST? ?-checks LIST? ?-mc N? ?-mcpoints LIST? ?-mcchecks LIST? ?-jobs N? ?-bits N? ?-tag NAME?"
     if {[llength $argv] < 2 || [llength $argv] % 2} { puts stderr "hatsel: $usage"; exit 2 }
     lassign $argv cell net
     set o [dict create -points all -drivers {ideal inv1} -checks {function transp float} \
-        -mc 0 -mcpoints {tt_3p30V_25C worst} -mcchecks {function transp} -jobs 3 -tag grid_$cell]
+        -mc 0 -mcpoints {tt_3p30V_25C worst} -mcchecks {function transp} -jobs 3 -tag grid_$cell -bits 48]
     foreach {k v} [lrange $argv 2 end] {
         if {![dict exists $o $k]} { puts stderr "hatsel: unknown option $k; $usage"; exit 2 }
         dict set o $k $v
     }
-    if {![string is integer -strict [dict get $o -mc]] || ![string is integer -strict [dict get $o -jobs]]} {
-        puts stderr "hatsel: -mc and -jobs take integers"; exit 2
+    foreach k {-mc -jobs -bits} {
+        if {![string is integer -strict [dict get $o $k]] || [dict get $o $k] < 0} {
+            puts stderr "hatsel: $k takes a whole number, not '[dict get $o $k]'"; exit 2
+        }
+    }
+    set grid::nbits [dict get $o -bits]
+    foreach {k allowed} {-drivers {ideal inv1} -checks {function transp float} -mcchecks {function transp float}} {
+        foreach v [dict get $o $k] {
+            if {$v ni $allowed} { puts stderr "hatsel: $k: unknown '$v' (allowed: $allowed)"; exit 2 }
+        }
     }
     if {![file exists $net]} { puts stderr "hatsel: no netlist $net"; exit 2 }
     set net [file normalize $net]

@@ -1,0 +1,30 @@
+#!/bin/sh
+# Synthesis uses hs33_dff17 (issue 9): Yosys + ABC map the project's own RTL
+# tests/cases/lfsr_counter.v (24 flip-flops) onto a HATSEL Liberty; every
+# flip-flop must become hs33_dff17, and hs33_dff17 must not be dont_use.
+#   sh tests/test_synth_flops.sh [LIBERTY]     (default lib/hs33_tt.lib)
+# Prints PASS/FAIL lines; exit 1 on any FAIL.
+LIB=${1:-lib/hs33_tt.lib}
+RTL=tests/cases/lfsr_counter.v
+NFF=24
+D=build/synth_flops; mkdir -p $D
+export TMPDIR=/tmp
+fail=0
+if [ ! -f "$LIB" ]; then echo "FAIL synth_flops: no Liberty $LIB"; exit 1; fi
+# the hs33_dff17 group must not say dont_use
+if awk '/^ *cell *\(hs33_dff17\)/{c=1; d=0} c && /[{]/{d+=gsub(/[{]/,"{")} c && /[}]/{d-=gsub(/[}]/,"}"); if(d<=0 && seen) c=0} c{seen=1; if ($0 ~ /dont_use *: *true/) bad=1} END{exit !bad}' "$LIB"; then
+  echo "FAIL synth_flops_dont_use: hs33_dff17 is dont_use in $LIB"; fail=1
+else
+  echo "PASS synth_flops_dont_use (hs33_dff17 usable in $LIB)"
+fi
+yosys -q -l $D/yosys.log -p "read_verilog $RTL; synth -top lfsr_counter; dfflibmap -liberty $LIB; abc -liberty $LIB; opt_clean; stat -liberty $LIB; write_verilog -noattr $D/lfsr_counter.v" > /dev/null 2>&1
+if [ ! -s $D/lfsr_counter.v ]; then echo "FAIL synth_flops: yosys did not finish (see $D/yosys.log)"; exit 1; fi
+n17=$(grep -c "^ *hs33_dff17 " $D/lfsr_counter.v)
+n24=$(grep -c "^ *hs33_tgff24 " $D/lfsr_counter.v)
+nraw=$(grep -c '\$_DFF\|\$dff\|\$_SDFF\|\$_DFFE' $D/lfsr_counter.v)
+if [ "$n17" -eq "$NFF" ] && [ "$n24" -eq 0 ] && [ "$nraw" -eq 0 ]; then
+  echo "PASS synth_flops_dff17 (all $NFF flip-flops of $RTL are hs33_dff17)"
+else
+  echo "FAIL synth_flops_dff17: $n17 hs33_dff17, $n24 hs33_tgff24, $nraw unmapped of $NFF flip-flops ($D/yosys.log)"; fail=1
+fi
+exit $fail
