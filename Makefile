@@ -82,7 +82,7 @@ flops-report: check-pdk
 CELL ?= hs33_dff17
 MC   ?= 200
 flopgrid: check-pdk
-	tclsh bench/flops/grid.tcl $(CELL) $(B)/ext/$(CELL).spice -mc $(MC) -jobs 3
+	tclsh bench/flops/grid.tcl $(CELL) $(B)/ext/$(CELL).spice -mc $(MC) -jobs 3 -md docs/flops_grid_$(CELL).md
 
 # Datasheets (docs/cells) and the comparison with the kit (docs/library.md)
 report: check-pdk

@@ -141,11 +141,11 @@ namespace eval grid {
 
 # ---- command line ------------------------------------------------------
 proc grid_main {argv} {
-    set usage "usage: tclsh bench/flops/grid.tcl CELL NETFILE ?-points all|ci|LIST? ?-drivers LIST? ?-checks LIST? ?-mc N? ?-mcpoints LIST? ?-mcchecks LIST? ?-jobs N? ?-bits N? ?-tag NAME?"
+    set usage "usage: tclsh bench/flops/grid.tcl CELL NETFILE ?-points all|ci|LIST? ?-drivers LIST? ?-checks LIST? ?-mc N? ?-mcpoints LIST? ?-mcchecks LIST? ?-jobs N? ?-bits N? ?-tag NAME? ?-md FILE?"
     if {[llength $argv] < 2 || [llength $argv] % 2} { puts stderr "hatsel: $usage"; exit 2 }
     lassign $argv cell net
     set o [dict create -points all -drivers {ideal inv1} -checks {function transp float} \
-        -mc 0 -mcpoints {tt_3p30V_25C worst} -mcchecks {function transp} -jobs 3 -tag grid_$cell -bits 48]
+        -mc 0 -mcpoints {tt_3p30V_25C worst} -mcchecks {function transp} -jobs 3 -tag grid_$cell -bits 48 -md ""]
     foreach {k v} [lrange $argv 2 end] {
         if {![dict exists $o $k]} { puts stderr "hatsel: unknown option $k; $usage"; exit 2 }
         dict set o $k $v
@@ -178,6 +178,8 @@ proc grid_main {argv} {
     lassign [grid::table $res $pts $drivers] tbl fails
     puts $tbl
     foreach f $fails { puts "# FAIL $f" }
+    set md [list "# $cell at the PVT grid" "" \
+        "Made by \`make flopgrid CELL=$cell\` (bench/flops/grid.tcl) on [file tail $net], checks {$checks} at each point (function: $grid::nbits random bits at 50 MHz, D also toggling while CLK is high and while it is low; transparency; floating nodes: 8 states, +-1 uA), D from {$drivers} (ideal source, hs33_inv_1); pass/fail and the worst clock-to-Q (CLK pin 50 % to Q 50 %, 10 fF) over the random sequence." "" $tbl]
     set np [expr {[llength $pts] * [llength $drivers]}]
     if {[llength $fails]} {
         puts "FAIL ${cell}_grid: [llength $fails] of $np point/driver runs failed"; set bad 1
@@ -185,6 +187,7 @@ proc grid_main {argv} {
     set nmc [dict get $o -mc]
     if {$nmc > 0} {
         set seeds {}; for {set s 1} {$s <= $nmc} {incr s} { lappend seeds $s }
+        lappend md "" "Monte Carlo (mos_<process>_mismatch, one \`.option seed\` per sample; checks [dict get $o -mcchecks]):" "" "| | result |" "|---|---|"
         set mpts {}
         foreach p [dict get $o -mcpoints] {
             if {$p eq "worst"} { set p [grid::worst $res $pts $drivers] }
@@ -198,9 +201,16 @@ proc grid_main {argv} {
                 set line [format "%s %s: %d of %d failed; clock-to-Q rise mean %.3f sd %.4f (%.3f-%.3f) ns, fall mean %.3f sd %.4f (%.3f-%.3f) ns" \
                     $p $drv $nf $n {*}$sr {*}$sf]
                 puts "| MC | $line |"
+                lappend md "| MC | $line |"
                 if {$nf} { puts "FAIL ${cell}_mc $p $drv: $nf failed: $why"; set bad 1 } else { puts "PASS ${cell}_mc $p $drv ($n samples)" }
             }
         }
+    }
+    if {[dict get $o -md] ne ""} {
+        set f [dict get $o -md]
+        set fh [open $f.tmp w]; puts $fh [join $md \n]; close $fh
+        file rename -force $f.tmp $f
+        puts "# wrote $f"
     }
     return $bad
 }

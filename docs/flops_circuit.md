@@ -2,50 +2,138 @@
 
 Hand-written CDL: `cdl/hs33_dff17.cdl`, `cdl/hs33_tgff24.cdl`. Benches:
 `bench/flops/flops.tcl` (decks and checks), `bench/flops/run.tcl CELL NETFILE`
-(a `.cdl` or an extracted `build/ext/CELL.spice`). Test:
-`tclsh tests/test_flops_circuit.tcl`. Clocked gates: `tclsh checks/clkgates.tcl FILE.cdl`.
-Widths: nMOS 0.625 um, pMOS 0.945 um per finger; L = 0.45 um unless stated.
+(tt/ss), `bench/flops/grid.tcl CELL NETFILE` (45 PVT points, two D drivers,
+Monte Carlo; `make flopgrid CELL=hs33_dff17`). Tests:
+`tclsh tests/test_flops_circuit.tcl`, `tclsh tests/test_flopgrid.tcl`
+(CI subset), `sh tests/test_synth_flops.sh`. Clocked gates:
+`tclsh checks/clkgates.tcl FILE.cdl`.
 
 ## hs33_dff17 (17 T, single-phase CLK, no clock inverter)
 
-Sources: 000_b0e21e42d7014050.txt Sec. II (LRFF: virtual nodes e, f kept high
-through x2/x3, bridging transistor px joining e and f while CLK is low, data
-passed to the slave while CLK is high) and Sec. III (17T: slave bistable
-PM2/PM3/NM2/NM3, x2/x3 complementary, PM6 clocked, "no floating node").
-The papers give no schematic; this circuit was derived here and proven only
-by the benches below. Master: x2 = D while CLK = 0 (pMOS pass PM6), x3 = !x2.
-Slave: while CLK = 1 NM6 opens the shared foot k; x2 = 1 pulls QB low through
-NM4, x3 = 1 pulls Q low through NM5; the side being pulled low has its
-virtual supply cut (e needs x2 = 0, f needs x3 = 0), so the write is free of
-contention.
+Sources: 000_b0e21e42d7014050.txt Sec. II (LRFF: virtual nodes e, f kept
+high through x2/x3, bridging transistor px joining e and f while CLK is low,
+data passed to the slave through pass transistors while CLK is high) and
+Sec. III (17T: slave bistable PM2/PM3/NM2/NM3, PM6 clocked, "no floating
+node"); 001_3a07dd30a96ee886.txt Sec. II (LRFF: a clocked transistor with
+the master node at its source instead of a clocked series stack). The papers
+give no schematic; this circuit was derived here and is proven only by the
+benches below.
 
-| dev | type | D G S (B) | W / L | why |
+How it works:
+- Master (transparent while CLK = 0): the pMOS pass PM6 writes D onto x2;
+  x3 = !x2 (PM1/NM1). The keeper of x2 high, PM0, is gated by e, and e is
+  high whenever CLK = 0 (below), so PM0 is off while the master is written:
+  the weak 0 a pMOS pass gives (about |Vtp| above ground) only has to pull
+  x2 below the x3 inverter's threshold, after which NM0 takes x2 to 0. The
+  keeper of x2 low, NM0 (gate x3), is the only device the pass writes a 1
+  against; it is narrow and 0.9 um long so that D through hs33_inv_1 wins at
+  every corner.
+- Slave write (CLK = 1): the pass NM4 joins QB to x3 (QB = !D, a static
+  inverter output drives it), the pass NE joins e to QB. Writing QB low: e
+  loses its pull-up (PM4 off because x2 = 1, PX off) and follows QB down
+  through NE, so PM2 has no supply: no contention. Writing QB high: x3
+  drives QB through NM4 to VDD - Vt, PM4 (x2 = 0) pulls e up and e helps QB
+  through NE; QS falls through NM3 while its pull-up PM3 has no supply (f:
+  PM5 off because x3 = 1, PX off, PM8 off because QS was 1).
+- Hold (CLK = 1): QB = x3; e = QB (NE), so e = 0 exactly when x2 = 1 and
+  PM0 then holds x2 high; D cannot reach x2 (PM6 off).
+- Hold (CLK = 0): NM4 and NE are off, so the slave cannot see the master
+  while D changes (transparency at CLK = 0 is exact); PX joins e and f and
+  one of PM4 (x2 = 0) or PM5 (x3 = 0) pulls both up. PM8 keeps f high while
+  QS = 0 with CLK = 1.
+- Output: Q = !QB through PO/NO, so the bistable never carries the load and
+  Q is an inverter output (no shelf, next gate as OpenSTA predicts, below).
+
+| dev | type | D G S | W / L (um) | why |
 |---|---|---|---|---|
-| PM6 | p | x2 CLK D (VDD) | 2x0.945 / 0.45 | master pass, open while CLK=0; 2 fingers: must overdrive both keepers of x2 |
-| PM1 | p | x3 x2 VDD | 2x0.945 / 0.45 | x3 = !x2; strong pMOS + weak NM1 put the switching point high, so that the pass, which only pulls x2 down to about 1.8 V, still flips x3 |
-| NM1 | n | x3 x2 VSS | 0.625 / 1.35 | see PM1 |
-| PM0 | p | x2 x3 VDD | 0.945 / 1.8 | keeper of x2 high (CLK=1); weak so that PM6 can write 0 |
-| NM0 | n | x2 x3 VSS | 0.625 / 2.7 | keeper of x2 low; weak so that PM6 can write 1 (fs corner) |
-| NM4 | n | QB x2 k | 0.625 / 1.8 | slave write of QB; long L limits the Q-QB path through k while x2, x3 cross mid-rail during a master write (transparency at CLK=0) |
-| NM5 | n | Q x3 k | 0.625 / 1.8 | slave write of Q; as NM4 |
-| NM6 | n | k CLK VSS | 0.625 / 0.45 | shared clocked foot |
-| PM2 | p | QB Q e | 0.945 / 0.45 | slave bistable |
-| NM2 | n | QB Q VSS | 0.625 / 0.45 | slave bistable |
-| PM3 | p | Q QB f | 0.945 / 0.45 | slave bistable, drives Q |
-| NM3 | n | Q QB VSS | 0.625 / 0.45 | slave bistable, drives Q |
-| PM4 | p | e x2 VDD | 0.945 / 0.45 | e pull-up, off while QB is written low |
-| PM5 | p | f x3 VDD | 0.945 / 0.45 | f pull-up, off while Q is written low |
-| PX | p | e CLK f | 0.945 / 0.45 | bridge (LRFF px): e = f while CLK=0, so the slave holds when D changes |
-| PM7 | p | e QB VDD | 0.945 / 0.45 | holder: keeps e at VDD while Q=1 (else e floats, CLK=1) |
-| PM8 | p | f Q VDD | 0.945 / 0.45 | holder: keeps f at VDD while Q=0 |
+| PM6 | p | x2 CLK D | 0.945 / 0.45 | master pass; full width: writes x2 through the upstream driver |
+| PM1 | p | x3 x2 VDD | 0.945 / 0.45 | x3 = !x2; wide pull-up puts the x3 threshold above the weak 0 PM6 leaves on x2, and drives QB high through NM4 |
+| NM1 | n | x3 x2 VSS | 0.30 / 0.45 | see PM1; narrow (threshold up) |
+| PM0 | p | x2 e VDD | 0.30 / 0.90 | x2 high keeper while CLK = 1 (e = QB = 0); off while CLK = 0 (e = VDD), so never fights PM6; L 0.9 only because it shares a poly slot with NM0 |
+| NM0 | n | x2 x3 VSS | 0.30 / 0.90 | x2 low keeper; PM6 writes 1 against it (0.3/0.45 failed, below) |
+| NM4 | n | QB CLK x3 | 0.625 / 0.45 | slave pass: QB = x3 while CLK = 1 |
+| NE | n | e CLK QB | 0.30 / 0.45 | e = QB while CLK = 1 (cuts QB's supply when QB is written low; keeps PM0 on when x2 = 1) |
+| PM2 | p | QB QS e | 0.30 / 0.45 | slave bistable, QB side, on e |
+| NM2 | n | QB QS VSS | 0.30 / 0.45 | slave bistable; narrow so that NM4 writes QB high against it |
+| PM3 | p | QS QB f | 0.30 / 0.45 | slave bistable, QS side, on f |
+| NM3 | n | QS QB VSS | 0.625 / 0.45 | slave bistable; wide: QS falls fast once QB rises |
+| PM4 | p | e x2 VDD | 0.30 / 0.45 | e pull-up, off while QB is written low (x2 = 1) |
+| PM5 | p | f x3 VDD | 0.30 / 0.45 | f pull-up, off while QS is written low (x3 = 1) |
+| PX | p | e CLK f | 0.30 / 0.45 | bridge (LRFF px): e = f while CLK = 0 |
+| PM8 | p | f QS VDD | 0.30 / 0.45 | holder: f high while QS = 0 and CLK = 1 (else f floats) |
+| PO | p | Q QB VDD | 0.945 / 0.45 | output inverter |
+| NO | n | Q QB VSS | 0.625 / 0.45 | output inverter |
 
-The four long-L devices are the ratio of a pass-written static latch: a
-series stack of standard devices would add a node that floats whenever the
-keeper is off, which the floating-node check forbids, so L is longer instead.
-Widths other than the template's finger width were not used. The sizes were
-picked by sweeping L at tt and ss (and, for information, at sf/fs/ff): the
-master is ratioed and fails at mos_fs 3.0 V -40 C (write 0 not taken); the
-required corners pass with margin given below.
+Narrow devices (0.3 um, the hv models' smallest W) make the keepers and the
+bistable weak instead of long gates: the old design needed L up to 2.7 um and
+40 sites; this one is 23 sites (11.04 x 3.78 um = 41.7 um2, hs33_tgff24 24
+sites, 43.6 um2). Every static node is driven in all 8 states CLK x D x Q
+(the floating-node bench below).
+
+The D pin is the source of the pass PM6, not a gate (no 17-transistor
+circuit with D on a gate was found, below). With CLK high D sees only PM6's
+junction; with CLK low it sees x2 (the gates of PM1, NM1, PM4 and the drains
+of PM0, NM0) plus, while x2 rises, the current NM0 sinks until x3 falls. The
+Liberty's D capacitance is what the characterizer (tcl/charseq.tcl) measures
+with CLK low: the charge D's driver delivers per edge divided by VDD, NM0's
+crowbar charge included (rise 15.8 fF, fall 6.2 fF, mean 11.0 fF at tt, from
+the extracted layout): the pin as a driving gate sees it in the worse clock
+phase, so timing upstream of D is pessimistic, never optimistic. The benches
+prove the function with D from hs33_inv_1 (the weakest driver a placer may
+put there) at every PVT point and under mismatch.
+
+### What was tried (CDL unless stated, function at 50 MHz with D toggling)
+
+| circuit | result |
+|---|---|
+| old hs33_dff17 (PM6 pass, PM0 gated by x3, ratioed long keepers, slave through NM4/NM5 stacks on a clocked foot) | issue 9: fails at mos_ss/mos_fs -40 C 3.0 V; 40 sites; shelf on Q |
+| slave through a clocked pass from x3, output inverter, PM0 still gated by x3, all keepers 0.3 wide, L 0.45 | x2 never below 1.2-1.5 V: write 0 lost at every corner (PM0 on while the pass pulls down) |
+| same, PM6/PM1 two fingers, PM0 0.3/2.0, NM0 0.3/0.9 | all 45 points x 2 drivers pass (function, transparency); but PM0 0.3/1.0 fails at ss/fs -40 C 3.0 V, single-finger PM6/PM1 need NM1 L 1.35 and PM0 L 1.5: about 26-28 sites |
+| PM0 gated by e (this circuit), NM0 0.3/0.45 | ideal D: pass at all hard corners; D from hs33_inv_1: write 1 lost at ss/fs/sf -40 C 3.0 V, fs 125 C 3.0 V, sf 125 C 3.6 V (x2 stuck at 0.4-1.0 V) |
+| PM0 gated by e, NM0 0.3/0.9 (shipped) | all 45 points, both drivers, function, transparency, floating nodes: pass (CDL and extracted layout) |
+| NM0 0.3/1.35 | also passes; 0.9 kept (smaller) |
+
+D on a gate: a static master transparent while CLK = 0 needs a pull-down
+that is on while CLK = 0 and off while CLK = 1 for the held value. Without a
+local clock inverter that enable must come from a clocked gate (a NAND of
+CLK and x3: 4 T plus the gated stack and a keeper, 9 T for the master, 19-21
+T with the slave above), or from a clocked stack whose middle node floats in
+some of the 8 states (CLK = 1, D = 1), which the floating-node bench
+forbids. TSPC-like masters (the papers' 18TSPC) keep dynamic nodes. No
+17-transistor arrangement with D on a gate passed these constraints on
+paper; the pass-transistor master the paper describes (PM6) stays, and the
+Liberty models the pin as it is.
+
+## Evidence (extracted layout, build/ext/hs33_dff17.spice)
+
+`make flopgrid CELL=hs33_dff17` (bench/flops/grid.tcl): at each of the 45
+points and for D from an ideal source and from hs33_inv_1: 48 random bits at
+50 MHz with D also toggling to random values twice while CLK is high (after
+the hold window) and once while CLK is low (before the setup window), Q
+sampled before every edge; transparency (flops::deck_transp: D toggling six
+times with CLK held high, then low, Q within 10 % VDD); floating nodes
+(flops::deck_float, all 8 states CLK x D x Q, +-1 uA into every node, every
+node within 10 % VDD of a rail). Result: 90 of 90 point/driver runs pass, no
+ngspice retry needed. Clock-to-Q (CLK pin 50 % to Q 50 %, worst over the
+sequence, 10 fF) ranges from 0.29/0.26 ns (ff 3.6 V -40 C) to 0.64/0.99 ns
+(ss 3.0 V 125 C); the whole table is in docs/flops.md.
+
+Monte Carlo: see docs/flops.md (200 samples of mos_tt_mismatch at tt and of
+the worst point's mismatch section, each sample its own `.option seed`; the
+kit's agauss draws are made once per parse, so `reset` would repeat a
+sample).
+
+Q into the next gate (tt, Q loading the extracted hs33_inv_1, which drives
+10 fF; CLK 20-80 % 0.052 ns): SPICE vs OpenSTA on the new Liberty
+
+| | clock-to-Q SPICE / STA | next inverter SPICE / STA |
+|---|---|---|
+| Q rise | 0.340 / 0.344 ns | 0.1044 / 0.1045 ns (+0.1 %) |
+| Q fall | 0.407 / 0.405 ns | 0.1556 / 0.1671 ns (+7.4 %) |
+
+Q edges (10-90 % over 30-70 % time, 10 fF; a straight ramp gives 2.0-2.5, a
+shelf much more): dff17 rise 2.37-2.45, fall 2.61-2.70 at tt, ss 125 C,
+fs/sf -40 C 3.0 V, ff -40 C 3.6 V; tgff24 2.31-2.43.
 
 ## hs33_tgff24 (24 T)
 
@@ -69,51 +157,31 @@ by a transmission gate).
 Clocked gates (`checks/clkgates.tcl`, local clock nets followed through the
 CLK -> ckb -> cki chain): tgff24 2 direct + 10 local = 12 (the paper's count);
 counting only nets whose inverter input is CLK itself would give 8.
-dff17: 3 direct (PM6, NM6, PX), no local clock net.
+dff17: 4 direct (PM6, NM4, NE, PX), no local clock net.
 
-## Benches (ngspice, kit HV models; tt 3.3 V 25 C, ss 3.0 V 125 C)
+## Benches of tests/test_flops_circuit.tcl (tt 3.3 V 25 C, ss 3.0 V 125 C)
 
 D and CLK come through hs33-size inverters, Q carries 10 fF. Margin 10 % VDD.
 - function: 72 random bits at 100 MHz and 64 at 20 MHz, D changes at the
   falling edge; Q sampled 5 % of a period before each rising edge.
 - float: state written by an edge (then CLK left high, or taken low), a
-  +1 uA or -1 uA source into one node at a time (alterparam loop, 35 ns on),
-  every node within 10 % VDD of a rail at 60 ns. The issue's four states
-  (Q = D) decide PASS; four more states with D changed after the edge are
-  printed as notes.
+  +1 uA or -1 uA source into one node at a time, every node within 10 % VDD
+  of a rail. The four states with Q = D decide PASS there; the grid above
+  holds all 8 to the same bound.
 - transparency: CLK held high, then low, for 50 ns each while D toggles six
-  times, with Q = 0 and Q = 1; Q must stay within 10 % VDD (3 ns after each
-  clock edge excluded).
+  times, with Q = 0 and Q = 1.
 - timing (tt): clock-to-Q CLK 50 % -> Q 50 % with 4 ns setup; setup = smallest
   D-to-CLK time (0.1 ns steps) with clock-to-Q within 110 % of that value.
 
-## Results (from CDL)
-
-| | dff17 tt | dff17 ss | tgff24 tt | tgff24 ss |
-|---|---|---|---|---|
-| function 100 MHz / 20 MHz | pass | pass | pass | pass |
-| float, worst node (4 states Q=D) | 21 mV (x2) | 32 mV (x2) | pass | pass |
-| transparency, worst Q move | 241 mV (CLK=0, Q=1) | 186 mV | 0 mV | 0 mV |
-| clock-to-Q rise / fall | 0.77 / 0.48 ns | - | 0.40 / 0.43 ns | - |
-| setup D rise / D fall | 1.0 / 1.6 ns | - | 0.2 / 0.1 ns | - |
-
-dff17 notes: with D changed after the edge and CLK parked low (states
-beyond the issue's four) the stack node k sits at VDD - Vt through NM4 or NM5
-and does not hold +-1 uA (no gate hangs on k; printed as NOTE by the test).
-The slow master write (ratioed pass, about 1.5 ns to flip x2 to 0) sets the
-long setup for D falling; the transparency margin at CLK=0 (241 of 330 mV)
-comes from NM4/NM5 at L = 1.8 um. Extraction will add wiring capacitance:
-rerun `bench/flops/run.tcl hs33_dff17 build/ext/hs33_dff17.spice`.
-
 ## Faults (damaged copies in build/flops/faults, hs33_dff17, tt)
 
-| fault | how | caught by |
-|---|---|---|
-| swap_d_clk | nets D and CLK exchanged on every device | function, transparency |
-| cut_crosscpl | gate of NM3 moved from QB to a new net | transparency (CLK=0, Q=0: 3.3 V), float (Q, new net) |
-| cut_e_slave | source of PM2 moved from e to a new net (QB loses its only pull-up) | function, transparency, float |
-| cut_e_pullup | drain of PM4 moved from e to a new net | float (e, QB in CLK=1 D=0) only |
+| fault | how |
+|---|---|
+| swap_d_clk | nets D and CLK exchanged on every device |
+| cut_crosscpl | gate of NM3 moved from QB to a new net |
+| cut_e_slave | source of PM2 moved from e to a new net (QB loses its pull-up) |
+| cut_e_pullup | drain of PM4 moved from e to a new net |
 
-The first run of swap_d_clk swapped the header pin names only; benches
-connect by pin name, so nothing changed and no check caught it. The fault
-now swaps the nets on the device terminals.
+In the layout (checks/mutate_flops.tcl): D/CLK labels swapped; PM4's
+contact on e (column C10) removed; QS's Metal1 wire to the NM2/PM8 gates
+(and through Metal3 to PM2's) cut over column C8.
