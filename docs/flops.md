@@ -30,19 +30,19 @@ Setup and hold are bisected inside one ngspice process to 2 ps or better (tcl/ch
 
 | | dff17 tt | dff17 ss | tgff24 tt | tgff24 ss | context only (18 nm / 65 nm): 17T [000_b0e21e42d7014050.txt Table 1] | TGFF [000_b0e21e42d7014050.txt Table 1] | TGFF [001_3a07dd30a96ee886.txt Table I] |
 |---|---|---|---|---|---|---|---|
-| setup, D rise (ns) | 0.523 | 0.868 | 0.067 | 0.113 | 119.126 ps | 81.1023 ps | 208.2 ps |
-| setup, D fall (ns) | 1.926 | 3.030 | 0.031 | 0.056 | | | |
-| hold, D rise (ns) | -0.212 | -0.303 | -0.043 | -0.073 | -19.12 ps | -79.87 ps | 190.6 ps |
-| hold, D fall (ns) | -0.034 | -0.051 | 0.046 | 0.056 | | | |
-| clock-to-Q, Q rise (ns) | 0.974 | 1.620 | 0.605 | 0.924 | 272.3 ps | 272.09 ps | 126.4 ps |
-| clock-to-Q, Q fall (ns) | 0.546 | 0.939 | 0.634 | 0.967 | | | |
-| data-to-Q (minimum), Q rise (ns) | 1.562 | 2.625 | 0.723 | 1.124 | 404.21 ps | 311.8 ps | 1641 ps |
-| data-to-Q (minimum), Q fall (ns) | 2.527 | 4.055 | 0.712 | 1.095 | | | |
-| optimum setup (at the D-Q minimum), D rise (ns) | 0.567 | 0.928 | 0.081 | 0.133 | | | |
-| optimum setup (at the D-Q minimum), D fall (ns) | 1.888 | 2.938 | 0.053 | 0.092 | | | |
-| average power, 100 MHz, 50 % data activity, VDD + CLK and D inputs (uW) | 47.03 | 37.48 | 56.33 | 45.67 | 1.175 uW (2 GHz) | 5.514 uW (2 GHz) | 1.099 uW (500 MHz) |
-| PDP C-Q = mean clock-to-Q x power (fJ) | 35.7 | 47.9 | 34.9 | 43.2 | 0.3199 fJ | 1.5 fJ | 138 aJ |
-| PDP D-Q = mean data-to-Q x power (fJ) | 96.2 | 125.2 | 40.4 | 50.7 | 0.4749 fJ | 1.719 fJ | 1.803 fJ |
+| setup, D rise (ns) | 0.337 | 0.505 | 0.067 | 0.113 | 119.126 ps | 81.1023 ps | 208.2 ps |
+| setup, D fall (ns) | 0.807 | 1.314 | 0.031 | 0.056 | | | |
+| hold, D rise (ns) | -0.170 | -0.226 | -0.043 | -0.073 | -19.12 ps | -79.87 ps | 190.6 ps |
+| hold, D fall (ns) | -0.029 | -0.047 | 0.046 | 0.056 | | | |
+| clock-to-Q, Q rise (ns) | 0.415 | 0.615 | 0.605 | 0.924 | 272.3 ps | 272.09 ps | 126.4 ps |
+| clock-to-Q, Q fall (ns) | 0.473 | 0.969 | 0.634 | 0.967 | | | |
+| data-to-Q (minimum), Q rise (ns) | 0.792 | 1.182 | 0.723 | 1.124 | 404.21 ps | 311.8 ps | 1641 ps |
+| data-to-Q (minimum), Q fall (ns) | 1.322 | 2.365 | 0.712 | 1.095 | | | |
+| optimum setup (at the D-Q minimum), D rise (ns) | 0.337 | 0.489 | 0.081 | 0.133 | | | |
+| optimum setup (at the D-Q minimum), D fall (ns) | 0.821 | 1.342 | 0.053 | 0.092 | | | |
+| average power, 100 MHz, 50 % data activity, VDD + CLK and D inputs (uW) | 26.42 | 22.82 | 56.33 | 45.67 | 1.175 uW (2 GHz) | 5.514 uW (2 GHz) | 1.099 uW (500 MHz) |
+| PDP C-Q = mean clock-to-Q x power (fJ) | 11.7 | 18.1 | 34.9 | 43.2 | 0.3199 fJ | 1.5 fJ | 138 aJ |
+| PDP D-Q = mean data-to-Q x power (fJ) | 27.9 | 40.5 | 40.4 | 50.7 | 0.4749 fJ | 1.719 fJ | 1.803 fJ |
 
 Power: all the energy the cell draws, from VDD and from the ideal CLK and D sources (their gate charge);
 Q carries 10 fF. The split is in the next table. The papers' columns are at 0.8 V (2 GHz, 18 nm FinFET) and 0.7 V (500 MHz,
@@ -57,31 +57,31 @@ flow on into VDD, so the VDD share alone can be negative (hs33_dff17, no data ac
 
 | activity | dff17 tt | dff17 ss | tgff24 tt | tgff24 ss | context only (65 nm): TGFF [001_3a07dd30a96ee886.txt Table IV] |
 |---|---|---|---|---|---|
-| 0 % | 0.44 (-0.67 / 1.11) | 0.44 (-0.59 / 1.03) | 37.11 (36.27 / 0.84) | 30.30 (29.59 / 0.71) | 0.940u |
-| 12.5 % | 12.09 (8.62 / 3.47) | 9.71 (6.79 / 2.92) | 41.91 (41.02 / 0.89) | 34.14 (33.38 / 0.76) | 1.080u |
-| 25 % | 23.74 (17.93 / 5.82) | 18.97 (14.16 / 4.81) | 46.72 (45.78 / 0.94) | 37.98 (37.18 / 0.80) | 1.355u |
-| 50 % | 47.03 (36.51 / 10.53) | 37.48 (28.91 / 8.56) | 56.33 (55.31 / 1.02) | 45.67 (44.77 / 0.90) | 1.954u |
-| 100 % | 90.08 (71.27 / 18.80) | 71.85 (56.69 / 15.16) | 74.54 (73.36 / 1.18) | 60.28 (59.25 / 1.04) | 1.312u |
+| 0 % | 4.43 (4.39 / 0.04) | 3.76 (3.60 / 0.16) | 37.11 (36.27 / 0.84) | 30.30 (29.59 / 0.71) | 0.940u |
+| 12.5 % | 9.90 (8.84 / 1.07) | 8.53 (7.51 / 1.02) | 41.91 (41.02 / 0.89) | 34.14 (33.38 / 0.76) | 1.080u |
+| 25 % | 15.43 (13.29 / 2.13) | 13.29 (11.42 / 1.87) | 46.72 (45.78 / 0.94) | 37.98 (37.18 / 0.80) | 1.355u |
+| 50 % | 26.42 (22.18 / 4.24) | 22.82 (19.24 / 3.58) | 56.33 (55.31 / 1.02) | 45.67 (44.77 / 0.90) | 1.954u |
+| 100 % | 47.22 (39.34 / 7.88) | 40.98 (34.41 / 6.57) | 74.54 (73.36 / 1.18) | 60.28 (59.25 / 1.04) | 1.312u |
 
 ## Leakage per state (nW, from lib/hs33_<corner>.lib)
 
 | state (CLK D Q) | dff17 tt | dff17 ss | tgff24 tt | tgff24 ss |
 |---|---|---|---|---|
-| 0 0 0 | 0.00162 | 0.175 | 0.00503 | 0.36 |
-| 0 0 1 | 0.0018 | 0.189 | 0.00448 | 0.33 |
-| 0 1 0 | 0.00269 | 0.204 | 0.00651 | 0.502 |
-| 0 1 1 | 0.00253 | 0.19 | 0.00503 | 0.36 |
-| 1 0 0 | 0.00369 | 0.176 | 0.00503 | 0.36 |
-| 1 0 1 | 0.00405 | 0.304 | 0.00448 | 0.362 |
-| 1 1 0 | 0.00265 | 0.143 | 0.00651 | 0.469 |
-| 1 1 1 | 0.00256 | 0.194 | 0.00503 | 0.36 |
-| mean (cell_leakage_power) | 0.0027 | 0.197 | 0.00526 | 0.388 |
+| 0 0 0 | 0.00167 | 0.159 | 0.00503 | 0.36 |
+| 0 0 1 | 0.00165 | 0.157 | 0.00448 | 0.33 |
+| 0 1 0 | 0.00229 | 0.172 | 0.00651 | 0.502 |
+| 0 1 1 | 0.00178 | 0.134 | 0.00503 | 0.36 |
+| 1 0 0 | 0.00271 | 0.16 | 0.00503 | 0.36 |
+| 1 0 1 | 0.00311 | 0.219 | 0.00448 | 0.362 |
+| 1 1 0 | 0.00219 | 0.142 | 0.00651 | 0.469 |
+| 1 1 1 | 0.00237 | 0.163 | 0.00503 | 0.36 |
+| mean (cell_leakage_power) | 0.00222 | 0.163 | 0.00526 | 0.388 |
 
 ## Area and clock load
 
 | cell | transistors | sites | width x height (um) | area (um2) | CLK gates (checks/clkgates.tcl) | context only: layout area [001_3a07dd30a96ee886.txt Table I] |
 |---|---|---|---|---|---|---|
-| hs33_dff17 | 17 | 40 (HS33Site) | 19.200 x 3.780 | 72.58 | direct 3 local 0 total 3 (local clock nets: ) | no 17T column |
+| hs33_dff17 | 17 | 23 (HS33Site) | 11.040 x 3.780 | 41.73 | direct 4 local 0 total 4 (local clock nets: ) | no 17T column |
 | hs33_tgff24 | 24 | 24 (HS33Site) | 11.520 x 3.780 | 43.55 | direct 2 local 10 total 12 (local clock nets: ckb cki) | TGFF: n/a |
 | sg13g2_dfrbp_1 (kit, 1.2 V, with reset) | - | 29 (CoreSite) | 13.92 x 3.78 | 52.62 | - | |
 
