@@ -20,20 +20,20 @@
 #   g10 -/PM4 x2   C11 VSS/VDD      g11 NO/PO QB            C12 Q/Q
 #
 # Routing. Metal1: lo and hi are the two pad levels between the bands; a
-# narrow pMOS leaves field above its slice, where a gate gets a third pad
-# ("top" pad) and Via1/Via2 up to Metal3. Metal2: B1, B2 below the lower
-# pads (B1 at the bottom of the Metal2 band), T1 above the upper pads.
-# Metal3: tracks M3a (T1 height), M3b (top-pad height), M3c (under the VDD
-# rail's Metal1, clear of it by M1.b at the Via1 landings).
-#   x2   hi: C1 strip - g2 pad (g1's pads are at lo and top); M3a: C1 - g10
-#        pad (Metal2 down to hi)
+# narrow pMOS keeps its slice against the VDD edge of the band, which leaves
+# room for a third, middle pad on its gate below the slice. Metal2: B1, B2
+# below the lower pads (B1 at the bottom of the Metal2 band). Metal3: M3x
+# (x2) at the top of the Metal2 band, M3e (e) M3.b below it, QS at the
+# middle-pad height.
+#   x2   hi: C1 strip - g2 pad (g1's pads are at lo and in the middle);
+#        M3x: C1 - g10 pad (Via stack on the pad)
 #   x3   lo: C3 strip - g1 n pad; B1: C3 - g6 pad (lo)
 #   CLK  B2: g0, g4 (n half), g5 pads (lo); poly g3-g4; pin g3 pad
-#   e    g1 top pad; M3c: g1 - C5 - C10 (Via stacks on the strips)
-#   QS   lo: C9 strip - g7 pad; M3b: g4 top pad - g7 top pad
+#   e    g1 middle pad up to M3e; C5 and C10 strips (Via stacks)
+#   QS   lo: C9 strip - g7 pad; Metal3 between the g4 and g7 middle pads
 #   f    hi: C6 strip - C8 strip (g6, g7 pads at lo)
-#   QB   T1: C4 strip - C7 (Metal2 down to the C7 nMOS strip); Metal2 at hi
-#        from C7 to the g8 pad (hi); B1: g8 - g11 pad (lo)
+#   QB   Metal2 at hi: C4 strip - C7 (down to its nMOS strip) - g8 pad;
+#        B1: g8 - g11 pad (lo)
 #   D    C0 pMOS strip (pin);  Q  C12 strip (pin)
 namespace eval hatsel::cells {
     namespace path {::hatsel::rules ::hatsel::tpl ::hatsel::draw}
