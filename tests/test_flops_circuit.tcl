@@ -74,8 +74,8 @@ proc float_bad {res} {
 set faults {
     hs33_dff17 intact        {}
     hs33_dff17 swap_d_clk    swap
-    hs33_dff17 cut_crosscpl  {{MNM3 Q QB VSS} {MNM3 Q cut_gate VSS}}
-    hs33_dff17 cut_e_slave   {{MPM2 QB Q e VDD} {MPM2 QB Q e_cut VDD}}
+    hs33_dff17 cut_crosscpl  {{MNM3 QS QB VSS} {MNM3 QS cut_gate VSS}}
+    hs33_dff17 cut_e_slave   {{MPM2 QB QS e VDD} {MPM2 QB QS e_cut VDD}}
     hs33_dff17 cut_e_pullup  {{MPM4 e x2 VDD} {MPM4 e_cut x2 VDD}}
     hs33_tgff24 intact       {}
     hs33_tgff24 cut_keeper   {{MN4 m3 cki m1} {MN4 m3 cki m1_cut} {MP4 m3 ckb m1} {MP4 m3 ckb m1_cut}}

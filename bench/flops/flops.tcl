@@ -26,9 +26,11 @@ namespace eval flops {
     variable margin 0.10   ;# fraction of VDD: level, float and glitch bound
     variable model ""      ;# model section override ("": mos_<process>)
 
-    # Corner C (tt, ss, a PVT name) -> {model vdd temp}; MODEL overrides the
-    # model section (default: flops::model).
+    # Corner C (tt, ss, a PVT name such as ss_3p00V_m40C) -> {model vdd temp};
+    # "/SECTION" after the name, or MODEL, overrides the model section (e.g.
+    # tt_3p30V_25C/mos_tt_mismatch); default flops::model.
     proc corner {c {model ""}} {
+        regexp {^(.*)/(mos_\w+)$} $c -> c model
         if {$model eq ""} { set model $::flops::model }
         set p [::hatsel::spice::pvt $c $model]
         return [list [dict get $p model] [dict get $p vdd] [dict get $p temp]]
