@@ -45,6 +45,7 @@ namespace eval hatsel::rules {
         m3_s         {0.21 M3.b    drc.tech}
         m2_s         {0.21 M2.b    drc.tech}
         m2_area      {0.144 M2.d   drc.tech.area}
+        m3_area      {0.144 M3.d   drc.tech.area}
         nw_w         {0.62 NW.a    drc.tech}
         nw_enc_hvp   {0.62 NW.c1   drc.tech}
         nw_s_hvn     {0.62 NW.d1   drc.tech}
