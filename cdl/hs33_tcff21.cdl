@@ -28,8 +28,8 @@ MPM3 Q QB f VDD sg13_hv_pmos m=1 w=0.945u l=0.45u ng=1
 MNM3 Q QB VSS VSS sg13_hv_nmos m=1 w=0.625u l=0.45u ng=1
 * e high when x2=0 or CLK=0, f high when x3=0 or CLK=0 (the side being
 * written low has its supply cut); holders PM7/PM8 keep the idle side high.
-MPM4 e x2 VDD VDD sg13_hv_pmos m=1 w=0.945u l=0.45u ng=1
-MPM5 f x3 VDD VDD sg13_hv_pmos m=1 w=0.945u l=0.45u ng=1
+MPM4 e x2 VDD VDD sg13_hv_pmos m=1 w=0.945u l=1.35u ng=1
+MPM5 f x3 VDD VDD sg13_hv_pmos m=1 w=0.945u l=1.35u ng=1
 MPCE e CLK VDD VDD sg13_hv_pmos m=1 w=0.945u l=0.45u ng=1
 MPCF f CLK VDD VDD sg13_hv_pmos m=1 w=0.945u l=0.45u ng=1
 MPM7 e QB VDD VDD sg13_hv_pmos m=1 w=0.945u l=0.45u ng=1

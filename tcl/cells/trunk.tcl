@@ -5,7 +5,7 @@
 # vertical Metal2 stub and a Via2. Terminals:
 #   {g J lo|hi}  the pad of gate J on the lower / upper input level
 #   {s I n|p}    the drain strip of column I in the n / p band
-#   {s I j}      a column whose n and p strips are joined (vjoin)
+#   {s I j}      a column whose n and p strips are joined (drawn here)
 # A fourth word "down" or "up" keeps the stub on that side of the
 # terminal (e.g. clear of a pin pad on the same gate).
 # Metal2 stubs sit at gate and column centres only, which lie at least
@@ -96,6 +96,7 @@ namespace eval hatsel::cells {
             foreach t [dict get $nets $net] {
                 lassign [trunk_term $t] x ys
                 lassign [trunk_stub $x $ys $y] sx lo hi yv
+                if {[lindex $t 2] eq "j"} { vjoin [lindex $t 1] }
                 if {[lindex $t 0] eq "s"} { trunk_strip [lindex $t 1] [trunk_band $t $yv] $yv }
                 via1 $x $yv
                 via2 $x $y
