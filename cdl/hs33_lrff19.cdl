@@ -11,7 +11,7 @@
 * Master latch (transparent while CLK=0): x2 = D through the pMOS pass PM6.
 MPM6 x2 CLK D VDD sg13_hv_pmos m=1 w=1.89u l=0.45u ng=2
 MPM1 x3 x2 VDD VDD sg13_hv_pmos m=1 w=1.89u l=0.45u ng=2
-MNM1 x3 x2 VSS VSS sg13_hv_nmos m=1 w=0.625u l=1.8u ng=1
+MNM1 x3 x2 VSS VSS sg13_hv_nmos m=1 w=0.625u l=2.25u ng=1
 MPM0 x2 x3 VDD VDD sg13_hv_pmos m=1 w=0.945u l=2.25u ng=1
 MNM0 x2 x3 VSS VSS sg13_hv_nmos m=1 w=0.625u l=2.25u ng=1
 * Slave write (while CLK=1): QB low through NM4 if x2=1, QS through NM5 if x3=1.
@@ -24,7 +24,7 @@ MNM2 QB QS VSS VSS sg13_hv_nmos m=1 w=0.625u l=0.45u ng=1
 MPM3 QS QB f VDD sg13_hv_pmos m=1 w=0.945u l=0.45u ng=1
 MNM3 QS QB VSS VSS sg13_hv_nmos m=1 w=0.625u l=0.45u ng=1
 * e high when x2=0, f when x3=0, bridge PX while CLK=0, holders PM7/PM8.
-MPM4 e x2 VDD VDD sg13_hv_pmos m=1 w=0.945u l=1.8u ng=1
+MPM4 e x2 VDD VDD sg13_hv_pmos m=1 w=0.945u l=2.25u ng=1
 MPM5 f x3 VDD VDD sg13_hv_pmos m=1 w=0.945u l=0.45u ng=1
 MPX e CLK f VDD sg13_hv_pmos m=1 w=0.945u l=0.45u ng=1
 MPM7 e QB VDD VDD sg13_hv_pmos m=1 w=0.945u l=0.45u ng=1

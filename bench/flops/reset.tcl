@@ -1,0 +1,106 @@
+# Reset benches for hs33_dfrbp_1 (active-low asynchronous RESET_B), on top
+# of bench/flops/flops.tcl (same drivers, load, corners, margin):
+#   flops::tied_netlist   RESET_B tied to VDD, Q_N internal: the plain D-flop
+#                         benches (function, float, transparency) apply
+#   flops::deck_reset     RESET_B low while CLK toggles and D changes: Q must
+#                         stay low and Q_N high; then released, Q follows D
+#   flops::deck_recovery  release of RESET_B before (recovery) / after
+#                         (removal) a CLK edge with D=1, swept in one deck
+namespace eval flops {
+    # Netlist of CELL with RESET_B made an internal net (RB=1: tie to VDD,
+    # else left as a net the deck drives) and Q_N internal; writes OUT.
+    proc reset_netlist {in cell out tie} {
+        set fh [open $in]; set txt [read $fh]; close $fh
+        regsub -all {\n\+} $txt " " txt
+        set o ""
+        foreach line [split $txt \n] {
+            if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+                set ps [lsearch -all -inline -not -regexp [lrange $line 2 end] {^(RESET_B|Q_N)$}]
+                append o ".subckt $cell $ps\n"; continue
+            }
+            if {$tie && [regexp {^[MXmx]} $line]} { set line [join [lmap w $line {expr {$w eq "RESET_B" ? "VDD" : $w}}]] }
+            append o $line \n
+        }
+        set fh [open $out w]; puts -nonewline $fh $o; close $fh
+        return $out
+    }
+    # RESET_B (node n_RESET_B) from an ideal source: PWL points {t v}.
+    proc rb_source {pts vdd} {
+        set p {}
+        foreach {t v} $pts { lappend p $t [expr {$v ? $vdd : 0}] }
+        return "VRB n_RESET_B 0 [pwl $p]\n"
+    }
+    # CLK toggles at 20 MHz and D changes while RESET_B is low (5..205 ns);
+    # Q must stay below and Q_N above the margin; after the release (205 ns,
+    # CLK low) the edges at 225 and 275 ns take D (1, then 0).
+    proc deck_reset {cell netfile corner} {
+        lassign [head $cell $netfile $corner "reset held while CLK toggles"] d net vdd
+        set cch {}
+        for {set t 25} {$t < 300} {incr t 50} { lappend cch $t 0 [expr {$t + 25}] $vdd }
+        set dch {}
+        foreach t {40 70 110 130 170 190} v {0 1 0 1 0 1} { lappend dch $t [expr {$v ? 0 : $vdd}] }
+        lappend dch 250 $vdd
+        append d "VCI CI 0 [steps $vdd $cch]\nVDI DI 0 [steps $vdd $dch]\n"
+        append d [rb_source {0 1 4.9 1 5 0 205 0 205.1 1} $vdd]
+        append d ".tran 0.05n 300n\n.control\nset noaskquit\nrun\n"
+        append d "meas tran qmax max v(q) from=6n to=205n\nmeas tran nmin min v(n_q_n) from=6n to=205n\n"
+        append d "meas tran q1 find v(q) at=249n\nmeas tran q0 find v(q) at=299n\n"
+        foreach k {qmax nmin q1 q0} { append d "echo R $k \$&$k\n" }
+        append d "echo FLOPS_DONE\n.endc\n.end\n"
+        return [list $d $vdd]
+    }
+    proc check_reset {log vdd what} {
+        variable margin
+        set r [results $log $what]
+        set qmax [val $r qmax]; set nmin [val $r nmin]; set q1 [val $r q1]; set q0 [val $r q0]
+        set ok [expr {$qmax <= $margin * $vdd && $nmin >= (1 - $margin) * $vdd && $q1 >= (1 - $margin) * $vdd && $q0 <= $margin * $vdd}]
+        return [list $ok [format "reset: Q max %.0f mV, Q_N min %.2f V; after release Q %.2f V then %.2f V" [expr {$qmax * 1000}] $nmin $q1 $q0]]
+    }
+    # Recovery/removal: Q reset, D=1, CLK rises at 20 ns; RESET_B released
+    # at 20 - off ns. Returns per offset: Q at 30 ns. Offsets from +3 ns
+    # (well before the edge) to -3 ns (well after) in 0.05 ns steps.
+    proc deck_recovery {cell netfile corner} {
+        lassign [head $cell $netfile $corner "recovery/removal"] d net vdd
+        append d ".param off=1\n"
+        append d "VCI CI 0 pwl(0 $vdd 20n $vdd 20.05n 0 40n 0)\nVDI DI 0 0\n"
+        append d "VRB n_RESET_B 0 pwl(0 0 {(20-off)*1e-9} 0 {(20.05-off)*1e-9} $vdd 40n $vdd)\n"
+        append d ".tran 0.02n 32n\n.control\nset noaskquit\n"
+        set offs {}
+        for {set i 60} {$i >= -60} {incr i -1} { lappend offs [format %.2f [expr {$i * 0.05}]] }
+        set k 0
+        foreach o $offs {
+            append d "alterparam off=$o\nreset\nrun\nmeas tran qe find v(q) at=31n\necho R o$k $o \$&qe\ndestroy all\n"
+            incr k
+        }
+        append d "echo FLOPS_DONE\n.endc\n.end\n"
+        return [list $d $offs $vdd]
+    }
+    # recovery: the smallest offset before the edge from which every earlier
+    # release captures D=1; removal: the smallest delay after the edge from
+    # which every later release leaves Q at 0. Returns {recovery removal} ns.
+    proc check_recovery {log offs vdd what} {
+        variable margin
+        set r [results $log $what]
+        set rec ""; set rem ""
+        set k 0
+        foreach o $offs {
+            lassign [dict get $r o$k] oo q
+            set one [expr {$q >= (1 - $margin) * $vdd}]
+            set zero [expr {$q <= $margin * $vdd}]
+            if {$o > 0 && $one && $rec eq "" } { set rec_try $o }
+            lappend seq [list $o $one $zero]
+            incr k
+        }
+        foreach s $seq { lassign $s o one zero; if {$one} { set rec $o } else break }
+        foreach s [lreverse $seq] { lassign $s o one zero; if {$zero} { set rem [expr {-$o}] } else break }
+        return [list $rec $rem]
+    }
+}
+
+# tclsh bench/flops/reset.tcl tie IN CELL OUT: RESET_B tied high, Q_N internal
+if {[info exists ::argv0] && [file tail $::argv0] eq "reset.tcl"} {
+    lassign $argv cmd in cell out
+    if {$cmd ne "tie" || $out eq ""} { puts stderr "usage: tclsh bench/flops/reset.tcl tie IN CELL OUT"; exit 2 }
+    flops::reset_netlist $in $cell $out 1
+    exit 0
+}
