@@ -53,7 +53,7 @@ namespace eval hatsel::cells {
 
     # Metal2 stub of a terminal at heights YS meeting track Y: {x ylo yhi yv}
     # (yv the Via1 height). Stubs shorter than M2.d / M2.a are lengthened
-    # past the track, away from the terminal.
+    # past the track, away from the terminal (towards it at the band's edge).
     proc trunk_stub {x ys y} {
         set best ""
         foreach yv $ys { if {$best eq "" || abs($yv - $y) < abs($best - $y)} { set best $yv } }
@@ -64,6 +64,11 @@ namespace eval hatsel::cells {
         if {$hi - $lo < $need} {
             if {$y >= $best} { set hi [expr {$lo + $need}] } else { set lo [expr {$hi - $need}] }
         }
+        # ... but never out of the Metal2 band (the power grid's landings)
+        set b0 [expr {[val m2_ylo] - [get m2_w] / 2.0}]
+        set b1 [expr {[val m2_yhi] + [get m2_w] / 2.0}]
+        if {$lo < $b0} { set hi [expr {$hi + $b0 - $lo}]; set lo $b0 }
+        if {$hi > $b1} { set lo [expr {$lo - ($hi - $b1)}]; set hi $b1 }
         return [list $x [snap $lo] [snap $hi] $best]
     }
 
