@@ -20,7 +20,7 @@ module dfrbp_reset_tb;
       #1 if (Q !== 1'b0 || Q_N !== 1'b1) begin bad = bad + 1; $display("TB hold_fail Q=%b Q_N=%b at %t", Q, Q_N, $realtime); end
       #4 CLK = 0;
     end
-    $display("TB reset_hold %s", bad ? "FAIL" : "ok");
+    if (bad) $display("TB reset_hold FAIL"); else $display("TB reset_hold ok");
     // 2: clean release, then an edge takes D = 1
     D = 1; #5 RESET_B = 1; #5 CLK = 1; #1 $display("TB clean_release Q=%b Q_N=%b", Q, Q_N);
     #4 CLK = 0;

@@ -117,3 +117,125 @@ rerun `bench/flops/run.tcl hs33_dff17 build/ext/hs33_dff17.spice`.
 The first run of swap_d_clk swapped the header pin names only; benches
 connect by pin name, so nothing changed and no check caught it. The fault
 now swaps the nets on the device terminals.
+
+# The flops of issue 12: hs33_lrff19, hs33_tcff21, hs33_dfrbp_1
+
+CDL: `cdl/hs33_lrff19.cdl`, `cdl/hs33_tcff21.cdl`, `cdl/hs33_dfrbp_1.cdl`.
+Generators: `tcl/cells/lrff19.tcl`, `tcff21.tcl`, `dfrbp.tcl`, all routed by
+the trunk router `tcl/cells/trunk.tcl` (one Metal3 trunk per net, Metal2
+stubs at gate and column centres, a search that keeps the stubs sharing an
+x apart). Test: `tclsh tests/test_newflops.tcl` (count, clocked gates,
+function, float, transparency at tt and ss on the extraction; reset benches
+and the Verilog model's recovery check for dfrbp). Guards:
+`checks/mutate_newflops.tcl`. Reset benches: `bench/flops/reset.tcl`.
+The papers give no schematic for any of these; each circuit below was
+derived here from their words and proven only by simulation.
+
+| cell | T | sites | um2 | clocked gates (CDL) | transparency worst (45 PVT, extraction) |
+|---|---|---|---|---|---|
+| hs33_tgff24 | 24 | 24 | 43.5 | 2 + 10 local | (reference) |
+| hs33_dff17 | 17 | 40 | 72.6 | 3 | - |
+| hs33_lrff19 | 19 | 34 | 61.7 | 3 (PM6 has 2 fingers: 4 gates) | LRFF_WORST |
+| hs33_tcff21 | 21 | 33 | 59.9 | 5 | 236 mV (fs -40 C 3.6 V, CLK=0 Q=1) |
+| hs33_dfrbp_1 | 30 | 30 | 54.4 | 2 + 10 local | 0 mV (TG latches) |
+| kit sg13g2_dfrbp_1 | 34 | 29 (1.2 V devices) | 52.6 | 2 + 10 local | - |
+
+## hs33_lrff19 (19 T)
+
+000_b0e21e42d7014050.txt Sec. II (Fig. 3, 4): master node x2 takes D while
+CLK=0, x3 complementary; virtual nodes e (high while x2 is low) and f (high
+while x3 is low); the bridging transistor PX keeps both high while CLK is
+low; data written into the slave while CLK is high. The circuit is the
+17T of this library (hs33_dff17) plus an output inverter PMO/NMO (Q = !QB):
+the bistable node QS no longer carries the load, so the transparency glitch
+that forced NM4/NM5 to L = 1.8 um in hs33_dff17 stays inside the cell and
+NM4/NM5 are minimum devices (the inverter costs two columns, the short
+NM4/NM5 save more).
+
+Tried first and dropped: the literal CPL slave of 001_3a07dd30a96ee886.txt
+Sec. II ("clocked nMOS with u1 at its source", QB passed from x3 and Q from
+x2, 11 T slave + 8 T dual-rail master). With Q's 10 fF on a pass into the
+master, the slave's charge (and its bistable's nMOS) flipped the master at
+the clock edge in most corners; no sizing of the chain D pass > master
+keeper > slave held at all nine corners tried.
+
+| dev | D G S | W / L | why |
+|---|---|---|---|
+| PM6 | x2 CLK D | 2x0.945 / 0.45 | master pass, open while CLK=0 |
+| PM1 / NM1 | x3 x2 | 2x0.945 / 0.45, 0.625 / 2.25 | x3 = !x2 with a high switching point: the pMOS pass only pulls x2 to about |Vtp| |
+| PM0 / NM0 | x2 x3 | 0.945 / 2.25, 0.625 / 2.25 | weak keeper of x2 (the pass must overdrive it both ways) |
+| NM4, NM5, NM6 | QB x2 k, QS x3 k, k CLK VSS | 0.625 / 0.45 | slave write over the shared clocked foot |
+| PM2/NM2, PM3/NM3 | QB QS e/VSS, QS QB f/VSS | min | slave bistable |
+| PM4 | e x2 VDD | 0.945 / 2.25 | e pull-up; shares NM1's column (same gate x2), so it has NM1's L |
+| PM5, PX, PM7, PM8 | f x3 VDD, e CLK f, e QB VDD, f QS VDD | min | virtual supplies, bridge, holders |
+| PMO / NMO | Q QB | min | output inverter |
+
+Sizes: L of the two keeper columns swept 1.35/1.8/2.25 um (CDL, 8 hard
+corners); NM1/PM4 at 1.8 um passed the CDL but the extraction failed the
+100 MHz write of 0 at mos_ss -40 C 3.0 V, so 2.25 um. Layout: 14 gate
+columns, 34 sites.
+
+## hs33_tcff21 (21 T)
+
+000_b0e21e42d7014050.txt Sec. II (Fig. 2c): the slave's two discharging
+paths share one clocked nMOS (NM6), the pull-ups sit on virtual VDD nodes
+that a pMOS turned on keeps high. Master: dual-rail pMOS passes (PA: x2 <-
+D, PB: x3 <- DB, input inverter for DB) into a cross-coupled pair; slave as
+hs33_lrff19 but each virtual node has its own clocked pull-up (PCE, PCF)
+instead of the bridge (the LRFF's reduction), which holds Q's supply up
+directly while the master switches at CLK=0.
+
+Tried first and dropped: a master written through one shared clocked pMOS
+head and two data-gated pMOS (the pull-up compression applied to the
+master). It writes by pull-ups only, so while D changes at CLK=0 both x2
+and x3 stay high for a long time; NM5-k-NM4 then join Q to QB and Q lost
+0.5 to 1.4 V (transparency) whatever the sizes tried (up to L = 2.7 um on
+NM4/NM5). The pass master overlaps far less (212 mV, then 173 mV with
+PCE/PCF).
+
+| dev | D G S | W / L | why |
+|---|---|---|---|
+| NI/PI | DB D | min | DB for the second pass |
+| PA, PB | x2 CLK D, x3 CLK DB | 0.945 / 0.45 | master passes (CLK=0) |
+| P0/N0, P1/N1 | x2 x3, x3 x2 | L 1.35 | keepers, weak enough for the passes |
+| NM4, NM5 | QB x2 k, Q x3 k | 0.625 / 1.35 | slave write; L limits the Q-k-QB leak while x2, x3 cross at CLK=0 |
+| NM6 | k CLK VSS | min | shared clocked foot |
+| PM2/NM2, PM3/NM3 | slave bistable | min | |
+| PM4, PM5 | e x2 VDD, f x3 VDD | 0.945 / 1.35 | share NM4/NM5's columns |
+| PCE, PCF, PM7, PM8 | e/f CLK VDD, e QB VDD, f Q VDD | min | clocked pull-ups, holders |
+
+Layout: 14 gate columns and one diffusion break, 33 sites.
+
+## hs33_dfrbp_1 (30 T, asynchronous active-low RESET_B, Q and Q_N)
+
+The kit's sg13g2_dfrbp_1 is the function and size reference (its CDL and
+LEF size only). Circuit: hs33_tgff24's transmission-gate flop with the
+master feedback inverter made m3 = NAND(m2, RESET_B) and the slave forward
+inverter s2 = NAND(s1, RESET_B), plus Q_N = !s3. RESET_B=0 forces s2=1 (Q=0,
+and s3=0, Q_N=1) at once whatever CLK does; while CLK=1 the master is also
+forced (m3=1 through TG2: m1=1, m2=0) so that a release while CLK=1 keeps
+Q=0 until the next edge. Every loop is opened by a transmission gate: no
+ratioed node, all devices minimum.
+
+Release of RESET_B against the edge (D=1, extraction): a release up to
+0.30 ns (tt) / 0.50 ns (ss) after the CLK edge still lets the edge take D
+(the internal clock CLK -> ckb -> cki lags); from 0.35 / 0.55 ns after the
+edge the edge is ignored. So recovery is negative (-0.30 / -0.50 ns) and
+removal 0.35 / 0.55 ns. The Verilog model checks with tREC = 0.1 ns (a
+guard band) and tREM = 0.6 ns (covers ss) until the characterizer writes
+recovery/removal tables; `tests/test_newflops.tcl` checks that the measured
+values stay inside the model's limits.
+
+Layout: 15 gate columns in three trails with two diffusion breaks, 30
+sites (kit: 29 sites of 1.2 V devices).
+
+Liberty: `tcl/charlib.tcl` stops with "hatsel: cell hs33_dfrbp_1: a D
+flip-flop has two inputs, not 'D CLK RESET_B Q_N'". What the cell needs:
+`ff (IQ, IQN) { clocked_on : "CLK"; next_state : "D"; clear : "RESET_B'"; }`;
+pin Q `function : "IQ"`, pin Q_N `function : "IQN"`; CLK -> Q and CLK ->
+Q_N arcs (`timing_type : rising_edge`, Q_N negative of D); RESET_B -> Q
+(`timing_type : clear`, `timing_sense : positive_unate`, fall only) and
+RESET_B -> Q_N (`clear`, `negative_unate`, rise only); on pin RESET_B
+`recovery_rising` and `removal_rising` tables against CLK, and a
+`min_pulse_width_low`; setup/hold on D `related_pin : "CLK"` as the other
+flops (with `when`/`sdf_cond` on RESET_B high).
