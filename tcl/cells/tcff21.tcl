@@ -56,9 +56,13 @@ namespace eval hatsel::cells {
             e   {{s 6 p} {s 11 p}}
             f   {{s 8 p} {s 13 p}}
             QB  {{s 7 n} {g 8 hi} {s 10 p}}
-            Q   {{s 9 j} {s 14 n}}
+            Q   {{s 9 n} {s 14 n}}
         }
-        pin Q {*}$qs output signal
+        # the Q pin: the strip's p part, above the lower-level wire and clear
+        # of the trunk's Via1 (on the n part): a pin label over a via or a
+        # crossing wire leaves Magic's LEF pin a sliver
+        lassign $qs qx0 qy0 qx1 qy1
+        pin Q $qx0 [expr {$hi - $hw}] $qx1 $qy1 output signal
         pin D {*}$pd input signal
         pin CLK {*}$pclk input signal
         finish CORE
