@@ -60,7 +60,7 @@ foreach cell $cells {
         set r [clkgates [expr {$f eq $cdl ? $f : [rail_source $f build/flops/${cell}_rail.spice]}] $cell]
         set got [list [dict get $r direct] [dict get $r local]]
         set what "[file tail $f]: direct [dict get $r direct] + local [dict get $r local] = [dict get $r total] (local clock nets: [dict get $r nets])"
-        if {$got eq $cg} { pass ${cell}_clkgates_[file extension $f] $what } else { fail ${cell}_clkgates_[file extension $f] "$what, want $cg" }
+        if {$got eq $cg} { pass ${cell}_clkgates_[expr {$f eq $cdl ? "cdl" : "ext"}] $what } else { fail ${cell}_clkgates_[expr {$f eq $cdl ? "cdl" : "ext"}] "$what, want $cg" }
     }
     # the plain D-flop benches; RESET_B tied high for hs33_dfrbp_1
     set bnet $net

@@ -18,7 +18,11 @@ namespace eval flops {
                 set ps [lsearch -all -inline -not -regexp [lrange $line 2 end] {^(RESET_B|Q_N)$}]
                 append o ".subckt $cell $ps\n"; continue
             }
-            if {$tie && [regexp {^[MXmx]} $line]} { set line [join [lmap w $line {expr {$w eq "RESET_B" ? "VDD" : $w}}]] }
+            if {$tie && [regexp {^[MXCRmxcr]} $line]} {
+                set line [join [lmap w $line {expr {$w eq "RESET_B" ? "VDD" : $w}}]]
+                # a capacitor now between VDD and VDD is gone
+                if {[regexp -nocase {^C\S*\s+(\S+)\s+(\S+)} $line -> a b] && $a eq $b} continue
+            }
             append o $line \n
         }
         set fh [open $out w]; puts -nonewline $fh $o; close $fh
@@ -57,8 +61,8 @@ namespace eval flops {
         return [list $ok [format "reset: Q max %.0f mV, Q_N min %.2f V; after release Q %.2f V then %.2f V" [expr {$qmax * 1000}] $nmin $q1 $q0]]
     }
     # Recovery/removal: Q reset, D=1, CLK rises at 20 ns; RESET_B released
-    # at 20 - off ns. Returns per offset: Q at 30 ns. Offsets from +3 ns
-    # (well before the edge) to -3 ns (well after) in 0.05 ns steps.
+    # at 20 - off ns. Returns per offset: Q at 30 ns. Offsets from +1.5 ns
+    # (well before the edge) to -1.5 ns (well after) in 0.05 ns steps.
     proc deck_recovery {cell netfile corner} {
         lassign [head $cell $netfile $corner "recovery/removal"] d net vdd
         append d ".param off=1\n"
@@ -66,7 +70,7 @@ namespace eval flops {
         append d "VRB n_RESET_B 0 pwl(0 0 {(20-off)*1e-9} 0 {(20.05-off)*1e-9} $vdd 40n $vdd)\n"
         append d ".tran 0.02n 32n\n.control\nset noaskquit\n"
         set offs {}
-        for {set i 60} {$i >= -60} {incr i -1} { lappend offs [format %.2f [expr {$i * 0.05}]] }
+        for {set i 30} {$i >= -30} {incr i -1} { lappend offs [format %.2f [expr {$i * 0.05}]] }
         set k 0
         foreach o $offs {
             append d "alterparam off=$o\nreset\nrun\nmeas tran qe find v(q) at=31n\necho R o$k $o \$&qe\ndestroy all\n"
