@@ -34,31 +34,34 @@ namespace eval flops {
         foreach {t v} $pts { lappend p $t [expr {$v ? $vdd : 0}] }
         return "VRB n_RESET_B 0 [pwl $p]\n"
     }
-    # CLK toggles at 20 MHz and D changes while RESET_B is low (5..205 ns);
-    # Q must stay below and Q_N above the margin; after the release (205 ns,
-    # CLK low) the edges at 225 and 275 ns take D (1, then 0).
+    # Q written 1 by the edge at 25 ns; RESET_B falls at 60 ns with CLK low
+    # (the slave holding the 1): Q must fall at once, and stay below (Q_N
+    # above) the margin while CLK toggles at 20 MHz and D changes, up to the
+    # release at 205 ns (CLK low); the edges at 225 and 275 ns then take D
+    # (1, then 0).
     proc deck_reset {cell netfile corner} {
         lassign [head $cell $netfile $corner "reset held while CLK toggles"] d net vdd
         set cch {}
         for {set t 25} {$t < 300} {incr t 50} { lappend cch $t 0 [expr {$t + 25}] $vdd }
         set dch {}
-        foreach t {40 70 110 130 170 190} v {0 1 0 1 0 1} { lappend dch $t [expr {$v ? 0 : $vdd}] }
-        lappend dch 250 $vdd
-        append d "VCI CI 0 [steps $vdd $cch]\nVDI DI 0 [steps $vdd $dch]\n"
-        append d [rb_source {0 1 4.9 1 5 0 205 0 205.1 1} $vdd]
+        foreach t {70 110 130 170 190 215 250} v {0 1 0 1 0 1 0} { lappend dch $t [expr {$v ? 0 : $vdd}] }
+        append d "VCI CI 0 [steps $vdd $cch]\nVDI DI 0 [steps 0 $dch]\n"
+        append d [rb_source {0 1 60 1 60.1 0 205 0 205.1 1} $vdd]
         append d ".tran 0.05n 300n\n.control\nset noaskquit\nrun\n"
-        append d "meas tran qmax max v(q) from=6n to=205n\nmeas tran nmin min v(n_q_n) from=6n to=205n\n"
+        append d "meas tran qset find v(q) at=59n\n"
+        append d "meas tran qmax max v(q) from=62n to=205n\nmeas tran nmin min v(n_q_n) from=62n to=205n\n"
         append d "meas tran q1 find v(q) at=249n\nmeas tran q0 find v(q) at=299n\n"
-        foreach k {qmax nmin q1 q0} { append d "echo R $k \$&$k\n" }
+        foreach k {qset qmax nmin q1 q0} { append d "echo R $k \$&$k\n" }
         append d "echo FLOPS_DONE\n.endc\n.end\n"
         return [list $d $vdd]
     }
     proc check_reset {log vdd what} {
         variable margin
         set r [results $log $what]
+        set qset [val $r qset]
         set qmax [val $r qmax]; set nmin [val $r nmin]; set q1 [val $r q1]; set q0 [val $r q0]
-        set ok [expr {$qmax <= $margin * $vdd && $nmin >= (1 - $margin) * $vdd && $q1 >= (1 - $margin) * $vdd && $q0 <= $margin * $vdd}]
-        return [list $ok [format "reset: Q max %.0f mV, Q_N min %.2f V; after release Q %.2f V then %.2f V" [expr {$qmax * 1000}] $nmin $q1 $q0]]
+        set ok [expr {$qset >= (1 - $margin) * $vdd && $qmax <= $margin * $vdd && $nmin >= (1 - $margin) * $vdd && $q1 >= (1 - $margin) * $vdd && $q0 <= $margin * $vdd}]
+        return [list $ok [format "Q %.2f V before reset; under reset Q max %.0f mV, Q_N min %.2f V; after release Q %.2f V then %.2f V" $qset [expr {$qmax * 1000}] $nmin $q1 $q0]]
     }
     # Recovery/removal: Q reset, D=1, CLK rises at 20 ns; RESET_B released
     # at 20 - off ns. Returns per offset: Q at 30 ns. Offsets from +1.5 ns
