@@ -34,23 +34,30 @@ proc newflops_nocontact {col} {
         }
     }]
 }
-# the Via1 of a gate pad (gate J, level lo|hi) removed
+# the Via1 of a gate pad (gate J, level lo|hi) removed: the cut erased
+# (Magic's via type holds both metals), then both metals painted back, so
+# only the pad and its gate come loose
 proc newflops_novia {j level} {
     return [string map [list J $j LEV $level] {
         set x [hatsel::draw::gx J]; set y [hatsel::tpl::val [expr {"LEV" eq "hi" ? "y_in_hi" : "y_in"}]]
         set c [expr {[hatsel::rules::get v1_cut] / 2.0}]
         hatsel::draw::erase_rect v1 [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
+        foreach layer {metal1 metal2} {
+            hatsel::draw::rect $layer [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
+        }
     }]
 }
 
 # hs33_lrff19: e's contact at C8 (PM2's source, PM4's drain); D and CLK
-# exchanged; the QB poly bar to NM3's gate (over C1) cut
+# exchanged; the QB poly bar to NM3's gate (over C1) cut (the loose gate has
+# no DC path: the float bench's +-1 uA cannot be solved there, so the
+# transparency bench is the one that must catch it)
 newflops_guard lrff19_vvdd_contact_removed hs33_lrff19 "cell lrff19" [newflops_nocontact 8] {float}
 newflops_guard lrff19_d_clk_swapped hs33_lrff19 "cell lrff19" $swap {function}
 newflops_guard lrff19_crosscoupling_cut hs33_lrff19 "cell lrff19" {
     set x [hatsel::draw::cx 1]; set y [hatsel::tpl::val y_in]; set w [hatsel::rules::get gat_s]
     hatsel::draw::erase_rect poly [expr {$x - $w / 2.0}] [expr {$y - $w}] [expr {$x + $w / 2.0}] [expr {$y + $w}]
-} {transp float}
+} {transp}
 
 # hs33_tcff21: e's contact at C11 (PM2's source, PM7's drain); D and CLK
 # exchanged; QB's Via1 to the gate of NM3/PM3 (gate 8, upper pad) removed
@@ -61,4 +68,4 @@ newflops_guard tcff21_crosscoupling_cut hs33_tcff21 "cell tcff21" [newflops_novi
 # hs33_dfrbp_1 (no virtual-VDD node): D and CLK exchanged; s1's Via1 to
 # the slave NAND's gate (gate 16) removed, which opens the slave loop
 newflops_guard dfrbp_d_clk_swapped hs33_dfrbp_1 "cell dfrbp" $swap {function}
-newflops_guard dfrbp_crosscoupling_cut hs33_dfrbp_1 "cell dfrbp" [newflops_novia 16 lo] {transp float}
+newflops_guard dfrbp_crosscoupling_cut hs33_dfrbp_1 "cell dfrbp" [newflops_novia 16 lo] {function transp}

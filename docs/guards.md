@@ -5,13 +5,38 @@ the check must catch it. Times are wall-clock on the machine that ran it.
 
 | damage | cell | check | result | time (s) | what the check said |
 |---|---|---|---|---|---|
-| spacing_m1b | hs33_inv_2 | drc | caught | 14.1 | DRC M1.b 1 edge-pair: (1.095,1.053;1.095,1.472)/(0.92,1.43;0. |
-| contact_removed | hs33_buf_1 | lvs | caught | 7.1 | LVS hs33_buf_1: netlists differ |
-| contact_removed | hs33_buf_1 | function | caught | 0.1 | 0 corners pass, 2 fail |
-| inputs_swapped | hs33_mux2_1 | lvs | caught | 6.1 | LVS hs33_mux2_1: netlists differ |
-| inputs_swapped | hs33_mux2_1 | function | caught | 0.1 | 0 corners pass, 2 fail |
-| inner_node_cut | hs33_buf_2 | lvs | caught | 6.0 | LVS hs33_buf_2: netlists differ |
-| inner_node_cut | hs33_buf_2 | function | caught | 0.1 | 0 corners pass, 2 fail |
-| lef_pin_moved | hs33_inv_1 | lef_vs_gds | caught | 2.2 | FAIL lefgds_hs33_inv_1: pin A rect (1.83, 1.085, 2.09, 1.435) not on Metal1 |
+| spacing_m1b | hs33_inv_2 | drc | caught | 31.1 | DRC M1.b 1 edge-pair: (1.095,1.053;1.095,1.472)/(0.92,1.43;0. |
+| contact_removed | hs33_buf_1 | lvs | caught | 12.0 | LVS hs33_buf_1: netlists differ |
+| contact_removed | hs33_buf_1 | function | caught | 0.3 | 0 corners pass, 2 fail |
+| inputs_swapped | hs33_mux2_1 | lvs | caught | 11.8 | LVS hs33_mux2_1: netlists differ |
+| inputs_swapped | hs33_mux2_1 | function | caught | 2.3 | 0 corners pass, 2 fail |
+| inner_node_cut | hs33_buf_2 | lvs | caught | 12.9 | LVS hs33_buf_2: netlists differ |
+| inner_node_cut | hs33_buf_2 | function | caught | 0.4 | 0 corners pass, 2 fail |
+| lef_pin_moved | hs33_inv_1 | lef_vs_gds | caught | 3.6 | FAIL lefgds_hs33_inv_1: pin A rect (1.83, 1.085, 2.09, 1.435) not on Metal1 |
+| dff17_d_clk_swapped | hs33_dff17 | lvs | caught | 11.8 | LVS hs33_dff17: netlists differ |
+| dff17_d_clk_swapped | hs33_dff17 | function | caught | 15.3 | FAIL hs33_dff17_function: tt f100M: 30 of 72 samples wrong: {edge 0 want 1 got 0.00 V} {edge 1 want 0 got 3.30  |
+| dff17_vvdd_contact_removed | hs33_dff17 | lvs | caught | 12.9 | LVS hs33_dff17: netlists differ |
+| dff17_vvdd_contact_removed | hs33_dff17 | floating_node | caught | 11.6 | FAIL hs33_dff17_float: tt CLK=0 D=0 Q=0: a_128_18#=H!343mV a_218_427#=H!346mV; tt CLK=1 D=0 Q=0: a_128_18#=H!36 |
+| dff17_crosscoupling_cut | hs33_dff17 | lvs | caught | 11.6 | LVS hs33_dff17: netlists differ |
+| dff17_crosscoupling_cut | hs33_dff17 | transparency | caught | 1.8 | FAIL hs33_dff17_transp: tt CLK=1,Q=0 2mV, CLK=0,Q=0 3300mV, CLK=1,Q=1 1mV, CLK=0,Q=1 252mV |
+| dff17_crosscoupling_cut | hs33_dff17 | floating_node | caught | 10.4 | FAIL hs33_dff17_float: tt CLK=0 D=0 Q=0: a_128_18#=L!727mV; tt CLK=0 D=1 Q=1: a_128_18#=L!993mV; tt CLK=1 D=0 Q |
 | liberty_delay_halved | hs33_inv_1 | regen_compare | caught | 0.0 | 7 lines differ, first in library (hs33_tt) / cell (hs33_inv_1) / pin (Y) / timing (related_pin A) / cell_rise (delay_7x7) |
-| liberty_delay_halved | hs33_inv_1 | resimulation | caught | 4.0 | FAIL sim_hs33_inv_1_A_tt: A->Y negative_unate at 0.450 ns, 0.0300 pF: rise delay sim 0.43901 lib 0.21885 (50.1  |
+| liberty_delay_halved | hs33_inv_1 | resimulation | caught | 5.6 | FAIL sim_hs33_inv_1_A_tt: A->Y negative_unate at 0.450 ns, 0.0300 pF: rise delay sim 0.43901 lib 0.21885 (50.1  |
+| lrff19_vvdd_contact_removed | hs33_lrff19 | lvs | caught | 11.2 | LVS hs33_lrff19: netlists differ |
+| lrff19_vvdd_contact_removed | hs33_lrff19 | float | caught | 13.2 | FAIL hs33_lrff19_float: tt CLK=0 D=1 Q=1: a_1760_427#=H!2506mV; tt CLK=1 D=0 Q=0: a_2452_427#=H!1578mV; tt CLK= |
+| lrff19_d_clk_swapped | hs33_lrff19 | lvs | caught | 14.5 | LVS hs33_lrff19: netlists differ |
+| lrff19_d_clk_swapped | hs33_lrff19 | function | caught | 16.7 | FAIL hs33_lrff19_function: tt f100M: 29 of 72 samples wrong: {edge 1 want 0 got 3.30 V} {edge 10 want 0 got 3.3 |
+| lrff19_crosscoupling_cut | hs33_lrff19 | lvs | caught | 13.4 | LVS hs33_lrff19: netlists differ |
+| lrff19_crosscoupling_cut | hs33_lrff19 | transp | caught | 2.7 | FAIL hs33_lrff19_transp: tt CLK=1,Q=0 0mV, CLK=0,Q=0 3305mV, CLK=1,Q=1 0mV, CLK=0,Q=1 8mV |
+| tcff21_vvdd_contact_removed | hs33_tcff21 | lvs | caught | 11.6 | LVS hs33_tcff21: netlists differ |
+| tcff21_vvdd_contact_removed | hs33_tcff21 | float | caught | 13.1 | FAIL hs33_tcff21_float: tt CLK=0 D=0 Q=0: a_1758_54#=H!529mV a_2358_427#=H!528mV; tt CLK=1 D=0 Q=0: a_1758_54#= |
+| tcff21_d_clk_swapped | hs33_tcff21 | lvs | caught | 12.1 | LVS hs33_tcff21: netlists differ |
+| tcff21_d_clk_swapped | hs33_tcff21 | function | caught | 16.4 | FAIL hs33_tcff21_function: tt f100M: 30 of 72 samples wrong: {edge 0 want 1 got -0.00 V} {edge 1 want 0 got 3.3 |
+| tcff21_crosscoupling_cut | hs33_tcff21 | lvs | caught | 11.6 | LVS hs33_tcff21: netlists differ |
+| tcff21_crosscoupling_cut | hs33_tcff21 | transp | caught | 2.5 | FAIL hs33_tcff21_transp: tt CLK=1,Q=0 1058mV, CLK=0,Q=0 3340mV, CLK=1,Q=1 4mV, CLK=0,Q=1 169mV |
+| tcff21_crosscoupling_cut | hs33_tcff21 | float | caught | 13.0 | FAIL hs33_tcff21_float: tt CLK=0 D=0 Q=0: a_2000_18#=L!932mV a_1412_54#=H!1004mV; tt CLK=0 D=1 Q=1: a_2000_18#= |
+| dfrbp_d_clk_swapped | hs33_dfrbp_1 | lvs | caught | 11.1 | LVS hs33_dfrbp_1: netlists differ |
+| dfrbp_d_clk_swapped | hs33_dfrbp_1 | function | caught | 23.2 | FAIL hs33_dfrbp_1_function: tt f100M: 42 of 72 samples wrong: {edge 2 want 1 got -0.00 V} {edge 3 want 1 got -0 |
+| dfrbp_crosscoupling_cut | hs33_dfrbp_1 | lvs | caught | 11.2 | LVS hs33_dfrbp_1: netlists differ |
+| dfrbp_crosscoupling_cut | hs33_dfrbp_1 | function | caught | 24.3 | FAIL hs33_dfrbp_1_function: tt f100M: 43 of 72 samples wrong: {edge 0 want 1 got -0.00 V} {edge 2 want 1 got -0 |
+| dfrbp_crosscoupling_cut | hs33_dfrbp_1 | transp | caught | 3.6 | FAIL hs33_dfrbp_1_transp: tt CLK=1,Q=0 0mV, CLK=0,Q=0 0mV, CLK=1,Q=1 3300mV, CLK=0,Q=1 3300mV |
