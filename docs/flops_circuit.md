@@ -135,7 +135,7 @@ derived here from their words and proven only by simulation.
 |---|---|---|---|---|---|
 | hs33_tgff24 | 24 | 24 | 43.5 | 2 + 10 local | (reference) |
 | hs33_dff17 | 17 | 40 | 72.6 | 3 | - |
-| hs33_lrff19 | 19 | 34 | 61.7 | 3 (PM6 has 2 fingers: 4 gates) | LRFF_WORST |
+| hs33_lrff19 | 19 | 34 | 61.7 | 3 (PM6 has 2 fingers: 4 gates) | 294 mV (fs 125 C 3.6 V, CLK=0 Q=0) |
 | hs33_tcff21 | 21 | 33 | 59.9 | 5 | 236 mV (fs -40 C 3.6 V, CLK=0 Q=1) |
 | hs33_dfrbp_1 | 30 | 30 | 54.4 | 2 + 10 local | 0 mV (TG latches) |
 | kit sg13g2_dfrbp_1 | 34 | 29 (1.2 V devices) | 52.6 | 2 + 10 local | - |
@@ -239,3 +239,34 @@ RESET_B -> Q_N (`clear`, `negative_unate`, rise only); on pin RESET_B
 `recovery_rising` and `removal_rising` tables against CLK, and a
 `min_pulse_width_low`; setup/hold on D `related_pin : "CLK"` as the other
 flops (with `when`/`sdf_cond` on RESET_B high).
+
+## What the simulation proved (issue 12 flops)
+
+All on Magic's extraction (`build/ext`), D through the extracted hs33_inv_1
+for the 45-point grid (mos_tt/ss/ff/sf/fs x -40/25/125 C x 3.0/3.3/3.6 V;
+the grid script lives under build/, not committed), the committed benches
+otherwise. hs33_dfrbp_1 with RESET_B tied high for the D-flop benches.
+
+| | lrff19 | tcff21 | dfrbp_1 |
+|---|---|---|---|
+| function 100 MHz + 20 MHz, 45 PVT | pass | pass | DFRBP_GRID |
+| transparency, 45 PVT, worst (limit 10 % VDD) | 294 mV, fs 125 C 3.6 V | 236 mV, fs -40 C 3.6 V | DFRBP_TR |
+| float, 4 states Q=D, tt ss (test) and 8 extreme PVT points | pass | pass | pass (tt ss) |
+| clock-to-Q rise / fall, tt (bench/flops timing) | 0.45 / 0.84 ns | 0.89 / 0.45 ns | 0.63 / 0.68 ns |
+| setup D rise / fall, tt (10 % push-out, 0.1 ns steps) | 1.7 / 1.7 ns | 1.4 / 1.4 ns | 0.2 / 0.1 ns |
+| Liberty (charlib, tt, build/try): setup / hold at the fastest slews | 0.43 / -0.31 ns | 0.69 / -0.09 ns | not characterized |
+| Monte Carlo, 200 mismatch samples, function | MC_L | MC_T | - |
+
+Worst PVT point: hs33_lrff19 mos_ss -40 C 3.0 V for the function (the
+point that set NM1/PM4 to L = 2.25 um; passes now) and mos_fs 125 C 3.6 V
+for transparency (294 of 360 mV); hs33_tcff21 mos_fs -40 C 3.6 V for
+transparency (236 of 360 mV). The states with D changed after the edge
+leave the slave's foot k at VDD - Vt without a holder (printed as NOTE, as
+for hs33_dff17).
+
+Checks that were broken on purpose once and seen to FAIL: the reset bench
+with the slave NAND's RESET_B input tied high (Q stayed 3.35 V under
+reset; the first version of the bench, reset asserted with Q already 0,
+had passed it: it now writes Q=1 first); the Verilog recovery case with
+the release 2 ns before the edge (no violation: the check is not always
+on); the guards of `checks/mutate_newflops.tcl` (docs/guards.md).
