@@ -67,10 +67,10 @@ lib: check-pdk
 # The 15 PVT corners (mos_tt/ss/ff/sf/fs at -40, 25, 125 C, each process at
 # its nominal supply) into build/lib_all/ (not committed; the committed
 # typ/slow/fast files are written by make lib), then the datasheets and the
-# comparison with the kit.
+# comparison with the kit. A corner where a cell fails is not written; the
+# target then fails (after the reports) naming the corner, cell and cause.
 allcorners: check-pdk
-	tclsh tcl/charlib.tcl -corners all -out $(B)/lib_all
-	tclsh tcl/report.tcl
+	tclsh tcl/charlib.tcl -corners all -out $(B)/lib_all; s=$$?; tclsh tcl/report.tcl && exit $$s
 
 # docs/flops.md: the two flops measured after extraction (setup, hold,
 # clock-to-Q, data-to-Q, power over data activity, PDP)

@@ -299,6 +299,8 @@ proc hatsel::char {args} {
     set t0 [::tcl::clock::milliseconds]
     set res [hatsel::char::run_tasks [list [list $cell $corner]] -jobs [dict get $o -jobs] \
         -netlist [dict get $o -netlist]]
+    set r [dict get $res [list $cell $corner]]
+    if {[dict exists $r error]} { return -code error -errorcode HATSEL [dict get $r error] }
     set file [file join [::hatsel::builddir] char $corner $cell.lib]
     hatsel::char::write_lib $file ${cell}_$corner $corner [dict values $res]
     puts "hatsel: $cell at $corner ([hatsel::char::corner_text $corner]): $file ([format %.1f [expr {([::tcl::clock::milliseconds] - $t0) / 1000.0}]] s)"

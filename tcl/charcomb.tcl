@@ -193,7 +193,15 @@ namespace eval hatsel::char {
 
     # Characterize a list of {cell corner} tasks, all in one pool.
     # Returns dict "cell corner" -> result. Progress via PROGRESS proc
-    # called with corner cell seconds (when a cell's jobs are all done).
+    # called with corner cell seconds (when a cell's jobs are all done). A
+    # task whose results cannot be read or reduced gets an `error` (the
+    # one-line message) and no tables; the other tasks go on.
+    proc task_try {resv t script} {
+        upvar 1 $resv results
+        if {[dict exists $results $t error]} { return }
+        if {[catch {uplevel 1 $script} err]} { dict set results $t error $err }
+    }
+
     proc run_tasks {tasks args} {
         use slews loads
         set opts [dict merge [dict create -jobs [nproc] -netlist [netlist_source] -progress ""] $args]
@@ -265,21 +273,22 @@ namespace eval hatsel::char {
             lassign $m t what ai
             set info [dict get $results $t info]
             set V [dict get $results $t cinfo vdd]
-            if {$what eq "static"} {
-                dict set results $t leak [parse_static $log $V "$t static"]
-            } elseif {$what eq "seq"} {
-                set R [expr {[dict exists $results $t seqraw] ? [dict get $results $t seqraw] : [dict create]}]
-                dict set results $t seqraw [seq_collect $R $ai $log $V $t]
-            } else {
-                set arc [lindex [dict get $info arcs] $ai]
-                dict set results $t arc,$ai [parse_arc $log $V "$t arc $ai"]
+            task_try results $t {
+                if {$what eq "static"} {
+                    dict set results $t leak [parse_static $log $V "$t static"]
+                } elseif {$what eq "seq"} {
+                    set R [expr {[dict exists $results $t seqraw] ? [dict get $results $t seqraw] : [dict create]}]
+                    dict set results $t seqraw [seq_collect $R $ai $log $V $t]
+                } else {
+                    dict set results $t arc,$ai [parse_arc $log $V "$t arc $ai"]
+                }
             }
             incr i
         }
         # flops: reduce, re-running unsettled clock-to-Q points longer
         foreach t [dict keys $results] {
             if {[dict get $results $t info kind] ne "seq"} { continue }
-            dict set results $t seqred [seq_finish $t [dict get $results $t] $njobs]
+            task_try results $t { dict set results $t seqred [seq_finish $t [dict get $results $t] $njobs] }
         }
         # reduce; points whose window was too short (output not settled or a
         # crossing missing) are re-run with a 4x, then 16x longer window
@@ -291,17 +300,20 @@ namespace eval hatsel::char {
                 if {[dict get $info kind] ne "logic"} { continue }
                 set ai 0
                 foreach arc [dict get $info arcs] {
-                    set red [reduce_arc $results $t $ai $arc]
-                    dict set results $t red,$ai $red
-                    if {[llength [dict get $red unsettled]]} {
-                        lappend todo [list $t $ai [dict get $red unsettled]]
+                    task_try results $t {
+                        set red [reduce_arc $results $t $ai $arc]
+                        dict set results $t red,$ai $red
+                        if {[llength [dict get $red unsettled]]} {
+                            lappend todo [list $t $ai [dict get $red unsettled]]
+                        }
                     }
                     incr ai
                 }
             }
             if {![llength $todo]} { break }
             if {$wf > 10} {
-                fail "output does not settle: [join [lmap x $todo {format {%s arc %s points %s} {*}$x}] {; }]"
+                foreach x $todo { dict set results [lindex $x 0] error "hatsel: output does not settle: [format {%s arc %s points %s} {*}$x]" }
+                break
             }
             set wf [expr {$wf * 4}]
             set jobs {}
@@ -321,8 +333,9 @@ namespace eval hatsel::char {
             foreach x $todo log [run_jobs $jobs $njobs] {
                 lassign $x t ai
                 set V [dict get $results $t cinfo vdd]
-                dict set results $t arc,$ai [dict merge [dict get $results $t arc,$ai] \
-                    [parse_arc $log $V "$t arc $ai"]]
+                task_try results $t {
+                    dict set results $t arc,$ai [dict merge [dict get $results $t arc,$ai] [parse_arc $log $V "$t arc $ai"]]
+                }
             }
         }
         return $results

@@ -61,14 +61,28 @@ proc charlib_main {argv} {
     flush stdout
     set res [hatsel::char::run_tasks $tasks -jobs [dict get $o -jobs] -netlist [dict get $o -netlist] \
         -progress ::charlib_progress]
+    # a corner with a cell that failed is not written (a library lacking a
+    # cell is no library); the others are
+    set bad {}
     foreach corner $corners {
         set rl {}
-        foreach c $cells { lappend rl [dict get $res [list $c $corner]] }
+        set err {}
+        foreach c $cells {
+            set r [dict get $res [list $c $corner]]
+            if {[dict exists $r error]} { lappend err "$c: [lindex [split [dict get $r error] \n] 0]" }
+            lappend rl $r
+        }
+        if {[llength $err]} {
+            foreach e $err { puts stderr "hatsel: $corner not written: [string map {"hatsel: " ""} $e]" }
+            lappend bad $corner
+            continue
+        }
         set f [file join [dict get $o -out] hs33_$corner.lib]
         hatsel::char::write_lib $f hs33_$corner $corner $rl
         puts "hatsel: wrote $f"
     }
     puts [format "hatsel: total %.1f s" [expr {([::tcl::clock::milliseconds] - $t0) / 1000.0}]]
+    if {[llength $bad]} { ::hatsel::fail "[llength $bad] of [llength $corners] corners not written: [join $bad {, }]" }
 }
 
 proc charlib_progress {task secs} {
