@@ -24,7 +24,7 @@ if [ $rc -ne 0 ]; then
   verdict "ERROR run_lvs.py exited with status $rc: $(grep -m1 'ERROR   |   - ' "$log" | sed 's/.*|   - //' | cut -c1-120)"
 elif [ -z "$ext" ] || ! ls "$d/lvs/$c"/*.lvsdb >/dev/null 2>&1; then
   verdict "ERROR run_lvs.py wrote no extracted netlist or lvsdb in $d/lvs/$c"
-elif grep -q "^M" "$cdl"; then
+elif grep -q "^[MD]" "$cdl"; then
   if grep -q "Comparison mode: PASS (netlists match)" "$log"; then verdict "match"
   elif grep -q "Comparison mode: FAIL (netlists do not match)" "$log"; then verdict "netlists differ"
   else verdict "ERROR run_lvs.py gave no verdict ($(grep -m1 'Outcome' "$log" | sed 's/.*| Outcome *| //' | cut -c1-80))"; fi

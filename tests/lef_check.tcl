@@ -16,7 +16,7 @@ foreach c [hatsel::all_cells] {
     set fh [open $f]; set t [read $fh]; close $fh
     set why {}
     lassign [hatsel::parse_name $c] func
-    set classes {tap "CORE WELLTAP" fill "CORE SPACER" tiehi "CORE TIEHIGH" tielo "CORE TIELOW"}
+    set classes {tap "CORE WELLTAP" fill "CORE SPACER" decap "CORE SPACER" antenna "CORE ANTENNACELL" tiehi "CORE TIEHIGH" tielo "CORE TIELOW"}
     set want [expr {[dict exists $classes $func] ? [dict get $classes $func] : "CORE"}]
     if {![regexp "\n  CLASS $want ;" $t]} { lappend why "CLASS not '$want'" }
     if {![regexp "\n  SITE $hatsel::tpl::site_name ;" $t]} { lappend why "no SITE" }
