@@ -11,7 +11,7 @@
 if {![info exists ::hatsel::registry]} {
     source [file join [file dirname [file normalize [info script]]] hatsel.tcl]
 }
-foreach f {spice.tcl charcomb.tcl charwrite.tcl charseq.tcl charseqcon.tcl charseqlib.tcl} {
+foreach f {spice.tcl charcomb.tcl charwrite.tcl charseq.tcl charseqcon.tcl charseqlib.tcl charlatch.tcl} {
     source [file join [file dirname [file normalize [info script]]] $f]
 }
 
@@ -150,8 +150,9 @@ namespace eval hatsel::char {
     # Cell description: name func drive area kind inputs outputs functions arcs
     # kind: logic (timing arcs), const (tie: outputs constant), physical
     # (tap, fill), seq (positive-edge D flip-flop: a non-empty seq {clocked_on
-    # CLK next_state D q Q}; benches in charseq.tcl), unsupported (signal
-    # pins without a function).
+    # CLK next_state D q Q}; benches in charseq.tcl), latch / icg (a registry
+    # model {kind latch ...} / {kind icg ...}) and antenna (charlatch.tcl),
+    # unsupported (signal pins without a function).
     proc cell_info {cell} {
         lassign [::hatsel::parse_name $cell] func drive
         set e [dict get $::hatsel::registry $func]
@@ -192,6 +193,11 @@ namespace eval hatsel::char {
             }
             if {[llength $ins] != 2} { fail "cell $cell: a D flip-flop has two inputs, not '$ins'" }
             set kind seq
+        } elseif {[dict exists $e model] && [dict get $e model] ne ""} {
+            # latch or clock gate (charlatch.tcl): seq-like pins, one arc
+            lassign [latch_model $cell [dict get $e model] $pins] kind seq arcs outs ins fns
+        } elseif {![llength $outs] && $func eq "antenna"} {
+            set kind antenna
         } elseif {![llength $outs] && [llength $ins]} {
             # signal pins without a function: nothing these benches describe
             set kind unsupported

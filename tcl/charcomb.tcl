@@ -214,7 +214,14 @@ namespace eval hatsel::char {
             set net [netlist $cell [dict get $opts -netlist]]
             dict set results $t net $net
             set dir [rundir $corner]
-            if {[dict get $info kind] eq "seq"} {
+            if {[dict get $info kind] eq "antenna"} {
+                set deck ${cell}_antenna.sp
+                write_file [file join $dir $deck] [antenna_deck $info $cinfo $net]
+                lappend jobs [dict create dir $dir deck $deck]
+                lappend meta [list $t antenna ""]
+                continue
+            }
+            if {[dict get $info kind] in {seq latch icg}} {
                 # flop benches (the longest jobs) go to the front of the queue
                 set sj {}
                 set sm {}
@@ -226,7 +233,8 @@ namespace eval hatsel::char {
                 }
                 set jobs [concat $sj $jobs]
                 set meta [concat $sm $meta]
-                continue
+                # a latch's or clock gate's transparent arc: below
+                if {[dict get $info kind] eq "seq"} { continue }
             }
             # arcs (long) first, then the short leakage run
             set ai 0
@@ -238,6 +246,8 @@ namespace eval hatsel::char {
                 lappend meta [list $t arc $ai]
                 incr ai
             }
+            # latches: leakage states from the seq misc bench (bistable op)
+            if {[dict get $info kind] in {latch icg}} { continue }
             set deck ${cell}_static.sp
             write_file [file join $dir $deck] [deck_static $info $cinfo $net]
             lappend jobs [dict create dir $dir deck $deck]
@@ -265,7 +275,9 @@ namespace eval hatsel::char {
             lassign $m t what ai
             set info [dict get $results $t info]
             set V [dict get $results $t cinfo vdd]
-            if {$what eq "static"} {
+            if {$what eq "antenna"} {
+                dict set results $t antenna [antenna_parse $log $V "$t antenna"]
+            } elseif {$what eq "static"} {
                 dict set results $t leak [parse_static $log $V "$t static"]
             } elseif {$what eq "seq"} {
                 set R [expr {[dict exists $results $t seqraw] ? [dict get $results $t seqraw] : [dict create]}]
@@ -278,7 +290,7 @@ namespace eval hatsel::char {
         }
         # flops: reduce, re-running unsettled clock-to-Q points longer
         foreach t [dict keys $results] {
-            if {[dict get $results $t info kind] ne "seq"} { continue }
+            if {[dict get $results $t info kind] ni {seq latch icg}} { continue }
             dict set results $t seqred [seq_finish $t [dict get $results $t] $njobs]
         }
         # reduce; points whose window was too short (output not settled or a
@@ -288,7 +300,7 @@ namespace eval hatsel::char {
             set todo {}
             foreach t [dict keys $results] {
                 set info [dict get $results $t info]
-                if {[dict get $info kind] ne "logic"} { continue }
+                if {[dict get $info kind] ni {logic latch icg}} { continue }
                 set ai 0
                 foreach arc [dict get $info arcs] {
                     set red [reduce_arc $results $t $ai $arc]

@@ -16,12 +16,24 @@ namespace eval hatsel::char {
     # deck (control variables sq1, sq2: linear extrapolation by RATIO of the
     # last step), bisected ITERS times; a result at either window edge is
     # redone over the full bracket.
+    # QUIET (lo or hi; latch hold, clock-gate no-pulse checks): instead of
+    # the push-out, a pass is Q staying within 10 % of that rail from TD to
+    # the stop time (nominal written 0).
     # Line: B tag nominal result nominal-ok (s); result = the passing end.
-    proc seq_bisect {tag setup xnom lo hi tc td qedge V out tmax tnom stop iters {pred ""} {reuse 0}} {
+    proc seq_bisect {tag setup xnom lo hi tc td qedge V out tmax tnom stop iters {pred ""} {reuse 0} {quiet ""}} {
         use seq_pushout
         set vh [fmt [expr {$V * 0.5}]]
         set good [expr {$qedge eq "rise" ? "qe > [fmt [expr {0.9 * $V}]]" : "qe < [fmt [expr {0.1 * $V}]]"}]
         set run [string map {@X@ x} $setup]
+        set qm ""
+        set okn "tq > 0 and $good"
+        set okb "tq > 0 and cq < [fmt [expr {1.0 + $seq_pushout}]] * \$nom and $good"
+        if {$quiet ne ""} {
+            set fn [expr {$quiet eq "lo" ? "max" : "min"}]
+            set qm "meas tran qx $fn v($out) from=[fmt $td] to=@TS@\n"
+            set okn "qx [expr {$quiet eq "lo" ? "< [fmt [expr {0.1 * $V}]]" : "> [fmt [expr {0.9 * $V}]]"}] and $good"
+            set okb $okn
+        }
         set s ""
         if {!$reuse} {
             # nominal run (REUSE: the previous point's nominal clock-to-Q,
@@ -30,8 +42,9 @@ namespace eval hatsel::char {
             append s "tran [fmt $tmax] [fmt $tnom] 0 [fmt $tmax]\n"
             append s "let tq = 0\nmeas tran tq when v($out)=$vh $qedge=1 td=[fmt $td]\n"
             append s "meas tran qe find v($out) at=[fmt [expr {$tnom * 0.999}]]\n"
-            append s "let nom = abs(tq - ($tc))\nlet nomok = 0\n"
-            append s "if tq > 0 and $good\n  let nomok = 1\nend\n"
+            append s [string map [list @TS@ [fmt [expr {$tnom * 0.999}]]] $qm]
+            append s "let nom = [expr {$quiet eq "" ? "abs(tq - ($tc))" : 0}]\nlet nomok = 0\n"
+            append s "if $okn\n  let nomok = 1\nend\n"
             append s "set nom = \"\$&nom\"\nset nomok = \"\$&nomok\"\n"
         }
         if {$stop eq ""} { append s "let ts = [fmt $tnom]\n" } else { append s "let ts = $stop\n" }
@@ -43,9 +56,10 @@ namespace eval hatsel::char {
         append body "  tran [fmt $tmax] \$ts 0 [fmt $tmax]\n"
         append body "  let tq = 0\n  meas tran tq when v($out)=$vh $qedge=1 td=[fmt $td]\n"
         append body "  meas tran qe find v($out) at=\$tsm\n"
+        if {$qm ne ""} { append body "  [string map {@TS@ \$tsm} $qm]" }
         append body "  let cq = tq - ($tc)\n"
         append body "  let ok = 0\n"
-        append body "  if tq > 0 and cq < [fmt [expr {1.0 + $seq_pushout}]] * \$nom and $good\n    let ok = 1\n  end\n"
+        append body "  if $okb\n    let ok = 1\n  end\n"
         append body "  if ok = 1\n    set hi = \"\$mid\"\n  else\n    set lo = \"\$mid\"\n  end\n"
         append body "  destroy all\n"
         set full "set lo = \"[fmt $lo]\"\nset hi = \"[fmt $hi]\"\nrepeat $iters\n${body}end\n"
@@ -106,6 +120,9 @@ namespace eval hatsel::char {
         set tcs [expr {$f0 + $Tf + $Tlow}]
         set tc [expr {$tcs + $Tc / 2.0}]
         set clk [list 0 0 $p0 0 [expr {$p0 + $Tf}] $V $f0 $V [expr {$f0 + $Tf}] 0 $tcs 0 [expr {$tcs + $Tc}] $V]
+        # a latch closes on GATE falling: its bench runs on the inverted clock
+        set kd [dict get $info kind]
+        if {$kd eq "latch"} { set clk [concat {*}[lmap {t v} $clk {list $t [expr {$V - $v}]}]] }
         set tnom [expr {$tcs + $Tc + 3e-9 + 6 * $tau}]
         set far [expr {$tnom + 5e-9}]
         set vf0 [fmt $v0]
@@ -119,7 +136,10 @@ namespace eval hatsel::char {
             set dn "let ta = [fmt [expr {$tc - $Td / 2.0}]] + @X@\nlet tb = ta + [fmt $Td]\nalter @vd\[pwl\] = \[ 0 $vf0 [fmt $a] $vf0 [fmt [expr {$a + $Td}]] $vf1 \$&ta $vf1 \$&tb $vf0 [fmt $far] $vf0 \]"
             set xnom [expr {$far - $tc}]
         }
-        return [dict create tc $tc tcs $tcs setup "alter @vclk\[pwl\] = [seq_pwl $clk 8]\n$dn" \
+        lassign [seq_con_check $kd $ty $vcap $tc $tcs $a $hi] tcx td quiet stop
+        # the nominal is shared along a deck's D slews unless it is D->Q
+        set reuse [expr {$tcx eq [fmt $tc]}]
+        return [dict create reuse $reuse tcx $tcx td $td quiet $quiet stop $stop tc $tc tcs $tcs setup "alter @vclk\[pwl\] = [seq_pwl $clk 8]\n$dn" \
             xnom $xnom tnom $tnom qedge $qedge out [seq_node $qp] tmax $seq_tmax \
             range [list [expr {$lo * 1e-9}] [expr {$hi * 1e-9}]] V $V load $load]
     }
@@ -154,9 +174,9 @@ namespace eval hatsel::char {
             set p [seq_con_point $info $cinfo $kind $dsl $csl]
             lassign [dict get $p range] lo hi
             set tc [dict get $p tc]
-            append d [seq_bisect $tag [dict get $p setup] [dict get $p xnom] $lo $hi [fmt $tc] \
-                [expr {[dict get $p tcs] - 0.01e-9}] [dict get $p qedge] [dict get $p V] [dict get $p out] \
-                [dict get $p tmax] [dict get $p tnom] "[fmt $tc] + 2 * \$nom + 0.5e-9" [seq_iters $range] $pred [expr {$k > 0}]]
+            append d [seq_bisect $tag [dict get $p setup] [dict get $p xnom] $lo $hi [dict get $p tcx] \
+                [dict get $p td] [dict get $p qedge] [dict get $p V] [dict get $p out] \
+                [dict get $p tmax] [dict get $p tnom] [dict get $p stop] [seq_iters $range] $pred [expr {$k > 0 && [dict get $p reuse]}] [dict get $p quiet]]
             incr k
         }
         return [::hatsel::spice::done $d]
@@ -201,10 +221,8 @@ namespace eval hatsel::char {
         set dv 0
         set meas ""
         set k 0
-        foreach st [states [list $ck $dp $qp]] {
-            set c [dict get $st $ck]
-            set dd [dict get $st $dp]
-            set q [dict get $st $qp]
+        foreach st [seq_leak_states $info] {
+            lassign $st c dd q
             # CLK low, D = q, capture
             if {$cv} { lappend clk $t $V [expr {$t + $Tf}] 0 }
             set t [expr {$t + $Tf + 0.1e-9}]
@@ -240,7 +258,7 @@ namespace eval hatsel::char {
         set hi [expr {[lindex $seq_mpw_range 1] * 1e-9}]
         set p0 0.1e-9
         set Vf [fmt $V]
-        foreach kind {high low} {
+        foreach kind [seq_mpw_kinds $info] {
             foreach vcap {1 0} {
                 set qedge [expr {$vcap ? "rise" : "fall"}]
                 set v0 [fmt [expr {$vcap ? 0.0 : $V}]]

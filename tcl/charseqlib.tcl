@@ -21,7 +21,7 @@ namespace eval hatsel::char {
             }
         }
         set i 0
-        foreach s $slews {
+        foreach s [seq_cq_slews $info] {
             set pts {}
             set j 0
             foreach l $loads { lappend pts [list ${i}_$j $s [expr {$l * $ds}]]; incr j }
@@ -77,6 +77,8 @@ namespace eval hatsel::char {
         set i 0
         foreach s $slews {
             lassign [dict get $pins c$i] f0 r0 f1 r1
+            # a clock gate's CLK pin: only the state GATE = 0 (GCLK still)
+            if {[dict get $info kind] eq "icg"} { set r1 $r0; set f1 $f0 }
             set er [expr {([lindex $r0 0] + [lindex $r1 0]) / 2.0}]
             set ef [expr {([lindex $f0 0] + [lindex $f1 0]) / 2.0}]
             dict set red clk,$i [dict create rise $er fall $ef \
@@ -90,7 +92,7 @@ namespace eval hatsel::char {
         # clock-to-Q: energy less the clock pin's own rise energy
         set unsettled {}
         set i 0
-        foreach s $slews {
+        foreach s [seq_cq_slews $info] {
             set j 0
             foreach l $loads {
                 set load [expr {$l * $ds}]
@@ -118,18 +120,11 @@ namespace eval hatsel::char {
             }
         }
         # every leakage state must still hold its Q at the reading
-        set k 0
-        foreach x [dict get $R leak] {
-            set q [expr {$k & 1}]
-            if {abs([lindex $x 1] - $q * $V) > 0.1 * $V} {
-                fail "[dict get $info name]: leakage state $k (CLK D Q = [expr {$k >> 2}] [expr {($k >> 1) & 1}] $q) lost its Q ([lindex $x 1] V)"
-            }
-            incr k
-        }
-        if {$k != 8} { fail "[dict get $info name]: $k leakage states, not 8" }
+        seq_check_leak $info [dict get $R leak] $V
         dict set red leak [dict get $R leak]
-        dict set red mpw_high [expr {max([dict get $R pw_high_1], [dict get $R pw_high_0])}]
-        dict set red mpw_low [expr {max([dict get $R pw_low_1], [dict get $R pw_low_0])}]
+        foreach k [seq_mpw_kinds $info] {
+            dict set red mpw_$k [expr {max([dict get $R pw_${k}_1], [dict get $R pw_${k}_0])}]
+        }
         return [list $red $unsettled]
     }
 

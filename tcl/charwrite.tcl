@@ -82,12 +82,13 @@ namespace eval hatsel::char {
 
     # Leakage per state of PINS (LEAK: nW, in the order of [states PINS])
     # and its mean.
-    proc leak_text {leak pins} {
+    proc leak_text {leak pins {sts ""}} {
         set sum 0.0
         foreach x $leak { set sum [expr {$sum + $x}] }
         set s "    cell_leakage_power : [fleak [expr {$sum / [llength $leak]}]];\n"
-        if {[llength $pins]} {
-            foreach st [states $pins] x $leak {
+        if {[llength $pins] || $sts ne ""} {
+            if {$sts eq ""} { set sts [states $pins] }
+            foreach st $sts x $leak {
                 append s "    leakage_power () \{\n      when : \"[when_of $st]\";\n      value : [fleak $x];\n    \}\n"
             }
         }
@@ -108,6 +109,7 @@ namespace eval hatsel::char {
         set kind [dict get $info kind]
         set ds [dict get $info dscale]
         if {$kind eq "seq"} { return [seq_cell_text $res $info $cell $ds] }
+        if {$kind in {latch icg antenna}} { return [latch_cell_text $res $info $cell $ds] }
         set n [llength $slews]x[llength $loads]
         set s "  cell ($cell) \{\n"
         append s "    area : [f6 [dict get $info area]];\n"
