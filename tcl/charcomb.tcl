@@ -389,33 +389,4 @@ namespace eval hatsel::char {
         }
         return $out
     }
-
-    # ---- one point (for tests) -----------------------------------------
-    # ARGS: ?-netlist S? -> {info cinfo net dir} of CELL at CORNER
-    proc point_setup {cell corner argl} {
-        set opts [dict merge [dict create -netlist [netlist_source]] $argl]
-        set corner [corner_name $corner]
-        return [list [cell_info $cell] [corner $corner] [netlist $cell [dict get $opts -netlist]] [rundir $corner]]
-    }
-    # Write deck TEXT as DIR/DECK, run it alone; -> its log
-    proc run_one {dir deck text} {
-        write_file [file join $dir $deck] $text
-        return [lindex [run_jobs [list [list $dir $deck]] 1] 0]
-    }
-
-    # Simulates CELL's arc AI at one slew (ns) / load (pF); returns the
-    # reduced dict (rise/fall delay, tran, energy).
-    proc simulate_point {cell corner ai slew load args} {
-        lassign [point_setup $cell $corner $args] info cinfo net dir
-        set arc [lindex [dict get $info arcs] $ai]
-        set pos [expr {[dict get $arc sense] eq "positive_unate"}]
-        foreach wf {1.0 4.0 16.0} {
-            set log [run_one $dir ${cell}_point.sp [deck_arc $info $cinfo $net $arc [list [list p $slew $load]] $wf]]
-            set raw [parse_arc $log [dict get $cinfo vdd] "$cell point"]
-            set p [reduce_point [dict get $raw p] [dict get $cinfo vdd] $load $pos]
-            if {[dict get $p settled]} { return $p }
-        }
-        fail "$cell: output does not settle at slew $slew ns, load $load pF"
-    }
-
 }

@@ -62,7 +62,7 @@ set steps {
     guards     {tclsh checks/mutate.tcl}
     block      {make -s block}
 }
-foreach f {test_char.tcl test_seq.tcl test_flops_circuit.tcl} {
+foreach f {test_char.tcl test_seq.tcl test_flops_circuit.tcl test_latchlib.tcl} {
     if {[file exists tests/$f]} { lappend steps [file rootname $f] "tclsh tests/$f" }
 }
 foreach {name cmd} $steps { run $name $cmd }

@@ -207,6 +207,60 @@ HATSEL_LIB_DIR=<copy> tclsh tests/test_seq.tcl`) the cq_rise and setup_rise
 checks FAIL by 49-50 %. `tclsh tests/test_arcs.tcl` checks the flops' arcs
 against their Verilog models.
 
+## Latch, clock gate, antenna (tcl/charlatch.tcl)
+
+A registry entry with a `model` {kind latch enable GATE data D q Q}
+(hs33_dlhq_1) or {kind icg clock CLK enable GATE gclk GCLK} (hs33_lgcp_1),
+and the function `antenna` (hs33_antenna), are characterized by the benches
+above, told the kind of cell (no deck writer of their own):
+
+| cell | Liberty | bench |
+|---|---|---|
+| latch | `latch (IQ, IQN) { enable : "GATE"; data_in : "D"; }`, Q `function : "IQ"` | |
+| | D->Q `combinational` `positive_unate` 7 x 7 | the arc bench of the logic cells with GATE = 1 (transparent) |
+| | GATE->Q `rising_edge` `non_unate` 7 x 7 | the clock-to-Q bench, GATE as the clock |
+| | D `setup_falling` / `hold_falling` vs GATE, 4 x 4 | the constraint bench on the inverted clock (GATE high = transparent, falls at the capture) |
+| | GATE `clock : true`, `min_pulse_width_high` | the pulse bench (high pulses only) |
+| | D `internal_power` with `when : "!GATE"`, GATE energy, pin caps | the pin bench (D toggles with GATE low) |
+| icg | `clock_gating_integrated_cell : "latch_posedge"`; `statetable ("CLK GATE", "IQ")` (L L : - : L, L H : - : H, H - : - : N: transparent while CLK = 0), internal pin IQ | |
+| | GCLK `clock_gate_out_pin`, `state_function : "CLK & IQ"`, CLK->GCLK `combinational` `positive_unate` 7 x 7 | the arc bench with GATE = 1 (the latch follows GATE while CLK = 0, so GCLK = CLK) |
+| | GATE `clock_gate_enable_pin`, `setup_rising` / `hold_rising` vs CLK, 4 x 4 | the flop constraint bench, GCLK as its output |
+| | CLK `clock`, `clock_gate_clock_pin`; CLK energy `when : "!GATE"`; GATE energy `when : "!CLK"` | the pin bench (CLK edges with GATE = 0 only: GCLK still) |
+| antenna | pin A input, capacitance; `dont_touch`, `dont_use`, `antenna_diode_type : power_and_ground` (diodes to VDD and VSS; the kit's sg13g2_antennanp has no such attribute); leakage at A = 0 / 1 | small-signal at 1 MHz with A at 0, VDD/2, VDD (Simpson mean = charge of a full swing / VDD); op for leakage, power from VDD and from A's driver |
+
+The group forms follow the kit's sg13g2_dlhq_1 / sg13g2_lgcp_1 (OpenSTA
+reads them with no warning); our statetable names the internal node IQ
+where the kit writes int_GATE.
+
+**Criteria.** Latch setup: D->Q push-out, the same 10 % as the flops but
+measured from the D edge (a late D before the close still passes if Q
+follows within 1.10 x the D->Q of a D set long before; its nominal is taken
+per point, as D->Q depends on the D slew). Latch hold and the clock gate's
+captured 0 (setup of GATE falling, hold of GATE rising): there is no output
+edge to push out, so a pass is the output staying within 10 % of its rail
+from the clock edge to 3 ns after the latest data edge (`quiet` in
+`seq_bisect`). The clock gate's captured 1 (setup of GATE rising, hold of
+GATE falling): push-out of CLK->GCLK. Leakage states (10 ms each, as for the
+flops): latch (D, GATE, Q) without GATE = 1 with D != Q (6 states); clock
+gate (CLK, GATE) with the latch holding what GATE was at the last edge (4).
+
+Measured at tt (tt_3p30V_25C, `hatsel::char <cell> -corner tt -jobs 4`, load
+1.5-3): hs33_dlhq_1 68 s wall / 100 s CPU, hs33_lgcp_1 58 s / 104 s,
+hs33_antenna 0.1 s. The hs33_lgcp_1 GATE window (setup rise + hold fall) is
+negative by about 0.1 ns at D slew 0.02: the latch's node falls fast and rises
+slowly (weak hv pMOS), so a GATE fall reaches it later than a GATE rise.
+
+Check: `tclsh tests/test_latchlib.tcl` runs the seqcells delay bench
+(bench/latch/latch.tcl: inputs through hv inverters, 10 fF) and compares it
+with the tables read at the measured input slew: within 10 % (measured
+2026-12-16 at tt: -0.4 to -2.8 %: dlhq D->Q 273.8/290.4 ps bench vs
+266.4/289.2 ps table, GATE->Q 277.8/375.0 vs 270.0/368.9, lgcp CLK->GCLK
+347.2/235.6 vs 340.8/232.7; the inverter-driven edge is not a linear ramp);
+on a copy with the cell_rise/cell_fall tables halved every comparison FAILs
+(-50 %). Pin capacitances agree with `tests/test_latch.tcl -measure`
+(D 3.07 fF vs 3.08 with GATE = 0, GATE 9.06 vs 9.38-9.67, CLK 8.70 vs 8.70,
+GATE of the clock gate 4.47 vs 4.46).
+
 ## Run time (measured 2026-12-16; 8-core host, other jobs running: load 1.5-3)
 
 `tclsh tcl/charlib.tcl -corners "tt ss" -jobs N` (= `make lib` with N = nproc;
