@@ -298,7 +298,7 @@ proc hatsel::char {args} {
     set corner [hatsel::char::corner_name [dict get $o -corner]]
     ::hatsel::parse_name $cell
     if {[dict get [hatsel::char::cell_info $cell] kind] eq "unsupported"} {
-        ::hatsel::fail "$cell has signal pins but no function and no seq; hatsel::char characterizes combinational, flip-flop, tie, tap and fill cells"
+        ::hatsel::fail "$cell has signal pins but no function and no seq; hatsel::char characterizes combinational, flip-flop, latch, clock-gate, antenna, tie, tap and fill cells"
     }
     set t0 [::tcl::clock::milliseconds]
     set res [hatsel::char::run_tasks [list [list $cell $corner]] -jobs [dict get $o -jobs] \

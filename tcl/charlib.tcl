@@ -28,7 +28,8 @@ proc charlib_main {argv} {
     if {![llength $cells]} { set cells [::hatsel::all_cells] }
     foreach c $cells { ::hatsel::parse_name $c }
     # cells these benches cannot describe (signal pins, no function, no seq)
-    # are left out, loudly; flip-flops (seq) are characterized (charseq.tcl)
+    # are left out, loudly; flip-flops (seq) are characterized (charseq.tcl),
+    # latches and clock gates (registry model) and the antenna (charlatch.tcl)
     set keep {}
     foreach c $cells {
         if {[dict get [hatsel::char::cell_info $c] kind] eq "unsupported"} {
