@@ -177,7 +177,12 @@ namespace eval hatsel::char {
             if {[llength $arcs]} { set kind logic }
         }
         set seq {}
-        if {[dict exists $e seq] && [dict get $e seq] ne ""} {
+        if {[dict exists $e seq] && [dict get $e seq] ne ""
+            && [llength [lmap k {clear preset qn} {expr {[dict exists $e seq $k] ? $k : [continue]}}]]} {
+            # a flop with an asynchronous clear/preset or a Q_N output: no
+            # bench for its reset arcs and recovery/removal yet
+            set kind unsupported
+        } elseif {[dict exists $e seq] && [dict get $e seq] ne ""} {
             # flip-flop: Q is the state IQ; D and CLK inputs
             set seq [dict get $e seq]
             foreach k {clocked_on next_state q} {
