@@ -223,9 +223,7 @@ namespace eval hatsel::char {
             dict set results $t net $net
             set dir [rundir $corner]
             if {[dict get $info kind] eq "antenna"} {
-                set deck ${cell}_antenna.sp
-                write_file [file join $dir $deck] [antenna_deck $info $cinfo $net]
-                lappend jobs [dict create dir $dir deck $deck]
+                lappend jobs [antenna_job $dir $info $cinfo $net]
                 lappend meta [list $t antenna ""]
                 continue
             }
@@ -254,8 +252,7 @@ namespace eval hatsel::char {
                 lappend meta [list $t arc $ai]
                 incr ai
             }
-            # latches: leakage states from the seq misc bench (bistable op)
-            if {[dict get $info kind] in {latch icg}} { continue }
+            if {[dict get $info kind] in {latch icg}} { continue } ;# leakage: seq misc bench
             set deck ${cell}_static.sp
             write_file [file join $dir $deck] [deck_static $info $cinfo $net]
             lappend jobs [dict create dir $dir deck $deck]

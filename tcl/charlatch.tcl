@@ -128,6 +128,12 @@ namespace eval hatsel::char {
         }
         return [::hatsel::spice::done $d]
     }
+    # The antenna deck written into DIR: the pool job
+    proc antenna_job {dir info cinfo net} {
+        set deck [dict get $info name]_antenna.sp
+        write_file [file join $dir $deck] [antenna_deck $info $cinfo $net]
+        return [dict create dir $dir deck $deck]
+    }
     # -> dict cin_rise cin_fall (pF) leak {nW at A=0, A=1}
     proc antenna_parse {log V what} {
         set c [lmap l [::hatsel::spice::lines $log C $what] {num [lindex $l 1] "$what cap"}]
