@@ -11,7 +11,7 @@
 if {![info exists ::hatsel::registry]} {
     source [file join [file dirname [file normalize [info script]]] hatsel.tcl]
 }
-foreach f {spice.tcl charcomb.tcl charwrite.tcl charseq.tcl charseqcon.tcl charseqlib.tcl} {
+foreach f {spice.tcl charcomb.tcl charwrite.tcl charseq.tcl charseqcon.tcl charseqlib.tcl charlatch.tcl} {
     source [file join [file dirname [file normalize [info script]]] $f]
 }
 
@@ -150,8 +150,9 @@ namespace eval hatsel::char {
     # Cell description: name func drive area kind inputs outputs functions arcs
     # kind: logic (timing arcs), const (tie: outputs constant), physical
     # (tap, fill), seq (positive-edge D flip-flop: a non-empty seq {clocked_on
-    # CLK next_state D q Q}; benches in charseq.tcl), unsupported (signal
-    # pins without a function).
+    # CLK next_state D q Q}; benches in charseq.tcl), latch / icg (a registry
+    # model {kind latch ...} / {kind icg ...}) and antenna (charlatch.tcl),
+    # unsupported (signal pins without a function).
     proc cell_info {cell} {
         lassign [::hatsel::parse_name $cell] func drive
         set e [dict get $::hatsel::registry $func]
@@ -176,7 +177,12 @@ namespace eval hatsel::char {
             if {[llength $arcs]} { set kind logic }
         }
         set seq {}
-        if {[dict exists $e seq] && [dict get $e seq] ne ""} {
+        if {[dict exists $e seq] && [dict get $e seq] ne ""
+            && [llength [lmap k {clear preset qn} {expr {[dict exists $e seq $k] ? $k : [continue]}}]]} {
+            # a flop with an asynchronous clear/preset or a Q_N output: no
+            # bench for its reset arcs and recovery/removal yet
+            set kind unsupported
+        } elseif {[dict exists $e seq] && [dict get $e seq] ne ""} {
             # flip-flop: Q is the state IQ; D and CLK inputs
             set seq [dict get $e seq]
             foreach k {clocked_on next_state q} {
@@ -192,6 +198,11 @@ namespace eval hatsel::char {
             }
             if {[llength $ins] != 2} { fail "cell $cell: a D flip-flop has two inputs, not '$ins'" }
             set kind seq
+        } elseif {[dict exists $e model] && [dict get $e model] ne ""} {
+            # latch or clock gate (charlatch.tcl): seq-like pins, one arc
+            lassign [latch_model $cell [dict get $e model] $pins] kind seq arcs outs ins fns
+        } elseif {![llength $outs] && $func eq "antenna"} {
+            set kind antenna
         } elseif {![llength $outs] && [llength $ins]} {
             # signal pins without a function: nothing these benches describe
             set kind unsupported
@@ -292,7 +303,7 @@ proc hatsel::char {args} {
     set corner [hatsel::char::corner_name [dict get $o -corner]]
     ::hatsel::parse_name $cell
     if {[dict get [hatsel::char::cell_info $cell] kind] eq "unsupported"} {
-        ::hatsel::fail "$cell has signal pins but no function and no seq; hatsel::char characterizes combinational, flip-flop, tie, tap and fill cells"
+        ::hatsel::fail "$cell has signal pins but no function and no seq; hatsel::char characterizes combinational, flip-flop, latch, clock-gate, antenna, tie, tap and fill cells"
     }
     set t0 [::tcl::clock::milliseconds]
     set res [hatsel::char::run_tasks [list [list $cell $corner]] -jobs [dict get $o -jobs] \

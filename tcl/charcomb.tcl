@@ -222,7 +222,12 @@ namespace eval hatsel::char {
             set net [netlist $cell [dict get $opts -netlist]]
             dict set results $t net $net
             set dir [rundir $corner]
-            if {[dict get $info kind] eq "seq"} {
+            if {[dict get $info kind] eq "antenna"} {
+                lappend jobs [antenna_job $dir $info $cinfo $net]
+                lappend meta [list $t antenna ""]
+                continue
+            }
+            if {[dict get $info kind] in {seq latch icg}} {
                 # flop benches (the longest jobs) go to the front of the queue
                 set sj {}
                 set sm {}
@@ -234,7 +239,8 @@ namespace eval hatsel::char {
                 }
                 set jobs [concat $sj $jobs]
                 set meta [concat $sm $meta]
-                continue
+                # a latch's or clock gate's transparent arc: below
+                if {[dict get $info kind] eq "seq"} { continue }
             }
             # arcs (long) first, then the short leakage run
             set ai 0
@@ -246,6 +252,7 @@ namespace eval hatsel::char {
                 lappend meta [list $t arc $ai]
                 incr ai
             }
+            if {[dict get $info kind] in {latch icg}} { continue } ;# leakage: seq misc bench
             set deck ${cell}_static.sp
             write_file [file join $dir $deck] [deck_static $info $cinfo $net]
             lappend jobs [dict create dir $dir deck $deck]
@@ -274,7 +281,9 @@ namespace eval hatsel::char {
             set info [dict get $results $t info]
             set V [dict get $results $t cinfo vdd]
             task_try results $t {
-                if {$what eq "static"} {
+                if {$what eq "antenna"} {
+                    dict set results $t antenna [antenna_parse $log $V "$t antenna"]
+                } elseif {$what eq "static"} {
                     dict set results $t leak [parse_static $log $V "$t static"]
                 } elseif {$what eq "seq"} {
                     set R [expr {[dict exists $results $t seqraw] ? [dict get $results $t seqraw] : [dict create]}]
@@ -287,7 +296,7 @@ namespace eval hatsel::char {
         }
         # flops: reduce, re-running unsettled clock-to-Q points longer
         foreach t [dict keys $results] {
-            if {[dict get $results $t info kind] ne "seq"} { continue }
+            if {[dict get $results $t info kind] ni {seq latch icg}} { continue }
             task_try results $t { dict set results $t seqred [seq_finish $t [dict get $results $t] $njobs] }
         }
         # reduce; points whose window was too short (output not settled or a
@@ -297,7 +306,7 @@ namespace eval hatsel::char {
             set todo {}
             foreach t [dict keys $results] {
                 set info [dict get $results $t info]
-                if {[dict get $info kind] ne "logic"} { continue }
+                if {[dict get $info kind] ni {logic latch icg}} { continue }
                 set ai 0
                 foreach arc [dict get $info arcs] {
                     task_try results $t {
@@ -390,33 +399,4 @@ namespace eval hatsel::char {
         }
         return $out
     }
-
-    # ---- one point (for tests) -----------------------------------------
-    # ARGS: ?-netlist S? -> {info cinfo net dir} of CELL at CORNER
-    proc point_setup {cell corner argl} {
-        set opts [dict merge [dict create -netlist [netlist_source]] $argl]
-        set corner [corner_name $corner]
-        return [list [cell_info $cell] [corner $corner] [netlist $cell [dict get $opts -netlist]] [rundir $corner]]
-    }
-    # Write deck TEXT as DIR/DECK, run it alone; -> its log
-    proc run_one {dir deck text} {
-        write_file [file join $dir $deck] $text
-        return [lindex [run_jobs [list [list $dir $deck]] 1] 0]
-    }
-
-    # Simulates CELL's arc AI at one slew (ns) / load (pF); returns the
-    # reduced dict (rise/fall delay, tran, energy).
-    proc simulate_point {cell corner ai slew load args} {
-        lassign [point_setup $cell $corner $args] info cinfo net dir
-        set arc [lindex [dict get $info arcs] $ai]
-        set pos [expr {[dict get $arc sense] eq "positive_unate"}]
-        foreach wf {1.0 4.0 16.0} {
-            set log [run_one $dir ${cell}_point.sp [deck_arc $info $cinfo $net $arc [list [list p $slew $load]] $wf]]
-            set raw [parse_arc $log [dict get $cinfo vdd] "$cell point"]
-            set p [reduce_point [dict get $raw p] [dict get $cinfo vdd] $load $pos]
-            if {[dict get $p settled]} { return $p }
-        }
-        fail "$cell: output does not settle at slew $slew ns, load $load pF"
-    }
-
 }

@@ -28,11 +28,12 @@ proc charlib_main {argv} {
     if {![llength $cells]} { set cells [::hatsel::all_cells] }
     foreach c $cells { ::hatsel::parse_name $c }
     # cells these benches cannot describe (signal pins, no function, no seq)
-    # are left out, loudly; flip-flops (seq) are characterized (charseq.tcl)
+    # are left out, loudly; flip-flops (seq) are characterized (charseq.tcl),
+    # latches and clock gates (registry model) and the antenna (charlatch.tcl)
     set keep {}
     foreach c $cells {
         if {[dict get [hatsel::char::cell_info $c] kind] eq "unsupported"} {
-            puts stderr "hatsel: WARNING: $c has no function and no seq; left out of the library"
+            puts stderr "hatsel: WARNING: $c has no function, no seq, no latch model, or a seq with clear/preset/qn; left out of the library"
         } else { lappend keep $c }
     }
     set cells $keep

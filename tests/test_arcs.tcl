@@ -8,7 +8,13 @@
 #             unateness (positive: a rising input never makes the output
 #             fall; negative: the reverse; non_unate: both happen); for a
 #             flip-flop clocked_on -> q, and clocked_on -> each input of
-#             next_state (the setup/hold constraints).
+#             next_state (the setup/hold constraints); for a latch (registry
+#             model kind latch) data -> q positive_unate, enable -> q edge,
+#             enable -> data constraint (checks at negedge enable); for a
+#             clock gate (kind icg) clock -> gclk positive_unate, clock ->
+#             enable constraint.
+# Usage: tclsh tests/test_arcs.tcl ?LIB ?CELL ...??  (CELLs: check only these,
+# e.g. a characterization of some cells in build/)
 # Liberty senses are merged per pin pair (a non-unate input written as
 # when-conditioned positive and negative arcs merges to non_unate).
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -16,6 +22,7 @@ cd $root
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 source tcl/hatsel.tcl
 set lib [expr {[llength $argv] ? [lindex $argv 0] : "lib/hs33_tt_3p30V_25C.lib"}]
+set only [lrange $argv 1 end]
 
 proc evalfn {e vals} {
     set x [string map {! "!" & "&&" | "||"} $e]
@@ -28,6 +35,15 @@ proc function_arcs {func} {
     set e [dict get $hatsel::registry $func]
     set arcs [dict create]
     set seq [dict get $e seq]
+    set m [expr {[dict exists $e model] ? [dict get $e model] : ""}]
+    if {$m ne "" && [dict get $m kind] eq "latch"} {
+        return [dict create "[dict get $m data]->[dict get $m q]" positive_unate \
+            "[dict get $m enable]->[dict get $m q]" edge "[dict get $m enable]->[dict get $m data]" constraint]
+    }
+    if {$m ne "" && [dict get $m kind] eq "icg"} {
+        return [dict create "[dict get $m clock]->[dict get $m gclk]" positive_unate \
+            "[dict get $m clock]->[dict get $m enable]" constraint]
+    }
     if {$seq ne ""} {
         set ck [dict get $seq clocked_on]
         dict set arcs "$ck->[dict get $seq q]" edge
@@ -56,14 +72,14 @@ proc function_arcs {func} {
 }
 
 set nfail 0
-foreach cell [hatsel::all_cells] {
+foreach cell [expr {[llength $only] ? $only : [hatsel::all_cells]}] {
     lassign [hatsel::parse_name $cell] func
     set fa [function_arcs $func]
     set fh [open verilog/$cell.v]; set v [read $fh]; close $fh
     set va {}
     foreach {- i o} [regexp -all -inline {\((?:posedge )?(\w+) =>\s*\(?(\w+)} $v] { lappend va "$i->$o" }
-    foreach {- d c} [regexp -all -inline {\$setup\((\w+), posedge (\w+)} $v] { lappend va "$c->$d" }
-    foreach {- c d} [regexp -all -inline {\$hold\(posedge (\w+), (\w+)} $v] { lappend va "$c->$d" }
+    foreach {- d c} [regexp -all -inline {\$setup\((\w+), (?:pos|neg)edge (\w+)} $v] { lappend va "$c->$d" }
+    foreach {- c d} [regexp -all -inline {\$hold\((?:pos|neg)edge (\w+), (\w+)} $v] { lappend va "$c->$d" }
     set body [hatsel::lib::cell $lib $cell]
     if {$body eq ""} { puts "FAIL arcs_$cell: not in $lib"; incr nfail; continue }
     set ls [dict create]
