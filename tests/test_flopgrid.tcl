@@ -23,7 +23,7 @@ set t0 [clock seconds]
 set pts [grid::points ci]
 puts "# $cell from [file tail $net]: [llength $pts] points"
 set res [grid::run $cell $net ci_$cell $pts {ideal inv1} {function transp} {""} 2]
-set res [dict merge $res [grid::run $cell $net ci_${cell}_fl $pts ideal float {""} 2]]
+dict for {k v} [grid::run $cell $net ci_${cell}_fl $pts ideal float {""} 2] { dict lappend res $k {*}$v }
 foreach pt $pts {
     foreach drv {ideal inv1} {
         set vs [dict get $res $pt,$drv,]
