@@ -87,4 +87,4 @@ clean:
 
 # The demonstrator block (OpenROAD, the 4-bit shift register): make block
 include flow/block.mk
-block block-damaged: check-pdk
+block block-damaged synth-block: check-pdk

@@ -1,10 +1,7 @@
 # HATSEL block: the 4-bit bidirectional shift register placed and routed by
-# OpenROAD-flow-scripts with the HATSEL platform (build/block/platform,
-# made by flow/platform.tcl). Used by flow/block.mk as DESIGN_CONFIG.
-HATSEL_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
-export HATSEL_ROOT
-export PLATFORM = hs33
-export PLATFORM_DIR = $(HATSEL_ROOT)/build/block/platform
+# OpenROAD-flow-scripts with the HATSEL platform (build/platform, made by
+# flow/platform.tcl). Used by flow/block.mk as DESIGN_CONFIG.
+include $(dir $(lastword $(MAKEFILE_LIST)))common.mk
 
 export DESIGN_NAME = shiftreg
 export DESIGN_NICKNAME = shiftreg

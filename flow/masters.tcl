@@ -1,7 +1,8 @@
 # Count the masters of the routed block and check that every cell of the
-# library (every MACRO of SC_LEF: logic, tap and fill) is placed at least once.
-# Prints the area and utilisation figures of docs/block.md.
-#   openroad -exit flow/masters.tcl   (env: ODB, SC_LEF)
+# library (every MACRO of SC_LEF: logic, tap and fill) is placed at least once
+# (REQUIRE_ALL=1; with 0 only that every master is a library cell).
+# Prints the area and utilisation figures of the block reports.
+#   openroad -exit flow/masters.tcl   (env: ODB, SC_LEF, REQUIRE_ALL)
 read_db $::env(ODB)
 set block [ord::get_db_block]
 set fh [open $::env(SC_LEF)]; set lef [read $fh]; close $fh
@@ -32,11 +33,20 @@ set missing {}
 foreach c $want { if {![info exists n($c)]} { lappend missing $c } }
 set foreign {}
 foreach c [array names n] { if {$c ni $want} { lappend foreign $c } }
+set all [expr {![info exists ::env(REQUIRE_ALL)] || $::env(REQUIRE_ALL)}]
+if {!$all} {
+  puts "master not placed: [join $missing { }]"
+  set missing {}
+}
 if {[llength $missing] || [llength $foreign]} {
   set why {}
   if {[llength $missing]} { lappend why "not placed: [join $missing { }]" }
   if {[llength $foreign]} { lappend why "not in the library: [join $foreign { }]" }
   puts "FAIL masters: [llength $want] library cells; [join $why {; }]"
 } else {
-  puts "PASS masters: all [llength $want] library cells placed ([join $want { }])"
+  if {$all} {
+    puts "PASS masters: all [llength $want] library cells placed ([join $want { }])"
+  } else {
+    puts "PASS masters: [llength [array names n]] masters, all library cells"
+  }
 }

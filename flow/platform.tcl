@@ -9,10 +9,17 @@
 #   make_tracks.tcl  Metal1/Metal2 tracks of docs/template.md
 #   pdn.tcl        followpins at our rail width (0.30)
 #   tapcell.tcl    hs33_tap at -distance 19.43 (docs/template.md)
-#   cells_latch.v, cells_clkgate.v  no kit cell (the library has no latch/ICG)
+#   cells_latch.v, cells_clkgate.v  hs33_dlhq_1 / hs33_lgcp_1 when the library
+#                  has them (else: no latch map, clock gate a wire)
+#   FILL_CELLS     hs33_decap_8/_4 beside the fills when the library has them
 #   sg13g2.lyt     absolute path to the layer map
 #   the kit's sg13g2_stdcell views are deleted from the copy, so nothing can
 #   pick them up by accident.
+# Liberty: the files of flow/corners.txt (tt typ, ss slow, ff fast).
+# Cells that other parts of the library may or may not have yet (latch, clock
+# gate, antenna diode, decaps, reset flop) are used when lef/hs33.lef has the
+# macro with the expected pins and the typ Liberty has the cell; what was left
+# out is said on stdout and in DST/hatsel_platform.txt (read by the reports).
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lassign $argv src dst
@@ -34,17 +41,21 @@ file mkdir [file dirname $dst]
 file copy $src $dst.tmp
 foreach f [glob -nocomplain -directory $dst.tmp */sg13g2_stdcell*] { file delete $f }
 
+source $here/platform_cells.tcl
+
 # ---- config.mk: each library assignment (with its continuation lines) ----
 set cfg [slurp $dst.tmp/config.mk]
 set lines [split $cfg \n]
-set new {
-    SC_LEF          {$(HATSEL_ROOT)/lef/hs33.lef}
-    SLOW_LIB_FILES  {$(HATSEL_ROOT)/lib/hs33_ss.lib $(ADDITIONAL_SLOW_LIBS)}
-    FAST_LIB_FILES  {$(ADDITIONAL_FAST_LIBS)}
-    TYP_LIB_FILES   {$(HATSEL_ROOT)/lib/hs33_tt.lib $(ADDITIONAL_TYP_LIBS)}
-    GDS_FILES       {$(sort $(wildcard $(HATSEL_ROOT)/build/gds/hs33_*.gds)) $(ADDITIONAL_GDS)}
-    DONT_USE_CELLS  {hs33_tap hs33_fill_1 hs33_fill_2 hs33_fill_4}
-    FILL_CELLS      {hs33_fill_4 hs33_fill_2 hs33_fill_1}
+set R {$(HATSEL_ROOT)}
+set new [list \
+    SC_LEF          "$R/lef/hs33.lef" \
+    SLOW_LIB_FILES  "$R/[corner_lib slow] \$(ADDITIONAL_SLOW_LIBS)" \
+    FAST_LIB_FILES  "$R/[corner_lib fast] \$(ADDITIONAL_FAST_LIBS)" \
+    TYP_LIB_FILES   "$R/[corner_lib typ] \$(ADDITIONAL_TYP_LIBS)" \
+    GDS_FILES       "\$(sort \$(wildcard $R/build/gds/hs33_*.gds)) \$(ADDITIONAL_GDS)" \
+    DONT_USE_CELLS  "hs33_tap hs33_fill_1 hs33_fill_2 hs33_fill_4" \
+    FILL_CELLS      $fill_cells]
+append new {
     TIEHI_CELL_AND_PORT {hs33_tiehi Y}
     TIELO_CELL_AND_PORT {hs33_tielo Y}
     MIN_BUF_CELL_AND_PORTS {hs33_buf_1 A X}
@@ -78,7 +89,12 @@ append cfg {
 # ---- HATSEL additions (flow/platform.tcl) ----
 export TAP_CELL_NAME ?= hs33_tap
 export CTS_BUF_LIST ?= hs33_clkbuf_4 hs33_clkbuf_8
+# Multi-corner optimisation: setup repaired at the slow Liberty, hold at the
+# fast one (read_liberty.tcl reads SLOW_LIB_FILES / FAST_LIB_FILES per corner)
+export CORNERS ?= slow fast
 }
+append cfg "export HATSEL_HAS_DFRBP ?= [expr {[has_cell hs33_dfrbp_1] ? 1 : 0}]\n"
+append cfg "export HATSEL_HAS_LGCP ?= [expr {[has_cell hs33_lgcp_1] ? 1 : 0}]\n"
 spit $dst.tmp/config.mk $cfg
 
 # ---- make_tracks.tcl: Metal1 horizontal tracks on the row's 0.42 grid
@@ -107,9 +123,14 @@ set t [slurp $dst.tmp/tapcell.tcl]
 set t [subst1 tapcell $t "cut_rows" "cut_rows\ntapcell -tapcell_master \$::env(TAP_CELL_NAME) -endcap_master \$::env(TAP_CELL_NAME) -distance 19.43"]
 spit $dst.tmp/tapcell.tcl $t
 
-# ---- latch and clock-gate maps: the library has neither a latch nor an ICG
-spit $dst.tmp/cells_latch.v "// HATSEL: no latch cell; a latch in the RTL is left unmapped (the flow then stops).\n"
-spit $dst.tmp/cells_clkgate.v [slurp $here/platform/cells_clkgate.v]
+# ---- latch and clock-gate maps (flow/platform/*.v), when the cells exist
+if {[has_cell hs33_dlhq_1]} {
+    spit $dst.tmp/cells_latch.v [slurp $here/platform/cells_latch.v]
+} else {
+    spit $dst.tmp/cells_latch.v "// HATSEL: no latch cell; a latch in the RTL is left unmapped (the flow then stops).\n"
+}
+spit $dst.tmp/cells_clkgate.v [slurp $here/platform/cells_clkgate[expr {[has_cell hs33_lgcp_1] ? "" : "_wire"}].v]
+spit $dst.tmp/hatsel_platform.txt [join $::platform_notes \n]\n
 
 # ---- KLayout tech: absolute map-file path (with a new PLATFORM name ORFS
 # looks for *.map only in FLOW_HOME/platforms/PLATFORM)

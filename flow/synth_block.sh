@@ -1,0 +1,63 @@
+#!/bin/bash
+# make synth-block: flow/design/sensif.v (a sensor interface: SPI slave,
+# register file, event counter) synthesized by ORFS onto HATSEL, placed,
+# routed and signed off like the shift register (flow/flow_lib.sh), and the
+# same RTL synthesized onto the kit's sg13g2_stdcell with the kit's own
+# ihp-sg13g2 platform for the area comparison. Prints stages with elapsed
+# times and PASS/FAIL lines; ends "synth-block: N passed, N failed"; writes
+# docs/synth_block.md (REPORT) from the run; the rest lands in
+# build/synth-block (BLOCK_DIR).
+#   bash flow/synth_block.sh   (env: NUM_CORES, BLOCK_DIR, REPORT, FLOW_HOME, PDK_ROOT)
+TARGET=synth-block DESIGN=sensif CONFIG=flow/sensif.mk
+: "${REPORT:=$(cd "$(dirname "$0")/.." && pwd)/docs/synth_block.md}"
+source "$(dirname "$0")/flow_lib.sh"
+TB=flow/design/sensif_tb.v
+MIN_CELLS=300
+start
+rm -f "$BLOCK_DIR"/extra_*.md
+# the platform decides the reset style (flow/sensif.mk); the kit run gets the same
+DEFINES=$(grep -q "HATSEL_HAS_DFRBP ?= 1" "$PLATFORM_DIR/config.mk" && echo "-DHATSEL_ASYNC_RESET")
+echo "   RTL defines: ${DEFINES:-none (synchronous reset: the library has no hs33_dfrbp_1)}"
+
+sim_rtl() { iverilog -g2005 $DEFINES -o "$BLOCK_DIR/sim_rtl.vvp" $TB flow/design/sensif.v && vvp -n "$BLOCK_DIR/sim_rtl.vvp" | tee "$BLOCK_DIR/sim_rtl.out"; grep -q " 0 failed" "$BLOCK_DIR/sim_rtl.out"; }
+check sim_rtl sim_rtl
+
+# synthesis statistics (Yosys stat): "COUNT AREA cells" and "Chip area"
+stat_cells() { awk '$NF == "cells" { print $1 }' "$1"; }
+stat_area() { sed -n "s/^ *Chip area for module .*: //p" "$1"; }
+STAT=$WORK/reports/hs33/$DESIGN/base/synth_stat.txt
+if run_orfs; then
+  synth_cells() {
+    local n; n=$(stat_cells "$STAT")
+    [ -n "$n" ] && [ "$n" -ge $MIN_CELLS ] && echo "PASS synth_cells: $n cells after synthesis (at least $MIN_CELLS), area $(stat_area "$STAT") um2" \
+      || { echo "FAIL synth_cells: ${n:-no} cells after synthesis, want at least $MIN_CELLS"; return 1; }
+  }
+  check synth_cells synth_cells
+  check sim_synth sim sim_synth $TB "$WORK/results/hs33/$DESIGN/base/1_2_yosys.v"
+  if [ -n "$DEFINES" ]; then
+    reset_flops() {
+      local n; n=$(grep -c "^ *hs33_dfrbp_1 " "$WORK/results/hs33/$DESIGN/base/1_2_yosys.v")
+      [ "$n" -gt 0 ] && echo "PASS reset_flops: $n hs33_dfrbp_1 for the RTL's asynchronous reset" \
+        || { echo "FAIL reset_flops: the RTL's asynchronous reset did not map to hs33_dfrbp_1"; return 1; }
+    }
+    check reset_flops reset_flops
+  fi
+  REQUIRE_ALL=0 signoff
+fi
+
+# ---- the same RTL on the kit's platform (synthesis only)
+KWORK=$BLOCK_DIR/kit
+KSTAT=$KWORK/reports/ihp-sg13g2/$DESIGN/base/synth_stat.txt
+kit_synth() {
+  rm -rf "$KWORK"
+  make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/sensif_kit.mk" WORK_HOME="$KWORK" NUM_CORES="$NUM_CORES" \
+    VERILOG_DEFINES="$DEFINES" synth && [ -s "$KSTAT" ]
+}
+check kit_synth kit_synth
+compare() {
+  local ours kit
+  [ -s "$STAT" ] && [ -s "$KSTAT" ] || { echo "no synthesis statistics to compare"; return 1; }
+  tclsh flow/compare.tcl "$STAT" "$KSTAT" > "$BLOCK_DIR/extra_compare.md" && cat "$BLOCK_DIR/extra_compare.md"
+}
+check compare compare
+finish

@@ -1,61 +1,70 @@
 # The shift-register block (`make block`)
 
+This file is written by `make block` (flow/block.sh, then flow/report.tcl);
+the text before "Results of the run" comes from flow/report_block.md and
+claims no result. Edit those, not this file.
+
 The demonstrator of the first paper (../shared/docs/000_b0e21e42d7014050.txt,
 Fig. 7-9): a 4-bit bidirectional shift register (inputs mode, DR, DL, RESET,
 CLK; outputs Q0-Q3, Q3 the MSB; mode 0 shifts towards Q3 taking DL into Q0,
 mode 1 shifts towards Q0 taking DR into Q3; RESET synchronous, active high).
 The paper has no hold mode and no parallel load: the register shifts at every
 rising edge, and the paper's "load 0110" / "load 1000" are done serially.
+Output Q3R is the reference flop hs33_tgff24 on bit 3's data beside the
+dff17 (the benches require Q3R = Q3 at every edge).
 
     make block                 # all cores
     make block NUM_CORES=2
+    make block REPORT=build/block/block.md   # leave docs/ alone (the test run)
     make block-damaged         # the same on a LEF with one pin moved: must FAIL
     make -f flow/block.mk block   # without the top Makefile
 
 Every stage prints its name and elapsed time; every check prints PASS/FAIL;
 the run ends `block: N passed, N failed`. Results land in build/block
-(logs/, checks.txt, shiftreg.png, the ORFS work tree under work/).
+(logs/, checks.txt, times.txt, shiftreg.png, the ORFS work tree under work/).
 
 ## Files
 
 | file | what |
 |---|---|
-| flow/platform.tcl | copies $FLOW_HOME/platforms/ihp-sg13g2 to build/block/platform and changes what names the library (each change must match once, or it stops) |
-| flow/platform/cells_clkgate.v | clock-gate map without a kit cell (the library has no ICG) |
-| flow/config.mk | ORFS DESIGN_CONFIG: PLATFORM hs33, PLATFORM_DIR build/block/platform, the gate netlist as SYNTH_NETLIST_FILES, die/core |
+| flow/platform.tcl, flow/platform_cells.tcl | copy $FLOW_HOME/platforms/ihp-sg13g2 to build/platform and change what names the library (each change must match once, or it stops); optional cells used when the library has them |
+| flow/corners.txt | the Liberty files of the corners (tt typ, ss slow, ff fast): the one place that names them |
+| flow/platform/*.v | latch and clock-gate maps (with hs33_dlhq_1 / hs33_lgcp_1, or without) |
+| flow/common.mk, flow/config.mk | ORFS DESIGN_CONFIG: PLATFORM hs33, the gate netlist as SYNTH_NETLIST_FILES, die/core |
 | flow/constraint.sdc | CLK 10 ns, I/O delays 2 ns, 10 fF loads |
 | flow/dont_touch.tcl | PRE_FLOORPLAN hook: power pins connected, then dont_touch on every non-flop instance |
-| flow/design/shiftreg.v | RTL (the reference model) |
-| flow/design/shiftreg_gates.v | hand-written gate netlist in HATSEL cells |
+| flow/design/shiftreg.v, flow/design/shiftreg_gates.v | RTL (the reference model); hand-written gate netlist in HATSEL cells |
 | tests/cases/shiftreg_tb.v | Icarus test bench (gate netlist and routed netlist) |
-| flow/block.sh, flow/block.mk | the driver and its make targets |
+| flow/block.sh, flow/flow_lib.sh, flow/block.mk | the driver, the code it shares with make synth-block, the make targets |
 | flow/cdl.tcl, flow/flatten_cdl.py | CDL with fillers; flat transistor reference for the kit LVS |
-| flow/masters.tcl, flow/sta.tcl, flow/damage_lef.tcl, flow/render.py | checks and the picture |
+| flow/masters.tcl, flow/sta.tcl, flow/damage_lef.tcl, flow/render.py, flow/report.tcl | checks, the picture, this report |
 
 ## The platform
 
 Changed from the kit's platform, nothing else: SC_LEF lef/hs33.lef (SITE
-HS33Site and all macros; the tech LEF stays the kit's), LIB_FILES
-lib/hs33_tt.lib (SLOW lib/hs33_ss.lib), GDS_FILES build/gds/hs33_*.gds,
+HS33Site and all macros; the tech LEF stays the kit's), the Liberty of
+flow/corners.txt (TYP for synthesis, SLOW and FAST for the flow's
+optimisation, ORFS CORNERS "slow fast"), GDS_FILES build/gds/hs33_*.gds,
 CDL_FILE cdl/*.cdl concatenated, PLACE_SITE HS33Site, TIEHI/TIELO
 hs33_tiehi Y / hs33_tielo Y, MIN_BUF hs33_buf_1, ABC_DRIVER hs33_buf_2,
-CTS_BUF_LIST hs33_clkbuf_4 hs33_clkbuf_8, FILL_CELLS hs33_fill_4/2/1,
-DONT_USE the tap and fills, TAP_CELL_NAME hs33_tap, PWR_NETS_VOLTAGES VDD
-3.3, latch/clock-gate maps without kit cells, the .lyt map file by absolute
-path; make_tracks Metal1 y pitch 0.42 offset 0 (input pins on track 3,
-y 1.26) and Metal2 x pitch 0.48 offset 0.24 (site centres) as in
-docs/template.md (checked in the DEF: rows at y = 45 x 0.42, site centres on
-Metal2 tracks); pdn followpins Metal1 0.30; `tapcell -tapcell_master
-hs33_tap -endcap_master hs33_tap -distance 19.43`. The kit's sg13g2_stdcell
+CTS_BUF_LIST hs33_clkbuf_4 hs33_clkbuf_8, FILL_CELLS (decaps when the
+library has them, then hs33_fill_4/2/1), DONT_USE the tap and fills (cells
+synthesis must not pick), TAP_CELL_NAME hs33_tap, PWR_NETS_VOLTAGES VDD 3.3,
+the latch map to hs33_dlhq_1 and the clock-gate map to hs33_lgcp_1 when the
+library has them, the .lyt map file by absolute path; make_tracks Metal1 y
+pitch 0.42 offset 0 (input pins on track 3, y 1.26) and Metal2 x pitch 0.48
+offset 0.24 (site centres) as in docs/template.md; pdn followpins Metal1
+0.30; tapcell with hs33_tap as tap and end cap. The kit's sg13g2_stdcell
 files are deleted from the copy and the `platform` check greps the generated
-config and scripts for sg13g2_stdcell / CoreSite.
+config and scripts for sg13g2_stdcell / CoreSite. Flops with an
+asynchronous reset map to hs33_dfrbp_1 (Yosys dfflibmap) when the library
+has it; the antenna diode is the LEF macro of CLASS CORE ANTENNACELL
+(hs33_antenna), which repair_antennas takes. What the platform of this run
+used or left out is listed under the results.
 
-The tap as end cap is the one change beyond the brief: every row starts and
-ends with a tie. It was added when a row ending in the first hs33_fill_1
-(floating n+) gave NBL.e against the nBuLay that the kit's DRC derives from
-the NWell of two mirrored rows; fill_1 has since been changed (e03841a) and a
-run without end caps was also DRC-clean, but there no fill_1 sat at a row
-end.
+The tap as end cap: every row starts and ends with a tie. It was added when
+a row ending in the first hs33_fill_1 (floating n+) gave NBL.e against the
+nBuLay that the kit's DRC derives from the NWell of two mirrored rows.
 
 ## The netlist
 
@@ -64,51 +73,10 @@ RESET (D = !RESET & mux) -> dff17 -> output buffer. inv_1/2/4/8 and
 buf_1/2/4/8 serve bits 0..3; mode_b is a mux2 between the tie cells (S = mode
 picks tiehi or tielo), CLK goes through clkbuf_4 then clkbuf_8. Flop outputs
 are s0-s3, not q0-q3: CDL is case-blind and q0 would be Q0
-(flatten_cdl.py refuses such nets).
+(flatten_cdl.py refuses such nets). Non-flop cells carry dont_touch, so the
+flow adds only clock buffers (CTS), taps and fillers.
 
-## Since that run
-
-The design now also carries the reference flop: output Q3R, an hs33_tgff24
-on bit 3's data beside the dff17, so every cell of the library is in the
-routed netlist (the masters check passes 20 of 20); the test benches require
-Q3R = Q3 at every edge. A run with it (16 Dec 03:43, 4 cores): 497
-instances, cells without fill 990.7 um2 (26.7 % of the core), setup / hold
-slack 5.168 / 1.197 ns at tt and 3.657 / 1.249 ns at ss (CLK 10 ns), LVS
-match, routed simulations pass; the kit DRC found 2 M2.b errors between
-hs33_tgff24's and hs33_dff17's internal Metal2 and the power grid's via
-landings on the rails. The template now keeps cell Metal2 inside a band
-clear of those landings (tests/m2_band.py) and both flops were re-routed;
-`make block` in the test run checks the result.
-
-## Results (NUM_CORES=2, run of 16 Dec 02:50, library as in the work tree)
-
-| | |
-|---|---|
-| die | 96.96 x 98.28 um (9529 um2) |
-| core | 61.44 x 60.48 um = 128 sites x 16 rows (3716 um2); the kit's power ring and TopMetal stripes need a core of about 60 um |
-| cells without fill (logic, clock tree, 59 taps) | 930.8 um2, utilisation 25.0 % of the core |
-| instances | 497 (87 without fill: 28 logic and clock, 59 taps) |
-
-| master | count | master | count |
-|---|---|---|---|
-| hs33_dff17 | 4 | hs33_mux2_1 | 5 |
-| hs33_nor2_1 | 4 | hs33_inv_1/2/4/8 | 1/1/1/1 |
-| hs33_buf_1/2/4/8 | 1/1/1/1 | hs33_clkbuf_4 | 4 (1 hand, 3 CTS) |
-| hs33_clkbuf_8 | 1 | hs33_tiehi, hs33_tielo | 1, 1 |
-| hs33_tap | 59 (27 taps, 32 end caps) | hs33_fill_1/2/4 | 13/33/364 |
-
-| check | result |
-|---|---|
-| test bench on the gate netlist | 12 PASS (reset; load 0110 + shift left -> 1100; load 1000 + shift right -> 0100; synchronous reset in both modes; stable between edges; 300 random cycles against the RTL; outputs change only at CLK rise) |
-| every library cell placed | FAIL: 19 of 20; hs33_tgff24 (added to the library after the brief) is not in the design |
-| detailed route DRC | PASS, 0 violations |
-| kit run_drc.py --no_density on 6_final.gds | PASS, 0 violations |
-| kit run_lvs.py --run_mode=deep | PASS, netlists match (192 transistors, flat reference) |
-| OpenSTA tt (mos_tt 3.3 V 25 C), CLK 10 ns | setup slack 5.210 ns, hold slack 1.200 ns; read with no warning |
-| OpenSTA ss, CLK 10 ns | setup slack 3.717 ns, hold slack 1.257 ns; read with no warning |
-| test bench on the routed netlist (6_final.v) | 12 PASS |
-| LEF pins on labelled Metal1 (checks/lef_vs_gds.py) | PASS, 20 macros |
-| damaged LEF (hs33_nor2_1 pin B 0.84 um up) | caught: LEF-vs-GDS FAIL lefgds_hs33_nor2_1 (pin not on Metal1); the full flow on it (make block-damaged) still routes with 0 router DRC, then fails the kit DRC (5: M1.b 1, M1.d 4 at the via pads on empty Metal1) and the kit LVS (U_RS1/U_RS3 nets differ) |
+## How the checks work
 
 LVS: write_cdl -include_fillers gives the top with every tap and fill;
 the library CDL is appended and flatten_cdl.py expands it to transistors.
@@ -119,31 +87,114 @@ cell. Against the flat reference the kit's deck (align) flattens the layout
 cells as well and compares the block device by device; tap and fill, having
 no device, drop out of both sides.
 
-Worst setup path (ss): input mode (2 ns external) -> u_mode mux2 0.87 ns ->
-u_mx3 mux2 0.86 ns -> inv_8 -> nor2 -> u_ff3/D, against a dff17 setup of
-2.96 ns (1.89 ns at tt). The flow inserted 3 clkbuf_4 after the hand clock
-buffers (CTS); it added no other cell (the dont_touch cells refuse port
-buffering: RSZ-0084/0085 warnings).
+Timing: OpenSTA times the routed netlist with the flow's extracted SPEF at
+every corner of flow/corners.txt; setup and hold are both checked at each
+(setup limits at ss, hold at ff), and a negative slack at any corner fails
+that corner's check. The clock period, 10 ns (flow/constraint.sdc), is chosen
+to close at ss; the table shows whether it does.
 
-## Run time
+The damaged LEF (hs33_nor2_1 pin B moved 0.84 um up) must be caught by the
+LEF-vs-GDS pin check (damaged_lef); `make block-damaged` runs the whole flow
+on it and must end in FAIL lines.
 
-`make block` (flow, sign-off and all checks), fresh work tree each run:
+## Results of the run
 
-| stage | 2 cores | 8 cores |
-|---|---|---|
-| ORFS synth (netlist copy) / floorplan / place / cts / route / finish / gds | 3.6 / 2.4 / 2.5 / 2.8 / 7.2 / 2.5 / 2.4 s | 2.8 / 2.2 / 5.1 / 3.3 / 6.9 / 2.5 / 2.4 s |
-| kit DRC / kit LVS | 19.8 / 3.9 s | 20.9 / 4.9 s |
-| everything else | 3.0 s | 4.3 s |
-| total | 51.9 s | 57.4 s |
+Written by `make block` (flow/report.tcl) at commit e5285f7 with uncommitted changes in the work tree,
+2026-12-16 07:57 UTC, NUM_CORES=3.
+The run ended **41 passed, 0 failed**.
 
-Measured with the machine nearly idle (load 2-4). More cores do not help a
-block this small; they hurt global placement: with other jobs on the machine
-(load 13-19) the same flow (with a stand-in flop) took 124 s on 2 cores and
-169 s on 8, place alone 6 s and 75 s; `global_placement` of this block took
-6 ms on 1 thread, 17 ms on 2 and 28 s on 8 (296 iterations each).
+| check | result | detail |
+| --- | --- | --- |
+| inputs | PASS | library views present |
+| platform | PASS | no sg13g2_stdcell / CoreSite in config.mk and scripts |
+| sim_gates | PASS (13) | reset: Q3..Q0 = 0000; load 0110 via DL: Q3..Q0 = 0110; shift left 0110 -> 1100: Q3..Q0 = 1100; ... |
+| cdl | PASS | 497 instances with fillers and taps, + library subcircuits |
+| masters | PASS | all 20 library cells placed (hs33_buf_1 hs33_buf_2 hs33_buf_4 hs33_buf_8 hs33_clkbuf_4 hs33_clkbuf_8 hs33_dff17 hs33_fill_1 hs33_fill_2 hs33_fill_4 hs33_inv_1 hs33_inv_2 hs33_inv_4 hs33_inv_8 hs33_mux2_1 hs33_nor2_1 hs33_tap hs33_tgff24 hs33_tiehi hs33_tielo) |
+| route_drc | PASS | 0 violations |
+| kit_drc | PASS | run_drc.py --no_density, 0 violations |
+| kit_lvs | PASS | run_lvs.py --run_mode=deep, netlists match |
+| sta_tt | PASS | clock CLK 10.00 ns, worst setup slack 5.001 ns, worst hold slack 1.176 ns |
+| sta_tt_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
+| sta_ss | PASS | clock CLK 10.00 ns, worst setup slack 3.415 ns, worst hold slack 1.246 ns |
+| sta_ss_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
+| sta_ff | PASS | clock CLK 10.00 ns, worst setup slack 6.042 ns, worst hold slack 0.773 ns |
+| sta_ff_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
+| sim_routed | PASS (13) | reset: Q3..Q0 = 0000; load 0110 via DL: Q3..Q0 = 0110; shift left 0110 -> 1100: Q3..Q0 = 1100; ... |
+| lef_pins | PASS | 20 macros, every LEF pin on its labelled Metal1 shape |
+| damaged_lef | PASS | the moved pin is caught by the LEF-vs-GDS pin check |
 
-![routed block](block.png)
+### Timing (OpenSTA on 6_final.v with 6_final.spef, each corner's Liberty)
 
-Routed block (KLayout, kit layer colours): the TopMetal ring and stripes of
-the kit's PDN around a 16-row core, rows mostly fill; I/O pins on Metal2
-(bottom) and Metal3 (sides).
+| corner | Liberty | conditions | clock | setup slack (ns) | hold slack (ns) | verdict |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | lib/hs33_tt.lib | mos_tt 3.30 V 25 C | CLK 10.00 ns | 5.001 | 1.176 | PASS |
+| ss | lib/hs33_ss.lib | mos_ss 3.00 V 125 C | CLK 10.00 ns | 3.415 | 1.246 | PASS |
+| ff | lib/hs33_ff.lib | mos_ff 3.60 V -40 C | CLK 10.00 ns | 6.042 | 0.773 | PASS |
+
+Optimisation: the flow ran with ORFS CORNERS = `slow fast` (read_liberty.tcl reads
+SLOW_LIB_FILES and FAST_LIB_FILES per corner): the resizer repairs setup
+against the slow Liberty and hold against the fast one; synthesis maps with
+the typ Liberty (LIB_FILES).
+
+### Area and instances (the routed block, flow/masters.tcl)
+
+- die 96.96 x 98.28 um = 9529.2 um2, core 61.44 x 60.48 um = 3715.9 um2
+- cells without fill 999.7 um2, utilisation 26.9 % of the core; with fill 3715.9 um2 (100.0 %)
+- instances: 497, of which 32 logic and clock (without tap, fill and decap)
+
+| master | count | master | count |
+| --- | --: | --- | --: |
+| hs33_buf_1 | 3 | hs33_buf_2 | 1 |
+| hs33_buf_4 | 1 | hs33_buf_8 | 1 |
+| hs33_clkbuf_4 | 4 | hs33_clkbuf_8 | 1 |
+| hs33_dff17 | 4 | hs33_fill_1 | 19 |
+| hs33_fill_2 | 35 | hs33_fill_4 | 352 |
+| hs33_inv_1 | 2 | hs33_inv_2 | 1 |
+| hs33_inv_4 | 1 | hs33_inv_8 | 1 |
+| hs33_mux2_1 | 5 | hs33_nor2_1 | 4 |
+| hs33_tap | 59 | hs33_tgff24 | 1 |
+| hs33_tiehi | 1 | hs33_tielo | 1 |
+
+### The platform of this run (flow/platform.tcl)
+
+- left out hs33_dlhq_1: not in lef/hs33.lef (LATCH_MAP_FILE: $_DLATCH_P_ / $_DLATCH_N_ (with hs33_inv_1 on GATE))
+- left out hs33_lgcp_1: not in lef/hs33.lef (CLKGATE_MAP_FILE: OPENROAD_CLKGATE)
+- left out hs33_dfrbp_1: not in lef/hs33.lef (synthesis maps flops with asynchronous reset to it (dfflibmap))
+- left out hs33_antenna: not in lef/hs33.lef (antenna diode: repair_antennas takes the LEF's CLASS CORE ANTENNACELL)
+- left out hs33_decap_8: not in lef/hs33.lef (FILL_CELLS: decap placed in the filler step)
+- left out hs33_decap_4: not in lef/hs33.lef (FILL_CELLS: decap placed in the filler step)
+- liberty typ: lib/hs33_tt.lib (tt)
+- liberty slow: lib/hs33_ss.lib (ss)
+- liberty fast: lib/hs33_ff.lib (ff)
+
+### Stage times (s)
+
+| stage | seconds |
+| --- | --: |
+| inputs | 1.9 |
+| platform | 1.0 |
+| sim_gates | 0.3 |
+| orfs_synth | 24.7 |
+| orfs_floorplan | 17.3 |
+| orfs_place | 51.8 |
+| orfs_cts | 23.4 |
+| orfs_route | 42.7 |
+| orfs_finish | 8.8 |
+| orfs_gds | 9.6 |
+| cdl | 0.5 |
+| masters | 0.3 |
+| route_drc | 0.1 |
+| kit_drc | 121.6 |
+| kit_lvs | 16.4 |
+| sta_tt | 0.2 |
+| sta_ss | 0.2 |
+| sta_ff | 0.2 |
+| sim_routed | 0.1 |
+| picture | 5.0 |
+| lef_pins | 5.2 |
+| damaged_lef | 4.2 |
+| total | 336.1 |
+
+![routed shiftreg](block.png)
+
+The routed block (flow/render.py, the kit's layer colours).

@@ -1,0 +1,98 @@
+# The shift-register block (`make block`)
+
+This file is written by `make block` (flow/block.sh, then flow/report.tcl);
+the text before "Results of the run" comes from flow/report_block.md and
+claims no result. Edit those, not this file.
+
+The demonstrator of the first paper (../shared/docs/000_b0e21e42d7014050.txt,
+Fig. 7-9): a 4-bit bidirectional shift register (inputs mode, DR, DL, RESET,
+CLK; outputs Q0-Q3, Q3 the MSB; mode 0 shifts towards Q3 taking DL into Q0,
+mode 1 shifts towards Q0 taking DR into Q3; RESET synchronous, active high).
+The paper has no hold mode and no parallel load: the register shifts at every
+rising edge, and the paper's "load 0110" / "load 1000" are done serially.
+Output Q3R is the reference flop hs33_tgff24 on bit 3's data beside the
+dff17 (the benches require Q3R = Q3 at every edge).
+
+    make block                 # all cores
+    make block NUM_CORES=2
+    make block REPORT=build/block/block.md   # leave docs/ alone (the test run)
+    make block-damaged         # the same on a LEF with one pin moved: must FAIL
+    make -f flow/block.mk block   # without the top Makefile
+
+Every stage prints its name and elapsed time; every check prints PASS/FAIL;
+the run ends `block: N passed, N failed`. Results land in build/block
+(logs/, checks.txt, times.txt, shiftreg.png, the ORFS work tree under work/).
+
+## Files
+
+| file | what |
+|---|---|
+| flow/platform.tcl, flow/platform_cells.tcl | copy $FLOW_HOME/platforms/ihp-sg13g2 to build/platform and change what names the library (each change must match once, or it stops); optional cells used when the library has them |
+| flow/corners.txt | the Liberty files of the corners (tt typ, ss slow, ff fast): the one place that names them |
+| flow/platform/*.v | latch and clock-gate maps (with hs33_dlhq_1 / hs33_lgcp_1, or without) |
+| flow/common.mk, flow/config.mk | ORFS DESIGN_CONFIG: PLATFORM hs33, the gate netlist as SYNTH_NETLIST_FILES, die/core |
+| flow/constraint.sdc | CLK 10 ns, I/O delays 2 ns, 10 fF loads |
+| flow/dont_touch.tcl | PRE_FLOORPLAN hook: power pins connected, then dont_touch on every non-flop instance |
+| flow/design/shiftreg.v, flow/design/shiftreg_gates.v | RTL (the reference model); hand-written gate netlist in HATSEL cells |
+| tests/cases/shiftreg_tb.v | Icarus test bench (gate netlist and routed netlist) |
+| flow/block.sh, flow/flow_lib.sh, flow/block.mk | the driver, the code it shares with make synth-block, the make targets |
+| flow/cdl.tcl, flow/flatten_cdl.py | CDL with fillers; flat transistor reference for the kit LVS |
+| flow/masters.tcl, flow/sta.tcl, flow/damage_lef.tcl, flow/render.py, flow/report.tcl | checks, the picture, this report |
+
+## The platform
+
+Changed from the kit's platform, nothing else: SC_LEF lef/hs33.lef (SITE
+HS33Site and all macros; the tech LEF stays the kit's), the Liberty of
+flow/corners.txt (TYP for synthesis, SLOW and FAST for the flow's
+optimisation, ORFS CORNERS "slow fast"), GDS_FILES build/gds/hs33_*.gds,
+CDL_FILE cdl/*.cdl concatenated, PLACE_SITE HS33Site, TIEHI/TIELO
+hs33_tiehi Y / hs33_tielo Y, MIN_BUF hs33_buf_1, ABC_DRIVER hs33_buf_2,
+CTS_BUF_LIST hs33_clkbuf_4 hs33_clkbuf_8, FILL_CELLS (decaps when the
+library has them, then hs33_fill_4/2/1), DONT_USE the tap and fills (cells
+synthesis must not pick), TAP_CELL_NAME hs33_tap, PWR_NETS_VOLTAGES VDD 3.3,
+the latch map to hs33_dlhq_1 and the clock-gate map to hs33_lgcp_1 when the
+library has them, the .lyt map file by absolute path; make_tracks Metal1 y
+pitch 0.42 offset 0 (input pins on track 3, y 1.26) and Metal2 x pitch 0.48
+offset 0.24 (site centres) as in docs/template.md; pdn followpins Metal1
+0.30; tapcell with hs33_tap as tap and end cap. The kit's sg13g2_stdcell
+files are deleted from the copy and the `platform` check greps the generated
+config and scripts for sg13g2_stdcell / CoreSite. Flops with an
+asynchronous reset map to hs33_dfrbp_1 (Yosys dfflibmap) when the library
+has it; the antenna diode is the LEF macro of CLASS CORE ANTENNACELL
+(hs33_antenna), which repair_antennas takes. What the platform of this run
+used or left out is listed under the results.
+
+The tap as end cap: every row starts and ends with a tie. It was added when
+a row ending in the first hs33_fill_1 (floating n+) gave NBL.e against the
+nBuLay that the kit's DRC derives from the NWell of two mirrored rows.
+
+## The netlist
+
+Per bit: mux2 (A0 left source, A1 right source, S mode_b) -> inv -> nor2 with
+RESET (D = !RESET & mux) -> dff17 -> output buffer. inv_1/2/4/8 and
+buf_1/2/4/8 serve bits 0..3; mode_b is a mux2 between the tie cells (S = mode
+picks tiehi or tielo), CLK goes through clkbuf_4 then clkbuf_8. Flop outputs
+are s0-s3, not q0-q3: CDL is case-blind and q0 would be Q0
+(flatten_cdl.py refuses such nets). Non-flop cells carry dont_touch, so the
+flow adds only clock buffers (CTS), taps and fillers.
+
+## How the checks work
+
+LVS: write_cdl -include_fillers gives the top with every tap and fill;
+the library CDL is appended and flatten_cdl.py expands it to transistors.
+The cells are tapless, so in the layout each cell's bulks are nets of its own
+that only the block's taps tie to VDD/VSS: cell by cell they never match the
+references (bulks tied inside), and the hierarchical compare fails on every
+cell. Against the flat reference the kit's deck (align) flattens the layout
+cells as well and compares the block device by device; tap and fill, having
+no device, drop out of both sides.
+
+Timing: OpenSTA times the routed netlist with the flow's extracted SPEF at
+every corner of flow/corners.txt; setup and hold are both checked at each
+(setup limits at ss, hold at ff), and a negative slack at any corner fails
+that corner's check. The clock period, 10 ns (flow/constraint.sdc), is chosen
+to close at ss; the table shows whether it does.
+
+The damaged LEF (hs33_nor2_1 pin B moved 0.84 um up) must be caught by the
+LEF-vs-GDS pin check (damaged_lef); `make block-damaged` runs the whole flow
+on it and must end in FAIL lines.
