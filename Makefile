@@ -85,6 +85,7 @@ test:
 clean:
 	rm -rf $(B)
 
-# The demonstrator block (OpenROAD, the 4-bit shift register): make block
+# The demonstrator blocks (OpenROAD): make block (the 4-bit shift register),
+# make synth-block (flow/design/sensif.v synthesized; docs/synth_block.md)
 include flow/block.mk
 block block-damaged synth-block: check-pdk

@@ -91,10 +91,10 @@ start() {
 }
 
 # sim NAME FILES...: an Icarus test bench (FILES: bench, reference, netlist)
-# with the cell models
+# with the cell models; SIM_DEFINES: -D options
 sim() {
   local name=$1; shift
-  iverilog -g2005 -o "$BLOCK_DIR/$name.vvp" "$@" verilog/hs33.v || return 1
+  iverilog -g2005 ${SIM_DEFINES:-} -o "$BLOCK_DIR/$name.vvp" "$@" verilog/hs33.v || return 1
   vvp -n "$BLOCK_DIR/$name.vvp" > "$BLOCK_DIR/$name.out"
   sed "s/^\(PASS\|FAIL\) /\1 $name: /" "$BLOCK_DIR/$name.out"
   grep -q " 0 failed" "$BLOCK_DIR/$name.out"

@@ -13,7 +13,11 @@ proc row {args} { return "| [join $args { | }] |" }
 
 # who wrote it: target, commit, whether the work tree had changes
 set commit [string trim [exec git -C $root rev-parse --short HEAD]]
-set dirty [string trim [exec git -C $root status --porcelain --untracked-files=no]]
+# (the flow's own reports do not count: one run rewrites them)
+set dirty {}
+foreach l [split [exec git -C $root status --porcelain --untracked-files=no] \n] {
+    if {![regexp {docs/(block|synth_block)\.(md|png)$} $l]} { lappend dirty $l }
+}
 set stamp "Written by `make $target` (flow/report.tcl) at commit $commit[expr {$dirty ne "" ? " with uncommitted changes in the work tree" : ""}],\n[clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1], NUM_CORES=[expr {[info exists ::env(NUM_CORES)] ? $::env(NUM_CORES) : "?"}]."
 set md [string trimright [slurp $root/flow/report_[string map {- _} $target].md]]\n\n
 append md "## Results of the run\n\n$stamp\n"

@@ -3,5 +3,3 @@ export DESIGN_NAME = sensif
 export DESIGN_NICKNAME = sensif
 export VERILOG_FILES = $(HATSEL_ROOT)/flow/design/sensif.v
 export SDC_FILE = $(HATSEL_ROOT)/flow/sensif.sdc
-export CORE_UTILIZATION ?= 30
-export PLACE_DENSITY ?= 0.45

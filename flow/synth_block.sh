@@ -15,12 +15,17 @@ TB=flow/design/sensif_tb.v
 MIN_CELLS=300
 start
 rm -f "$BLOCK_DIR"/extra_*.md
-# the platform decides the reset style (flow/sensif.mk); the kit run gets the same
-DEFINES=$(grep -q "HATSEL_HAS_DFRBP ?= 1" "$PLATFORM_DIR/config.mk" && echo "-DHATSEL_ASYNC_RESET")
-echo "   RTL defines: ${DEFINES:-none (synchronous reset: the library has no hs33_dfrbp_1)}"
+# the platform decides the reset style and the clock gate (flow/sensif.mk);
+# the kit run gets the same RTL (its map file needs OPENROAD_CLKGATE defined)
+has() { grep -q "^export HATSEL_HAS_$1 ?= 1" "$PLATFORM_DIR/config.mk"; }
+DEFINES="$(has DFRBP && echo -DHATSEL_ASYNC_RESET) $(has LGCP && echo -DHATSEL_CLKGATE)"
+DEFINES=$(echo $DEFINES)
+KIT_DEFINES="$DEFINES $(has LGCP && echo -DOPENROAD_CLKGATE)"
+RTL_SIM="flow/design/sensif.v $(has LGCP && echo "$PLATFORM_DIR/cells_clkgate.v")"
+echo "   RTL defines: ${DEFINES:-none (synchronous reset, no clock gate: the library has neither hs33_dfrbp_1 nor hs33_lgcp_1)}"
 
-sim_rtl() { iverilog -g2005 $DEFINES -o "$BLOCK_DIR/sim_rtl.vvp" $TB flow/design/sensif.v && vvp -n "$BLOCK_DIR/sim_rtl.vvp" | tee "$BLOCK_DIR/sim_rtl.out"; grep -q " 0 failed" "$BLOCK_DIR/sim_rtl.out"; }
-check sim_rtl sim_rtl
+SIM_DEFINES=$DEFINES
+check sim_rtl sim sim_rtl $TB $RTL_SIM
 
 # synthesis statistics (Yosys stat): "COUNT AREA cells" and "Chip area"
 stat_cells() { awk '$NF == "cells" { print $1 }' "$1"; }
@@ -34,13 +39,20 @@ if run_orfs; then
   }
   check synth_cells synth_cells
   check sim_synth sim sim_synth $TB "$WORK/results/hs33/$DESIGN/base/1_2_yosys.v"
-  if [ -n "$DEFINES" ]; then
+  if has DFRBP; then
     reset_flops() {
       local n; n=$(grep -c "^ *hs33_dfrbp_1 " "$WORK/results/hs33/$DESIGN/base/1_2_yosys.v")
       [ "$n" -gt 0 ] && echo "PASS reset_flops: $n hs33_dfrbp_1 for the RTL's asynchronous reset" \
         || { echo "FAIL reset_flops: the RTL's asynchronous reset did not map to hs33_dfrbp_1"; return 1; }
     }
     check reset_flops reset_flops
+  fi
+  if has LGCP; then
+    clock_gate() {
+      grep -q "^ *hs33_lgcp_1 " "$WORK/results/hs33/$DESIGN/base/1_2_yosys.v" && echo "PASS clock_gate: OPENROAD_CLKGATE mapped to hs33_lgcp_1" \
+        || { echo "FAIL clock_gate: no hs33_lgcp_1 in the synthesized netlist"; return 1; }
+    }
+    check clock_gate clock_gate
   fi
   REQUIRE_ALL=0 signoff
 fi
@@ -51,13 +63,14 @@ KSTAT=$KWORK/reports/ihp-sg13g2/$DESIGN/base/synth_stat.txt
 kit_synth() {
   rm -rf "$KWORK"
   make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/sensif_kit.mk" WORK_HOME="$KWORK" NUM_CORES="$NUM_CORES" \
-    VERILOG_DEFINES="$DEFINES" synth && [ -s "$KSTAT" ]
+    VERILOG_DEFINES="$KIT_DEFINES" synth && [ -s "$KSTAT" ]
 }
 check kit_synth kit_synth
 compare() {
-  local ours kit
   [ -s "$STAT" ] && [ -s "$KSTAT" ] || { echo "no synthesis statistics to compare"; return 1; }
-  tclsh flow/compare.tcl "$STAT" "$KSTAT" > "$BLOCK_DIR/extra_compare.md" && cat "$BLOCK_DIR/extra_compare.md"
+  tclsh flow/compare.tcl "$STAT" "$KSTAT" > "$BLOCK_DIR/extra_compare.md" || return 1
+  cat "$BLOCK_DIR/extra_compare.md"
+  echo "PASS compare: $(grep -o '^Cell-area ratio.*' "$BLOCK_DIR/extra_compare.md") (instances: $(stat_cells "$STAT") HATSEL, $(stat_cells "$KSTAT") kit)"
 }
 check compare compare
 finish

@@ -23,7 +23,7 @@
 //
 // Reset RST_N is active low; asynchronous when HATSEL_ASYNC_RESET is defined
 // (the flow defines it when the library has a flop with asynchronous reset),
-// otherwise synchronous.
+// otherwise synchronous. HATSEL_CLKGATE: see the scratch bank below.
 `ifdef HATSEL_ASYNC_RESET
 `define SENSIF_RST or negedge RST_N
 `else
@@ -93,12 +93,10 @@ module sensif (
   integer i;
   always @(posedge CLK `SENSIF_RST)
     if (!RST_N) begin
-      for (i = 0; i < 8; i = i + 1) scratch[i] <= 8'd0;
       ctrl <= 8'd0; thr_l <= 8'hff; thr_h <= 8'hff;
       snap_h <= 8'd0; edges <= 8'd0;
       count <= 16'd0; status <= 1'b0;
     end else begin
-      if (wr && !waddr[3]) scratch[waddr[2:0]] <= wdata;
       if (wr && waddr == 4'd8) ctrl <= wdata;
       else ctrl[1] <= 1'b0;
       if (wr && waddr == 4'd9) thr_l <= wdata;
@@ -110,6 +108,22 @@ module sensif (
       if (count >= {thr_h, thr_l} && ctrl[0]) status <= 1'b1;
       else if (wr && waddr == 4'd13 && wdata[0]) status <= 1'b0;
     end
+
+  // the scratch bank on a gated clock when the library has an integrated
+  // clock gate (the flow defines HATSEL_CLKGATE; OPENROAD_CLKGATE is the
+  // platform's CLKGATE_MAP_FILE), else on CLK with enables
+  wire scratch_we = wr & !waddr[3];
+`ifdef HATSEL_CLKGATE
+  wire gclk;
+  OPENROAD_CLKGATE u_cg (.CK(CLK), .E(scratch_we | !RST_N), .GCK(gclk));
+`else
+  wire gclk = CLK;
+`endif
+  always @(posedge gclk `SENSIF_RST)
+    if (!RST_N) begin
+      for (i = 0; i < 8; i = i + 1) scratch[i] <= 8'd0;
+    end else if (scratch_we)
+      scratch[waddr[2:0]] <= wdata;
 
   reg [7:0] r;
   always @* begin
