@@ -20,7 +20,7 @@ rm -f "$BLOCK_DIR"/extra_*.md
 has() { grep -q "^export HATSEL_HAS_$1 ?= 1" "$PLATFORM_DIR/config.mk"; }
 DEFINES="$(has DFRBP && echo -DHATSEL_ASYNC_RESET) $(has LGCP && echo -DHATSEL_CLKGATE)"
 DEFINES=$(echo $DEFINES)
-KIT_DEFINES="$DEFINES $(has LGCP && echo -DOPENROAD_CLKGATE)"
+KIT_DEFINES=$(echo $DEFINES $(has LGCP && echo -DOPENROAD_CLKGATE))
 RTL_SIM="flow/design/sensif.v $(has LGCP && echo "$PLATFORM_DIR/cells_clkgate.v")"
 echo "   RTL defines: ${DEFINES:-none (synchronous reset, no clock gate: the library has neither hs33_dfrbp_1 nor hs33_lgcp_1)}"
 
@@ -63,7 +63,8 @@ KSTAT=$KWORK/reports/ihp-sg13g2/$DESIGN/base/synth_stat.txt
 kit_synth() {
   rm -rf "$KWORK"
   make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/sensif_kit.mk" WORK_HOME="$KWORK" NUM_CORES="$NUM_CORES" \
-    VERILOG_DEFINES="$KIT_DEFINES" synth && [ -s "$KSTAT" ]
+    VERILOG_DEFINES="$KIT_DEFINES" synth && [ -s "$KSTAT" ] || return 1
+  echo "PASS kit_synth: $(stat_cells "$KSTAT") cells, $(stat_area "$KSTAT") um2 on sg13g2_stdcell (defines: ${KIT_DEFINES:-none})"
 }
 check kit_synth kit_synth
 compare() {

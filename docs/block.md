@@ -99,8 +99,8 @@ on it and must end in FAIL lines.
 
 ## Results of the run
 
-Written by `make block` (flow/report.tcl) at commit e5285f7 with uncommitted changes in the work tree,
-2026-12-16 07:57 UTC, NUM_CORES=3.
+Written by `make block` (flow/report.tcl) at commit 3366b47,
+2026-12-16 08:50 UTC, NUM_CORES=2.
 The run ended **41 passed, 0 failed**.
 
 | check | result | detail |
@@ -171,29 +171,29 @@ the typ Liberty (LIB_FILES).
 
 | stage | seconds |
 | --- | --: |
-| inputs | 1.9 |
-| platform | 1.0 |
-| sim_gates | 0.3 |
-| orfs_synth | 24.7 |
-| orfs_floorplan | 17.3 |
-| orfs_place | 51.8 |
-| orfs_cts | 23.4 |
-| orfs_route | 42.7 |
-| orfs_finish | 8.8 |
-| orfs_gds | 9.6 |
-| cdl | 0.5 |
+| inputs | 0.5 |
+| platform | 0.7 |
+| sim_gates | 0.1 |
+| orfs_synth | 12.0 |
+| orfs_floorplan | 8.0 |
+| orfs_place | 25.9 |
+| orfs_cts | 26.4 |
+| orfs_route | 52.5 |
+| orfs_finish | 8.7 |
+| orfs_gds | 9.9 |
+| cdl | 0.3 |
 | masters | 0.3 |
 | route_drc | 0.1 |
-| kit_drc | 121.6 |
-| kit_lvs | 16.4 |
+| kit_drc | 71.4 |
+| kit_lvs | 19.0 |
 | sta_tt | 0.2 |
 | sta_ss | 0.2 |
 | sta_ff | 0.2 |
 | sim_routed | 0.1 |
-| picture | 5.0 |
-| lef_pins | 5.2 |
-| damaged_lef | 4.2 |
-| total | 336.1 |
+| picture | 9.4 |
+| lef_pins | 6.9 |
+| damaged_lef | 8.0 |
+| total | 261.2 |
 
 ![routed shiftreg](block.png)
 
