@@ -107,8 +107,9 @@ ORFS=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/$CONFIG" WORK_HOME="$WO
 orfs() { "${ORFS[@]}" SC_LEF="$SC_LEF" "$@"; }
 run_orfs() {
   rm -rf "$WORK"
-  local s
+  local s i=0
   for s in synth do-floorplan do-place do-cts do-route do-finish do-gds; do
+    i=$((i + 1)); echo "   ORFS stage $i of 7: ${s#do-}"
     stage "orfs_${s#do-}" orfs "$s" || { echo "FAIL orfs_${s#do-}" | tee -a "$CHK"; return 1; }
   done
 }
