@@ -8,6 +8,7 @@
 #   config.mk      library assignments replaced (list below), HATSEL's added
 #   make_tracks.tcl  Metal1/Metal2 tracks of docs/template.md
 #   pdn.tcl        followpins at our rail width (0.30)
+#   fastroute.tcl  Metal2 global-route capacity halved (pin access)
 #   tapcell.tcl    hs33_tap at -distance 19.43 (docs/template.md)
 #   cells_latch.v, cells_clkgate.v  hs33_dlhq_1 / hs33_lgcp_1 when the library
 #                  has them (else: no latch map, clock gate a wire)
@@ -112,6 +113,14 @@ set t [slurp $dst.tmp/pdn.tcl]
 set t [subst1 pdn $t {-layer {Metal1} -width {0.44} -pitch {7.56} -offset {0} -followpins} \
     {-layer {Metal1} -width {0.30} -pitch {7.56} -offset {0} -followpins}]
 spit $dst.tmp/pdn.tcl $t
+
+# ---- fastroute.tcl: half of Metal2 kept free of global routes for pin
+# access: the cells' own Metal2 (mux2, the flops) leaves the router few
+# Via1 landings, and the detailed router spent most of sensif's route time
+# on the last spacing violations at those pins (docs/synth_block.md)
+set t [slurp $dst.tmp/fastroute.tcl]
+set t [subst1 fastroute $t "\nset_routing_layers" "\nset_global_routing_layer_adjustment Metal2 0.5\nset_routing_layers"]
+spit $dst.tmp/fastroute.tcl $t
 
 # ---- tapcell.tcl: the kit has no tap cell (its cells are tied); ours are
 # tapless. tapcell -distance D puts taps about 2D apart on inner rows.

@@ -54,7 +54,9 @@ the latch map to hs33_dlhq_1 and the clock-gate map to hs33_lgcp_1 when the
 library has them, the .lyt map file by absolute path; make_tracks Metal1 y
 pitch 0.42 offset 0 (input pins on track 3, y 1.26) and Metal2 x pitch 0.48
 offset 0.24 (site centres) as in docs/template.md; pdn followpins Metal1
-0.30; tapcell with hs33_tap as tap and end cap. The kit's sg13g2_stdcell
+0.30; fastroute.tcl keeps half of Metal2's capacity from the global router
+(the cells' own Metal2 leaves few Via1 landings at their pins: pin access);
+tapcell with hs33_tap as tap and end cap. The kit's sg13g2_stdcell
 files are deleted from the copy and the `platform` check greps the generated
 config and scripts for sg13g2_stdcell / CoreSite. Flops with an
 asynchronous reset map to hs33_dfrbp_1 (Yosys dfflibmap) when the library
