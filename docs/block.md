@@ -54,7 +54,9 @@ the latch map to hs33_dlhq_1 and the clock-gate map to hs33_lgcp_1 when the
 library has them, the .lyt map file by absolute path; make_tracks Metal1 y
 pitch 0.42 offset 0 (input pins on track 3, y 1.26) and Metal2 x pitch 0.48
 offset 0.24 (site centres) as in docs/template.md; pdn followpins Metal1
-0.30; tapcell with hs33_tap as tap and end cap. The kit's sg13g2_stdcell
+0.30; fastroute.tcl keeps half of Metal2's capacity from the global router
+(the cells' own Metal2 leaves few Via1 landings at their pins: pin access);
+tapcell with hs33_tap as tap and end cap. The kit's sg13g2_stdcell
 files are deleted from the copy and the `platform` check greps the generated
 config and scripts for sg13g2_stdcell / CoreSite. Flops with an
 asynchronous reset map to hs33_dfrbp_1 (Yosys dfflibmap) when the library
@@ -99,8 +101,8 @@ on it and must end in FAIL lines.
 
 ## Results of the run
 
-Written by `make block` (flow/report.tcl) at commit 3366b47,
-2026-12-16 08:50 UTC, NUM_CORES=2.
+Written by `make block` (flow/report.tcl) at commit da5c2c5,
+2026-12-16 10:05 UTC, NUM_CORES=2.
 The run ended **41 passed, 0 failed**.
 
 | check | result | detail |
@@ -113,11 +115,11 @@ The run ended **41 passed, 0 failed**.
 | route_drc | PASS | 0 violations |
 | kit_drc | PASS | run_drc.py --no_density, 0 violations |
 | kit_lvs | PASS | run_lvs.py --run_mode=deep, netlists match |
-| sta_tt | PASS | clock CLK 10.00 ns, worst setup slack 5.001 ns, worst hold slack 1.176 ns |
+| sta_tt | PASS | clock CLK 10.00 ns, worst setup slack 5.000 ns, worst hold slack 1.170 ns |
 | sta_tt_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
-| sta_ss | PASS | clock CLK 10.00 ns, worst setup slack 3.415 ns, worst hold slack 1.246 ns |
+| sta_ss | PASS | clock CLK 10.00 ns, worst setup slack 3.413 ns, worst hold slack 1.247 ns |
 | sta_ss_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
-| sta_ff | PASS | clock CLK 10.00 ns, worst setup slack 6.042 ns, worst hold slack 0.773 ns |
+| sta_ff | PASS | clock CLK 10.00 ns, worst setup slack 6.042 ns, worst hold slack 0.770 ns |
 | sta_ff_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
 | sim_routed | PASS (13) | reset: Q3..Q0 = 0000; load 0110 via DL: Q3..Q0 = 0110; shift left 0110 -> 1100: Q3..Q0 = 1100; ... |
 | lef_pins | PASS | 20 macros, every LEF pin on its labelled Metal1 shape |
@@ -127,9 +129,9 @@ The run ended **41 passed, 0 failed**.
 
 | corner | Liberty | conditions | clock | setup slack (ns) | hold slack (ns) | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | lib/hs33_tt.lib | mos_tt 3.30 V 25 C | CLK 10.00 ns | 5.001 | 1.176 | PASS |
-| ss | lib/hs33_ss.lib | mos_ss 3.00 V 125 C | CLK 10.00 ns | 3.415 | 1.246 | PASS |
-| ff | lib/hs33_ff.lib | mos_ff 3.60 V -40 C | CLK 10.00 ns | 6.042 | 0.773 | PASS |
+| tt | lib/hs33_tt.lib | mos_tt 3.30 V 25 C | CLK 10.00 ns | 5.000 | 1.170 | PASS |
+| ss | lib/hs33_ss.lib | mos_ss 3.00 V 125 C | CLK 10.00 ns | 3.413 | 1.247 | PASS |
+| ff | lib/hs33_ff.lib | mos_ff 3.60 V -40 C | CLK 10.00 ns | 6.042 | 0.770 | PASS |
 
 Optimisation: the flow ran with ORFS CORNERS = `slow fast` (read_liberty.tcl reads
 SLOW_LIB_FILES and FAST_LIB_FILES per corner): the resizer repairs setup
@@ -171,29 +173,29 @@ the typ Liberty (LIB_FILES).
 
 | stage | seconds |
 | --- | --: |
-| inputs | 0.5 |
+| inputs | 0.9 |
 | platform | 0.7 |
-| sim_gates | 0.1 |
-| orfs_synth | 12.0 |
-| orfs_floorplan | 8.0 |
-| orfs_place | 25.9 |
-| orfs_cts | 26.4 |
-| orfs_route | 52.5 |
-| orfs_finish | 8.7 |
-| orfs_gds | 9.9 |
+| sim_gates | 0.2 |
+| orfs_synth | 11.4 |
+| orfs_floorplan | 5.8 |
+| orfs_place | 25.1 |
+| orfs_cts | 10.8 |
+| orfs_route | 25.8 |
+| orfs_finish | 6.2 |
+| orfs_gds | 6.0 |
 | cdl | 0.3 |
-| masters | 0.3 |
+| masters | 0.2 |
 | route_drc | 0.1 |
-| kit_drc | 71.4 |
-| kit_lvs | 19.0 |
-| sta_tt | 0.2 |
-| sta_ss | 0.2 |
-| sta_ff | 0.2 |
-| sim_routed | 0.1 |
-| picture | 9.4 |
-| lef_pins | 6.9 |
-| damaged_lef | 8.0 |
-| total | 261.2 |
+| kit_drc | 53.2 |
+| kit_lvs | 9.5 |
+| sta_tt | 0.1 |
+| sta_ss | 0.1 |
+| sta_ff | 0.1 |
+| sim_routed | 0.0 |
+| picture | 3.2 |
+| lef_pins | 3.6 |
+| damaged_lef | 3.3 |
+| total | 167.9 |
 
 ![routed shiftreg](block.png)
 

@@ -40,8 +40,8 @@ so that the block closes at ss; the timing table shows whether it does.
 
 ## Results of the run
 
-Written by `make synth-block` (flow/report.tcl) at commit 3366b47,
-2026-12-16 09:37 UTC, NUM_CORES=2.
+Written by `make synth-block` (flow/report.tcl) at commit da5c2c5,
+2026-12-16 10:40 UTC, NUM_CORES=2.
 The run ended **19 passed, 0 failed**.
 
 | check | result | detail |
@@ -56,23 +56,23 @@ The run ended **19 passed, 0 failed**.
 | route_drc | PASS | 0 violations |
 | kit_drc | PASS | run_drc.py --no_density, 0 violations |
 | kit_lvs | PASS | run_lvs.py --run_mode=deep, netlists match |
-| sta_tt | PASS | clock CLK 10.00 ns, worst setup slack 5.206 ns, worst hold slack 0.620 ns |
+| sta_tt | PASS | clock CLK 10.00 ns, worst setup slack 5.211 ns, worst hold slack 0.614 ns |
 | sta_tt_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
-| sta_ss | PASS | clock CLK 10.00 ns, worst setup slack 2.681 ns, worst hold slack 1.021 ns |
+| sta_ss | PASS | clock CLK 10.00 ns, worst setup slack 2.676 ns, worst hold slack 1.016 ns |
 | sta_ss_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
-| sta_ff | PASS | clock CLK 10.00 ns, worst setup slack 5.990 ns, worst hold slack 0.407 ns |
+| sta_ff | PASS | clock CLK 10.00 ns, worst setup slack 5.993 ns, worst hold slack 0.402 ns |
 | sta_ff_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
 | sim_routed | PASS | sensif_tb: 25 checks (registers, counter, snapshot, threshold, IRQ, reset) |
-| kit_synth | PASS |  |
+| kit_synth | PASS | 910 cells, 15518.109600 um2 on sg13g2_stdcell (defines: none) |
 | compare | PASS | Cell-area ratio 1.26 against the goal of 1.25 or less: not met. (instances: 1292 HATSEL, 910 kit) |
 
 ### Timing (OpenSTA on 6_final.v with 6_final.spef, each corner's Liberty)
 
 | corner | Liberty | conditions | clock | setup slack (ns) | hold slack (ns) | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | lib/hs33_tt.lib | mos_tt 3.30 V 25 C | CLK 10.00 ns | 5.206 | 0.620 | PASS |
-| ss | lib/hs33_ss.lib | mos_ss 3.00 V 125 C | CLK 10.00 ns | 2.681 | 1.021 | PASS |
-| ff | lib/hs33_ff.lib | mos_ff 3.60 V -40 C | CLK 10.00 ns | 5.990 | 0.407 | PASS |
+| tt | lib/hs33_tt.lib | mos_tt 3.30 V 25 C | CLK 10.00 ns | 5.211 | 0.614 | PASS |
+| ss | lib/hs33_ss.lib | mos_ss 3.00 V 125 C | CLK 10.00 ns | 2.676 | 1.016 | PASS |
+| ff | lib/hs33_ff.lib | mos_ff 3.60 V -40 C | CLK 10.00 ns | 5.993 | 0.402 | PASS |
 
 Optimisation: the flow ran with ORFS CORNERS = `slow fast` (read_liberty.tcl reads
 SLOW_LIB_FILES and FAST_LIB_FILES per corner): the resizer repairs setup
@@ -130,31 +130,31 @@ Kit cells used: sg13g2_a21o_1, sg13g2_a21oi_1, sg13g2_a221oi_1, sg13g2_a22oi_1, 
 
 | stage | seconds |
 | --- | --: |
-| inputs | 0.1 |
-| platform | 0.7 |
-| sim_rtl | 0.3 |
-| orfs_synth | 14.2 |
-| orfs_floorplan | 8.9 |
-| orfs_place | 63.3 |
-| orfs_cts | 19.9 |
-| orfs_route | 2354.6 |
-| orfs_finish | 12.6 |
-| orfs_gds | 6.6 |
+| inputs | 0.0 |
+| platform | 0.4 |
+| sim_rtl | 0.2 |
+| orfs_synth | 7.5 |
+| orfs_floorplan | 5.5 |
+| orfs_place | 35.4 |
+| orfs_cts | 15.2 |
+| orfs_route | 1709.3 |
+| orfs_finish | 17.8 |
+| orfs_gds | 7.5 |
 | synth_cells | 0.0 |
-| sim_synth | 0.9 |
-| cdl | 0.3 |
-| masters | 0.3 |
-| route_drc | 0.0 |
-| kit_drc | 247.0 |
-| kit_lvs | 48.3 |
-| sta_tt | 0.3 |
-| sta_ss | 0.3 |
-| sta_ff | 0.5 |
-| sim_routed | 1.4 |
-| picture | 4.2 |
-| kit_synth | 12.3 |
+| sim_synth | 1.3 |
+| cdl | 0.4 |
+| masters | 0.4 |
+| route_drc | 0.1 |
+| kit_drc | 197.1 |
+| kit_lvs | 60.9 |
+| sta_tt | 0.7 |
+| sta_ss | 0.8 |
+| sta_ff | 0.7 |
+| sim_routed | 2.0 |
+| picture | 7.3 |
+| kit_synth | 13.3 |
 | compare | 0.1 |
-| total | 2797.4 |
+| total | 2084.3 |
 
 ![routed sensif](synth_block.png)
 
