@@ -120,6 +120,7 @@ guards: check-pdk
 clean:
 	rm -rf $(B) mag
 
-# The demonstrator block (OpenROAD, the 4-bit shift register): make block
+# The demonstrator blocks (OpenROAD): make block (the 4-bit shift register),
+# make synth-block (flow/design/sensif.v synthesized; docs/synth_block.md)
 include flow/block.mk
-block block-damaged: check-pdk
+block block-damaged synth-block: check-pdk
