@@ -77,15 +77,18 @@ set steps {
     function   {tclsh tests/test_function.tcl}
     arcs       {tclsh tests/test_arcs.tcl}
     libregen   {tclsh tests/test_libregen.tcl}
+    corners    {tclsh tests/test_corners.tcl}
+    noext      {tclsh tests/test_noext.tcl}
     drc        {sh tests/test_drc.sh}
     lvs        {sh tests/test_lvs.sh}
     netgen     {sh tests/test_netgen.sh}
     xor        {bash tests/test_xor.sh}
     guards     {tclsh checks/mutate.tcl}
-    block      {make -s block}
+    block      {make -s block REPORT=build/block/block.md}
 }
 # a missing test script is a FAIL (tclsh cannot open it), never a silent skip
-foreach f {test_char.tcl test_seq.tcl test_flops_circuit.tcl test_latchlib.tcl} { lappend steps [file rootname $f] "tclsh tests/$f" }
+foreach f {test_char.tcl test_seq.tcl test_flops_circuit.tcl test_latchlib.tcl test_latch.tcl test_newflops.tcl test_flopgrid.tcl}  { lappend steps [file rootname $f] "tclsh tests/$f" }
+lappend steps test_synth_flops {sh tests/test_synth_flops.sh}
 foreach {name cmd} $steps { run $name $cmd }
 
 puts "\nstage times (s):"

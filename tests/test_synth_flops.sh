@@ -2,9 +2,9 @@
 # Synthesis uses hs33_dff17 (issue 9): Yosys + ABC map the project's own RTL
 # tests/cases/lfsr_counter.v (24 flip-flops) onto a HATSEL Liberty; every
 # flip-flop must become hs33_dff17, and hs33_dff17 must not be dont_use.
-#   sh tests/test_synth_flops.sh [LIBERTY]     (default lib/hs33_tt.lib)
+#   sh tests/test_synth_flops.sh [LIBERTY]     (default lib/hs33_tt_3p30V_25C.lib)
 # Prints PASS/FAIL lines; exit 1 on any FAIL.
-LIB=${1:-lib/hs33_tt.lib}
+LIB=${1:-lib/hs33_tt_3p30V_25C.lib}
 RTL=tests/cases/lfsr_counter.v
 NFF=24
 D=build/synth_flops; mkdir -p $D
