@@ -61,14 +61,24 @@ is written to a temporary file and renamed.
 
 | cell | what |
 |---|---|
-| hs33_inv_1/2/4/8 | inverter, 1 to 8 fingers |
+| hs33_inv_1/2/4/8/12/16 | inverter, 1 to 16 fingers |
 | hs33_buf_1/2/4/8 | buffer, two inverter stages (fanout 4) |
-| hs33_clkbuf_4/8 | clock buffer, two stages (first stage half the second) |
-| hs33_nor2_1 | Y = !(A \| B) |
-| hs33_mux2_1 | X = S ? A1 : A0 (clocked inverters, S/SB crossing in Metal2) |
+| hs33_clkbuf_4/8/12/16 | clock buffer, two stages (first stage half the second) |
+| hs33_nand2_1/2/4, hs33_nand3_1 | Y = !(A & B), !(A & B & C) |
+| hs33_nor2_1/2/4, hs33_nor3_1 | Y = !(A \| B), !(A \| B \| C) |
+| hs33_and2_1, hs33_or2_1 | X = A & B, A \| B (gate + output inverter) |
+| hs33_xor2_1, hs33_xnor2_1 | X = A ^ B, Y = !(A ^ B) (two static stages) |
+| hs33_a21oi_1, hs33_o21ai_1 | Y = !(A1 & A2 \| B1), !((A1 \| A2) & B1) |
+| hs33_mux2_1/2 | X = S ? A1 : A0 (clocked inverters, S/SB crossing in Metal2) |
+| hs33_dlhq_1 | positive-level latch (D, GATE, Q) |
+| hs33_lgcp_1 | integrated clock gate (CLK, GATE, GCLK) |
 | hs33_dff17 | 17-transistor single-phase flop (docs/flops_circuit.md) |
 | hs33_tgff24 | 24-transistor transmission-gate flop, the reference |
+| hs33_lrff19, hs33_tcff21 | the 19 T LRFF and 21 T TCFF of the reference papers |
+| hs33_dfrbp_1 | D flop with active-low asynchronous RESET_B, Q and Q_N (no Liberty yet: see docs/char.md) |
 | hs33_tiehi, hs33_tielo | tie cells (no gate on a rail) |
+| hs33_antenna | antenna diodes on pin A (router's antenna repair) |
+| hs33_decap_4/8 | thick-oxide MOS decoupling capacitors (filler step, dont_use) |
 | hs33_tap | well and substrate tie |
 | hs33_fill_1/2/4 | spacers (fill_2/4 also tie; fill_1 carries floating n+/p+ strips to keep ThickGateOx continuous) |
 
@@ -79,7 +89,8 @@ scale bar; 100 px per um (a site is 48 px). Against the kit:
 docs/library.md (the kit counterpart of each family: one line in
 `kit_of`, tcl/datasheet.tcl).
 Flops: docs/flops_circuit.md (circuits), docs/flops.md (measurements).
-Block: docs/block.md. Damaged-copy guards: docs/guards.md.
+Blocks: docs/block.md (`make block`), docs/synth_block.md (`make synth-block`, the sensif RTL
+synthesized by the flow). Damaged-copy guards: docs/guards.md (`make guards`).
 
 ## make targets
 
@@ -93,6 +104,8 @@ Block: docs/block.md. Damaged-copy guards: docs/guards.md.
 | `make report` | datasheets with their layout pictures (docs/cells, needs `make cells`) and docs/library.md |
 | `make drc`, `make lvs` | kit sign-off (below) |
 | `make block` | the 4-bit shift register through OpenROAD with our platform (docs/block.md) |
+| `make synth-block` | the sensif RTL (SPI slave, registers, counter) synthesized and routed by the flow, with kit DRC/LVS and the kit-library comparison (docs/synth_block.md; about 20-35 min on 2 cores, not in `make test`) |
+| `make flopgrid CELL=hs33_dff17 MC=200` | a flop at the 45 PVT points (5 processes x -40/25/125 C x 3.0/3.3/3.6 V), D from an ideal source and from hs33_inv_1, and Monte Carlo mismatch |
 | `make test` | all of it from source, with every check |
 | `make guards` | docs/guards.md: every damaged copy and broken pipeline, and whether its check caught it (`make test` writes the same table to build/guards/ only) |
 
