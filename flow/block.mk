@@ -11,7 +11,7 @@
 HATSEL_BLOCK_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 FLOW_HOME ?= /opt/orfs/flow
 PDK_ROOT ?= /opt/pdk
-NUM_CORES ?= $(shell nproc)
+NUM_CORES ?= $(shell env -u OMP_NUM_THREADS nproc)
 BLOCK_ENV = cd $(HATSEL_BLOCK_ROOT) && FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) NUM_CORES=$(NUM_CORES) $(if $(REPORT),REPORT=$(abspath $(REPORT)))
 
 .PHONY: block block-damaged synth-block

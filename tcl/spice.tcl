@@ -307,8 +307,10 @@ namespace eval hatsel::spice {
         }
         return [nproc]
     }
+    # (nproc answers OMP_NUM_THREADS when it is set, and the test runner sets
+    # it to 1 for ngspice: ask without it)
     proc nproc {} {
-        if {![catch {exec nproc} n] && [string is integer -strict $n] && $n > 0} { return $n }
+        if {![catch {exec env -u OMP_NUM_THREADS nproc} n] && [string is integer -strict $n] && $n > 0} { return $n }
         return 1
     }
 
