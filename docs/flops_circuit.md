@@ -116,12 +116,35 @@ times with CLK held high, then low, Q within 10 % VDD); floating nodes
 node within 10 % VDD of a rail). Result: 90 of 90 point/driver runs pass, no
 ngspice retry needed. Clock-to-Q (CLK pin 50 % to Q 50 %, worst over the
 sequence, 10 fF) ranges from 0.29/0.26 ns (ff 3.6 V -40 C) to 0.64/0.99 ns
-(ss 3.0 V 125 C); the whole table is in docs/flops.md.
+(ss 3.0 V 125 C, the slowest point). Table: docs/flops_grid_hs33_dff17.md.
+The same grid on the CDL (before layout) passed too.
 
-Monte Carlo: see docs/flops.md (200 samples of mos_tt_mismatch at tt and of
-the worst point's mismatch section, each sample its own `.option seed`; the
-kit's agauss draws are made once per parse, so `reset` would repeat a
-sample).
+Monte Carlo (function and transparency, 200 samples of the mismatch
+section, each sample its own `.option seed`: the kit's agauss draws are
+made once per parse, so `reset` would repeat the same sample; the spread of
+clock-to-Q shows the samples differ):
+
+| point, D driver | failures | clock-to-Q rise, mean / sd / range (ns) | fall |
+|---|---|---|---|
+| tt 3.3 V 25 C, ideal | 0 of 200 | 0.422 / 0.0040 / 0.410-0.432 | 0.471 / 0.0116 / 0.437-0.507 |
+| tt 3.3 V 25 C, hs33_inv_1 | 0 of 200 | 0.419 / 0.0042 / 0.408-0.431 | 0.473 / 0.0115 / 0.443-0.502 |
+| ss 3.0 V 125 C, ideal | 0 of 200 | 0.636 / 0.0064 / 0.618-0.651 | 0.985 / 0.0327 / 0.887-1.082 |
+| ss 3.0 V 125 C, hs33_inv_1 | 0 of 200 | 0.631 / 0.0069 / 0.613-0.650 | 0.989 / 0.0333 / 0.903-1.078 |
+
+CI subset (tests/test_flopgrid.tcl): the 8 points sf/fs x 3.0/3.6 V x
+-40/125 C, both drivers (24 bits), floating nodes with the ideal driver, 4
+mismatch samples at tt and at the slowest of those points. On the old
+circuit (cdl at e5285f7) it fails: function at fs 3.0 V -40 C with
+hs33_inv_1, the stack node k floating at fs 125 C and 3.6 V -40 C,
+transparency 449 mV at fs 3.6 V -40 C.
+
+Timing and power (docs/flops.md, flops_report on the extracted layouts, tt):
+setup 0.34 ns (D rise) / 0.81 ns (D fall) against tgff24's 0.07 / 0.03 ns:
+the weak 0 of the pMOS pass is the price of a single clock phase and the
+17-transistor count (the old dff17: 1.93 ns); hold -0.17 / -0.03 ns;
+clock-to-Q 0.42 / 0.47 ns (tgff24 0.61 / 0.63); power at 100 MHz and 50 %
+data activity 26.4 uW (tgff24 56.3 uW), 4.4 uW with no data activity (37.1);
+PDP clock-to-Q 11.7 fJ (34.9).
 
 Q into the next gate (tt, Q loading the extracted hs33_inv_1, which drives
 10 fF; CLK 20-80 % 0.052 ns): SPICE vs OpenSTA on the new Liberty
