@@ -130,6 +130,7 @@ clock-to-Q shows the samples differ):
 | tt 3.3 V 25 C, hs33_inv_1 | 0 of 200 | 0.419 / 0.0042 / 0.408-0.431 | 0.473 / 0.0115 / 0.443-0.502 |
 | ss 3.0 V 125 C, ideal | 0 of 200 | 0.636 / 0.0064 / 0.618-0.651 | 0.985 / 0.0327 / 0.887-1.082 |
 | ss 3.0 V 125 C, hs33_inv_1 | 0 of 200 | 0.631 / 0.0069 / 0.613-0.650 | 0.989 / 0.0333 / 0.903-1.078 |
+| fs 3.0 V -40 C (where the old circuit failed), hs33_inv_1 | 0 of 200 | 0.390 / 0.0037 / 0.381-0.401 | 0.426 / 0.0106 / 0.396-0.452 |
 
 CI subset (tests/test_flopgrid.tcl): the 8 points sf/fs x 3.0/3.6 V x
 -40/125 C, both drivers (24 bits), floating nodes with the ideal driver, 4

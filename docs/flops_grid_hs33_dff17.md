@@ -58,3 +58,4 @@ Monte Carlo (mos_<process>_mismatch, one `.option seed` per sample; checks funct
 | MC | tt_3p30V_25C inv1: 0 of 200 failed; clock-to-Q rise mean 0.419 sd 0.0042 (0.408-0.431) ns, fall mean 0.473 sd 0.0115 (0.443-0.502) ns |
 | MC | ss_3p00V_125C ideal: 0 of 200 failed; clock-to-Q rise mean 0.636 sd 0.0064 (0.618-0.651) ns, fall mean 0.985 sd 0.0327 (0.887-1.082) ns |
 | MC | ss_3p00V_125C inv1: 0 of 200 failed; clock-to-Q rise mean 0.631 sd 0.0069 (0.613-0.650) ns, fall mean 0.989 sd 0.0333 (0.903-1.078) ns |
+| MC | fs_3p00V_m40C inv1: 0 of 200 failed; clock-to-Q rise mean 0.390 sd 0.0037 (0.381-0.401) ns, fall mean 0.426 sd 0.0106 (0.396-0.452) ns (extra run: -points fs_3p00V_m40C -mcpoints fs_3p00V_m40C) |
