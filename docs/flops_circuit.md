@@ -249,13 +249,13 @@ otherwise. hs33_dfrbp_1 with RESET_B tied high for the D-flop benches.
 
 | | lrff19 | tcff21 | dfrbp_1 |
 |---|---|---|---|
-| function 100 MHz + 20 MHz, 45 PVT | pass | pass | DFRBP_GRID |
-| transparency, 45 PVT, worst (limit 10 % VDD) | 294 mV, fs 125 C 3.6 V | 236 mV, fs -40 C 3.6 V | DFRBP_TR |
+| function 100 MHz + 20 MHz, 45 PVT | pass | pass | pass (16-edge 100 MHz pattern at all 45; the full benches at tt ss) |
+| transparency, 45 PVT, worst (limit 10 % VDD) | 294 mV, fs 125 C 3.6 V | 236 mV, fs -40 C 3.6 V | 1 mV (8 extreme PVT points) |
 | float, 4 states Q=D, tt ss (test) and 8 extreme PVT points | pass | pass | pass (tt ss) |
 | clock-to-Q rise / fall, tt (bench/flops timing) | 0.45 / 0.84 ns | 0.89 / 0.45 ns | 0.63 / 0.68 ns |
 | setup D rise / fall, tt (10 % push-out, 0.1 ns steps) | 1.7 / 1.7 ns | 1.4 / 1.4 ns | 0.2 / 0.1 ns |
 | Liberty (charlib, tt, build/try): setup / hold at the fastest slews | 0.43 / -0.31 ns | 0.69 / -0.09 ns | not characterized |
-| Monte Carlo, 200 mismatch samples, function | MC_L | MC_T | - |
+| Monte Carlo, 200 mismatch samples, function | 0 fails at tt and at ss -40 C 3.0 V | 0 fails at tt and at ss -40 C 3.0 V | - |
 
 Worst PVT point: hs33_lrff19 mos_ss -40 C 3.0 V for the function (the
 point that set NM1/PM4 to L = 2.25 um; passes now) and mos_fs 125 C 3.6 V
@@ -270,3 +270,10 @@ reset; the first version of the bench, reset asserted with Q already 0,
 had passed it: it now writes Q=1 first); the Verilog recovery case with
 the release 2 ns before the edge (no violation: the check is not always
 on); the guards of `checks/mutate_newflops.tcl` (docs/guards.md).
+
+Monte Carlo: the kit's `mos_<corner>_mismatch` sections (agauss drawn
+again at each `reset`), 200 samples per corner in four decks of 50 with
+their own seeds, each sample a 16-edge random pattern at 100 MHz with D
+through the extracted hs33_inv_1; Q within 2 mV of its rail at every
+sample (script under build/, not committed; the committed Monte Carlo
+bench is another helper's bench/flops/grid.tcl).
