@@ -99,7 +99,7 @@ foreach cell $cells {
                 lassign [flops::check_recovery $log $offs $vdd "$cell recovery $c"] rec rem
                 # the model's limits must cover the circuit: no release the
                 # circuit mishandles may pass the model's checks unflagged
-                set lr [dict get $seq recovery]; set lm [dict get $seq removal]
+                set lr [expr {[dict get $seq recovery_ps] / 1000.0}]; set lm [expr {[dict get $seq removal_ps] / 1000.0}]
                 set msg "release before the edge needed $rec ns (model $lr), after the edge $rem ns (model $lm)"
                 if {$rec ne "" && $rem ne "" && $rec <= $lr + 1e-9 && $rem <= $lm + 1e-9} {
                     pass ${cell}_recovery_$c $msg

@@ -88,7 +88,7 @@ namespace eval hatsel::cells {
             expr {($b1 - $b0) > ($a1 - $a0) ? 1 : (($b1 - $b0) < ($a1 - $a0) ? -1 : [string compare $a $b])}
         }} $info] [dict keys $nets]]
         variable trunk_best ""
-        trunk_search $nets $info $tracks $order {} 0.0
+        trunk_search $nets $info $tracks $order {}
         if {$trunk_best eq ""} { error "trunks: no track assignment for [join $order {, }] on [llength $tracks] tracks" }
         # draw
         set h3 [expr {[get m3_w] / 2.0}]
@@ -131,7 +131,7 @@ namespace eval hatsel::cells {
 
     # Depth-first track search: per net the tracks in order of stub length,
     # the first complete assignment wins.
-    proc trunk_search {nets info tracks order chosen cost} {
+    proc trunk_search {nets info tracks order chosen} {
         variable trunk_best
         if {$trunk_best ne ""} return
         if {![llength $order]} { set trunk_best $chosen; return }
@@ -140,7 +140,7 @@ namespace eval hatsel::cells {
         set gap [expr {[get m3_w] + [get m3_s]}]
         set cand {}
         foreach y $tracks {
-            set len 0.0
+            set len 0
             foreach t [dict get $nets $net] {
                 lassign [trunk_term $t] x ys
                 lassign [trunk_stub $x $ys $y] sx lo hi
@@ -180,7 +180,7 @@ namespace eval hatsel::cells {
                 if {!$ok} break
             }
             if {!$ok} continue
-            trunk_search $nets $info $tracks [lrange $order 1 end] [dict merge $chosen [list $net $y]] 0
+            trunk_search $nets $info $tracks [lrange $order 1 end] [dict merge $chosen [list $net $y]]
         }
     }
 }
