@@ -11,7 +11,7 @@
 if {![info exists ::hatsel::registry]} {
     source [file join [file dirname [file normalize [info script]]] hatsel.tcl]
 }
-foreach f {spice.tcl charcomb.tcl charwrite.tcl charseq.tcl charseqcon.tcl charseqlib.tcl charlatch.tcl} {
+foreach f {spice.tcl charcomb.tcl charwrite.tcl charseq.tcl charseqcon.tcl charseqlib.tcl charlatch.tcl charreset.tcl} {
     source [file join [file dirname [file normalize [info script]]] $f]
 }
 
@@ -178,9 +178,8 @@ namespace eval hatsel::char {
         }
         set seq {}
         if {[dict exists $e seq] && [dict get $e seq] ne ""
-            && [llength [lmap k {clear preset qn} {expr {[dict exists $e seq $k] ? $k : [continue]}}]]} {
-            # a flop with an asynchronous clear/preset or a Q_N output: no
-            # bench for its reset arcs and recovery/removal yet
+            && [dict exists $e seq preset]} {
+            # a flop with an asynchronous preset: no bench for it yet
             set kind unsupported
         } elseif {[dict exists $e seq] && [dict get $e seq] ne ""} {
             # flip-flop: Q is the state IQ; D and CLK inputs
@@ -191,12 +190,16 @@ namespace eval hatsel::char {
             set q [dict get $seq q]
             set outs [list $q]
             dict set fns $q IQ
+            # a clear and Q_N (charreset.tcl): RESET_B an input, Q_N = IQN
+            if {[dict exists $seq qn]} { lappend outs [dict get $seq qn]; dict set fns [dict get $seq qn] IQN }
             set ins {}
-            foreach p $pins { if {$p ni {VDD VSS} && $p ne $q} { lappend ins $p } }
+            foreach p $pins { if {$p ni {VDD VSS} && $p ni $outs} { lappend ins $p } }
             foreach k {clocked_on next_state} {
                 if {[dict get $seq $k] ni $ins} { fail "cell $cell: seq $k '[dict get $seq $k]' is not an input pin" }
             }
-            if {[llength $ins] != 2} { fail "cell $cell: a D flip-flop has two inputs, not '$ins'" }
+            set nin [expr {2 + [dict exists $seq clear]}]
+            if {[llength $ins] != $nin} { fail "cell $cell: a D flip-flop with this seq has $nin inputs, not '$ins'" }
+            if {[dict exists $seq clear]} { rst_check $cell $seq $ins $outs }
             set kind seq
         } elseif {[dict exists $e model] && [dict get $e model] ne ""} {
             # latch or clock gate (charlatch.tcl): seq-like pins, one arc

@@ -14,7 +14,7 @@ namespace eval hatsel::char {
         return [::hatsel::spice::head -pvt $cinfo \
             -title [list "hatsel char $cell [dict get $cinfo model] [fmt $V] V [dict get $cinfo temp] C" "netlist: $origin"] \
             -options reltol=1e-4 -netlist $text \
-            -inst [::hatsel::spice::instance xdut $cell $ports $pins "$cell: netlist '$origin'"]]
+            -inst [::hatsel::spice::instance xdut $cell $ports $pins "$cell: netlist '$origin'"]][rst_hold $info $cinfo]
     }
 
     # Decks and logs of this process: build/char/<corner>/run-<pid>, so that

@@ -81,6 +81,15 @@ namespace eval hatsel::char {
         return "pwl([join [lmap x $pts {fmt $x}] { }])"
     }
 
+    # A table point's input ramp T (s), guessed load time constant tau (s)
+    # and settling window W (s, scaled by WF): {T tau W}
+    proc seq_window {slew load ds wf} {
+        use rguess settle_tau seq_add
+        set T [seq_ramp $slew]
+        set tau [expr {$rguess * 1e3 * $load / $ds * 1e-12}]
+        return [list $T $tau [expr {round(($T + $settle_tau * $tau + $seq_add) * $wf * 1e15) * 1e-15}]]
+    }
+
     proc seq_tstep {tau T} {
         use tstep_div tstep_min tstep_max tstep_tdiv
         set t [expr {max($tau, $T / $tstep_tdiv) / $tstep_div}]
@@ -93,7 +102,8 @@ namespace eval hatsel::char {
     # preset edge (fast, D=0: Q=0), D rises, capture edge k=1 (CLK slew of the
     # point: Q rises), D falls, capture edge k=2 (Q falls). Window k runs from
     # the start of the capture ramp for W. Lines: Q tag s1 s2 T W values.
-    proc seq_deck_cq {info cinfo net points wf} {
+    # INV (an inverting output, Q_N as the seq's q): it falls, then rises.
+    proc seq_deck_cq {info cinfo net points wf {inv 0}} {
         use rguess settle_tau seq_add seq_fast seq_dslew seq_tlow
         lassign [seq_pins $info] ck dp qp
         set V [dict get $cinfo vdd]
@@ -110,9 +120,7 @@ namespace eval hatsel::char {
         set v8 [fmt [expr {$V * 0.8}]]
         foreach pt $points {
             lassign $pt tag slew load
-            set T [seq_ramp $slew]
-            set tau [expr {$rguess * 1e3 * $load / $ds * 1e-12}]
-            set W [expr {round(($T + $settle_tau * $tau + $seq_add) * $wf * 1e15) * 1e-15}]
+            lassign [seq_window $slew $load $ds $wf] T tau W
             set p0 0.1e-9
             set f0 [expr {$p0 + $Tf + $W}]
             set tA [expr {$f0 + $Tf + $tl}]
@@ -130,7 +138,7 @@ namespace eval hatsel::char {
             append d "alter cl = [fmt [expr {$load * 1e-12}]]\n"
             append d "tran [fmt $tmax] [fmt [expr {$tend * 1.001}]] 0 [fmt $tmax]\n"
             set k 0
-            foreach {s edge} [list $tA rise $tB fall] {
+            foreach {s edge} [list $tA [lindex {rise fall} $inv] $tB [lindex {fall rise} $inv]] {
                 incr k
                 set e [expr {$s + $W}]
                 foreach {nm lv} [list o50 $vh o20 $v2 o80 $v8] {
@@ -168,10 +176,10 @@ namespace eval hatsel::char {
     }
 
     # -> dict rise/fall {delay tran etot} settled
-    proc seq_reduce_cq {r V load} {
+    proc seq_reduce_cq {r V load {inv 0}} {
         use settle_tol
         set out [dict create settled 1]
-        foreach k {1 2} oedge {rise fall} {
+        foreach k {1 2} oedge [lindex {{rise fall} {fall rise}} $inv] {
             foreach nm {o50 o20 o80 qdd qss ve} {
                 if {[dict get $r ${nm}_$k] eq ""} { return [dict create settled 0] }
             }

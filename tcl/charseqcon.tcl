@@ -144,6 +144,18 @@ namespace eval hatsel::char {
             range [list [expr {$lo * 1e-9}] [expr {$hi * 1e-9}]] V $V load $load]
     }
 
+    # The PRED argument of seq_bisect for the K-th point of a deck whose
+    # points run along the slews SL (from the second point on, a window
+    # around the value extrapolated from the previous points)
+    proc seq_pred {k sl} {
+        use seq_pred_w seq_tol
+        set n1 [expr {int(ceil(log(2.0 * $seq_pred_w / $seq_tol) / log(2)))}]
+        if {$k == 0} { return "" }
+        set r 0.0
+        if {$k >= 2} { set r [expr {([lindex $sl $k] - [lindex $sl $k-1]) / double([lindex $sl $k-1] - [lindex $sl $k-2])}] }
+        return [list $r [expr {$seq_pred_w * 1e-9}] $n1]
+    }
+
     # Deck: constraint KIND (setup_rise: D rises before the edge, Q rises;
     # setup_fall; hold_rise: D rises after the edge, the 0 before it is
     # captured, Q falls; hold_fall) at POINTS (list of {tag dslew cslew}).
@@ -159,18 +171,12 @@ namespace eval hatsel::char {
         set range [expr {[string match setup* $kind] ? $seq_setup_range : $seq_hold_range}]
         # from the second point on, the bracket is a window around the value
         # extrapolated along the D slews (points in order of one slew axis)
-        set n1 [expr {int(ceil(log(2.0 * $seq_pred_w / $seq_tol) / log(2)))}]
         set k 0
         set sl {}
         foreach pt $points {
             lassign $pt tag dsl csl
             lappend sl $dsl
-            set pred ""
-            if {$k == 1} { set pred [list 0.0 [expr {$seq_pred_w * 1e-9}] $n1] }
-            if {$k >= 2} {
-                set r [expr {([lindex $sl $k] - [lindex $sl $k-1]) / double([lindex $sl $k-1] - [lindex $sl $k-2])}]
-                set pred [list $r [expr {$seq_pred_w * 1e-9}] $n1]
-            }
+            set pred [seq_pred $k $sl]
             set p [seq_con_point $info $cinfo $kind $dsl $csl]
             lassign [dict get $p range] lo hi
             set tc [dict get $p tc]

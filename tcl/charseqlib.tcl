@@ -4,22 +4,29 @@
 
 namespace eval hatsel::char {
     # ---- jobs -----------------------------------------------------------------
-    # Jobs of one flop task T: list of {deck-name deck-text meta}.
-    proc seq_jobs {info cinfo net {wf 1.0} {rows ""}} {
-        use slews loads seq_cslews
-        set cell [dict get $info name]
-        set ds [dict get $info dscale]
+    # Constraint jobs: per KIND and CLK slew j one deck (MAKER info cinfo net
+    # kind points) over the constrained pin's slews; meta {TAG kind j}
+    proc seq_con_jobs {info cinfo net kinds maker tag} {
+        use seq_cslews
         set jobs {}
-        foreach kind {setup_rise setup_fall hold_rise hold_fall} {
+        foreach kind $kinds {
             set j 0
             foreach cs $seq_cslews {
                 set pts {}
                 set i 0
                 foreach dsl $seq_cslews { lappend pts [list ${i}_$j $dsl $cs]; incr i }
-                lappend jobs [list ${cell}_${kind}_$j.sp [seq_deck_con $info $cinfo $net $kind $pts] [list con $kind $j]]
+                lappend jobs [list [dict get $info name]_${kind}_$j.sp [$maker $info $cinfo $net $kind $pts] [list $tag $kind $j]]
                 incr j
             }
         }
+        return $jobs
+    }
+    # Jobs of one flop task T: list of {deck-name deck-text meta}.
+    proc seq_jobs {info cinfo net {wf 1.0} {rows ""}} {
+        use slews loads seq_cslews
+        set cell [dict get $info name]
+        set ds [dict get $info dscale]
+        set jobs [seq_con_jobs $info $cinfo $net {setup_rise setup_fall hold_rise hold_fall} seq_deck_con con]
         set i 0
         foreach s [seq_cq_slews $info] {
             set pts {}
@@ -30,6 +37,9 @@ namespace eval hatsel::char {
         }
         lappend jobs [list ${cell}_pins.sp [seq_deck_pins $info $cinfo $net] [list pins]]
         lappend jobs [list ${cell}_misc.sp [seq_deck_misc $info $cinfo $net] [list misc]]
+        # a clear and Q_N: the reset benches (charreset.tcl)
+        # (its recovery/removal decks, the longest, first)
+        if {[dict exists $info seq clear]} { set jobs [concat [rst_jobs $info $cinfo $net] $jobs] }
         return $jobs
     }
 
@@ -48,6 +58,7 @@ namespace eval hatsel::char {
                 dict for {tag v} [seq_parse_cq $log "$what cq"] { dict set R cqraw,$tag $v }
             }
             pins { dict set R pins [seq_parse_pins $log $V "$what pins"] }
+            rst { return [rst_collect $R $meta $log $V $what] }
             misc {
                 dict set R leak [seq_parse_leak $log $V "$what misc"]
                 set ranges [dict create]
@@ -125,6 +136,7 @@ namespace eval hatsel::char {
         foreach k [seq_mpw_kinds $info] {
             dict set red mpw_$k [expr {max([dict get $R pw_${k}_1], [dict get $R pw_${k}_0])}]
         }
+        if {[dict exists $info seq clear]} { set red [rst_reduce $R $info $V $red] }
         return [list $red $unsettled]
     }
 

@@ -108,6 +108,7 @@ namespace eval hatsel::char {
         set cell [dict get $info name]
         set kind [dict get $info kind]
         set ds [dict get $info dscale]
+        if {$kind eq "seq" && [dict exists $info seq clear]} { return [rst_cell_text $res $info $cell $ds] }
         if {$kind eq "seq"} { return [seq_cell_text $res $info $cell $ds] }
         if {$kind in {latch icg antenna}} { return [latch_cell_text $res $info $cell $ds] }
         set n [llength $slews]x[llength $loads]

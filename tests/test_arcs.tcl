@@ -8,7 +8,9 @@
 #             unateness (positive: a rising input never makes the output
 #             fall; negative: the reverse; non_unate: both happen); for a
 #             flip-flop clocked_on -> q, and clocked_on -> each input of
-#             next_state (the setup/hold constraints); for a latch (registry
+#             next_state (the setup/hold constraints), clocked_on -> qn,
+#             and for a clear: clear -> q positive_unate, clear -> qn
+#             negative_unate, clocked_on -> clear (recovery/removal); for a latch (registry
 #             model kind latch) data -> q positive_unate, enable -> q edge,
 #             enable -> data constraint (checks at negedge enable); for a
 #             clock gate (kind icg) clock -> gclk positive_unate, clock ->
@@ -48,6 +50,15 @@ proc function_arcs {func} {
         set ck [dict get $seq clocked_on]
         dict set arcs "$ck->[dict get $seq q]" edge
         foreach v [vars [dict get $seq next_state]] { dict set arcs "$ck->$v" constraint }
+        # Q_N (the state inverted) and an asynchronous clear (active low:
+        # its falling edge makes Q fall, Q_N rise; recovery/removal vs CLK)
+        if {[dict exists $seq qn]} { dict set arcs "$ck->[dict get $seq qn]" edge }
+        if {[dict exists $seq clear]} {
+            set c [string trim [dict get $seq clear] "!'"]
+            dict set arcs "$c->[dict get $seq q]" positive_unate
+            if {[dict exists $seq qn]} { dict set arcs "$c->[dict get $seq qn]" negative_unate }
+            dict set arcs "$ck->$c" constraint
+        }
         return $arcs
     }
     foreach {o fx} [dict get $e function] {
@@ -77,7 +88,8 @@ foreach cell [expr {[llength $only] ? $only : [hatsel::all_cells]}] {
     set fa [function_arcs $func]
     set fh [open verilog/$cell.v]; set v [read $fh]; close $fh
     set va {}
-    foreach {- i o} [regexp -all -inline {\((?:posedge )?(\w+) =>\s*\(?(\w+)} $v] { lappend va "$i->$o" }
+    foreach {- i o} [regexp -all -inline {\((?:posedge |negedge )?(\w+) =>\s*\(?(\w+)} $v] { lappend va "$i->$o" }
+    foreach {- r c} [regexp -all -inline {\$(?:recovery|removal)\((?:pos|neg)edge (\w+), (?:pos|neg)edge (\w+)} $v] { lappend va "$c->$r" }
     foreach {- d c} [regexp -all -inline {\$setup\((\w+), (?:pos|neg)edge (\w+)} $v] { lappend va "$c->$d" }
     foreach {- c d} [regexp -all -inline {\$hold\((?:pos|neg)edge (\w+), (\w+)} $v] { lappend va "$c->$d" }
     set body [hatsel::lib::cell $lib $cell]
@@ -90,7 +102,7 @@ foreach cell [expr {[llength $only] ? $only : [hatsel::all_cells]}] {
             set k "[hatsel::lib::attr $tg related_pin]->$pin"
             set ty [hatsel::lib::attr $tg timing_type]
             set s [hatsel::lib::attr $tg timing_sense]
-            if {[string match *edge* $ty]} { set s edge } elseif {[regexp {setup|hold} $ty]} { set s constraint }
+            if {[string match *edge* $ty]} { set s edge } elseif {[regexp {setup|hold|recovery|removal} $ty]} { set s constraint }
             if {[dict exists $ls $k] && [dict get $ls $k] ne $s} { set s non_unate }
             dict set ls $k $s
         }
