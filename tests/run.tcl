@@ -85,7 +85,7 @@ set steps {
     block      {make -s block}
 }
 # a missing test script is a FAIL (tclsh cannot open it), never a silent skip
-foreach f {test_char.tcl test_seq.tcl test_flops_circuit.tcl test_latchlib.tcl} { lappend steps [file rootname $f] "tclsh tests/$f" }
+foreach f {test_char.tcl test_seq.tcl test_flops_circuit.tcl test_latchlib.tcl test_resetlib.tcl} { lappend steps [file rootname $f] "tclsh tests/$f" }
 foreach {name cmd} $steps { run $name $cmd }
 
 puts "\nstage times (s):"

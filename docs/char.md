@@ -237,9 +237,9 @@ The group forms follow the kit's sg13g2_dlhq_1 / sg13g2_lgcp_1 (OpenSTA
 reads them with no warning); our statetable names the internal node IQ
 where the kit writes int_GATE.
 
-A flop whose `seq` has `clear`, `preset` or `qn` (hs33_dfrbp_1) is not
-characterized yet (no bench for clear arcs, recovery/removal or Q_N): make lib
-and charlib leave it out with a WARNING instead of stopping on it.
+A flop whose `seq` has a `preset` is not characterized yet: make lib and
+charlib leave it out with a WARNING instead of stopping on it (a `clear` with
+`qn`: below).
 
 **Criteria.** Latch setup: D->Q push-out, the same 10 % as the flops but
 measured from the D edge (a late D before the close still passes if Q
