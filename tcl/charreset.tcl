@@ -338,14 +338,13 @@ namespace eval hatsel::char {
         set ci [lindex $cap_point 0]
         # leakage: the flop bench's 8 states (RESET_B = 1), then RESET_B = 0
         set sts {}
-        foreach st [seq_leak_when $info] {
-            dict set st $rb 1
-            dict set st $qn [expr {![dict get $st $qp]}]
-            lappend sts $st
+        foreach x [seq_leak_states $info] {
+            lassign $x c d q
+            lappend sts [dict create $ck $c $dp $d $rb 1 $qp $q $qn [expr {!$q}]]
         }
         foreach x [rst_leak_states] {
             lassign $x c d
-            lappend sts [dict create $dp $d $ck $c $rb 0 $qp 0 $qn 1]
+            lappend sts [dict create $ck $c $dp $d $rb 0 $qp 0 $qn 1]
         }
         set leak [lmap x [concat [dict get $red leak] [dict get $red rleak]] {lindex $x 0}]
         set s "  cell ($cell) \{\n    area : [f6 [dict get $info area]];\n[leak_text $leak {} $sts][pg_text]"

@@ -35,6 +35,17 @@ proc seqb::src {name node pts} {
 # a ramp from A to B whose 50 % point is at T50, over R: two corners
 proc seqb::ramp {t50 r a b} { list [list [expr {$t50 - $r / 2.0}] $a] [list [expr {$t50 + $r / 2.0}] $b] }
 
+# Instance K's connections: CLK, D, Q on c<k> d<k> q<k>; a clear pin at
+# VDD (at 0 where the leakage state STATE has it low), Q_N on qn<k>
+proc seqb::conn {pins k {state ""}} {
+    set c [dict create [dict get $pins clk] c$k [dict get $pins d] d$k [dict get $pins q] q$k]
+    if {[dict exists $pins qn]} { dict set c [dict get $pins qn] qn$k }
+    if {[dict exists $pins rb]} {
+        set rb [dict get $pins rb]
+        dict set c $rb [expr {[dict exists $state $rb] && ![dict get $state $rb] ? 0 : "vdd"}]
+    }
+    return $c
+}
 # Returns {timing_deck leakage_deck items}; PINS: dict clk d q names; CI the corner.
 proc seqb::deck {lib cell pins ci cqtab contabs leakstates} {
     variable presets; variable t_low; variable fast; variable low_phase; variable con_load; variable sep_ref
@@ -54,7 +65,7 @@ proc seqb::deck {lib cell pins ci cqtab contabs leakstates} {
         lassign $ev cpts dpts mc end
         set tend [expr {max($tend, $end)}]
         append body [src vc$k c$k [concat $pre $cpts]] [src vd$k d$k [concat [list [list 0 0]] $dpts]]
-        append body [resim::inst f$k $cell [dict create $ck c$k $dp d$k $qp q$k]] \n "cl$k q$k 0 [resim::g [expr {$load * 1e-12}]]\n"
+        append body [resim::inst f$k $cell [conn $pins $k]] \n "cl$k q$k 0 [resim::g [expr {$load * 1e-12}]]\n"
         append ctl $mc
         lappend items [dict create kind cq k $k tag $tag slew $slew load $load]
     }
@@ -94,7 +105,7 @@ proc seqb::deck {lib cell pins ci cqtab contabs leakstates} {
                 }
                 append body [src vc$k c$k [concat $pre [ramp $tC $Tc 0 $V]]]
                 append body [src vd$k d$k $dpts]
-                append body [resim::inst f$k $cell [dict create $ck c$k $dp d$k $qp q$k]] \n "cl$k q$k 0 [resim::g [expr {$con_load * 1e-12}]]\n"
+                append body [resim::inst f$k $cell [conn $pins $k]] \n "cl$k q$k 0 [resim::g [expr {$con_load * 1e-12}]]\n"
                 set oe [expr {$cap ? "rise" : "fall"}]
                 set t0 [expr {$tC - $Tc}]
                 append ctl "meas tran cq_$k trig v(c$k) val=$vh rise=1 td=[resim::g $t0] targ v(q$k) val=$vo $oe=1 td=[resim::g $t0]\n"
@@ -114,7 +125,7 @@ proc seqb::deck {lib cell pins ci cqtab contabs leakstates} {
         set cpts [lrange $pre 0 end-2]
         if {!$c} { set cpts $pre }
         append lbody [src vc$k c$k $cpts] [src vd$k d$k [concat [list [list 0 $qv]] [ramp [expr {$t_low + 1.5e-9}] $fast $qv $dv]]]
-        append lbody "vsl$k vl$k 0 [resim::g $V]\n" [resim::inst f$k $cell [dict create $ck c$k $dp d$k $qp q$k VDD vl$k]] \n
+        append lbody "vsl$k vl$k 0 [resim::g $V]\n" [resim::inst f$k $cell [dict merge [conn $pins $k $s] [dict create VDD vl$k]]] \n
         lappend items [dict create kind leak k $k state $s]
     }
     # the timing deck, and the leakage deck (a long transient, Gear, steps

@@ -10,10 +10,12 @@ proc structure_ok {lib cell corner} {
     set body [lindex [regexp -inline -start [lindex $m 0] "\n  cell \\($cell\\) \\\{.*?\n  \\\}\n" $text] 0]
     set pins [dict get $::flops $cell]
     lassign [list [dict get $pins clk] [dict get $pins d] [dict get $pins q]] ck d q
+    # a clear pin sits between D and Q in the when-states
+    if {[dict exists $pins rb]} { set d "$d&[dict get $pins rb]" }
     set miss {}
-    foreach re [list "ff \\(IQ, IQN\\) \\\{\\s+next_state : \"$d\";\\s+clocked_on : \"$ck\";" {clock : true;} \
+    foreach re [list "ff \\(IQ, IQN\\) \\\{\\s+next_state : \"[lindex [split $d &] 0]\";\\s+clocked_on : \"$ck\";" {clock : true;} \
             {function : "IQ";} {timing_type : rising_edge;} {timing_type : setup_rising;} \
-            {timing_type : hold_rising;} {cell_leakage_power : } "when : \"$ck&$d&$q\";" \
+            {timing_type : hold_rising;} {cell_leakage_power : } "when : \"$ck&$d&$q\[&\"\]" \
             "related_pin : \"$ck\";\\s+rise_power" {min_pulse_width_high : }] {
         if {![regexp $re $body]} { lappend miss $re }
     }

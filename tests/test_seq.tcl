@@ -40,6 +40,9 @@ dict for {func e} $hatsel::registry {
     set s [dict get $e seq]
     if {$s eq ""} continue
     set pins [dict create clk [dict get $s clocked_on] d [dict get $s next_state] q [dict get $s q]]
+    # a clear (active low, held inactive but in its leakage states) and Q_N
+    if {[dict exists $s clear]} { dict set pins rb [string trim [dict get $s clear] "!'"] }
+    if {[dict exists $s qn]} { dict set pins qn [dict get $s qn] }
     foreach c [hatsel::all_cells] { if {[lindex [hatsel::parse_name $c] 0] eq $func} { dict set flops $c $pins } }
 }
 if {![dict size $flops]} { fail seq_cells "no flip-flop in the registry" }
