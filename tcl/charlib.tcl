@@ -33,7 +33,7 @@ proc charlib_main {argv} {
     set keep {}
     foreach c $cells {
         if {[dict get [hatsel::char::cell_info $c] kind] eq "unsupported"} {
-            puts stderr "hatsel: WARNING: $c has no function, no seq, no latch model, or a seq with clear/preset/qn; left out of the library"
+            puts stderr "hatsel: WARNING: $c has no function, no seq, no latch model, or a seq with a preset; left out of the library"
         } else { lappend keep $c }
     }
     set cells $keep

@@ -36,7 +36,8 @@ namespace eval hatsel::char {
 
     # ---- RESET_B arc bench ------------------------------------------------
     # Per point {tag slew load}: RESET_B high, a preset edge writes Q = 1
-    # (D = 1), CLK back low; window 1: RESET_B falls at the point's slew
+    # (D = 1), CLK back low after the settling window (at ss, 0.15 pF, Q
+    # was still rising 2 ns after the edge); window 1: RESET_B falls at the point's slew
     # (OUT moves: Q falls, or Q_N rises with INV); window 2: RESET_B rises,
     # window 3: falls again (Q stays 0: the pin's own energy and charge).
     # OUT alone is loaded. Lines: R tag T W o50 o20 o80 ve1 ve3 (qdd qss qin) x3
@@ -54,8 +55,9 @@ namespace eval hatsel::char {
         foreach pt $points {
             lassign $pt tag slew load
             lassign [seq_window $slew $load $ds $wf] T tau W
+            # CLK high for the window: Q = 1 settles through the load first
             set p0 0.1e-9
-            set f0 [expr {$p0 + $Tf + $seq_thigh * 1e-9}]
+            set f0 [expr {$p0 + $Tf + max($seq_thigh * 1e-9, $W)}]
             set tA [expr {$f0 + $Tf + 1e-9}]
             set tB [expr {$tA + $W}]
             set tC [expr {$tB + $W}]
@@ -238,6 +240,8 @@ namespace eval hatsel::char {
     # / VDD), or "" if OUT did not settle
     proc rst_point {r V load inv what} {
         use settle_tol
+        # a crossing not found leaves its value out of the line
+        if {[llength $r] != 16} { return "" }
         lassign $r T W o50 o20 o80 ve1 ve3
         set target [expr {$inv ? $V : 0.0}]
         foreach x [list $o50 $o20 $o80] { if {![string is double -strict $x]} { return "" } }

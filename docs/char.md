@@ -18,7 +18,7 @@ anything. Code: `tcl/spice.tcl` (the engine, below), `tcl/char.tcl` (cells,
 arcs, options, the command), `tcl/charcomb.tcl` (combinational benches, the task
 pool), `tcl/charwrite.tcl` (Liberty text), `tcl/charseq.tcl`, `charseqcon.tcl`,
 `charseqlib.tcl` (flip-flop benches, reduction and Liberty groups),
-`tcl/charlib.tcl` (entry point). Decks and ngspice logs:
+`tcl/charreset.tcl` (a flop's clear and Q_N), `tcl/charlib.tcl` (entry point). Decks and ngspice logs:
 `build/char/<corner>/run-<pid>` (one folder per process, so that two runs at once
 do not overwrite each other's decks; folders of ended processes are removed by the
 next run).
@@ -269,6 +269,46 @@ on a copy with the cell_rise/cell_fall tables halved every comparison FAILs
 (-50 %). Pin capacitances agree with `tests/test_latch.tcl -measure`
 (D 3.07 fF vs 3.08 with GATE = 0, GATE 9.06 vs 9.38-9.67, CLK 8.70 vs 8.70,
 GATE of the clock gate 4.47 vs 4.46).
+
+## Flip-flop with clear (tcl/charreset.tcl)
+
+A registry `seq` with `qn` and an active-low `clear` (`{clocked_on CLK
+next_state D q Q qn Q_N clear RESET_B' ...}`: hs33_dfrbp_1) is a flop for
+the benches above, with RESET_B held at VDD (a source added to the deck head:
+`rst_hold`; the decks of every other cell are unchanged, byte for byte). The
+flop benches give CLK->Q, setup/hold of D, the CLK pulse widths, the CLK and
+D pins and the 8 leakage states; `charreset.tcl` adds (no deck writer of its
+own beyond these stimuli; the bisection is `seq_bisect`):
+
+| bench | one ngspice process per | content |
+|---|---|---|
+| cqn | CLK slew (7) | CLK->Q_N `rising_edge` `non_unate` 7 x 7: the clock-to-Q bench (`seq_deck_cq`) watching Q_N, its edges inverted; Q unloaded |
+| rq, rqn | RESET_B slew (7 + 7) | RESET_B->Q `clear` `positive_unate` `cell_fall`/`fall_transition`, RESET_B->Q_N `clear` `negative_unate` `cell_rise`/`rise_transition` over RESET_B slew x load (only the measured output loaded). Q = 1 written by a preset CLK edge (D = 1), CLK back low, then RESET_B falls (window 1), rises (window 2), falls again (window 3: Q already 0) |
+| recovery, removal | kind x CLK slew (2 x 4) | `recovery_rising` / `removal_rising` `rise_constraint` of RESET_B vs CLK, 4 x 4 over RESET_B slew (index_1) x CLK slew (index_2), load 0.01 pF, D = 1, RESET_B low from the start |
+| rmisc | cell | leakage of the 4 (CLK, D) states with RESET_B = 0; RESET_B `min_pulse_width_low` |
+
+**Criteria.** Recovery (x = RESET_B 50 % before CLK 50 %): the capture of
+D = 1 passes when Q rises with a clock-to-Q at most 1.10 x that of a release
+long before the edge (0.5 ns after the start, CLK at 7.2-9.4 ns): the flops'
+10 % push-out. Removal (x = RESET_B 50 % after CLK 50 %): there is no Q edge
+to push out; a pass is Q staying below 10 % of VDD from the CLK edge until
+3 ns after the latest release (the `quiet` check of the latch hold): a
+release too early lets the edge take D = 1, or starts a Q pulse. Both are
+the smallest passing x, bracket -2 .. 4 ns, 2 ps. RESET_B low pulse: Q = 1,
+CLK left low or high (the larger width of the two is written); pass = Q
+falls within 1.10 x the RESET_B->Q delay of a 5 ns pulse and is still below
+10 % at the end (a short pulse that clears the slave but not the master,
+CLK high, lets Q come back).
+
+**Energy.** Both outputs move on a CLK edge and on a clear; a tool adds
+the arcs of both. Q's arcs carry the edge's internal energy (less the CLK,
+or RESET_B, pin's own energy, as for the flops); Q_N's arcs carry only what
+Q_N's load adds: Q_N's table less Q's (opposite edge) at the smallest load,
+same input slew. The RESET_B pin's `rise_power`/`fall_power` is that of a
+release and of an assertion with Q already 0 (windows 2, 3; CLK = 0, D =
+1), its capacitance the charge of those edges / VDD. Leakage: 12 states
+(`when` on D, CLK, RESET_B, Q, Q_N), the flop's 8 with RESET_B = 1 and 4
+with RESET_B = 0 (Q = 0), each read after 10 ms.
 
 ## Run time (measured 2026-12-16; 8-core host, other jobs running: load 1.5-3)
 
