@@ -31,6 +31,8 @@ namespace eval resim {
     # the thresholds as fractions: in out lo hi.
     proc corner {lib} {
         if {![regexp {_(\w+)\.lib$} [file tail $lib] -> c]} { error "no corner in the name of $lib" }
+        # a PVT name (hs33_ss_3p00V_125C.lib): the model section of its process
+        regexp {^(tt|ss|ff|sf|fs)_\d} $c -> c
         set d [dict create model mos_$c]
         foreach {k a} {vdd nom_voltage temp nom_temperature in input_threshold_pct_rise
                        out output_threshold_pct_rise lo slew_lower_threshold_pct_rise hi slew_upper_threshold_pct_rise} {

@@ -310,6 +310,29 @@ release and of an assertion with Q already 0 (windows 2, 3; CLK = 0, D =
 (`when` on D, CLK, RESET_B, Q, Q_N), the flop's 8 with RESET_B = 1 and 4
 with RESET_B = 0 (Q = 0), each read after 10 ms.
 
+Measured at tt (`hatsel::char hs33_dfrbp_1 -corner tt -jobs 4`, host load
+15-18 on 8 cores): 234 s wall / 416 s CPU, 64 decks (the flop's 32, the
+reset benches' 30 and 2 more of the flop's); the 8 recovery/removal decks
+(12-30 s each) are queued first. Recovery -0.23 .. -0.44 ns (RESET_B may
+rise up to 0.23-0.44 ns after the CLK edge and the edge still takes D
+within the push-out) except 0.25 / 0.20 / 0.06 / -0.08 ns at RESET_B slew
+2.5 ns; removal 0.28 .. 0.95 ns (growing with both slews); their sum, the
+window in which a release is unsafe, 0.05-0.55 ns. The flop bench of
+bench/flops/reset.tcl (inverter-driven, 50 ps steps, capture-or-not at the
+end) puts the boundary between 0.30 and 0.35 ns after the edge at tt.
+RESET_B low pulse 0.243 ns, RESET_B 10.6 fF (4 gates), RESET_B->Q 0.168 ns
+and RESET_B->Q_N 0.356 ns at 20 ps / 1 fF.
+
+Check: `tclsh tests/test_resetlib.tcl` runs the flop circuit bench's deck
+head (bench/flops/flops.tcl, RESET_B a net driven through an hv inverter as
+CLK and D are; 10 fF on Q and Q_N) and compares with the tables read at the
+measured input slew: RESET_B->Q cell_fall 272.4 ps bench vs 262.1 table
+(-3.8 %), RESET_B->Q_N cell_rise 477.4 vs 470.0 (-1.6 %), CLK->Q_N cell_fall
+693.2 vs 693.9 (+0.1 %), cell_rise 794.8 vs 793.7 (-0.1 %); a copy with the
+tables doubled FAILs every comparison (+92 .. +100 %). `tests/test_seq.tcl`
+re-simulates the dfrbp as the other flops (RESET_B held at VDD, or low in
+its four leakage states; Q_N on its own node).
+
 ## Run time (measured 2026-12-16; 8-core host, other jobs running: load 1.5-3)
 
 `tclsh tcl/charlib.tcl -corners "tt ss" -jobs N` (= `make lib` with N = nproc;
