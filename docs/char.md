@@ -310,10 +310,11 @@ release and of an assertion with Q already 0 (windows 2, 3; CLK = 0, D =
 (`when` on D, CLK, RESET_B, Q, Q_N), the flop's 8 with RESET_B = 1 and 4
 with RESET_B = 0 (Q = 0), each read after 10 ms.
 
-Measured at tt (`hatsel::char hs33_dfrbp_1 -corner tt -jobs 4`, host load
-15-18 on 8 cores): 234 s wall / 416 s CPU, 64 decks (the flop's 32, the
+Run time (`hatsel::char hs33_dfrbp_1 -corner C -jobs N`, host load 12-18
+on 8 cores): tt 234 s wall / 416 s CPU (N = 4), ss 139 s / 319 s (N = 3),
+ff 151 s / 358 s (N = 3); 64 decks (the flop's 32, the
 reset benches' 30 and 2 more of the flop's); the 8 recovery/removal decks
-(12-30 s each) are queued first. Recovery -0.23 .. -0.44 ns (RESET_B may
+(12-30 s each) are queued first. At tt: recovery -0.23 .. -0.44 ns (RESET_B may
 rise up to 0.23-0.44 ns after the CLK edge and the edge still takes D
 within the push-out) except 0.25 / 0.20 / 0.06 / -0.08 ns at RESET_B slew
 2.5 ns; removal 0.28 .. 0.95 ns (growing with both slews); their sum, the
@@ -321,7 +322,11 @@ window in which a release is unsafe, 0.05-0.55 ns. The flop bench of
 bench/flops/reset.tcl (inverter-driven, 50 ps steps, capture-or-not at the
 end) puts the boundary between 0.30 and 0.35 ns after the edge at tt.
 RESET_B low pulse 0.243 ns, RESET_B 10.6 fF (4 gates), RESET_B->Q 0.168 ns
-and RESET_B->Q_N 0.356 ns at 20 ps / 1 fF.
+and RESET_B->Q_N 0.356 ns at 20 ps / 1 fF. At ss / ff: recovery -0.78 ..
+0.12 / -0.28 .. 0.34 ns, removal 0.42 .. 1.23 / 0.21 .. 0.78 ns, RESET_B low
+pulse 0.359 / 0.181 ns. The Verilog model's fixed limits (registry seq
+recovery 0.1, removal 0.6 ns) do not cover the removal at RESET_B slews of
+0.6 ns and more.
 
 Check: `tclsh tests/test_resetlib.tcl` runs the flop circuit bench's deck
 head (bench/flops/flops.tcl, RESET_B a net driven through an hv inverter as
