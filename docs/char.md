@@ -18,7 +18,7 @@ anything. Code: `tcl/spice.tcl` (the engine, below), `tcl/char.tcl` (cells,
 arcs, options, the command), `tcl/charcomb.tcl` (combinational benches, the task
 pool), `tcl/charwrite.tcl` (Liberty text), `tcl/charseq.tcl`, `charseqcon.tcl`,
 `charseqlib.tcl` (flip-flop benches, reduction and Liberty groups),
-`tcl/charlib.tcl` (entry point). Decks and ngspice logs:
+`tcl/charreset.tcl` (a flop's clear and Q_N), `tcl/charlib.tcl` (entry point). Decks and ngspice logs:
 `build/char/<corner>/run-<pid>` (one folder per process, so that two runs at once
 do not overwrite each other's decks; folders of ended processes are removed by the
 next run).
@@ -237,9 +237,9 @@ The group forms follow the kit's sg13g2_dlhq_1 / sg13g2_lgcp_1 (OpenSTA
 reads them with no warning); our statetable names the internal node IQ
 where the kit writes int_GATE.
 
-A flop whose `seq` has `clear`, `preset` or `qn` (hs33_dfrbp_1) is not
-characterized yet (no bench for clear arcs, recovery/removal or Q_N): make lib
-and charlib leave it out with a WARNING instead of stopping on it.
+A flop whose `seq` has a `preset` is not characterized yet: make lib and
+charlib leave it out with a WARNING instead of stopping on it (a `clear` with
+`qn`: below).
 
 **Criteria.** Latch setup: D->Q push-out, the same 10 % as the flops but
 measured from the D edge (a late D before the close still passes if Q
@@ -269,6 +269,74 @@ on a copy with the cell_rise/cell_fall tables halved every comparison FAILs
 (-50 %). Pin capacitances agree with `tests/test_latch.tcl -measure`
 (D 3.07 fF vs 3.08 with GATE = 0, GATE 9.06 vs 9.38-9.67, CLK 8.70 vs 8.70,
 GATE of the clock gate 4.47 vs 4.46).
+
+## Flip-flop with clear (tcl/charreset.tcl)
+
+A registry `seq` with `qn` and an active-low `clear` (`{clocked_on CLK
+next_state D q Q qn Q_N clear RESET_B' ...}`: hs33_dfrbp_1) is a flop for
+the benches above, with RESET_B held at VDD (a source added to the deck head:
+`rst_hold`; the decks of every other cell are unchanged, byte for byte). The
+flop benches give CLK->Q, setup/hold of D, the CLK pulse widths, the CLK and
+D pins and the 8 leakage states; `charreset.tcl` adds (no deck writer of its
+own beyond these stimuli; the bisection is `seq_bisect`):
+
+| bench | one ngspice process per | content |
+|---|---|---|
+| cqn | CLK slew (7) | CLK->Q_N `rising_edge` `non_unate` 7 x 7: the clock-to-Q bench (`seq_deck_cq`) watching Q_N, its edges inverted; Q unloaded |
+| rq, rqn | RESET_B slew (7 + 7) | RESET_B->Q `clear` `positive_unate` `cell_fall`/`fall_transition`, RESET_B->Q_N `clear` `negative_unate` `cell_rise`/`rise_transition` over RESET_B slew x load (only the measured output loaded). Q = 1 written by a preset CLK edge (D = 1), CLK back low, then RESET_B falls (window 1), rises (window 2), falls again (window 3: Q already 0) |
+| recovery, removal | kind x CLK slew (2 x 4) | `recovery_rising` / `removal_rising` `rise_constraint` of RESET_B vs CLK, 4 x 4 over RESET_B slew (index_1) x CLK slew (index_2), load 0.01 pF, D = 1, RESET_B low from the start |
+| rmisc | cell | leakage of the 4 (CLK, D) states with RESET_B = 0; RESET_B `min_pulse_width_low` |
+
+**Criteria.** Recovery (x = RESET_B 50 % before CLK 50 %): the capture of
+D = 1 passes when Q rises with a clock-to-Q at most 1.10 x that of a release
+long before the edge (0.5 ns after the start, CLK at 7.2-9.4 ns): the flops'
+10 % push-out. Removal (x = RESET_B 50 % after CLK 50 %): there is no Q edge
+to push out; a pass is Q staying below 10 % of VDD from the CLK edge until
+3 ns after the latest release (the `quiet` check of the latch hold): a
+release too early lets the edge take D = 1, or starts a Q pulse. Both are
+the smallest passing x, bracket -2 .. 4 ns, 2 ps. RESET_B low pulse: Q = 1,
+CLK left low or high (the larger width of the two is written); pass = Q
+falls within 1.10 x the RESET_B->Q delay of a 5 ns pulse and is still below
+10 % at the end (a short pulse that clears the slave but not the master,
+CLK high, lets Q come back).
+
+**Energy.** Both outputs move on a CLK edge and on a clear; a tool adds
+the arcs of both. Q's arcs carry the edge's internal energy (less the CLK,
+or RESET_B, pin's own energy, as for the flops); Q_N's arcs carry only what
+Q_N's load adds: Q_N's table less Q's (opposite edge) at the smallest load,
+same input slew. The RESET_B pin's `rise_power`/`fall_power` is that of a
+release and of an assertion with Q already 0 (windows 2, 3; CLK = 0, D =
+1), its capacitance the charge of those edges / VDD. Leakage: 12 states
+(`when` on D, CLK, RESET_B, Q, Q_N), the flop's 8 with RESET_B = 1 and 4
+with RESET_B = 0 (Q = 0), each read after 10 ms.
+
+Run time (`hatsel::char hs33_dfrbp_1 -corner C -jobs N`, host load 12-18
+on 8 cores): tt 234 s wall / 416 s CPU (N = 4), ss 139 s / 319 s (N = 3),
+ff 151 s / 358 s (N = 3); 64 decks (the flop's 32, the
+reset benches' 30 and 2 more of the flop's); the 8 recovery/removal decks
+(12-30 s each) are queued first. At tt: recovery -0.23 .. -0.44 ns (RESET_B may
+rise up to 0.23-0.44 ns after the CLK edge and the edge still takes D
+within the push-out) except 0.25 / 0.20 / 0.06 / -0.08 ns at RESET_B slew
+2.5 ns; removal 0.28 .. 0.95 ns (growing with both slews); their sum, the
+window in which a release is unsafe, 0.05-0.55 ns. The flop bench of
+bench/flops/reset.tcl (inverter-driven, 50 ps steps, capture-or-not at the
+end) puts the boundary between 0.30 and 0.35 ns after the edge at tt.
+RESET_B low pulse 0.243 ns, RESET_B 10.6 fF (4 gates), RESET_B->Q 0.168 ns
+and RESET_B->Q_N 0.356 ns at 20 ps / 1 fF. At ss / ff: recovery -0.78 ..
+0.12 / -0.28 .. 0.34 ns, removal 0.42 .. 1.23 / 0.21 .. 0.78 ns, RESET_B low
+pulse 0.359 / 0.181 ns. The Verilog model's fixed limits (registry seq
+recovery 0.1, removal 0.6 ns) do not cover the removal at RESET_B slews of
+0.6 ns and more.
+
+Check: `tclsh tests/test_resetlib.tcl` runs the flop circuit bench's deck
+head (bench/flops/flops.tcl, RESET_B a net driven through an hv inverter as
+CLK and D are; 10 fF on Q and Q_N) and compares with the tables read at the
+measured input slew: RESET_B->Q cell_fall 272.4 ps bench vs 262.1 table
+(-3.8 %), RESET_B->Q_N cell_rise 477.4 vs 470.0 (-1.6 %), CLK->Q_N cell_fall
+693.2 vs 693.9 (+0.1 %), cell_rise 794.8 vs 793.7 (-0.1 %); a copy with the
+tables doubled FAILs every comparison (+92 .. +100 %). `tests/test_seq.tcl`
+re-simulates the dfrbp as the other flops (RESET_B held at VDD, or low in
+its four leakage states; Q_N on its own node).
 
 ## Run time (measured 2026-12-16; 8-core host, other jobs running: load 1.5-3)
 
