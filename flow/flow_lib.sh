@@ -119,7 +119,7 @@ run_orfs() {
 signoff() {
   [ -s "$RES/6_final.gds" ] || { echo "FAIL finish: no $RES/6_final.gds" | tee -a "$CHK"; return 1; }
   check cdl cdl
-  stage masters env ODB="$RES/6_final.odb" SC_LEF="$SC_LEF" REQUIRE_ALL="${REQUIRE_ALL:-1}" openroad -no_splash -exit flow/masters.tcl
+  stage masters env ODB="$RES/6_final.odb" SC_LEF="$SC_LEF" REQUIRE_ALL="${REQUIRE_ALL:-1}" LIB="$(lib_of tt)" openroad -no_splash -exit flow/masters.tcl
   grep -E "^(area:|master )" "$LOG/masters.log"
   check route_drc route_drc
   check kit_drc kit_drc

@@ -9,6 +9,15 @@ set fh [open $::env(SC_LEF)]; set lef [read $fh]; close $fh
 set want {}
 foreach {- c} [regexp -all -inline -line {^MACRO (\S+)} $lef] { lappend want $c }
 set want [lsort $want]
+# a cell the typ Liberty lacks (its characterization fails: docs/char.md)
+# cannot be timed by the flow, so no block can carry it: named, not required
+set nolib {}
+if {[info exists ::env(LIB)] && [file readable $::env(LIB)]} {
+  set fh [open $::env(LIB)]; set lib [read $fh]; close $fh
+  foreach c $want { if {[string first "cell ($c)" $lib] < 0} { lappend nolib $c } }
+  foreach c $nolib { set want [lsearch -all -inline -not -exact $want $c] }
+  if {[llength $nolib]} { puts "master not required (not in [file tail $::env(LIB)]): [join $nolib { }]" }
+}
 array set n {}
 set cell_area 0.0; set std_area 0.0
 set dbu [$block getDbUnitsPerMicron]

@@ -153,7 +153,14 @@ namespace eval hatsel::char {
     # CLK next_state D q Q}; benches in charseq.tcl), latch / icg (a registry
     # model {kind latch ...} / {kind icg ...}) and antenna (charlatch.tcl),
     # unsupported (signal pins without a function).
+    # Cells whose characterization fails at a committed corner, with why:
+    # left out of the Liberty (loudly, by charlib) until the cell is fixed,
+    # never given a table that was not measured. docs/char.md lists them.
+    variable not_characterized {
+        hs33_tcff21 {at ss_3p00V_125C, CLK slew 0.6 ns into 20 fF, Q reaches only 96.5 % of VDD within the settling window and every longer window stops ngspice (timestep too small, trapezoidal and Gear)}
+    }
     proc cell_info {cell} {
+        variable not_characterized
         lassign [::hatsel::parse_name $cell] func drive
         set e [dict get $::hatsel::registry $func]
         set pins [dict get $e pins]
@@ -177,7 +184,9 @@ namespace eval hatsel::char {
             if {[llength $arcs]} { set kind logic }
         }
         set seq {}
-        if {[dict exists $e seq] && [dict get $e seq] ne ""
+        if {[dict exists $not_characterized $cell]} {
+            set kind unsupported
+        } elseif {[dict exists $e seq] && [dict get $e seq] ne ""
             && [dict exists $e seq preset]} {
             # a flop with an asynchronous preset: no bench for it yet
             set kind unsupported

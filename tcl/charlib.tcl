@@ -33,7 +33,11 @@ proc charlib_main {argv} {
     set keep {}
     foreach c $cells {
         if {[dict get [hatsel::char::cell_info $c] kind] eq "unsupported"} {
-            puts stderr "hatsel: WARNING: $c has no function, no seq, no latch model, or a seq with a preset; left out of the library"
+            if {[dict exists $hatsel::char::not_characterized $c]} {
+                puts stderr "hatsel: WARNING: $c left out of the library: its characterization fails [dict get $hatsel::char::not_characterized $c] (tcl/char.tcl not_characterized)"
+            } else {
+                puts stderr "hatsel: WARNING: $c has no function, no seq, no latch model, or a seq with a preset; left out of the library"
+            }
         } else { lappend keep $c }
     }
     set cells $keep
