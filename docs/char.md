@@ -338,6 +338,16 @@ tables doubled FAILs every comparison (+92 .. +100 %). `tests/test_seq.tcl`
 re-simulates the dfrbp as the other flops (RESET_B held at VDD, or low in
 its four leakage states; Q_N on its own node).
 
+## Cells left out of the Liberty
+
+`tcl/char.tcl` keeps a list (`not_characterized`) of cells whose
+characterization fails at a committed corner; charlib leaves each out with a
+WARNING naming the reason, and no table is written that was not measured.
+
+| cell | what fails |
+|---|---|
+| hs33_tcff21 | at ss_3p00V_125C, CLK slew 0.6 ns into 20 fF (table point 4_3), Q reaches only 96.5 % of VDD inside the settling window; every longer window stops ngspice ("timestep too small" on the D source, with trapezoidal and with Gear integration). The cell passes its function, floating-node and transparency benches (tests/test_newflops.tcl), but without a Liberty the flow cannot time it, so no block carries it. |
+
 ## Run time (measured 2026-12-16; 8-core host, other jobs running: load 1.5-3)
 
 `tclsh tcl/charlib.tcl -corners "tt ss" -jobs N` (= `make lib` with N = nproc;
