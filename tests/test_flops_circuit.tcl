@@ -13,6 +13,8 @@ cd $root
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 source bench/flops/flops.tcl
 source checks/clkgates.tcl
+source tcl/hatsel.tcl
+source tcl/corners.tcl
 set ::nfail 0
 proc pass {n {m ""}} { puts "PASS $n[expr {$m eq "" ? "" : " ($m)"}]" }
 proc fail {n m} { puts "FAIL $n: $m"; incr ::nfail }
@@ -39,7 +41,28 @@ foreach {cell n} $want {
     lassign [flops::verdict $res float] ok why
     if {$ok} { pass ${cell}_float "8 states CLK x D x Q, +-1 uA, tt ss" } else { fail ${cell}_float $why }
     lassign [lindex [dict get $res timing,tt] 0] ok t
-    if {$ok && [llength $t] > 2} { pass ${cell}_timing_tt [join $t " "] } else { fail ${cell}_timing_tt $t }
+    if {!$ok || [llength $t] <= 2} { fail ${cell}_timing_tt $t; continue }
+    # the bench's clock-to-Q (CLK from an hs33 inverter, 10 fF) must lie in
+    # the committed typ Liberty's CLK->Q range at 10 fF over input slews
+    # 0.02-0.3 ns, within 10 %: a broken cell or a wrong table is out of it
+    set bad {}
+    set tabs [hatsel::corners::tables lib/hs33_tt_3p30V_25C.lib $cell]
+    foreach e {rise fall} {
+        set k [list Q CLK "" cell_$e]
+        if {![dict exists $tabs $k]} { lappend bad "no CLK->Q cell_$e in lib/hs33_tt_3p30V_25C.lib"; continue }
+        lassign [dict get $tabs $k] i1 i2 vals
+        set j [lsearch -exact -real $i2 0.01]
+        if {$j < 0} { lappend bad "no 0.01 pF column in the CLK->Q table"; continue }
+        set col {}
+        for {set i 0} {$i < [llength $i1]} {incr i} {
+            if {[lindex $i1 $i] <= 0.3} { lappend col [lindex $vals [expr {$i * [llength $i2] + $j}]] }
+        }
+        set lo [expr {0.9 * [tcl::mathfunc::min {*}$col]}]; set hi [expr {1.1 * [tcl::mathfunc::max {*}$col]}]
+        set cq [dict get $t cq_$e]
+        if {$cq < $lo || $cq > $hi} { lappend bad [format "clock-to-Q %s %.3f ns outside the Liberty's %.3f-%.3f" $e $cq $lo $hi] }
+    }
+    if {[dict get $t setup_rise] eq "" || [dict get $t setup_fall] eq ""} { lappend bad "no setup found" }
+    if {[llength $bad]} { fail ${cell}_timing_tt [join $bad "; "] } else { pass ${cell}_timing_tt [join $t " "] }
 }
 
 if {[llength $argv]} { exit [expr {$::nfail ? 1 : 0}] }
