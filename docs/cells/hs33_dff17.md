@@ -4,13 +4,13 @@ Function: physical only (no logic). Thick-oxide sg13_hv_nmos/sg13_hv_pmos, L 0.4
 
 | area | sites | um2 |
 |---|---|---|
-| hs33_dff17 | 40 | 72.58 |
+| hs33_dff17 | 23 | 41.73 |
 | sg13g2_dfrbp_1 (kit, 1.2 V) | 29 | 52.62 |
 
 | pin | direction | capacitance tt (pF) | capacitance ss (pF) |
 |---|---|---|---|
-| D | input | 0.034 | 0.032 |
-| CLK | input | 0.008 | 0.008 |
+| D | input | 0.011 | 0.011 |
+| CLK | input | 0.007 | 0.007 |
 | Q | input | - | - |
 | VDD | power | - | - |
 | VSS | power | - | - |
@@ -19,11 +19,11 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_dff17 tt | CLK -> Q | 0.971 | 0.546 | 0.527 | 0.801 | 0.0027 |
+| hs33_dff17 tt | CLK -> Q | 0.434 | 0.516 | 0.204 | 0.207 | 0.00222 |
 | sg13g2_dfrbp_1 typ 1.2 V | CLK -> Q | 0.269 | 0.248 | 0.054 | 0.041 | 0.567 |
-| hs33_dff17 ss | CLK -> Q | 1.635 | 0.948 | 0.870 | 1.348 | 0.197 |
+| hs33_dff17 ss | CLK -> Q | 0.640 | 1.009 | 0.321 | 0.349 | 0.163 |
 | sg13g2_dfrbp_1 slow 1.08 V | CLK -> Q | 0.398 | 0.371 | 0.083 | 0.067 | 2.63 |
 
-Clocked gates (checks/clkgates.tcl on cdl/hs33_dff17.cdl): 3 (3 tied to CLK, 0 through local clock inverters). Flop timing, power and PDP: docs/flops.md.
+Clocked gates (checks/clkgates.tcl on cdl/hs33_dff17.cdl): 4 (4 tied to CLK, 0 through local clock inverters). Flop timing, power and PDP: docs/flops.md.
 
 ![layout of hs33_dff17](hs33_dff17.png)

@@ -19,17 +19,17 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_nor2_1 tt | A -> Y | 0.276 | 0.125 | 0.290 | 0.108 | 0.000519 |
+| hs33_nor2_1 tt | A -> Y | 0.266 | 0.122 | 0.279 | 0.105 | 0.000516 |
 | sg13g2_nor2_1 typ 1.2 V | A -> Y | 0.134 | 0.096 | 0.112 | 0.066 | 0.0829 |
-| hs33_nor2_1 ss | A -> Y | 0.425 | 0.168 | 0.467 | 0.144 | 0.0506 |
+| hs33_nor2_1 ss | A -> Y | 0.407 | 0.163 | 0.448 | 0.139 | 0.0505 |
 | sg13g2_nor2_1 slow 1.08 V | A -> Y | 0.194 | 0.131 | 0.163 | 0.089 | 0.409 |
 
 Corner order exceptions (ss_3p00V_125C > tt_3p30V_25C > ff_3p60V_m40C does not hold; tests/test_corners.tcl):
 
 | arc | table | input slew (ns) | load (pF) | ss 125 C | tt 25 C | ff -40 C |
 |---|---|---|---|---|---|---|
-| A -> Y | cell_rise | 2.50000 | 0.001000 | 0.55868 | 0.55770 | 0.56411 |
-| B -> Y | cell_rise | 2.50000 | 0.001000 | 0.71204 | 0.69964 | 0.70910 |
+| A -> Y | cell_rise | 2.50000 | 0.001000 | 0.52973 | 0.53745 | 0.54864 |
+| B -> Y | cell_rise | 2.50000 | 0.001000 | 0.67901 | 0.67654 | 0.69202 |
 
 At the slowest input ramp and the lightest load the delay is the time the input ramp takes from 50 % to the cell's switching point, not a matter of drive current; the switching point moves with the threshold voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest.
 

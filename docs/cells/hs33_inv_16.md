@@ -1,0 +1,34 @@
+# hs33_inv_16
+
+Function: Y = !A. Thick-oxide sg13_hv_nmos/sg13_hv_pmos, L 0.45 um, VDD 3.3 V. Views: `lef/hs33_inv_16.lef`, `verilog/hs33_inv_16.v`, `cdl/hs33_inv_16.cdl`, `lib/hs33_<corner>.lib`.
+
+| area | sites | um2 |
+|---|---|---|
+| hs33_inv_16 | 30 | 54.43 |
+| sg13g2_inv_16 (kit, 1.2 V) | 19 | 34.47 |
+
+| pin | direction | capacitance tt (pF) | capacitance ss (pF) |
+|---|---|---|---|
+| A | input | 0.069 | 0.066 |
+| Y | output | - | - |
+| VDD | power | - | - |
+| VSS | power | - | - |
+
+Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 fF; leakage averaged over input states (nW).
+
+| | arc | rise delay | fall delay | rise tran | fall tran | leakage |
+|---|---|---|---|---|---|---|
+| hs33_inv_16 tt | A -> Y | 0.065 | 0.028 | 0.042 | 0.035 | 0.00792 |
+| sg13g2_inv_16 typ 1.2 V | A -> Y | 0.041 | 0.043 | 0.033 | 0.029 | 1.01 |
+| hs33_inv_16 ss | A -> Y | 0.081 | 0.048 | 0.057 | 0.040 | 0.584 |
+| sg13g2_inv_16 slow 1.08 V | A -> Y | 0.057 | 0.058 | 0.040 | 0.036 | 4.9 |
+
+Corner order exceptions (ss_3p00V_125C > tt_3p30V_25C > ff_3p60V_m40C does not hold; tests/test_corners.tcl):
+
+| arc | table | input slew (ns) | load (pF) | ss 125 C | tt 25 C | ff -40 C |
+|---|---|---|---|---|---|---|
+| A -> Y | cell_rise | 2.50000 | 0.016000 | 0.41062 | 0.43198 | 0.44315 |
+
+At the slowest input ramp and the lightest load the delay is the time the input ramp takes from 50 % to the cell's switching point, not a matter of drive current; the switching point moves with the threshold voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest.
+
+![layout of hs33_inv_16](hs33_inv_16.png)

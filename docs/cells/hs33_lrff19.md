@@ -1,0 +1,29 @@
+# hs33_lrff19
+
+Function: physical only (no logic). Thick-oxide sg13_hv_nmos/sg13_hv_pmos, L 0.45 um, VDD 3.3 V. Views: `lef/hs33_lrff19.lef`, `verilog/hs33_lrff19.v`, `cdl/hs33_lrff19.cdl`, `lib/hs33_<corner>.lib`.
+
+| area | sites | um2 |
+|---|---|---|
+| hs33_lrff19 | 34 | 61.69 |
+| sg13g2_dfrbp_1 (kit, 1.2 V) | 29 | 52.62 |
+
+| pin | direction | capacitance tt (pF) | capacitance ss (pF) |
+|---|---|---|---|
+| D | input | 0.042 | 0.037 |
+| CLK | input | 0.009 | 0.009 |
+| Q | input | - | - |
+| VDD | power | - | - |
+| VSS | power | - | - |
+
+Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 fF; leakage averaged over input states (nW).
+
+| | arc | rise delay | fall delay | rise tran | fall tran | leakage |
+|---|---|---|---|---|---|---|
+| hs33_lrff19 tt | CLK -> Q | 0.468 | 0.844 | 0.213 | 0.202 | 0.00339 |
+| sg13g2_dfrbp_1 typ 1.2 V | CLK -> Q | 0.269 | 0.248 | 0.054 | 0.041 | 0.567 |
+| hs33_lrff19 ss | CLK -> Q | 0.703 | 1.330 | 0.336 | 0.313 | 0.244 |
+| sg13g2_dfrbp_1 slow 1.08 V | CLK -> Q | 0.398 | 0.371 | 0.083 | 0.067 | 2.63 |
+
+Clocked gates (checks/clkgates.tcl on cdl/hs33_lrff19.cdl): 3 (3 tied to CLK, 0 through local clock inverters). Flop timing, power and PDP: docs/flops.md.
+
+![layout of hs33_lrff19](hs33_lrff19.png)
