@@ -23,6 +23,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 source tcl/hatsel.tcl
+# the list of cells left out of the Liberty (tcl/char.tcl not_characterized)
+source tcl/char.tcl
 set lib [expr {[llength $argv] ? [lindex $argv 0] : "lib/hs33_tt_3p30V_25C.lib"}]
 set only [lrange $argv 1 end]
 
@@ -93,7 +95,17 @@ foreach cell [expr {[llength $only] ? $only : [hatsel::all_cells]}] {
     foreach {- d c} [regexp -all -inline {\$setup\((\w+), (?:pos|neg)edge (\w+)} $v] { lappend va "$c->$d" }
     foreach {- c d} [regexp -all -inline {\$hold\((?:pos|neg)edge (\w+), (\w+)} $v] { lappend va "$c->$d" }
     set body [hatsel::lib::cell $lib $cell]
-    if {$body eq ""} { puts "FAIL arcs_$cell: not in $lib"; incr nfail; continue }
+    if {$body eq ""} {
+        # a cell left out of the Liberty on purpose (its characterization
+        # fails: tcl/char.tcl not_characterized, docs/char.md) still has its
+        # Verilog arcs checked against its function; any other absence fails
+        set nc [expr {[info exists ::hatsel::char::not_characterized] && [dict exists $::hatsel::char::not_characterized $cell]}]
+        set fk [lsort [dict keys $fa]]
+        if {!$nc} { puts "FAIL arcs_$cell: not in $lib"; incr nfail
+        } elseif {[lsort -unique $va] ne $fk} { puts "FAIL arcs_$cell: Verilog {[lsort -unique $va]}, function {$fk} (not in $lib: not characterized)"; incr nfail
+        } else { puts "PASS arcs_$cell (Verilog = function: [join $fk {, }]; not in $lib: its characterization fails, docs/char.md)" }
+        continue
+    }
     set ls [dict create]
     foreach it $body {
         if {[lindex $it 0] ne "group" || [lindex $it 1] ne "pin"} continue
