@@ -58,6 +58,10 @@ def expand(name, netmap, prefix):
             # Mname d g s b model params
             d = [w[0][0] + prefix + w[0][1:]] + [net(n) for n in w[1:5]] + w[5:]
             devices.append(" ".join(d))
+        elif t == "D":
+            # Dname anode cathode model params (the antenna diodes)
+            d = [w[0][0] + prefix + w[0][1:]] + [net(n) for n in w[1:3]] + w[3:]
+            devices.append(" ".join(d))
         else:
             sys.exit("flatten_cdl: unsupported element %s" % w[0])
 

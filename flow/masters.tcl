@@ -18,6 +18,26 @@ if {[info exists ::env(LIB)] && [file readable $::env(LIB)]} {
   foreach c $nolib { set want [lsearch -all -inline -not -exact $want $c] }
   if {[llength $nolib]} { puts "master not required (not in [file tail $::env(LIB)]): [join $nolib { }]" }
 }
+# the antenna diode goes where the router's antenna repair needs one; the
+# written netlist drops it as a physical cell, so no hand instance: named
+if {"hs33_antenna" in $want} {
+  set want [lsearch -all -inline -not -exact $want hs33_antenna]
+  puts "master not required: hs33_antenna (placed only by the router's antenna repair)"
+}
+# cells whose pins the router cannot reach (flow/unroutable.txt, a known
+# layout defect each): named loudly, not required
+set uf [file join [file dirname [info script]] unroutable.txt]
+if {[file readable $uf]} {
+  set fh [open $uf]; set ut [read $fh]; close $fh
+  foreach l [split $ut \n] {
+    if {[regexp {^\s*#} $l] || [llength $l] < 2} continue
+    set c [lindex $l 0]
+    if {$c in $want} {
+      set want [lsearch -all -inline -not -exact $want $c]
+      puts "master NOT PLACED (known defect, flow/unroutable.txt): $c pin [lindex $l 1]: [lrange $l 2 end]"
+    }
+  }
+}
 array set n {}
 set cell_area 0.0; set std_area 0.0
 set dbu [$block getDbUnitsPerMicron]

@@ -12,17 +12,17 @@
 `timescale 1ns/1ps
 module shiftreg_tb;
   reg mode = 0, DR = 0, DL = 0, RESET = 0, CLK = 0;
-  wire Q0, Q1, Q2, Q3, R0, R1, R2, R3, Q3R, R3R, Q3X, R3X;
+  wire Q0, Q1, Q2, Q3, R0, R1, R2, R3, Q3R, R3R, Q3X, R3X, Q3Y, R3Y;
   shiftreg     dut (.mode(mode), .DR(DR), .DL(DL), .RESET(RESET), .CLK(CLK),
-                    .Q0(Q0), .Q1(Q1), .Q2(Q2), .Q3(Q3), .Q3R(Q3R), .Q3X(Q3X));
+                    .Q0(Q0), .Q1(Q1), .Q2(Q2), .Q3(Q3), .Q3R(Q3R), .Q3X(Q3X), .Q3Y(Q3Y));
   shiftreg_rtl ref (.mode(mode), .DR(DR), .DL(DL), .RESET(RESET), .CLK(CLK),
-                    .Q0(R0), .Q1(R1), .Q2(R2), .Q3(R3), .Q3R(R3R), .Q3X(R3X));
+                    .Q0(R0), .Q1(R1), .Q2(R2), .Q3(R3), .Q3R(R3R), .Q3X(R3X), .Q3Y(R3Y));
   integer ref_errs = 0;
   // the reference flop (hs33_tgff24) holds bit 3 too: it must agree at every edge
   always @(negedge CLK) if (Q3R !== Q3) ref_errs = ref_errs + 1;
   // every other library cell carries bit 3 to Q3X (flow/design/shiftreg_gates.v)
   integer x_errs = 0;
-  always @(negedge CLK) if (Q3X !== Q3) x_errs = x_errs + 1;
+  always @(negedge CLK) if (Q3X !== Q3 || Q3Y !== Q3) x_errs = x_errs + 1;
   wire [3:0] q = {Q3, Q2, Q1, Q0};
   wire [3:0] r = {R3, R2, R1, R0};
   integer fails = 0, passes = 0, i, errs, bad_changes = 0, cycles = 0;
@@ -99,8 +99,8 @@ module shiftreg_tb;
     if (ref_errs == 0) begin passes = passes + 1; $display("PASS reference flop Q3R equals Q3 (%0d cycles)", cycles); end
     else begin fails = fails + 1; $display("FAIL reference flop Q3R differs from Q3 in %0d cycles", ref_errs); end
 
-    if (x_errs == 0) begin passes = passes + 1; $display("PASS library chain Q3X equals Q3 (%0d cycles)", cycles); end
-    else begin fails = fails + 1; $display("FAIL library chain Q3X differs from Q3 in %0d cycles", x_errs); end
+    if (x_errs == 0) begin passes = passes + 1; $display("PASS library chains Q3X, Q3Y equal Q3 (%0d cycles)", cycles); end
+    else begin fails = fails + 1; $display("FAIL library chains Q3X/Q3Y differ from Q3 in %0d cycles", x_errs); end
 
     $display("shiftreg_tb: %0d passed, %0d failed", passes, fails);
     $finish;
