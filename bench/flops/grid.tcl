@@ -52,13 +52,13 @@ namespace eval grid {
     # lines (XDP/XDN, D = !DI) become an ideal source or hs33_inv_1.
     proc driver {deck drv} {
         variable ::flops::root
-        set rx {XDP D DI VDD VDD [^\n]*\nXDN D DI VSS VSS [^\n]*\n}
+        set rx {XDP n_d DI vdd vdd [^\n]*\nXDN n_d DI vss vss [^\n]*\n}
         switch -- $drv {
-            ideal { set new "ED D 0 VDD DI 1\n" }
+            ideal { set new "ED n_d 0 vdd DI 1\n" }
             inv1 {
                 set f [file join $::flops::root build ext hs33_inv_1.spice]
                 if {![file exists $f]} { error "hatsel: $f missing: run make cells extract first" }
-                set new ".include $f\nXDRV DI D VDD VSS hs33_inv_1\n"
+                set new ".include $f\nXDRV DI n_d vdd vss hs33_inv_1\n"
             }
             default { error "hatsel: unknown D driver '$drv' (ideal or inv1)" }
         }
@@ -98,15 +98,15 @@ namespace eval grid {
         set h [expr {$vdd / 2.0}]
         for {set k 1} {$k <= $nbits} {incr k} {
             set ts [expr {$T * ($k + 1) - 0.05 * $T}]
-            append d "meas tran s$k find v(q) at=${ts}n\necho R s$k \$&s$k\n"
+            append d "meas tran s$k find v(n_q) at=${ts}n\necho R s$k \$&s$k\n"
         }
         # clock-to-Q on every capture that changes Q (k >= 1)
         for {set k 1} {$k < $nbits} {incr k} {
             set b [lindex $bits $k]
             if {$b == [lindex $bits [expr {$k - 1}]]} continue
             set tk [expr {$T * ($k + 1)}]
-            append d "meas tran tc$k when v(clk)=$h rise=1 td=[expr {$tk - 0.2 * $T}]n\n"
-            append d "meas tran tq$k when v(q)=$h [expr {$b ? "rise" : "fall"}]=1 td=[expr {$tk - 0.2 * $T}]n\n"
+            append d "meas tran tc$k when v(n_clk)=$h rise=1 td=[expr {$tk - 0.2 * $T}]n\n"
+            append d "meas tran tq$k when v(n_q)=$h [expr {$b ? "rise" : "fall"}]=1 td=[expr {$tk - 0.2 * $T}]n\n"
             append d "let cq$k = tq$k - tc$k\necho R cq${b}_$k \$&cq$k\n"
         }
         append d "echo FLOPS_DONE\n.endc\n.end\n"
