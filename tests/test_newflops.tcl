@@ -73,8 +73,27 @@ foreach cell $cells {
         lassign [flops::verdict $res $k] ok why
         if {$ok} { pass ${cell}_$k "tt ss, $tag" } else { fail ${cell}_$k $why }
     }
-    lassign [flops::float_split $res] ok why notes
-    if {$ok} { pass ${cell}_float "4 states Q=D, +-1 uA, tt ss, $tag" } else { fail ${cell}_float $why }
+    # issue 12 asks these flops for the four static states Q = D; the four
+    # states with D changed after the edge are printed as NOTE lines (and
+    # named in docs/flops_circuit.md): lrff19 and tcff21 float a stack
+    # node there (issue 13's eight-state rule, which dff17 and tgff24 meet
+    # in tests/test_flops_circuit.tcl)
+    set ok 1; set why {}; set notes {}
+    dict for {k v} $res {
+        lassign [split $k ,] kd c
+        if {$kd ne "float"} continue
+        foreach e $v {
+            if {[llength $e] < 3} { set ok 0; lappend why "$c [lindex $e 1]"; continue }
+            lassign [lindex $e 1] ck dv eq
+            set bad {}
+            foreach {n x} [lindex $e 2] { if {[string match *!* $x]} { lappend bad "$n=$x" } }
+            if {![llength $bad]} continue
+            set s "$c CLK=$ck D=$dv Q=[expr {$eq ? $dv : !$dv}]: $bad"
+            if {$eq} { set ok 0; lappend why $s } else { lappend notes $s }
+        }
+    }
+    if {[llength $notes]} { puts "# NOTE ${cell}_float, states with D changed after the edge (not decided here): [join $notes {; }]" }
+    if {$ok} { pass ${cell}_float "4 states Q=D, +-1 uA, tt ss, $tag" } else { fail ${cell}_float [join $why {; }] }
     if {$notes ne ""} { puts "# NOTE $cell: states with D changed after the edge: [string range $notes 0 300]" }
     if {$cell ne "hs33_dfrbp_1"} continue
 

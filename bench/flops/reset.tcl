@@ -48,9 +48,9 @@ namespace eval flops {
         append d "VCI CI 0 [steps $vdd $cch]\nVDI DI 0 [steps 0 $dch]\n"
         append d [rb_source {0 1 60 1 60.1 0 205 0 205.1 1} $vdd]
         append d ".tran 0.05n 300n\n.control\nset noaskquit\nrun\n"
-        append d "meas tran qset find v(q) at=59n\n"
-        append d "meas tran qmax max v(q) from=62n to=205n\nmeas tran nmin min v(n_q_n) from=62n to=205n\n"
-        append d "meas tran q1 find v(q) at=249n\nmeas tran q0 find v(q) at=299n\n"
+        append d "meas tran qset find v(n_q) at=59n\n"
+        append d "meas tran qmax max v(n_q) from=62n to=205n\nmeas tran nmin min v(n_q_n) from=62n to=205n\n"
+        append d "meas tran q1 find v(n_q) at=249n\nmeas tran q0 find v(n_q) at=299n\n"
         foreach k {qset qmax nmin q1 q0} { append d "echo R $k \$&$k\n" }
         append d "echo FLOPS_DONE\n.endc\n.end\n"
         return [list $d $vdd]
@@ -76,7 +76,7 @@ namespace eval flops {
         for {set i 30} {$i >= -30} {incr i -1} { lappend offs [format %.2f [expr {$i * 0.05}]] }
         set k 0
         foreach o $offs {
-            append d "alterparam off=$o\nreset\nrun\nmeas tran qe find v(q) at=31n\necho R o$k $o \$&qe\ndestroy all\n"
+            append d "alterparam off=$o\nreset\nrun\nmeas tran qe find v(n_q) at=31n\necho R o$k $o \$&qe\ndestroy all\n"
             incr k
         }
         append d "echo FLOPS_DONE\n.endc\n.end\n"

@@ -101,37 +101,37 @@ on it and must end in FAIL lines.
 
 ## Results of the run
 
-Written by `make block` (flow/report.tcl) at commit da5c2c5,
-2026-12-16 10:05 UTC, NUM_CORES=2.
-The run ended **41 passed, 0 failed**.
+Written by `make block` (flow/report.tcl) at commit 9646676,
+2026-12-16 11:56 UTC, NUM_CORES=3.
+The run ended **43 passed, 0 failed**.
 
 | check | result | detail |
 | --- | --- | --- |
 | inputs | PASS | library views present |
 | platform | PASS | no sg13g2_stdcell / CoreSite in config.mk and scripts |
-| sim_gates | PASS (13) | reset: Q3..Q0 = 0000; load 0110 via DL: Q3..Q0 = 0110; shift left 0110 -> 1100: Q3..Q0 = 1100; ... |
-| cdl | PASS | 497 instances with fillers and taps, + library subcircuits |
-| masters | PASS | all 20 library cells placed (hs33_buf_1 hs33_buf_2 hs33_buf_4 hs33_buf_8 hs33_clkbuf_4 hs33_clkbuf_8 hs33_dff17 hs33_fill_1 hs33_fill_2 hs33_fill_4 hs33_inv_1 hs33_inv_2 hs33_inv_4 hs33_inv_8 hs33_mux2_1 hs33_nor2_1 hs33_tap hs33_tgff24 hs33_tiehi hs33_tielo) |
+| sim_gates | PASS (14) | reset: Q3..Q0 = 0000; load 0110 via DL: Q3..Q0 = 0110; shift left 0110 -> 1100: Q3..Q0 = 1100; ... |
+| cdl | PASS | 342 instances with fillers and taps, + library subcircuits |
+| masters | PASS | all 40 library cells placed (hs33_a21oi_1 hs33_and2_1 hs33_buf_1 hs33_buf_2 hs33_buf_4 hs33_buf_8 hs33_clkbuf_12 hs33_clkbuf_16 hs33_clkbuf_4 hs33_clkbuf_8 hs33_decap_4 hs33_decap_8 hs33_dff17 hs33_dfrbp_1 hs33_dlhq_1 hs33_fill_1 hs33_fill_2 hs33_fill_4 hs33_inv_1 hs33_inv_12 hs33_inv_16 hs33_inv_2 hs33_inv_4 hs33_inv_8 hs33_lgcp_1 hs33_mux2_1 hs33_mux2_2 hs33_nand2_1 hs33_nand2_2 hs33_nand3_1 hs33_nor2_1 hs33_nor2_2 hs33_nor3_1 hs33_o21ai_1 hs33_or2_1 hs33_tap hs33_tgff24 hs33_tiehi hs33_tielo hs33_xnor2_1) |
 | route_drc | PASS | 0 violations |
-| kit_drc | PASS | run_drc.py --no_density, 0 violations |
+| kit_drc | PASS | run_drc.py --no_density, every rule table run, 0 violations |
 | kit_lvs | PASS | run_lvs.py --run_mode=deep, netlists match |
-| sta_tt | PASS | clock CLK 10.00 ns, worst setup slack 5.000 ns, worst hold slack 1.170 ns |
+| sta_tt | PASS | clock CLK 10.00 ns, worst setup slack 3.346 ns, worst hold slack 0.932 ns |
 | sta_tt_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
-| sta_ss | PASS | clock CLK 10.00 ns, worst setup slack 3.413 ns, worst hold slack 1.247 ns |
+| sta_ss | PASS | clock CLK 10.00 ns, worst setup slack 0.883 ns, worst hold slack 0.865 ns |
 | sta_ss_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
-| sta_ff | PASS | clock CLK 10.00 ns, worst setup slack 6.042 ns, worst hold slack 0.770 ns |
+| sta_ff | PASS | clock CLK 10.00 ns, worst setup slack 4.657 ns, worst hold slack 0.573 ns |
 | sta_ff_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
-| sim_routed | PASS (13) | reset: Q3..Q0 = 0000; load 0110 via DL: Q3..Q0 = 0110; shift left 0110 -> 1100: Q3..Q0 = 1100; ... |
-| lef_pins | PASS | 20 macros, every LEF pin on its labelled Metal1 shape |
+| sim_routed | PASS (14) | reset: Q3..Q0 = 0000; load 0110 via DL: Q3..Q0 = 0110; shift left 0110 -> 1100: Q3..Q0 = 1100; ... |
+| lef_pins | PASS | 46 of 46 macros, every LEF pin on its labelled Metal1 shape |
 | damaged_lef | PASS | the moved pin is caught by the LEF-vs-GDS pin check |
 
 ### Timing (OpenSTA on 6_final.v with 6_final.spef, each corner's Liberty)
 
 | corner | Liberty | conditions | clock | setup slack (ns) | hold slack (ns) | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | lib/hs33_tt.lib | mos_tt 3.30 V 25 C | CLK 10.00 ns | 5.000 | 1.170 | PASS |
-| ss | lib/hs33_ss.lib | mos_ss 3.00 V 125 C | CLK 10.00 ns | 3.413 | 1.247 | PASS |
-| ff | lib/hs33_ff.lib | mos_ff 3.60 V -40 C | CLK 10.00 ns | 6.042 | 0.770 | PASS |
+| tt | lib/hs33_tt_3p30V_25C.lib | process mos_tt, VDD 3.30 V, T 25 C | CLK 10.00 ns | 3.346 | 0.932 | PASS |
+| ss | lib/hs33_ss_3p00V_125C.lib | process mos_ss, VDD 3.00 V, T 125 C | CLK 10.00 ns | 0.883 | 0.865 | PASS |
+| ff | lib/hs33_ff_3p60V_m40C.lib | process mos_ff, VDD 3.60 V, T -40 C | CLK 10.00 ns | 4.657 | 0.573 | PASS |
 
 Optimisation: the flow ran with ORFS CORNERS = `slow fast` (read_liberty.tcl reads
 SLOW_LIB_FILES and FAST_LIB_FILES per corner): the resizer repairs setup
@@ -141,61 +141,71 @@ the typ Liberty (LIB_FILES).
 ### Area and instances (the routed block, flow/masters.tcl)
 
 - die 96.96 x 98.28 um = 9529.2 um2, core 61.44 x 60.48 um = 3715.9 um2
-- cells without fill 999.7 um2, utilisation 26.9 % of the core; with fill 3715.9 um2 (100.0 %)
-- instances: 497, of which 32 logic and clock (without tap, fill and decap)
+- cells without fill 3541.7 um2, utilisation 95.3 % of the core; with fill 3715.9 um2 (100.0 %)
+- instances: 342, of which 56 logic and clock (without tap, fill and decap)
 
 | master | count | master | count |
 | --- | --: | --- | --: |
-| hs33_buf_1 | 3 | hs33_buf_2 | 1 |
+| hs33_a21oi_1 | 1 | hs33_and2_1 | 1 |
+| hs33_buf_1 | 2 | hs33_buf_2 | 1 |
 | hs33_buf_4 | 1 | hs33_buf_8 | 1 |
-| hs33_clkbuf_4 | 4 | hs33_clkbuf_8 | 1 |
-| hs33_dff17 | 4 | hs33_fill_1 | 19 |
-| hs33_fill_2 | 35 | hs33_fill_4 | 352 |
-| hs33_inv_1 | 2 | hs33_inv_2 | 1 |
+| hs33_clkbuf_12 | 1 | hs33_clkbuf_16 | 1 |
+| hs33_clkbuf_4 | 7 | hs33_clkbuf_8 | 1 |
+| hs33_decap_4 | 44 | hs33_decap_8 | 120 |
+| hs33_dff17 | 4 | hs33_dfrbp_1 | 1 |
+| hs33_dlhq_1 | 1 | hs33_fill_1 | 32 |
+| hs33_fill_2 | 30 | hs33_fill_4 | 1 |
+| hs33_inv_1 | 2 | hs33_inv_12 | 1 |
+| hs33_inv_16 | 1 | hs33_inv_2 | 2 |
 | hs33_inv_4 | 1 | hs33_inv_8 | 1 |
-| hs33_mux2_1 | 5 | hs33_nor2_1 | 4 |
-| hs33_tap | 59 | hs33_tgff24 | 1 |
-| hs33_tiehi | 1 | hs33_tielo | 1 |
+| hs33_lgcp_1 | 1 | hs33_mux2_1 | 5 |
+| hs33_mux2_2 | 1 | hs33_nand2_1 | 2 |
+| hs33_nand2_2 | 1 | hs33_nand3_1 | 1 |
+| hs33_nor2_1 | 5 | hs33_nor2_2 | 2 |
+| hs33_nor3_1 | 1 | hs33_o21ai_1 | 1 |
+| hs33_or2_1 | 1 | hs33_tap | 59 |
+| hs33_tgff24 | 1 | hs33_tiehi | 1 |
+| hs33_tielo | 1 | hs33_xnor2_1 | 1 |
 
 ### The platform of this run (flow/platform.tcl)
 
-- left out hs33_dlhq_1: not in lef/hs33.lef (LATCH_MAP_FILE: $_DLATCH_P_ / $_DLATCH_N_ (with hs33_inv_1 on GATE))
-- left out hs33_lgcp_1: not in lef/hs33.lef (CLKGATE_MAP_FILE: OPENROAD_CLKGATE)
-- left out hs33_dfrbp_1: not in lef/hs33.lef (synthesis maps flops with asynchronous reset to it (dfflibmap))
-- left out hs33_antenna: not in lef/hs33.lef (antenna diode: repair_antennas takes the LEF's CLASS CORE ANTENNACELL)
-- left out hs33_decap_8: not in lef/hs33.lef (FILL_CELLS: decap placed in the filler step)
-- left out hs33_decap_4: not in lef/hs33.lef (FILL_CELLS: decap placed in the filler step)
-- liberty typ: lib/hs33_tt.lib (tt)
-- liberty slow: lib/hs33_ss.lib (ss)
-- liberty fast: lib/hs33_ff.lib (ff)
+- uses hs33_dlhq_1: LATCH_MAP_FILE: $_DLATCH_P_ / $_DLATCH_N_ (with hs33_inv_1 on GATE)
+- uses hs33_lgcp_1: CLKGATE_MAP_FILE: OPENROAD_CLKGATE
+- uses hs33_dfrbp_1: synthesis maps flops with asynchronous reset to it (dfflibmap)
+- uses hs33_antenna: antenna diode: repair_antennas takes the LEF's CLASS CORE ANTENNACELL
+- uses hs33_decap_8: FILL_CELLS: decap placed in the filler step
+- uses hs33_decap_4: FILL_CELLS: decap placed in the filler step
+- liberty typ: lib/hs33_tt_3p30V_25C.lib (tt)
+- liberty slow: lib/hs33_ss_3p00V_125C.lib (ss)
+- liberty fast: lib/hs33_ff_3p60V_m40C.lib (ff)
 
 ### Stage times (s)
 
 | stage | seconds |
 | --- | --: |
-| inputs | 0.9 |
-| platform | 0.7 |
-| sim_gates | 0.2 |
-| orfs_synth | 11.4 |
-| orfs_floorplan | 5.8 |
-| orfs_place | 25.1 |
-| orfs_cts | 10.8 |
-| orfs_route | 25.8 |
-| orfs_finish | 6.2 |
-| orfs_gds | 6.0 |
-| cdl | 0.3 |
-| masters | 0.2 |
-| route_drc | 0.1 |
-| kit_drc | 53.2 |
-| kit_lvs | 9.5 |
+| inputs | 0.4 |
+| platform | 0.2 |
+| sim_gates | 0.0 |
+| orfs_synth | 5.1 |
+| orfs_floorplan | 3.7 |
+| orfs_place | 5.0 |
+| orfs_cts | 8.6 |
+| orfs_route | 77.4 |
+| orfs_finish | 5.7 |
+| orfs_gds | 5.0 |
+| cdl | 0.1 |
+| masters | 0.1 |
+| route_drc | 0.0 |
+| kit_drc | 60.7 |
+| kit_lvs | 10.9 |
 | sta_tt | 0.1 |
 | sta_ss | 0.1 |
 | sta_ff | 0.1 |
-| sim_routed | 0.0 |
-| picture | 3.2 |
-| lef_pins | 3.6 |
-| damaged_lef | 3.3 |
-| total | 167.9 |
+| sim_routed | 0.1 |
+| picture | 4.2 |
+| lef_pins | 3.5 |
+| damaged_lef | 3.1 |
+| total | 194.4 |
 
 ![routed shiftreg](block.png)
 

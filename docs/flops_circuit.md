@@ -369,3 +369,15 @@ their own seeds, each sample a 16-edge random pattern at 100 MHz with D
 through the extracted hs33_inv_1; Q within 2 mV of its rail at every
 sample (script under build/, not committed; the committed Monte Carlo
 bench is another helper's bench/flops/grid.tcl).
+
+## Known defect: a floating stack node in hs33_lrff19 and hs33_tcff21
+
+With CLK low and D changed after the capturing edge (CLK=0, D != Q), the
+slave's stack node above the shared clocked nMOS (lrff19 a_1262_54#, tcff21
+a_1412_54# in the extraction) sits about 0.9-1.0 V below VDD with nothing
+holding it: a +-1 uA injection moves it beyond 10 % of VDD at tt and ss.
+The four static states with Q = D that issue 12 names pass
+(tests/test_newflops.tcl decides on those and prints the other four as
+NOTE lines); the eight-state rule of issue 13, which hs33_dff17 and
+hs33_tgff24 meet (tests/test_flops_circuit.tcl), is not met. A fix needs a
+holder on that node (a transistor beyond 19 / 21).
