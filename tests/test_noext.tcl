@@ -15,12 +15,15 @@ set real [file normalize build]
 set tmp [file normalize build/noext]
 file delete -force $tmp
 file mkdir $tmp/ext $tmp/lib
-if {![file isdirectory $real/ext] || ![file isdirectory $real/mag]} {
-    fail noext_setup "no $real/ext or $real/mag: run make cells extract"
+# the layouts are in mag/ (hatsel::magdir); with HATSEL_BUILD set the copy
+# looks in $HATSEL_BUILD/mag, so it gets a link to them
+set realmag [file normalize mag]
+if {![file isdirectory $real/ext] || ![file isdirectory $realmag]} {
+    fail noext_setup "no $real/ext or $realmag: run make cells extract"
     exit 1
 }
 foreach f [glob -directory $real/ext *.spice] { file copy $f $tmp/ext }
-file link -symbolic $tmp/mag $real/mag
+file link -symbolic $tmp/mag $realmag
 set gone {hs33_inv_1 hs33_dff17}
 foreach c $gone { file delete $tmp/ext/$c.spice }
 
