@@ -111,7 +111,7 @@ set fh [open $r/6_final.v w]
 puts $fh "module shiftreg (CLK, d, q);\n  input CLK; input d; output q;\n  hs33_dff17 r0 (.D(d), .CLK(CLK), .Q(q));\nendmodule"
 close $fh
 set fh [open $r/6_final.sdc w]; puts $fh "create_clock -name CLK -period 10 \[get_ports CLK\]"; close $fh
-lassign [exit_of "LIB=[file normalize lib/hs33_tt_3p30V_25C.lib] CORNER=tt_3p30V_25C RESULTS=$r sta -no_splash -exit flow/sta.tcl"] st out
+lassign [exit_of "LIB=[file normalize lib/hs33_tt_3p30V_25C.lib] CORNER=tt DESIGN=shiftreg RESULTS=$r sta -no_splash -exit flow/sta.tcl"] st out
 record sta_no_spef - flow/sta.tcl $t [list [expr {$st != 0 && [regexp -line {^FAIL sta_tt: no SPEF} $out] && ![regexp -line {^PASS} $out]}] "exit $st: [first_fail $out]"]
 
 # ---- the test runner: a step that prints nothing, or crashes after a PASS --

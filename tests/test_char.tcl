@@ -23,6 +23,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source tests/resim.tcl
+# the cells left out of the Liberty on purpose (tcl/char.tcl not_characterized)
+source tcl/char.tcl
 set libdir [expr {[info exists ::env(HATSEL_LIB_DIR)] ? $::env(HATSEL_LIB_DIR) : "lib"}]
 set corners [expr {[info exists ::env(CORNERS)] ? $::env(CORNERS) : "tt_3p30V_25C ss_3p00V_125C"}]
 resim::setup test_char
@@ -228,8 +230,17 @@ foreach corner $corners {
     set decks {}; set meta [dict create]; set cells {}
     foreach cell [hatsel::all_cells] {
         set body [hatsel::lib::cell $lib $cell]
-        if {$body eq ""} { fail sim_${cell}_$corner "not in $lib"; continue }
+        if {$body eq ""} {
+            # left out of the Liberty on purpose (tcl/char.tcl not_characterized)
+            if {[dict exists $::hatsel::char::not_characterized $cell]} { puts "# $cell: not in $lib (its characterization fails: docs/char.md)"; continue }
+            fail sim_${cell}_$corner "not in $lib"; continue
+        }
         if {[llength [hatsel::lib::groups $body ff]] || [hatsel::lib::attr $body cell_leakage_power] eq ""} continue
+        # the latch, the clock gate and the antenna have their own
+        # re-simulation by another bench (tests/test_latchlib.tcl)
+        if {[llength [hatsel::lib::groups $body latch]] || [llength [hatsel::lib::groups $body statetable]] || [hatsel::lib::attr $body antenna_diode_type] ne ""} {
+            puts "# $cell: latch, clock gate or antenna: re-simulated by tests/test_latchlib.tcl"; continue
+        }
         lappend cells $cell
         if {[catch {cell_deck $lib $cell $ci} r]} { fail sim_${cell}_$corner $r; continue }
         set f [file join $work ${cell}_$corner.sp]

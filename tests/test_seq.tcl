@@ -23,6 +23,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source tests/resim.tcl
 source tests/seq_bench.tcl
+# the cells left out of the Liberty on purpose (tcl/char.tcl not_characterized)
+source tcl/char.tcl
 set libdir [expr {[info exists ::env(HATSEL_LIB_DIR)] ? $::env(HATSEL_LIB_DIR) : "lib"}]
 set corners [expr {[info exists ::env(CORNERS)] ? $::env(CORNERS) : "tt_3p30V_25C ss_3p00V_125C"}]
 resim::setup test_seq
@@ -43,7 +45,12 @@ dict for {func e} $hatsel::registry {
     # a clear (active low, held inactive but in its leakage states) and Q_N
     if {[dict exists $s clear]} { dict set pins rb [string trim [dict get $s clear] "!'"] }
     if {[dict exists $s qn]} { dict set pins qn [dict get $s qn] }
-    foreach c [hatsel::all_cells] { if {[lindex [hatsel::parse_name $c] 0] eq $func} { dict set flops $c $pins } }
+    foreach c [hatsel::all_cells] {
+        if {[lindex [hatsel::parse_name $c] 0] ne $func} continue
+        # left out of the Liberty on purpose (tcl/char.tcl not_characterized)
+        if {[dict exists $::hatsel::char::not_characterized $c]} { puts "# $c: not in the Liberty (its characterization fails: docs/char.md)"; continue }
+        dict set flops $c $pins
+    }
 }
 if {![dict size $flops]} { fail seq_cells "no flip-flop in the registry" }
 
