@@ -50,7 +50,7 @@ proc lvs_catches {dir name} {
 # netlist or an ngspice that gave no results is not a catch.
 proc function_catches {dir name {script tests/test_function.tcl}} {
     set out [sh "tclsh $script $dir/ext $name"]
-    set real [regexp -all -line {^FAIL function_\S+: .* -> \w+=[-0-9.]+ V \(want [01]\)} $out]
+    set real [regexp -all -line {^FAIL function_\S+: .* -> \w+=[-+0-9.eE]+ V \(want [01]\)} $out]
     set np [regexp -all -line {^PASS} $out]
     set err [regexp -all -line {^FAIL function_\S+: (no extracted netlist|\d+ of \d+ results)} $out]
     set why "$np corners pass, $real fail in a simulated state"
