@@ -76,8 +76,9 @@ proc cell_deck {lib cell ci} {
             foreach pt [resim::points [dict get $tabs cell_rise]] {
                 lassign $pt tag slew load
                 set T [expr {$slew * $r * 1e-9}]
-                # window per edge: ramp plus a generous settling time
-                set W [expr {2 * $T + 4e-9 + 40e3 * $load * 1e-12}]
+                # window per edge: ramp plus a generous settling time (100 kohm x load:
+                # a three-high pMOS stack at ss, hs33_nor3_1, needs more than 40)
+                set W [expr {2 * $T + 4e-9 + 100e3 * $load * 1e-12}]
                 set wmax [expr {max($wmax, $W)}]
                 foreach s $sts {
                     incr k
