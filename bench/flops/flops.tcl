@@ -96,7 +96,9 @@ namespace eval flops {
         foreach p {D CLK Q VDD VSS} {
             if {$p ni [dict get $net pins]} { error "$cell in $netfile has no pin $p" }
         }
-        set pvt [::hatsel::spice::pvt $corner [lindex [corner $corner] 0]]
+        # CORNER may carry a model section (pt/mos_tt_mismatch): the PVT name
+        # is the part before the slash, the section comes from flops::corner
+        set pvt [::hatsel::spice::pvt [lindex [split $corner /] 0] [lindex [corner $corner] 0]]
         set ports [concat [dict get $net pins] [dict get $net nets]]
         set d [::hatsel::spice::head -pvt $pvt -title [list "$title: $cell at $corner ($netfile)"] \
             -netlist [probe_subckt $net $cell] \
