@@ -29,8 +29,11 @@ namespace eval hatsel::char {
     # a cell of drive N is loaded with N times these values.
     variable slews {0.02 0.06 0.15 0.3 0.6 1.2 2.5}
     variable loads {0.001 0.004 0.01 0.02 0.04 0.08 0.15}
-    # the table point at which input capacitance is taken (slew, load index)
-    variable cap_point {1 2}
+    # the table point at which input capacitance is taken (slew, load
+    # index): the middle of the slew axis, 0.3 ns, about what a drive-1
+    # cell gives into 20 fF here (a pin whose charge moves with slew gets
+    # a *_capacitance_range beside it where the bench measures every slew)
+    variable cap_point {3 2}
     # guess of the output resistance of a drive-1 cell (kohm), only to size
     # the settling window; a window found too short is re-run longer
     variable rguess 20.0

@@ -211,6 +211,14 @@ namespace eval hatsel::char {
             if {$p eq $ck} { append s "      clock : true;\n" }
             append s "      capacitance : [f6 [expr {([dict get $c cin_rise] + [dict get $c cin_fall]) / 2.0}]];\n"
             append s "      rise_capacitance : [f6 [dict get $c cin_rise]];\n      fall_capacitance : [f6 [dict get $c cin_fall]];\n"
+            # the charge a pin draws may depend on the driver's slew (dff17's
+            # D: the pass PM6 fights keeper NM0 until x3 flips, longer on a
+            # slower edge): the range over every table slew, so that STA's
+            # max analysis loads the driver with the largest
+            foreach e {rise fall} {
+                set cs [lmap i [lsearch -all $slews *] {dict get $red $key,$i cin_$e}]
+                append s "      ${e}_capacitance_range ([f6 [tcl::mathfunc::min {*}$cs]], [f6 [tcl::mathfunc::max {*}$cs]]);\n"
+            }
             append s "      max_transition : [f5 [lindex $slews end]];\n"
             if {$p eq $ck} {
                 append s "      min_pulse_width_high : [f5 [dict get $red mpw_high]];\n"

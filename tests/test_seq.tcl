@@ -15,7 +15,8 @@
 #     at the value minus the margin fails (push-out >= 8 % or no capture); CLK and D rise/fall capacitance (input charge over
 #     VDD; CLK edges that do not change Q with D = Q = 0 and 1, D edges with
 #     CLK low and Q = 0 and 1: the Liberty's one value within 10 % of the
-#     range of these states); leakage per state and the mean within 10 % (or
+#     range of these states, and a *_capacitance_range, where the Liberty has
+#     one, holding the value and every state within 10 %); leakage per state and the mean within 10 % (or
 #     1e-7 nW) after 10 ms in the state;
 #   - the same comparison against a damaged copy of the library (CLK->Q
 #     cell_rise and the setup rise_constraint tables halved) must fail.
@@ -153,6 +154,16 @@ proc pin_checks {lib cell corner pins items v ci} {
             set lo [lindex $cs 0]; set hi [lindex $cs end]
             set err [expr {$l < $lo ? [resim::rel $lo $l] : ($l > $hi ? [resim::rel $hi $l] : 0.0)}]
             set msg [format "sim %s pF over %d edges, lib %.6f pF (%s %% outside)" [join [lmap c $cs {format %.6f $c}] /] [llength $cs] $l [pct $err]]
+            # a range (the pin's charge over the table slews) must hold the
+            # value and every measured edge, within the same tolerance
+            set rg [hatsel::lib::complex [dict get $p $pn] ${e}_capacitance_range]
+            if {$rg ne ""} {
+                lassign [hatsel::lib::nums $rg] rmin rmax
+                set rerr [expr {max(0.0, $l < $rmin ? [resim::rel $rmin $l] : 0.0, $l > $rmax ? [resim::rel $rmax $l] : 0.0, \
+                    $lo < $rmin ? [resim::rel $rmin $lo] : 0.0, $hi > $rmax ? [resim::rel $rmax $hi] : 0.0)}]
+                append msg [format ", range %.6f-%.6f" $rmin $rmax]
+                set err [expr {max($err, $rerr)}]
+            }
             if {$err > $::tol} { fail $n "$msg -- beyond [pct $::tol] %" } else { pass $n $msg }
         }
     }
