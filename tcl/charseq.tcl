@@ -201,8 +201,9 @@ namespace eval hatsel::char {
     # ---- pin bench: CLK and D energy and capacitance ------------------------
     # CLK point (tag c<i>): preset Q=0 (D=0), windows 1 CLK fall, 2 CLK rise
     # (state D=Q=0), then D=1 captured, windows 3 CLK fall, 4 CLK rise (state
-    # D=Q=1); Q does not move in any window. D point (tag d<i>): preset, CLK
-    # low, windows 1 D rise, 2 D fall. Lines: P tag T W qdd qss qin (x4/x2).
+    # D=Q=1); Q does not move in any window. D point (tag d<i>): windows 1 D
+    # rise, 2 D fall with Q=0, 3 D fall, 4 D rise with Q=1 (CLK low). Lines:
+    # P tag T W qdd qss qin (x4).
     proc seq_deck_pins {info cinfo net} {
         use slews loads rguess settle_tau seq_add seq_fast seq_tlow
         lassign [seq_pins $info] ck dp qp
@@ -245,19 +246,28 @@ namespace eval hatsel::char {
                 lappend vals "\$&qdd_$k" "\$&qss_$k" "\$&qin_$k"
             }
             append d "echo P c$i [fmt $T] [fmt $W] [join $vals { }]\ndestroy all\n"
-            # D point: preset edge, CLK back low, D rises then falls
+            # D point: preset edge (Q=0), CLK back low, windows 1 D rise,
+            # 2 D fall; D rises again, a CLK pulse captures Q=1, windows 3 D
+            # fall, 4 D rise (the charge may differ with the stored state)
             set f0 [expr {$p0 + $Tf + $W}]
             set w1 [expr {$f0 + $Tf + $tl}]
             set w2 [expr {$w1 + $W}]
-            set tend [expr {$w2 + $W}]
-            set clk [list 0 0 $p0 0 [expr {$p0 + $Tf}] $V $f0 $V [expr {$f0 + $Tf}] 0]
-            set dw [list 0 0 $w1 0 [expr {$w1 + $T}] $V $w2 $V [expr {$w2 + $T}] 0]
+            set d1 [expr {$w2 + $W}]
+            set c1 [expr {$d1 + $Tf + $tl}]
+            set f1 [expr {$c1 + $Tf + $W}]
+            set w3 [expr {$f1 + $Tf + $tl}]
+            set w4 [expr {$w3 + $W}]
+            set tend [expr {$w4 + $W}]
+            set clk [list 0 0 $p0 0 [expr {$p0 + $Tf}] $V $f0 $V [expr {$f0 + $Tf}] 0 \
+                $c1 0 [expr {$c1 + $Tf}] $V $f1 $V [expr {$f1 + $Tf}] 0]
+            set dw [list 0 0 $w1 0 [expr {$w1 + $T}] $V $w2 $V [expr {$w2 + $T}] 0 $d1 0 [expr {$d1 + $Tf}] $V \
+                $w3 $V [expr {$w3 + $T}] 0 $w4 0 [expr {$w4 + $T}] $V]
             append d "alter @vclk\[pwl\] = [seq_pwl $clk 16]\n"
-            append d "alter @vd\[pwl\] = [seq_pwl $dw 6]\n"
+            append d "alter @vd\[pwl\] = [seq_pwl $dw 16]\n"
             append d "tran [fmt $tmax] [fmt [expr {$tend * 1.001}]] 0 [fmt $tmax]\n"
             set vals {}
             set k 0
-            foreach s [list $w1 $w2] {
+            foreach s [list $w1 $w2 $w3 $w4] {
                 incr k
                 set e [expr {$s + $W}]
                 append d [meas_charge $k $s $e vd]

@@ -95,9 +95,17 @@ namespace eval hatsel::char {
             dict set red clk,$i [dict create rise $er fall $ef \
                 cin_rise [expr {([lindex $r0 1] + [lindex $r1 1]) / 2.0}] \
                 cin_fall [expr {([lindex $f0 1] + [lindex $f1 1]) / 2.0}]]
-            lassign [dict get $pins d$i] dr df
-            dict set red d,$i [dict create rise [lindex $dr 0] fall [lindex $df 0] \
-                cin_rise [lindex $dr 1] cin_fall [lindex $df 1]]
+            # D pin: mean of the two stored states (Q=0, Q=1), like CLK
+            lassign [dict get $pins d$i] dr0 df0 df1 dr1
+            dict set red d,$i [dict create rise [expr {([lindex $dr0 0] + [lindex $dr1 0]) / 2.0}] \
+                fall [expr {([lindex $df0 0] + [lindex $df1 0]) / 2.0}] \
+                cin_rise [expr {([lindex $dr0 1] + [lindex $dr1 1]) / 2.0}] \
+                cin_fall [expr {([lindex $df0 1] + [lindex $df1 1]) / 2.0}]]
+            # the range of the pins' charge: every state at every slew
+            foreach {k ws} [list clk [list $r0 $f0 $r1 $f1] d [list $dr0 $df0 $dr1 $df1]] {
+                lassign $ws a b c e
+                dict set red $k,$i states [dict create rise [list [lindex $a 1] [lindex $c 1]] fall [list [lindex $b 1] [lindex $e 1]]]
+            }
             incr i
         }
         # clock-to-Q: energy less the clock pin's own rise energy
@@ -211,12 +219,13 @@ namespace eval hatsel::char {
             if {$p eq $ck} { append s "      clock : true;\n" }
             append s "      capacitance : [f6 [expr {([dict get $c cin_rise] + [dict get $c cin_fall]) / 2.0}]];\n"
             append s "      rise_capacitance : [f6 [dict get $c cin_rise]];\n      fall_capacitance : [f6 [dict get $c cin_fall]];\n"
-            # the charge a pin draws may depend on the driver's slew (dff17's
-            # D: the pass PM6 fights keeper NM0 until x3 flips, longer on a
-            # slower edge): the range over every table slew, so that STA's
-            # max analysis loads the driver with the largest
+            # the charge a pin draws depends on the stored state and may
+            # depend on the driver's slew (dff17's D: the pass PM6 fights
+            # keeper NM0 until x3 flips, longer on a slower edge): the range
+            # over both states at every table slew, so that STA's max
+            # analysis loads the driver with the largest
             foreach e {rise fall} {
-                set cs [lmap i [lsearch -all $slews *] {dict get $red $key,$i cin_$e}]
+                set cs [concat {*}[lmap i [lsearch -all $slews *] {dict get $red $key,$i states $e}]]
                 append s "      ${e}_capacitance_range ([f6 [tcl::mathfunc::min {*}$cs]], [f6 [tcl::mathfunc::max {*}$cs]]);\n"
             }
             append s "      max_transition : [f5 [lindex $slews end]];\n"

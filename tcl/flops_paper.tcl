@@ -1,12 +1,17 @@
 # docs/flops.md helpers (tcl/flops_report.tcl): number formats, the papers' tables
 # read where they lie (../shared/docs), LEF sizes.
 namespace eval fr {
-    variable cells {hs33_dff17 hs33_tgff24}
+    variable cells {hs33_dff17 hs33_tgff24 hs33_lrff19 hs33_tcff21 hs33_dfrbp_1}
     variable corners {tt ss}
     variable kit_cell sg13g2_dfrbp_1
     variable docs /work/shared/docs
     variable papers {000_b0e21e42d7014050.txt 001_3a07dd30a96ee886.txt}
 
+    # why a flop has no column values
+    proc absent {cell} {
+        if {[dict exists $::hatsel::char::not_characterized $cell]} { return "not characterized" }
+        return "not yet extracted"
+    }
     proc f {x {p 3}} { if {$x eq ""} { return "-" }; return [format %.${p}f $x] }
     proc slurp {file} { set h [open $file]; set t [read $h]; close $h; return $t }
 
