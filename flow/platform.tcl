@@ -13,6 +13,7 @@
 #   cells_latch.v, cells_clkgate.v  hs33_dlhq_1 / hs33_lgcp_1 when the library
 #                  has them (else: no latch map, clock gate a wire)
 #   FILL_CELLS     hs33_decap_8/_4 beside the fills when the library has them
+#   DONT_USE_CELLS taps, fills, decaps, the cells of flow/unroutable.txt
 #   sg13g2.lyt     absolute path to the layer map
 #   the kit's sg13g2_stdcell views are deleted from the copy, so nothing can
 #   pick them up by accident.
@@ -54,7 +55,7 @@ set new [list \
     FAST_LIB_FILES  "$R/[corner_lib fast] \$(ADDITIONAL_FAST_LIBS)" \
     TYP_LIB_FILES   "$R/[corner_lib typ] \$(ADDITIONAL_TYP_LIBS)" \
     GDS_FILES       "\$(sort \$(wildcard $R/build/gds/hs33_*.gds)) \$(ADDITIONAL_GDS)" \
-    DONT_USE_CELLS  "hs33_tap hs33_fill_1 hs33_fill_2 hs33_fill_4" \
+    DONT_USE_CELLS  $dont_use \
     FILL_CELLS      $fill_cells]
 append new {
     TIEHI_CELL_AND_PORT {hs33_tiehi Y}

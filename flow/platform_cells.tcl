@@ -1,6 +1,6 @@
 # Sourced by flow/platform.tcl: which Liberty files and which optional cells
 # the platform uses. Needs $root (repository) and the procs slurp.
-# Sets: corner_lib ROLE (path of flow/corners.txt), has_cell NAME,
+# Sets: corner_lib ROLE (path of flow/corners.txt), has_cell NAME, dont_use,
 # fill_cells (FILL_CELLS value), ::platform_notes (lines for the reports).
 
 # flow/corners.txt: NAME FILE ROLE
@@ -64,6 +64,21 @@ proc has_cell {c} { expr {$c in $::have} }
 set fill_cells {}
 foreach c {hs33_decap_8 hs33_decap_4} { if {[has_cell $c]} { lappend fill_cells $c } }
 lappend fill_cells hs33_fill_4 hs33_fill_2 hs33_fill_1
+# DONT_USE_CELLS: what synthesis and the resizer must not pick. Taps and
+# fills; the decaps (filler step only: filler_placement takes FILL_CELLS
+# whatever set_dont_use says); and the cells of flow/unroutable.txt, whose
+# pin the detailed router cannot reach (a routed block with one fails DRC).
+set dont_use {hs33_tap hs33_fill_1 hs33_fill_2 hs33_fill_4}
+foreach c {hs33_decap_8 hs33_decap_4} { if {[has_cell $c]} { lappend dont_use $c } }
+foreach l [split [slurp $root/flow/unroutable.txt] \n] {
+    if {[regexp {^\s*(#|$)} $l]} continue
+    set c [lindex $l 0]
+    if {![dict exists $::lef_pins $c]} { error "platform: flow/unroutable.txt names $c, not in lef/hs33.lef" }
+    if {$c ni $dont_use} {
+        lappend dont_use $c
+        lappend ::platform_notes "dont_use $c: pin [lindex $l 1] unroutable (flow/unroutable.txt)"
+    }
+}
 foreach role {typ slow fast} {
     lappend ::platform_notes "liberty $role: [corner_lib $role] ([lindex [dict get $::corner_files $role] 0])"
 }
