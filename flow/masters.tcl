@@ -24,6 +24,16 @@ if {"hs33_antenna" in $want} {
   set want [lsearch -all -inline -not -exact $want hs33_antenna]
   puts "master not required: hs33_antenna (placed only by the router's antenna repair)"
 }
+# the router's antenna repair (repair_antennas, no cell named in ORFS)
+# inserts the CORE ANTENNACELL master: it must be hs33_antenna and only it
+if {"hs33_antenna" in [regexp -all -inline -line {^MACRO (\S+)} $lef]} {
+  set ant {}
+  foreach lib [[ord::get_db] getLibs] {
+    foreach m [$lib getMasters] { if {[$m getType] eq "CORE_ANTENNACELL"} { lappend ant [$m getName] } }
+  }
+  if {$ant eq "hs33_antenna"} { puts "PASS antenna_cell: hs33_antenna is the only CORE ANTENNACELL master (the diode of repair_antennas)" } \
+  else { puts "FAIL antenna_cell: CORE ANTENNACELL masters in the block's database: [expr {[llength $ant] ? $ant : {none}}], want hs33_antenna" }
+}
 # cells whose pins the router cannot reach (flow/unroutable.txt, a known
 # layout defect each): named loudly, not required
 set uf [file join [file dirname [info script]] unroutable.txt]
@@ -47,13 +57,14 @@ foreach inst [$block getInsts] {
   incr n($name)
   set a [expr {[$m getWidth] * [$m getHeight] / double($dbu) / $dbu}]
   set cell_area [expr {$cell_area + $a}]
-  if {![string match hs33_fill_* $name]} { set std_area [expr {$std_area + $a}] }
+  # decaps are filler too (FILL_CELLS): they fill what the cells leave
+  if {![string match hs33_fill_* $name] && ![string match hs33_decap_* $name]} { set std_area [expr {$std_area + $a}] }
 }
 set die [$block getDieArea]; set core [$block getCoreArea]
 set dw [expr {[$die dx] / double($dbu)}]; set dh [expr {[$die dy] / double($dbu)}]
 set cw [expr {[$core dx] / double($dbu)}]; set ch [expr {[$core dy] / double($dbu)}]
 puts [format "area: die %.2f x %.2f um = %.1f um2, core %.2f x %.2f um = %.1f um2" $dw $dh [expr {$dw*$dh}] $cw $ch [expr {$cw*$ch}]]
-puts [format "area: cells without fill %.1f um2, utilisation %.1f %% of the core; with fill %.1f um2 (%.1f %%)" \
+puts [format "area: cells without fill and decap %.1f um2, utilisation %.1f %% of the core; with them %.1f um2 (%.1f %%)" \
   $std_area [expr {100*$std_area/($cw*$ch)}] $cell_area [expr {100*$cell_area/($cw*$ch)}]]
 set total 0
 foreach name [lsort [array names n]] { puts [format "master %-16s %5d" $name $n($name)]; incr total $n($name) }

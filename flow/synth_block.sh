@@ -38,6 +38,25 @@ if run_orfs; then
       || { echo "FAIL synth_cells: ${n:-no} cells after synthesis, want at least $MIN_CELLS"; return 1; }
   }
   check synth_cells synth_cells
+  # ABC is offered every combinational cell of the typ Liberty but the
+  # platform's DONT_USE_CELLS: its command line in the Yosys log says which
+  # Liberty and which -dont_use it got; the netlist says what it picked
+  abc_cells() {
+    local ylog=$WORK/logs/hs33/$DESIGN/base/1_2_yosys.log net=$WORK/results/hs33/$DESIGN/base/1_2_yosys.v
+    local line lib du want offered used unused
+    line=$(grep -m1 "^abc .*-liberty" "$ylog") || { echo "FAIL abc_cells: no abc command in $ylog"; return 1; }
+    lib=$(echo "$line" | grep -o -- "-liberty [^ ]*" | cut -d' ' -f2)
+    du=$(echo "$line" | grep -o -- "-dont_use [^ ]*" | cut -d' ' -f2 | sort | xargs)
+    want=$(sed -n 's/^export DONT_USE_CELLS ?= //p' "$PLATFORM_DIR/config.mk" | tr ' ' '\n' | grep . | sort | xargs)
+    [ "$lib" = "$ROOT/$(lib_of tt)" ] || { echo "FAIL abc_cells: ABC read $lib, want $ROOT/$(lib_of tt)"; return 1; }
+    [ "$du" = "$want" ] || { echo "FAIL abc_cells: ABC dont_use '$du', the platform's DONT_USE_CELLS '$want'"; return 1; }
+    offered=$(awk '/^[ \t]*cell[ \t]*\(/{c=$0; gsub(/.*\([ \t]*"?|"?[ \t]*\).*/,"",c)} /function[ \t]*:/{fn[c]=1}
+      /^[ \t]*(ff|latch|statetable)[ \t]*\(/{seq[c]=1} END{for(c in fn) if(!seq[c]) print c}' "$lib" | sort | grep -vxF -f <(echo "$want" | tr ' ' '\n' | grep .))
+    used=""; unused=""
+    for c in $offered; do grep -q "^ *$c " "$net" && used="$used $c" || unused="$unused $c"; done
+    echo "PASS abc_cells: ABC offered $(echo $offered | wc -w) logic cells of $(basename "$lib") (dont_use only the platform's: $du), picked $(echo $used | wc -w):$used; not picked:$unused"
+  }
+  check abc_cells abc_cells
   check sim_synth sim sim_synth $TB "$WORK/results/hs33/$DESIGN/base/1_2_yosys.v"
   if has DFRBP; then
     reset_flops() {
@@ -55,6 +74,15 @@ if run_orfs; then
     check clock_gate clock_gate
   fi
   REQUIRE_ALL=0 signoff
+  # the decaps of the platform's FILL_CELLS are placed by the filler step
+  decaps() {
+    local fc n; fc=$(sed -n 's/^export FILL_CELLS ?= //p' "$PLATFORM_DIR/config.mk" | grep -o 'hs33_decap_[0-9]*' | xargs)
+    [ -n "$fc" ] || { echo "PASS decaps: none in the library's FILL_CELLS"; return 0; }
+    n=$(awk '$1 == "master" && $2 ~ /^hs33_decap_/ { n += $3 } END { print n + 0 }' "$LOG/masters.log")
+    [ "$n" -gt 0 ] && echo "PASS decaps: $n decap cells ($fc) placed in the filler step" \
+      || { echo "FAIL decaps: FILL_CELLS has $fc but the routed block has none"; return 1; }
+  }
+  check decaps decaps
 fi
 
 # ---- the same RTL on the kit's platform (synthesis only)

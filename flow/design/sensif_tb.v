@@ -32,7 +32,9 @@ module sensif_tb;
   endtask
   task pulse; begin EVT = 1; repeat (5) @(posedge CLK); EVT = 0; repeat (5) @(posedge CLK); end endtask
   initial begin
-    repeat (5) @(posedge CLK); RST_N = 1; repeat (5) @(posedge CLK);
+    // RST_N is released mid-period: at the clock edge it would break the
+    // reset flop's removal time (hs33_dfrbp_1's specify: Q goes X)
+    repeat (5) @(posedge CLK); @(negedge CLK) RST_N = 1; repeat (5) @(posedge CLK);
     spi(0, 14, 0, got); check("id", got, 8'ha5);
     spi(0, 9, 0, got); check("reset_thresh", got, 8'hff);
     spi(0, 3, 0, got); check("reset_scratch", got, 8'h00);
@@ -61,7 +63,7 @@ module sensif_tb;
     spi(0, 12, 0, got); check("count_hi", got, 8'd1);
     spi(0, 13, 0, got); check("status_260", got, 8'd1);
     spi(0, 15, 0, got); check("edges", got, (nframes - 1) * 16 + 8);  // frames before, + this one's first 8 bits
-    RST_N = 0; repeat (3) @(posedge CLK); RST_N = 1; repeat (3) @(posedge CLK);
+    RST_N = 0; repeat (3) @(posedge CLK); @(negedge CLK) RST_N = 1; repeat (3) @(posedge CLK);
     spi(0, 8, 0, got); check("reset_ctrl", got, 8'd0);
     if (nfail == 0) $display("PASS sensif_tb: %0d checks (registers, counter, snapshot, threshold, IRQ, reset)", npass);
     $display("%0d passed, %0d failed", npass, nfail);

@@ -28,6 +28,17 @@ AOI/OAI, a reset flop): with only INV, BUF, NOR2 and MUX2 ABC builds every
 AND and XOR from NOR2 and inverters, and the instance count is far above the
 kit's.
 
+The platform offers ABC every combinational cell of the typ Liberty except
+its DONT_USE_CELLS: taps, fills, decaps, and the cells of flow/unroutable.txt
+(a pin the detailed router cannot reach; such a cell in the block fails the
+route, so it waits for its generator fix). Latches map to hs33_dlhq_1
+through LATCH_MAP_FILE and OPENROAD_CLKGATE to hs33_lgcp_1 through
+CLKGATE_MAP_FILE (tests/test_synth_latch.tcl proves both on a small RTL of
+its own); the scratch bank of sensif runs on such a clock gate. The
+antenna diode is hs33_antenna, the only CORE ANTENNACELL master, which the
+router's repair_antennas inserts where a net needs one; the decaps
+hs33_decap_8/_4 come first in FILL_CELLS and fill the free row space.
+
 Checks: the test bench flow/design/sensif_tb.v (SPI writes and read-backs of
 every register, counter, snapshot, threshold, IRQ, reset) on the RTL, on the
 synthesized netlist and on the routed netlist; at least 300 cells after
@@ -35,5 +46,7 @@ synthesis; the routed block's router DRC, kit DRC (run_drc.py) and kit LVS
 (run_lvs.py --run_mode=deep against a CDL written with fillers, flattened
 as for `make block`); OpenSTA with the extracted SPEF at every corner of
 flow/corners.txt (setup and hold at each, a negative slack fails); every
-placed master a library cell. The clock period of flow/sensif.sdc is chosen
+placed master a library cell; ABC's Liberty and dont_use list the platform's
+(abc_cells, with the cells it picked); reset flops and the clock gate in the
+netlist; the antenna master; decaps placed. The clock period of flow/sensif.sdc is chosen
 so that the block closes at ss; the timing table shows whether it does.
