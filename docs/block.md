@@ -101,9 +101,9 @@ on it and must end in FAIL lines.
 
 ## Results of the run
 
-Written by `make block` (flow/report.tcl) at commit 9646676,
-2026-12-16 11:56 UTC, NUM_CORES=3.
-The run ended **43 passed, 0 failed**.
+Written by `make block` (flow/report.tcl) at commit 651f7be,
+2026-12-16 14:10 UTC, NUM_CORES=3.
+The run ended **44 passed, 0 failed**.
 
 | check | result | detail |
 | --- | --- | --- |
@@ -111,6 +111,7 @@ The run ended **43 passed, 0 failed**.
 | platform | PASS | no sg13g2_stdcell / CoreSite in config.mk and scripts |
 | sim_gates | PASS (14) | reset: Q3..Q0 = 0000; load 0110 via DL: Q3..Q0 = 0110; shift left 0110 -> 1100: Q3..Q0 = 1100; ... |
 | cdl | PASS | 342 instances with fillers and taps, + library subcircuits |
+| antenna_cell | PASS | hs33_antenna is the only CORE ANTENNACELL master (the diode of repair_antennas) |
 | masters | PASS | all 40 library cells placed (hs33_a21oi_1 hs33_and2_1 hs33_buf_1 hs33_buf_2 hs33_buf_4 hs33_buf_8 hs33_clkbuf_12 hs33_clkbuf_16 hs33_clkbuf_4 hs33_clkbuf_8 hs33_decap_4 hs33_decap_8 hs33_dff17 hs33_dfrbp_1 hs33_dlhq_1 hs33_fill_1 hs33_fill_2 hs33_fill_4 hs33_inv_1 hs33_inv_12 hs33_inv_16 hs33_inv_2 hs33_inv_4 hs33_inv_8 hs33_lgcp_1 hs33_mux2_1 hs33_mux2_2 hs33_nand2_1 hs33_nand2_2 hs33_nand3_1 hs33_nor2_1 hs33_nor2_2 hs33_nor3_1 hs33_o21ai_1 hs33_or2_1 hs33_tap hs33_tgff24 hs33_tiehi hs33_tielo hs33_xnor2_1) |
 | route_drc | PASS | 0 violations |
 | kit_drc | PASS | run_drc.py --no_density, every rule table run, 0 violations |
@@ -141,7 +142,7 @@ the typ Liberty (LIB_FILES).
 ### Area and instances (the routed block, flow/masters.tcl)
 
 - die 96.96 x 98.28 um = 9529.2 um2, core 61.44 x 60.48 um = 3715.9 um2
-- cells without fill 3541.7 um2, utilisation 95.3 % of the core; with fill 3715.9 um2 (100.0 %)
+- cells without fill and decap 1480.6 um2, utilisation 39.8 % of the core; with them 3715.9 um2 (100.0 %)
 - instances: 342, of which 56 logic and clock (without tap, fill and decap)
 
 | master | count | master | count |
@@ -175,6 +176,10 @@ the typ Liberty (LIB_FILES).
 - uses hs33_antenna: antenna diode: repair_antennas takes the LEF's CLASS CORE ANTENNACELL
 - uses hs33_decap_8: FILL_CELLS: decap placed in the filler step
 - uses hs33_decap_4: FILL_CELLS: decap placed in the filler step
+- dont_use hs33_nand2_4: pin A unroutable (flow/unroutable.txt)
+- dont_use hs33_nor2_4: pin B unroutable (flow/unroutable.txt)
+- dont_use hs33_xor2_1: pin X unroutable (flow/unroutable.txt)
+- dont_use hs33_lrff19: pin D unroutable (flow/unroutable.txt)
 - liberty typ: lib/hs33_tt_3p30V_25C.lib (tt)
 - liberty slow: lib/hs33_ss_3p00V_125C.lib (ss)
 - liberty fast: lib/hs33_ff_3p60V_m40C.lib (ff)
@@ -183,29 +188,29 @@ the typ Liberty (LIB_FILES).
 
 | stage | seconds |
 | --- | --: |
-| inputs | 0.4 |
-| platform | 0.2 |
-| sim_gates | 0.0 |
-| orfs_synth | 5.1 |
-| orfs_floorplan | 3.7 |
-| orfs_place | 5.0 |
-| orfs_cts | 8.6 |
-| orfs_route | 77.4 |
-| orfs_finish | 5.7 |
-| orfs_gds | 5.0 |
-| cdl | 0.1 |
-| masters | 0.1 |
-| route_drc | 0.0 |
-| kit_drc | 60.7 |
-| kit_lvs | 10.9 |
+| inputs | 0.9 |
+| platform | 0.7 |
+| sim_gates | 0.1 |
+| orfs_synth | 10.0 |
+| orfs_floorplan | 5.8 |
+| orfs_place | 8.6 |
+| orfs_cts | 7.7 |
+| orfs_route | 133.8 |
+| orfs_finish | 7.7 |
+| orfs_gds | 9.2 |
+| cdl | 0.6 |
+| masters | 0.5 |
+| route_drc | 0.1 |
+| kit_drc | 114.5 |
+| kit_lvs | 12.2 |
 | sta_tt | 0.1 |
-| sta_ss | 0.1 |
+| sta_ss | 0.2 |
 | sta_ff | 0.1 |
 | sim_routed | 0.1 |
-| picture | 4.2 |
-| lef_pins | 3.5 |
-| damaged_lef | 3.1 |
-| total | 194.4 |
+| picture | 3.8 |
+| lef_pins | 3.1 |
+| damaged_lef | 3.3 |
+| total | 323.5 |
 
 ![routed shiftreg](block.png)
 
