@@ -104,7 +104,7 @@ synthesized by the flow). Damaged-copy guards: docs/guards.md (`make guards`).
 | `make report` | datasheets with their layout pictures (docs/cells, needs `make cells`) and docs/library.md |
 | `make drc`, `make lvs` | kit sign-off (below) |
 | `make block` | the 4-bit shift register through OpenROAD with our platform (docs/block.md) |
-| `make synth-block` | the sensif RTL (SPI slave, registers, counter) synthesized and routed by the flow, with kit DRC/LVS and the kit-library comparison (docs/synth_block.md; about 20-35 min on 2 cores, not in `make test`) |
+| `make synth-block` | the sensif RTL (SPI slave, registers, counter) synthesized and routed by the flow, with kit DRC/LVS and the kit-library comparison (docs/synth_block.md; about 16 min on 3 cores, not in `make test`; the latch and clock-gate mapping of its platform is in `make test`: tests/test_synth_latch.tcl, 10 s) |
 | `make flopgrid CELL=hs33_dff17 MC=200` | a flop at the 45 PVT points (5 processes x -40/25/125 C x 3.0/3.3/3.6 V), D from an ideal source and from hs33_inv_1, and Monte Carlo mismatch |
 | `make test` | all of it from source, with every check |
 | `make guards` | docs/guards.md: every damaged copy and broken pipeline, and whether its check caught it (`make test` writes the same table to build/guards/ only) |
