@@ -203,18 +203,23 @@ namespace eval hatsel::cells {
         # Via1 landing half-length (V1.a/2 + V1.c1): strips reach past a via
         set l [expr {[get v1_w] / 2.0 + [get v1_enc_end]}]
         set items [sc_items $order $nt $pt $nk $pk]
+        # the output's pin goes on a strip the router can reach (sc_out_ok)
+        set inputs [lsearch -all -inline -not -regexp [lsort -unique $order] "^-\$|^([join [lmap st $stages {lindex $st 0}] |])\$"]
+        set occ [sc_plan_occ $items $plan $inputs]
+        set okq [sc_out_ok $items $plan $occ $out]
         dict for {x its} $items {
             set level [expr {[dict exists $plan $x] ? [dict get $plan $x] : "M2"}]
             set m2 [expr {[string match M2* $level] && [dict exists $plan $x]}]
             lassign [dict get $lev $level] ylo yhi
             lassign [sc_occ $its $level] - att
             set pinrect ""; set xs {}; set vias {}
+            set pinq [expr {$x in $pins ? [sc_pin_at $items $plan $occ $x] : ""}]
             foreach a $att {
                 lassign $a q what
                 if {$what eq "g"} {
                     set j [expr {($q - 1) / 2}]
                     set r [pad $j [expr {$level eq "M2h" ? $ylo : ""}]]
-                    if {$pinrect eq "" && $x in $pins} {
+                    if {$pinrect eq "" && $q eq $pinq} {
                         set pinrect [expr {!$m2 ? $r : ($level eq "M2h" ? [pad $j] : [pad $j [val y_in_hi]])}]
                     }
                     if {$m2} { via1 [gx $j] $ylo } elseif {![string match M2* $level]} { m1 [lindex $r 0] [lindex $r 1] [lindex $r 2] $yhi }
@@ -235,7 +240,7 @@ namespace eval hatsel::cells {
                     set r [strip_to $i $what [expr {$level in {M2 M2h} ? ($what eq "n" ? $ylo + $l : $ylo - $l) : $lo + [snapup [expr {[get m1_area] / [val strip_w]}]]}]]
                 }
                 if {$m2 && ($level in {M2 M2h} || $level eq "M2$what")} { via1 [cx $i] $ylo; lappend vias [cx $i] }
-                if {$x eq $out && ($pinrect eq "" || [lindex $r 3] - [lindex $r 1] > [lindex $pinrect 3] - [lindex $pinrect 1])} { set pinrect $r }
+                if {$x eq $out && $q in $okq && ($pinrect eq "" || [lindex $r 3] - [lindex $r 1] > [lindex $pinrect 3] - [lindex $pinrect 1])} { set pinrect $r }
                 lappend xs [list $q [cx $i] [lindex $r 0] [lindex $r 2]]
             }
             # horizontal pieces between attachments (a gate run bridges itself)
