@@ -40,6 +40,7 @@ namespace eval hatsel::cells {
         set pclk [pad 4 $hi]; pad 5 $hi
         hwire $hi [gx 4] [gx 5]
         foreach j {0 3 4 5 6 8 9 10 11 12 13} { pad $j $lo }
+        # D (the p strip of column 5) keeps a Via1 spot clear of stubs
         trunks {
             QB  {{g 0 lo} {g 9 lo} {g 13 lo} {s 6 n} {s 7 p}}
             x2  {{g 1 hi} {g 5 lo} {g 8 lo} {s 3 n} {s 4 p} {s 6 p}}
@@ -49,7 +50,7 @@ namespace eval hatsel::cells {
             k   {{s 5 n} {s 12 n}}
             e   {{s 8 p} {s 10 p}}
             f   {{s 11 p} {s 13 p}}
-        }
+        } [list [trunk_pin_spot 5 p]]
         pin Q {*}[vjoin 0] output signal
         pin CLK {*}$pclk input signal
         lassign [dict get $::hatsel::draw::geo strip,5,p] d0 d1

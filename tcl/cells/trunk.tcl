@@ -72,9 +72,12 @@ namespace eval hatsel::cells {
         return [list $x [snap $lo] [snap $hi] $best]
     }
 
-    # Draw the trunks of NETS (dict net -> list of terminals). Returns the
-    # dict net -> track height. Error when no assignment exists.
-    proc trunks {nets} {
+    # Draw the trunks of NETS (dict net -> list of terminals). KEEP lists
+    # pin access spots {x y} (trunk_pin_spot): no stub comes within M2.b of
+    # a Via1 landing there, so the detailed router can reach the pin
+    # (OpenROAD DRT-0073). Returns the dict net -> track height. Error when
+    # no assignment exists.
+    proc trunks {nets {keep {}}} {
         set tracks [trunk_tracks]
         set info {}
         dict for {net ts} $nets {
@@ -88,7 +91,7 @@ namespace eval hatsel::cells {
             expr {($b1 - $b0) > ($a1 - $a0) ? 1 : (($b1 - $b0) < ($a1 - $a0) ? -1 : [string compare $a $b])}
         }} $info] [dict keys $nets]]
         variable trunk_best ""
-        trunk_search $nets $info $tracks $order {}
+        trunk_search $nets $info $tracks $order {} $keep
         if {$trunk_best eq ""} { error "trunks: no track assignment for [join $order {, }] on [llength $tracks] tracks" }
         # draw
         set h3 [expr {[get m3_w] / 2.0}]
@@ -109,6 +112,19 @@ namespace eval hatsel::cells {
             }
         }
         return $trunk_best
+    }
+    # Pin access spot of the drain strip of column I in BAND (before any
+    # trunk is drawn): its x and the Metal1 track nearest the strip's middle
+    # where a Via1 landing (V1.a + 2 V1.c1 long) fits on the strip.
+    proc trunk_pin_spot {i band} {
+        lassign [dict get $::hatsel::draw::geo strip,$i,$band] ylo yhi
+        set p [val m1_pitch]; set l1 [trunk_l1]
+        set k [expr {round(($ylo + $yhi) / 2.0 / $p)}]
+        foreach d {0 -1 1} {
+            set y [snap [expr {($k + $d) * $p}]]
+            if {$y - $l1 >= $ylo - 1e-6 && $y + $l1 <= $yhi + 1e-6} { return [list [cx $i] $y] }
+        }
+        error "trunks: no Via1 landing on a Metal1 track of strip $i $band"
     }
     # Strip of column I in BAND reaching the Via1 landing at YV, long
     # enough for M1.d (an n strip grows up, a p strip down, to the middle).
@@ -131,7 +147,7 @@ namespace eval hatsel::cells {
 
     # Depth-first track search: per net the tracks in order of stub length,
     # the first complete assignment wins.
-    proc trunk_search {nets info tracks order chosen} {
+    proc trunk_search {nets info tracks order chosen {keep {}}} {
         variable trunk_best
         if {$trunk_best ne ""} return
         if {![llength $order]} { set trunk_best $chosen; return }
@@ -180,7 +196,18 @@ namespace eval hatsel::cells {
                 if {!$ok} break
             }
             if {!$ok} continue
-            trunk_search $nets $info $tracks [lrange $order 1 end] [dict merge $chosen [list $net $y]]
+            # stubs keep M2.b from the Via1 landing of every pin access spot
+            set kl [expr {[trunk_l1] + [get m2_s] - 1e-6}]
+            foreach t [dict get $nets $net] {
+                lassign [trunk_term $t] x ys
+                lassign [trunk_stub $x $ys $y] sx lo hi
+                foreach k $keep {
+                    lassign $k kx ky
+                    if {abs($kx - $x) < 1e-6 && $hi > $ky - $kl && $lo < $ky + $kl} { set ok 0 }
+                }
+            }
+            if {!$ok} continue
+            trunk_search $nets $info $tracks [lrange $order 1 end] [dict merge $chosen [list $net $y]] $keep
         }
     }
 }
