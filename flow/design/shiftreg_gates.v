@@ -14,7 +14,8 @@
 //          dff17, so the two flops of the library see the same D and CLK
 //          in silicon; Q3R equals Q3 at every edge.
 // Q3X:     every other cell of the library in silicon: the flops
-//          hs33_dfrbp_1 (RESET_B tied high) holds bit 3 as well; qc/t3 go through a chain of the logic cells (each
+//          hs33_lrff19 and hs33_dfrbp_1 (RESET_B tied high) hold bit 3 as
+//          well; qa/qc/t3 go through a chain of the logic cells (each
 //          stage's value written beside it for q = Q3 when all copies
 //          agree) to Q3X, and through mux2_2, the large inverters and
 //          clock buffers and the latch (GATE tied high) to Q3Y; both equal
@@ -23,9 +24,8 @@
 //          the router's antenna repair (a hand instance is dropped from the
 //          written netlist as a physical cell, which breaks the SPEF read).
 //          hs33_tcff21 is not in the Liberty (docs/char.md), so the flow
-//          cannot time it; hs33_lrff19, hs33_xor2_1, hs33_nand2_4 and
-//          hs33_nor2_4 have a pin the router cannot reach (DRT-0073,
-//          flow/unroutable.txt): all five are left out of the block.
+//          cannot time it: it is left out of the block. (Cells whose pins
+//          the router cannot reach would be named in flow/unroutable.txt.)
 // Non-flop cells carry dont_touch in the flow (flow/dont_touch.tcl).
 module shiftreg (mode, DR, DL, RESET, CLK, Q0, Q1, Q2, Q3, Q3R, Q3X, Q3Y);
   input mode, DR, DL, RESET, CLK;
@@ -68,16 +68,18 @@ module shiftreg (mode, DR, DL, RESET, CLK, Q0, Q1, Q2, Q3, Q3R, Q3X, Q3Y);
   hs33_tgff24   u_ref3 (.D(d3), .CLK(clk_b), .Q(t3));
   hs33_buf_1    u_obr  (.A(t3), .X(Q3R));
 
-  wire qc, x1, x2, k1, k2, k3, k4, o1, o2, o3, a1, r1, a2, a3, mx, i12, i16, c12, c16, gck;
+  wire qa, x0, qc, x1, x2, k1, k2, k3, k4, o1, o2, o3, a1, r1, a2, a3, mx, i12, i16, c12, c16, gck;
+  hs33_lrff19   u_ffa  (.D(d3), .CLK(clk_b), .Q(qa));
   hs33_dfrbp_1  u_ffc  (.D(d3), .CLK(gck), .RESET_B(one), .Q(qc), .Q_N());   // clocked through the clock gate
+  hs33_xor2_1   u_x0   (.A(qa), .B(t3), .X(x0));              // 0
   hs33_xnor2_1  u_x2   (.A(t3), .B(qc), .Y(x2));              // 1
   hs33_nor2_2   u_x1   (.A(x2), .B(t3), .Y(x1));              // 0
-  hs33_nand2_1  u_k1   (.A(x2), .B(t3), .Y(k1));              // !q
+  hs33_nand2_1  u_k1   (.A(x2), .B(qa), .Y(k1));              // !q
   hs33_nand2_2  u_k2   (.A(k1), .B(x2), .Y(k2));              // q
-  hs33_nand2_1  u_k3   (.A(k2), .B(x2), .Y(k3));              // !q
+  hs33_nand2_4  u_k3   (.A(k2), .B(x2), .Y(k3));              // !q
   hs33_nand3_1  u_k4   (.A(k3), .B(x2), .C(one), .Y(k4));     // q
   hs33_nor2_2   u_o1   (.A(k4), .B(x1), .Y(o1));              // !q
-  hs33_nor2_1   u_o2   (.A(o1), .B(zero), .Y(o2));            // q
+  hs33_nor2_4   u_o2   (.A(o1), .B(x0), .Y(o2));              // q
   hs33_nor3_1   u_o3   (.A(o2), .B(x1), .C(zero), .Y(o3));    // !q
   hs33_and2_1   u_a1   (.A(o3), .B(x2), .X(a1));              // !q
   hs33_or2_1    u_r1   (.A(a1), .B(x1), .X(r1));              // !q

@@ -30,7 +30,10 @@ namespace eval hatsel::cells {
             if {$what eq "g"} {
                 set ps [lsort -unique [list [expr {$k > 0 || $n == 1 ? $p0 : $p1}] [expr {$k < $n - 1 ? $p1 : $p0}]]]
                 foreach q $ps { lappend att [list $q g]; foreach l [dict get $pass g] { lappend occ [list $l $q $q] } }
-                if {$pin && $level eq "M2" && $k == 0} { lappend occ [list L1 $p0 $p0] [list L2 $p0 $p0] }
+                # (a run of gates attaches at its end: the pad goes there)
+                if {$pin && $level eq "M2" && $k == 0} {
+                    foreach q [lsort -unique [list $p0 [lindex $ps 0]]] { lappend occ [list L1 $q $q] [list L2 $q $q] }
+                }
                 set left [lindex $ps 0]; set right [lindex $ps end]
             } else {
                 foreach b $what {
