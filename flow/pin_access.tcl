@@ -97,3 +97,4 @@ foreach m $masters {
   }
 }
 puts "pin_access: [expr {[llength $masters] - $fail}] passed, $fail failed"
+if {$fail || ![llength $masters]} { exit 1 }

@@ -76,7 +76,7 @@ module shiftreg (mode, DR, DL, RESET, CLK, Q0, Q1, Q2, Q3, Q3R, Q3X, Q3Y);
   hs33_nor2_2   u_x1   (.A(x2), .B(t3), .Y(x1));              // 0
   hs33_nand2_1  u_k1   (.A(x2), .B(qa), .Y(k1));              // !q
   hs33_nand2_2  u_k2   (.A(k1), .B(x2), .Y(k2));              // q
-  hs33_nand2_4  u_k3   (.A(k2), .B(x2), .Y(k3));              // !q
+  hs33_nand2_4  u_k3   (.A(k2), .B(k2), .Y(k3));              // !q (B on k2: x2 cannot take four more fingers)
   hs33_nand3_1  u_k4   (.A(k3), .B(x2), .C(one), .Y(k4));     // q
   hs33_nor2_2   u_o1   (.A(k4), .B(x1), .Y(o1));              // !q
   hs33_nor2_4   u_o2   (.A(o1), .B(x0), .Y(o2));              // q

@@ -38,6 +38,7 @@ the run ends `block: N passed, N failed`. Results land in build/block
 | flow/block.sh, flow/flow_lib.sh, flow/block.mk | the driver, the code it shares with make synth-block, the make targets |
 | flow/cdl.tcl, flow/flatten_cdl.py | CDL with fillers; flat transistor reference for the kit LVS |
 | flow/masters.tcl, flow/sta.tcl, flow/damage_lef.tcl, flow/render.py, flow/report.tcl | checks, the picture, this report |
+| flow/pin_access.tcl, flow/unroutable.txt | `make pin-access`: OpenROAD's pin_access on every cell of the LEF alone, in the four orientations, on the block's tracks (PASS/FAIL per cell; not part of make block, 1-3 min); the cells known to have a pin the router cannot reach (none), which the masters check names instead of requiring |
 
 ## The platform
 
@@ -101,8 +102,8 @@ on it and must end in FAIL lines.
 
 ## Results of the run
 
-Written by `make block` (flow/report.tcl) at commit 9646676,
-2026-12-16 11:56 UTC, NUM_CORES=3.
+Written by `make block` (flow/report.tcl) at commit 0d05ecf with uncommitted changes in the work tree,
+2026-12-16 13:58 UTC, NUM_CORES=3.
 The run ended **43 passed, 0 failed**.
 
 | check | result | detail |
@@ -110,16 +111,16 @@ The run ended **43 passed, 0 failed**.
 | inputs | PASS | library views present |
 | platform | PASS | no sg13g2_stdcell / CoreSite in config.mk and scripts |
 | sim_gates | PASS (14) | reset: Q3..Q0 = 0000; load 0110 via DL: Q3..Q0 = 0110; shift left 0110 -> 1100: Q3..Q0 = 1100; ... |
-| cdl | PASS | 342 instances with fillers and taps, + library subcircuits |
-| masters | PASS | all 40 library cells placed (hs33_a21oi_1 hs33_and2_1 hs33_buf_1 hs33_buf_2 hs33_buf_4 hs33_buf_8 hs33_clkbuf_12 hs33_clkbuf_16 hs33_clkbuf_4 hs33_clkbuf_8 hs33_decap_4 hs33_decap_8 hs33_dff17 hs33_dfrbp_1 hs33_dlhq_1 hs33_fill_1 hs33_fill_2 hs33_fill_4 hs33_inv_1 hs33_inv_12 hs33_inv_16 hs33_inv_2 hs33_inv_4 hs33_inv_8 hs33_lgcp_1 hs33_mux2_1 hs33_mux2_2 hs33_nand2_1 hs33_nand2_2 hs33_nand3_1 hs33_nor2_1 hs33_nor2_2 hs33_nor3_1 hs33_o21ai_1 hs33_or2_1 hs33_tap hs33_tgff24 hs33_tiehi hs33_tielo hs33_xnor2_1) |
+| cdl | PASS | 329 instances with fillers and taps, + library subcircuits |
+| masters | PASS | all 44 library cells placed (hs33_a21oi_1 hs33_and2_1 hs33_buf_1 hs33_buf_2 hs33_buf_4 hs33_buf_8 hs33_clkbuf_12 hs33_clkbuf_16 hs33_clkbuf_4 hs33_clkbuf_8 hs33_decap_4 hs33_decap_8 hs33_dff17 hs33_dfrbp_1 hs33_dlhq_1 hs33_fill_1 hs33_fill_2 hs33_fill_4 hs33_inv_1 hs33_inv_12 hs33_inv_16 hs33_inv_2 hs33_inv_4 hs33_inv_8 hs33_lgcp_1 hs33_lrff19 hs33_mux2_1 hs33_mux2_2 hs33_nand2_1 hs33_nand2_2 hs33_nand2_4 hs33_nand3_1 hs33_nor2_1 hs33_nor2_2 hs33_nor2_4 hs33_nor3_1 hs33_o21ai_1 hs33_or2_1 hs33_tap hs33_tgff24 hs33_tiehi hs33_tielo hs33_xnor2_1 hs33_xor2_1) |
 | route_drc | PASS | 0 violations |
 | kit_drc | PASS | run_drc.py --no_density, every rule table run, 0 violations |
 | kit_lvs | PASS | run_lvs.py --run_mode=deep, netlists match |
-| sta_tt | PASS | clock CLK 10.00 ns, worst setup slack 3.346 ns, worst hold slack 0.932 ns |
+| sta_tt | PASS | clock CLK 10.00 ns, worst setup slack 3.173 ns, worst hold slack 0.943 ns |
 | sta_tt_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
-| sta_ss | PASS | clock CLK 10.00 ns, worst setup slack 0.883 ns, worst hold slack 0.865 ns |
+| sta_ss | PASS | clock CLK 10.00 ns, worst setup slack 0.648 ns, worst hold slack 0.972 ns |
 | sta_ss_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
-| sta_ff | PASS | clock CLK 10.00 ns, worst setup slack 4.657 ns, worst hold slack 0.573 ns |
+| sta_ff | PASS | clock CLK 10.00 ns, worst setup slack 4.509 ns, worst hold slack 0.580 ns |
 | sta_ff_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
 | sim_routed | PASS (14) | reset: Q3..Q0 = 0000; load 0110 via DL: Q3..Q0 = 0110; shift left 0110 -> 1100: Q3..Q0 = 1100; ... |
 | lef_pins | PASS | 46 of 46 macros, every LEF pin on its labelled Metal1 shape |
@@ -129,9 +130,9 @@ The run ended **43 passed, 0 failed**.
 
 | corner | Liberty | conditions | clock | setup slack (ns) | hold slack (ns) | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | lib/hs33_tt_3p30V_25C.lib | process mos_tt, VDD 3.30 V, T 25 C | CLK 10.00 ns | 3.346 | 0.932 | PASS |
-| ss | lib/hs33_ss_3p00V_125C.lib | process mos_ss, VDD 3.00 V, T 125 C | CLK 10.00 ns | 0.883 | 0.865 | PASS |
-| ff | lib/hs33_ff_3p60V_m40C.lib | process mos_ff, VDD 3.60 V, T -40 C | CLK 10.00 ns | 4.657 | 0.573 | PASS |
+| tt | lib/hs33_tt_3p30V_25C.lib | process mos_tt, VDD 3.30 V, T 25 C | CLK 10.00 ns | 3.173 | 0.943 | PASS |
+| ss | lib/hs33_ss_3p00V_125C.lib | process mos_ss, VDD 3.00 V, T 125 C | CLK 10.00 ns | 0.648 | 0.972 | PASS |
+| ff | lib/hs33_ff_3p60V_m40C.lib | process mos_ff, VDD 3.60 V, T -40 C | CLK 10.00 ns | 4.509 | 0.580 | PASS |
 
 Optimisation: the flow ran with ORFS CORNERS = `slow fast` (read_liberty.tcl reads
 SLOW_LIB_FILES and FAST_LIB_FILES per corner): the resizer repairs setup
@@ -141,31 +142,33 @@ the typ Liberty (LIB_FILES).
 ### Area and instances (the routed block, flow/masters.tcl)
 
 - die 96.96 x 98.28 um = 9529.2 um2, core 61.44 x 60.48 um = 3715.9 um2
-- cells without fill 3541.7 um2, utilisation 95.3 % of the core; with fill 3715.9 um2 (100.0 %)
-- instances: 342, of which 56 logic and clock (without tap, fill and decap)
+- cells without fill 3536.3 um2, utilisation 95.2 % of the core; with fill 3715.9 um2 (100.0 %)
+- instances: 329, of which 59 logic and clock (without tap, fill and decap)
 
 | master | count | master | count |
 | --- | --: | --- | --: |
 | hs33_a21oi_1 | 1 | hs33_and2_1 | 1 |
-| hs33_buf_1 | 2 | hs33_buf_2 | 1 |
+| hs33_buf_1 | 2 | hs33_buf_2 | 2 |
 | hs33_buf_4 | 1 | hs33_buf_8 | 1 |
 | hs33_clkbuf_12 | 1 | hs33_clkbuf_16 | 1 |
 | hs33_clkbuf_4 | 7 | hs33_clkbuf_8 | 1 |
-| hs33_decap_4 | 44 | hs33_decap_8 | 120 |
+| hs33_decap_4 | 41 | hs33_decap_8 | 112 |
 | hs33_dff17 | 4 | hs33_dfrbp_1 | 1 |
-| hs33_dlhq_1 | 1 | hs33_fill_1 | 32 |
-| hs33_fill_2 | 30 | hs33_fill_4 | 1 |
-| hs33_inv_1 | 2 | hs33_inv_12 | 1 |
-| hs33_inv_16 | 1 | hs33_inv_2 | 2 |
+| hs33_dlhq_1 | 1 | hs33_fill_1 | 19 |
+| hs33_fill_2 | 38 | hs33_fill_4 | 1 |
+| hs33_inv_1 | 3 | hs33_inv_12 | 1 |
+| hs33_inv_16 | 1 | hs33_inv_2 | 1 |
 | hs33_inv_4 | 1 | hs33_inv_8 | 1 |
-| hs33_lgcp_1 | 1 | hs33_mux2_1 | 5 |
-| hs33_mux2_2 | 1 | hs33_nand2_1 | 2 |
-| hs33_nand2_2 | 1 | hs33_nand3_1 | 1 |
-| hs33_nor2_1 | 5 | hs33_nor2_2 | 2 |
-| hs33_nor3_1 | 1 | hs33_o21ai_1 | 1 |
-| hs33_or2_1 | 1 | hs33_tap | 59 |
-| hs33_tgff24 | 1 | hs33_tiehi | 1 |
-| hs33_tielo | 1 | hs33_xnor2_1 | 1 |
+| hs33_lgcp_1 | 1 | hs33_lrff19 | 1 |
+| hs33_mux2_1 | 5 | hs33_mux2_2 | 1 |
+| hs33_nand2_1 | 1 | hs33_nand2_2 | 1 |
+| hs33_nand2_4 | 1 | hs33_nand3_1 | 1 |
+| hs33_nor2_1 | 4 | hs33_nor2_2 | 2 |
+| hs33_nor2_4 | 1 | hs33_nor3_1 | 1 |
+| hs33_o21ai_1 | 1 | hs33_or2_1 | 1 |
+| hs33_tap | 59 | hs33_tgff24 | 1 |
+| hs33_tiehi | 1 | hs33_tielo | 1 |
+| hs33_xnor2_1 | 1 | hs33_xor2_1 | 1 |
 
 ### The platform of this run (flow/platform.tcl)
 
@@ -183,29 +186,29 @@ the typ Liberty (LIB_FILES).
 
 | stage | seconds |
 | --- | --: |
-| inputs | 0.4 |
-| platform | 0.2 |
-| sim_gates | 0.0 |
-| orfs_synth | 5.1 |
-| orfs_floorplan | 3.7 |
-| orfs_place | 5.0 |
-| orfs_cts | 8.6 |
-| orfs_route | 77.4 |
-| orfs_finish | 5.7 |
-| orfs_gds | 5.0 |
-| cdl | 0.1 |
-| masters | 0.1 |
+| inputs | 0.6 |
+| platform | 0.5 |
+| sim_gates | 0.1 |
+| orfs_synth | 8.9 |
+| orfs_floorplan | 6.9 |
+| orfs_place | 8.0 |
+| orfs_cts | 12.2 |
+| orfs_route | 146.5 |
+| orfs_finish | 7.3 |
+| orfs_gds | 6.1 |
+| cdl | 0.2 |
+| masters | 0.3 |
 | route_drc | 0.0 |
-| kit_drc | 60.7 |
-| kit_lvs | 10.9 |
+| kit_drc | 82.6 |
+| kit_lvs | 15.9 |
 | sta_tt | 0.1 |
-| sta_ss | 0.1 |
-| sta_ff | 0.1 |
+| sta_ss | 0.2 |
+| sta_ff | 0.2 |
 | sim_routed | 0.1 |
-| picture | 4.2 |
-| lef_pins | 3.5 |
-| damaged_lef | 3.1 |
-| total | 194.4 |
+| picture | 5.4 |
+| lef_pins | 3.9 |
+| damaged_lef | 3.7 |
+| total | 310.1 |
 
 ![routed shiftreg](block.png)
 
