@@ -102,8 +102,8 @@ on it and must end in FAIL lines.
 
 ## Results of the run
 
-Written by `make block` (flow/report.tcl) at commit 0d05ecf with uncommitted changes in the work tree,
-2026-12-16 13:58 UTC, NUM_CORES=3.
+Written by `make block` (flow/report.tcl) at commit 365b373,
+2026-12-16 14:17 UTC, NUM_CORES=3.
 The run ended **43 passed, 0 failed**.
 
 | check | result | detail |
@@ -186,29 +186,29 @@ the typ Liberty (LIB_FILES).
 
 | stage | seconds |
 | --- | --: |
-| inputs | 0.6 |
-| platform | 0.5 |
+| inputs | 0.8 |
+| platform | 0.8 |
 | sim_gates | 0.1 |
-| orfs_synth | 8.9 |
-| orfs_floorplan | 6.9 |
-| orfs_place | 8.0 |
-| orfs_cts | 12.2 |
-| orfs_route | 146.5 |
-| orfs_finish | 7.3 |
-| orfs_gds | 6.1 |
+| orfs_synth | 9.5 |
+| orfs_floorplan | 6.2 |
+| orfs_place | 8.7 |
+| orfs_cts | 10.1 |
+| orfs_route | 121.4 |
+| orfs_finish | 7.6 |
+| orfs_gds | 6.9 |
 | cdl | 0.2 |
-| masters | 0.3 |
-| route_drc | 0.0 |
-| kit_drc | 82.6 |
-| kit_lvs | 15.9 |
+| masters | 0.2 |
+| route_drc | 0.1 |
+| kit_drc | 98.8 |
+| kit_lvs | 11.1 |
 | sta_tt | 0.1 |
-| sta_ss | 0.2 |
-| sta_ff | 0.2 |
+| sta_ss | 0.1 |
+| sta_ff | 0.1 |
 | sim_routed | 0.1 |
-| picture | 5.4 |
-| lef_pins | 3.9 |
-| damaged_lef | 3.7 |
-| total | 310.1 |
+| picture | 3.7 |
+| lef_pins | 3.6 |
+| damaged_lef | 3.6 |
+| total | 294.6 |
 
 ![routed shiftreg](block.png)
 
