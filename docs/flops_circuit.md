@@ -74,11 +74,16 @@ The D pin is the source of the pass PM6, not a gate (no 17-transistor
 circuit with D on a gate was found, below). With CLK high D sees only PM6's
 junction; with CLK low it sees x2 (the gates of PM1, NM1, PM4 and the drains
 of PM0, NM0) plus, while x2 rises, the current NM0 sinks until x3 falls. The
-Liberty's D capacitance is what the characterizer (tcl/charseq.tcl) measures
-with CLK low: the charge D's driver delivers per edge divided by VDD, NM0's
-crowbar charge included (rise 15.8 fF, fall 6.2 fF, mean 11.0 fF at tt, from
-the extracted layout): the pin as a driving gate sees it in the worse clock
-phase, so timing upstream of D is pessimistic, never optimistic. The benches
+Liberty models the pin as it is (tcl/charseqlib.tcl): the charge D's driver
+delivers per edge divided by VDD, NM0's crowbar charge included, measured
+with CLK low in both stored states at every table slew. `rise_capacitance`
+is the value at the middle of the slew axis (0.3 ns), mean of the two states
+(17.0 fF at tt, fall 6.2 fF); `rise_capacitance_range (15.8 fF, 32.9 fF)`
+holds every state and slew, the top at a 2.5 ns edge, where the fight with
+NM0 lasts longest. OpenSTA reads the range and loads D's driver with its
+maximum in max (setup) analysis, so timing upstream of D is pessimistic,
+never optimistic; tests/test_seq.tcl re-simulates the pin and fails if the
+value or a measured state leaves the range. The benches
 prove the function with D from hs33_inv_1 (the weakest driver a placer may
 put there) at every PVT point and under mismatch.
 
