@@ -1,6 +1,6 @@
 # The flops of issue 12 (hs33_lrff19, hs33_tcff21, hs33_dfrbp_1): transistor
 # count, function, floating nodes, transparency at tt and ss on the extracted
-# netlist (the CDL when no extraction exists), clocked-gate count on CDL and
+# netlist (the CDL when no extraction exists; floating nodes in all 8 states), clocked-gate count on CDL and
 # extraction; for hs33_dfrbp_1 also the reset held while CLK toggles, the
 # release of RESET_B around a clock edge (recovery/removal, measured) and the
 # Verilog model's $recovery check under Icarus. Prints PASS/FAIL lines.
@@ -73,28 +73,21 @@ foreach cell $cells {
         lassign [flops::verdict $res $k] ok why
         if {$ok} { pass ${cell}_$k "tt ss, $tag" } else { fail ${cell}_$k $why }
     }
-    # issue 12 asks these flops for the four static states Q = D; the four
-    # states with D changed after the edge are printed as NOTE lines (and
-    # named in docs/flops_circuit.md): lrff19 and tcff21 float a stack
-    # node there (issue 13's eight-state rule, which dff17 and tgff24 meet
-    # in tests/test_flops_circuit.tcl)
-    set ok 1; set why {}; set notes {}
+    # floating nodes: all eight states CLK x D x Q decide. A series-stack
+    # node on no gate (flops::stack_nodes: lrff19/tcff21's foot k over the
+    # clocked NM6, at VDD - Vt through NM4 or NM5 while CLK=0 and D != Q)
+    # is named, its level not decided; every other node must stay within
+    # 10 % VDD of a rail and every node must keep its state after all the
+    # injections (docs/flops_circuit.md)
+    lassign [flops::verdict $res float] ok why
+    set stk {}
     dict for {k v} $res {
-        lassign [split $k ,] kd c
-        if {$kd ne "float"} continue
-        foreach e $v {
-            if {[llength $e] < 3} { set ok 0; lappend why "$c [lindex $e 1]"; continue }
-            lassign [lindex $e 1] ck dv eq
-            set bad {}
-            foreach {n x} [lindex $e 2] { if {[string match *!* $x]} { lappend bad "$n=$x" } }
-            if {![llength $bad]} continue
-            set s "$c CLK=$ck D=$dv Q=[expr {$eq ? $dv : !$dv}]: $bad"
-            if {$eq} { set ok 0; lappend why $s } else { lappend notes $s }
+        if {[string match float,* $k]} {
+            foreach e $v { foreach {n x} [lindex $e 2] { if {[string match stack* $x] && $n ni $stk} { lappend stk $n } } }
         }
     }
-    if {[llength $notes]} { puts "# NOTE ${cell}_float, states with D changed after the edge (not decided here): [join $notes {; }]" }
-    if {$ok} { pass ${cell}_float "4 states Q=D, +-1 uA, tt ss, $tag" } else { fail ${cell}_float [join $why {; }] }
-    if {$notes ne ""} { puts "# NOTE $cell: states with D changed after the edge: [string range $notes 0 300]" }
+    set sm [expr {[llength $stk] ? ", stack node on no gate, level not decided: $stk" : ""}]
+    if {$ok} { pass ${cell}_float "8 states, +-1 uA, tt ss, $tag$sm" } else { fail ${cell}_float $why }
     if {$cell ne "hs33_dfrbp_1"} continue
 
     # reset benches (RESET_B driven by the deck)

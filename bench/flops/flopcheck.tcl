@@ -120,9 +120,9 @@ namespace eval flops {
             }
             if {"float" in $checks} {
                 foreach st [float_states] {
-                    lassign [deck_float $cell $netfile $c $st] d nodes vdd
+                    lassign [deck_float $cell $netfile $c $st] d nodes vdd stack
                     lappend jobs [writedeck $dir fl_[join $st ""]_$c.sp $d]
-                    lappend meta [list float $c $st $nodes $vdd]
+                    lappend meta [list float $c $st [list $nodes $stack] $vdd]
                 }
             }
             if {"transp" in $checks} {
@@ -144,7 +144,7 @@ namespace eval flops {
             if {[catch {
                 switch $kind {
                     function { lassign [check_function $log $y $vdd $what] ok msg; dict lappend res function,$c [list $ok "$x: $msg"] }
-                    float    { lassign [check_float $log $y $vdd $what] ok cells; dict lappend res float,$c [list $ok $x $cells] }
+                    float    { lassign [check_float $log [lindex $y 0] $vdd $what [lindex $y 1]] ok cells; dict lappend res float,$c [list $ok $x $cells] }
                     transp   { lassign [check_transp $log $vdd $what] ok msg; dict lappend res transp,$c [list $ok $msg] }
                     timing   { set t [check_timing $log $y $vdd $what]; dict lappend res timing,$c [list 1 $t] }
                 }
@@ -162,7 +162,7 @@ namespace eval flops {
             lassign [split $k ,] kind c
             switch $kind {
                 float {
-                    puts "# $cell floating-node table at $c (worst distance to a rail over base, +1 uA, -1 uA; ! = beyond margin)"
+                    puts "# $cell floating-node table at $c (worst distance to a rail over base, +1 uA, -1 uA; ! = beyond margin, !moved = state lost; stack = series-stack node on no gate, level not decided)"
                     puts "#   states: CLK D Q"
                     set first [lindex $v 0]
                     if {[llength $first] < 3} { puts "#   [lindex $first 1]"; continue }

@@ -248,11 +248,40 @@ namespace eval flops {
             incr i
         }
         set tend [expr {$t0 + $k * ($w + $gap) + 1.0}]
+        # every node again after the last window: no injection flipped it
+        for {set j 0} {$j < $i} {incr j} {
+            append meas "meas tran e$j find v([nn [lindex $nodes $j]]) at=[format %.4f [expr {$tend - 0.1}]]n\necho R end_$j \$&e$j\n"
+        }
         append d ".tran 0.05n [format %.1f $tend]n\n.control\nset noaskquit\nrun\n$meas"
-        return [list [::hatsel::spice::done $d] $nodes $vdd]
+        return [list [::hatsel::spice::done $d] $nodes $vdd [stack_nodes $net]]
     }
-    # Returns {ok table-lines worst}
-    proc check_float {log nodes vdd what} {
+    # Stack nodes of a netlist dict (readnet): internal nets that are the
+    # gate of no MOS and join only drains/sources of two or more MOS of one
+    # type (the middle of a series stack, e.g. the foot k of NM4/NM5 over
+    # NM6). Such a node drives no gate, so its level cannot switch a device
+    # on or leak through one: a level between the rails is harmless as long
+    # as the storage nodes keep their state (check_float's end test).
+    proc stack_nodes {net} {
+        set out {}
+        foreach n [dict get $net nets] {
+            set types {}; set cnt 0; set gate 0
+            foreach dv [dict get $net devs] {
+                lassign $dv name g ty d s b
+                if {$g eq $n} { set gate 1; break }
+                if {$d eq $n || $s eq $n} { incr cnt; lappend types $ty }
+                if {$b eq $n} { set gate 1; break }
+            }
+            if {!$gate && $cnt >= 2 && [llength [lsort -unique $types]] == 1} { lappend out $n }
+        }
+        return $out
+    }
+    # Returns {ok cells}: cells = node label..., label L/H (level at the
+    # state) + worst distance to a rail over base, +1 uA, -1 uA; "!" beyond
+    # margin*VDD; "!moved" when a node ends (after every node's injection)
+    # more than margin*VDD from its level before any injection (the
+    # injections flipped the state); a STACK node (stack_nodes) beyond the
+    # margin is labelled "stack" and does not fail; its state change does.
+    proc check_float {log nodes vdd what {stack {}}} {
         variable margin
         set r [results $log $what]
         set ok 1; set cells {}
@@ -266,7 +295,12 @@ namespace eval flops {
             }
             set b [val $r base_$i]
             set lvl [expr {$b > $vdd / 2 ? "H" : "L"}]
-            if {$worst > $margin * $vdd} { set ok 0; set lvl "${lvl}!" }
+            set moved [expr {abs([val $r end_$i] - $b) > $margin * $vdd}]
+            if {$moved} {
+                set ok 0; set lvl "${lvl}!moved"
+            } elseif {$worst > $margin * $vdd} {
+                if {$n in $stack} { set lvl "stack$lvl" } else { set ok 0; set lvl "${lvl}!" }
+            }
             lappend cells $n [format "%s%.0fmV" $lvl [expr {$worst * 1000}]]
             incr i
         }

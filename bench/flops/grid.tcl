@@ -13,6 +13,7 @@
 #             is measured on the captures that change Q (worst of each)
 #   transp    flops::deck_transp (D toggling with CLK held high, then low)
 #   float     flops::deck_float, all 8 static states CLK x D x Q, +-1 uA
+#             (a series-stack node on no gate: state kept, level not decided)
 # D drivers: ideal (a voltage source, D = VDD - DI) and inv1 (the extracted
 # hs33_inv_1, build/ext/hs33_inv_1.spice, the weakest driver a placer may
 # put on D); both replace the bench's own driver in `driver` below.
@@ -143,8 +144,8 @@ namespace eval grid {
         }
         if {"float" in $checks} {
             foreach st [flops::float_states] {
-                lassign [flops::deck_float $cell $net $pt $st] d nodes vdd
-                lappend out [list [flops::writedeck $dir fl[join $st ""]_$tag.sp [{*}$fix $d $drv $seed]] [list float $nodes $vdd $st]]
+                lassign [flops::deck_float $cell $net $pt $st] d nodes vdd stack
+                lappend out [list [flops::writedeck $dir fl[join $st ""]_$tag.sp [{*}$fix $d $drv $seed]] [list float [list $nodes $stack] $vdd $st]]
             }
         }
         return $out
@@ -161,7 +162,7 @@ namespace eval grid {
                 }
                 transp { lassign [flops::check_transp $log $vdd $what] ok msg }
                 float {
-                    lassign [flops::check_float $log $x $vdd $what] ok cells
+                    lassign [flops::check_float $log [lindex $x 0] $vdd $what [lindex $x 1]] ok cells
                     set bad {}
                     foreach {n c} $cells { if {[string match *!* $c]} { lappend bad "$n=$c" } }
                     set msg "CLK D Q=[join $st ""]: [expr {[llength $bad] ? $bad : "ok"}]"
