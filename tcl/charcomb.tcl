@@ -33,8 +33,34 @@ namespace eval hatsel::char {
     }
 
     # The engine's pool (kept under this name for the report and tests).
+    # A deck ngspice gave up on ("Timestep too small", seen on hs33_tcff21
+    # at ss_3p00V_125C: at a CLK breakpoint after a long static window, on
+    # D's source branch, for some step caps and not others) runs once more
+    # with the charge tolerance chgtol at 1e-16 C instead of ngspice's
+    # 1e-14 C, which is more than a whole 1 fF node holds at 3.3 V; the
+    # circuit and the measurements stay the same. Each retry is listed in
+    # ::hatsel::char::retried (charlib prints it).
+    variable retried {}
+    variable retry_opt chgtol=1e-16
     proc run_jobs {jobs n {donecmd ""} {startcmd ""}} {
-        return [::hatsel::spice::run $jobs $n $donecmd $startcmd]
+        variable retried; variable retry_opt
+        set logs [::hatsel::spice::run $jobs $n $donecmd $startcmd]
+        set again {}; set idx {}
+        foreach j $jobs log $logs i [lsearch -all $jobs *] {
+            if {[string first "Timestep too small" $log] < 0} continue
+            set j [expr {[dict exists $j dir] ? [list [dict get $j dir] [dict get $j deck]] : $j}]
+            lassign $j dir deck
+            set d [::hatsel::spice::slurp [file join $dir $deck]]
+            if {![regsub -line {^(\.option .*num_threads=1.*)$} $d "\\1 $retry_opt" d]} continue
+            set r r_$deck
+            write_file [file join $dir $r] $d
+            lappend again [list $dir $r]; lappend idx $i
+            lappend retried "$deck ($retry_opt)"
+        }
+        if {[llength $again]} {
+            foreach i $idx log [::hatsel::spice::run $again $n] { lset logs $i $log }
+        }
+        return $logs
     }
 
     # One arc over POINTS (list of {tag slew_ns load_pF}). WF scales the

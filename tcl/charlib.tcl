@@ -66,6 +66,9 @@ proc charlib_main {argv} {
     flush stdout
     set res [hatsel::char::run_tasks $tasks -jobs [dict get $o -jobs] -netlist [dict get $o -netlist] \
         -progress ::charlib_progress]
+    if {[llength $hatsel::char::retried]} {
+        puts "hatsel: NOTE [llength $hatsel::char::retried] deck(s) rerun with $hatsel::char::retry_opt after ngspice stopped (timestep too small): [join $hatsel::char::retried {, }]"
+    }
     # a corner with a cell that failed is not written (a library lacking a
     # cell is no library); the others are
     set bad {}

@@ -344,9 +344,32 @@ its four leakage states; Q_N on its own node).
 characterization fails at a committed corner; charlib leaves each out with a
 WARNING naming the reason, and no table is written that was not measured.
 
-| cell | what fails |
-|---|---|
-| hs33_tcff21 | at ss_3p00V_125C, CLK slew 0.6 ns into 20 fF (table point 4_3), Q reaches only 96.5 % of VDD inside the settling window; every longer window stops ngspice ("timestep too small" on the D source, with trapezoidal and with Gear integration). The cell passes its function, floating-node and transparency benches (tests/test_newflops.tcl), but without a Liberty the flow cannot time it, so no block carries it. |
+None at present. hs33_tcff21 was listed until 2026-12-16 (at
+ss_3p00V_125C, CLK slew 0.6 ns into 20 fF, point 4_3, Q reached only 96.5 %
+of VDD in the settling window and the longer windows stopped ngspice). Two
+causes, found on the deck of that point:
+- a slow tail in the cell: Q is the slave's bistable node itself (21 T, no
+  output inverter), pulled up by PM3 from the virtual supply f, which only
+  PM5 (0.945 / 1.35 um, gate x3; it shares NM5's long column) restores
+  while CLK is high (PCF off) and Q is high (PM8 off). f sags to 2.35 V as
+  it charges Q's 20 fF and recovers through PM5: at ss 125 C Q crosses
+  80 % 3.4 ns after the CLK ramp starts, 96.5 % at 5.4 ns (the end of the
+  window: ramp + 6 x 20 kohm x load + 2 ns) and 99 % at 6.8 ns. The
+  characterizer's retry with a 4x window covers it (Q 2.99999 V of 3.0).
+- a numerical stop in ngspice in that retry: "Timestep too small" on the D
+  source's branch at a CLK breakpoint after tens of ns without activity
+  (the CLK fall that ends the window, or the capture edge), for step caps of
+  16 and 8 ps but not 10, 12 or 20 ps; with trapezoidal and Gear alike. The
+  charge tolerance chgtol (ngspice's default 1e-14 C, more than a 1 fF node
+  holds at 3.3 V) at 1e-16 C runs both failing decks to the end. The
+  characterizer (hatsel::char::run_jobs) now reruns a deck that stopped that
+  way once with chgtol=1e-16 and charlib prints each rerun
+  ("hatsel: NOTE 1 deck(s) rerun with chgtol=1e-16 ...": one deck at ss,
+  hs33_tcff21_cq_w4.sp). No deck of any other cell stopped.
+
+hs33_tcff21 at ss_3p00V_125C: clock-to-Q rise 1.07-6.77 ns, fall
+0.47-4.74 ns over the 7 x 7 table; Q rise transition at 20 fF 1.71 ns (fall
+1.51 ns).
 
 ## Run time (measured 2026-12-16; 8-core host, other jobs running: load 1.5-3)
 
