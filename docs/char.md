@@ -94,7 +94,7 @@ A bench writes its stimulus and `.control` after `head`, ends with `done`,
 runs its decks with `run` and reads `lines`. The flop benches keep their own
 interface on top (`flops::head CELL NETFILE CORNER TITLE`, `deck_function`,
 `deck_float`, `deck_transp`, `deck_timing`, `check_*`, `run_all`, `verdict`,
-`float_split`, `run_decks`, `corner`, `cdl2spice`, `readnet`); `flops::corner`
+`float_split`, `stack_nodes`, `run_decks`, `corner`, `cdl2spice`, `readnet`); `flops::corner`
 takes any engine name, and `flops::model` (or `flops::corner C MODEL`) replaces
 the model section for Monte Carlo.
 
