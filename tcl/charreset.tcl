@@ -89,7 +89,7 @@ namespace eval hatsel::char {
     # rises x after the edge; pass = Q stays below 10 % of VDD from the edge
     # until 3 ns after the latest release.
     proc rst_deck_con {info cinfo net kind points} {
-        use seq_cload seq_tmax seq_pred_w seq_tol seq_cslews rguess rst_range
+        use seq_cload seq_tmax seq_cslews rguess rst_range
         lassign [seq_pins $info] ck dp qp
         set V [dict get $cinfo vdd]
         set ds [dict get $info dscale]
@@ -105,13 +105,13 @@ namespace eval hatsel::char {
         set d [deck_head [rst_free $info] $cinfo $net]
         append d "vclk [seq_node $ck] 0 pwl(0 0 [fmt $tcs] 0 [fmt [expr {$tcs + $Tc}]] [fmt $V])\nvd [seq_node $dp] 0 [fmt $V]\n"
         append d "vrb [seq_node [rst_pin $info]] 0 pwl(0 0 1 0)\ncl [seq_node $qp] 0 [fmt [expr {$load * 1e-12}]]\n"
-        append d ".control\nset noaskquit\nset numdgt=10\nset sq1 = \"0\"\nset sq2 = \"0\"\n"
+        append d ".control\nset noaskquit\nset numdgt=10\n"
         set k 0
-        set sl {}
+        set done {}
         foreach pt $points {
             lassign $pt tag rsl
-            lappend sl $rsl
-            set pred [seq_pred $k $sl]
+            set pred [seq_pred_expr $tag $done $seq_cslews]
+            lappend done $tag
             set Tr [seq_ramp $rsl]
             set sg [expr {$kind eq "recovery" ? "-" : "+"}]
             set setup "let ta = [fmt [expr {$tc - $Tr / 2.0}]] $sg @X@\nlet tb = ta + [fmt $Tr]\n"
@@ -216,9 +216,7 @@ namespace eval hatsel::char {
                 }
             }
             recovery - removal {
-                set ranges [dict create]
-                for {set i 0} {$i < [llength $seq_cslews]} {incr i} { dict set ranges ${i}_$j [dict get $rst_range $tg] }
-                dict for {tag v} [seq_parse_bisect $log "$what $tg" $ranges] { dict set R con,${tg}_rise,$tag [lindex $v 1] }
+                dict for {tag v} [seq_parse_bisect $log "$what $tg" [seq_con_ranges $j [dict get $rst_range $tg]]] { dict set R con,${tg}_rise,$tag [lindex $v 1] }
             }
             misc {
                 dict set R rleak [seq_parse_leak $log $V "$what rmisc"]

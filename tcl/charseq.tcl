@@ -31,9 +31,10 @@ namespace eval hatsel::char {
     variable seq_hold_range {-5.0 2.5}
     variable seq_mpw_range {0.0 5.0}
     variable seq_tol 0.002
-    # half-width (ns) of the predicted bisection window (from the second
-    # point of a deck on; a result at the window edge is redone in full)
-    variable seq_pred_w 0.3
+    # first step (grid points of the bisection, about 15 ps) of the search
+    # around a predicted value (seq_bisect); chosen on the committed tables:
+    # 8 costs fewest runs against 4 and 16
+    variable seq_gallop 8
     # largest time step of the bisection benches (s): against 25 ps, setup
     # and hold moved by at most 2 ps (hs33_tgff24, hs33_dff17 tt)
     variable seq_tmax 100e-12

@@ -3,25 +3,29 @@
 
 namespace eval hatsel::char {
     # ---- bisection (in ngspice) ---------------------------------------------
-    # A .control fragment: one nominal run at x = XNOM, then bisection runs
-    # of x over [LO, HI] (s). SETUP is control text run before each
-    # transient with @X@ standing for the vector x (it alters the sources).
+    # A .control fragment: one nominal run at x = XNOM, then a search of x
+    # over [LO, HI] (s). SETUP is control text run before each transient
+    # with @X@ standing for the vector x (it alters the sources).
     # TC: control expression of the capture edge's 50 % time (may use x).
     # Pass: Q crosses 50 % in direction QEDGE after TD, tq - TC < (1 + p) x
     # nominal, and Q is within 10 % of its rail at the stop time. The nominal
-    # run stops at TNOM; the bisection runs at STOP (control expression, may
-    # use the vector nom) or, if STOP is empty, at TNOM. ITERS runs over the
-    # full bracket; with PRED = {ratio halfwidth iters} the bracket is first
-    # a window around the value predicted from the previous results of this
-    # deck (control variables sq1, sq2: linear extrapolation by RATIO of the
-    # last step), bisected ITERS times; a result at either window edge is
-    # redone over the full bracket.
+    # run stops at TNOM; the search runs at STOP (control expression, may
+    # use the vector nom) or, if STOP is empty, at TNOM.
+    # The search finds the smallest passing point of the fixed grid
+    # LO + k (HI - LO) / 2^ITERS (k = 1 .. 2^ITERS, HI taken as a pass, LO
+    # as a fail): without PRED a plain bisection (ITERS runs); with PRED (a
+    # control expression of the predicted x, from earlier points of the deck:
+    # seq_pred_expr) a probe at the grid point nearest the prediction, then
+    # steps away from it of seq_gallop grid points, doubling, until the
+    # boundary is bracketed, then bisection. Either way the result is the
+    # same grid point (pass/fail monotonic in x): the prediction only saves
+    # runs. The result is kept as control variable v_TAG for later points.
     # QUIET (lo or hi; latch hold, clock-gate no-pulse checks): instead of
     # the push-out, a pass is Q staying within 10 % of that rail from TD to
     # the stop time (nominal written 0).
     # Line: B tag nominal result nominal-ok (s); result = the passing end.
     proc seq_bisect {tag setup xnom lo hi tc td qedge V out tmax tnom stop iters {pred ""} {reuse 0} {quiet ""}} {
-        use seq_pushout
+        use seq_pushout seq_gallop
         set vh [fmt [expr {$V * 0.5}]]
         set good [expr {$qedge eq "rise" ? "qe > [fmt [expr {0.9 * $V}]]" : "qe < [fmt [expr {0.1 * $V}]]"}]
         set run [string map {@X@ x} $setup]
@@ -50,34 +54,48 @@ namespace eval hatsel::char {
         if {$stop eq ""} { append s "let ts = [fmt $tnom]\n" } else { append s "let ts = $stop\n" }
         append s "let tsm = ts * 0.999\nset ts = \"\$&ts\"\nset tsm = \"\$&tsm\"\n"
         append s "destroy all\n"
-        # one bisection step
-        set body "  let x = (\$lo + \$hi) / 2\n  set mid = \"\$&x\"\n"
-        append body "  [string map {\n \n\ \ } $run]\n"
-        append body "  tran [fmt $tmax] \$ts 0 [fmt $tmax]\n"
-        append body "  let tq = 0\n  meas tran tq when v($out)=$vh $qedge=1 td=[fmt $td]\n"
-        append body "  meas tran qe find v($out) at=\$tsm\n"
-        if {$qm ne ""} { append body "  [string map {@TS@ \$tsm} $qm]" }
-        append body "  let cq = tq - ($tc)\n"
-        append body "  let ok = 0\n"
-        append body "  if $okb\n    let ok = 1\n  end\n"
-        append body "  if ok = 1\n    set hi = \"\$mid\"\n  else\n    set lo = \"\$mid\"\n  end\n"
-        append body "  destroy all\n"
-        set full "set lo = \"[fmt $lo]\"\nset hi = \"[fmt $hi]\"\nrepeat $iters\n${body}end\n"
-        if {$pred eq ""} {
-            append s $full
-        } else {
-            lassign $pred ratio w n1
-            append s "let pc = \$sq1 + [fmt $ratio] * (\$sq1 - \$sq2)\n"
-            append s "let pl = pc - [fmt $w]\nlet ph = pc + [fmt $w]\n"
-            append s "if pl < [fmt $lo]\n  let pl = [fmt $lo]\nend\nif ph > [fmt $hi]\n  let ph = [fmt $hi]\nend\n"
-            append s "set lo = \"\$&pl\"\nset hi = \"\$&ph\"\nset lo1 = \"\$lo\"\nset hi1 = \"\$hi\"\n"
-            append s "destroy all\nrepeat $n1\n${body}end\n"
-            append s "let redo = 0\nif \$hi >= \$hi1\n  let redo = 1\nend\nif \$lo <= \$lo1\n  let redo = 1\nend\n"
-            append s "if redo = 1\n  echo REDO $tag\n  destroy all\n[string map [list \n "\n  "] [string trimright $full \n]]\nend\n"
+        # grid: x = LO + k * G, k = 0 (fail) .. N (pass)
+        set N [expr {1 << $iters}]
+        set G [fmt [expr {($hi - $lo) / double($N)}]]
+        set L [fmt $lo]
+        # one run at grid point $kx: control variable res = 1 on a pass
+        set body "let x = $L + \$kx * $G\n"
+        append body "$run\n"
+        append body "tran [fmt $tmax] \$ts 0 [fmt $tmax]\n"
+        append body "let tq = 0\nmeas tran tq when v($out)=$vh $qedge=1 td=[fmt $td]\n"
+        append body "meas tran qe find v($out) at=\$tsm\n"
+        if {$qm ne ""} { append body [string map {@TS@ \$tsm} $qm] }
+        append body "let cq = tq - ($tc)\nlet ok = 0\n"
+        append body "if $okb\n  let ok = 1\nend\n"
+        append body "set res = \"\$&ok\"\ndestroy all\n"
+        set probe "${body}if \$res = 1\n  set khi = \"\$kx\"\nelse\n  set klo = \"\$kx\"\nend\n"
+        append s "set klo = \"0\"\nset khi = \"$N\"\n"
+        if {$pred ne ""} {
+            # probe at the predicted grid point, then gallop away from it
+            append s "let kp = floor(($pred - $L) / $G + 0.5)\n"
+            append s "if kp < 1\n  let kp = 1\nend\nif kp > [expr {$N - 1}]\n  let kp = [expr {$N - 1}]\nend\n"
+            append s "set kx = \"\$&kp\"\ndestroy all\n$probe"
+            append s "set dir = \"\$res\"\nset st = \"$seq_gallop\"\nset gal = \"1\"\n"
+            append s "while \$gal = 1\n"
+            append s "  if \$dir = 1\n    let kn = \$khi - \$st\n  else\n    let kn = \$klo + \$st\n  end\n"
+            append s "  set gal = \"0\"\n"
+            append s "  if kn > \$klo and kn < \$khi\n    set gal = \"1\"\n  end\n"
+            append s "  set kx = \"\$&kn\"\n  let st2 = 2 * \$st\n  set st = \"\$&st2\"\n  destroy all\n"
+            append s "  if \$gal = 1\n[seq_indent $probe 4]    if \$res <> \$dir\n      set gal = \"0\"\n    end\n  end\n"
+            append s "end\n"
         }
-        append s "set sq2 = \"\$sq1\"\nset sq1 = \"\$hi\"\n"
+        # bisection of (klo, khi) down to one grid step
+        append s "let kd = \$khi - \$klo\nset kd = \"\$&kd\"\ndestroy all\n"
+        append s "while \$kd > 1\n  let km = floor((\$klo + \$khi) / 2)\n  set kx = \"\$&km\"\n  destroy all\n"
+        append s [seq_indent $probe 2]
+        append s "  let kd = \$khi - \$klo\n  set kd = \"\$&kd\"\n  destroy all\nend\n"
+        append s "let xr = $L + \$khi * $G\nset hi = \"\$&xr\"\nset v_$tag = \"\$hi\"\ndestroy all\n"
         append s "echo B $tag \$nom \$hi \$nomok\n"
         return $s
+    }
+    proc seq_indent {text n} {
+        set p [string repeat " " $n]
+        return "[join [lmap l [split [string trimright $text \n] \n] {string cat $p $l}] \n]\n"
     }
 
     proc seq_iters {range} {
@@ -144,16 +162,26 @@ namespace eval hatsel::char {
             range [list [expr {$lo * 1e-9}] [expr {$hi * 1e-9}]] V $V load $load]
     }
 
-    # The PRED argument of seq_bisect for the K-th point of a deck whose
-    # points run along the slews SL (from the second point on, a window
-    # around the value extrapolated from the previous points)
-    proc seq_pred {k sl} {
-        use seq_pred_w seq_tol
-        set n1 [expr {int(ceil(log(2.0 * $seq_pred_w / $seq_tol) / log(2)))}]
-        if {$k == 0} { return "" }
-        set r 0.0
-        if {$k >= 2} { set r [expr {([lindex $sl $k] - [lindex $sl $k-1]) / double([lindex $sl $k-1] - [lindex $sl $k-2])}] }
-        return [list $r [expr {$seq_pred_w * 1e-9}] $n1]
+    # The PRED argument of seq_bisect for point TAG (i_j: D slew index i,
+    # CLK slew index j of SL) from the points DONE earlier in the deck
+    # (control variables v_i_j): the plane through (i-1,j), (i,j-1),
+    # (i-1,j-1); else linear along the D slews, else along the CLK slews
+    # (one earlier point: its value); "" (plain bisection) without any.
+    proc seq_pred_expr {tag done sl} {
+        if {![llength $done] || ![regexp {^(\d+)_(\d+)$} $tag -> i j]} { return "" }
+        set v [dict create]
+        foreach t $done { dict set v $t "\$v_$t" }
+        set at {apply {{v a b} { if {[dict exists $v ${a}_$b]} { return [dict get $v ${a}_$b] }; return "" }}}
+        lassign [list [{*}$at $v [expr {$i - 1}] $j] [{*}$at $v $i [expr {$j - 1}]] [{*}$at $v [expr {$i - 1}] [expr {$j - 1}]]] u w c
+        if {$u ne "" && $w ne "" && $c ne ""} { return "($u + $w - $c)" }
+        # along the D slews (axis i), else the CLK slews (axis j)
+        foreach k [list $i $j] p1 [list $u $w] p2 [list [{*}$at $v [expr {$i - 2}] $j] [{*}$at $v $i [expr {$j - 2}]]] {
+            if {$p1 eq ""} { continue }
+            if {$p2 eq ""} { return "($p1)" }
+            set r [expr {([lindex $sl $k] - [lindex $sl $k-1]) / double([lindex $sl $k-1] - [lindex $sl $k-2])}]
+            return "($p1 + [fmt $r] * ($p1 - $p2))"
+        }
+        return ""
     }
 
     # Deck: constraint KIND (setup_rise: D rises before the edge, Q rises;
@@ -161,29 +189,28 @@ namespace eval hatsel::char {
     # captured, Q falls; hold_fall) at POINTS (list of {tag dslew cslew}).
     # x = setup (D 50 % before CLK 50 %) or hold (D 50 % after CLK 50 %).
     proc seq_deck_con {info cinfo net kind points} {
-        use seq_cload seq_setup_range seq_hold_range seq_pred_w seq_tol
+        use seq_cload seq_setup_range seq_hold_range seq_cslews
         lassign [seq_pins $info] ck dp qp
         set ds [dict get $info dscale]
         set d [deck_head $info $cinfo $net]
         append d "vclk [seq_node $ck] 0 pwl(0 0 1 0)\nvd [seq_node $dp] 0 pwl(0 0 1 0)\n"
         append d "cl [seq_node $qp] 0 [fmt [expr {$seq_cload * $ds * 1e-12}]]\n.control\nset noaskquit\nset numdgt=10\n"
-        append d "set sq1 = \"0\"\nset sq2 = \"0\"\n"
         set range [expr {[string match setup* $kind] ? $seq_setup_range : $seq_hold_range}]
-        # from the second point on, the bracket is a window around the value
-        # extrapolated along the D slews (points in order of one slew axis)
-        set k 0
-        set sl {}
+        # from the second point on, the search starts at the value predicted
+        # from the earlier points (seq_pred_expr); the nominal run is shared
+        # by the points of one CLK slew
+        set done {}
+        set pcs ""
         foreach pt $points {
             lassign $pt tag dsl csl
-            lappend sl $dsl
-            set pred [seq_pred $k $sl]
             set p [seq_con_point $info $cinfo $kind $dsl $csl]
             lassign [dict get $p range] lo hi
-            set tc [dict get $p tc]
             append d [seq_bisect $tag [dict get $p setup] [dict get $p xnom] $lo $hi [dict get $p tcx] \
                 [dict get $p td] [dict get $p qedge] [dict get $p V] [dict get $p out] \
-                [dict get $p tmax] [dict get $p tnom] [dict get $p stop] [seq_iters $range] $pred [expr {$k > 0 && [dict get $p reuse]}] [dict get $p quiet]]
-            incr k
+                [dict get $p tmax] [dict get $p tnom] [dict get $p stop] [seq_iters $range] \
+                [seq_pred_expr $tag $done $seq_cslews] [expr {$csl eq $pcs && [dict get $p reuse]}] [dict get $p quiet]]
+            lappend done $tag
+            set pcs $csl
         }
         return [::hatsel::spice::done $d]
     }

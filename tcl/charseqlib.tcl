@@ -6,27 +6,44 @@ namespace eval hatsel::char {
     # ---- jobs -----------------------------------------------------------------
     # Constraint jobs: per KIND and CLK slew j one deck (MAKER info cinfo net
     # kind points) over the constrained pin's slews; meta {TAG kind j}
-    proc seq_con_jobs {info cinfo net kinds maker tag} {
+    # One deck per constraint kind and CLK slew (column), or with WHOLE one
+    # deck per kind holding its 16 points column by column (each point's
+    # search starts from the plane through its three earlier neighbours).
+    proc seq_con_jobs {info cinfo net kinds maker tag {whole 0}} {
         use seq_cslews
         set jobs {}
         foreach kind $kinds {
+            set pts {}
             set j 0
             foreach cs $seq_cslews {
-                set pts {}
                 set i 0
                 foreach dsl $seq_cslews { lappend pts [list ${i}_$j $dsl $cs]; incr i }
-                lappend jobs [list [dict get $info name]_${kind}_$j.sp [$maker $info $cinfo $net $kind $pts] [list $tag $kind $j]]
+                if {!$whole} {
+                    lappend jobs [list [dict get $info name]_${kind}_$j.sp [$maker $info $cinfo $net $kind $pts] [list $tag $kind $j]]
+                    set pts {}
+                }
                 incr j
             }
+            if {$whole} { lappend jobs [list [dict get $info name]_$kind.sp [$maker $info $cinfo $net $kind $pts] [list $tag $kind all]] }
         }
         return $jobs
+    }
+    # The bracket RG of each point tag of a deck of column J (or all)
+    proc seq_con_ranges {j rg} {
+        use seq_cslews
+        set n [llength $seq_cslews]
+        set ranges [dict create]
+        foreach jj [expr {$j eq "all" ? [lsearch -all $seq_cslews *] : [list $j]}] {
+            for {set i 0} {$i < $n} {incr i} { dict set ranges ${i}_$jj $rg }
+        }
+        return $ranges
     }
     # Jobs of one flop task T: list of {deck-name deck-text meta}.
     proc seq_jobs {info cinfo net {wf 1.0} {rows ""}} {
         use slews loads seq_cslews
         set cell [dict get $info name]
         set ds [dict get $info dscale]
-        set jobs [seq_con_jobs $info $cinfo $net {setup_rise setup_fall hold_rise hold_fall} seq_deck_con con]
+        set jobs [seq_con_jobs $info $cinfo $net {setup_rise setup_fall hold_rise hold_fall} seq_deck_con con 1]
         set i 0
         foreach s [seq_cq_slews $info] {
             set pts {}
@@ -50,9 +67,7 @@ namespace eval hatsel::char {
             con {
                 lassign $meta - kind j
                 set rg [expr {[string match setup* $kind] ? $seq_setup_range : $seq_hold_range}]
-                set ranges [dict create]
-                for {set i 0} {$i < [llength $seq_cslews]} {incr i} { dict set ranges ${i}_$j $rg }
-                dict for {tag v} [seq_parse_bisect $log "$what $kind" $ranges] { dict set R con,$kind,$tag $v }
+                dict for {tag v} [seq_parse_bisect $log "$what $kind" [seq_con_ranges $j $rg]] { dict set R con,$kind,$tag $v }
             }
             cq {
                 dict for {tag v} [seq_parse_cq $log "$what cq"] { dict set R cqraw,$tag $v }

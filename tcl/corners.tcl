@@ -7,14 +7,15 @@ namespace eval hatsel::corners {
     variable order {ss_3p00V_125C tt_3p30V_25C ff_3p60V_m40C}
 
     # Delay tables of CELL in FILE: dict "pin related when table" -> {index_1
-    # index_2 values}, for combinational and CLK->Q arcs.
+    # index_2 values}, for combinational, CLK->Q and clear arcs: delays and
+    # output transitions.
     proc tables {file cell} {
         set out [dict create]
         foreach it [hatsel::lib::cell $file $cell] {
             if {[lindex $it 0] ne "group" || [lindex $it 1] ne "pin"} continue
             foreach tg [hatsel::lib::groups [lindex $it 3] timing] {
-                if {[hatsel::lib::attr $tg timing_type] ni {combinational rising_edge}} continue
-                foreach tb {cell_rise cell_fall} {
+                if {[hatsel::lib::attr $tg timing_type] ni {combinational rising_edge clear}} continue
+                foreach tb {cell_rise cell_fall rise_transition fall_transition} {
                     foreach g [hatsel::lib::groups $tg $tb] {
                         dict set out [list [lindex $it 2 0] [hatsel::lib::attr $tg related_pin] [hatsel::lib::attr $tg when] $tb] \
                             [lmap k {index_1 index_2 values} {hatsel::lib::nums [hatsel::lib::complex $g $k]}]
@@ -56,7 +57,10 @@ namespace eval hatsel::corners {
         }
         append s "\nAt the slowest input ramp and the lightest load the delay is the time the input ramp takes from 50 % to the"
         append s " cell's switching point, not a matter of drive current; the switching point moves with the threshold"
-        append s " voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest.\n"
+        append s " voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest."
+        append s " The same holds for an output transition at a slow input ramp and a light load: the output moves while"
+        append s " the input is still ramping, so its edge is set by the input ramp and the gate's gain around the"
+        append s " switching point rather than by drive current, and the fast corner's edge is not the shortest.\n"
         return $s
     }
 }

@@ -1,11 +1,13 @@
 # The three committed Liberty files agree with each other and with physics
-# (issue 11): for every cell and every delay arc (combinational and CLK->Q,
-# cell_rise and cell_fall, every point of the 7 x 7 table) the slow corner
+# (issue 11): for every cell and every delay arc (combinational, CLK->Q and
+# clear; cell_rise, cell_fall and both transitions, every point of the
+# 7 x 7 table) the slow corner
 # ss_3p00V_125C is slower than typ tt_3p30V_25C, which is slower than fast
 # ff_3p60V_m40C; OpenSTA reads each file with no warning; every cell of the
 # typ file is in the others, and no group the typ file has is missing. The
 # same checks run on a doctored copy (a fast value made slow, a cell and a
-# group deleted, an arc from a pin that does not exist) and must fail there.
+# group deleted, an arc from a pin that does not exist) and on a copy with the
+# slow and fast files swapped, and must fail there.
 #   tclsh tests/test_corners.tcl ?LIBDIR?     (default lib/)
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -54,8 +56,8 @@ proc delays {items} {
         foreach p [lindex $it 3] {
             if {[lindex $p 0] ne "group" || [lindex $p 1] ne "pin"} continue
             foreach tg [hatsel::lib::groups [lindex $p 3] timing] {
-                if {[hatsel::lib::attr $tg timing_type] ni {combinational rising_edge}} continue
-                foreach tb {cell_rise cell_fall} {
+                if {[hatsel::lib::attr $tg timing_type] ni {combinational rising_edge clear}} continue
+                foreach tb {cell_rise cell_fall rise_transition fall_transition} {
                     foreach g [hatsel::lib::groups $tg $tb] {
                         dict set out [list $cell [lindex $p 2 0] [hatsel::lib::attr $tg related_pin] [hatsel::lib::attr $tg when] $tb] \
                             [lmap k {index_1 index_2 values} {hatsel::lib::nums [hatsel::lib::complex $g $k]}]
@@ -164,4 +166,15 @@ foreach w $want {
         fail corners_guard_[lindex [split $w ,] 0] "the doctored copy passed $w"
     }
 }
+# Swapped copy: the slow file under the fast name and back; the order check
+# must fail at (nearly) every point.
+set sw $work/swapped; file mkdir $sw
+file copy -force [file join $libdir hs33_tt_3p30V_25C.lib] $sw/hs33_tt_3p30V_25C.lib
+file copy -force [file join $libdir hs33_ss_3p00V_125C.lib] $sw/hs33_ff_3p60V_m40C.lib
+file copy -force [file join $libdir hs33_ff_3p60V_m40C.lib] $sw/hs33_ss_3p00V_125C.lib
+set got {}
+foreach r [check_dir $sw] { lassign $r c n ok why; if {!$ok} { dict set got $c,$n $why } }
+if {[dict exists $got order,ss>tt>ff]} {
+    pass corners_guard_swapped "slow and fast swapped: [string range [dict get $got order,ss>tt>ff] 0 80] ..."
+} else { fail corners_guard_swapped "the copy with slow and fast swapped passed the order check" }
 exit [expr {$::nfail ? 1 : 0}]
