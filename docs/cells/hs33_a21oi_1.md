@@ -29,8 +29,12 @@ Corner order exceptions (ss_3p00V_125C > tt_3p30V_25C > ff_3p60V_m40C does not h
 
 | arc | table | input slew (ns) | load (pF) | ss 125 C | tt 25 C | ff -40 C |
 |---|---|---|---|---|---|---|
+| A1 -> Y | fall_transition | 2.50000 | 0.001000 | 0.47116 | 0.43917 | 0.44584 |
+| A2 -> Y | fall_transition | 1.20000 | 0.001000 | 0.27896 | 0.25576 | 0.25674 |
+| A2 -> Y | fall_transition | 2.50000 | 0.001000 | 0.46255 | 0.43534 | 0.44905 |
+| A2 -> Y | fall_transition | 2.50000 | 0.004000 | 0.53508 | 0.49546 | 0.50006 |
 | B1 -> Y | cell_rise | 2.50000 | 0.001000 | 0.58600 | 0.58735 | 0.59665 |
 
-At the slowest input ramp and the lightest load the delay is the time the input ramp takes from 50 % to the cell's switching point, not a matter of drive current; the switching point moves with the threshold voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest.
+At the slowest input ramp and the lightest load the delay is the time the input ramp takes from 50 % to the cell's switching point, not a matter of drive current; the switching point moves with the threshold voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest. The same holds for an output transition at a slow input ramp and a light load: the output moves while the input is still ramping, so its edge is set by the input ramp and the gate's gain around the switching point rather than by drive current, and the fast corner's edge is not the shortest.
 
 ![layout of hs33_a21oi_1](hs33_a21oi_1.png)

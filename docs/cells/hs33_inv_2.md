@@ -28,7 +28,8 @@ Corner order exceptions (ss_3p00V_125C > tt_3p30V_25C > ff_3p60V_m40C does not h
 | arc | table | input slew (ns) | load (pF) | ss 125 C | tt 25 C | ff -40 C |
 |---|---|---|---|---|---|---|
 | A -> Y | cell_rise | 2.50000 | 0.002000 | 0.40951 | 0.43109 | 0.44250 |
+| A -> Y | fall_transition | 2.50000 | 0.002000 | 0.28533 | 0.26835 | 0.27138 |
 
-At the slowest input ramp and the lightest load the delay is the time the input ramp takes from 50 % to the cell's switching point, not a matter of drive current; the switching point moves with the threshold voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest.
+At the slowest input ramp and the lightest load the delay is the time the input ramp takes from 50 % to the cell's switching point, not a matter of drive current; the switching point moves with the threshold voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest. The same holds for an output transition at a slow input ramp and a light load: the output moves while the input is still ramping, so its edge is set by the input ramp and the gate's gain around the switching point rather than by drive current, and the fast corner's edge is not the shortest.
 
 ![layout of hs33_inv_2](hs33_inv_2.png)

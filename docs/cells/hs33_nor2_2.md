@@ -29,8 +29,12 @@ Corner order exceptions (ss_3p00V_125C > tt_3p30V_25C > ff_3p60V_m40C does not h
 | arc | table | input slew (ns) | load (pF) | ss 125 C | tt 25 C | ff -40 C |
 |---|---|---|---|---|---|---|
 | A -> Y | cell_rise | 2.50000 | 0.002000 | 0.51424 | 0.52665 | 0.54070 |
+| A -> Y | fall_transition | 1.20000 | 0.002000 | 0.23960 | 0.22441 | 0.22808 |
+| A -> Y | fall_transition | 2.50000 | 0.002000 | 0.40855 | 0.39226 | 0.40801 |
+| A -> Y | fall_transition | 2.50000 | 0.008000 | 0.49149 | 0.46278 | 0.47153 |
 | B -> Y | cell_rise | 2.50000 | 0.002000 | 0.65961 | 0.66321 | 0.68192 |
+| B -> Y | fall_transition | 2.50000 | 0.002000 | 0.32036 | 0.29690 | 0.30118 |
 
-At the slowest input ramp and the lightest load the delay is the time the input ramp takes from 50 % to the cell's switching point, not a matter of drive current; the switching point moves with the threshold voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest.
+At the slowest input ramp and the lightest load the delay is the time the input ramp takes from 50 % to the cell's switching point, not a matter of drive current; the switching point moves with the threshold voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest. The same holds for an output transition at a slow input ramp and a light load: the output moves while the input is still ramping, so its edge is set by the input ramp and the gate's gain around the switching point rather than by drive current, and the fast corner's edge is not the shortest.
 
 ![layout of hs33_nor2_2](hs33_nor2_2.png)

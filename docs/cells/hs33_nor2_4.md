@@ -29,8 +29,12 @@ Corner order exceptions (ss_3p00V_125C > tt_3p30V_25C > ff_3p60V_m40C does not h
 | arc | table | input slew (ns) | load (pF) | ss 125 C | tt 25 C | ff -40 C |
 |---|---|---|---|---|---|---|
 | A -> Y | cell_rise | 2.50000 | 0.004000 | 0.52253 | 0.53249 | 0.54496 |
+| A -> Y | fall_transition | 1.20000 | 0.004000 | 0.24310 | 0.22735 | 0.23078 |
+| A -> Y | fall_transition | 2.50000 | 0.004000 | 0.41368 | 0.39637 | 0.41223 |
+| A -> Y | fall_transition | 2.50000 | 0.016000 | 0.49578 | 0.46590 | 0.47365 |
 | B -> Y | cell_rise | 2.50000 | 0.004000 | 0.66979 | 0.67005 | 0.68725 |
+| B -> Y | fall_transition | 2.50000 | 0.004000 | 0.32766 | 0.30244 | 0.30545 |
 
-At the slowest input ramp and the lightest load the delay is the time the input ramp takes from 50 % to the cell's switching point, not a matter of drive current; the switching point moves with the threshold voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest.
+At the slowest input ramp and the lightest load the delay is the time the input ramp takes from 50 % to the cell's switching point, not a matter of drive current; the switching point moves with the threshold voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest. The same holds for an output transition at a slow input ramp and a light load: the output moves while the input is still ramping, so its edge is set by the input ramp and the gate's gain around the switching point rather than by drive current, and the fast corner's edge is not the shortest.
 
 ![layout of hs33_nor2_4](hs33_nor2_4.png)

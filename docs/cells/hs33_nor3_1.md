@@ -30,9 +30,15 @@ Corner order exceptions (ss_3p00V_125C > tt_3p30V_25C > ff_3p60V_m40C does not h
 | arc | table | input slew (ns) | load (pF) | ss 125 C | tt 25 C | ff -40 C |
 |---|---|---|---|---|---|---|
 | A -> Y | cell_rise | 2.50000 | 0.001000 | 0.66372 | 0.65867 | 0.67663 |
+| A -> Y | fall_transition | 1.20000 | 0.001000 | 0.29685 | 0.27365 | 0.27447 |
+| A -> Y | fall_transition | 2.50000 | 0.001000 | 0.51055 | 0.48259 | 0.49528 |
+| A -> Y | fall_transition | 2.50000 | 0.004000 | 0.57849 | 0.54133 | 0.54938 |
+| A -> Y | fall_transition | 2.50000 | 0.010000 | 0.67471 | 0.62355 | 0.62549 |
 | B -> Y | cell_rise | 2.50000 | 0.001000 | 0.78859 | 0.76592 | 0.77715 |
+| B -> Y | fall_transition | 2.50000 | 0.001000 | 0.43499 | 0.40792 | 0.41688 |
+| B -> Y | fall_transition | 2.50000 | 0.004000 | 0.51013 | 0.47166 | 0.47390 |
 | C -> Y | cell_rise | 2.50000 | 0.001000 | 0.87899 | 0.85136 | 0.86392 |
 
-At the slowest input ramp and the lightest load the delay is the time the input ramp takes from 50 % to the cell's switching point, not a matter of drive current; the switching point moves with the threshold voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest.
+At the slowest input ramp and the lightest load the delay is the time the input ramp takes from 50 % to the cell's switching point, not a matter of drive current; the switching point moves with the threshold voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest. The same holds for an output transition at a slow input ramp and a light load: the output moves while the input is still ramping, so its edge is set by the input ramp and the gate's gain around the switching point rather than by drive current, and the fast corner's edge is not the shortest.
 
 ![layout of hs33_nor3_1](hs33_nor3_1.png)

@@ -24,4 +24,14 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 | hs33_xor2_1 ss | A -> X | 0.529 | 0.466 | 0.506 | 0.177 | 0.113 |
 | sg13g2_xor2_1 slow 1.08 V | A -> X | 0.260 | 0.228 | 0.161 | 0.078 | 0.862 |
 
+Corner order exceptions (ss_3p00V_125C > tt_3p30V_25C > ff_3p60V_m40C does not hold; tests/test_corners.tcl):
+
+| arc | table | input slew (ns) | load (pF) | ss 125 C | tt 25 C | ff -40 C |
+|---|---|---|---|---|---|---|
+| A -> X when B | fall_transition | 2.50000 | 0.001000 | 0.48431 | 0.44863 | 0.45224 |
+| B -> X when A | fall_transition | 2.50000 | 0.001000 | 0.47083 | 0.44274 | 0.45440 |
+| B -> X when A | fall_transition | 2.50000 | 0.004000 | 0.54333 | 0.50022 | 0.50437 |
+
+At the slowest input ramp and the lightest load the delay is the time the input ramp takes from 50 % to the cell's switching point, not a matter of drive current; the switching point moves with the threshold voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest. The same holds for an output transition at a slow input ramp and a light load: the output moves while the input is still ramping, so its edge is set by the input ramp and the gate's gain around the switching point rather than by drive current, and the fast corner's edge is not the shortest.
+
 ![layout of hs33_xor2_1](hs33_xor2_1.png)
