@@ -160,7 +160,6 @@ namespace eval hatsel::char {
     # left out of the Liberty (loudly, by charlib) until the cell is fixed,
     # never given a table that was not measured. docs/char.md lists them.
     variable not_characterized {
-        hs33_tcff21 {at ss_3p00V_125C, CLK slew 0.6 ns into 20 fF, Q reaches only 96.5 % of VDD within the settling window and every longer window stops ngspice (timestep too small, trapezoidal and Gear)}
     }
     proc cell_info {cell} {
         variable not_characterized

@@ -297,7 +297,18 @@ namespace eval hatsel::char {
         return [list [cell_info $cell] [corner $corner] [netlist $cell [dict get $opts -netlist]] [rundir $corner]]
     }
     # Write deck TEXT as DIR/DECK, run it alone; -> its log
+    # A retry deck that ngspice gives up on ("Timestep too small") runs once
+    # more with a 10 x tighter charge tolerance (chgtol 1e-15 against the
+    # default 1e-14): hs33_tcff21 at ss_3p00V_125C, CLK slew 0.6 ns into
+    # 20 fF, stopped at the CLK fall after the 4x settling window with
+    # trapezoidal, Gear, trtol 1, rshunt, gmin, abstol and vntol alike, and
+    # ran through with it (its rise values unchanged to 5 digits).
     proc run_one {dir deck text} {
+        write_file [file join $dir $deck] $text
+        set log [lindex [run_jobs [list [list $dir $deck]] 1] 0]
+        if {[string first "Timestep too small" $log] < 0} { return $log }
+        if {![regsub -line {^(\.option [^\n]*)$} $text "\\1 chgtol=1e-15" text]} { return $log }
+        puts stderr "hatsel: NOTE: $deck stopped (timestep too small); rerun with chgtol=1e-15"
         write_file [file join $dir $deck] $text
         return [lindex [run_jobs [list [list $dir $deck]] 1] 0]
     }

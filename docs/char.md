@@ -157,14 +157,21 @@ long before and held long after the edge, same slews and load). Setup (D 50 %
 before CLK 50 %) and hold (D 50 % after CLK 50 %) are the smallest passing
 times; rise/fall_constraint name the D edge (hold rise_constraint: D rises
 after the edge, the 0 before it is captured). The same criterion is used in
-docs/flops.md. Each point is a bisection inside one ngspice process (`alter`
-of the PWL sources + `tran` in a `repeat` loop, control variables for the
-bracket): the first point of a deck over the full bracket (setup -1.5..6 ns,
-hold -5..2.5 ns: 12 runs, <= 1.8 ps), the next ones over a +-0.3 ns window
-around the value extrapolated from the previous points (9 runs, 1.2 ps), redone
-over the full bracket if the result sits at the window's edge (line `REDO` in
-the log); the nominal run is shared by the points of a deck (same CLK slew and
-load). A result at the end of the full bracket, a failed nominal capture or a
+docs/flops.md. Each point is a search inside one ngspice process (`alter`
+of the PWL sources + `tran` in `while` loops, control variables for the
+bracket) for the smallest passing point of a fixed grid over the full bracket
+(setup -1.5..6 ns, hold -5..2.5 ns, 2^12 steps of 1.83 ps). One deck per
+constraint kind holds its 16 points, CLK slew by CLK slew, each column along
+the D slews. The first point is a plain bisection (12 runs). Every later point
+starts at the grid point nearest a prediction from the points already done:
+the plane through its three neighbours (i-1, j), (i, j-1), (i-1, j-1) when
+they exist, else the linear extrapolation along the D (or CLK) slews; it
+probes there, steps away by 8 grid points (about 15 ps), doubling, until the
+boundary is bracketed, then bisects down to one grid step. With pass/fail
+monotonic in the time, the result is the grid point a full bisection finds:
+the prediction only saves runs (a bad one costs a few more). The nominal run
+is shared by the points of one CLK slew (same CLK slew and load). The reset
+benches (recovery/removal) use the same search, one deck per CLK slew. A result at the end of the full bracket, a failed nominal capture or a
 setup longer than the bench's low phase less 1 ns stops the build with a
 message. Largest step 100 ps (setup/hold moved by at most 2 ps against 25 ps).
 Minimum pulse width (CLK ramps 0.06 ns, 10 fF): narrowest high (and low) pulse
@@ -344,9 +351,18 @@ its four leakage states; Q_N on its own node).
 characterization fails at a committed corner; charlib leaves each out with a
 WARNING naming the reason, and no table is written that was not measured.
 
-| cell | what fails |
-|---|---|
-| hs33_tcff21 | at ss_3p00V_125C, CLK slew 0.6 ns into 20 fF (table point 4_3), Q reaches only 96.5 % of VDD inside the settling window; every longer window stops ngspice ("timestep too small" on the D source, with trapezoidal and with Gear integration). The cell passes its function, floating-node and transparency benches (tests/test_newflops.tcl), but without a Liberty the flow cannot time it, so no block carries it. |
+The list is empty. hs33_tcff21 was on it: at ss_3p00V_125C, CLK slew 0.6 ns
+into 20 fF, Q reached only 96.5 % of VDD inside the settling window (its Q
+rises slowly there: clock-to-Q 2.35 ns, 20-80 % 1.7 ns), and the re-run with
+the 4x window stopped ngspice ("Timestep too small", trouble at the D
+source's branch, at the CLK fall after the capture) with trapezoidal, Gear,
+trtol 1, rshunt, gmin 1e-10, abstol 1e-10 and vntol 1e-5 alike. With a 10x
+tighter charge tolerance (`chgtol=1e-15`, ngspice's default 1e-14) the same
+deck runs through and Q settles (2.99999 V); the rise values of that point
+agree with the 1x window's to 5 digits. A re-run deck (wider settling window,
+`run_one`) that ngspice stops this way is now run once more with
+`chgtol=1e-15` (a NOTE on stderr); no deck of a first pass is changed. The
+cell is characterized at ss_3p00V_125C (one job, 285 s CPU).
 
 ## Run time (measured 2026-12-16; 8-core host, other jobs running: load 1.5-3)
 
