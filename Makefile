@@ -90,11 +90,11 @@ lib: check-pdk
 # target then fails (after the reports) naming the corner, cell and cause.
 # Then the flop benches (function, transparency, floating nodes) of every
 # D/CLK/Q flop at the 45 grid points (the 15 corners and each process at
-# 3.0/3.3/3.6 V) into docs/flops_grid.md; a failing point fails the target.
+# 3.0/3.3/3.6 V) into docs/flops_grid_all.md; a failing point fails the target.
 # Jobs: HATSEL_JOBS, else the cores.
 allcorners: check-pdk
 	tclsh tcl/charlib.tcl -corners all -out $(B)/lib_all; s=$$?; \
-	tclsh bench/flops/allgrid.tcl -jobs $${HATSEL_JOBS:-$(NPROC)} -md docs/flops_grid.md || s=1; \
+	tclsh bench/flops/allgrid.tcl -jobs $${HATSEL_JOBS:-$(NPROC)} -md docs/flops_grid_all.md || s=1; \
 	tclsh tcl/report.tcl && exit $$s
 
 # docs/flops.md: the two flops measured after extraction (setup, hold,

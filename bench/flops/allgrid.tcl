@@ -2,15 +2,54 @@
 # bench/flops/grid.tcl for several flops at every grid point (the 15 PVT
 # corners of the Liberty and each process at 3.0 / 3.3 / 3.6 V: 45 points),
 # one Markdown table with a column per flop (make allcorners).
-#   tclsh bench/flops/allgrid.tcl ?-cells LIST? ?-drivers LIST? ?-jobs N? ?-md FILE?
+#   tclsh bench/flops/allgrid.tcl ?-cells LIST? ?-points all|ci|LIST? ?-drivers LIST? ?-jobs N? ?-md FILE?
 # Cells default to every registered flop with the pins D CLK Q only (the
-# grid bench has no RESET_B). Exit status 1 if any point fails.
+# grid bench has no RESET_B). The table is rewritten after each flop, so a
+# run stopped half-way leaves the flops it finished. Exit status 1 if any
+# point fails.
 set here [file dirname [file normalize [info script]]]
 source [file join $here grid.tcl]
 if {[info commands ::hatsel::all_cells] eq ""} { source [file join [file dirname [file dirname $here]] tcl hatsel.tcl] }
 
+# The table of the flops in RES (cell -> grid::run result) into MD (if not
+# ""); -> the number of failing point/driver runs
+proc allgrid_write {res pts drivers jobs secs md} {
+    set cells [dict keys $res]
+    set bad 0
+    # one row per point; per flop: pass/fail over the drivers, worst clock-to-Q
+    set hdr "| point |"; set sep "|---|"
+    foreach c $cells { append hdr " $c | $c clock-to-Q r/f (ns) |"; append sep "---|---|" }
+    set rows [list $hdr $sep]
+    set fails {}
+    foreach pt $pts {
+        set row "| $pt |"
+        foreach c $cells {
+            set ok 1; set cr 0; set cf 0
+            foreach drv $drivers {
+                lassign [grid::summary [dict get $res $c $pt,$drv,]] o r f why
+                if {!$o} { set ok 0; incr bad; lappend fails "$c $pt $drv: [string range $why 0 200]" }
+                set cr [expr {max($cr, $r)}]; set cf [expr {max($cf, $f)}]
+            }
+            append row [format " %s | %.3f / %.3f |" [expr {$ok ? "pass" : "FAIL"}] $cr $cf]
+        }
+        lappend rows $row
+    }
+    set text [list "# Flip-flops at the PVT grid" "" \
+        "Made by \`make allcorners\` (bench/flops/allgrid.tcl, the benches of bench/flops/grid.tcl) on the extracted netlists (build/ext): at each of the [llength $pts] points (mos_tt/ss/ff/sf/fs x 3.0/3.3/3.6 V x -40/25/125 C; the 15 Liberty corners are the rows with each process at its nominal supply: tt/sf/fs 3.3 V, ss 3.0 V, ff 3.6 V) and for D from {$drivers}: function ($grid::nbits random bits at 50 MHz, D also toggling while CLK is high and while it is low), transparency, floating nodes (8 states, +-1 uA). pass = every check with every driver; clock-to-Q = the worst over the drivers and the random sequence (CLK pin 50 % to Q 50 %, 10 fF). hs33_dfrbp_1 (RESET_B) is not in this bench. Monte Carlo of hs33_dff17: docs/flops_grid_hs33_dff17.md." "" \
+        {*}$rows "" "[llength $cells] flops, [expr {[llength $cells] * [llength $pts] * [llength $drivers]}] point/driver runs, $secs s with $jobs jobs."]
+    if {[llength $fails]} { lappend text "" "Failures (the first check that failed at each point and driver):" "" {*}[lmap f $fails {string cat "- " $f}] }
+    if {[llength $grid::retried]} { lappend text "" "Rerun with other integration options after ngspice stopped (timestep too small): $grid::retried" }
+    foreach f $fails { puts "FAIL allgrid $f" }
+    if {$md ne ""} {
+        set fh [open $md.tmp w]; puts $fh [join $text \n]; close $fh
+        file rename -force $md.tmp $md
+        puts "# wrote $md"
+    }
+    return $bad
+}
+
 proc allgrid_main {argv} {
-    set o [dict create -cells "" -drivers {ideal inv1} -jobs 3 -md ""]
+    set o [dict create -cells "" -points all -drivers {ideal inv1} -jobs 3 -md ""]
     foreach {k v} $argv {
         if {![dict exists $o $k]} { puts stderr "hatsel: allgrid: unknown option $k (allowed: [dict keys $o])"; return 2 }
         dict set o $k $v
@@ -23,11 +62,11 @@ proc allgrid_main {argv} {
         }
     }
     set drivers [dict get $o -drivers]
-    set pts [grid::points all]
+    if {[catch {set pts [grid::points [dict get $o -points]]} e]} { puts stderr $e; return 2 }
     set t0 [clock seconds]
     set res [dict create]
-    set bad 0
     set k 0
+    set bad 0
     foreach c $cells {
         incr k
         set net [file join $flops::root build ext $c.spice]
@@ -35,37 +74,9 @@ proc allgrid_main {argv} {
         puts "# flop $k of [llength $cells] $c: [llength $pts] points x {$drivers}, elapsed [expr {[clock seconds] - $t0}] s"
         flush stdout
         dict set res $c [grid::run $c $net allgrid_$c $pts $drivers {function transp float} {""} [dict get $o -jobs]]
+        set bad [allgrid_write $res $pts $drivers [dict get $o -jobs] [expr {[clock seconds] - $t0}] [dict get $o -md]]
     }
-    # one row per point; per flop: pass/fail over the drivers, worst clock-to-Q
-    set hdr "| point |"; set sep "|---|"
-    foreach c $cells { append hdr " $c | $c clock-to-Q r/f (ns) |"; append sep "---|---|" }
-    set rows [list $hdr $sep]
-    foreach pt $pts {
-        set row "| $pt |"
-        foreach c $cells {
-            set ok 1; set cr 0; set cf 0
-            foreach drv $drivers {
-                lassign [grid::summary [dict get $res $c $pt,$drv,]] o r f why
-                if {!$o} { set ok 0; incr bad; puts "FAIL allgrid $c $pt $drv: [string range $why 0 200]" }
-                set cr [expr {max($cr, $r)}]; set cf [expr {max($cf, $f)}]
-            }
-            append row [format " %s | %.3f / %.3f |" [expr {$ok ? "pass" : "FAIL"}] $cr $cf]
-        }
-        lappend rows $row
-    }
-    set secs [expr {[clock seconds] - $t0}]
-    set md [list "# Flip-flops at the PVT grid" "" \
-        "Made by \`make allcorners\` (bench/flops/allgrid.tcl, the benches of bench/flops/grid.tcl) on the extracted netlists (build/ext): at each of the [llength $pts] points (mos_tt/ss/ff/sf/fs x 3.0/3.3/3.6 V x -40/25/125 C; the 15 Liberty corners are the rows with each process at its nominal supply: tt/sf/fs 3.3 V, ss 3.0 V, ff 3.6 V) and for D from {$drivers}: function ($grid::nbits random bits at 50 MHz, D also toggling while CLK is high and while it is low), transparency, floating nodes (8 states, +-1 uA). pass = every check with every driver; clock-to-Q = the worst over the drivers and the random sequence (CLK pin 50 % to Q 50 %, 10 fF). hs33_dfrbp_1 (RESET_B) is not in this bench. Monte Carlo of hs33_dff17: docs/flops_grid_hs33_dff17.md." "" \
-        {*}$rows "" "[llength $cells] flops, [expr {[llength $cells] * [llength $pts] * [llength $drivers]}] point/driver runs, $secs s with [dict get $o -jobs] jobs."]
-    if {[llength $grid::retried]} { lappend md "" "Rerun with other integration options after ngspice stopped (timestep too small): $grid::retried" }
-    puts [join $rows \n]
-    if {[dict get $o -md] ne ""} {
-        set f [dict get $o -md]
-        set fh [open $f.tmp w]; puts $fh [join $md \n]; close $fh
-        file rename -force $f.tmp $f
-        puts "# wrote $f"
-    }
-    puts [expr {$bad ? "hatsel: allgrid: $bad point/driver runs failed" : "hatsel: allgrid: every flop passes at every point ($secs s)"}]
+    puts [expr {$bad ? "hatsel: allgrid: $bad point/driver runs failed" : "hatsel: allgrid: every flop passes at every point ([expr {[clock seconds] - $t0}] s)"}]
     return [expr {$bad ? 1 : 0}]
 }
 exit [allgrid_main $argv]
