@@ -26,9 +26,13 @@ namespace eval hatsel::char {
     variable seq_fast 0.02
     # high phase (ns) after the preset edge
     variable seq_thigh 2.0
-    # bisection brackets (ns) and resolution (ns)
+    # bisection brackets (ns) and resolution (ns). Hold from -7 ns: at
+    # ss_3p00V_m40C hs33_lrff19's master (a pMOS-only pass against a keeper)
+    # needs 4.2-5.4 ns to take a 0 (setup_fall), so with a 2.5 ns CLK slew a
+    # D falling 5 ns before the edge is still captured as 1 (hold_fall below
+    # the old -5 ns end)
     variable seq_setup_range {-1.5 6.0}
-    variable seq_hold_range {-5.0 2.5}
+    variable seq_hold_range {-7.0 2.5}
     variable seq_mpw_range {0.0 5.0}
     variable seq_tol 0.002
     # first step (grid points of the bisection, about 15 ps) of the search

@@ -160,7 +160,7 @@ after the edge, the 0 before it is captured). The same criterion is used in
 docs/flops.md. Each point is a search inside one ngspice process (`alter`
 of the PWL sources + `tran` in `while` loops, control variables for the
 bracket) for the smallest passing point of a fixed grid over the full bracket
-(setup -1.5..6 ns, hold -5..2.5 ns, 2^12 steps of 1.83 ps). One deck per
+(setup -1.5..6 ns: 2^12 steps of 1.83 ps; hold -7..2.5 ns: 2^13 steps of 1.16 ps). One deck per
 constraint kind holds its 16 points, CLK slew by CLK slew, each column along
 the D slews. The first point is a plain bisection (12 runs). Every later point
 starts at the grid point nearest a prediction from the points already done:
