@@ -26,14 +26,19 @@ namespace eval hatsel::char {
     variable seq_fast 0.02
     # high phase (ns) after the preset edge
     variable seq_thigh 2.0
-    # bisection brackets (ns) and resolution (ns)
+    # bisection brackets (ns) and resolution (ns). Hold from -7 ns: at
+    # ss_3p00V_m40C hs33_lrff19's master (a pMOS-only pass against a keeper)
+    # needs 4.2-5.4 ns to take a 0 (setup_fall), so with a 2.5 ns CLK slew a
+    # D falling 5 ns before the edge is still captured as 1 (hold_fall below
+    # the old -5 ns end)
     variable seq_setup_range {-1.5 6.0}
-    variable seq_hold_range {-5.0 2.5}
+    variable seq_hold_range {-7.0 2.5}
     variable seq_mpw_range {0.0 5.0}
     variable seq_tol 0.002
-    # half-width (ns) of the predicted bisection window (from the second
-    # point of a deck on; a result at the window edge is redone in full)
-    variable seq_pred_w 0.3
+    # first step (grid points of the bisection, about 15 ps) of the search
+    # around a predicted value (seq_bisect); chosen on the committed tables:
+    # 8 costs fewest runs against 4 and 16
+    variable seq_gallop 8
     # largest time step of the bisection benches (s): against 25 ps, setup
     # and hold moved by at most 2 ps (hs33_tgff24, hs33_dff17 tt)
     variable seq_tmax 100e-12
