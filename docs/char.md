@@ -157,14 +157,21 @@ long before and held long after the edge, same slews and load). Setup (D 50 %
 before CLK 50 %) and hold (D 50 % after CLK 50 %) are the smallest passing
 times; rise/fall_constraint name the D edge (hold rise_constraint: D rises
 after the edge, the 0 before it is captured). The same criterion is used in
-docs/flops.md. Each point is a bisection inside one ngspice process (`alter`
-of the PWL sources + `tran` in a `repeat` loop, control variables for the
-bracket): the first point of a deck over the full bracket (setup -1.5..6 ns,
-hold -5..2.5 ns: 12 runs, <= 1.8 ps), the next ones over a +-0.3 ns window
-around the value extrapolated from the previous points (9 runs, 1.2 ps), redone
-over the full bracket if the result sits at the window's edge (line `REDO` in
-the log); the nominal run is shared by the points of a deck (same CLK slew and
-load). A result at the end of the full bracket, a failed nominal capture or a
+docs/flops.md. Each point is a search inside one ngspice process (`alter`
+of the PWL sources + `tran` in `while` loops, control variables for the
+bracket) for the smallest passing point of a fixed grid over the full bracket
+(setup -1.5..6 ns: 2^12 steps of 1.83 ps; hold -7..2.5 ns: 2^13 steps of 1.16 ps). One deck per
+constraint kind holds its 16 points, CLK slew by CLK slew, each column along
+the D slews. The first point is a plain bisection (12 runs). Every later point
+starts at the grid point nearest a prediction from the points already done:
+the plane through its three neighbours (i-1, j), (i, j-1), (i-1, j-1) when
+they exist, else the linear extrapolation along the D (or CLK) slews; it
+probes there, steps away by 8 grid points (about 15 ps), doubling, until the
+boundary is bracketed, then bisects down to one grid step. With pass/fail
+monotonic in the time, the result is the grid point a full bisection finds:
+the prediction only saves runs (a bad one costs a few more). The nominal run
+is shared by the points of one CLK slew (same CLK slew and load). The reset
+benches (recovery/removal) use the same search, one deck per CLK slew. A result at the end of the full bracket, a failed nominal capture or a
 setup longer than the bench's low phase less 1 ns stops the build with a
 message. Largest step 100 ps (setup/hold moved by at most 2 ps against 25 ps).
 Minimum pulse width (CLK ramps 0.06 ns, 10 fF): narrowest high (and low) pulse
