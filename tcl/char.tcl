@@ -160,6 +160,7 @@ namespace eval hatsel::char {
     # left out of the Liberty (loudly, by charlib) until the cell is fixed,
     # never given a table that was not measured. docs/char.md lists them.
     variable not_characterized {
+        hs33_tcff21 {Q is the slave's bistable node itself (no output stage): at ss_3p00V_125C into 150 fF a 6 ns CLK-high pulse does not finish writing Q (it stops near 1.25 V) and the slave flips back while CLK is low (tests/seq_bench.tcl preset, 2026-12-16); at 10 fF its clock-to-Q bench does not settle (tcl/flops_report.tcl): a flop that loses a write at the table's load is not characterized}
     }
     proc cell_info {cell} {
         variable not_characterized

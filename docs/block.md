@@ -102,25 +102,26 @@ on it and must end in FAIL lines.
 
 ## Results of the run
 
-Written by `make block` (flow/report.tcl) at commit 365b373,
-2026-12-16 14:17 UTC, NUM_CORES=3.
-The run ended **43 passed, 0 failed**.
+Written by `make block` (flow/report.tcl) at commit b4a2711 with uncommitted changes in the work tree,
+2026-12-16 15:56 UTC, NUM_CORES=3.
+The run ended **43 passed, 1 failed**.
 
 | check | result | detail |
 | --- | --- | --- |
 | inputs | PASS | library views present |
 | platform | PASS | no sg13g2_stdcell / CoreSite in config.mk and scripts |
 | sim_gates | PASS (14) | reset: Q3..Q0 = 0000; load 0110 via DL: Q3..Q0 = 0110; shift left 0110 -> 1100: Q3..Q0 = 1100; ... |
-| cdl | PASS | 329 instances with fillers and taps, + library subcircuits |
-| masters | PASS | all 44 library cells placed (hs33_a21oi_1 hs33_and2_1 hs33_buf_1 hs33_buf_2 hs33_buf_4 hs33_buf_8 hs33_clkbuf_12 hs33_clkbuf_16 hs33_clkbuf_4 hs33_clkbuf_8 hs33_decap_4 hs33_decap_8 hs33_dff17 hs33_dfrbp_1 hs33_dlhq_1 hs33_fill_1 hs33_fill_2 hs33_fill_4 hs33_inv_1 hs33_inv_12 hs33_inv_16 hs33_inv_2 hs33_inv_4 hs33_inv_8 hs33_lgcp_1 hs33_lrff19 hs33_mux2_1 hs33_mux2_2 hs33_nand2_1 hs33_nand2_2 hs33_nand2_4 hs33_nand3_1 hs33_nor2_1 hs33_nor2_2 hs33_nor2_4 hs33_nor3_1 hs33_o21ai_1 hs33_or2_1 hs33_tap hs33_tgff24 hs33_tiehi hs33_tielo hs33_xnor2_1 hs33_xor2_1) |
+| cdl | PASS | 334 instances with fillers and taps, + library subcircuits |
+| antenna_cell | PASS | hs33_antenna is the only CORE ANTENNACELL master (the diode of repair_antennas) |
+| masters | **FAIL** | 45 library cells; not placed: hs33_tcff21 |
 | route_drc | PASS | 0 violations |
 | kit_drc | PASS | run_drc.py --no_density, every rule table run, 0 violations |
 | kit_lvs | PASS | run_lvs.py --run_mode=deep, netlists match |
-| sta_tt | PASS | clock CLK 10.00 ns, worst setup slack 3.173 ns, worst hold slack 0.943 ns |
+| sta_tt | PASS | clock CLK 10.00 ns, worst setup slack 3.228 ns, worst hold slack 0.917 ns |
 | sta_tt_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
-| sta_ss | PASS | clock CLK 10.00 ns, worst setup slack 0.648 ns, worst hold slack 0.972 ns |
+| sta_ss | PASS | clock CLK 10.00 ns, worst setup slack 0.731 ns, worst hold slack 0.961 ns |
 | sta_ss_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
-| sta_ff | PASS | clock CLK 10.00 ns, worst setup slack 4.509 ns, worst hold slack 0.580 ns |
+| sta_ff | PASS | clock CLK 10.00 ns, worst setup slack 4.539 ns, worst hold slack 0.564 ns |
 | sta_ff_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
 | sim_routed | PASS (14) | reset: Q3..Q0 = 0000; load 0110 via DL: Q3..Q0 = 0110; shift left 0110 -> 1100: Q3..Q0 = 1100; ... |
 | lef_pins | PASS | 46 of 46 macros, every LEF pin on its labelled Metal1 shape |
@@ -130,9 +131,9 @@ The run ended **43 passed, 0 failed**.
 
 | corner | Liberty | conditions | clock | setup slack (ns) | hold slack (ns) | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | lib/hs33_tt_3p30V_25C.lib | process mos_tt, VDD 3.30 V, T 25 C | CLK 10.00 ns | 3.173 | 0.943 | PASS |
-| ss | lib/hs33_ss_3p00V_125C.lib | process mos_ss, VDD 3.00 V, T 125 C | CLK 10.00 ns | 0.648 | 0.972 | PASS |
-| ff | lib/hs33_ff_3p60V_m40C.lib | process mos_ff, VDD 3.60 V, T -40 C | CLK 10.00 ns | 4.509 | 0.580 | PASS |
+| tt | lib/hs33_tt_3p30V_25C.lib | process mos_tt, VDD 3.30 V, T 25 C | CLK 10.00 ns | 3.228 | 0.917 | PASS |
+| ss | lib/hs33_ss_3p00V_125C.lib | process mos_ss, VDD 3.00 V, T 125 C | CLK 10.00 ns | 0.731 | 0.961 | PASS |
+| ff | lib/hs33_ff_3p60V_m40C.lib | process mos_ff, VDD 3.60 V, T -40 C | CLK 10.00 ns | 4.539 | 0.564 | PASS |
 
 Optimisation: the flow ran with ORFS CORNERS = `slow fast` (read_liberty.tcl reads
 SLOW_LIB_FILES and FAST_LIB_FILES per corner): the resizer repairs setup
@@ -142,8 +143,8 @@ the typ Liberty (LIB_FILES).
 ### Area and instances (the routed block, flow/masters.tcl)
 
 - die 96.96 x 98.28 um = 9529.2 um2, core 61.44 x 60.48 um = 3715.9 um2
-- cells without fill 3536.3 um2, utilisation 95.2 % of the core; with fill 3715.9 um2 (100.0 %)
-- instances: 329, of which 59 logic and clock (without tap, fill and decap)
+- cells without fill and decap 1613.0 um2, utilisation 43.4 % of the core; with them 3715.9 um2 (100.0 %)
+- instances: 334, of which 59 logic and clock (without tap, fill and decap)
 
 | master | count | master | count |
 | --- | --: | --- | --: |
@@ -152,10 +153,10 @@ the typ Liberty (LIB_FILES).
 | hs33_buf_4 | 1 | hs33_buf_8 | 1 |
 | hs33_clkbuf_12 | 1 | hs33_clkbuf_16 | 1 |
 | hs33_clkbuf_4 | 7 | hs33_clkbuf_8 | 1 |
-| hs33_decap_4 | 41 | hs33_decap_8 | 112 |
+| hs33_decap_4 | 38 | hs33_decap_8 | 113 |
 | hs33_dff17 | 4 | hs33_dfrbp_1 | 1 |
-| hs33_dlhq_1 | 1 | hs33_fill_1 | 19 |
-| hs33_fill_2 | 38 | hs33_fill_4 | 1 |
+| hs33_dlhq_1 | 1 | hs33_fill_1 | 29 |
+| hs33_fill_2 | 35 | hs33_fill_4 | 1 |
 | hs33_inv_1 | 3 | hs33_inv_12 | 1 |
 | hs33_inv_16 | 1 | hs33_inv_2 | 1 |
 | hs33_inv_4 | 1 | hs33_inv_8 | 1 |
@@ -186,29 +187,29 @@ the typ Liberty (LIB_FILES).
 
 | stage | seconds |
 | --- | --: |
-| inputs | 0.8 |
-| platform | 0.8 |
+| inputs | 2.4 |
+| platform | 0.9 |
 | sim_gates | 0.1 |
-| orfs_synth | 9.5 |
-| orfs_floorplan | 6.2 |
-| orfs_place | 8.7 |
-| orfs_cts | 10.1 |
-| orfs_route | 121.4 |
-| orfs_finish | 7.6 |
-| orfs_gds | 6.9 |
-| cdl | 0.2 |
-| masters | 0.2 |
+| orfs_synth | 16.8 |
+| orfs_floorplan | 12.4 |
+| orfs_place | 65.9 |
+| orfs_cts | 42.5 |
+| orfs_route | 351.7 |
+| orfs_finish | 11.7 |
+| orfs_gds | 11.8 |
+| cdl | 0.5 |
+| masters | 0.4 |
 | route_drc | 0.1 |
-| kit_drc | 98.8 |
-| kit_lvs | 11.1 |
+| kit_drc | 74.1 |
+| kit_lvs | 12.4 |
 | sta_tt | 0.1 |
 | sta_ss | 0.1 |
 | sta_ff | 0.1 |
 | sim_routed | 0.1 |
-| picture | 3.7 |
-| lef_pins | 3.6 |
+| picture | 4.5 |
+| lef_pins | 3.5 |
 | damaged_lef | 3.6 |
-| total | 294.6 |
+| total | 616.1 |
 
 ![routed shiftreg](block.png)
 

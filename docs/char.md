@@ -351,10 +351,17 @@ its four leakage states; Q_N on its own node).
 characterization fails at a committed corner; charlib leaves each out with a
 WARNING naming the reason, and no table is written that was not measured.
 
-None at present. hs33_tcff21 was listed until 2026-12-16 (at
-ss_3p00V_125C, CLK slew 0.6 ns into 20 fF, point 4_3, Q reached only 96.5 %
-of VDD in the settling window and the longer windows stopped ngspice). Two
-causes, found on the deck of that point:
+hs33_tcff21. Characterized once (below) and then taken out again: the
+independent re-simulation (tests/test_seq.tcl) found that at ss_3p00V_125C
+into 150 fF (the table's largest load) a 6 ns CLK-high pulse does not finish
+writing Q, which is the slave's bistable node itself: Q stops near 1.25 V
+and the slave flips back while CLK is low, so the next capture shows no Q
+edge. A flop that loses a write at a load its table claims is not done; the
+fix is an output stage (Q off the bistable, as dff17 has), which changes the
+paper's 21-transistor count. Until then it stays out of the Liberty, the
+block and synthesis. What the first characterization found, on the deck of
+its ss point 4_3 (Q reached only 96.5 % of VDD in the settling window and
+the longer windows stopped ngspice):
 - a slow tail in the cell: Q is the slave's bistable node itself (21 T, no
   output inverter), pulled up by PM3 from the virtual supply f, which only
   PM5 (0.945 / 1.35 um, gate x3; it shares NM5's long column) restores

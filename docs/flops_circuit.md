@@ -281,6 +281,13 @@ columns, 34 sites.
 
 ## hs33_tcff21 (21 T)
 
+**Not in the Liberty** (tcl/char.tcl `not_characterized`, docs/char.md): Q is
+the slave's bistable node; at ss_3p00V_125C into 150 fF a 6 ns CLK-high
+pulse does not finish writing it and the slave flips back while CLK is low
+(found by tests/test_seq.tcl's re-simulation, 2026-12-16). The grid below
+(D into an inverter's load) passes; the cell does not hold its table's load
+range, and an output stage would take it past 21 transistors.
+
 000_b0e21e42d7014050.txt Sec. II (Fig. 2c): the slave's two discharging
 paths share one clocked nMOS (NM6), the pull-ups sit on virtual VDD nodes
 that a pMOS turned on keeps high. Master: dual-rail pMOS passes (PA: x2 <-

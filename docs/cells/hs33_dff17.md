@@ -9,7 +9,7 @@ Function: physical only (no logic). Thick-oxide sg13_hv_nmos/sg13_hv_pmos, L 0.4
 
 | pin | direction | capacitance tt (pF) | capacitance ss (pF) |
 |---|---|---|---|
-| D | input | 0.011 | 0.011 |
+| D | input | 0.012 | 0.011 |
 | CLK | input | 0.007 | 0.007 |
 | Q | input | - | - |
 | VDD | power | - | - |

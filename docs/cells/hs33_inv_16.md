@@ -9,7 +9,7 @@ Function: Y = !A. Thick-oxide sg13_hv_nmos/sg13_hv_pmos, L 0.45 um, VDD 3.3 V. V
 
 | pin | direction | capacitance tt (pF) | capacitance ss (pF) |
 |---|---|---|---|
-| A | input | 0.069 | 0.066 |
+| A | input | 0.068 | 0.066 |
 | Y | output | - | - |
 | VDD | power | - | - |
 | VSS | power | - | - |

@@ -9,7 +9,7 @@ Function: physical only (no logic). Thick-oxide sg13_hv_nmos/sg13_hv_pmos, L 0.4
 
 | pin | direction | capacitance tt (pF) | capacitance ss (pF) |
 |---|---|---|---|
-| D | input | 0.042 | 0.037 |
+| D | input | 0.044 | 0.034 |
 | CLK | input | 0.009 | 0.009 |
 | Q | input | - | - |
 | VDD | power | - | - |
@@ -19,9 +19,9 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_lrff19 tt | CLK -> Q | 0.468 | 0.844 | 0.213 | 0.202 | 0.00339 |
+| hs33_lrff19 tt | CLK -> Q | 0.445 | 0.851 | 0.208 | 0.201 | 0.00339 |
 | sg13g2_dfrbp_1 typ 1.2 V | CLK -> Q | 0.269 | 0.248 | 0.054 | 0.041 | 0.567 |
-| hs33_lrff19 ss | CLK -> Q | 0.703 | 1.330 | 0.336 | 0.313 | 0.244 |
+| hs33_lrff19 ss | CLK -> Q | 0.668 | 1.339 | 0.328 | 0.311 | 0.244 |
 | sg13g2_dfrbp_1 slow 1.08 V | CLK -> Q | 0.398 | 0.371 | 0.083 | 0.067 | 2.63 |
 
 Clocked gates (checks/clkgates.tcl on cdl/hs33_lrff19.cdl): 3 (3 tied to CLK, 0 through local clock inverters). Flop timing, power and PDP: docs/flops.md.

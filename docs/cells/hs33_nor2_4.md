@@ -10,7 +10,7 @@ Function: Y = !(A|B). Thick-oxide sg13_hv_nmos/sg13_hv_pmos, L 0.45 um, VDD 3.3 
 | pin | direction | capacitance tt (pF) | capacitance ss (pF) |
 |---|---|---|---|
 | A | input | 0.018 | 0.017 |
-| B | input | 0.018 | 0.018 |
+| B | input | 0.018 | 0.017 |
 | Y | output | - | - |
 | VDD | power | - | - |
 | VSS | power | - | - |
@@ -19,21 +19,21 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_nor2_4 tt | A -> Y | 0.139 | 0.071 | 0.115 | 0.065 | 0.00206 |
+| hs33_nor2_4 tt | A -> Y | 0.139 | 0.070 | 0.113 | 0.065 | 0.00206 |
 | sg13g2_nor2_2 typ 1.2 V | A -> Y | 0.104 | 0.080 | 0.072 | 0.052 | 0.166 |
-| hs33_nor2_4 ss | A -> Y | 0.202 | 0.100 | 0.174 | 0.076 | 0.2 |
+| hs33_nor2_4 ss | A -> Y | 0.203 | 0.100 | 0.169 | 0.076 | 0.201 |
 | sg13g2_nor2_2 slow 1.08 V | A -> Y | 0.149 | 0.108 | 0.100 | 0.066 | 0.818 |
 
 Corner order exceptions (ss_3p00V_125C > tt_3p30V_25C > ff_3p60V_m40C does not hold; tests/test_corners.tcl):
 
 | arc | table | input slew (ns) | load (pF) | ss 125 C | tt 25 C | ff -40 C |
 |---|---|---|---|---|---|---|
-| A -> Y | cell_rise | 2.50000 | 0.004000 | 0.52253 | 0.53249 | 0.54496 |
-| A -> Y | fall_transition | 1.20000 | 0.004000 | 0.24310 | 0.22735 | 0.23078 |
-| A -> Y | fall_transition | 2.50000 | 0.004000 | 0.41368 | 0.39637 | 0.41223 |
-| A -> Y | fall_transition | 2.50000 | 0.016000 | 0.49578 | 0.46590 | 0.47365 |
-| B -> Y | cell_rise | 2.50000 | 0.004000 | 0.66979 | 0.67005 | 0.68725 |
-| B -> Y | fall_transition | 2.50000 | 0.004000 | 0.32766 | 0.30244 | 0.30545 |
+| A -> Y | cell_rise | 2.50000 | 0.004000 | 0.51512 | 0.52703 | 0.54093 |
+| A -> Y | fall_transition | 1.20000 | 0.004000 | 0.24148 | 0.22577 | 0.22911 |
+| A -> Y | fall_transition | 2.50000 | 0.004000 | 0.41064 | 0.39354 | 0.40894 |
+| A -> Y | fall_transition | 2.50000 | 0.016000 | 0.49400 | 0.46384 | 0.47180 |
+| B -> Y | cell_rise | 2.50000 | 0.004000 | 0.65782 | 0.66200 | 0.68096 |
+| B -> Y | fall_transition | 2.50000 | 0.004000 | 0.31914 | 0.29597 | 0.30030 |
 
 At the slowest input ramp and the lightest load the delay is the time the input ramp takes from 50 % to the cell's switching point, not a matter of drive current; the switching point moves with the threshold voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest. The same holds for an output transition at a slow input ramp and a light load: the output moves while the input is still ramping, so its edge is set by the input ramp and the gate's gain around the switching point rather than by drive current, and the fast corner's edge is not the shortest.
 

@@ -10,7 +10,7 @@ Function: X = (A^B). Thick-oxide sg13_hv_nmos/sg13_hv_pmos, L 0.45 um, VDD 3.3 V
 | pin | direction | capacitance tt (pF) | capacitance ss (pF) |
 |---|---|---|---|
 | A | input | 0.008 | 0.008 |
-| B | input | 0.008 | 0.008 |
+| B | input | 0.009 | 0.008 |
 | X | output | - | - |
 | VDD | power | - | - |
 | VSS | power | - | - |
@@ -19,18 +19,18 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_xor2_1 tt | A -> X | 0.340 | 0.314 | 0.318 | 0.116 | 0.00105 |
+| hs33_xor2_1 tt | A -> X | 0.341 | 0.309 | 0.324 | 0.117 | 0.00105 |
 | sg13g2_xor2_1 typ 1.2 V | A -> X | 0.179 | 0.156 | 0.104 | 0.050 | 0.185 |
-| hs33_xor2_1 ss | A -> X | 0.529 | 0.466 | 0.506 | 0.177 | 0.113 |
+| hs33_xor2_1 ss | A -> X | 0.532 | 0.457 | 0.516 | 0.178 | 0.112 |
 | sg13g2_xor2_1 slow 1.08 V | A -> X | 0.260 | 0.228 | 0.161 | 0.078 | 0.862 |
 
 Corner order exceptions (ss_3p00V_125C > tt_3p30V_25C > ff_3p60V_m40C does not hold; tests/test_corners.tcl):
 
 | arc | table | input slew (ns) | load (pF) | ss 125 C | tt 25 C | ff -40 C |
 |---|---|---|---|---|---|---|
-| A -> X when B | fall_transition | 2.50000 | 0.001000 | 0.48431 | 0.44863 | 0.45224 |
-| B -> X when A | fall_transition | 2.50000 | 0.001000 | 0.47083 | 0.44274 | 0.45440 |
-| B -> X when A | fall_transition | 2.50000 | 0.004000 | 0.54333 | 0.50022 | 0.50437 |
+| A -> X when B | fall_transition | 2.50000 | 0.001000 | 0.49165 | 0.45406 | 0.45679 |
+| B -> X when A | fall_transition | 2.50000 | 0.001000 | 0.47691 | 0.44736 | 0.45820 |
+| B -> X when A | fall_transition | 2.50000 | 0.004000 | 0.54750 | 0.50303 | 0.50732 |
 
 At the slowest input ramp and the lightest load the delay is the time the input ramp takes from 50 % to the cell's switching point, not a matter of drive current; the switching point moves with the threshold voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest. The same holds for an output transition at a slow input ramp and a light load: the output moves while the input is still ramping, so its edge is set by the input ramp and the gate's gain around the switching point rather than by drive current, and the fast corner's edge is not the shortest.
 
