@@ -37,7 +37,8 @@ namespace eval hatsel::char {
     variable seq_tol 0.002
     # first step (grid points of the bisection, about 15 ps) of the search
     # around a predicted value (seq_bisect); chosen on the committed tables:
-    # 8 costs fewest runs against 4 and 16
+    # 8 costs fewest runs against 4 and 16; 0: a plain bisection at every
+    # point (tests/test_search.tcl compares the two)
     variable seq_gallop 8
     # largest time step of the bisection benches (s): against 25 ps, setup
     # and hold moved by at most 2 ps (hs33_tgff24, hs33_dff17 tt)

@@ -168,7 +168,8 @@ namespace eval hatsel::char {
     # (i-1,j-1); else linear along the D slews, else along the CLK slews
     # (one earlier point: its value); "" (plain bisection) without any.
     proc seq_pred_expr {tag done sl} {
-        if {![llength $done] || ![regexp {^(\d+)_(\d+)$} $tag -> i j]} { return "" }
+        use seq_gallop
+        if {$seq_gallop <= 0 || ![llength $done] || ![regexp {^(\d+)_(\d+)$} $tag -> i j]} { return "" }
         set v [dict create]
         foreach t $done { dict set v $t "\$v_$t" }
         set at {apply {{v a b} { if {[dict exists $v ${a}_$b]} { return [dict get $v ${a}_$b] }; return "" }}}

@@ -78,6 +78,7 @@ set steps {
     arcs       {tclsh tests/test_arcs.tcl}
     libregen   {tclsh tests/test_libregen.tcl}
     corners    {tclsh tests/test_corners.tcl}
+    search     {tclsh tests/test_search.tcl}
     noext      {tclsh tests/test_noext.tcl}
     drc        {sh tests/test_drc.sh}
     lvs        {sh tests/test_lvs.sh}

@@ -364,29 +364,8 @@ agree with the 1x window's to 5 digits. A re-run deck (wider settling window,
 `chgtol=1e-15` (a NOTE on stderr); no deck of a first pass is changed. The
 cell is characterized at ss_3p00V_125C (one job, 285 s CPU).
 
-## Run time (measured 2026-12-16; 8-core host, other jobs running: load 1.5-3)
+## Run time and make allcorners
 
-`tclsh tcl/charlib.tcl -corners "tt ss" -jobs N` (= `make lib` with N = nproc;
-20 cells, 16 simulated, the two flops included):
-
-| -jobs | wall   | CPU (user) |
-|-------|--------|------------|
-| 2     | 251 s  | 429 s      |
-| 8     | 80 s   | 383 s      |
-
-The flops take about 60 % of the CPU (per flop and corner about 60-75 s:
-constraint decks 16 x 2.5-3.5 s, clock-to-Q decks 7 x 2-3.5 s, pins 7.5 s,
-misc 6 s; hs33_dff17 a little less than hs33_tgff24). Their decks are queued
-first. With -jobs 2 the flops finished (wall, first to last of their decks)
-tgff24 47/39 s, dff17 38/38 s (tt/ss). Output is identical across -jobs 2 and 8.
-Before the flops (18 cells, 14 simulated): 135 s wall / 165 s CPU with 2 jobs.
-
-Logic cells, wall time per cell and corner with 2 jobs (tt / ss), from the
-earlier measurement at load 7-10: inv_1 1.2/1.4 s, inv_2
-2.0/2.2, inv_4 4.2/4.0, inv_8 8.2/7.3, buf_1 2.6/2.1, buf_2 3.5/2.9, buf_4
-5.5/4.4, buf_8 10.4/8.4, clkbuf_4 6.0/5.3, clkbuf_8 12.2/9.9, mux2_1 (4 arcs)
-15.3/12.3, nor2_1 2.5/2.2, tiehi/tielo 0.1 s. Time grows with the extracted
-netlist (device and cap count), not with drive as such. ngspice is run with
-`.option num_threads=1` (it otherwise starts two busy threads per process even
-with OMP_NUM_THREADS=1) and OMP_NUM_THREADS=1.
-
+Measured CPU per corner and per cell (a combinational cell against a flop),
+where the CPU goes, the constraint search's saving and the make allcorners
+run: docs/char_speed.md.
