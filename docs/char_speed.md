@@ -51,3 +51,75 @@ or 0.5 saves 60 % of their CPU; delays moved by 0.1 %, but output slews by
 7.5 ns low phases (step cap 10 ps throughout): hs33_dff17 needs that low
 phase (its clock-to-Q depends on it); the static flops do not, which is where
 the next saving is.
+
+## make allcorners, run on this branch
+
+`make allcorners` = `tclsh tcl/charlib.tcl -corners all -out build/lib_all`
+(one pool over the 15 corners, flop decks first), then `bench/flops/allgrid.tcl`
+(the flop benches at the 45 grid points: docs/flops_grid.md), then the
+reports. Progress lines name the corner (k of 15), the cell (n of N) and the
+elapsed time: `[corner 3 of 15 fs_3p30V_m40C] cell 12 of 40 hs33_clkbuf_8 ...
+22.1 s, elapsed 296 s`.
+
+The full target could not be run here in one piece: with at most 4 jobs on a
+host loaded 12-18 by other work, one corner takes 11-16 min. The corners were
+run one charlib at a time (same code, same output files; 3 jobs, the fourth
+job running the flop grid), so that each finished corner is a whole file:
+
+| corner | jobs | wall s | CPU s | result |
+|---|---|---|---|---|
+| ss_3p00V_m40C | 4 | 935 | 1467 | not written: hs33_lrff19 hold_fall at D 0.02 / CLK 2.5 ns at the -5 ns end of the old hold bracket (below) |
+| ss_3p00V_m40C (again, hold from -7 ns) | 1 | 1551 | 1408 | written; hs33_lrff19 hold_fall there -5.24 ns |
+| ss_3p00V_25C | 3 | 782 | 1453 | written (old hold bracket: no value near it) |
+| fs_3p30V_m40C | 3 | 738 | 1506 | written |
+| tt_3p30V_m40C | 3 | 665 | 1343 | written |
+| tt_3p30V_125C | 3 | 695 | 1343 | written |
+| ff_3p60V_25C | 3 | - | - | not run: stopped after 5 min by a kill from outside this work (at 15:13, with a flop-grid deck of the same moment) |
+| ff_3p60V_125C | 3 | 638 | 1185 | written |
+| sf_3p30V_m40C | 3 | 631 | 1075 | written |
+| sf_3p30V_25C | 3 | 650 | 1255 | written |
+| sf_3p30V_125C | 3 | 933 | 1650 | written |
+| fs_3p30V_25C, fs_3p30V_125C | | | | not run (time) |
+| tt_3p30V_25C, ss_3p00V_125C, ff_3p60V_m40C | | | | the committed corners: make lib (not part of this run; hs33_dff17's constraint decks rerun at tt and ss with the final code, above) |
+
+Each written file: 46 cells (every registered cell, hs33_tcff21 included),
+read by OpenSTA with no warning. hs33_dff17, which failed at ss_3p00V_m40C, ss_3p00V_25C and
+fs_3p30V_m40C in the run of b592823 (before its circuit was re-derived),
+passes at all three. hs33_lrff19 at ss_3p00V_m40C: its master (a pMOS-only
+pass PM6 against the keeper PM0/NM0) takes a 0 slowly at -40 C and 3.0 V:
+setup_fall 4.2-5.4 ns there, so with a 2.5 ns CLK slew a D falling 5 ns
+before the edge is still captured as 1 (a 0_3 run of x = -4.5 .. 0.5 ns all
+captured 1 with the nominal clock-to-Q; the master node x2 was still at
+1.7 V when the CLK ramp began). That is a table-range cause, not a bench
+fault: the hold bracket now starts at -7 ns (2^13 grid steps of 1.16 ps).
+The longer bracket lengthens the bench's low phase before the capture (it
+must exceed 0.3 ns + 1.5 x D ramp + 7 ns), which hs33_dff17 feels (its
+clock-to-Q depends on how long CLK was low): its 64 constraint values moved
+by at most 7.8 ps / 0.58 % at tt (hold_fall D 2.5 ns, 1.33372 -> 1.34149)
+and 3.4 ps / 0.27 % at ss_3p00V_125C, 62 of 64 by at most one grid step.
+
+Estimate for the whole target on 8 free cores: the corners average about
+1350 s CPU (tt/ss 1340-1500, ff/sf 1070-1190), 15 corners about 20000 s CPU,
+i.e. 42 min at 8 jobs before the queue's tail; the flop grid adds 1480 s
+(hs33_dff17) + 2000 s (hs33_tgff24) + the two others, about 100 min of one
+job, 13 min on 8. The issue's 20 min on 8 cores is not reached: it needs the
+CPU per corner halved again (the clock-to-Q decks' low phases for the static
+flops, a pulse-width search like the constraint one, the reset benches'
+decks per kind are the next candidates, above).
+
+CI (tests/run.tcl on 2 cores): test_libregen regenerates the three
+committed corners: the constraint search saves about 13 % of a corner, the
+newly characterized hs33_tcff21 adds about 10 %, so the step stays near its
+910 s. tests/test_search.tcl adds 12 s CPU (14 s wall with one job).
+
+Flop grid (docs/flops_grid_all.md, `bench/flops/allgrid.tcl -jobs 1`, run
+beside the corners): hs33_dff17 passes all 90 point/driver runs (1478 s
+wall); hs33_tgff24 89 of 90: the one FAIL (fs_3p00V_25C, hs33_inv_1 driving
+D, a floating-node deck) is a log cut off without DONE or an ngspice error,
+the deck killed from outside at the same moment as the ff_3p60V_25C run
+above; run again (`tclsh bench/flops/grid.tcl hs33_tgff24
+build/ext/hs33_tgff24.spice -points fs_3p00V_25C`) both drivers pass
+(clock-to-Q 0.686 / 0.716 ns). hs33_lrff19 and hs33_tcff21 were not run to
+the end: their first three points failed the floating-node check in 4 of the
+8 states (the known floating stack node, docs/flops_circuit.md "Known
+defect"), so `make allcorners` fails on them until that is fixed.
