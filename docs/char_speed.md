@@ -120,6 +120,7 @@ the deck killed from outside at the same moment as the ff_3p60V_25C run
 above; run again (`tclsh bench/flops/grid.tcl hs33_tgff24
 build/ext/hs33_tgff24.spice -points fs_3p00V_25C`) both drivers pass
 (clock-to-Q 0.686 / 0.716 ns). hs33_lrff19 and hs33_tcff21 were not run to
-the end: their first three points failed the floating-node check in 4 of the
-8 states (the known floating stack node, docs/flops_circuit.md "Known
-defect"), so `make allcorners` fails on them until that is fixed.
+the end: hs33_lrff19 had 4 failing decks of 20 at each of the three points
+run (tt 3.0 V at -40, 25, 125 C); the floating stack node documented in
+docs/flops_circuit.md ("Known defect") is the expected cause, not analysed
+further here. `make allcorners` fails on them until that is fixed.
