@@ -17,9 +17,7 @@ proc allgrid_write {res pts drivers jobs secs md} {
     set cells [dict keys $res]
     set bad 0
     # one row per point; per flop: pass/fail over the drivers, worst clock-to-Q
-    set hdr "| point |"; set sep "|---|"
-    foreach c $cells { append hdr " $c | $c clock-to-Q r/f (ns) |"; append sep "---|---|" }
-    set rows [list $hdr $sep]
+    set rows [grid::head $cells]
     set fails {}
     foreach pt $pts {
         set row "| $pt |"

@@ -86,12 +86,17 @@ namespace eval grid {
         return [list $ok $cr $cf [join $why "; "]]
     }
 
+    # Header lines of a table with a pass/fail and a clock-to-Q column per
+    # name in COLS (drivers, or flops in bench/flops/allgrid.tcl)
+    proc head {cols} {
+        set hdr "| point |"; set sep "|---|"
+        foreach c $cols { append hdr " $c | $c clock-to-Q r/f (ns) |"; append sep "---|---|" }
+        return [list $hdr $sep]
+    }
     # Markdown table: one row per point, per driver pass/fail and the worst
     # clock-to-Q (ns, Q rising / falling) over the random sequence.
     proc table {res pts drivers} {
-        set hdr "| point |"; set sep "|---|"
-        foreach drv $drivers { append hdr " $drv | $drv clock-to-Q r/f (ns) |"; append sep "---|---|" }
-        set out [list $hdr $sep]
+        set out [head $drivers]
         set fails {}
         foreach pt $pts {
             set row "| $pt |"

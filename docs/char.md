@@ -362,7 +362,7 @@ deck runs through and Q settles (2.99999 V); the rise values of that point
 agree with the 1x window's to 5 digits. A re-run deck (wider settling window,
 `run_one`) that ngspice stops this way is now run once more with
 `chgtol=1e-15` (a NOTE on stderr); no deck of a first pass is changed. The
-cell is characterized at ss_3p00V_125C (one job, 285 s CPU).
+cell is characterized at ss_3p00V_125C (one job, 285 s CPU) and at the nine corners of docs/char_speed.md.
 
 ## Run time and make allcorners
 
