@@ -73,6 +73,6 @@ ngspice message; decks of two other grids running then ended the same
 second). Run again alone (grid::run with seed 62, same deck): pass,
 clock-to-Q 1.468 / 0.776 ns. So 0 of 200 samples fail at either point.
 
-Worst point: ss_3p00V_125C (largest clock-to-Q, Q rise 1.181 ns with an
+Worst point: ss_3p00V_125C (largest clock-to-Q, Q rise 1.470 ns with an
 ideal D: Q is the bistable node itself, pulled up through PM3 from the
 virtual supply f, docs/char.md). No point fails.
