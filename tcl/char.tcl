@@ -160,6 +160,7 @@ namespace eval hatsel::char {
     # left out of the Liberty (loudly, by charlib) until the cell is fixed,
     # never given a table that was not measured. docs/char.md lists them.
     variable not_characterized {
+        hs33_tcff21 {its Q is the slave's storage node: at ss_3p00V_125C a CLK high phase of 6 ns does not finish writing Q=0 into 150 fF (Q left at 1.3 V flips back to 1), while the Liberty's min_pulse_width_high (1.04 ns) is measured at 10 fF; tests/test_seq.tcl fails cq/slew rise at 150 fF there (docs/char.md)}
     }
     proc cell_info {cell} {
         variable not_characterized

@@ -344,7 +344,11 @@ its four leakage states; Q_N on its own node).
 characterization fails at a committed corner; charlib leaves each out with a
 WARNING naming the reason, and no table is written that was not measured.
 
-None at present. hs33_tcff21 was listed until 2026-12-16 (at
+| cell | what fails |
+|---|---|
+| hs33_tcff21 | Q is the slave's storage node itself (21 T, no output inverter). At ss_3p00V_125C with 150 fF on Q, a CLK high phase of 6 ns (tests/test_seq.tcl's preset pulse) does not finish writing Q = 0: Q is at 1.3 V when CLK falls and the bistable goes back to 1. The Liberty's min_pulse_width_high (1.04 ns at ss) is measured at 10 fF, so it would be optimistic for a loaded Q, and test_seq fails seq_hs33_tcff21_cq_rise_corner / slew_rise_corner at ss ("no measure": the capture starts from the wrong state). tt passes every test_seq check (delays within 0.1 %). The characterization itself now runs at tt, ss and ff (below). A fix: a min pulse width measured at the largest load, or an output inverter (2 more transistors: 23, beyond the paper's 21). |
+
+Until 2026-12-16 tcff21 was listed for another reason (at
 ss_3p00V_125C, CLK slew 0.6 ns into 20 fF, point 4_3, Q reached only 96.5 %
 of VDD in the settling window and the longer windows stopped ngspice). Two
 causes, found on the deck of that point:

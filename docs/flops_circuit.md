@@ -349,12 +349,34 @@ otherwise. hs33_dfrbp_1 with RESET_B tied high for the D-flop benches.
 | | lrff19 | tcff21 | dfrbp_1 |
 |---|---|---|---|
 | function 100 MHz + 20 MHz, 45 PVT | pass | pass | pass (16-edge 100 MHz pattern at all 45; the full benches at tt ss) |
-| transparency, 45 PVT, worst (limit 10 % VDD) | 294 mV, fs 125 C 3.6 V | 236 mV, fs -40 C 3.6 V | 1 mV (8 extreme PVT points) |
+| transparency, 45 PVT, worst (limit 10 % VDD) | 294 mV, fs 125 C 3.6 V (D from hs33_inv_1; an ideal D: 370 mV, FAIL, below) | 236 mV, fs -40 C 3.6 V | 1 mV (8 extreme PVT points) |
 | float, 8 states, tt ss (test) | pass (stack node k named) | pass (stack node k named) | pass |
 | clock-to-Q rise / fall, tt (bench/flops timing) | 0.45 / 0.84 ns | 0.89 / 0.45 ns | 0.63 / 0.68 ns |
 | setup D rise / fall, tt (10 % push-out, 0.1 ns steps) | 1.7 / 1.7 ns | 1.4 / 1.4 ns | 0.2 / 0.1 ns |
 | Liberty (charlib, tt, build/try): setup / hold at the fastest slews | 0.43 / -0.31 ns | 0.69 / -0.09 ns | not characterized |
 | Monte Carlo, 200 mismatch samples, function | 0 fails at tt and at ss -40 C 3.0 V | 0 fails at tt and at ss -40 C 3.0 V | - |
+
+### The PVT grid and Monte Carlo with the committed bench (2026-12-16)
+
+bench/flops/grid.tcl on the extraction (hs33_dfrbp_1: RESET_B tied high),
+45 points x D ideal and from hs33_inv_1 (function 48 bits at 50 MHz with D
+toggling in both clock phases, transparency, floating nodes in all 8
+states), then 200 mismatch samples (function, transparency) at tt and at
+the worst point with D from hs33_inv_1 (the ideal-driver Monte Carlo of
+`make flopgrid` did not fit the session). Tables: docs/flops_grid_hs33_lrff19.md,
+docs/flops_grid_hs33_tcff21.md, docs/flops_grid_hs33_dfrbp_1.md.
+
+| | lrff19 | tcff21 | dfrbp_1 |
+|---|---|---|---|
+| 45 points x 2 drivers | 89 of 90: transparency 370 mV (limit 360) at fs 3.6 V 125 C, ideal D | 90 of 90 | 90 of 90 (one point's decks stopped from outside, rerun: pass) |
+| worst clock-to-Q r / f | 0.717 / 1.339 ns (ss 3.0 V 125 C) | 1.470 / 0.775 ns (ss 3.0 V 125 C) | 0.979 / 1.063 ns (ss 3.0 V 125 C) |
+| Monte Carlo tt, inv1 | 0 of 200 | 0 of 200 | DFRBP_TT |
+| Monte Carlo worst, inv1 | 0 of 200 (fs 3.6 V 125 C) | 0 of 200 (ss 3.0 V 125 C) | DFRBP_WORST |
+
+hs33_lrff19's failing point is not fixed (docs/flops_grid_hs33_lrff19.md:
+x2 and x3 crossing with the foot NM6 off let QB share charge with QS
+through k; longer NM4/NM5 would cure it, a layout change of two gate
+columns).
 
 Worst PVT point: hs33_lrff19 mos_ss -40 C 3.0 V for the function (the
 point that set NM1/PM4 to L = 2.25 um; passes now) and mos_fs 125 C 3.6 V
