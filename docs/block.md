@@ -102,9 +102,9 @@ on it and must end in FAIL lines.
 
 ## Results of the run
 
-Written by `make block` (flow/report.tcl) at commit b4a2711 with uncommitted changes in the work tree,
-2026-12-16 15:56 UTC, NUM_CORES=3.
-The run ended **43 passed, 1 failed**.
+Written by `make block` (flow/report.tcl) at commit 8cc984d with uncommitted changes in the work tree,
+2026-12-16 16:05 UTC, NUM_CORES=3.
+The run ended **44 passed, 0 failed**.
 
 | check | result | detail |
 | --- | --- | --- |
@@ -113,7 +113,7 @@ The run ended **43 passed, 1 failed**.
 | sim_gates | PASS (14) | reset: Q3..Q0 = 0000; load 0110 via DL: Q3..Q0 = 0110; shift left 0110 -> 1100: Q3..Q0 = 1100; ... |
 | cdl | PASS | 334 instances with fillers and taps, + library subcircuits |
 | antenna_cell | PASS | hs33_antenna is the only CORE ANTENNACELL master (the diode of repair_antennas) |
-| masters | **FAIL** | 45 library cells; not placed: hs33_tcff21 |
+| masters | PASS | all 44 library cells placed (hs33_a21oi_1 hs33_and2_1 hs33_buf_1 hs33_buf_2 hs33_buf_4 hs33_buf_8 hs33_clkbuf_12 hs33_clkbuf_16 hs33_clkbuf_4 hs33_clkbuf_8 hs33_decap_4 hs33_decap_8 hs33_dff17 hs33_dfrbp_1 hs33_dlhq_1 hs33_fill_1 hs33_fill_2 hs33_fill_4 hs33_inv_1 hs33_inv_12 hs33_inv_16 hs33_inv_2 hs33_inv_4 hs33_inv_8 hs33_lgcp_1 hs33_lrff19 hs33_mux2_1 hs33_mux2_2 hs33_nand2_1 hs33_nand2_2 hs33_nand2_4 hs33_nand3_1 hs33_nor2_1 hs33_nor2_2 hs33_nor2_4 hs33_nor3_1 hs33_o21ai_1 hs33_or2_1 hs33_tap hs33_tgff24 hs33_tiehi hs33_tielo hs33_xnor2_1 hs33_xor2_1) |
 | route_drc | PASS | 0 violations |
 | kit_drc | PASS | run_drc.py --no_density, every rule table run, 0 violations |
 | kit_lvs | PASS | run_lvs.py --run_mode=deep, netlists match |
@@ -187,29 +187,29 @@ the typ Liberty (LIB_FILES).
 
 | stage | seconds |
 | --- | --: |
-| inputs | 2.4 |
-| platform | 0.9 |
-| sim_gates | 0.1 |
-| orfs_synth | 16.8 |
-| orfs_floorplan | 12.4 |
-| orfs_place | 65.9 |
-| orfs_cts | 42.5 |
-| orfs_route | 351.7 |
-| orfs_finish | 11.7 |
-| orfs_gds | 11.8 |
-| cdl | 0.5 |
-| masters | 0.4 |
-| route_drc | 0.1 |
-| kit_drc | 74.1 |
-| kit_lvs | 12.4 |
+| inputs | 2.1 |
+| platform | 1.1 |
+| sim_gates | 0.2 |
+| orfs_synth | 19.4 |
+| orfs_floorplan | 12.2 |
+| orfs_place | 22.7 |
+| orfs_cts | 23.8 |
+| orfs_route | 212.7 |
+| orfs_finish | 6.0 |
+| orfs_gds | 5.9 |
+| cdl | 0.2 |
+| masters | 0.3 |
+| route_drc | 0.0 |
+| kit_drc | 65.5 |
+| kit_lvs | 12.2 |
 | sta_tt | 0.1 |
 | sta_ss | 0.1 |
 | sta_ff | 0.1 |
 | sim_routed | 0.1 |
-| picture | 4.5 |
-| lef_pins | 3.5 |
-| damaged_lef | 3.6 |
-| total | 616.1 |
+| picture | 5.0 |
+| lef_pins | 3.4 |
+| damaged_lef | 3.7 |
+| total | 397.0 |
 
 ![routed shiftreg](block.png)
 
