@@ -371,7 +371,7 @@ docs/flops_grid_hs33_tcff21.md, docs/flops_grid_hs33_dfrbp_1.md.
 | 45 points x 2 drivers | 89 of 90: transparency 370 mV (limit 360) at fs 3.6 V 125 C, ideal D | 90 of 90 | 90 of 90 (one point's decks stopped from outside, rerun: pass) |
 | worst clock-to-Q r / f | 0.717 / 1.339 ns (ss 3.0 V 125 C) | 1.470 / 0.775 ns (ss 3.0 V 125 C) | 0.979 / 1.063 ns (ss 3.0 V 125 C) |
 | Monte Carlo tt, inv1 | 0 of 200 | 0 of 200 | 0 of 200 |
-| Monte Carlo worst, inv1 | 0 of 200 (fs 3.6 V 125 C) | 0 of 200 (ss 3.0 V 125 C) | DFRBP_WORST |
+| Monte Carlo worst, inv1 | 0 of 200 (fs 3.6 V 125 C) | 0 of 200 (ss 3.0 V 125 C) | 0 of 200 (ss 3.0 V 125 C) |
 
 hs33_lrff19's failing point is not fixed (docs/flops_grid_hs33_lrff19.md:
 x2 and x3 crossing with the foot NM6 off let QB share charge with QS

@@ -55,7 +55,7 @@ Made by bench/flops/grid.tcl on hs33_dfrbp_1_tied.spice (RESET_B tied high) (the
 | fs_3p60V_25C | pass | 0.612 / 0.652 | pass | 0.612 / 0.652 |
 | fs_3p60V_125C | pass | 0.745 / 0.794 | pass | 0.745 / 0.794 |
 
-Verdict: FAIL hs33_dfrbp_1_grid: 1 of 90 point/driver runs failed
+Verdict of the run (before the rerun below): FAIL hs33_dfrbp_1_grid: 1 of 90 point/driver runs failed
 
 - FAIL sf_3p30V_125C ideal: function: error: hatsel: ngspice failed for hs33_dfrbp_1 sf_3p30V_125C,ideal, fn_sf_3p30V_125C_ideal.sp:; transp: error: hatsel: ngspice failed for hs33_dfrbp_1 sf_3p30V_125C,ideal, tr_sf_3p30V_125C_ideal.sp:
 
@@ -64,8 +64,10 @@ Monte Carlo (mos_<process>_mismatch, one `.option seed` per sample; checks funct
 | | result |
 |---|---|
 | MC | tt_3p30V_25C inv1: 0 of 200 failed; clock-to-Q rise mean 0.645 sd 0.0035 (0.635-0.655) ns, fall mean 0.696 sd 0.0046 (0.683-0.713) ns |
+| MC | ss_3p00V_125C inv1: 0 of 200 failed; clock-to-Q rise mean 0.979 sd 0.0060 (0.964-0.996) ns, fall mean 1.062 sd 0.0069 (1.043-1.088) ns |
 
 - PASS hs33_dfrbp_1_mc tt_3p30V_25C inv1 (200 samples)
+- PASS hs33_dfrbp_1_mc ss_3p00V_125C inv1 (200 samples)
 
 The point sf_3p30V_125C with an ideal D is no circuit failure: its function
 and transparency decks' ngspice were stopped from outside at 15:13:48 (logs
