@@ -11,6 +11,14 @@ set ::pass 0; set ::fail 0; set ::stages {}
 set t_all [clock milliseconds]
 
 proc elapsed {t} { format %.1f [expr {([clock milliseconds] - $t) / 1000.0}] }
+# CPU seconds of the finished children (user + sys, from /proc): a stage's
+# CPU is what a 2-core machine pays for it, whatever the cores here.
+proc child_cpu {} {
+    if {[catch {open /proc/[pid]/stat} f]} { return 0 }
+    set s [read $f]; close $f
+    set f [split [string range $s [expr {[string last ")" $s] + 2}] end] " "]
+    return [expr {([lindex $f 13] + [lindex $f 14]) / 100.0}]
+}
 
 # Run a shell command, stream its PASS/FAIL lines, count them; a command that
 # exits non-zero without any FAIL line, or that prints no PASS/FAIL line at
@@ -18,6 +26,7 @@ proc elapsed {t} { format %.1f [expr {([clock milliseconds] - $t) / 1000.0}] }
 # a pass).
 proc run {name cmd} {
     set t [clock milliseconds]
+    set c [child_cpu]
     puts "== $name ([clock format [clock seconds] -format %H:%M:%S])"
     flush stdout
     set log [file join build logs $name.log]
@@ -40,7 +49,7 @@ proc run {name cmd} {
         incr ::fail
         puts "  FAIL $name: printed no PASS/FAIL line (exit 0), see $log"
     }
-    lappend ::stages [list $name [elapsed $t]]
+    lappend ::stages [list $name [elapsed $t] [format %.0f [expr {[child_cpu] - $c}]]]
     flush stdout
 }
 
@@ -93,8 +102,8 @@ lappend steps test_synth_flops {sh tests/test_synth_flops.sh}
 lappend steps test_synth_latch {tclsh tests/test_synth_latch.tcl}
 foreach {name cmd} $steps { run $name $cmd }
 
-puts "\nstage times (s):"
-foreach s $::stages { puts [format "  %-12s %7s" {*}$s] }
-puts "total [elapsed $t_all] s"
+puts "\nstage times (s): wall, CPU"
+foreach s $::stages { puts [format "  %-18s %7s %7s" {*}$s] }
+puts "total [elapsed $t_all] s wall, [format %.0f [child_cpu]] s CPU on [exec env -u OMP_NUM_THREADS nproc] cores"
 puts "$::pass passed, $::fail failed"
 exit [expr {$::fail ? 1 : 0}]
