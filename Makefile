@@ -21,7 +21,7 @@ CELLS    := $(shell tclsh tcl/list_cells.tcl)
 TAP      := hs33_tap
 ARRAY_CELLS := $(filter-out $(TAP),$(CELLS))
 
-.PHONY: all cells views extract signoff drc lvs guards lib allcorners report flops-report flopgrid test clean check-pdk
+.PHONY: all cells views extract signoff drc lvs guards lib libregen allcorners report flops-report flopgrid test clean check-pdk
 
 all: cells
 
@@ -117,6 +117,11 @@ report: check-pdk
 
 test:
 	tclsh tests/run.tcl
+
+# The committed Liberty at every corner in $(CORNERS) regenerated into
+# build/regen/lib and compared line by line (make test does typ alone)
+libregen: check-pdk
+	CORNERS="$(CORNERS)" tclsh tests/test_libregen.tcl
 
 # docs/guards.md: every damaged copy and broken pipeline and whether its check
 # caught it (make test writes the same table to build/guards/guards.md only)

@@ -37,9 +37,12 @@ set lt [string replace $lt $j $k [scale_nums [string range $lt $j $k] 3.0]]
 set fh [open $d/hs33_tt_3p30V_25C.lib w]; puts -nonewline $fh $lt; close $fh
 
 set tm [clock milliseconds]
+# the three damaged cells, the chain's hs33_inv_4 and two undamaged cells
+# (their PASS shows the FAILs are the damages', not the bench's)
 set ::env(HATSEL_LIB_DIR) $d; set ::env(CORNERS) tt_3p30V_25C
+set ::env(RESIM_CELLS) {hs33_inv_1 hs33_nor2_1 hs33_mux2_1 hs33_inv_4 hs33_nand2_1 hs33_a21oi_1}
 set out [sh "tclsh tests/test_char.tcl"]
-unset ::env(HATSEL_LIB_DIR) ::env(CORNERS)
+unset ::env(HATSEL_LIB_DIR) ::env(CORNERS) ::env(RESIM_CELLS)
 foreach {cell check re} {
     hs33_inv_1  resimulation_delay       {^FAIL sim_hs33_inv_1_A_.*$}
     hs33_nor2_1 resimulation_capacitance {^FAIL simcap_hs33_nor2_1_B_.*$}

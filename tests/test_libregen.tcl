@@ -1,13 +1,17 @@
 # Liberty regenerated from source equals the committed lib/: the whole
 # library is re-characterized from the extracted netlists into build/regen/lib
-# (the same command as make lib: the three committed corners typ, slow, fast)
-# and compared line by line; a difference prints the cell, the group and both
-# values. The pool size is $HATSEL_JOBS, else the machine's cores.
+# (the same command as make lib) and compared line by line; a difference
+# prints the cell, the group and both values. The pool size is $HATSEL_JOBS,
+# else the machine's cores. Corners: $CORNERS, else typ alone: one corner is
+# 1300-1500 CPU s, all three would be most of the test run's budget on two
+# cores. The slow and fast files are checked in the test run against an
+# independent re-simulation (tests/test_char.tcl, tests/test_seq.tcl);
+# `make libregen` regenerates and compares all three committed corners.
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 source tcl/libdiff.tcl
-set corners [expr {[info exists ::env(CORNERS)] ? $::env(CORNERS) : "tt_3p30V_25C ss_3p00V_125C ff_3p60V_m40C"}]
+set corners [expr {[info exists ::env(CORNERS)] ? $::env(CORNERS) : "tt_3p30V_25C"}]
 set out build/regen/lib
 file delete -force $out; file mkdir $out
 set t [clock milliseconds]

@@ -40,8 +40,12 @@ every combination (the flop grid uses the three supplies at every process);
 | fs (mos_fs)     | 3.30 V | fs_3p30V_m40C, fs_3p30V_25C, fs_3p30V_125C     |
 
 The three in bold are committed (lib/hs33_tt_3p30V_25C.lib,
-lib/hs33_ss_3p00V_125C.lib, lib/hs33_ff_3p60V_m40C.lib: `make lib`, compared
-byte for byte by tests/test_libregen.tcl); the other twelve are built into
+lib/hs33_ss_3p00V_125C.lib, lib/hs33_ff_3p60V_m40C.lib: `make lib`). `make test`
+regenerates the typ file and compares it byte for byte
+(tests/test_libregen.tcl) and re-simulates the slow and fast files with its
+own bench (tests/test_char.tcl, tests/test_seq.tcl, below), so every committed
+file is checked in the test run within the two-core budget; `make libregen`
+compares all three byte for byte (about 3700 CPU s). The other twelve are built into
 build/lib_all/ by `make allcorners` and not committed. An unknown name, process,
 supply or temperature stops `make lib`, charlib.tcl and `hatsel::char` with one
 line naming what is allowed, before anything is written. Each file's `comment`
