@@ -23,6 +23,22 @@ namespace eval resim {
         file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $work/.spiceinit
         set extdir [file join [hatsel::builddir] ext]
     }
+    # The common head of a re-simulation test (test_char, test_seq): work
+    # folder NAME, the Liberty folder ($HATSEL_LIB_DIR, else lib/), its
+    # corners ($CORNERS, else the slow and fast files: typ is regenerated
+    # byte for byte by tests/test_libregen.tcl), the 10 % tolerance and the
+    # PASS/FAIL printers (::nfail counts the FAILs).
+    proc suite {name} {
+        setup $name
+        set ::work [set [namespace current]::work]
+        set ::libdir [expr {[info exists ::env(HATSEL_LIB_DIR)] ? $::env(HATSEL_LIB_DIR) : "lib"}]
+        set ::corners [expr {[info exists ::env(CORNERS)] ? $::env(CORNERS) : "ss_3p00V_125C ff_3p60V_m40C"}]
+        set ::tol 0.10
+        set ::nfail 0
+        proc ::pass {n {why ""}} { puts "PASS $n[expr {$why ne "" ? " ($why)" : ""}]" }
+        proc ::fail {n why} { incr ::nfail; puts "FAIL $n: $why" }
+        proc ::pct {x} { format %.1f [expr {$x * 100}] }
+    }
     proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
     proc g {x} { format %.6g $x }
 

@@ -28,15 +28,8 @@ cd $root
 source tests/resim.tcl
 # the cells left out of the Liberty on purpose (tcl/char.tcl not_characterized)
 source tcl/char.tcl
-set libdir [expr {[info exists ::env(HATSEL_LIB_DIR)] ? $::env(HATSEL_LIB_DIR) : "lib"}]
-set corners [expr {[info exists ::env(CORNERS)] ? $::env(CORNERS) : "ss_3p00V_125C ff_3p60V_m40C"}]
+resim::suite test_char
 set only [expr {[info exists ::env(RESIM_CELLS)] ? $::env(RESIM_CELLS) : ""}]
-resim::setup test_char
-set work $resim::work
-set tol 0.10
-set ::nfail 0
-proc pass {n {why ""}} { puts "PASS $n[expr {$why ne "" ? " ($why)" : ""}]" }
-proc fail {n why} { incr ::nfail; puts "FAIL $n: $why" }
 proc spit {f t} { resim::spit $f $t }
 proc sta_run {name script} {
     set f [file join $::work $name.tcl]
@@ -44,7 +37,6 @@ proc sta_run {name script} {
     set rc [catch {exec sta -no_init -no_splash -exit $f 2>@1} out]
     return [list $rc $out]
 }
-proc pct {x} { format %.1f [expr {$x * 100}] }
 
 # ---- the deck of one combinational cell ------------------------------------
 # Returns {deck items}: items describe each instance for the comparison.

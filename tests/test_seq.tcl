@@ -27,16 +27,8 @@ source tests/resim.tcl
 source tests/seq_bench.tcl
 # the cells left out of the Liberty on purpose (tcl/char.tcl not_characterized)
 source tcl/char.tcl
-set libdir [expr {[info exists ::env(HATSEL_LIB_DIR)] ? $::env(HATSEL_LIB_DIR) : "lib"}]
-set corners [expr {[info exists ::env(CORNERS)] ? $::env(CORNERS) : "ss_3p00V_125C ff_3p60V_m40C"}]
-resim::setup test_seq
-set work $resim::work
-set tol 0.10
-set ::nfail 0
-proc pass {n {why ""}} { puts "PASS $n[expr {$why ne "" ? " ($why)" : ""}]" }
-proc fail {n why} { incr ::nfail; puts "FAIL $n: $why" }
+resim::suite test_seq
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
-proc pct {x} { format %.1f [expr {$x * 100}] }
 
 # the flops of the registry, with their pin names
 set flops [dict create]
