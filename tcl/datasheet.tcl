@@ -111,6 +111,38 @@ namespace eval hatsel {
         return $r
     }
 
+    # The function line of a registry entry E and its output pins: the
+    # Boolean function of a logic cell, the edge or level behaviour of a
+    # flop (seq), latch or clock gate (model), the antenna's diode.
+    proc function_text {func e} {
+        set fn [dict get $e function]
+        set seq [dict get $e seq]
+        set m [dict get $e model]
+        if {[llength $fn]} {
+            return [list [join [lmap {o x} $fn {string cat "$o = $x"}] {, }] [dict keys $fn]]
+        }
+        if {[dict exists $seq clocked_on]} {
+            set q [dict get $seq q]
+            set t "$q = [dict get $seq next_state] at each rising edge of [dict get $seq clocked_on] (D flip-flop)"
+            set outs [list $q]
+            if {[dict exists $seq qn]} { append t ", [dict get $seq qn] = !$q"; lappend outs [dict get $seq qn] }
+            if {[dict exists $seq clear]} {
+                set c [string trimright [dict get $seq clear] ']
+                append t "; $c = 0 clears $q to 0 at once (asynchronous, active low)"
+            }
+            return [list $t $outs]
+        }
+        if {[dict exists $m kind] && [dict get $m kind] eq "latch"} {
+            return [list "[dict get $m q] = [dict get $m data] while [dict get $m enable] = 1, held while [dict get $m enable] = 0 (positive-level latch)" [list [dict get $m q]]]
+        }
+        if {[dict exists $m kind] && [dict get $m kind] eq "icg"} {
+            set g [dict get $m gclk]; set c [dict get $m clock]; set en [dict get $m enable]
+            return [list "$g = $c & $en, $en latched while $c = 0 (integrated clock gate)" [list $g]]
+        }
+        if {$func eq "antenna"} { return [list "reverse-biased diodes from A to the rails (the router's antenna repair)" {}] }
+        return [list "physical only (no logic)" {}]
+    }
+
     proc datasheet {name} {
         variable root; variable registry; variable ds_slew; variable ds_load; variable ds_corners
         lassign [parse_name $name] func drive
@@ -121,7 +153,8 @@ namespace eval hatsel {
         set sw [hatsel::tpl::val site_w]
         set out "# $name\n\n"
         set fn [dict get $e function]
-        append out "Function: [expr {$fn eq "" ? "physical only (no logic)" : [join [lmap {o x} $fn {string cat "$o = $x"}] {, }]}]. "
+        lassign [function_text $func $e] ftext outs
+        append out "Function: $ftext. "
         append out "Thick-oxide sg13_hv_nmos/sg13_hv_pmos, L 0.45 um, VDD 3.3 V. Views: `lef/$name.lef`, `verilog/$name.v`, `cdl/$name.cdl`, `lib/hs33_<corner>.lib`.\n\n"
         # area
         append out "| area | sites | um2 |\n|---|---|---|\n"
@@ -132,7 +165,6 @@ namespace eval hatsel {
         }
         # pins
         append out "\n| pin | direction | capacitance tt (pF) | capacitance ss (pF) |\n|---|---|---|---|\n"
-        set outs [dict keys $fn]
         foreach p [dict get $e pins] {
             if {$p in {VDD VSS}} { set dir power } elseif {$p in $outs} { set dir output } else { set dir input }
             set c {}

@@ -1,6 +1,6 @@
 # hs33_antenna
 
-Function: physical only (no logic). Thick-oxide sg13_hv_nmos/sg13_hv_pmos, L 0.45 um, VDD 3.3 V. Views: `lef/hs33_antenna.lef`, `verilog/hs33_antenna.v`, `cdl/hs33_antenna.cdl`, `lib/hs33_<corner>.lib`.
+Function: reverse-biased diodes from A to the rails (the router's antenna repair). Thick-oxide sg13_hv_nmos/sg13_hv_pmos, L 0.45 um, VDD 3.3 V. Views: `lef/hs33_antenna.lef`, `verilog/hs33_antenna.v`, `cdl/hs33_antenna.cdl`, `lib/hs33_<corner>.lib`.
 
 | area | sites | um2 |
 |---|---|---|

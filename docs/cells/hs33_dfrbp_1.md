@@ -1,6 +1,6 @@
 # hs33_dfrbp_1
 
-Function: physical only (no logic). Thick-oxide sg13_hv_nmos/sg13_hv_pmos, L 0.45 um, VDD 3.3 V. Views: `lef/hs33_dfrbp_1.lef`, `verilog/hs33_dfrbp_1.v`, `cdl/hs33_dfrbp_1.cdl`, `lib/hs33_<corner>.lib`.
+Function: Q = D at each rising edge of CLK (D flip-flop), Q_N = !Q; RESET_B = 0 clears Q to 0 at once (asynchronous, active low). Thick-oxide sg13_hv_nmos/sg13_hv_pmos, L 0.45 um, VDD 3.3 V. Views: `lef/hs33_dfrbp_1.lef`, `verilog/hs33_dfrbp_1.v`, `cdl/hs33_dfrbp_1.cdl`, `lib/hs33_<corner>.lib`.
 
 | area | sites | um2 |
 |---|---|---|
@@ -12,8 +12,8 @@ Function: physical only (no logic). Thick-oxide sg13_hv_nmos/sg13_hv_pmos, L 0.4
 | D | input | 0.004 | 0.004 |
 | CLK | input | 0.004 | 0.004 |
 | RESET_B | input | 0.011 | 0.01 |
-| Q | input | - | - |
-| Q_N | input | - | - |
+| Q | output | - | - |
+| Q_N | output | - | - |
 | VDD | power | - | - |
 | VSS | power | - | - |
 

@@ -1,6 +1,6 @@
 # hs33_dlhq_1
 
-Function: physical only (no logic). Thick-oxide sg13_hv_nmos/sg13_hv_pmos, L 0.45 um, VDD 3.3 V. Views: `lef/hs33_dlhq_1.lef`, `verilog/hs33_dlhq_1.v`, `cdl/hs33_dlhq_1.cdl`, `lib/hs33_<corner>.lib`.
+Function: Q = D while GATE = 1, held while GATE = 0 (positive-level latch). Thick-oxide sg13_hv_nmos/sg13_hv_pmos, L 0.45 um, VDD 3.3 V. Views: `lef/hs33_dlhq_1.lef`, `verilog/hs33_dlhq_1.v`, `cdl/hs33_dlhq_1.cdl`, `lib/hs33_<corner>.lib`.
 
 | area | sites | um2 |
 |---|---|---|
@@ -11,7 +11,7 @@ Function: physical only (no logic). Thick-oxide sg13_hv_nmos/sg13_hv_pmos, L 0.4
 |---|---|---|---|
 | D | input | 0.003 | 0.003 |
 | GATE | input | 0.009 | 0.009 |
-| Q | input | - | - |
+| Q | output | - | - |
 | VDD | power | - | - |
 | VSS | power | - | - |
 

@@ -1,6 +1,6 @@
 # hs33_lgcp_1
 
-Function: physical only (no logic). Thick-oxide sg13_hv_nmos/sg13_hv_pmos, L 0.45 um, VDD 3.3 V. Views: `lef/hs33_lgcp_1.lef`, `verilog/hs33_lgcp_1.v`, `cdl/hs33_lgcp_1.cdl`, `lib/hs33_<corner>.lib`.
+Function: GCLK = CLK & GATE, GATE latched while CLK = 0 (integrated clock gate). Thick-oxide sg13_hv_nmos/sg13_hv_pmos, L 0.45 um, VDD 3.3 V. Views: `lef/hs33_lgcp_1.lef`, `verilog/hs33_lgcp_1.v`, `cdl/hs33_lgcp_1.cdl`, `lib/hs33_<corner>.lib`.
 
 | area | sites | um2 |
 |---|---|---|
@@ -11,7 +11,7 @@ Function: physical only (no logic). Thick-oxide sg13_hv_nmos/sg13_hv_pmos, L 0.4
 |---|---|---|---|
 | CLK | input | 0.009 | 0.008 |
 | GATE | input | 0.004 | 0.004 |
-| GCLK | input | - | - |
+| GCLK | output | - | - |
 | VDD | power | - | - |
 | VSS | power | - | - |
 

@@ -1,6 +1,6 @@
 # hs33_tgff24
 
-Function: physical only (no logic). Thick-oxide sg13_hv_nmos/sg13_hv_pmos, L 0.45 um, VDD 3.3 V. Views: `lef/hs33_tgff24.lef`, `verilog/hs33_tgff24.v`, `cdl/hs33_tgff24.cdl`, `lib/hs33_<corner>.lib`.
+Function: Q = D at each rising edge of CLK (D flip-flop). Thick-oxide sg13_hv_nmos/sg13_hv_pmos, L 0.45 um, VDD 3.3 V. Views: `lef/hs33_tgff24.lef`, `verilog/hs33_tgff24.v`, `cdl/hs33_tgff24.cdl`, `lib/hs33_<corner>.lib`.
 
 | area | sites | um2 |
 |---|---|---|
@@ -11,7 +11,7 @@ Function: physical only (no logic). Thick-oxide sg13_hv_nmos/sg13_hv_pmos, L 0.4
 |---|---|---|---|
 | D | input | 0.004 | 0.004 |
 | CLK | input | 0.004 | 0.004 |
-| Q | input | - | - |
+| Q | output | - | - |
 | VDD | power | - | - |
 | VSS | power | - | - |
 
