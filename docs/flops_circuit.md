@@ -42,7 +42,8 @@ How it works:
   one of PM4 (x2 = 0) or PM5 (x3 = 0) pulls both up. PM8 keeps f high while
   QS = 0 with CLK = 1.
 - Output: Q = !QB through PO/NO, so the bistable never carries the load and
-  Q is an inverter output (no shelf, next gate as OpenSTA predicts, below).
+  Q is an inverter output (next gate as OpenSTA predicts; its fall starts
+  slowly because QB stalls, below).
 
 | dev | type | D G S | W / L (um) | why |
 |---|---|---|---|---|
@@ -154,17 +155,32 @@ clock-to-Q 0.42 / 0.47 ns (tgff24 0.61 / 0.63); power at 100 MHz and 50 %
 data activity 26.4 uW (tgff24 56.3 uW), 4.4 uW with no data activity (37.1);
 PDP clock-to-Q 11.7 fJ (34.9).
 
-Q into the next gate (tt, Q loading the extracted hs33_inv_1, which drives
-10 fF; CLK 20-80 % 0.052 ns): SPICE vs OpenSTA on the new Liberty
+Q into the next gate: tests/test_cleanq.tcl (a step of tests/run.tcl)
+checks it for every flip-flop of the Liberty (dff17, tgff24, lrff19,
+dfrbp_1 with RESET_B high; tcff21 is not in the Liberty) at tt, ss 3.0 V
+125 C and ff 3.6 V -40 C: Q loads the extracted hs33_inv_1, which drives
+10 fF; CLK a ramp of 0.15 ns (20-80 %); OpenSTA on the same path and
+Liberty; CLK->Q and the next inverter within 10 %, and the Q edge's 10-90 %
+time over its 30-70 % time at most 3.0 (a ramp gives 2.0, an RC
+exponential 2.59). hs33_dff17 at tt, as the test prints it:
 
-| | clock-to-Q SPICE / STA | next inverter SPICE / STA |
-|---|---|---|
-| Q rise | 0.340 / 0.344 ns | 0.1044 / 0.1045 ns (+0.1 %) |
-| Q fall | 0.407 / 0.405 ns | 0.1556 / 0.1671 ns (+7.4 %) |
+| | clock-to-Q SPICE / STA | next inverter SPICE / STA | shape |
+|---|---|---|---|
+| Q rise | 0.3578 / 0.3639 ns (+1.7 %) | 0.1046 / 0.1048 ns (+0.1 %) | 2.389 |
+| Q fall | 0.4417 / 0.4498 ns (+1.8 %) | 0.1562 / 0.1668 ns (+6.8 %) | 2.969 |
 
-Q edges (10-90 % over 30-70 % time, 10 fF; a straight ramp gives 2.0-2.5, a
-shelf much more): dff17 rise 2.37-2.45, fall 2.61-2.70 at tt, ss 125 C,
-fs/sf -40 C 3.0 V, ff -40 C 3.6 V; tgff24 2.31-2.43.
+At the three Liberty corners every flop passes (next inverter -5.5 to
++7.9 %, CLK->Q +0.9 to +2.2 %). Shapes: dff17 rise 2.29-2.44; dff17 fall
+2.97 (tt), 2.92 (ss 125 C), 2.72 (ff -40 C), 2.82 (ss and fs, 3.0 V
+-40 C) and 3.002 at sf 3.0 V 125 C, where the test FAILS; the other flops
+2.30-2.56, a clean inverter from a ramp into the same load 2.22-2.50. The
+dff17 fall is not a tail but a slow start: QB (the output inverter's input)
+is written through NM4, an nMOS passing a 1, and crawls from 30 to 50 % of
+VDD (0.27 ns at tt) before the bistable completes it, so Q takes 0.19 ns
+from 2 to 20 % of its fall and another 0.19 ns from 20 to 90 %. The next
+inverter still lands within 10 % of OpenSTA (STA pessimistic by
+5.6-7.9 %). (The one-off run before the test reported fall 2.61-2.70 with
+"10 fF" as its load; no bench for it is in the repository.)
 
 ## hs33_tgff24 (24 T)
 
