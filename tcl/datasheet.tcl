@@ -203,6 +203,10 @@ namespace eval hatsel {
         if {[info commands ::hatsel::corners::note] eq ""} { uplevel #0 [list source [file join $root tcl corners.tcl]] }
         set note [::hatsel::corners::note [file join $root lib] $name]
         if {$note ne ""} { append out "\n$note" }
+        # known limits (tcl/limits.tcl, printed by the test run as XFAIL)
+        if {[info commands ::hatsel::limits::note] eq ""} { uplevel #0 [list source [file join $root tcl limits.tcl]] }
+        set note [::hatsel::limits::note $name]
+        if {$note ne ""} { append out "\n$note" }
         append out "\n!\[layout of $name\]($name.png)\n"
         picture $name [file join [viewdir] docs cells $name.png]
         set f [file join [viewdir] docs cells $name.md]

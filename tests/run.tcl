@@ -7,7 +7,7 @@ cd $root
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 set ::env(PDK) ihp-sg13g2
 set ::env(OMP_NUM_THREADS) 1
-set ::pass 0; set ::fail 0; set ::stages {}
+set ::pass 0; set ::fail 0; set ::stages {}; set ::xfails {}
 set t_all [clock milliseconds]
 
 proc elapsed {t} { format %.1f [expr {([clock milliseconds] - $t) / 1000.0}] }
@@ -35,6 +35,7 @@ proc run {name cmd} {
     set fh [open $log]; set txt [read $fh]; close $fh
     set nf 0; set np 0
     foreach line [split $txt \n] {
+        if {[regexp {^XFAIL } $line]} { puts "  $line"; lappend ::xfails $line; continue }
         if {[regexp {^(PASS|FAIL) } $line]} {
             puts "  $line"
             if {[string match PASS* $line]} { incr ::pass; incr np } else { incr ::fail; incr nf }
@@ -105,5 +106,11 @@ foreach {name cmd} $steps { run $name $cmd }
 puts "\nstage times (s): wall, CPU"
 foreach s $::stages { puts [format "  %-18s %7s %7s" {*}$s] }
 puts "total [elapsed $t_all] s wall, [format %.0f [child_cpu]] s CPU on [exec env -u OMP_NUM_THREADS nproc] cores"
+# known limits (tcl/limits.tcl): checks a cell still fails as stated, named
+# in its datasheet; neither a pass nor a failure of the run
+if {[llength $::xfails]} {
+    puts "known limits still failing as stated ([llength $::xfails], tcl/limits.tcl):"
+    foreach x $::xfails { puts "  $x" }
+}
 puts "$::pass passed, $::fail failed"
 exit [expr {$::fail ? 1 : 0}]

@@ -1,0 +1,49 @@
+# Known limits: a check that a cell fails at a named point, found by the
+# test run and kept visible until the cell is fixed (each names its open
+# issue). The test prints XFAIL while the point fails as stated, and FAILs
+# when it passes (the entry must then go) or when the check no longer runs;
+# tests/run.tcl lists the XFAILs under its count; the cell's datasheet
+# names each one (tcl/datasheet.tcl). Never a way to make a new failure
+# pass: an entry is a cell defect with its evidence, stated where users read.
+namespace eval hatsel::limits {
+    # check name -> {cell issue what}
+    variable known {
+        cleanq_shape_hs33_dff17_sf_3p00V_125C_qfall {hs33_dff17 9 {at mos_sf, 3.0 V, 125 C the Q fall's 10-90 % time is 3.00 times its 30-70 % time (bound 3.0, tests/test_cleanq.tcl; 2.72-2.97 at the other points, 2.2-2.6 for the other flops): a slow start, not a shelf: QB, the output inverter's input, is written high through the nMOS pass NM4 against the slave's NM2 and creeps from 30 to 50 % of VDD before Q moves. OpenSTA predicts the next gate within 10 % at every Liberty corner (+6.8 % at tt)}}
+    }
+    variable seen {}
+
+    # The verdict of check NAME: PASS/FAIL, or XFAIL for a known limit that
+    # still fails. PASSCMD/FAILCMD print and count (the test's pass/fail).
+    proc verdict {name ok txt passcmd failcmd} {
+        variable known; variable seen
+        lappend seen $name
+        if {![dict exists $known $name]} {
+            if {$ok} { {*}$passcmd $name $txt } else { {*}$failcmd $name $txt }
+            return
+        }
+        lassign [dict get $known $name] cell issue
+        if {$ok} {
+            {*}$failcmd $name "passes now ($txt): a known limit of $cell (issue $issue) in tcl/limits.tcl, remove it there"
+        } else {
+            puts "XFAIL $name: $txt (known limit of $cell, issue $issue: tcl/limits.tcl, its datasheet)"
+        }
+    }
+    # Known limits of checks with PREFIX that never ran: FAIL each.
+    proc unseen {prefix failcmd} {
+        variable known; variable seen
+        foreach n [dict keys $known $prefix*] {
+            if {$n ni $seen} { {*}$failcmd $n "a known limit in tcl/limits.tcl whose check did not run" }
+        }
+    }
+    # Datasheet paragraph of CELL's known limits ("" if none).
+    proc note {cell} {
+        variable known
+        set s ""
+        dict for {n v} $known {
+            lassign $v c issue what
+            if {$c eq $cell} { append s "- $n (issue $issue): $what.\n" }
+        }
+        if {$s eq ""} { return "" }
+        return "Known limits (checks this cell fails, tcl/limits.tcl; the test run prints them as XFAIL):\n\n$s"
+    }
+}

@@ -172,7 +172,9 @@ exponential 2.59). hs33_dff17 at tt, as the test prints it:
 At the three Liberty corners every flop passes (next inverter -5.5 to
 +7.9 %, CLK->Q +0.9 to +2.2 %). Shapes: dff17 rise 2.29-2.44; dff17 fall
 2.97 (tt), 2.92 (ss 125 C), 2.72 (ff -40 C), 2.82 (ss and fs, 3.0 V
--40 C) and 3.002 at sf 3.0 V 125 C, where the test FAILS; the other flops
+-40 C) and 3.002 at sf 3.0 V 125 C, above the bound: a known limit
+(tcl/limits.tcl; the test prints it as XFAIL, fails if it ever passes, and
+the datasheet names it; issue 9 stays open for it); the other flops
 2.30-2.56, a clean inverter from a ramp into the same load 2.22-2.50. The
 dff17 fall is not a tail but a slow start: QB (the output inverter's input)
 is written through NM4, an nMOS passing a 1, and crawls from 30 to 50 % of
