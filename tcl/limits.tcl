@@ -13,8 +13,9 @@ namespace eval hatsel::limits {
     variable seen {}
 
     # The verdict of check NAME: PASS/FAIL, or XFAIL for a known limit that
-    # still fails. PASSCMD/FAILCMD print and count (the test's pass/fail).
-    proc verdict {name ok txt passcmd failcmd} {
+    # still fails. PASSCMD/FAILCMD print and count (the test's pass/fail);
+    # XFAILCMD, if given, takes the XFAIL instead of stdout.
+    proc verdict {name ok txt passcmd failcmd {xfailcmd ""}} {
         variable known; variable seen
         lappend seen $name
         if {![dict exists $known $name]} {
@@ -25,7 +26,8 @@ namespace eval hatsel::limits {
         if {$ok} {
             {*}$failcmd $name "passes now ($txt): a known limit of $cell (issue $issue) in tcl/limits.tcl, remove it there"
         } else {
-            puts "XFAIL $name: $txt (known limit of $cell, issue $issue: tcl/limits.tcl, its datasheet)"
+            set m "$txt (known limit of $cell, issue $issue: tcl/limits.tcl, its datasheet)"
+            if {$xfailcmd ne ""} { {*}$xfailcmd $name $m } else { puts "XFAIL $name: $m" }
         }
     }
     # Known limits of checks with PREFIX that never ran: FAIL each.

@@ -56,12 +56,14 @@ proc run {name cmd} {
 
 # tclsh tests/run.tcl -selftest: the runner's own guard (checks/mutate_pipeline.tcl)
 if {[lindex $argv 0] eq "-selftest"} {
-    set want {silent {0 1} crash {1 1} missing {0 1} good {1 0}}
+    set want {silent {0 1} crash {1 1} missing {0 1} xfail {1 0} xfailonly {0 1} good {1 0}}
     set bad {}
     foreach {name cmd} {
         silent  {true}
         crash   {echo "PASS selftest_before_crash"; exit 3}
         missing {sh tests/no_such_test.sh}
+        xfail   {echo "PASS selftest_beside"; echo "XFAIL selftest_known: still failing"}
+        xfailonly {echo "XFAIL selftest_known: still failing"}
         good    {echo "PASS selftest_good"}
     } {
         set p0 $::pass; set f0 $::fail
@@ -70,13 +72,15 @@ if {[lindex $argv 0] eq "-selftest"} {
         if {$got ne [dict get $want $name]} { lappend bad "$name counted $got (pass fail), want [dict get $want $name]" }
     }
     if {[llength $bad]} { puts "FAIL runner_selftest: [join $bad {; }]"; exit 1 }
-    puts "PASS runner_selftest (a silent step, a crash after a PASS and a missing script each count as a FAIL)"
+    set ::xfails {}
+    puts "PASS runner_selftest (a silent step, a crash after a PASS and a missing script each count as a FAIL; an XFAIL is neither a PASS nor a FAIL, and a step with XFAILs only is a FAIL)"
     exit 0
 }
 
 set steps {
     setup      {sh tests/setup.sh}
     rules      {tclsh tests/test_rules.tcl}
+    limits     {tclsh tests/test_limits.tcl}
     cells      {make -s cells >/dev/null 2>&1 && echo "PASS cells_build" || echo "FAIL cells_build: make cells failed"}
     extract    {make -s extract >/dev/null 2>&1 && echo "PASS extract" || echo "FAIL extract: make extract failed"}
     views      {sh tests/test_views.sh}
