@@ -159,9 +159,9 @@ namespace eval hatsel::char {
     # Cells whose characterization fails at a committed corner, with why:
     # left out of the Liberty (loudly, by charlib) until the cell is fixed,
     # never given a table that was not measured. docs/char.md lists them.
-    variable not_characterized {
-        hs33_tcff21 {its Q is the slave's storage node: at ss_3p00V_125C a CLK high phase of 6 ns does not finish writing Q=0 into 150 fF (Q left at 1.3 V flips back to 1), while the Liberty's min_pulse_width_high (1.04 ns) is measured at 10 fF; tests/test_seq.tcl fails cq/slew rise at 150 fF there (docs/char.md)}
-    }
+    # (none at present: hs33_tcff21, whose Q is its storage node, is
+    # characterized with a smaller load axis, registry load_scale)
+    variable not_characterized {}
     proc cell_info {cell} {
         variable not_characterized
         lassign [::hatsel::parse_name $cell] func drive
@@ -222,8 +222,15 @@ namespace eval hatsel::char {
             # signal pins without a function: nothing these benches describe
             set kind unsupported
         }
+        # dscale: the load axis (loads x dscale) and the guessed output
+        # resistance (rguess / dscale) of the settling windows: the drive,
+        # times the registry's load_scale for a weak output; cscale: the
+        # drive alone, for the benches at seq_cload (setup/hold, pulse
+        # widths, reset), so every flop's constraints are taken at 10 fF
         set dn [expr {[string is double -strict $drive] ? $drive : 1}]
-        return [dict create name $cell func $func drive $drive dscale $dn area [cell_area $cell] \
+        set ls [dict get $e load_scale]
+        return [dict create name $cell func $func drive $drive dscale [expr {$ls == 1 ? $dn : $dn * $ls}] cscale $dn \
+            q_storage [dict get $e q_storage] area [cell_area $cell] \
             kind $kind pins $pins inputs $ins outputs $outs functions $fns arcs $arcs seq $seq]
     }
 

@@ -92,7 +92,7 @@ namespace eval hatsel::char {
         use seq_cload seq_tmax seq_cslews rguess rst_range
         lassign [seq_pins $info] ck dp qp
         set V [dict get $cinfo vdd]
-        set ds [dict get $info dscale]
+        set ds [dict get $info cscale]
         set load [expr {$seq_cload * $ds}]
         set tau [expr {$rguess * 1e3 * $seq_cload * 1e-12}]
         set range [dict get $rst_range $kind]
@@ -159,7 +159,7 @@ namespace eval hatsel::char {
         }
         set d [deck_head [rst_free $info] $cinfo $net]
         append d "vclk [seq_node $ck] 0 [seq_pwl_src $clk]\nvd [seq_node $dp] 0 [seq_pwl_src $dw]\n"
-        append d "vrb [seq_node [rst_pin $info]] 0 pwl(0 0 1 0)\ncl $out 0 [fmt [expr {$seq_cload * [dict get $info dscale] * 1e-12}]]\n"
+        append d "vrb [seq_node [rst_pin $info]] 0 pwl(0 0 1 0)\ncl $out 0 [fmt [expr {$seq_cload * [dict get $info cscale] * 1e-12}]]\n"
         append d ".control\nset noaskquit\nset numdgt=10\n"
         append d "option method=gear\ntran 10p [fmt $t] 0 [fmt $seq_leak_tmax]\n${meas}destroy all\noption method=trap\n"
         set T [seq_ramp $seq_dslew]

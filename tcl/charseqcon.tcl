@@ -113,7 +113,7 @@ namespace eval hatsel::char {
         use seq_cload rguess seq_fast seq_thigh seq_setup_range seq_tmax seq_hold_range
         lassign [seq_pins $info] ck dp qp
         set V [dict get $cinfo vdd]
-        set ds [dict get $info dscale]
+        set ds [dict get $info cscale]
         set load [expr {$seq_cload * $ds}]
         lassign [split $kind _] ty dir
         # value captured at the edge and Q's edge
@@ -192,7 +192,7 @@ namespace eval hatsel::char {
     proc seq_deck_con {info cinfo net kind points} {
         use seq_cload seq_setup_range seq_hold_range seq_cslews
         lassign [seq_pins $info] ck dp qp
-        set ds [dict get $info dscale]
+        set ds [dict get $info cscale]
         set d [deck_head $info $cinfo $net]
         append d "vclk [seq_node $ck] 0 pwl(0 0 1 0)\nvd [seq_node $dp] 0 pwl(0 0 1 0)\n"
         append d "cl [seq_node $qp] 0 [fmt [expr {$seq_cload * $ds * 1e-12}]]\n.control\nset noaskquit\nset numdgt=10\n"
@@ -240,10 +240,19 @@ namespace eval hatsel::char {
     # edge, then CLK and D set; I(VDD) averaged at the end of each state.
     # Pulse width (high/low, Q rising/falling): bisection of the width.
     proc seq_deck_misc {info cinfo net} {
-        use seq_fast seq_dslew seq_thigh seq_tlow seq_leak_wait seq_leak_tmax seq_cload seq_mpw_range rguess
+        use seq_fast seq_dslew seq_thigh seq_tlow seq_leak_wait seq_leak_tmax seq_cload seq_mpw_range rguess loads
         lassign [seq_pins $info] ck dp qp
         set V [dict get $cinfo vdd]
-        set ds [dict get $info dscale]
+        # load: seq_cload x drive; a Q that is the storage node itself
+        # (registry q_storage) at the largest table load, where a short
+        # pulse is least likely to finish writing it (the width must hold
+        # at every load the Liberty allows)
+        set ds [dict get $info cscale]
+        set load [expr {$seq_cload * $ds}]
+        if {[dict get $info q_storage]} {
+            set ds [dict get $info dscale]
+            set load [expr {[lindex $loads end] * $ds}]
+        }
         set d [deck_head $info $cinfo $net]
         set Tf [seq_ramp $seq_fast]
         set out [seq_node $qp]
@@ -277,7 +286,6 @@ namespace eval hatsel::char {
             set t [expr {$t + 1e-9}]
         }
         append d "vclk [seq_node $ck] 0 [seq_pwl_src $clk]\nvd [seq_node $dp] 0 [seq_pwl_src $dw]\n"
-        set load [expr {$seq_cload * $ds}]
         append d "cl $out 0 [fmt [expr {$load * 1e-12}]]\n.control\nset noaskquit\nset numdgt=10\n"
         append d "option method=gear\ntran 10p [fmt [expr {$t + 1e-9}]] 0 [fmt $seq_leak_tmax]\n$meas\ndestroy all\noption method=trap\n"
         # pulse widths: CLK ramps of seq_dslew, D settled long before; x =

@@ -57,7 +57,7 @@ proc fr_main {argv} {
                 lappend jl [dict create dir $dir deck $deck]; lappend meta [list $cell $c con $kind]
             }
             set deck fr_${cell}_cq.sp
-            hatsel::char::write_file $dir/$deck [hatsel::char::seq_deck_cq $info $cinfo $n [list [list p $sl [expr {$cload * [dict get $info dscale]}]]] 1.0]
+            hatsel::char::write_file $dir/$deck [hatsel::char::seq_deck_cq $info $cinfo $n [list [list p $sl [expr {$cload * [dict get $info cscale]}]]] 1.0]
             lappend jl [dict create dir $dir deck $deck]; lappend meta [list $cell $c cq ""]
             foreach a $flopmeas::activities {
                 foreach st {0 1} {

@@ -35,9 +35,25 @@ namespace eval hatsel {
     # empty, so charlib leaves it out with a warning) for the Verilog
     # writer: {kind latch enable G data D q Q} or {kind icg clock CLK
     # enable GATE gclk GCLK}.
-    proc register {func drives proc pins function {seq {}} {model {}}} {
+    # Options after MODEL (characterization of a flop, tcl/char.tcl):
+    #   -load_scale S  the output load axis (tables, max_capacitance) is
+    #                  S x the drive-1 loads (default 1): a weak output
+    #   -q_storage 1   Q is the slave's storage node itself (no output
+    #                  stage): the pulse widths are measured at the largest
+    #                  table load, where writing Q takes longest
+    proc register {func drives proc pins function {seq {}} {model {}} args} {
         variable registry
-        dict set registry $func [dict create drives $drives proc $proc pins $pins function $function seq $seq model $model]
+        set o [dict create -load_scale 1 -q_storage 0]
+        if {[llength $args] % 2} { fail "register $func: options come in pairs, not '$args'" }
+        foreach {k v} $args {
+            if {![dict exists $o $k]} { fail "register $func: unknown option '$k'; options: [join [dict keys $o] {, }]" }
+            dict set o $k $v
+        }
+        set ls [dict get $o -load_scale]
+        if {![string is double -strict $ls] || $ls <= 0 || $ls > 1} { fail "register $func: -load_scale must be a number in (0, 1], not '$ls'" }
+        if {![string is boolean -strict [dict get $o -q_storage]]} { fail "register $func: -q_storage must be 0 or 1" }
+        dict set registry $func [dict create drives $drives proc $proc pins $pins function $function seq $seq model $model \
+            load_scale $ls q_storage [expr {[dict get $o -q_storage] ? 1 : 0}]]
     }
 
     proc cellname_of {func drive} {

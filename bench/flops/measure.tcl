@@ -86,7 +86,7 @@ namespace eval flopmeas {
         set t0 [expr {$P + 0.25 * $P - 1e-9}]
         set t1 [expr {$t0 + $ncycles * $P}]
         append d "vclk [seq_node $ck] 0 [seq_pwl_src $clk]\nvd [seq_node $dp] 0 [seq_pwl_src $dw]\n"
-        append d "cl [seq_node $qp] 0 [fmt [expr {$seq_cload * [dict get $info dscale] * 1e-12}]]\n"
+        append d "cl [seq_node $qp] 0 [fmt [expr {$seq_cload * [dict get $info cscale] * 1e-12}]]\n"
         append d ".control\nset noaskquit\nset numdgt=10\n"
         append d "tran 10p [fmt [expr {$t1 + 1e-9}]] 0 [fmt $::hatsel::char::seq_tmax]\n"
         append d "let pin = -(v([seq_node $ck]) * i(vclk) + v([seq_node $dp]) * i(vd))\n"
