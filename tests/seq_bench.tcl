@@ -198,5 +198,22 @@ proc seqb::ev_capture {e oe vh vo a b} {
     dict append ev mc "meas tran cq${e}_$k trig v(c$k) val=$vh rise=1 td=$t0 targ v(q$k) val=$vo $oe=1 td=$t0\n"
     dict append ev mc "meas tran sl${e}_$k trig v(q$k) val=$a $oe=1 td=$t0 targ v(q$k) val=$b $oe=1 td=$t0\n"
 }
+# The bench's own clock phases and loads against CELL's limits in LIB (a
+# user's tool reads them there too): the preset's high phase and the 8 ns
+# low phases at least min_pulse_width_high / _low, the constraint load at
+# most Q's max_capacitance (a weak output's axis may end low: hs33_tcff21).
+# The clock-to-Q loads are the table's own. -> {ok message}
+proc seqb::limits {lib cell pins} {
+    variable presets; variable low_phase; variable con_load
+    set p [resim::pins $lib $cell]
+    set ck [dict get $p [dict get $pins clk]]
+    set hi [hatsel::lib::attr $ck min_pulse_width_high]; set lo [hatsel::lib::attr $ck min_pulse_width_low]
+    set mc [hatsel::lib::attr [dict get $p [dict get $pins q]] max_capacitance]
+    set ph [expr {([lindex $presets 1] - [lindex $presets 0]) * 1e9}]
+    set msg [format "preset high %.2f ns vs min_pulse_width_high %s, low %.2f ns vs min_pulse_width_low %s, constraint load %.4f pF vs max_capacitance %s" \
+        $ph $hi [expr {$low_phase * 1e9}] $lo $con_load $mc]
+    foreach v [list $hi $lo $mc] { if {![string is double -strict $v]} { return [list 0 "$msg: a limit missing"] } }
+    return [list [expr {$ph >= $hi && $low_phase * 1e9 >= $lo && $con_load <= $mc}] $msg]
+}
 # margin of a constraint check: 10 % of the value or 10 ps, the larger
 proc seqb::margin {v} { expr {max(0.10 * abs($v), 0.010)} }

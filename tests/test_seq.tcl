@@ -7,7 +7,9 @@
 #   - OpenSTA reads the library with no warning;
 #   - the cell has its ff group, clock pin, rising_edge CLK->Q tables
 #     (>= 5 x 5), setup_rising/hold_rising tables (>= 3 x 3), leakage per
-#     state, the pulse widths;
+#     state, the pulse widths; the bench's preset and low phases and its
+#     constraint load within the cell's min_pulse_width_high/low and Q's
+#     max_capacitance;
 #   - re-simulated by a bench of its own (tests/seq_bench.tcl, nothing of the
 #     characterizer's), at the table's corner point and an interior point:
 #     clock-to-Q and Q slew, rise and fall, within 10 % of the tables;
@@ -202,6 +204,8 @@ foreach corner $corners {
     set decks {}; set meta [dict create]
     dict for {cell pins} $flops {
         if {![structure_ok $lib $cell $corner]} continue
+        lassign [seqb::limits $lib $cell $pins] ok msg
+        if {$ok} { pass seq_${cell}_${corner}_bench_limits $msg } else { fail seq_${cell}_${corner}_bench_limits "$msg: the bench would run outside the Liberty's limits"; continue }
         if {[catch {
             set tabs [flop_tables $lib $cell $pins]
             set contabs {}
