@@ -107,7 +107,8 @@ the model section for Monte Carlo.
 - Thresholds: delay 50 % in to 50 % out; slew 20-80 %, `slew_derate_from_library 1.0`,
   so table slews are 20-80 % times. Input: linear ramp 0-VDD of slew/0.6.
 - Table indices (7 x 7): input slew 0.02 0.06 0.15 0.3 0.6 1.2 2.5 ns;
-  load = drive x {0.001 0.004 0.01 0.02 0.04 0.08 0.15} pF (tie/ drive-less cells x 1).
+  load = drive x {0.001 0.004 0.01 0.02 0.04 0.08 0.15} pF (tie/ drive-less cells x 1;
+  times the registry's `-load_scale` for a weak output: hs33_tcff21 x 0.2, below).
   `max_capacitance` = last load, `max_transition` = 2.5 ns.
 - One ngspice process per arc: a `.control` list of alter/tran/meas for all
   49 points, each point one input rise and one input fall (so cell_rise,
@@ -149,8 +150,8 @@ resolve a bistable):
 
 | bench | one ngspice process per | content |
 |---|---|---|
-| cq | CLK slew (7) | `rising_edge` CLK->Q `cell_rise/cell_fall/rise_transition/fall_transition` over CLK slew x load (7 x 7, the drive-1 loads 0.001-0.15 pF); D ramp 0.06 ns, set 7.5 ns before the edge; one transient per point: Q rises, then falls; windows and re-runs as for the logic cells (allowance for clock-to-Q 2 ns) |
-| con | constraint kind x CLK slew (4 x 4) | `setup_rising` / `hold_rising` `rise_constraint/fall_constraint` over D slew (index_1, constrained_pin_transition) x CLK slew (index_2, related_pin_transition), 4 x 4: 0.02 0.15 0.6 2.5 ns; load 0.01 pF |
+| cq | CLK slew (7) | `rising_edge` CLK->Q `cell_rise/cell_fall/rise_transition/fall_transition` over CLK slew x load (7 x 7, the drive-1 loads 0.001-0.15 pF, times the registry's load scale: hs33_tcff21 0.0002-0.03 pF); D ramp 0.06 ns, set 7.5 ns before the edge; one transient per point: Q rises, then falls; windows and re-runs as for the logic cells (allowance for clock-to-Q 2 ns) |
+| con | constraint kind x CLK slew (4 x 4) | `setup_rising` / `hold_rising` `rise_constraint/fall_constraint` over D slew (index_1, constrained_pin_transition) x CLK slew (index_2, related_pin_transition), 4 x 4: 0.02 0.15 0.6 2.5 ns; load 0.01 pF (every flop, whatever its load scale) |
 | pins | cell | CLK and D pin energy and capacitance over the 7 slews |
 | misc | cell | leakage per state (CLK, D, Q) and the two pulse widths |
 
@@ -178,7 +179,9 @@ is shared by the points of one CLK slew (same CLK slew and load). The reset
 benches (recovery/removal) use the same search, one deck per CLK slew. A result at the end of the full bracket, a failed nominal capture or a
 setup longer than the bench's low phase less 1 ns stops the build with a
 message. Largest step 100 ps (setup/hold moved by at most 2 ps against 25 ps).
-Minimum pulse width (CLK ramps 0.06 ns, 10 fF): narrowest high (and low) pulse
+Minimum pulse width (CLK ramps 0.06 ns, 10 fF; a flop whose Q is its storage
+node, registry `-q_storage 1`, at its largest table load: hs33_tcff21 30 fF,
+where a short pulse is least likely to finish writing Q): narrowest high (and low) pulse
 that still passes, the larger over Q rising and falling; bracket 0..5 ns;
 nominal clock-to-Q with a 10 ns high pulse, or a 7.5 ns low phase (that of the
 table benches). hs33_dff17's clock-to-Q depends on how long CLK was low before
@@ -354,37 +357,65 @@ its four leakage states; Q_N on its own node).
 `tcl/char.tcl` keeps a list (`not_characterized`) of cells whose
 characterization fails at a committed corner; charlib leaves each out with a
 WARNING naming the reason, and no table is written that was not measured.
+The list is empty at present.
 
-| cell | what fails |
-|---|---|
-| hs33_tcff21 | Q is the slave's storage node itself (21 T, no output inverter). At ss_3p00V_125C with 150 fF on Q, a CLK high phase of 6 ns (tests/test_seq.tcl's preset pulse) does not finish writing Q = 0: Q is at 1.3 V when CLK falls and the bistable goes back to 1. The Liberty's min_pulse_width_high (1.04 ns at ss) is measured at 10 fF, so it would be optimistic for a loaded Q, and test_seq fails seq_hs33_tcff21_cq_rise_corner / slew_rise_corner at ss ("no measure": the capture starts from the wrong state). tt passes every test_seq check (delays within 0.1 %). The characterization itself now runs at tt, ss and ff (below). A fix: a min pulse width measured at the largest load, or an output inverter (2 more transistors: 23, beyond the paper's 21). |
+## hs33_tcff21: a weak output, a smaller load axis
 
-Until 2026-12-16 tcff21 was listed for another reason (at
-ss_3p00V_125C, CLK slew 0.6 ns into 20 fF, point 4_3, Q reached only 96.5 %
-of VDD in the settling window and the longer windows stopped ngspice). Two
-causes, found on the deck of that point:
-- a slow tail in the cell: Q is the slave's bistable node itself (21 T, no
-  output inverter), pulled up by PM3 from the virtual supply f, which only
-  PM5 (0.945 / 1.35 um, gate x3; it shares NM5's long column) restores
-  while CLK is high (PCF off) and Q is high (PM8 off). f sags to 2.35 V as
-  it charges Q's 20 fF and recovers through PM5: at ss 125 C Q crosses
-  80 % 3.4 ns after the CLK ramp starts, 96.5 % at 5.4 ns (the end of the
-  window: ramp + 6 x 20 kohm x load + 2 ns) and 99 % at 6.8 ns. The
-  characterizer's retry with a 4x window covers it (Q 2.99999 V of 3.0).
-- a numerical stop in ngspice in that retry: "Timestep too small" on the D
-  source's branch at a CLK breakpoint after tens of ns without activity
-  (the CLK fall that ends the window, or the capture edge), for step caps of
-  16 and 8 ps but not 10, 12 or 20 ps; with trapezoidal and Gear alike. The
-  charge tolerance chgtol (ngspice's default 1e-14 C, more than a 1 fF node
-  holds at 3.3 V) at 1e-16 C runs both failing decks to the end. The
-  characterizer (hatsel::char::run_jobs) now reruns a deck that stopped that
-  way once with chgtol=1e-16 and charlib prints each rerun
-  ("hatsel: NOTE 1 deck(s) rerun with chgtol=1e-16 ...": one deck at ss,
-  hs33_tcff21_cq_w4.sp). No deck of any other cell stopped.
+Q of hs33_tcff21 is the slave's bistable storage node itself (21 T, the
+paper's count: no output inverter), pulled up by PM3 from the virtual supply
+f, which only PM5 (0.945 / 1.35 um, gate x3) restores while CLK is high and
+Q is high; f sags as it charges Q's load. A CLK high pulse too short for the
+load leaves Q half-written, and the bistable goes back to the old value.
+Until 2026-12-16 the cell was left out for that reason: with the drive-1 load
+axis (to 150 fF) a 6 ns CLK high phase (tests/test_seq.tcl's preset pulse)
+did not finish writing Q = 0 into 150 fF at ss_3p00V_125C (Q at 1.3 V when
+CLK fell, then back to 1), while the Liberty's min_pulse_width_high
+(1.04 ns) was measured at 10 fF.
 
-hs33_tcff21 at ss_3p00V_125C: clock-to-Q rise 1.07-6.77 ns, fall
-0.47-4.74 ns over the 7 x 7 table; Q rise transition at 20 fF 1.71 ns (fall
-1.51 ns).
+It is characterized now with two registry options (tcl/cells/tcff21.tcl,
+read by `hatsel::char::cell_info`):
+
+- `-load_scale 0.2`: its load axis (`dscale`) is 0.2 x the drive-1 loads,
+  0.2 to 30 fF, and Q's `max_capacitance` is 0.030 pF. The settling
+  windows guess a 5 x weaker output (100 kohm). Setup/hold, the pin
+  benches' reference and the flops report keep the drive's loads
+  (`cscale`: 10 fF for setup/hold, as every flop and as test_seq's
+  re-simulation). Every other cell's decks are unchanged.
+- `-q_storage 1`: the pulse widths (and the leakage states of the same
+  deck) are measured at the largest table load, 30 fF.
+
+Why 0.2: the benches write Q with a 2 ns CLK high phase (`seq_thigh`, the
+preset of the constraint, pulse-width and leakage benches), so the largest
+load must be one the slow corner writes in less. min_pulse_width_high at
+ss_3p00V_125C against the load (the misc bench, Q rising and falling, the
+larger): 10 fF 1.04 ns, 20 fF 1.44, 25 fF 1.64, 30 fF 1.83, 32.5 fF 1.93,
+37.5 fF 2.12 ns; at 37.5 fF (scale 0.25) the 2 ns preset no longer writes
+Q = 0 and the nominal capture fails. 30 fF keeps it under 2 ns at all 15
+nominal corners (ss 125 C is the slowest; ss -40 C 0.90 ns, sf 125 C 1.82,
+fs 125 C 1.60, tt 125 C 1.71 ns at 30 fF).
+
+| corner | min_pulse_width_high | min_pulse_width_low | CLK->Q rise / fall over the table (ns) |
+|---|---|---|---|
+| tt_3p30V_25C | 1.121 | 1.322 | 0.644-1.531 / 0.273-0.838 |
+| ss_3p00V_125C | 1.833 | 2.019 | 1.036-2.402 / 0.448-1.457 |
+| ff_3p60V_m40C | 0.756 | 0.937 | 0.445-1.104 / 0.147-0.524 |
+
+(all at 30 fF; the low pulse is set by the master and hardly moves with the
+load: 2.05 ns at 10 fF at ss). tests/test_seq.tcl re-simulates it at the
+three corners with its own bench, the table's corner point (2.5 ns CLK slew,
+30 fF) and interior point among them: delays and slews within 1.2 %.
+
+The earlier fix of 2026-12-16 stays: at ss_3p00V_125C, CLK slew 0.6 ns into
+20 fF (the old point 4_3), Q reached only 96.5 % of VDD in the first
+settling window (a slow tail: f recovering through PM5; 99 % at 6.8 ns) and
+the longer windows stopped ngspice with "Timestep too small" on the D
+source's branch at a CLK breakpoint after tens of ns without activity, for
+step caps of 16 and 8 ps but not 10, 12 or 20 ps. The charge tolerance
+chgtol (ngspice's default 1e-14 C, more than a 1 fF node holds at 3.3 V) at
+1e-16 C runs such decks to the end: the characterizer
+(hatsel::char::run_jobs) reruns a deck that stopped that way once with
+chgtol=1e-16 and charlib prints each rerun ("hatsel: NOTE 1 deck(s) rerun
+with chgtol=1e-16 ...").
 
 ## Run time and make allcorners
 
