@@ -41,6 +41,9 @@ set want {
     hs33_dfrbp_1 {30 {2 10} {2 10}}
 }
 set cells [expr {[llength $argv] ? $argv : [dict keys $want]}]
+# its netlists go to build/flops (made by the flop benches otherwise: a run
+# alone on a fresh build stopped on the first write)
+file mkdir build/flops
 set t0 [clock seconds]
 foreach cell $cells {
     lassign [dict get $want $cell] n cg cge
