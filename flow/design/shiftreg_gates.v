@@ -14,18 +14,20 @@
 //          dff17, so the two flops of the library see the same D and CLK
 //          in silicon; Q3R equals Q3 at every edge.
 // Q3X:     every other cell of the library in silicon: the flops
-//          hs33_lrff19 and hs33_dfrbp_1 (RESET_B tied high) hold bit 3 as
-//          well; qa/qc/t3 go through a chain of the logic cells (each
-//          stage's value written beside it for q = Q3 when all copies
-//          agree) to Q3X, and through mux2_2, the large inverters and
-//          clock buffers and the latch (GATE tied high) to Q3Y; both equal
-//          Q3 at every edge. The clock gate (GATE tied high) clocks the dfrbp_1, the
+//          hs33_lrff19, hs33_tcff21 and hs33_dfrbp_1 (RESET_B tied high)
+//          hold bit 3 as well; qa/qc/t3 go through a chain of the logic
+//          cells (each stage's value written beside it for q = Q3 when all
+//          copies agree) to Q3X, and qt (tcff21, selected by the mux2_2:
+//          a wrong qt is a wrong Q3Y) through mux2_2, the large inverters
+//          and clock buffers and the latch (GATE tied high) to Q3Y; both
+//          equal Q3 at every edge. tcff21's Q is its storage node (no
+//          output stage): one gate input on it, well under its Liberty
+//          max_capacitance (30 fF). The clock gate (GATE tied high) clocks the dfrbp_1, the
 //          decaps and a fill_4 on the rails. The antenna diode is left to
 //          the router's antenna repair (a hand instance is dropped from the
 //          written netlist as a physical cell, which breaks the SPEF read).
-//          hs33_tcff21 is not in the Liberty (docs/char.md), so the flow
-//          cannot time it: it is left out of the block. (Cells whose pins
-//          the router cannot reach would be named in flow/unroutable.txt.)
+//          (Cells whose pins the router cannot reach would be named in
+//          flow/unroutable.txt.)
 // Non-flop cells carry dont_touch in the flow (flow/dont_touch.tcl).
 module shiftreg (mode, DR, DL, RESET, CLK, Q0, Q1, Q2, Q3, Q3R, Q3X, Q3Y);
   input mode, DR, DL, RESET, CLK;
@@ -68,8 +70,9 @@ module shiftreg (mode, DR, DL, RESET, CLK, Q0, Q1, Q2, Q3, Q3R, Q3X, Q3Y);
   hs33_tgff24   u_ref3 (.D(d3), .CLK(clk_b), .Q(t3));
   hs33_buf_1    u_obr  (.A(t3), .X(Q3R));
 
-  wire qa, x0, qc, x1, x2, k1, k2, k3, k4, o1, o2, o3, a1, r1, a2, a3, mx, i12, i16, c12, c16, gck;
+  wire qa, qt, x0, qc, x1, x2, k1, k2, k3, k4, o1, o2, o3, a1, r1, a2, a3, mx, i12, i16, c12, c16, gck;
   hs33_lrff19   u_ffa  (.D(d3), .CLK(clk_b), .Q(qa));
+  hs33_tcff21   u_fft  (.D(d3), .CLK(clk_b), .Q(qt));
   hs33_dfrbp_1  u_ffc  (.D(d3), .CLK(gck), .RESET_B(one), .Q(qc), .Q_N());   // clocked through the clock gate
   hs33_xor2_1   u_x0   (.A(qa), .B(t3), .X(x0));              // 0
   hs33_xnor2_1  u_x2   (.A(t3), .B(qc), .Y(x2));              // 1
@@ -87,7 +90,7 @@ module shiftreg (mode, DR, DL, RESET, CLK, Q0, Q1, Q2, Q3, Q3R, Q3X, Q3Y);
   hs33_o21ai_1  u_a3   (.A1(a2), .A2(x1), .B1(x2), .Y(a3));   // !q
   hs33_inv_1    u_ox   (.A(a3), .Y(Q3X));                     // q
   // a second, shorter chain (the ss corner's 10 ns period): Q3Y
-  hs33_mux2_2   u_mx   (.A0(t3), .A1(qc), .S(zero), .X(mx));  // q
+  hs33_mux2_2   u_mx   (.A0(qt), .A1(qc), .S(zero), .X(mx));  // q (qt, tcff21)
   hs33_inv_12   u_i12  (.A(mx), .Y(i12));                     // !q
   hs33_inv_16   u_i16  (.A(i12), .Y(i16));                    // q
   hs33_clkbuf_12 u_c12 (.A(i16), .X(c12));                    // q

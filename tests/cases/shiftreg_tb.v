@@ -20,7 +20,7 @@ module shiftreg_tb;
   integer ref_errs = 0;
   // the reference flop (hs33_tgff24) holds bit 3 too: it must agree at every edge
   always @(negedge CLK) if (Q3R !== Q3) ref_errs = ref_errs + 1;
-  // every other library cell carries bit 3 to Q3X (flow/design/shiftreg_gates.v)
+  // every other library cell carries bit 3 to Q3X or Q3Y (flow/design/shiftreg_gates.v)
   integer x_errs = 0;
   always @(negedge CLK) if (Q3X !== Q3 || Q3Y !== Q3) x_errs = x_errs + 1;
   wire [3:0] q = {Q3, Q2, Q1, Q0};
