@@ -102,8 +102,8 @@ on it and must end in FAIL lines.
 
 ## Results of the run
 
-Written by `make block` (flow/report.tcl) at commit 8cc984d with uncommitted changes in the work tree,
-2026-12-16 16:05 UTC, NUM_CORES=3.
+Written by `make block` (flow/report.tcl) at commit 360c717,
+2026-12-16 18:36 UTC, NUM_CORES=6.
 The run ended **44 passed, 0 failed**.
 
 | check | result | detail |
@@ -111,17 +111,17 @@ The run ended **44 passed, 0 failed**.
 | inputs | PASS | library views present |
 | platform | PASS | no sg13g2_stdcell / CoreSite in config.mk and scripts |
 | sim_gates | PASS (14) | reset: Q3..Q0 = 0000; load 0110 via DL: Q3..Q0 = 0110; shift left 0110 -> 1100: Q3..Q0 = 1100; ... |
-| cdl | PASS | 334 instances with fillers and taps, + library subcircuits |
+| cdl | PASS | 322 instances with fillers and taps, + library subcircuits |
 | antenna_cell | PASS | hs33_antenna is the only CORE ANTENNACELL master (the diode of repair_antennas) |
-| masters | PASS | all 44 library cells placed (hs33_a21oi_1 hs33_and2_1 hs33_buf_1 hs33_buf_2 hs33_buf_4 hs33_buf_8 hs33_clkbuf_12 hs33_clkbuf_16 hs33_clkbuf_4 hs33_clkbuf_8 hs33_decap_4 hs33_decap_8 hs33_dff17 hs33_dfrbp_1 hs33_dlhq_1 hs33_fill_1 hs33_fill_2 hs33_fill_4 hs33_inv_1 hs33_inv_12 hs33_inv_16 hs33_inv_2 hs33_inv_4 hs33_inv_8 hs33_lgcp_1 hs33_lrff19 hs33_mux2_1 hs33_mux2_2 hs33_nand2_1 hs33_nand2_2 hs33_nand2_4 hs33_nand3_1 hs33_nor2_1 hs33_nor2_2 hs33_nor2_4 hs33_nor3_1 hs33_o21ai_1 hs33_or2_1 hs33_tap hs33_tgff24 hs33_tiehi hs33_tielo hs33_xnor2_1 hs33_xor2_1) |
+| masters | PASS | all 45 library cells placed (hs33_a21oi_1 hs33_and2_1 hs33_buf_1 hs33_buf_2 hs33_buf_4 hs33_buf_8 hs33_clkbuf_12 hs33_clkbuf_16 hs33_clkbuf_4 hs33_clkbuf_8 hs33_decap_4 hs33_decap_8 hs33_dff17 hs33_dfrbp_1 hs33_dlhq_1 hs33_fill_1 hs33_fill_2 hs33_fill_4 hs33_inv_1 hs33_inv_12 hs33_inv_16 hs33_inv_2 hs33_inv_4 hs33_inv_8 hs33_lgcp_1 hs33_lrff19 hs33_mux2_1 hs33_mux2_2 hs33_nand2_1 hs33_nand2_2 hs33_nand2_4 hs33_nand3_1 hs33_nor2_1 hs33_nor2_2 hs33_nor2_4 hs33_nor3_1 hs33_o21ai_1 hs33_or2_1 hs33_tap hs33_tcff21 hs33_tgff24 hs33_tiehi hs33_tielo hs33_xnor2_1 hs33_xor2_1) |
 | route_drc | PASS | 0 violations |
 | kit_drc | PASS | run_drc.py --no_density, every rule table run, 0 violations |
 | kit_lvs | PASS | run_lvs.py --run_mode=deep, netlists match |
-| sta_tt | PASS | clock CLK 10.00 ns, worst setup slack 3.228 ns, worst hold slack 0.917 ns |
+| sta_tt | PASS | clock CLK 10.00 ns, worst setup slack 3.204 ns, worst hold slack 0.961 ns |
 | sta_tt_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
-| sta_ss | PASS | clock CLK 10.00 ns, worst setup slack 0.731 ns, worst hold slack 0.961 ns |
+| sta_ss | PASS | clock CLK 10.00 ns, worst setup slack 0.688 ns, worst hold slack 0.925 ns |
 | sta_ss_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
-| sta_ff | PASS | clock CLK 10.00 ns, worst setup slack 4.539 ns, worst hold slack 0.564 ns |
+| sta_ff | PASS | clock CLK 10.00 ns, worst setup slack 4.530 ns, worst hold slack 0.592 ns |
 | sta_ff_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
 | sim_routed | PASS (14) | reset: Q3..Q0 = 0000; load 0110 via DL: Q3..Q0 = 0110; shift left 0110 -> 1100: Q3..Q0 = 1100; ... |
 | lef_pins | PASS | 46 of 46 macros, every LEF pin on its labelled Metal1 shape |
@@ -131,9 +131,9 @@ The run ended **44 passed, 0 failed**.
 
 | corner | Liberty | conditions | clock | setup slack (ns) | hold slack (ns) | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | lib/hs33_tt_3p30V_25C.lib | process mos_tt, VDD 3.30 V, T 25 C | CLK 10.00 ns | 3.228 | 0.917 | PASS |
-| ss | lib/hs33_ss_3p00V_125C.lib | process mos_ss, VDD 3.00 V, T 125 C | CLK 10.00 ns | 0.731 | 0.961 | PASS |
-| ff | lib/hs33_ff_3p60V_m40C.lib | process mos_ff, VDD 3.60 V, T -40 C | CLK 10.00 ns | 4.539 | 0.564 | PASS |
+| tt | lib/hs33_tt_3p30V_25C.lib | process mos_tt, VDD 3.30 V, T 25 C | CLK 10.00 ns | 3.204 | 0.961 | PASS |
+| ss | lib/hs33_ss_3p00V_125C.lib | process mos_ss, VDD 3.00 V, T 125 C | CLK 10.00 ns | 0.688 | 0.925 | PASS |
+| ff | lib/hs33_ff_3p60V_m40C.lib | process mos_ff, VDD 3.60 V, T -40 C | CLK 10.00 ns | 4.530 | 0.592 | PASS |
 
 Optimisation: the flow ran with ORFS CORNERS = `slow fast` (read_liberty.tcl reads
 SLOW_LIB_FILES and FAST_LIB_FILES per corner): the resizer repairs setup
@@ -143,23 +143,23 @@ the typ Liberty (LIB_FILES).
 ### Area and instances (the routed block, flow/masters.tcl)
 
 - die 96.96 x 98.28 um = 9529.2 um2, core 61.44 x 60.48 um = 3715.9 um2
-- cells without fill and decap 1613.0 um2, utilisation 43.4 % of the core; with them 3715.9 um2 (100.0 %)
-- instances: 334, of which 59 logic and clock (without tap, fill and decap)
+- cells without fill and decap 1701.9 um2, utilisation 45.8 % of the core; with them 3715.9 um2 (100.0 %)
+- instances: 322, of which 60 logic and clock (without tap, fill and decap)
 
 | master | count | master | count |
 | --- | --: | --- | --: |
 | hs33_a21oi_1 | 1 | hs33_and2_1 | 1 |
-| hs33_buf_1 | 2 | hs33_buf_2 | 2 |
-| hs33_buf_4 | 1 | hs33_buf_8 | 1 |
+| hs33_buf_1 | 2 | hs33_buf_2 | 1 |
+| hs33_buf_4 | 2 | hs33_buf_8 | 1 |
 | hs33_clkbuf_12 | 1 | hs33_clkbuf_16 | 1 |
 | hs33_clkbuf_4 | 7 | hs33_clkbuf_8 | 1 |
-| hs33_decap_4 | 38 | hs33_decap_8 | 113 |
+| hs33_decap_4 | 32 | hs33_decap_8 | 111 |
 | hs33_dff17 | 4 | hs33_dfrbp_1 | 1 |
-| hs33_dlhq_1 | 1 | hs33_fill_1 | 29 |
-| hs33_fill_2 | 35 | hs33_fill_4 | 1 |
-| hs33_inv_1 | 3 | hs33_inv_12 | 1 |
+| hs33_dlhq_1 | 1 | hs33_fill_1 | 28 |
+| hs33_fill_2 | 31 | hs33_fill_4 | 1 |
+| hs33_inv_1 | 2 | hs33_inv_12 | 1 |
 | hs33_inv_16 | 1 | hs33_inv_2 | 1 |
-| hs33_inv_4 | 1 | hs33_inv_8 | 1 |
+| hs33_inv_4 | 1 | hs33_inv_8 | 2 |
 | hs33_lgcp_1 | 1 | hs33_lrff19 | 1 |
 | hs33_mux2_1 | 5 | hs33_mux2_2 | 1 |
 | hs33_nand2_1 | 1 | hs33_nand2_2 | 1 |
@@ -167,9 +167,10 @@ the typ Liberty (LIB_FILES).
 | hs33_nor2_1 | 4 | hs33_nor2_2 | 2 |
 | hs33_nor2_4 | 1 | hs33_nor3_1 | 1 |
 | hs33_o21ai_1 | 1 | hs33_or2_1 | 1 |
-| hs33_tap | 59 | hs33_tgff24 | 1 |
-| hs33_tiehi | 1 | hs33_tielo | 1 |
-| hs33_xnor2_1 | 1 | hs33_xor2_1 | 1 |
+| hs33_tap | 59 | hs33_tcff21 | 1 |
+| hs33_tgff24 | 1 | hs33_tiehi | 1 |
+| hs33_tielo | 1 | hs33_xnor2_1 | 1 |
+| hs33_xor2_1 | 1 |  |  |
 
 ### The platform of this run (flow/platform.tcl)
 
@@ -187,29 +188,29 @@ the typ Liberty (LIB_FILES).
 
 | stage | seconds |
 | --- | --: |
-| inputs | 2.1 |
-| platform | 1.1 |
-| sim_gates | 0.2 |
-| orfs_synth | 19.4 |
-| orfs_floorplan | 12.2 |
-| orfs_place | 22.7 |
-| orfs_cts | 23.8 |
-| orfs_route | 212.7 |
-| orfs_finish | 6.0 |
-| orfs_gds | 5.9 |
-| cdl | 0.2 |
-| masters | 0.3 |
+| inputs | 0.6 |
+| platform | 0.2 |
+| sim_gates | 0.0 |
+| orfs_synth | 4.4 |
+| orfs_floorplan | 3.4 |
+| orfs_place | 4.2 |
+| orfs_cts | 5.8 |
+| orfs_route | 105.9 |
+| orfs_finish | 4.0 |
+| orfs_gds | 3.7 |
+| cdl | 0.1 |
+| masters | 0.2 |
 | route_drc | 0.0 |
-| kit_drc | 65.5 |
-| kit_lvs | 12.2 |
+| kit_drc | 48.4 |
+| kit_lvs | 6.7 |
 | sta_tt | 0.1 |
 | sta_ss | 0.1 |
 | sta_ff | 0.1 |
-| sim_routed | 0.1 |
-| picture | 5.0 |
-| lef_pins | 3.4 |
-| damaged_lef | 3.7 |
-| total | 397.0 |
+| sim_routed | 0.0 |
+| picture | 2.8 |
+| lef_pins | 1.9 |
+| damaged_lef | 2.4 |
+| total | 195.1 |
 
 ![routed shiftreg](block.png)
 
