@@ -30,19 +30,19 @@ Setup and hold are bisected inside one ngspice process to 2 ps or better (tcl/ch
 
 | | dff17 tt | dff17 ss | tgff24 tt | tgff24 ss | lrff19 tt | lrff19 ss | tcff21 tt | tcff21 ss | dfrbp_1 tt | dfrbp_1 ss |
 |---|---|---|---|---|---|---|---|---|---|---|
-| setup, D rise (ns) | 0.337 | 0.505 | 0.067 | 0.113 | 0.492 | 0.717 | not characterized | not characterized | 0.091 | 0.153 |
-| setup, D fall (ns) | 0.807 | 1.314 | 0.031 | 0.056 | 1.598 | 2.600 | not characterized | not characterized | 0.066 | 0.115 |
-| hold, D rise (ns) | -0.170 | -0.226 | -0.044 | -0.073 | -0.324 | -0.459 | not characterized | not characterized | -0.043 | -0.071 |
-| hold, D fall (ns) | -0.029 | -0.047 | 0.045 | 0.057 | -0.047 | -0.062 | not characterized | not characterized | 0.031 | 0.029 |
-| clock-to-Q, Q rise (ns) | 0.415 | 0.615 | 0.605 | 0.924 | 0.430 | 0.645 | not characterized | not characterized | 0.629 | 0.959 |
-| clock-to-Q, Q fall (ns) | 0.473 | 0.969 | 0.634 | 0.967 | 0.840 | 1.322 | not characterized | not characterized | 0.681 | 1.041 |
-| data-to-Q (minimum), Q rise (ns) | 0.792 | 1.182 | 0.723 | 1.124 | 0.814 | 1.261 | not characterized | not characterized | 0.781 | 1.207 |
-| data-to-Q (minimum), Q fall (ns) | 1.322 | 2.365 | 0.712 | 1.095 | 2.519 | 4.051 | not characterized | not characterized | 0.806 | 1.248 |
-| optimum setup (at the D-Q minimum), D rise (ns) | 0.337 | 0.489 | 0.081 | 0.133 | 0.534 | 0.837 | not characterized | not characterized | 0.107 | 0.169 |
-| optimum setup (at the D-Q minimum), D fall (ns) | 0.821 | 1.342 | 0.053 | 0.092 | 1.602 | 2.570 | not characterized | not characterized | 0.086 | 0.155 |
-| average power, 100 MHz, 50 % data activity, VDD + CLK and D inputs (uW) | 26.42 | 22.82 | 56.33 | 45.67 | 60.90 | 48.69 | not characterized | not characterized | 63.89 | 51.91 |
-| PDP C-Q = mean clock-to-Q x power (fJ) | 11.7 | 18.1 | 34.9 | 43.2 | 38.7 | 47.9 | not characterized | not characterized | 41.8 | 51.9 |
-| PDP D-Q = mean data-to-Q x power (fJ) | 27.9 | 40.5 | 40.4 | 50.7 | 101.5 | 129.3 | not characterized | not characterized | 50.7 | 63.7 |
+| setup, D rise (ns) | 0.337 | 0.505 | 0.067 | 0.113 | 0.492 | 0.717 | 0.705 | 1.089 | 0.091 | 0.153 |
+| setup, D fall (ns) | 0.807 | 1.314 | 0.031 | 0.056 | 1.598 | 2.600 | 1.322 | 2.017 | 0.066 | 0.115 |
+| hold, D rise (ns) | -0.170 | -0.226 | -0.044 | -0.073 | -0.324 | -0.459 | -0.110 | -0.148 | -0.043 | -0.071 |
+| hold, D fall (ns) | -0.029 | -0.047 | 0.045 | 0.057 | -0.047 | -0.062 | -0.137 | -0.174 | 0.031 | 0.029 |
+| clock-to-Q, Q rise (ns) | 0.415 | 0.615 | 0.605 | 0.924 | 0.430 | 0.645 | 0.885 | 1.433 | 0.629 | 0.959 |
+| clock-to-Q, Q fall (ns) | 0.473 | 0.969 | 0.634 | 0.967 | 0.840 | 1.322 | 0.439 | 0.730 | 0.681 | 1.041 |
+| data-to-Q (minimum), Q rise (ns) | 0.792 | 1.182 | 0.723 | 1.124 | 0.814 | 1.261 | 1.672 | 2.663 | 0.781 | 1.207 |
+| data-to-Q (minimum), Q fall (ns) | 1.322 | 2.365 | 0.712 | 1.095 | 2.519 | 4.051 | 1.776 | 2.779 | 0.806 | 1.248 |
+| optimum setup (at the D-Q minimum), D rise (ns) | 0.337 | 0.489 | 0.081 | 0.133 | 0.534 | 0.837 | 0.727 | 1.087 | 0.107 | 0.169 |
+| optimum setup (at the D-Q minimum), D fall (ns) | 0.821 | 1.342 | 0.053 | 0.092 | 1.602 | 2.570 | 1.222 | 1.917 | 0.086 | 0.155 |
+| average power, 100 MHz, 50 % data activity, VDD + CLK and D inputs (uW) | 26.42 | 22.82 | 56.33 | 45.67 | 60.90 | 48.69 | 47.09 | 37.36 | 63.89 | 51.91 |
+| PDP C-Q = mean clock-to-Q x power (fJ) | 11.7 | 18.1 | 34.9 | 43.2 | 38.7 | 47.9 | 31.2 | 40.4 | 41.8 | 51.9 |
+| PDP D-Q = mean data-to-Q x power (fJ) | 27.9 | 40.5 | 40.4 | 50.7 | 101.5 | 129.3 | 81.2 | 101.7 | 50.7 | 63.7 |
 
 ### Context only: the papers' figures (18 nm FinFET at 0.8 V, 2 GHz; 65 nm at 0.7 V, 500 MHz)
 
@@ -72,25 +72,25 @@ flow on into VDD, so the VDD share alone can be negative (hs33_dff17, no data ac
 
 | activity | dff17 tt | dff17 ss | tgff24 tt | tgff24 ss | lrff19 tt | lrff19 ss | tcff21 tt | tcff21 ss | dfrbp_1 tt | dfrbp_1 ss | context only (65 nm): TGFF [001_3a07dd30a96ee886.txt Table IV] |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 % | 4.43 (4.39 / 0.04) | 3.76 (3.60 / 0.16) | 37.11 (36.27 / 0.84) | 30.30 (29.59 / 0.71) | 0.62 (-0.64 / 1.26) | 0.62 (-0.55 / 1.17) | not characterized | not characterized | 40.83 (39.98 / 0.85) | 33.41 (32.70 / 0.71) | 0.940u |
-| 12.5 % | 9.90 (8.84 / 1.07) | 8.53 (7.51 / 1.02) | 41.91 (41.02 / 0.89) | 34.14 (33.38 / 0.76) | 15.70 (10.86 / 4.84) | 12.63 (8.61 / 4.02) | not characterized | not characterized | 46.59 (45.69 / 0.89) | 38.03 (37.27 / 0.75) | 1.080u |
-| 25 % | 15.43 (13.29 / 2.13) | 13.29 (11.42 / 1.87) | 46.72 (45.78 / 0.94) | 37.98 (37.18 / 0.80) | 30.76 (22.35 / 8.41) | 24.66 (17.79 / 6.87) | not characterized | not characterized | 52.35 (51.42 / 0.94) | 42.66 (41.86 / 0.80) | 1.355u |
-| 50 % | 26.42 (22.18 / 4.24) | 22.82 (19.24 / 3.58) | 56.33 (55.31 / 1.02) | 45.67 (44.77 / 0.90) | 60.90 (45.34 / 15.57) | 48.69 (36.12 / 12.58) | not characterized | not characterized | 63.89 (62.86 / 1.03) | 51.91 (51.01 / 0.90) | 1.954u |
-| 100 % | 47.22 (39.34 / 7.88) | 40.98 (34.41 / 6.57) | 74.54 (73.36 / 1.18) | 60.28 (59.25 / 1.04) | 116.25 (88.15 / 28.10) | 92.94 (70.40 / 22.54) | not characterized | not characterized | 85.90 (84.71 / 1.20) | 69.52 (68.49 / 1.03) | 1.312u |
+| 0 % | 4.43 (4.39 / 0.04) | 3.76 (3.60 / 0.16) | 37.11 (36.27 / 0.84) | 30.30 (29.59 / 0.71) | 0.62 (-0.64 / 1.26) | 0.62 (-0.55 / 1.17) | 1.21 (-0.26 / 1.47) | 1.21 (-0.25 / 1.46) | 40.83 (39.98 / 0.85) | 33.41 (32.70 / 0.71) | 0.940u |
+| 12.5 % | 9.90 (8.84 / 1.07) | 8.53 (7.51 / 1.02) | 41.91 (41.02 / 0.89) | 34.14 (33.38 / 0.76) | 15.70 (10.86 / 4.84) | 12.63 (8.61 / 4.02) | 12.67 (8.62 / 4.06) | 10.26 (6.76 / 3.50) | 46.59 (45.69 / 0.89) | 38.03 (37.27 / 0.75) | 1.080u |
+| 25 % | 15.43 (13.29 / 2.13) | 13.29 (11.42 / 1.87) | 46.72 (45.78 / 0.94) | 37.98 (37.18 / 0.80) | 30.76 (22.35 / 8.41) | 24.66 (17.79 / 6.87) | 24.13 (17.49 / 6.64) | 19.30 (13.76 / 5.53) | 52.35 (51.42 / 0.94) | 42.66 (41.86 / 0.80) | 1.355u |
+| 50 % | 26.42 (22.18 / 4.24) | 22.82 (19.24 / 3.58) | 56.33 (55.31 / 1.02) | 45.67 (44.77 / 0.90) | 60.90 (45.34 / 15.57) | 48.69 (36.12 / 12.58) | 47.09 (35.28 / 11.81) | 37.36 (27.75 / 9.61) | 63.89 (62.86 / 1.03) | 51.91 (51.01 / 0.90) | 1.954u |
+| 100 % | 47.22 (39.34 / 7.88) | 40.98 (34.41 / 6.57) | 74.54 (73.36 / 1.18) | 60.28 (59.25 / 1.04) | 116.25 (88.15 / 28.10) | 92.94 (70.40 / 22.54) | 89.41 (68.45 / 20.95) | 70.82 (54.01 / 16.80) | 85.90 (84.71 / 1.20) | 69.52 (68.49 / 1.03) | 1.312u |
 
 ## Leakage per state (nW, from lib/hs33_<corner>.lib)
 
 | state (CLK D Q) | dff17 tt | dff17 ss | tgff24 tt | tgff24 ss | lrff19 tt | lrff19 ss | tcff21 tt | tcff21 ss | dfrbp_1 tt | dfrbp_1 ss |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 0 0 | 0.00167 | 0.159 | 0.00503 | 0.36 | 0.00256 | 0.24 | not characterized | not characterized | not in lib | not in lib |
-| 0 0 1 | 0.00165 | 0.157 | 0.00448 | 0.33 | 0.0022 | 0.213 | not characterized | not characterized | not in lib | not in lib |
-| 0 1 0 | 0.00229 | 0.172 | 0.00651 | 0.502 | 0.00359 | 0.269 | not characterized | not characterized | not in lib | not in lib |
-| 0 1 1 | 0.00178 | 0.134 | 0.00503 | 0.36 | 0.00299 | 0.22 | not characterized | not characterized | not in lib | not in lib |
-| 1 0 0 | 0.00271 | 0.16 | 0.00503 | 0.36 | 0.00463 | 0.241 | not characterized | not characterized | not in lib | not in lib |
-| 1 0 1 | 0.00311 | 0.219 | 0.00448 | 0.362 | 0.00451 | 0.335 | not characterized | not characterized | not in lib | not in lib |
-| 1 1 0 | 0.00219 | 0.142 | 0.00651 | 0.469 | 0.0036 | 0.208 | not characterized | not characterized | not in lib | not in lib |
-| 1 1 1 | 0.00237 | 0.163 | 0.00503 | 0.36 | 0.00302 | 0.225 | not characterized | not characterized | not in lib | not in lib |
-| mean (cell_leakage_power) | 0.00222 | 0.163 | 0.00526 | 0.388 | 0.00339 | 0.244 | not characterized | not characterized | 0.00617 | 0.459 |
+| 0 0 0 | 0.00167 | 0.159 | 0.00503 | 0.36 | 0.00256 | 0.24 | 0.00187 | 0.163 | not in lib | not in lib |
+| 0 0 1 | 0.00165 | 0.157 | 0.00448 | 0.33 | 0.0022 | 0.213 | 0.00205 | 0.177 | not in lib | not in lib |
+| 0 1 0 | 0.00229 | 0.172 | 0.00651 | 0.502 | 0.00359 | 0.269 | 0.0025 | 0.209 | not in lib | not in lib |
+| 0 1 1 | 0.00178 | 0.134 | 0.00503 | 0.36 | 0.00299 | 0.22 | 0.00235 | 0.195 | not in lib | not in lib |
+| 1 0 0 | 0.00271 | 0.16 | 0.00503 | 0.36 | 0.00463 | 0.241 | 0.0029 | 0.164 | not in lib | not in lib |
+| 1 0 1 | 0.00311 | 0.219 | 0.00448 | 0.362 | 0.00451 | 0.335 | 0.00337 | 0.241 | not in lib | not in lib |
+| 1 1 0 | 0.00219 | 0.142 | 0.00651 | 0.469 | 0.0036 | 0.208 | 0.00363 | 0.239 | not in lib | not in lib |
+| 1 1 1 | 0.00237 | 0.163 | 0.00503 | 0.36 | 0.00302 | 0.225 | 0.00341 | 0.201 | not in lib | not in lib |
+| mean (cell_leakage_power) | 0.00222 | 0.163 | 0.00526 | 0.388 | 0.00339 | 0.244 | 0.00276 | 0.199 | 0.00617 | 0.459 |
 
 ## Area and clock load
 
@@ -116,3 +116,7 @@ criterion (the Liberty's) and the data-to-Q minimum (optimum setup).
 NOTE: hs33_lrff19 tt: the data-to-Q minimum lies at the last clean capture of the sweep (a cliff, not a smooth minimum).
 
 NOTE: hs33_lrff19 ss: the data-to-Q minimum lies at the last clean capture of the sweep (a cliff, not a smooth minimum).
+
+NOTE: hs33_tcff21 tt: the data-to-Q minimum lies at the last clean capture of the sweep (a cliff, not a smooth minimum).
+
+NOTE: hs33_tcff21 ss: the data-to-Q minimum lies at the last clean capture of the sweep (a cliff, not a smooth minimum).
