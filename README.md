@@ -74,7 +74,7 @@ is written to a temporary file and renamed.
 | hs33_lgcp_1 | integrated clock gate (CLK, GATE, GCLK) |
 | hs33_dff17 | 17-transistor single-phase flop (docs/flops_circuit.md) |
 | hs33_tgff24 | 24-transistor transmission-gate flop, the reference |
-| hs33_lrff19, hs33_tcff21 | the 19 T LRFF and 21 T TCFF of the reference papers |
+| hs33_lrff19, hs33_tcff21 | the 19 T LRFF and 21 T TCFF of the reference papers (tcff21: Q is its storage node, Liberty loads to 30 fF: docs/char.md) |
 | hs33_dfrbp_1 | D flop with active-low asynchronous RESET_B, Q and Q_N (no Liberty yet: see docs/char.md) |
 | hs33_tiehi, hs33_tielo | tie cells (no gate on a rail) |
 | hs33_antenna | antenna diodes on pin A (router's antenna repair) |

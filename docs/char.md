@@ -221,7 +221,9 @@ within 10 %; pin rise/fall capacitance (input charge / VDD) and leakage per
 state within 10 %; flops: clock-to-Q and Q slew, setup and hold bracketed
 at the Liberty's value +- max(10 %, 10 ps) by the 10 % push-out criterion
 (+- 2 points of push-out), CLK/D capacitance over Q states, leakage per
-state after 10 ms. Damaged copies (a halved table, a doubled pin
+state after 10 ms; the flop bench's own 6 ns preset pulse and 8 ns low
+phases at least the Liberty's min_pulse_width_high/low and its 10 fF
+constraint load at most Q's max_capacitance (read from the Liberty). Damaged copies (a halved table, a doubled pin
 capacitance, tripled leakage) must FAIL: docs/guards.md. `tclsh
 tests/test_arcs.tcl` checks the Verilog and Liberty arcs against arcs derived
 from each cell's function.
@@ -390,9 +392,10 @@ load must be one the slow corner writes in less. min_pulse_width_high at
 ss_3p00V_125C against the load (the misc bench, Q rising and falling, the
 larger): 10 fF 1.04 ns, 20 fF 1.44, 25 fF 1.64, 30 fF 1.83, 32.5 fF 1.93,
 37.5 fF 2.12 ns; at 37.5 fF (scale 0.25) the 2 ns preset no longer writes
-Q = 0 and the nominal capture fails. 30 fF keeps it under 2 ns at all 15
-nominal corners (ss 125 C is the slowest; ss -40 C 0.90 ns, sf 125 C 1.82,
-fs 125 C 1.60, tt 125 C 1.71 ns at 30 fF).
+Q = 0 and the nominal capture fails. 30 fF keeps it under 2 ns at each of
+the 15 nominal corners (the same bench at 30 fF, run at each: ss 125 C is
+the slowest; next sf 125 C 1.82, tt 125 C 1.71, ff 125 C 1.60, fs 125 C
+1.60 ns; ss -40 C 0.90 ns).
 
 | corner | min_pulse_width_high | min_pulse_width_low | CLK->Q rise / fall over the table (ns) |
 |---|---|---|---|
