@@ -67,7 +67,8 @@ lappend fill_cells hs33_fill_4 hs33_fill_2 hs33_fill_1
 # DONT_USE_CELLS: what synthesis and the resizer must not pick. Taps and
 # fills; the decaps (filler step only: filler_placement takes FILL_CELLS
 # whatever set_dont_use says); and the cells of flow/unroutable.txt, whose
-# pin the detailed router cannot reach (a routed block with one fails DRC).
+# pin the detailed router cannot reach (a routed block with one fails DRC);
+# and the cells tcl/limits.tcl marks dont_use (below).
 set dont_use {hs33_tap hs33_fill_1 hs33_fill_2 hs33_fill_4}
 foreach c {hs33_decap_8 hs33_decap_4} { if {[has_cell $c]} { lappend dont_use $c } }
 foreach l [split [slurp $root/flow/unroutable.txt] \n] {
@@ -77,6 +78,14 @@ foreach l [split [slurp $root/flow/unroutable.txt] \n] {
     if {$c ni $dont_use} {
         lappend dont_use $c
         lappend ::platform_notes "dont_use $c: pin [lindex $l 1] unroutable (flow/unroutable.txt)"
+    }
+}
+# cells whose known limits make their Liberty optimistic (tcl/limits.tcl)
+source $root/tcl/limits.tcl
+foreach c [hatsel::limits::dont_use] {
+    if {[has_cell $c] && $c ni $dont_use} {
+        lappend dont_use $c
+        lappend ::platform_notes "dont_use $c: a known limit makes its Liberty optimistic (tcl/limits.tcl)"
     }
 }
 foreach role {typ slow fast} {

@@ -6,9 +6,15 @@
 # names each one (tcl/datasheet.tcl). Never a way to make a new failure
 # pass: an entry is a cell defect with its evidence, stated where users read.
 namespace eval hatsel::limits {
-    # check name -> {cell issue what}
+    # check name -> {cell issue what ?dont_use?}; dont_use: the limit makes
+    # the cell's Liberty optimistic, so the platform keeps synthesis and the
+    # resizer from picking it (flow/platform_cells.tcl); hand netlists may
+    # still place it, timed with the known error in mind
     variable known {
         cleanq_shape_hs33_dff17_sf_3p00V_125C_qfall {hs33_dff17 9 {at mos_sf, 3.0 V, 125 C the Q fall's 10-90 % time is 3.00 times its 30-70 % time (bound 3.0, tests/test_cleanq.tcl; 2.72-2.97 at the other points, 2.2-2.6 for the other flops): a slow start, not a shelf: QB, the output inverter's input, is written high through the nMOS pass NM4 against the slave's NM2 and creeps from 30 to 50 % of VDD before Q moves. OpenSTA predicts the next gate within 10 % at every Liberty corner (+6.8 % at tt)}}
+        cleanq_hs33_tcff21_tt_3p30V_25C_qfall {hs33_tcff21 12 {Q is the slave's bistable node itself (21 T, no output inverter): its fall has a plateau inside 30-70 % of the swing while the bistable flips (10-90 % over 30-70 % time 1.64, a ramp gives 2.0), so the next gate (hs33_inv_1 into 10 fF) is 0.337 ns in SPICE against OpenSTA's 0.285 ns from the Liberty's ramp: -15.6 %, beyond 10 % (tests/test_cleanq.tcl); an NLDM table cannot describe the plateau} dont_use}
+        cleanq_hs33_tcff21_ss_3p00V_125C_qfall {hs33_tcff21 12 {the same plateau on the Q fall at ss 3.0 V 125 C: next gate 0.532 ns in SPICE, 0.442 ns in OpenSTA (-16.9 %)} dont_use}
+        cleanq_hs33_tcff21_ff_3p60V_m40C_qfall {hs33_tcff21 12 {the same plateau on the Q fall at ff 3.6 V -40 C: next gate 0.234 ns in SPICE, 0.197 ns in OpenSTA (-15.8 %)} dont_use}
     }
     variable seen {}
 
@@ -37,13 +43,22 @@ namespace eval hatsel::limits {
             if {$n ni $seen} { {*}$failcmd $n "a known limit in tcl/limits.tcl whose check did not run" }
         }
     }
+    # Cells whose known limits make their Liberty optimistic (dont_use).
+    proc dont_use {} {
+        variable known
+        set out {}
+        dict for {n v} $known {
+            if {[lindex $v 3] eq "dont_use" && [lindex $v 0] ni $out} { lappend out [lindex $v 0] }
+        }
+        return $out
+    }
     # Datasheet paragraph of CELL's known limits ("" if none).
     proc note {cell} {
         variable known
         set s ""
         dict for {n v} $known {
-            lassign $v c issue what
-            if {$c eq $cell} { append s "- $n (issue $issue): $what.\n" }
+            lassign $v c issue what du
+            if {$c eq $cell} { append s "- $n (issue $issue): $what[expr {$du eq "dont_use" ? "; dont_use in synthesis (flow/platform_cells.tcl)" : ""}].\n" }
         }
         if {$s eq ""} { return "" }
         return "Known limits (checks this cell fails, tcl/limits.tcl; the test run prints them as XFAIL):\n\n$s"

@@ -33,8 +33,8 @@ hatsel::limits::unseen [string range $k 0 5] {rec fail}
 if {$::got eq "fail"} { pass limits_unseen "$k not run -> FAIL" } else { fail limits_unseen "$k not run gave [list $::got]" }
 # every entry: a registered cell, an issue number, a reason
 dict for {n v} $hatsel::limits::known {
-    lassign $v cell issue why
-    if {[catch {hatsel::parse_name $cell}] || ![string is integer -strict $issue] || [string length $why] < 40} {
+    lassign $v cell issue why du
+    if {[catch {hatsel::parse_name $cell}] || ![string is integer -strict $issue] || [string length $why] < 40 || $du ni {"" dont_use}} {
         fail limits_entry_$n "cell '$cell', issue '$issue', reason of [string length $why] characters"
     } else { pass limits_entry_$n "$cell, issue $issue" }
 }

@@ -339,6 +339,17 @@ PCE/PCF).
 
 Layout: 14 gate columns and one diffusion break, 33 sites.
 
+Q into the next gate (tests/test_cleanq.tcl): Q is the bistable's own node,
+so its fall stalls inside 30-70 % of the swing while the bistable flips
+(10-90 % over 30-70 % time 1.57-1.73; a ramp gives 2.0). The Liberty's ramp
+then underestimates the next gate: hs33_inv_1 into 10 fF takes 0.337 ns in
+SPICE against OpenSTA's 0.285 ns at tt (-15.6 %; ss -16.9 %, ff -15.8 %),
+beyond the 10 % the test allows. Q rise is clean (next gate within 3 %). A
+known limit (tcl/limits.tcl, issue 12): the platform makes the cell dont_use,
+so synthesis and the resizer never pick it; the shift-register block places
+it by hand (its Q reaches Q3Y through the mux2_2 with 0.688 ns of slack at
+ss). An output inverter would cure it at 23 transistors, beyond the paper's 21.
+
 ## hs33_dfrbp_1 (30 T, asynchronous active-low RESET_B, Q and Q_N)
 
 The kit's sg13g2_dfrbp_1 is the function and size reference (its CDL and

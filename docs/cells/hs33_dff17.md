@@ -26,4 +26,8 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 Clocked gates (checks/clkgates.tcl on cdl/hs33_dff17.cdl): 4 (4 tied to CLK, 0 through local clock inverters). Flop timing, power and PDP: docs/flops.md.
 
+Known limits (checks this cell fails, tcl/limits.tcl; the test run prints them as XFAIL):
+
+- cleanq_shape_hs33_dff17_sf_3p00V_125C_qfall (issue 9): at mos_sf, 3.0 V, 125 C the Q fall's 10-90 % time is 3.00 times its 30-70 % time (bound 3.0, tests/test_cleanq.tcl; 2.72-2.97 at the other points, 2.2-2.6 for the other flops): a slow start, not a shelf: QB, the output inverter's input, is written high through the nMOS pass NM4 against the slave's NM2 and creeps from 30 to 50 % of VDD before Q moves. OpenSTA predicts the next gate within 10 % at every Liberty corner (+6.8 % at tt).
+
 ![layout of hs33_dff17](hs33_dff17.png)
