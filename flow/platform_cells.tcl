@@ -83,7 +83,7 @@ foreach l [split [slurp $root/flow/unroutable.txt] \n] {
 # cells whose known limits make their Liberty optimistic (tcl/limits.tcl)
 source $root/tcl/limits.tcl
 foreach c [hatsel::limits::dont_use] {
-    if {[has_cell $c] && $c ni $dont_use} {
+    if {$c in $::lib_cells && $c ni $dont_use} {
         lappend dont_use $c
         lappend ::platform_notes "dont_use $c: a known limit makes its Liberty optimistic (tcl/limits.tcl)"
     }

@@ -31,6 +31,18 @@ if {$pdir eq ""} {
     }
 }
 set pdir [file normalize $pdir]
+# the cells whose known limits make their Liberty optimistic (tcl/limits.tcl)
+# are dont_use in the platform, the others of the Liberty are not
+source $root/tcl/limits.tcl
+set h [open $pdir/config.mk]; set cfg [read $h]; close $h
+if {![regexp -line {^export DONT_USE_CELLS \??= (.*)$} $cfg -> du]} {
+    fail platform_dont_use "no DONT_USE_CELLS in $pdir/config.mk"
+} else {
+    set miss [lmap c [hatsel::limits::dont_use] {expr {$c in $du ? [continue] : $c}}]
+    if {[llength $miss]} { fail platform_dont_use "[join $miss {, }] (tcl/limits.tcl dont_use) not in DONT_USE_CELLS: $du" } elseif {
+        "hs33_dff17" in $du} { fail platform_dont_use "hs33_dff17 is dont_use: $du" } else {
+        puts "PASS platform_dont_use ([join [hatsel::limits::dont_use] {, }] of tcl/limits.tcl dont_use; DONT_USE_CELLS $du)" }
+}
 spit $D/latch_clkgate.sdc "create_clock -name clk -period 10.0 \[get_ports clk\]\n"
 spit $D/config.mk "include $root/flow/common.mk
 export DESIGN_NAME = latch_clkgate
