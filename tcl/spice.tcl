@@ -270,7 +270,13 @@ namespace eval hatsel::spice {
             while {$pool(left) > 0} {
                 while {$pool(active) < $n && $next < [llength $jobs]} {
                     lassign [lindex $jobs $next] dir deck
-                    set ch [open |[list /bin/sh -c "cd '$dir' && exec ngspice -b '$deck' > '$deck.log' 2>&1"] r]
+                    # sh keeps the pipe open until ngspice has ended (no
+                    # exec, a command after it): the pipe's end is the job's
+                    # end. (With exec, the redirection closed the pipe at the
+                    # start, and the blocking close in job_ev then waited for
+                    # the jobs in start order: finished jobs sat as zombies
+                    # behind a long one and their slots stayed empty.)
+                    set ch [open |[list /bin/sh -c "cd '$dir' && ngspice -b '$deck' > '$deck.log' 2>&1; echo \$?"] r]
                     fconfigure $ch -blocking 0
                     fileevent $ch readable [list ::hatsel::spice::job_ev $ch $next $donecmd]
                     if {$startcmd ne ""} { {*}$startcmd $next }
