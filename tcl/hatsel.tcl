@@ -36,21 +36,23 @@ namespace eval hatsel {
     # writer: {kind latch enable G data D q Q} or {kind icg clock CLK
     # enable GATE gclk GCLK}.
     # Options after MODEL (characterization of a flop, tcl/char.tcl):
-    #   -load_scale S  the output load axis (tables, max_capacitance) is
-    #                  S x the drive-1 loads (default 1): a weak output
+    #   -load_scale_pct P  the output load axis (tables, max_capacitance)
+    #                  is P % of the drive-1 loads (default 100): a weak
+    #                  output (an integer: generators carry no decimal)
     #   -q_storage 1   Q is the slave's storage node itself (no output
     #                  stage): the pulse widths are measured at the largest
     #                  table load, where writing Q takes longest
     proc register {func drives proc pins function {seq {}} {model {}} args} {
         variable registry
-        set o [dict create -load_scale 1 -q_storage 0]
+        set o [dict create -load_scale_pct 100 -q_storage 0]
         if {[llength $args] % 2} { fail "register $func: options come in pairs, not '$args'" }
         foreach {k v} $args {
             if {![dict exists $o $k]} { fail "register $func: unknown option '$k'; options: [join [dict keys $o] {, }]" }
             dict set o $k $v
         }
-        set ls [dict get $o -load_scale]
-        if {![string is double -strict $ls] || $ls <= 0 || $ls > 1} { fail "register $func: -load_scale must be a number in (0, 1], not '$ls'" }
+        set lp [dict get $o -load_scale_pct]
+        if {![string is integer -strict $lp] || $lp <= 0 || $lp > 100} { fail "register $func: -load_scale_pct must be an integer in 1..100, not '$lp'" }
+        set ls [expr {$lp / 100.0}]
         if {![string is boolean -strict [dict get $o -q_storage]]} { fail "register $func: -q_storage must be 0 or 1" }
         dict set registry $func [dict create drives $drives proc $proc pins $pins function $function seq $seq model $model \
             load_scale $ls q_storage [expr {[dict get $o -q_storage] ? 1 : 0}]]

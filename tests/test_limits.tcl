@@ -29,7 +29,7 @@ foreach {what name ok want} [list \
 # an entry whose check never ran
 set hatsel::limits::seen {}
 set ::got {}
-hatsel::limits::unseen [string range $k 0 5] {rec fail}
+hatsel::limits::unseen $k {rec fail}
 if {$::got eq "fail"} { pass limits_unseen "$k not run -> FAIL" } else { fail limits_unseen "$k not run gave [list $::got]" }
 # every entry: a registered cell, an issue number, a reason
 dict for {n v} $hatsel::limits::known {

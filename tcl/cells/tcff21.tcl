@@ -71,11 +71,11 @@ namespace eval hatsel::cells {
 # Sequential: the function field stays empty (characterized separately).
 # Q is the slave's storage node itself (no output inverter: the paper's 21
 # transistors), written through PM3 from the virtual supply f: a weak
-# output. Its load axis ends at 0.2 x 150 fF = 30 fF, the largest load at
+# output. Its load axis ends at 20 % of 150 fF = 30 fF, the largest load at
 # which the slowest committed corner (ss_3p00V_125C) still writes Q within
 # the 2 ns high phase the benches preset Q with (seq_thigh): its
 # min_pulse_width_high there is 1.83 ns at 30 fF, 2.12 ns at 37.5 fF (where
 # the 2 ns preset no longer writes Q = 0). The pulse widths are measured at
 # that largest load (q_storage). docs/char.md.
 hatsel::register tcff21 {} ::hatsel::cells::tcff21 {D CLK Q VDD VSS} {} {clocked_on CLK next_state D q Q} {} \
-    -load_scale 0.2 -q_storage 1
+    -load_scale_pct 20 -q_storage 1

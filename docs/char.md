@@ -108,7 +108,7 @@ the model section for Monte Carlo.
   so table slews are 20-80 % times. Input: linear ramp 0-VDD of slew/0.6.
 - Table indices (7 x 7): input slew 0.02 0.06 0.15 0.3 0.6 1.2 2.5 ns;
   load = drive x {0.001 0.004 0.01 0.02 0.04 0.08 0.15} pF (tie/ drive-less cells x 1;
-  times the registry's `-load_scale` for a weak output: hs33_tcff21 x 0.2, below).
+  times the registry's `-load_scale_pct` for a weak output: hs33_tcff21 20 %, below).
   `max_capacitance` = last load, `max_transition` = 2.5 ns.
 - One ngspice process per arc: a `.control` list of alter/tran/meas for all
   49 points, each point one input rise and one input fall (so cell_rise,
@@ -377,7 +377,7 @@ CLK fell, then back to 1), while the Liberty's min_pulse_width_high
 It is characterized now with two registry options (tcl/cells/tcff21.tcl,
 read by `hatsel::char::cell_info`):
 
-- `-load_scale 0.2`: its load axis (`dscale`) is 0.2 x the drive-1 loads,
+- `-load_scale_pct 20`: its load axis (`dscale`) is 0.2 x the drive-1 loads,
   0.2 to 30 fF, and Q's `max_capacitance` is 0.030 pF. The settling
   windows guess a 5 x weaker output (100 kohm). Setup/hold, the pin
   benches' reference and the flops report keep the drive's loads

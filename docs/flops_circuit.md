@@ -304,7 +304,7 @@ bistable node; at ss_3p00V_125C into 150 fF a 6 ns CLK-high pulse did not
 finish writing it and the slave flipped back while CLK was low (found by
 tests/test_seq.tcl's re-simulation, 2026-12-16), so with the drive-1 load
 axis the cell was left out of the Liberty. It is in the Liberty now with its
-load axis scaled by 0.2 (registry `-load_scale`: 0.2 to 30 fF, Q's
+load axis scaled by 0.2 (registry `-load_scale_pct 20`: 30 fF, Q's
 max_capacitance 0.030 pF) and its pulse widths measured at 30 fF
 (`-q_storage`): min_pulse_width_high 1.83 ns at ss_3p00V_125C, under the
 benches' 2 ns preset phase. The grid below (D into an inverter's load)
