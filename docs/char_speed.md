@@ -1,5 +1,32 @@
 # Characterization run time and make allcorners
 
+## The 15 corners in one run (2026-12-16, after the pool fix)
+
+`tclsh tcl/charlib.tcl -corners all -out build/lib_all -jobs 6` (the Liberty
+part of `make allcorners`) at 164ded0's code, pinned to 6 of this host's 8
+cores (`taskset -c 2-7`) while the test run used the other two: all 15 files
+written, 46 cells each, OpenSTA reads every one with no warning, and the
+three committed corners came out byte-identical to lib/.
+
+| | wall | CPU (user + sys) | cores busy |
+|---|---|---|---|
+| 15 corners, 6 jobs | 2961 s (49.4 min) | 17580 s, 1172 s per corner | 5.94 of 6 |
+| typ alone, 6 jobs (tests/test_libregen.tcl) | 240 s | 1383 s | 5.7 of 6 |
+| before the fix: typ/slow/fast, 8 jobs (make test on 8 cores) | 1021 s | about 3700 s | 3.6 of 8 |
+
+The fix (tcl/spice.tcl, `run`): the pool started ngspice through
+`sh -c "... && exec ngspice ... > log"`, so the redirection closed the pipe
+the pool watched as soon as the job started, and the handler's blocking
+`close` then waited for that job to end: jobs were collected in start
+order, a finished job stayed a zombie behind a longer one and its slot stayed
+empty. Now sh keeps the pipe until ngspice ends. No result moves (same decks,
+same order of collection).
+
+On 8 free cores the 15 corners would take about 17600 / 8 = 37 min: the
+20-minute goal of issue 11 needs the CPU per corner cut by about 1.9 again
+(where it goes: the tables below).
+
+
 Measured 2026-12-16 on this repository's 8-core host, shared with other jobs.
 Commands and method: docs/char.md.
 
