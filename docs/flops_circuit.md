@@ -297,6 +297,16 @@ corners); NM1/PM4 at 1.8 um passed the CDL but the extraction failed the
 100 MHz write of 0 at mos_ss -40 C 3.0 V, so 2.25 um. Layout: 14 gate
 columns, 34 sites.
 
+At the 45 grid points (docs/flops_grid_all.md, `make allcorners`, on the
+current extraction) every point passes with D from hs33_inv_1, the driver
+issue 12 names; with D from an ideal step, transparency fails at 8 points
+(mos_fs at 3.0-3.6 V, 25 and 125 C, and ss/ff 3.6 V 125 C): Q dips 308-440
+mV with CLK low and Q = 0 (QB and QS share charge through the stack node k
+while NM4 and NM5 are both on as x2 and x3 cross). Known limits in
+tcl/limits.tcl, named in the datasheet; the cure is longer NM4/NM5, a layout
+change of columns 5 and 12. (docs/flops_grid_hs33_lrff19.md, an earlier
+extraction, saw it at fs 3.6 V 125 C only.)
+
 ## hs33_tcff21 (21 T)
 
 **A weak output, a smaller load axis** (docs/char.md): Q is the slave's

@@ -26,4 +26,15 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 Clocked gates (checks/clkgates.tcl on cdl/hs33_lrff19.cdl): 3 (3 tied to CLK, 0 through local clock inverters). Flop timing, power and PDP: docs/flops.md.
 
+Known limits (checks this cell fails, tcl/limits.tcl; the test run prints them as XFAIL):
+
+- allgrid_hs33_lrff19_ss_3p60V_125C_ideal (issue 12): with D from an ideal source (a step no cell gives), Q moves 361 mV (limit 10 % of VDD, 360 mV) while CLK is low, Q = 0 and D toggles: with the foot NM6 off, NM4 and NM5 are on together while x2 and x3 cross, QB and QS share charge through k and the output inverter passes QB's dip to Q (docs/flops_circuit.md); with D from hs33_inv_1 every grid point passes, and 200 mismatch samples at fs 3.6 V 125 C pass; a fix is longer NM4/NM5 (make allcorners, bench/flops/allgrid.tcl).
+- allgrid_hs33_lrff19_ff_3p60V_125C_ideal (issue 12): the same transparency dip with an ideal D: Q moves 362 mV (limit 360 mV); passes with D from hs33_inv_1.
+- allgrid_hs33_lrff19_fs_3p00V_25C_ideal (issue 12): the same transparency dip with an ideal D: Q moves 308 mV (limit 300 mV); passes with D from hs33_inv_1.
+- allgrid_hs33_lrff19_fs_3p00V_125C_ideal (issue 12): the same transparency dip with an ideal D: Q moves 318 mV (limit 300 mV); passes with D from hs33_inv_1.
+- allgrid_hs33_lrff19_fs_3p30V_25C_ideal (issue 12): the same transparency dip with an ideal D: Q moves 353 mV (limit 330 mV); passes with D from hs33_inv_1.
+- allgrid_hs33_lrff19_fs_3p30V_125C_ideal (issue 12): the same transparency dip with an ideal D: Q moves 378 mV (limit 330 mV); passes with D from hs33_inv_1.
+- allgrid_hs33_lrff19_fs_3p60V_25C_ideal (issue 12): the same transparency dip with an ideal D: Q moves 400 mV (limit 360 mV); passes with D from hs33_inv_1.
+- allgrid_hs33_lrff19_fs_3p60V_125C_ideal (issue 12): the same transparency dip with an ideal D: Q moves 440 mV (limit 360 mV); passes with D from hs33_inv_1.
+
 ![layout of hs33_lrff19](hs33_lrff19.png)
