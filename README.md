@@ -14,6 +14,9 @@ kit's tech file, signed off with the kit's KLayout DRC and LVS decks.
 `build/`, installs what a new machine lacks (`tests/setup.sh`: the PyPI
 package liberty-parser), runs the kit's DRC and LVS and every test, prints
 the wall and CPU time of each stage and ends with `N passed, N failed`.
+Measured on a clean clone with `taskset -c 0,1` (2 cores): 43-50 min wall,
+about 4400-4800 CPU s (2026-12-16; the longest stages: the typ Liberty
+regenerated, 10-13 min; the block, 6 min; test_char, 5 min).
 Checks a cell still fails at a named point are known limits
 (`tcl/limits.tcl`, each with its open issue): the run prints them as
 `XFAIL`, lists them above its count, fails as soon as one passes, and the
@@ -104,7 +107,7 @@ synthesized by the flow). Damaged-copy guards: docs/guards.md (`make guards`).
 | `make extract` | Magic extraction: build/ext/<cell>.spice (simulation), .lvs.spice (netgen) |
 | `make views` | lef/, verilog/ (per cell and lef/hs33.lef, verilog/hs33.v) |
 | `make lib` | Liberty lib/hs33_<corner>.lib at typ tt_3p30V_25C, slow ss_3p00V_125C, fast ff_3p60V_m40C (committed) from ngspice on the extracted netlists; `CORNERS="..."` any PVT name (docs/char.md) |
-| `make allcorners` | Liberty at the 15 PVT corners (mos_tt/ss/ff/sf/fs at -40, 25, 125 C) into build/lib_all/ (not committed), the flop benches (function, transparency, floating nodes) of every D/CLK/Q flop at the 45 grid points (the 15 corners and each process at 3.0/3.3/3.6 V) into docs/flops_grid_all.md, then the reports |
+| `make allcorners` | Liberty at the 15 PVT corners (mos_tt/ss/ff/sf/fs at -40, 25, 125 C) into build/lib_all/ (not committed), the flop benches (function, transparency, floating nodes) of every D/CLK/Q flop at the 45 grid points (the 15 corners and each process at 3.0/3.3/3.6 V) into docs/flops_grid_all.md, then the reports (the Liberty part: 49 min on 6 cores, 1172 CPU s a corner; the flop grid: 18 min on 6 cores; docs/char_speed.md) |
 | `make report` | datasheets with their layout pictures (docs/cells, needs `make cells`) and docs/library.md |
 | `make drc`, `make lvs` | kit sign-off (below) |
 | `make block` | the 4-bit shift register through OpenROAD with our platform (docs/block.md) |
