@@ -279,10 +279,13 @@ namespace eval hatsel::char {
         return auto
     }
 
-    # Returns {text ports origin} for CELL.
+    # Returns {text ports origin} for CELL, parallel fingers merged
+    # (::hatsel::spice::merge_parallel: the same circuit, fewer devices to
+    # evaluate; characterization uses the nominal models only).
     proc netlist {cell source} {
         set n [::hatsel::spice::subckt $cell [::hatsel::spice::netfile $cell $source]]
-        return [list [dict get $n text] [dict get $n ports] [dict get $n origin]]
+        set text [join [::hatsel::spice::merge_parallel [split [dict get $n text] \n]] \n]
+        return [list $text [dict get $n ports] [dict get $n origin]]
     }
 
     # Parse "-opt value" pairs against ALLOWED defaults; one-line errors.

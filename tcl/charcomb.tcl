@@ -6,14 +6,15 @@
 namespace eval hatsel::char {
     # Deck head of a characterization bench: the cell's netlist NET ({text
     # ports origin}) at corner CINFO, pins on nodes n_<pin>.
-    proc deck_head {info cinfo net} {
+    # OPTS: .option words besides reltol (a bench's own step control).
+    proc deck_head {info cinfo net {opts {}}} {
         set cell [dict get $info name]
         lassign $net text ports origin
         set V [dict get $cinfo vdd]
         set pins [concat [dict get $info inputs] [dict get $info outputs] VDD VSS]
         return [::hatsel::spice::head -pvt $cinfo \
             -title [list "hatsel char $cell [dict get $cinfo model] [fmt $V] V [dict get $cinfo temp] C" "netlist: $origin"] \
-            -options reltol=1e-4 -netlist $text \
+            -options [concat reltol=1e-4 $opts] -netlist $text \
             -inst [::hatsel::spice::instance xdut $cell $ports $pins "$cell: netlist '$origin'"]][rst_hold $info $cinfo]
     }
 

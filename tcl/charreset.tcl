@@ -46,7 +46,7 @@ namespace eval hatsel::char {
         lassign [seq_pins $info] ck dp
         set V [dict get $cinfo vdd]
         set ds [dict get $info dscale]
-        set d [deck_head [rst_free $info] $cinfo $net]
+        set d [deck_head [rst_free $info] $cinfo $net [seq_step_opts]]
         append d "vclk [seq_node $ck] 0 pwl(0 0 1 0)\nvd [seq_node $dp] 0 [fmt $V]\nvrb [seq_node [rst_pin $info]] 0 pwl(0 0 1 0)\n"
         set out [seq_node $outp]
         append d "cl $out 0 1f\n.control\nset noaskquit\nset numdgt=10\n"

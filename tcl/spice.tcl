@@ -175,6 +175,52 @@ namespace eval hatsel::spice {
         return $out
     }
 
+    # Parallel fingers merged: X lines inside a .subckt with the same model,
+    # gate, bulk and parameters and the same drain/source pair (either way
+    # round: the MOS is symmetric) become one line with m=N, the kit's
+    # multiplier (its subcircuit passes m to PSP's mult, which scales every
+    # current and charge). The circuit is the same; the simulator evaluates
+    # one device where the layout has N fingers (hs33_clkbuf_16: 48 -> 8).
+    # For nominal models only: the mismatch sections draw one sample per
+    # instance, and N fingers are N samples.
+    proc merge_parallel {lines} {
+        set out {}
+        set first [dict create]
+        set count [dict create]
+        foreach l $lines {
+            if {[regexp -nocase {^\s*\.subckt\s} $l]} { set first [dict create] }
+            # X<name> d g s b model params (no m= of its own)
+            if {![regexp {^\s*[Xx]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\s+(.*)$} $l -> dd g s b mod ps]
+                    || [regexp -nocase {(^|\s)m=} $ps]} {
+                lappend out $l; continue
+            }
+            # one orientation: drain the lower name, its ad/pd with it
+            set pv [dict create]
+            foreach kv $ps { lassign [split $kv =] pa v; dict set pv [string tolower $pa] $v }
+            if {[string compare $dd $s] > 0} {
+                lassign [list $s $dd] dd s
+                foreach {pa pb} {ad as pd ps} {
+                    lassign [list [expr {[dict exists $pv $pa] ? [dict get $pv $pa] : ""}] [expr {[dict exists $pv $pb] ? [dict get $pv $pb] : ""}]] va vb
+                    dict unset pv $pa; dict unset pv $pb
+                    if {$vb ne ""} { dict set pv $pa $vb }
+                    if {$va ne ""} { dict set pv $pb $va }
+                }
+            }
+            set k [list $mod $g $b $dd $s [lsort -stride 2 $pv]]
+            if {[dict exists $first $k]} {
+                # a further finger: the first line (a valid writing of the
+                # same device) counts it
+                dict incr count [dict get $first $k]
+                continue
+            }
+            dict set first $k [llength $out]
+            lappend out $l
+        }
+        # the other lines as they were; a merged one carries m=N
+        dict for {i n} $count { lset out $i "[lindex $out $i] m=[expr {$n + 1}]" }
+        return $out
+    }
+
     # The one netlist reader: subcircuit CELL of FILE (.spice, or .cdl
     # converted) -> dict ports (pin order of the .subckt line), body (its
     # element lines, in file order), text (the whole file, .end removed,

@@ -93,6 +93,7 @@ set steps {
     libregen   {tclsh tests/test_libregen.tcl}
     corners    {tclsh tests/test_corners.tcl}
     search     {tclsh tests/test_search.tcl}
+    merge      {tclsh tests/test_merge.tcl}
     noext      {tclsh tests/test_noext.tcl}
     drc        {sh tests/test_drc.sh}
     lvs        {sh tests/test_lvs.sh}

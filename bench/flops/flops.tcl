@@ -136,7 +136,8 @@ namespace eval flops {
     }
 
     # Run decks (list of {dir file}) up to N at once; returns list of logs.
-    proc run_decks {decks {n 0}} { return [::hatsel::spice::run $decks $n] }
+    # DONECMD, if given, is called with a deck's index when it ends.
+    proc run_decks {decks {n 0} {donecmd ""}} { return [::hatsel::spice::run $decks $n $donecmd] }
 
     proc writedeck {dir name text} {
         ::hatsel::spice::write_file $dir/$name $text
@@ -211,7 +212,9 @@ namespace eval flops {
         foreach clk {0 1} { foreach dv {0 1} { foreach eq {1 0} { lappend s [list $clk $dv $eq] } } }
         return $s
     }
+    variable float_tmax 0.5n
     proc deck_float {cell netfile corner st} {
+        variable float_tmax
         lassign $st clk dv eq
         lassign [head $cell $netfile $corner "float CLK=$clk D=$dv Q=[expr {$eq ? $dv : !$dv}]"] d net vdd
         set nodes [concat Q [dict get $net nets]]
@@ -252,7 +255,12 @@ namespace eval flops {
         for {set j 0} {$j < $i} {incr j} {
             append meas "meas tran e$j find v([nn [lindex $nodes $j]]) at=[format %.4f [expr {$tend - 0.1}]]n\necho R end_$j \$&e$j\n"
         }
-        append d ".tran 0.05n [format %.1f $tend]n\n.control\nset noaskquit\nrun\n$meas"
+        # step cap 0.5 ns (ngspice's default cap is the 0.05 ns print step):
+        # the bench reads DC levels after 3.5 ns holds and the ramps are
+        # breakpoints; against the 0.05 ns cap the node voltages moved by
+        # 2 mV at most (hs33_dff17 at tt, ss -40 C, ff 125 C; the bound is
+        # margin x VDD) for 3.5 x less CPU (docs/char_speed.md)
+        append d ".tran 0.05n [format %.1f $tend]n 0 $float_tmax\n.control\nset noaskquit\nrun\n$meas"
         return [list [::hatsel::spice::done $d] $nodes $vdd [stack_nodes $net]]
     }
     # Stack nodes of a netlist dict (readnet): internal nets that are the

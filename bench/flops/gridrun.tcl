@@ -3,48 +3,70 @@
 namespace eval grid {
     # Run CHECKS at POINTS for DRIVERS (SEEDS: Monte Carlo samples, "" for
     # none; with seeds the point's process section gets _mismatch). Decks go
-    # to build/flops/TAG, one ngspice per deck, JOBS at once, in chunks of
-    # one point so that progress can be printed. Returns a dict
-    # point,driver,seed -> list of {kind ok msg cq}.
+    # to build/flops/TAG, one ngspice per deck, JOBS at once, all in one pool
+    # (a chunk per point: every driver, up to 10 seeds), so that no core
+    # waits for a chunk's longest deck; a progress line is printed as each
+    # chunk's last deck ends. Returns a dict point,driver,seed -> list of
+    # {kind ok msg cq}.
     proc run {cell net tag pts drivers checks {seeds {""}} {jobs 3} {quiet 0}} {
+        variable prog
         set dir [flops::rundir $tag]
-        set res {}
         set n [expr {[llength $pts] * [llength $drivers] * [llength $seeds]}]
-        set i 0; set t0 [clock seconds]
-        # chunks: one point, every driver, up to 10 seeds
-        set chunks {}
+        set batch {}
+        array unset prog
+        set prog(t0) [clock seconds]; set prog(i) 0; set prog(n) $n; set prog(quiet) $quiet
+        set prog(drivers) $drivers; set prog(cell) $cell
+        set c 0
         foreach pt $pts {
-            for {set j 0} {$j < [llength $seeds]} {incr j 10} { lappend chunks [list $pt [lrange $seeds $j [expr {$j + 9}]]] }
-        }
-        foreach ch $chunks {
-            lassign $ch pt ss
-            set batch {}
-            foreach drv $drivers {
-                foreach s $ss {
-                    set p $pt
-                    if {$s ne ""} { set p "$pt/mos_[lindex [split $pt _] 0]_mismatch" }
-                    foreach jm [point_decks $cell $net $p $drv $dir $checks $s] {
-                        lappend batch [list $pt,$drv,$s {*}$jm]
+            for {set j 0} {$j < [llength $seeds]} {incr j 10} {
+                set ss [lrange $seeds $j [expr {$j + 9}]]
+                set m 0
+                foreach drv $drivers {
+                    foreach s $ss {
+                        set p $pt
+                        if {$s ne ""} { set p "$pt/mos_[lindex [split $pt _] 0]_mismatch" }
+                        foreach jm [point_decks $cell $net $p $drv $dir $checks $s] {
+                            lappend batch [list $pt,$drv,$s {*}$jm]
+                            lappend prog(of) $c
+                            incr m
+                        }
                     }
                 }
-            }
-            set logs [flops::run_decks [lmap b $batch {lindex $b 1}] $jobs]
-            set logs [retry_gear [lmap b $batch {lindex $b 1}] $logs $jobs]
-            set bad 0
-            foreach b $batch log $logs {
-                lassign $b key job meta
-                set v [judge $meta $log "$cell $key [lindex $job 1]"]
-                dict lappend res $key $v
-                if {![lindex $v 1]} { incr bad }
-            }
-            incr i [expr {[llength $drivers] * [llength $ss]}]
-            if {!$quiet} {
-                puts [format "# %4d of %d  %-16s %-10s %s  %4ds" $i $n $pt $drivers \
-                    [expr {$bad ? "$bad FAILED" : "ok"}] [expr {[clock seconds] - $t0}]]
-                flush stdout
+                set prog(left,$c) $m; set prog(pt,$c) $pt; set prog(runs,$c) [expr {[llength $drivers] * [llength $ss]}]
+                incr c
             }
         }
+        set prog(batch) $batch
+        set decks [lmap b $batch {lindex $b 1}]
+        set logs [flops::run_decks $decks $jobs ::grid::deck_done]
+        set logs [retry_gear $decks $logs $jobs]
+        set res {}
+        foreach b $batch log $logs {
+            lassign $b key job meta
+            dict lappend res $key [judge $meta $log "$cell $key [lindex $job 1]"]
+        }
         return $res
+    }
+    # Pool callback: deck I ended; when it was its chunk's last, the chunk's
+    # verdict so far (a deck ngspice gave up on is rerun at the end) and
+    # the progress line.
+    proc deck_done {i} {
+        variable prog
+        set c [lindex $prog(of) $i]
+        if {[incr prog(left,$c) -1] > 0} return
+        incr prog(i) $prog(runs,$c)
+        if {$prog(quiet)} return
+        set bad 0; set again 0
+        foreach k [lsearch -all $prog(of) $c] {
+            lassign [lindex $prog(batch) $k] key job meta
+            set log [::hatsel::spice::slurp [file join {*}$job].log]
+            if {[string first "Timestep too small" $log] >= 0} { incr again; continue }
+            if {![lindex [judge $meta $log "$prog(cell) $key [lindex $job 1]"] 1]} { incr bad }
+        }
+        set v [expr {$bad ? "$bad FAILED" : "ok"}]
+        if {$again} { append v ", $again to rerun" }
+        puts [format "# %4d of %d  %-16s %-10s %s  %4ds" $prog(i) $prog(n) $prog(pt,$c) $prog(drivers) $v [expr {[clock seconds] - $prog(t0)}]]
+        flush stdout
     }
 
     # A deck that ngspice gave up on ("Timestep too small": seen with the

@@ -117,6 +117,17 @@ the model section for Monte Carlo.
   points whose output is not within 1 % of the rail (or lacks a crossing) are
   re-run with a 4x, then 16x window. Step cap max(tau, ramp/4)/25 (checked on
   inv_1/inv_8 ss against a 10x finer step: delay/slew within 1 %, power within 5 %).
+- Netlist: the extraction with parallel fingers merged (`merge_parallel` in
+  tcl/spice.tcl): fingers with the same model, gate, bulk, drain/source pair
+  and areas become one instance with `m=N`, the kit's multiplier (PSP's
+  `mult`); other lines are kept as they were. hs33_clkbuf_16 is simulated
+  as 8 devices instead of 48 (its arcs 3x faster). Against a 10x finer step
+  the merged and unmerged netlists are equally close (hs33_clkbuf_4/8/16,
+  inv_4 at tt: delay 0.3 %, transition 7 % at the smallest point in both,
+  power 4.5 % merged against 5.8 %); leakage of the big cells is lower by up
+  to 1.6 % (hs33_clkbuf_16: 13.88 -> 13.67 pW): ngspice adds a fixed
+  conductance per device, 40 fewer devices. tests/test_merge.tcl checks the
+  device counts, hand-made finger cases and the currents in ngspice.
 - Arcs come from the function: for each input, the side-input states where
   toggling it toggles the output. One sense for all states: one timing group
   (first sensitizing state, no `when`). Both senses (mux2 S): one group per
@@ -150,10 +161,22 @@ resolve a bistable):
 
 | bench | one ngspice process per | content |
 |---|---|---|
-| cq | CLK slew (7) | `rising_edge` CLK->Q `cell_rise/cell_fall/rise_transition/fall_transition` over CLK slew x load (7 x 7, the drive-1 loads 0.001-0.15 pF, times the registry's load scale: hs33_tcff21 0.0002-0.03 pF); D ramp 0.06 ns, set 7.5 ns before the edge; one transient per point: Q rises, then falls; windows and re-runs as for the logic cells (allowance for clock-to-Q 2 ns) |
+| cq | CLK slew (7) | `rising_edge` CLK->Q `cell_rise/cell_fall/rise_transition/fall_transition` over CLK slew x load (7 x 7, the drive-1 loads 0.001-0.15 pF, times the registry's load scale: hs33_tcff21 0.0002-0.03 pF); D ramp 0.06 ns, set 7.5 ns before the edge; one transient per point: Q rises, then falls; windows and re-runs as for the logic cells (allowance for clock-to-Q 2 ns); step control below |
 | con | constraint kind x CLK slew (4 x 4) | `setup_rising` / `hold_rising` `rise_constraint/fall_constraint` over D slew (index_1, constrained_pin_transition) x CLK slew (index_2, related_pin_transition), 4 x 4: 0.02 0.15 0.6 2.5 ns; load 0.01 pF (every flop, whatever its load scale) |
 | pins | cell | CLK and D pin energy and capacitance over the 7 slews |
 | misc | cell | leakage per state (CLK, D, Q) and the two pulse widths |
+
+**Step control of the cq, pins and RESET_B->Q benches.** Step cap
+max(100 ps, the logic cells' cap) with ngspice's truncation-error tolerance
+trtol at 0.2 (its default 7): the quiet low phases take large steps, the
+edges small ones (`seq_tstep_floor`, `seq_trtol` in tcl/charseq.tcl).
+Against a 1 ps cap (tt, all loads of one CLK slew, hs33_tgff24, dfrbp_1,
+dff17, lrff19, tcff21): delay within 0.22 %, Q transition 0.94 %, energy
+0.2 %. The former fixed cap (max(10 ps, the logic cells' cap), default
+trtol) gave 0.45 %, 1.73 % and 1.3 % at a 20 ps CLK slew and, at a 2.5 ns
+CLK slew, where its cap grew to 42 ps with the CLK ramp, a Q transition
+21.7 % too slow at the smallest load (hs33_tgff24: 0.061 ns for 0.051 ns;
+now 0.75 %); 20-36 % less CPU per deck (docs/char_speed.md).
 
 **Setup, hold and pulse-width criterion: 10 % clock-to-Q push-out.** A capture
 passes when Q reaches the right value (within 10 % of the rail at the end) and
