@@ -94,6 +94,7 @@ set steps {
     corners    {tclsh tests/test_corners.tcl}
     search     {tclsh tests/test_search.tcl}
     merge      {tclsh tests/test_merge.tcl}
+    step       {tclsh tests/test_step.tcl}
     noext      {tclsh tests/test_noext.tcl}
     drc        {sh tests/test_drc.sh}
     lvs        {sh tests/test_lvs.sh}
