@@ -11,7 +11,6 @@ namespace eval hatsel::limits {
     # resizer from picking it (flow/platform_cells.tcl); hand netlists may
     # still place it, timed with the known error in mind
     variable known {
-        cleanq_shape_hs33_dff17_sf_3p00V_125C_qfall {hs33_dff17 9 {at mos_sf, 3.0 V, 125 C the Q fall's 10-90 % time is 3.00 times its 30-70 % time (bound 3.0, tests/test_cleanq.tcl; 2.72-2.97 at the other points, 2.2-2.6 for the other flops): a slow start, not a shelf: QB, the output inverter's input, is written high through the nMOS pass NM4 against the slave's NM2 and creeps from 30 to 50 % of VDD before Q moves. OpenSTA predicts the next gate within 10 % at every Liberty corner (+6.8 % at tt)}}
         allgrid_hs33_lrff19_ss_3p60V_125C_ideal {hs33_lrff19 12 {with D from an ideal source (a step no cell gives), Q moves 361 mV (limit 10 % of VDD, 360 mV) while CLK is low, Q = 0 and D toggles: with the foot NM6 off, NM4 and NM5 are on together while x2 and x3 cross, QB and QS share charge through k and the output inverter passes QB's dip to Q (docs/flops_circuit.md); with D from hs33_inv_1 every grid point passes, and 200 mismatch samples at fs 3.6 V 125 C pass; a fix is longer NM4/NM5 (make allcorners, bench/flops/allgrid.tcl)}}
         allgrid_hs33_lrff19_ff_3p60V_125C_ideal {hs33_lrff19 12 {the same transparency dip with an ideal D: Q moves 362 mV (limit 360 mV); passes with D from hs33_inv_1}}
         allgrid_hs33_lrff19_fs_3p00V_25C_ideal {hs33_lrff19 12 {the same transparency dip with an ideal D: Q moves 308 mV (limit 300 mV); passes with D from hs33_inv_1}}

@@ -14,9 +14,10 @@
 # input transition $clk_slew ns, propagated so that the flop sees it): PASS
 # when CLK->Q and the next inverter's delay are each within 10 % of
 # OpenSTA's and the shape is within the bound.
-# The shape alone (no Liberty there) at the grid's hard points for
-# hs33_dff17: mos_ss and mos_fs at 3.0 V -40 C, mos_ff at 3.6 V -40 C,
-# mos_sf at 3.0 V 125 C (the engine's PVT names).
+# The shape alone (no Liberty there) of hs33_dff17 at every other point of
+# the flop grid (bench/flops/grid.tcl, grid::points all: mos_tt/ss/ff/sf/fs
+# x 3.0/3.3/3.6 V x -40/25/125 C, the engine's PVT names; the committed
+# corners among them are checked with the Liberty), one deck per point.
 # Guards (each must be caught): a copy of the tt Liberty with every flop's
 # Q transition tables halved must fail the next-gate comparison, one with
 # its CLK->Q tables halved the CLK->Q comparison (OpenSTA on the copies,
@@ -28,9 +29,12 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source tests/resim.tcl
+# the flop grid's point list (grid::points; the bench's procs are not run)
+source bench/flops/grid.tcl
 set libdir [expr {[info exists ::env(HATSEL_LIB_DIR)] ? $::env(HATSEL_LIB_DIR) : "lib"}]
 set corners [expr {[info exists ::env(CORNERS)] ? $::env(CORNERS) : "tt_3p30V_25C ss_3p00V_125C ff_3p60V_m40C"}]
-set gridpts {ss_3p00V_m40C fs_3p00V_m40C ff_3p60V_m40C sf_3p00V_125C}
+set gridpts [grid::points all]
+if {![llength $gridpts]} { puts "FAIL cleanq_grid: grid::points all gave no points"; exit 1 }
 set gridcells {hs33_dff17}
 set required {hs33_dff17 hs33_tgff24 hs33_lrff19 hs33_dfrbp_1}
 set clk_slew 0.15   ;# ns, 20-80 % (a Liberty index: no interpolation along CLK slew)
@@ -105,7 +109,7 @@ foreach c $corners {
     }
 }
 if {![dict size $libs]} { puts "FAIL cleanq: no Liberty read"; exit 1 }
-# the grid's hard points (shape only) and the damaged extraction, with the
+# the grid's points (shape only) and the damaged extraction, with the
 # first Liberty's thresholds and pins
 lassign [dict get $libs [lindex [dict keys $libs] 0]] lib0 thr0
 set dmg [file join $dir damaged]
@@ -205,7 +209,7 @@ dict for {c l} $libs {
         }
     }
 }
-# the grid's hard points: the shape of both Q edges (and the captures)
+# the grid's points: the shape of both Q edges (and the captures)
 foreach k [dict keys $sims grid,*] {
     lassign [split $k ,] - cell p
     set v [dict get $sims $k]; set V [dict get [hatsel::spice::pvt $p] vdd]
