@@ -55,20 +55,20 @@ How it works:
 | NM4 | n | QB CLK x3 | 0.625 / 0.45 | slave pass: QB = x3 while CLK = 1 |
 | NE | n | e CLK QB | 0.30 / 0.45 | e = QB while CLK = 1 (cuts QB's supply when QB is written low; keeps PM0 on when x2 = 1) |
 | PM2 | p | QB QS e | 0.30 / 0.45 | slave bistable, QB side, on e |
-| NM2 | n | QB QS VSS | 0.30 / 0.45 | slave bistable; narrow so that NM4 writes QB high against it |
+| NM2 | n | QB QS VSS | 0.30 / 0.60 | slave bistable; narrow and 0.6 long so that NM4 writes QB high against it (and QB leaves its slow start sooner: a clean Q, below) |
 | PM3 | p | QS QB f | 0.30 / 0.45 | slave bistable, QS side, on f |
 | NM3 | n | QS QB VSS | 0.625 / 0.45 | slave bistable; wide: QS falls fast once QB rises |
 | PM4 | p | e x2 VDD | 0.30 / 0.45 | e pull-up, off while QB is written low (x2 = 1) |
 | PM5 | p | f x3 VDD | 0.30 / 0.45 | f pull-up, off while QS is written low (x3 = 1) |
 | PX | p | e CLK f | 0.30 / 0.45 | bridge (LRFF px): e = f while CLK = 0 |
-| PM8 | p | f QS VDD | 0.30 / 0.45 | holder: f high while QS = 0 and CLK = 1 (else f floats) |
+| PM8 | p | f QS VDD | 0.30 / 0.60 | holder: f high while QS = 0 and CLK = 1 (else f floats); L 0.6 only because it shares NM2's poly slot (g7) |
 | PO | p | Q QB VDD | 0.945 / 0.45 | output inverter |
-| NO | n | Q QB VSS | 0.625 / 0.45 | output inverter |
+| NO | n | Q QB VSS | 0.40 / 0.45 | output inverter; narrower than PO's 0.945 so that its threshold is high and Q waits for QB's fast part (a clean Q, below) |
 
 Narrow devices (0.3 um, the hv models' smallest W) make the keepers and the
 bistable weak instead of long gates: the old design needed L up to 2.7 um and
 40 sites; this one is 23 sites (11.04 x 3.78 um = 41.7 um2, hs33_tgff24 24
-sites, 43.6 um2). Every static node is driven in all 8 states CLK x D x Q
+sites, 43.6 um2; NM2/PM8 at L 0.6 for a clean Q still fit in 23). Every static node is driven in all 8 states CLK x D x Q
 (the floating-node bench below).
 
 The D pin is the source of the pass PM6, not a gate (no 17-transistor
@@ -121,8 +121,11 @@ times with CLK held high, then low, Q within 10 % VDD); floating nodes
 (flops::deck_float, all 8 states CLK x D x Q, +-1 uA into every node, every
 node within 10 % VDD of a rail). Result: 90 of 90 point/driver runs pass, no
 ngspice retry needed. Clock-to-Q (CLK pin 50 % to Q 50 %, worst over the
-sequence, 10 fF) ranges from 0.29/0.26 ns (ff 3.6 V -40 C) to 0.64/0.99 ns
-(ss 3.0 V 125 C, the slowest point). Table: docs/flops_grid_hs33_dff17.md.
+sequence, 10 fF) ranges from 0.29/0.31 ns (ff 3.6 V -40 C) to 0.61/0.96 ns
+(ss 3.0 V 125 C, the slowest point); before NO went to 0.4 um and NM2/PM8
+to L 0.6 (a clean Q, below) 0.31/0.28 to 0.64/0.99 ns: Q's fall into a
+load on Q itself is now slower at the fast points and faster at the slow
+ones. Table: docs/flops_grid_hs33_dff17.md.
 The same grid on the CDL (before layout) passed too.
 
 Monte Carlo (function and transparency, 200 samples of the mismatch
@@ -132,11 +135,27 @@ clock-to-Q shows the samples differ):
 
 | point, D driver | failures | clock-to-Q rise, mean / sd / range (ns) | fall |
 |---|---|---|---|
-| tt 3.3 V 25 C, ideal | 0 of 200 | 0.422 / 0.0040 / 0.410-0.432 | 0.471 / 0.0116 / 0.437-0.507 |
-| tt 3.3 V 25 C, hs33_inv_1 | 0 of 200 | 0.419 / 0.0042 / 0.408-0.431 | 0.473 / 0.0115 / 0.443-0.502 |
-| ss 3.0 V 125 C, ideal | 0 of 200 | 0.636 / 0.0064 / 0.618-0.651 | 0.985 / 0.0327 / 0.887-1.082 |
-| ss 3.0 V 125 C, hs33_inv_1 | 0 of 200 | 0.631 / 0.0069 / 0.613-0.650 | 0.989 / 0.0333 / 0.903-1.078 |
-| fs 3.0 V -40 C (where the old circuit failed), hs33_inv_1 | 0 of 200 | 0.390 / 0.0037 / 0.381-0.401 | 0.426 / 0.0106 / 0.396-0.452 |
+| tt 3.3 V 25 C, ideal | 0 of 200 | 0.402 / 0.0042 / 0.391-0.415 | 0.498 / 0.0092 / 0.470-0.521 |
+| tt 3.3 V 25 C, hs33_inv_1 | 0 of 200 | 0.400 / 0.0041 / 0.388-0.414 | 0.498 / 0.0095 / 0.470-0.523 |
+| ss 3.0 V 125 C, ideal | 0 of 200 | 0.609 / 0.0069 / 0.589-0.632 | 0.957 / 0.0233 / 0.897-1.027 |
+| ss 3.0 V 125 C, hs33_inv_1 | 0 of 200 | 0.605 / 0.0067 / 0.585-0.628 | 0.957 / 0.0233 / 0.898-1.028 |
+| fs 3.0 V -40 C (where the old circuit failed), hs33_inv_1 | 1 of 200 (seed 154) | 0.374 / 0.0039 / 0.363-0.391 (the 199 that pass) | 0.446 / 0.0098 / 0.420-0.472 |
+
+The fs 3.0 V -40 C row is an extra run (`tclsh bench/flops/grid.tcl
+hs33_dff17 build/ext/hs33_dff17.spice -points fs_3p00V_m40C -drivers inv1
+-mc 200 -mcpoints fs_3p00V_m40C`), not part of `make flopgrid`. Sample 154
+loses a write of 1 in the master: with CLK low, D from hs33_inv_1 reaches
+only 2.47 V and x2 stays at 1.19 V (x3 2.77 V), the pass PM6 and the
+inverter's pMOS against the keeper NM0 (0.3/0.9), so Q keeps 0 at 15 of 48
+edges. The same sample fails the same way on the cell before NO/NM2/PM8
+changed (e43fe5b; the master's devices and the order of the extracted
+devices, hence the mismatch draws, are the same) and passes with an ideal
+D: a margin of the master's write against NM0 at fs -40 C 3.0 V, not of the
+output stage. The 0 of 200 this table showed before was measured with an
+earlier version of the grid bench (743d836); with today's bench the
+unchanged cell fails sample 154 too. Issue 9 was the output edge; this is
+a separate, open margin of the master (NM0 0.3/1.35, which also passed the
+grid above, is a candidate not yet measured under mismatch).
 
 CI subset (tests/test_flopgrid.tcl): the 8 points sf/fs x 3.0/3.6 V x
 -40/125 C, both drivers (24 bits), floating nodes with the ideal driver, 4
@@ -148,41 +167,71 @@ stack node and accepts its level; function and transparency still fail
 there).
 
 Timing and power (docs/flops.md, flops_report on the extracted layouts, tt):
-setup 0.34 ns (D rise) / 0.81 ns (D fall) against tgff24's 0.07 / 0.03 ns:
+setup 0.34 ns (D rise) / 0.79 ns (D fall) against tgff24's 0.07 / 0.03 ns:
 the weak 0 of the pMOS pass is the price of a single clock phase and the
-17-transistor count (the old dff17: 1.93 ns); hold -0.17 / -0.03 ns;
-clock-to-Q 0.42 / 0.47 ns (tgff24 0.61 / 0.63); power at 100 MHz and 50 %
-data activity 26.4 uW (tgff24 56.3 uW), 4.4 uW with no data activity (37.1);
-PDP clock-to-Q 11.7 fJ (34.9).
+17-transistor count (the old dff17: 1.93 ns); hold -0.18 / -0.03 ns;
+clock-to-Q 0.40 / 0.49 ns (tgff24 0.61 / 0.63); power at 100 MHz and 50 %
+data activity 25.0 uW (tgff24 56.3 uW), 4.5 uW with no data activity (37.1);
+PDP clock-to-Q 11.1 fJ (34.9). (Before the clean-Q sizes, below: setup
+0.34 / 0.81 ns, clock-to-Q 0.42 / 0.47 ns, 26.4 uW.)
 
 Q into the next gate: tests/test_cleanq.tcl (a step of tests/run.tcl)
 checks it for every flip-flop of the Liberty (dff17, tgff24, lrff19,
-dfrbp_1 with RESET_B high; tcff21 is not in the Liberty) at tt, ss 3.0 V
-125 C and ff 3.6 V -40 C: Q loads the extracted hs33_inv_1, which drives
-10 fF; CLK a ramp of 0.15 ns (20-80 %); OpenSTA on the same path and
-Liberty; CLK->Q and the next inverter within 10 %, and the Q edge's 10-90 %
-time over its 30-70 % time at most 3.0 (a ramp gives 2.0, an RC
-exponential 2.59). hs33_dff17 at tt, as the test prints it:
+tcff21, dfrbp_1 with RESET_B high) at tt, ss 3.0 V 125 C and ff 3.6 V
+-40 C: Q loads the extracted hs33_inv_1, which drives 10 fF; CLK a ramp of
+0.15 ns (20-80 %); OpenSTA on the same path and Liberty; CLK->Q and the
+next inverter within 10 %, and the Q edge's 10-90 % time over its 30-70 %
+time at most 3.0 (a ramp gives 2.0, an RC exponential 2.59). For
+hs33_dff17 it also checks the shape alone (one deck a point) at the other
+42 points of the flop grid (bench/flops/grid.tcl, `grid::points all`).
+hs33_dff17 at tt, as the test prints it:
 
 | | clock-to-Q SPICE / STA | next inverter SPICE / STA | shape |
 |---|---|---|---|
-| Q rise | 0.3578 / 0.3639 ns (+1.7 %) | 0.1046 / 0.1048 ns (+0.1 %) | 2.389 |
-| Q fall | 0.4417 / 0.4498 ns (+1.8 %) | 0.1562 / 0.1668 ns (+6.8 %) | 2.969 |
+| Q rise | 0.3332 / 0.3399 ns (+2.0 %) | 0.1045 / 0.1046 ns (+0.1 %) | 2.354 |
+| Q fall | 0.4430 / 0.4536 ns (+2.4 %) | 0.1641 / 0.1729 ns (+5.4 %) | 2.751 |
 
-At the three Liberty corners every flop passes (next inverter -5.5 to
-+7.9 %, CLK->Q +0.9 to +2.2 %). Shapes: dff17 rise 2.29-2.44; dff17 fall
-2.97 (tt), 2.92 (ss 125 C), 2.72 (ff -40 C), 2.82 (ss and fs, 3.0 V
--40 C) and 3.002 at sf 3.0 V 125 C, above the bound: a known limit
-(tcl/limits.tcl; the test prints it as XFAIL, fails if it ever passes, and
-the datasheet names it; issue 9 stays open for it); the other flops
-2.30-2.56, a clean inverter from a ramp into the same load 2.22-2.50. The
-dff17 fall is not a tail but a slow start: QB (the output inverter's input)
-is written through NM4, an nMOS passing a 1, and crawls from 30 to 50 % of
-VDD (0.27 ns at tt) before the bistable completes it, so Q takes 0.19 ns
-from 2 to 20 % of its fall and another 0.19 ns from 20 to 90 %. The next
-inverter still lands within 10 % of OpenSTA (STA pessimistic by
-5.6-7.9 %). (The one-off run before the test reported fall 2.61-2.70 with
-"10 fF" as its load; no bench for it is in the repository.)
+The dff17 fall is not a tail but a slow start: QB (the output inverter's
+input) is written high through NM4, an nMOS passing a 1, against the
+slave's NM2, and crawls up before the bistable completes it; the output
+inverter starts to pull Q down while QB creeps. With NO 0.625 um wide and
+NM2 L 0.45 (before commit 7c9a233) QB took 0.27 ns from 30 to 50 % of
+VDD at tt, Q 0.20 ns from 2 to 20 % of its fall and 0.19 ns from 20 to
+90 %, shape 2.969 at tt, and over the 45 grid points the fall's shape
+reached 2.64-3.145: above 3.0 at 14 points, all at 125 C but sf 3.3 and
+3.6 V at 25 C (worst sf 3.6 V 125 C 3.145, sf 3.3 V 125 C 3.136, ff 3.0 V
+125 C 3.125; the test then checked only four points and carried sf 3.0 V
+125 C, 3.002, as a known limit). Two changes close it: NM2 at L 0.6 (PM8, on the same poly
+slot, with it) lets NM4 win sooner (QB 30 to 50 % in 0.22 ns at tt), and NO
+at 0.4 um raises the output inverter's threshold, so Q waits for the fast
+part of QB's rise (Q 2 to 20 % 0.19 ns, 20 to 90 % 0.21 ns). Now, over the
+45 points, Q fall 2.56-2.94 (worst sf 3.6 V 125 C 2.943, sf 3.3 V 125 C
+2.933, ff 3.0 V 125 C 2.883) and Q rise 2.26-2.48: no point above 3.0 and
+no known limit left. CLK->Q into hs33_inv_1 + 10 fF at tt: rise 0.358 ->
+0.333 ns, fall 0.442 -> 0.443 ns. The width stays 23 sites. The other
+flops at the three corners 2.30-2.56 (tcff21 rise 2.87-2.97; its fall, a
+plateau, is its own known limit), a clean inverter from a ramp into the
+same load 2.22-2.53 over the 45 points. At the three corners every flop
+but tcff21's fall passes (next inverter -5.5 to +5.8 %, CLK->Q +0.9 to
++2.6 %).
+
+The price of the narrower NO: Q's fall into a load on Q itself is weaker.
+Liberty, CLK slew 0.15 ns, tt: cell_fall at 10 fF 0.516 -> 0.537 ns, at
+40 fF 0.761 -> 0.856 ns, at 150 fF (max_capacitance) 1.395 -> 1.755 ns;
+fall_transition at 150 fF 1.109 -> 1.618 ns; ss 125 C: 1.009 -> 0.982 ns at
+10 fF (faster: there the slow QB start dominated), 2.344 -> 2.796 ns at
+150 fF; ff -40 C: 0.327 -> 0.352 ns at 10 fF. Q rise is 0.007-0.058 ns faster
+at every corner, CLK slew and load. A flop whose Q drives a long net should be
+buffered (hs33_buf_*) or left to the resizer, which sees the tables.
+Setup at the largest CLK slew (2.5 ns) and ff -40 C grew from 1.49-3.03 to
+1.99-3.57 ns (D rise, the table's last column): with so slow a clock Q
+rises almost when CLK crosses 50 % (cell_rise at 2.5 ns CLK slew and
+10 fF: 0.047 ns before, 0.003 ns now), and the criterion, clock-to-Q at most 1.1 times
+nominal, leaves 0.3 ps of push-out instead of 4.7 ps; for the same D
+arrival the new cell's Q rises as early or earlier (a bench of that entry,
+D an ideal 2.5 ns ramp, 10 fF: D 2.8 ns before the edge gives clock-to-Q
+0.249 ns against 0.279 ns). The other setup and hold entries moved by
+at most 0.056 ns (hold, D fall, 2.5 ns D slew: 0.056 ns more negative).
 
 ## hs33_tgff24 (24 T)
 

@@ -1,6 +1,6 @@
 # hs33_dff17 at the PVT grid
 
-Made by `make flopgrid CELL=hs33_dff17` (bench/flops/grid.tcl) on hs33_dff17.spice, checks {function transp float} at each point (function: 48 random bits at 50 MHz, D also toggling while CLK is high and while it is low; transparency; floating nodes: 8 states, +-1 uA), D from {ideal inv1} (ideal source, hs33_inv_1); pass/fail and the worst clock-to-Q (CLK pin 50 % to Q 50 %, 10 fF) over the random sequence.
+Made by `make flopgrid CELL=hs33_dff17` (bench/flops/grid.tcl) on hs33_dff17.spice (the Magic extraction), checks {function transp float} at each point (function: 48 random bits at 50 MHz, D also toggling while CLK is high and while it is low; transparency; floating nodes: 8 states, +-1 uA), D from {ideal inv1} (ideal source, hs33_inv_1); pass/fail and the worst clock-to-Q (CLK pin 50 % to Q 50 %, 10 fF) over the random sequence.
 
 | point | ideal | ideal clock-to-Q r/f (ns) | inv1 | inv1 clock-to-Q r/f (ns) |
 |---|---|---|---|---|
@@ -58,3 +58,4 @@ Monte Carlo (mos_<process>_mismatch, one `.option seed` per sample; checks funct
 | MC | tt_3p30V_25C inv1: 0 of 200 failed; clock-to-Q rise mean 0.400 sd 0.0041 (0.388-0.414) ns, fall mean 0.498 sd 0.0095 (0.470-0.523) ns |
 | MC | ss_3p00V_125C ideal: 0 of 200 failed; clock-to-Q rise mean 0.609 sd 0.0069 (0.589-0.632) ns, fall mean 0.957 sd 0.0233 (0.897-1.027) ns |
 | MC | ss_3p00V_125C inv1: 0 of 200 failed; clock-to-Q rise mean 0.605 sd 0.0067 (0.585-0.628) ns, fall mean 0.957 sd 0.0233 (0.898-1.028) ns |
+| MC | fs_3p00V_m40C inv1: 1 of 200 failed (seed 154: a write of 1 lost in the master, x2 stuck at 1.19 V against NM0; the same sample fails on the cell before NO/NM2/PM8 changed, e43fe5b: docs/flops_circuit.md); clock-to-Q of the 199 that pass rise mean 0.374 sd 0.0039 (0.363-0.391) ns, fall mean 0.446 sd 0.0098 (0.420-0.472) ns (extra run: -points fs_3p00V_m40C -drivers inv1 -mcpoints fs_3p00V_m40C) |
