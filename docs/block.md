@@ -102,8 +102,8 @@ on it and must end in FAIL lines.
 
 ## Results of the run
 
-Written by `make block` (flow/report.tcl) at commit a4fecaa,
-2026-12-16 23:04 UTC, NUM_CORES=4.
+Written by `make block` (flow/report.tcl) at commit f967231 with uncommitted changes in the work tree,
+2026-12-17 00:29 UTC, NUM_CORES=8.
 The run ended **44 passed, 0 failed**.
 
 | check | result | detail |
@@ -111,17 +111,17 @@ The run ended **44 passed, 0 failed**.
 | inputs | PASS | library views present |
 | platform | PASS | no sg13g2_stdcell / CoreSite in config.mk and scripts |
 | sim_gates | PASS (14) | reset: Q3..Q0 = 0000; load 0110 via DL: Q3..Q0 = 0110; shift left 0110 -> 1100: Q3..Q0 = 1100; ... |
-| cdl | PASS | 328 instances with fillers and taps, + library subcircuits |
+| cdl | PASS | 321 instances with fillers and taps, + library subcircuits |
 | antenna_cell | PASS | hs33_antenna is the only CORE ANTENNACELL master (the diode of repair_antennas) |
 | masters | PASS | all 45 library cells placed (hs33_a21oi_1 hs33_and2_1 hs33_buf_1 hs33_buf_2 hs33_buf_4 hs33_buf_8 hs33_clkbuf_12 hs33_clkbuf_16 hs33_clkbuf_4 hs33_clkbuf_8 hs33_decap_4 hs33_decap_8 hs33_dff17 hs33_dfrbp_1 hs33_dlhq_1 hs33_fill_1 hs33_fill_2 hs33_fill_4 hs33_inv_1 hs33_inv_12 hs33_inv_16 hs33_inv_2 hs33_inv_4 hs33_inv_8 hs33_lgcp_1 hs33_lrff19 hs33_mux2_1 hs33_mux2_2 hs33_nand2_1 hs33_nand2_2 hs33_nand2_4 hs33_nand3_1 hs33_nor2_1 hs33_nor2_2 hs33_nor2_4 hs33_nor3_1 hs33_o21ai_1 hs33_or2_1 hs33_tap hs33_tcff21 hs33_tgff24 hs33_tiehi hs33_tielo hs33_xnor2_1 hs33_xor2_1) |
 | route_drc | PASS | 0 violations |
 | kit_drc | PASS | run_drc.py --no_density, every rule table run, 0 violations |
 | kit_lvs | PASS | run_lvs.py --run_mode=deep, netlists match |
-| sta_tt | PASS | clock CLK 10.00 ns, worst setup slack 3.239 ns, worst hold slack 0.962 ns |
+| sta_tt | PASS | clock CLK 10.00 ns, worst setup slack 3.222 ns, worst hold slack 0.990 ns |
 | sta_tt_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
-| sta_ss | PASS | clock CLK 10.00 ns, worst setup slack 0.743 ns, worst hold slack 0.948 ns |
+| sta_ss | PASS | clock CLK 10.00 ns, worst setup slack 0.715 ns, worst hold slack 0.942 ns |
 | sta_ss_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
-| sta_ff | PASS | clock CLK 10.00 ns, worst setup slack 4.558 ns, worst hold slack 0.605 ns |
+| sta_ff | PASS | clock CLK 10.00 ns, worst setup slack 4.545 ns, worst hold slack 0.624 ns |
 | sta_ff_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
 | sim_routed | PASS (14) | reset: Q3..Q0 = 0000; load 0110 via DL: Q3..Q0 = 0110; shift left 0110 -> 1100: Q3..Q0 = 1100; ... |
 | lef_pins | PASS | 46 of 46 macros, every LEF pin on its labelled Metal1 shape |
@@ -131,9 +131,9 @@ The run ended **44 passed, 0 failed**.
 
 | corner | Liberty | conditions | clock | setup slack (ns) | hold slack (ns) | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | lib/hs33_tt_3p30V_25C.lib | process mos_tt, VDD 3.30 V, T 25 C | CLK 10.00 ns | 3.239 | 0.962 | PASS |
-| ss | lib/hs33_ss_3p00V_125C.lib | process mos_ss, VDD 3.00 V, T 125 C | CLK 10.00 ns | 0.743 | 0.948 | PASS |
-| ff | lib/hs33_ff_3p60V_m40C.lib | process mos_ff, VDD 3.60 V, T -40 C | CLK 10.00 ns | 4.558 | 0.605 | PASS |
+| tt | lib/hs33_tt_3p30V_25C.lib | process mos_tt, VDD 3.30 V, T 25 C | CLK 10.00 ns | 3.222 | 0.990 | PASS |
+| ss | lib/hs33_ss_3p00V_125C.lib | process mos_ss, VDD 3.00 V, T 125 C | CLK 10.00 ns | 0.715 | 0.942 | PASS |
+| ff | lib/hs33_ff_3p60V_m40C.lib | process mos_ff, VDD 3.60 V, T -40 C | CLK 10.00 ns | 4.545 | 0.624 | PASS |
 
 Optimisation: the flow ran with ORFS CORNERS = `slow fast` (read_liberty.tcl reads
 SLOW_LIB_FILES and FAST_LIB_FILES per corner): the resizer repairs setup
@@ -143,8 +143,8 @@ the typ Liberty (LIB_FILES).
 ### Area and instances (the routed block, flow/masters.tcl)
 
 - die 96.96 x 98.28 um = 9529.2 um2, core 61.44 x 60.48 um = 3715.9 um2
-- cells without fill and decap 1680.1 um2, utilisation 45.2 % of the core; with them 3715.9 um2 (100.0 %)
-- instances: 328, of which 60 logic and clock (without tap, fill and decap)
+- cells without fill and decap 1689.2 um2, utilisation 45.5 % of the core; with them 3715.9 um2 (100.0 %)
+- instances: 321, of which 60 logic and clock (without tap, fill and decap)
 
 | master | count | master | count |
 | --- | --: | --- | --: |
@@ -153,13 +153,13 @@ the typ Liberty (LIB_FILES).
 | hs33_buf_4 | 2 | hs33_buf_8 | 1 |
 | hs33_clkbuf_12 | 1 | hs33_clkbuf_16 | 1 |
 | hs33_clkbuf_4 | 7 | hs33_clkbuf_8 | 1 |
-| hs33_decap_4 | 38 | hs33_decap_8 | 108 |
+| hs33_decap_4 | 40 | hs33_decap_8 | 109 |
 | hs33_dff17 | 4 | hs33_dfrbp_1 | 1 |
-| hs33_dlhq_1 | 1 | hs33_fill_1 | 22 |
-| hs33_fill_2 | 40 | hs33_fill_4 | 1 |
-| hs33_inv_1 | 3 | hs33_inv_12 | 1 |
+| hs33_dlhq_1 | 1 | hs33_fill_1 | 23 |
+| hs33_fill_2 | 29 | hs33_fill_4 | 1 |
+| hs33_inv_1 | 2 | hs33_inv_12 | 1 |
 | hs33_inv_16 | 1 | hs33_inv_2 | 1 |
-| hs33_inv_4 | 1 | hs33_inv_8 | 1 |
+| hs33_inv_4 | 2 | hs33_inv_8 | 1 |
 | hs33_lgcp_1 | 1 | hs33_lrff19 | 1 |
 | hs33_mux2_1 | 5 | hs33_mux2_2 | 1 |
 | hs33_nand2_1 | 1 | hs33_nand2_2 | 1 |
@@ -189,29 +189,29 @@ the typ Liberty (LIB_FILES).
 
 | stage | seconds |
 | --- | --: |
-| inputs | 0.4 |
+| inputs | 0.5 |
 | platform | 0.3 |
 | sim_gates | 0.0 |
-| orfs_synth | 3.4 |
-| orfs_floorplan | 2.6 |
-| orfs_place | 3.3 |
-| orfs_cts | 3.9 |
-| orfs_route | 19.0 |
-| orfs_finish | 2.5 |
-| orfs_gds | 2.2 |
+| orfs_synth | 3.8 |
+| orfs_floorplan | 2.8 |
+| orfs_place | 8.0 |
+| orfs_cts | 6.0 |
+| orfs_route | 19.9 |
+| orfs_finish | 2.9 |
+| orfs_gds | 2.6 |
 | cdl | 0.1 |
 | masters | 0.1 |
 | route_drc | 0.0 |
-| kit_drc | 25.1 |
-| kit_lvs | 4.5 |
+| kit_drc | 27.0 |
+| kit_lvs | 4.4 |
 | sta_tt | 0.1 |
 | sta_ss | 0.1 |
 | sta_ff | 0.1 |
-| sim_routed | 0.1 |
-| picture | 1.7 |
-| lef_pins | 1.4 |
-| damaged_lef | 1.3 |
-| total | 72.0 |
+| sim_routed | 0.0 |
+| picture | 1.8 |
+| lef_pins | 1.6 |
+| damaged_lef | 1.4 |
+| total | 83.6 |
 
 ![routed shiftreg](block.png)
 

@@ -154,8 +154,16 @@ D: a margin of the master's write against NM0 at fs -40 C 3.0 V, not of the
 output stage. The 0 of 200 this table showed before was measured with an
 earlier version of the grid bench (743d836); with today's bench the
 unchanged cell fails sample 154 too. Issue 9 was the output edge; this is
-a separate, open margin of the master (NM0 0.3/1.35, which also passed the
-grid above, is a candidate not yet measured under mismatch).
+a separate, open margin of the master. Tried (2026-12-17) on an edited
+copy of the extraction: NM0 and PM0 (one poly slot) at L 1.35 pass that
+Monte Carlo (0 of 200 at fs 3.0 V -40 C with hs33_inv_1, seed 154
+included), all 90 grid point/driver runs and the Q shape (worst 2.945, sf
+3.6 V 125 C). Drawn, the cell grows to 24 sites and the kit's DRC fails:
+alone TGO.f (the 0.3 um pMOS slice under the 1.35 um gate leaves a
+ThickGateOx strip 0.84 um wide; PM0 at 0.32 um clears it) and, abutted
+with mirrored rows, TGO.e (232 gaps 0.15 um high along the row edge over
+that gate). Not shipped: the generator's narrow-slice drawing needs a fix
+for long gates first (issue 9 stays open for it).
 
 CI subset (tests/test_flopgrid.tcl): the 8 points sf/fs x 3.0/3.6 V x
 -40/125 C, both drivers (24 bits), floating nodes with the ideal driver, 4
@@ -305,7 +313,7 @@ derived here from their words and proven only by simulation.
 | cell | T | sites | um2 | clocked gates (CDL) | transparency worst (45 PVT, extraction) |
 |---|---|---|---|---|---|
 | hs33_tgff24 | 24 | 24 | 43.5 | 2 + 10 local | (reference) |
-| hs33_dff17 | 17 | 40 | 72.6 | 3 | - |
+| hs33_dff17 | 17 | 23 | 41.7 | 3 | - |
 | hs33_lrff19 | 19 | 34 | 61.7 | 3 (PM6 has 2 fingers: 4 gates) | 294 mV (fs 125 C 3.6 V, CLK=0 Q=0) |
 | hs33_tcff21 | 21 | 33 | 59.9 | 5 | 236 mV (fs -40 C 3.6 V, CLK=0 Q=1) |
 | hs33_dfrbp_1 | 30 | 30 | 54.4 | 2 + 10 local | 0 mV (TG latches) |

@@ -19,9 +19,9 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_dff17 tt | CLK -> Q | 0.414 | 0.537 | 0.203 | 0.245 | 0.00212 |
+| hs33_dff17 tt | CLK -> Q | 0.414 | 0.536 | 0.203 | 0.245 | 0.00212 |
 | sg13g2_dfrbp_1 typ 1.2 V | CLK -> Q | 0.269 | 0.248 | 0.054 | 0.041 | 0.567 |
-| hs33_dff17 ss | CLK -> Q | 0.613 | 0.982 | 0.319 | 0.406 | 0.157 |
+| hs33_dff17 ss | CLK -> Q | 0.613 | 0.981 | 0.319 | 0.407 | 0.157 |
 | sg13g2_dfrbp_1 slow 1.08 V | CLK -> Q | 0.398 | 0.371 | 0.083 | 0.067 | 2.63 |
 
 Clocked gates (checks/clkgates.tcl on cdl/hs33_dff17.cdl): 4 (4 tied to CLK, 0 through local clock inverters). Flop timing, power and PDP: docs/flops.md.

@@ -23,7 +23,7 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 |---|---|---|---|---|---|---|
 | hs33_dfrbp_1 tt | CLK -> Q | 0.652 | 0.703 | 0.169 | 0.114 | 0.00617 |
 | sg13g2_dfrbp_1 typ 1.2 V | CLK -> Q | 0.269 | 0.248 | 0.054 | 0.041 | 0.567 |
-| hs33_dfrbp_1 ss | CLK -> Q | 0.985 | 1.067 | 0.267 | 0.173 | 0.459 |
+| hs33_dfrbp_1 ss | CLK -> Q | 0.985 | 1.067 | 0.268 | 0.173 | 0.459 |
 | sg13g2_dfrbp_1 slow 1.08 V | CLK -> Q | 0.398 | 0.371 | 0.083 | 0.067 | 2.63 |
 
 Clocked gates (checks/clkgates.tcl on cdl/hs33_dfrbp_1.cdl): 12 (2 tied to CLK, 10 through local clock inverters). Flop timing, power and PDP: docs/flops.md.

@@ -19,9 +19,9 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_tcff21 tt | CLK -> Q | 0.890 | 0.449 | 0.746 | 0.674 | 0.00276 |
+| hs33_tcff21 tt | CLK -> Q | 0.891 | 0.449 | 0.747 | 0.676 | 0.00276 |
 | sg13g2_dfrbp_1 typ 1.2 V | CLK -> Q | 0.269 | 0.248 | 0.054 | 0.041 | 0.567 |
-| hs33_tcff21 ss | CLK -> Q | 1.453 | 0.753 | 1.178 | 1.121 | 0.199 |
+| hs33_tcff21 ss | CLK -> Q | 1.453 | 0.755 | 1.178 | 1.121 | 0.199 |
 | sg13g2_dfrbp_1 slow 1.08 V | CLK -> Q | 0.398 | 0.371 | 0.083 | 0.067 | 2.63 |
 
 Clocked gates (checks/clkgates.tcl on cdl/hs33_tcff21.cdl): 5 (5 tied to CLK, 0 through local clock inverters). Flop timing, power and PDP: docs/flops.md.

@@ -19,9 +19,9 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_tgff24 tt | CLK -> Q | 0.628 | 0.657 | 0.148 | 0.107 | 0.00526 |
+| hs33_tgff24 tt | CLK -> Q | 0.627 | 0.657 | 0.149 | 0.106 | 0.00526 |
 | sg13g2_dfrbp_1 typ 1.2 V | CLK -> Q | 0.269 | 0.248 | 0.054 | 0.041 | 0.567 |
-| hs33_tgff24 ss | CLK -> Q | 0.950 | 0.993 | 0.236 | 0.161 | 0.388 |
+| hs33_tgff24 ss | CLK -> Q | 0.950 | 0.993 | 0.237 | 0.161 | 0.388 |
 | sg13g2_dfrbp_1 slow 1.08 V | CLK -> Q | 0.398 | 0.371 | 0.083 | 0.067 | 2.63 |
 
 Clocked gates (checks/clkgates.tcl on cdl/hs33_tgff24.cdl): 12 (2 tied to CLK, 10 through local clock inverters). Flop timing, power and PDP: docs/flops.md.
