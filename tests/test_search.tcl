@@ -7,13 +7,7 @@
 # end of the final bracket) must give different values. hs33_dff17 at
 # tt, setup_rise, points 0_0 1_0 0_1 1_1 (D and CLK slews 0.02 / 0.15 ns).
 #   tclsh tests/test_search.tcl            (prints PASS/FAIL lines)
-set root [file dirname [file dirname [file normalize [info script]]]]
-cd $root
-if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
-source tcl/char.tcl
-set nfail 0
-proc pass {n m} { puts "PASS $n ($m)" }
-proc fail {n m} { incr ::nfail; puts "FAIL $n: $m" }
+source [file join [file dirname [file normalize [info script]]] char_head.tcl]
 
 namespace eval hatsel::char {
     set cell hs33_dff17

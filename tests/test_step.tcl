@@ -9,13 +9,7 @@
 # least 10 ps growing with the CLK ramp, ngspice's default trtol) must
 # fail: its Q transition at the 2.5 ns CLK slew was 21.7 % slow.
 # hs33_tgff24 and hs33_dff17 at tt.   tclsh tests/test_step.tcl
-set root [file dirname [file dirname [file normalize [info script]]]]
-cd $root
-if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
-source tcl/char.tcl
-set nfail 0
-proc pass {n m} { puts "PASS $n ($m)" }
-proc fail {n m} { incr ::nfail; puts "FAIL $n: $m" }
+source [file join [file dirname [file normalize [info script]]] char_head.tcl]
 set bound 0.02
 set pts {{lo 0.02 0.001} {hi 2.5 0.001}}
 
