@@ -279,13 +279,22 @@ namespace eval hatsel::char {
         return auto
     }
 
-    # Returns {text ports origin} for CELL, parallel fingers merged
-    # (::hatsel::spice::merge_parallel: the same circuit, fewer devices to
-    # evaluate; characterization uses the nominal models only).
+    # Returns {text ports origin plain} for CELL: text with parallel fingers
+    # merged (::hatsel::spice::merge_parallel: the same circuit, fewer
+    # devices to evaluate; characterization uses the nominal models only),
+    # plain as extracted. The leakage benches take plain: ngspice adds a
+    # fixed conductance per device (about 5e-16 S), which an instance with
+    # m=N carries once, not N times, and at ff -40 C that is most of a
+    # big inverter's picowatt leakage.
     proc netlist {cell source} {
         set n [::hatsel::spice::subckt $cell [::hatsel::spice::netfile $cell $source]]
         set text [join [::hatsel::spice::merge_parallel [split [dict get $n text] \n]] \n]
-        return [list $text [dict get $n ports] [dict get $n origin]]
+        return [list $text [dict get $n ports] [dict get $n origin] [dict get $n text]]
+    }
+    # NET with the netlist as extracted (the leakage benches)
+    proc plain {net} {
+        lassign $net text ports origin plain
+        return [list $plain $ports $origin $plain]
     }
 
     # Parse "-opt value" pairs against ALLOWED defaults; one-line errors.

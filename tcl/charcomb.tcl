@@ -138,7 +138,7 @@ namespace eval hatsel::char {
     # Leakage: one op per input state. Lines: L k idd iss
     proc deck_static {info cinfo net} {
         set V [dict get $cinfo vdd]
-        set d [deck_head $info $cinfo $net]
+        set d [deck_head $info $cinfo [plain $net]]
         foreach p [dict get $info inputs] { append d "v_[string tolower $p] n_[string tolower $p] 0 0\n" }
         append d ".control\nset noaskquit\n"
         set k 0

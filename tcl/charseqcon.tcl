@@ -253,7 +253,8 @@ namespace eval hatsel::char {
             set ds [dict get $info dscale]
             set load [expr {[lindex $loads end] * $ds}]
         }
-        set d [deck_head $info $cinfo $net]
+        # leakage: the netlist as extracted (char::netlist)
+        set d [deck_head $info $cinfo [plain $net]]
         set Tf [seq_ramp $seq_fast]
         set out [seq_node $qp]
         # leakage timeline

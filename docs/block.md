@@ -102,8 +102,8 @@ on it and must end in FAIL lines.
 
 ## Results of the run
 
-Written by `make block` (flow/report.tcl) at commit f967231 with uncommitted changes in the work tree,
-2026-12-17 00:29 UTC, NUM_CORES=8.
+Written by `make block` (flow/report.tcl) at commit aa0e3fe with uncommitted changes in the work tree,
+2026-12-17 01:27 UTC, NUM_CORES=8.
 The run ended **44 passed, 0 failed**.
 
 | check | result | detail |
@@ -191,27 +191,27 @@ the typ Liberty (LIB_FILES).
 | --- | --: |
 | inputs | 0.5 |
 | platform | 0.3 |
-| sim_gates | 0.0 |
-| orfs_synth | 3.8 |
-| orfs_floorplan | 2.8 |
-| orfs_place | 8.0 |
-| orfs_cts | 6.0 |
-| orfs_route | 19.9 |
-| orfs_finish | 2.9 |
-| orfs_gds | 2.6 |
+| sim_gates | 0.1 |
+| orfs_synth | 4.3 |
+| orfs_floorplan | 3.2 |
+| orfs_place | 3.8 |
+| orfs_cts | 5.0 |
+| orfs_route | 22.2 |
+| orfs_finish | 3.5 |
+| orfs_gds | 3.3 |
 | cdl | 0.1 |
 | masters | 0.1 |
 | route_drc | 0.0 |
-| kit_drc | 27.0 |
-| kit_lvs | 4.4 |
+| kit_drc | 43.7 |
+| kit_lvs | 5.1 |
 | sta_tt | 0.1 |
 | sta_ss | 0.1 |
 | sta_ff | 0.1 |
 | sim_routed | 0.0 |
-| picture | 1.8 |
+| picture | 2.1 |
 | lef_pins | 1.6 |
-| damaged_lef | 1.4 |
-| total | 83.6 |
+| damaged_lef | 1.6 |
+| total | 101.1 |
 
 ![routed shiftreg](block.png)
 

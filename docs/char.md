@@ -124,10 +124,13 @@ the model section for Monte Carlo.
   as 8 devices instead of 48 (its arcs 3x faster). Against a 10x finer step
   the merged and unmerged netlists are equally close (hs33_clkbuf_4/8/16,
   inv_4 at tt: delay 0.3 %, transition 7 % at the smallest point in both,
-  power 4.5 % merged against 5.8 %); leakage of the big cells is lower by up
-  to 1.6 % (hs33_clkbuf_16: 13.88 -> 13.67 pW): ngspice adds a fixed
-  conductance per device, 40 fewer devices. tests/test_merge.tcl checks the
-  device counts, hand-made finger cases and the currents in ngspice.
+  power 4.5 % merged against 5.8 %). Leakage is taken from the netlist as
+  extracted: ngspice adds a fixed conductance per device (about 5e-16 S)
+  that an m=N instance carries once, and at ff -40 C it is most of a big
+  inverter's picowatt leakage (merged, hs33_inv_16 read 45 % below the
+  unmerged re-simulation of tests/test_char.tcl). tests/test_merge.tcl
+  checks the device counts, hand-made finger cases and the currents in
+  ngspice.
 - Arcs come from the function: for each input, the side-input states where
   toggling it toggles the output. One sense for all states: one timing group
   (first sensitizing state, no `when`). Both senses (mux2 S): one group per

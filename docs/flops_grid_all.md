@@ -50,7 +50,7 @@ Made by `make allcorners` (bench/flops/allgrid.tcl, the benches of bench/flops/g
 | fs_3p60V_25C | pass | 0.380 / 0.396 | known limit | 0.417 / 0.773 | pass | 0.830 / 0.407 | pass | 0.591 / 0.610 |
 | fs_3p60V_125C | pass | 0.469 / 0.494 | known limit | 0.523 / 0.979 | pass | 1.181 / 0.585 | pass | 0.714 / 0.742 |
 
-4 flops, 360 point/driver runs, 485 s with 8 jobs.
+4 flops, 360 point/driver runs, 515 s with 6 jobs.
 
 Known limits (tcl/limits.tcl, named in the cell's datasheet), still failing as stated:
 

@@ -18,7 +18,7 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_buf_4 tt | A -> X | 0.215 | 0.266 | 0.063 | 0.067 | 0.00246 |
+| hs33_buf_4 tt | A -> X | 0.215 | 0.266 | 0.063 | 0.067 | 0.00248 |
 | sg13g2_buf_4 typ 1.2 V | A -> X | 0.141 | 0.123 | 0.034 | 0.028 | 0.337 |
 | hs33_buf_4 ss | A -> X | 0.296 | 0.386 | 0.096 | 0.102 | 0.183 |
 | sg13g2_buf_4 slow 1.08 V | A -> X | 0.193 | 0.168 | 0.048 | 0.040 | 1.65 |

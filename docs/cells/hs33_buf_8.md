@@ -18,7 +18,7 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_buf_8 tt | A -> X | 0.194 | 0.245 | 0.048 | 0.056 | 0.00488 |
+| hs33_buf_8 tt | A -> X | 0.194 | 0.245 | 0.048 | 0.056 | 0.00495 |
 | sg13g2_buf_8 typ 1.2 V | A -> X | 0.114 | 0.121 | 0.025 | 0.025 | 0.693 |
 | hs33_buf_8 ss | A -> X | 0.264 | 0.352 | 0.072 | 0.084 | 0.365 |
 | sg13g2_buf_8 slow 1.08 V | A -> X | 0.156 | 0.164 | 0.035 | 0.034 | 3.37 |

@@ -18,7 +18,7 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_clkbuf_12 tt | A -> X | 0.136 | 0.171 | 0.034 | 0.033 | 0.00876 |
+| hs33_clkbuf_12 tt | A -> X | 0.136 | 0.171 | 0.034 | 0.033 | 0.00891 |
 | sg13g2_buf_16 typ 1.2 V | A -> X | 0.112 | 0.119 | 0.023 | 0.023 | 1.39 |
 | hs33_clkbuf_12 ss | A -> X | 0.186 | 0.235 | 0.051 | 0.050 | 0.657 |
 | sg13g2_buf_16 slow 1.08 V | A -> X | 0.153 | 0.160 | 0.032 | 0.032 | 6.74 |

@@ -18,9 +18,9 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_clkbuf_16 tt | A -> X | 0.134 | 0.170 | 0.032 | 0.032 | 0.0117 |
+| hs33_clkbuf_16 tt | A -> X | 0.134 | 0.170 | 0.032 | 0.032 | 0.0119 |
 | sg13g2_buf_16 typ 1.2 V | A -> X | 0.112 | 0.119 | 0.023 | 0.023 | 1.39 |
-| hs33_clkbuf_16 ss | A -> X | 0.183 | 0.233 | 0.047 | 0.048 | 0.875 |
+| hs33_clkbuf_16 ss | A -> X | 0.183 | 0.233 | 0.047 | 0.048 | 0.876 |
 | sg13g2_buf_16 slow 1.08 V | A -> X | 0.153 | 0.160 | 0.032 | 0.032 | 6.74 |
 
 ![layout of hs33_clkbuf_16](hs33_clkbuf_16.png)

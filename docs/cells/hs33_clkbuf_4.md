@@ -18,7 +18,7 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_clkbuf_4 tt | A -> X | 0.153 | 0.186 | 0.052 | 0.045 | 0.00295 |
+| hs33_clkbuf_4 tt | A -> X | 0.153 | 0.186 | 0.052 | 0.045 | 0.00297 |
 | sg13g2_buf_4 typ 1.2 V | A -> X | 0.141 | 0.123 | 0.034 | 0.028 | 0.337 |
 | hs33_clkbuf_4 ss | A -> X | 0.213 | 0.258 | 0.080 | 0.068 | 0.219 |
 | sg13g2_buf_4 slow 1.08 V | A -> X | 0.193 | 0.168 | 0.048 | 0.040 | 1.65 |

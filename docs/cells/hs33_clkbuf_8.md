@@ -18,7 +18,7 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_clkbuf_8 tt | A -> X | 0.140 | 0.175 | 0.039 | 0.036 | 0.00585 |
+| hs33_clkbuf_8 tt | A -> X | 0.140 | 0.175 | 0.039 | 0.036 | 0.00594 |
 | sg13g2_buf_8 typ 1.2 V | A -> X | 0.114 | 0.121 | 0.025 | 0.025 | 0.693 |
 | hs33_clkbuf_8 ss | A -> X | 0.193 | 0.241 | 0.058 | 0.055 | 0.438 |
 | sg13g2_buf_8 slow 1.08 V | A -> X | 0.156 | 0.164 | 0.035 | 0.034 | 3.37 |

@@ -18,7 +18,7 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_inv_12 tt | A -> Y | 0.068 | 0.030 | 0.044 | 0.036 | 0.00583 |
+| hs33_inv_12 tt | A -> Y | 0.068 | 0.030 | 0.044 | 0.036 | 0.00594 |
 | sg13g2_inv_16 typ 1.2 V | A -> Y | 0.041 | 0.043 | 0.033 | 0.029 | 1.01 |
 | hs33_inv_12 ss | A -> Y | 0.085 | 0.051 | 0.060 | 0.042 | 0.438 |
 | sg13g2_inv_16 slow 1.08 V | A -> Y | 0.057 | 0.058 | 0.040 | 0.036 | 4.9 |

@@ -18,7 +18,7 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_inv_16 tt | A -> Y | 0.065 | 0.028 | 0.042 | 0.035 | 0.00777 |
+| hs33_inv_16 tt | A -> Y | 0.065 | 0.028 | 0.042 | 0.035 | 0.00792 |
 | sg13g2_inv_16 typ 1.2 V | A -> Y | 0.041 | 0.043 | 0.033 | 0.029 | 1.01 |
 | hs33_inv_16 ss | A -> Y | 0.081 | 0.048 | 0.057 | 0.040 | 0.584 |
 | sg13g2_inv_16 slow 1.08 V | A -> Y | 0.057 | 0.058 | 0.040 | 0.036 | 4.9 |

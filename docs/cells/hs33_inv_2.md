@@ -18,9 +18,9 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_inv_2 tt | A -> Y | 0.114 | 0.069 | 0.087 | 0.065 | 0.000979 |
+| hs33_inv_2 tt | A -> Y | 0.114 | 0.069 | 0.087 | 0.065 | 0.00099 |
 | sg13g2_inv_2 typ 1.2 V | A -> Y | 0.061 | 0.060 | 0.050 | 0.043 | 0.126 |
-| hs33_inv_2 ss | A -> Y | 0.149 | 0.099 | 0.123 | 0.078 | 0.0729 |
+| hs33_inv_2 ss | A -> Y | 0.149 | 0.099 | 0.123 | 0.078 | 0.073 |
 | sg13g2_inv_2 slow 1.08 V | A -> Y | 0.085 | 0.083 | 0.065 | 0.057 | 0.613 |
 
 Corner order exceptions (ss_3p00V_125C > tt_3p30V_25C > ff_3p60V_m40C does not hold; tests/test_corners.tcl):

@@ -18,7 +18,7 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_inv_4 tt | A -> Y | 0.087 | 0.047 | 0.061 | 0.049 | 0.00196 |
+| hs33_inv_4 tt | A -> Y | 0.087 | 0.047 | 0.061 | 0.049 | 0.00198 |
 | sg13g2_inv_4 typ 1.2 V | A -> Y | 0.047 | 0.048 | 0.039 | 0.034 | 0.252 |
 | hs33_inv_4 ss | A -> Y | 0.111 | 0.072 | 0.084 | 0.057 | 0.146 |
 | sg13g2_inv_4 slow 1.08 V | A -> Y | 0.067 | 0.066 | 0.050 | 0.044 | 1.23 |

@@ -18,7 +18,7 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_inv_8 tt | A -> Y | 0.073 | 0.035 | 0.049 | 0.039 | 0.00389 |
+| hs33_inv_8 tt | A -> Y | 0.073 | 0.035 | 0.049 | 0.039 | 0.00396 |
 | sg13g2_inv_8 typ 1.2 V | A -> Y | 0.040 | 0.041 | 0.034 | 0.030 | 0.504 |
 | hs33_inv_8 ss | A -> Y | 0.091 | 0.056 | 0.066 | 0.046 | 0.292 |
 | sg13g2_inv_8 slow 1.08 V | A -> Y | 0.058 | 0.058 | 0.042 | 0.038 | 2.45 |

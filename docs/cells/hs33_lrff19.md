@@ -19,7 +19,7 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_lrff19 tt | CLK -> Q | 0.445 | 0.851 | 0.208 | 0.201 | 0.00338 |
+| hs33_lrff19 tt | CLK -> Q | 0.445 | 0.851 | 0.208 | 0.201 | 0.00339 |
 | sg13g2_dfrbp_1 typ 1.2 V | CLK -> Q | 0.269 | 0.248 | 0.054 | 0.041 | 0.567 |
 | hs33_lrff19 ss | CLK -> Q | 0.668 | 1.339 | 0.329 | 0.312 | 0.244 |
 | sg13g2_dfrbp_1 slow 1.08 V | CLK -> Q | 0.398 | 0.371 | 0.083 | 0.067 | 2.63 |

@@ -19,7 +19,7 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_nand2_4 tt | A -> Y | 0.094 | 0.073 | 0.067 | 0.067 | 0.00195 |
+| hs33_nand2_4 tt | A -> Y | 0.094 | 0.073 | 0.067 | 0.067 | 0.00196 |
 | sg13g2_nand2_2 typ 1.2 V | A -> Y | 0.066 | 0.084 | 0.054 | 0.063 | 0.161 |
 | hs33_nand2_4 ss | A -> Y | 0.122 | 0.107 | 0.091 | 0.087 | 0.147 |
 | sg13g2_nand2_2 slow 1.08 V | A -> Y | 0.092 | 0.118 | 0.070 | 0.089 | 0.627 |

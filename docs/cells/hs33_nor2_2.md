@@ -19,7 +19,7 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_nor2_2 tt | A -> Y | 0.180 | 0.089 | 0.164 | 0.078 | 0.00102 |
+| hs33_nor2_2 tt | A -> Y | 0.180 | 0.089 | 0.164 | 0.078 | 0.00103 |
 | sg13g2_nor2_2 typ 1.2 V | A -> Y | 0.104 | 0.080 | 0.072 | 0.052 | 0.166 |
 | hs33_nor2_2 ss | A -> Y | 0.267 | 0.122 | 0.256 | 0.094 | 0.1 |
 | sg13g2_nor2_2 slow 1.08 V | A -> Y | 0.149 | 0.108 | 0.100 | 0.066 | 0.818 |
