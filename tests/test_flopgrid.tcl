@@ -5,6 +5,8 @@
 # phases, transparency; floating nodes with the ideal driver), then 4
 # mismatch samples at tt and at the slowest of those points. Fails if any
 # point or sample fails, or if the samples do not differ (clock-to-Q spread).
+# hs33_dff17's known limit under mismatch (tcl/limits.tcl: sample 154 at
+# mos_fs 3.0 V -40 C, D from hs33_inv_1) runs too: XFAIL while it fails.
 #   tclsh tests/test_flopgrid.tcl ?CELL? ?NETFILE?
 # NETFILE defaults to build/ext/CELL.spice (the CDL before layout exists).
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -46,6 +48,19 @@ foreach p [list tt_3p30V_25C $worst] {
     if {$hi - $lo > 1e-4} {
         puts [format "PASS flopgrid_mc_%s_%s (%d samples, clock-to-Q rise %.4f-%.4f ns)" $cell $p $n $lo $hi]
     } else { puts "FAIL flopgrid_mc_${cell}_$p: samples identical (clock-to-Q $lo-$hi ns): mismatch not drawn"; incr nfail }
+}
+# the known limit of hs33_dff17 under mismatch (tcl/limits.tcl): sample
+# 154 at mos_fs 3.0 V -40 C with D from hs33_inv_1, an XFAIL while it fails
+if {$cell eq "hs33_dff17"} {
+    source tcl/limits.tcl
+    set p fs_3p00V_m40C
+    set r [grid::run $cell $net ci_${cell}_mc154 $p inv1 function {154} 2 1]
+    lassign [grid::mc_summary $r $p inv1 {154}] nf n sr sf why
+    set pr {apply {{n t} { puts "PASS $n ($t)" }}}
+    set fr {apply {{n t} { puts "FAIL $n: $t"; incr ::nfail }}}
+    hatsel::limits::verdict flopgrid_mc_${cell}_${p}_inv1_s154 [expr {$nf == 0}] \
+        [expr {$nf ? [string range [lindex $why 0] 0 160] : "sample 154 passes"}] $pr $fr
+    hatsel::limits::unseen flopgrid_ $fr
 }
 if {[llength $grid::retried]} { puts "# NOTE rerun after ngspice stopped: $grid::retried" }
 puts "# flopgrid CI subset: [expr {[clock seconds] - $t0}] s"

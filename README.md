@@ -107,7 +107,7 @@ synthesized by the flow). Damaged-copy guards: docs/guards.md (`make guards`).
 | `make extract` | Magic extraction: build/ext/<cell>.spice (simulation), .lvs.spice (netgen) |
 | `make views` | lef/, verilog/ (per cell and lef/hs33.lef, verilog/hs33.v) |
 | `make lib` | Liberty lib/hs33_<corner>.lib at typ tt_3p30V_25C, slow ss_3p00V_125C, fast ff_3p60V_m40C (committed) from ngspice on the extracted netlists; `CORNERS="..."` any PVT name (docs/char.md) |
-| `make allcorners` | Liberty at the 15 PVT corners (mos_tt/ss/ff/sf/fs at -40, 25, 125 C) into build/lib_all/ (not committed), the flop benches (function, transparency, floating nodes) of every D/CLK/Q flop at the 45 grid points (the 15 corners and each process at 3.0/3.3/3.6 V) into docs/flops_grid_all.md, then the reports (the Liberty part: 49 min on 6 cores, 1172 CPU s a corner; the flop grid: 18 min on 6 cores; docs/char_speed.md) |
+| `make allcorners` | Liberty at the 15 PVT corners (mos_tt/ss/ff/sf/fs at -40, 25, 125 C) into build/lib_all/ (not committed), the flop benches (function, transparency, floating nodes) of every D/CLK/Q flop at the 45 grid points (the 15 corners and each process at 3.0/3.3/3.6 V) into docs/flops_grid_all.md, then the reports (49 min on 6 cores beside a test run: the Liberty 38 min, about 750 CPU s a corner, the flop grid 8.6 min; about 31 min estimated on 8 free cores; docs/char_speed.md) |
 | `make report` | datasheets with their layout pictures (docs/cells, needs `make cells`) and docs/library.md |
 | `make drc`, `make lvs` | kit sign-off (below) |
 | `make block` | the 4-bit shift register through OpenROAD with our platform (docs/block.md) |

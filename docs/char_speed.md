@@ -1,6 +1,57 @@
 # Characterization run time and make allcorners
 
-## The 15 corners in one run (2026-12-16, after the pool fix)
+## make allcorners after the 2026-12-17 changes
+
+What changed (no bench's criterion or tolerance; every value change
+checked against a finer reference):
+
+- Merged parallel fingers (tcl/spice.tcl `merge_parallel`, docs/char.md):
+  hs33_clkbuf_16 simulated as 8 devices instead of 48 (its arc decks 3x
+  faster); 16 cells have fingers. Leakage still from the netlist as
+  extracted.
+- cq / pins / RESET_B->Q benches: step cap at least 100 ps with trtol 0.2
+  instead of a fixed cap of at least 10 ps (docs/char.md): 25-36 % less CPU
+  per cq deck (single core, tt: hs33_tgff24 3.11 -> 2.34 s, dfrbp_1 3.62 ->
+  2.70, dff17 1.77 -> 1.14, lrff19 2.53 -> 1.66, tcff21 2.79 -> 1.94), and
+  closer to a 1 ps reference (tests/test_step.tcl).
+- Flop grid (bench/flops/gridrun.tcl): all points of a flop in one pool; it
+  ran one point (20 decks, one of them long) at a time and kept 3.3 of 8
+  cores busy. The floating-node bench at a 0.5 ns step cap (0.05 ns before;
+  node voltages within 2 mV): 3.5x less CPU.
+
+| run | host | Liberty, 15 corners | flop grid, 4 flops x 45 points x 2 drivers | total |
+|---|---|---|---|---|
+| before (e43fe5b), 8 jobs | 8 cores, a helper's jobs beside it (load about 12) | 44.7 min, 13700 CPU s | 23.9 min | 70.5 min |
+| after (0432fdd's code), 6 jobs pinned to cores 2-7 | the test run on cores 0-1 | 37.9 min, 13230 CPU s | 8.6 min, 2920 CPU s | 49.2 min (report 2.7) |
+
+The constraint decks, unchanged, took 18 % more CPU in the second run than
+in the first (the same decks, the other jobs on the host): normalized by
+them the Liberty needs about 18 % less CPU than before, about 11200 CPU s
+for the 15 corners (750 a corner). On 8 free cores that is about 23 min
+for the Liberty, 5 min for the grid and 2.5 min for the reports: about 31
+minutes, not the 20 of issue 11.
+
+Where the Liberty's CPU goes now (the second run): setup/hold searches
+39 %, logic arcs 25 %, clock-to-Q, Q_N and RESET_B->Q 22 %, pulse widths
+and leakage 5 %, pin energy 5 %, recovery/removal 4 %. hs33_dfrbp_1 alone
+is about a quarter (it has Q_N and RESET_B tables).
+
+Tried and dropped: reltol 1e-3 (nominal clock-to-Q in the constraint decks
+moved 2.6 %); a 25 ps cap with the default trtol (Q transitions 7-11 % off
+a 1 ps reference); trtol 0.5 (faster, but no closer to the reference than
+the old control); the grid's function bench with trtol 0.2 (slower: its
+steps are set by edges); one transient for Q and Q_N of hs33_dfrbp_1
+(loading both outputs moves Q_N's delay by 0.2-0.8 %); damped predictions
+for the constraint search (replayed offline over the 15-corner tables: 5.49
+-> 5.44 probes a point). Left for the next step: per-cell constraint
+brackets and low phases (hs33_tgff24's setups and holds lie within 0.8 ns
+of the edge at every corner, the bracket is -7 to 6 ns for every flop,
+and the probes' low phases follow it), and the logic arcs' step control
+(the same trtol approach; at the largest input slew their step cap grows
+with the ramp: hs33_clkbuf_4's smallest transition is 7 % off a 10x finer
+step).
+
+## The 15 corners in one run (2026-12-16, after the pool fix; before the changes above)
 
 `tclsh tcl/charlib.tcl -corners all -out build/lib_all -jobs 6` (the Liberty
 part of `make allcorners`) at 164ded0's code, pinned to 6 of this host's 8

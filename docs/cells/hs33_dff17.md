@@ -26,4 +26,8 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 Clocked gates (checks/clkgates.tcl on cdl/hs33_dff17.cdl): 4 (4 tied to CLK, 0 through local clock inverters). Flop timing, power and PDP: docs/flops.md.
 
+Known limits (checks this cell fails, tcl/limits.tcl; the test run prints them as XFAIL):
+
+- flopgrid_mc_hs33_dff17_fs_3p00V_m40C_inv1_s154 (issue 9): one of 200 mismatch samples (seed 154 of the kit's mos_fs_mismatch) at mos_fs, 3.0 V, -40 C with D from hs33_inv_1 loses a write of 1 in the master: D reaches only 2.47 V and x2 stays near 1.2 V against the keeper NM0 (0.3/0.9), so Q keeps 0 at 10 of 24 edges; it passes with an ideal D, and 0 of 200 fail at tt and at ss 3.0 V 125 C with either driver. NM0 and PM0 at L 1.35 pass it (0 of 200) but the drawn 24-site cell fails the kit's TGO.f/TGO.e (docs/flops_circuit.md).
+
 ![layout of hs33_dff17](hs33_dff17.png)
