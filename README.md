@@ -14,9 +14,10 @@ kit's tech file, signed off with the kit's KLayout DRC and LVS decks.
 `build/`, installs what a new machine lacks (`tests/setup.sh`: the PyPI
 package liberty-parser), runs the kit's DRC and LVS and every test, prints
 the wall and CPU time of each stage and ends with `N passed, N failed`.
-Measured on a clean clone with `taskset -c 0,1` (2 cores): 43-50 min wall,
-about 4400-4800 CPU s (2026-12-16; the longest stages: the typ Liberty
-regenerated, 10-13 min; the block, 6 min; test_char, 5 min).
+Measured on a clean clone with `taskset -c 0,1` (2 cores, the host's
+other cores idle): 25.6 min wall, 2608 CPU s, 1696 passed (2026-12-17;
+the longest stages: the typ Liberty regenerated, 5.6 min; test_char,
+3.6 min; the kit's DRC, 2.4 min).
 Checks a cell still fails at a named point are known limits
 (`tcl/limits.tcl`, each with its open issue): the run prints them as
 `XFAIL`, lists them above its count, fails as soon as one passes, and the
