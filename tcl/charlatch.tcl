@@ -117,7 +117,8 @@ namespace eval hatsel::char {
         set V [dict get $cinfo vdd]
         set a [::hatsel::spice::node [lindex [dict get $info inputs] 0]]
         # the kit's diode models (dantenna, dpantenna) beside the MOS corner
-        set d "[deck_head $info $cinfo $net].include diodes.lib\n"
+        # leakage: the netlist as extracted (char::netlist)
+        set d "[deck_head $info $cinfo [plain $net]].include diodes.lib\n"
         append d "vin $a 0 dc 0 ac 1\n.control\nset noaskquit\nset numdgt=10\n"
         foreach b {0 0.5 1} {
             append d "alter vin dc = [fmt [expr {$b * $V}]]\nac lin 1 1meg 1meg\n"

@@ -157,7 +157,8 @@ namespace eval hatsel::char {
             set t [expr {$t + 1e-9}]
             incr k
         }
-        set d [deck_head [rst_free $info] $cinfo $net]
+        # leakage: the netlist as extracted (char::netlist)
+        set d [deck_head [rst_free $info] $cinfo [plain $net]]
         append d "vclk [seq_node $ck] 0 [seq_pwl_src $clk]\nvd [seq_node $dp] 0 [seq_pwl_src $dw]\n"
         append d "vrb [seq_node [rst_pin $info]] 0 pwl(0 0 1 0)\ncl $out 0 [fmt [expr {$seq_cload * [dict get $info cscale] * 1e-12}]]\n"
         append d ".control\nset noaskquit\nset numdgt=10\n"
