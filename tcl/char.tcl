@@ -43,13 +43,24 @@ namespace eval hatsel::char {
     # load time constant + settle_add (s)
     variable settle_tau 6.0
     variable settle_add 0.1e-9
-    # transient step cap: max(load time constant, ramp / tdiv) / div, clamped.
-    # (checked on hs33_inv_1 ss against a 10x finer step: delays and slews
-    # within 1 %, internal power within 5 %)
+    # Step control of every transient bench that measures an output edge
+    # (logic arcs, clock-to-Q, pins, RESET_B->Q; `tstep`, `step_opts`): the
+    # step cap is max(load time constant, ramp / tdiv) / div, at least
+    # tstep_floor, at most tstep_max (s), and ngspice's truncation-error
+    # tolerance trtol is step_trtol (its default 7), so that the simulator
+    # takes small steps where a node moves fast, whatever the input ramp.
+    # The output of a multi-stage cell switches in tens of ps even under a
+    # 2.5 ns input ramp: the former logic-arc control (the cap alone, 1 ps
+    # floor, default trtol) let the cap grow to 41 ps with the ramp there
+    # and wrote output transitions up to 25 % too slow (hs33_mux2_1 S->X,
+    # issue 20). Against a 0.5 ps cap at all 49 points of every logic arc
+    # (tt, docs/char.md): delay, transition and energy within 1.3 %, for
+    # about 23 % less CPU; the flop benches' numbers in docs/char.md.
     variable tstep_div 25.0
-    variable tstep_min 1e-12
+    variable tstep_floor 100e-12
     variable tstep_max 200e-12
     variable tstep_tdiv 4.0
+    variable step_trtol 0.2
 
     variable prefix hs33
 
@@ -70,6 +81,17 @@ namespace eval hatsel::char {
 
     # `use a b c`: the namespace variables a b c in the calling proc
     proc use {args} { foreach v $args { uplevel 1 [list variable $v] } }
+
+    # the step cap (s) of a point with load time constant TAU and input
+    # ramp T (s), and the .option words that go with it (above)
+    proc tstep {tau T} {
+        use tstep_div tstep_floor tstep_max tstep_tdiv
+        return [expr {max($tstep_floor, min($tstep_max, max($tau, $T / $tstep_tdiv) / $tstep_div))}]
+    }
+    proc step_opts {} {
+        use step_trtol
+        return [list trtol=$step_trtol]
+    }
 
     proc repo {} { return $::hatsel::root }
     proc builddir {} { return [::hatsel::builddir] }

@@ -67,9 +67,9 @@ namespace eval hatsel::char {
     # One arc over POINTS (list of {tag slew_ns load_pF}). WF scales the
     # settling window. Result lines: R tag values (see parse_arc).
     proc deck_arc {info cinfo net arc points wf} {
-        use rguess tstep_div tstep_min tstep_max tstep_tdiv settle_tau settle_add
+        use rguess settle_tau settle_add
         set V [dict get $cinfo vdd]
-        set d [deck_head $info $cinfo $net]
+        set d [deck_head $info $cinfo $net [step_opts]]
         set in [dict get $arc in]
         set out n_[string tolower [dict get $arc out]]
         set st [dict get $arc state]
@@ -100,8 +100,7 @@ namespace eval hatsel::char {
             set s1 $td
             set s2 [expr {$td + $T + $W}]
             set e2t [expr {$s2 + $T + $W}]
-            set tmax [expr {max($tau, $T / $tstep_tdiv) / $tstep_div}]
-            set tmax [expr {max($tstep_min, min($tstep_max, $tmax))}]
+            set tmax [tstep $tau $T]
             append d "alter @vin\[pulse\] = \[ 0 [fmt $V] [fmt $td] [fmt $T] [fmt $T] [fmt $W] [fmt [expr {4 * ($T + $W)}]] \]\n"
             append d "alter cl = [fmt [expr {$load * 1e-12}]]\n"
             append d "tran [fmt $tmax] [fmt [expr {$e2t * 1.01}]] 0 [fmt $tmax]\n"

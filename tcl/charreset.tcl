@@ -46,7 +46,7 @@ namespace eval hatsel::char {
         lassign [seq_pins $info] ck dp
         set V [dict get $cinfo vdd]
         set ds [dict get $info dscale]
-        set d [deck_head [rst_free $info] $cinfo $net [seq_step_opts]]
+        set d [deck_head [rst_free $info] $cinfo $net [step_opts]]
         append d "vclk [seq_node $ck] 0 pwl(0 0 1 0)\nvd [seq_node $dp] 0 [fmt $V]\nvrb [seq_node [rst_pin $info]] 0 pwl(0 0 1 0)\n"
         set out [seq_node $outp]
         append d "cl $out 0 1f\n.control\nset noaskquit\nset numdgt=10\n"
@@ -63,7 +63,7 @@ namespace eval hatsel::char {
             set tC [expr {$tB + $W}]
             set clk [list 0 0 $p0 0 [expr {$p0 + $Tf}] $V $f0 $V [expr {$f0 + $Tf}] 0]
             set rb [list 0 $V $tA $V [expr {$tA + $T}] 0 $tB 0 [expr {$tB + $T}] $V $tC $V [expr {$tC + $T}] 0]
-            set tmax [seq_tstep $tau $T]
+            set tmax [tstep $tau $T]
             append d "alter @vclk\[pwl\] = [seq_pwl $clk 6]\nalter @vrb\[pwl\] = [seq_pwl $rb 8]\n"
             append d "alter cl = [fmt [expr {$load * 1e-12}]]\n"
             append d "tran [fmt $tmax] [fmt [expr {($tC + $W) * 1.001}]] 0 [fmt $tmax]\n"

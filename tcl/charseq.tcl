@@ -43,16 +43,6 @@ namespace eval hatsel::char {
     # largest time step of the bisection benches (s): against 25 ps, setup
     # and hold moved by at most 2 ps (hs33_tgff24, hs33_dff17 tt)
     variable seq_tmax 100e-12
-    # step control of the clock-to-Q, pin and RESET_B->Q benches: the step
-    # cap is at least seq_tstep_floor (s) and ngspice's truncation-error
-    # tolerance trtol is seq_trtol (its default 7), so that the long quiet
-    # phases take large steps and the edges small ones. Against a 1 ps
-    # cap (tt, 20 ps CLK slew, all loads; hs33_tgff24, dfrbp_1, dff17,
-    # lrff19, tcff21): delay within 0.22 %, Q transition 0.94 %, energy
-    # 0.2 %, where the former fixed 10 ps cap (default trtol) gave 0.45 %,
-    # 1.73 % and 1.3 %, for 25-36 % less CPU (docs/char_speed.md)
-    variable seq_tstep_floor 100e-12
-    variable seq_trtol 0.2
     # settling allowance for clock-to-Q (s) added to the window
     variable seq_add 2.0e-9
     # low phase before a capture edge in the table benches (ns): longer than
@@ -103,17 +93,6 @@ namespace eval hatsel::char {
         return [list $T $tau [expr {round(($T + $settle_tau * $tau + $seq_add) * $wf * 1e15) * 1e-15}]]
     }
 
-    proc seq_tstep {tau T} {
-        use tstep_div tstep_min tstep_max tstep_tdiv
-        set t [expr {max($tau, $T / $tstep_tdiv) / $tstep_div}]
-        use seq_tstep_floor
-        return [expr {max($tstep_min, $seq_tstep_floor, min($tstep_max, $t))}]
-    }
-    # .option words of the benches that use seq_tstep
-    proc seq_step_opts {} {
-        use seq_trtol
-        return [list trtol=$seq_trtol]
-    }
 
     # ---- clock-to-Q bench -------------------------------------------------
     # POINTS: list of {tag clk_slew_ns load_pF}. Per point one transient:
@@ -126,7 +105,7 @@ namespace eval hatsel::char {
         lassign [seq_pins $info] ck dp qp
         set V [dict get $cinfo vdd]
         set ds [dict get $info dscale]
-        set d [deck_head $info $cinfo $net [seq_step_opts]]
+        set d [deck_head $info $cinfo $net [step_opts]]
         append d "vclk [seq_node $ck] 0 pwl(0 0 1 0)\nvd [seq_node $dp] 0 pwl(0 0 1 0)\n"
         set out [seq_node $qp]
         append d "cl $out 0 1f\n.control\nset noaskquit\nset numdgt=10\n"
@@ -150,7 +129,7 @@ namespace eval hatsel::char {
             set d1 [expr {$f0 + $Tf + 0.1e-9}]
             set d2 [expr {$f1 + $Tf + 0.1e-9}]
             set dw [list 0 0 $d1 0 [expr {$d1 + $Td}] $V $d2 $V [expr {$d2 + $Td}] 0]
-            set tmax [seq_tstep $tau $T]
+            set tmax [tstep $tau $T]
             append d "alter @vclk\[pwl\] = [seq_pwl $clk 12]\n"
             append d "alter @vd\[pwl\] = [seq_pwl $dw 6]\n"
             append d "alter cl = [fmt [expr {$load * 1e-12}]]\n"
@@ -229,7 +208,7 @@ namespace eval hatsel::char {
         set ds [dict get $info dscale]
         set load [expr {[lindex $loads 0] * $ds}]
         set tau [expr {$rguess * 1e3 * $load / $ds * 1e-12}]
-        set d [deck_head $info $cinfo $net [seq_step_opts]]
+        set d [deck_head $info $cinfo $net [step_opts]]
         append d "vclk [seq_node $ck] 0 pwl(0 0 1 0)\nvd [seq_node $dp] 0 pwl(0 0 1 0)\n"
         append d "cl [seq_node $qp] 0 [fmt [expr {$load * 1e-12}]]\n.control\nset noaskquit\nset numdgt=10\n"
         set Tf [seq_ramp $seq_fast]
@@ -238,7 +217,7 @@ namespace eval hatsel::char {
         foreach slew $slews {
             set T [seq_ramp $slew]
             set W [expr {round(($T + $settle_tau * $tau + $seq_add) * 1e15) * 1e-15}]
-            set tmax [seq_tstep $tau $T]
+            set tmax [tstep $tau $T]
             # CLK point
             set p0 0.1e-9
             set w1 [expr {$p0 + $Tf + $W}]
