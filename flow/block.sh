@@ -45,5 +45,20 @@ if [ "$DAMAGED" != 1 ]; then
       || { echo "FAIL damaged_lef: the moved pin passes the LEF-vs-GDS pin check"; return 1; }
   }
   check damaged_lef damaged_lef
+  # the masters check on two damaged copies of the routed block: the antenna
+  # diode taken out, and its pin A taken off its net; both must FAIL
+  masters_damaged() {
+    local m=hs33_antenna o out ok=1
+    env ODB="$RES/6_final.odb" MASTER=$m OUT_REMOVED="$BLOCK_DIR/damaged_removed.odb" \
+      OUT_FLOATING="$BLOCK_DIR/damaged_floating.odb" openroad -no_splash -exit flow/damage_odb.tcl || return 1
+    for o in removed floating; do
+      out=$(env ODB="$BLOCK_DIR/damaged_$o.odb" SC_LEF="$SC_LEF" REQUIRE_ALL=1 LIB="$(lib_of tt)" \
+        openroad -no_splash -exit flow/masters.tcl 2>&1 | grep "^FAIL masters: .*$m")
+      if [ -n "$out" ]; then echo "  caught ($o): ${out#FAIL masters: }"; else echo "  not caught ($o)"; ok=0; fi
+    done
+    if [ $ok = 1 ]; then echo "PASS masters_damaged: $m taken out, and its pin taken off its net: the masters check fails on both"
+    else echo "FAIL masters_damaged: the masters check passes a block with $m taken out or floating"; return 1; fi
+  }
+  check masters_damaged masters_damaged
 fi
 finish

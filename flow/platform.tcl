@@ -15,6 +15,8 @@
 #   FILL_CELLS     hs33_decap_8/_4 beside the fills when the library has them
 #   DONT_USE_CELLS taps, fills, decaps, the cells of flow/unroutable.txt
 #   sg13g2.lyt     absolute path to the layer map
+#   POST_FINAL_REPORT_TCL  6_final.v written again with the antenna diodes
+#                  (flow/platform/final_verilog.tcl)
 #   the kit's sg13g2_stdcell views are deleted from the copy, so nothing can
 #   pick them up by accident.
 # Liberty: the files of flow/corners.txt (tt typ, ss slow, ff fast).
@@ -94,6 +96,8 @@ export CTS_BUF_LIST ?= hs33_clkbuf_4 hs33_clkbuf_8
 # Multi-corner optimisation: setup repaired at the slow Liberty, hold at the
 # fast one (read_liberty.tcl reads SLOW_LIB_FILES / FAST_LIB_FILES per corner)
 export CORNERS ?= slow fast
+# 6_final.v with the antenna diodes its SPEF carries (flow/platform/final_verilog.tcl)
+export POST_FINAL_REPORT_TCL ?= $(HATSEL_ROOT)/flow/platform/final_verilog.tcl
 }
 append cfg "export HATSEL_HAS_DFRBP ?= [expr {[has_cell hs33_dfrbp_1] ? 1 : 0}]\n"
 append cfg "export HATSEL_HAS_LGCP ?= [expr {[has_cell hs33_lgcp_1] ? 1 : 0}]\n"

@@ -37,7 +37,7 @@ set ::optional {
     hs33_dlhq_1   {D GATE Q}              {LATCH_MAP_FILE: $_DLATCH_P_ / $_DLATCH_N_ (with hs33_inv_1 on GATE)}
     hs33_lgcp_1   {CLK GATE GCLK}         {CLKGATE_MAP_FILE: OPENROAD_CLKGATE}
     hs33_dfrbp_1  {CLK D Q Q_N RESET_B}   {synthesis maps flops with asynchronous reset to it (dfflibmap)}
-    hs33_antenna  {A}                     {antenna diode: repair_antennas takes the LEF's CLASS CORE ANTENNACELL}
+    hs33_antenna  {A}                     {antenna diode: repair_antennas takes the LEF's CLASS CORE ANTENNACELL; kept in 6_final.v (flow/platform/final_verilog.tcl)}
     hs33_decap_8  {}                      {FILL_CELLS: decap placed in the filler step}
     hs33_decap_4  {}                      {FILL_CELLS: decap placed in the filler step}
 }

@@ -38,7 +38,7 @@ the run ends `block: N passed, N failed`. Results land in build/block
 | flow/block.sh, flow/flow_lib.sh, flow/block.mk | the driver, the code it shares with make synth-block, the make targets |
 | flow/cdl.tcl, flow/flatten_cdl.py | CDL with fillers; flat transistor reference for the kit LVS |
 | flow/masters.tcl, flow/sta.tcl, flow/damage_lef.tcl, flow/render.py, flow/report.tcl | checks, the picture, this report |
-| flow/pin_access.tcl, flow/unroutable.txt | `make pin-access`: OpenROAD's pin_access on every cell of the LEF alone, in the four orientations, on the block's tracks (PASS/FAIL per cell; not part of make block, 1-3 min); the cells known to have a pin the router cannot reach (none), which the masters check names instead of requiring |
+| flow/pin_access.tcl, flow/unroutable.txt | `make pin-access`: OpenROAD's pin_access on every cell of the LEF alone, in the four orientations, on the block's tracks (PASS/FAIL per cell; not part of make block, 1-3 min); the cells known to have a pin the router cannot reach (none), kept from synthesis; the masters check requires every cell of the LEF all the same and names the line when one is missing |
 
 ## The platform
 
