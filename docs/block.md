@@ -30,6 +30,7 @@ the run ends `block: N passed, N failed`. Results land in build/block
 | flow/platform.tcl, flow/platform_cells.tcl | copy $FLOW_HOME/platforms/ihp-sg13g2 to build/platform and change what names the library (each change must match once, or it stops); optional cells used when the library has them |
 | flow/corners.txt | the Liberty files of the corners (tt typ, ss slow, ff fast): the one place that names them |
 | flow/platform/*.v | latch and clock-gate maps (with hs33_dlhq_1 / hs33_lgcp_1, or without) |
+| flow/platform/final_verilog.tcl | POST_FINAL_REPORT hook: 6_final.v written again with the antenna diodes (below) |
 | flow/common.mk, flow/config.mk | ORFS DESIGN_CONFIG: PLATFORM hs33, the gate netlist as SYNTH_NETLIST_FILES, die/core |
 | flow/constraint.sdc | CLK 10 ns, I/O delays 2 ns, 10 fF loads |
 | flow/dont_touch.tcl | PRE_FLOORPLAN hook: power pins connected, then dont_touch on every non-flop instance |
@@ -37,8 +38,8 @@ the run ends `block: N passed, N failed`. Results land in build/block
 | tests/cases/shiftreg_tb.v | Icarus test bench (gate netlist and routed netlist) |
 | flow/block.sh, flow/flow_lib.sh, flow/block.mk | the driver, the code it shares with make synth-block, the make targets |
 | flow/cdl.tcl, flow/flatten_cdl.py | CDL with fillers; flat transistor reference for the kit LVS |
-| flow/masters.tcl, flow/sta.tcl, flow/damage_lef.tcl, flow/render.py, flow/report.tcl | checks, the picture, this report |
-| flow/pin_access.tcl, flow/unroutable.txt | `make pin-access`: OpenROAD's pin_access on every cell of the LEF alone, in the four orientations, on the block's tracks (PASS/FAIL per cell; not part of make block, 1-3 min); the cells known to have a pin the router cannot reach (none), which the masters check names instead of requiring |
+| flow/masters.tcl, flow/sta.tcl, flow/damage_lef.tcl, flow/damage_odb.tcl, flow/render.py, flow/report.tcl | checks and their damaged copies, the picture, this report |
+| flow/pin_access.tcl, flow/unroutable.txt | `make pin-access`: OpenROAD's pin_access on every cell of the LEF alone, in the four orientations, on the block's tracks (PASS/FAIL per cell; not part of make block, 1-3 min); the cells known to have a pin the router cannot reach (none), kept from synthesis; the masters check requires every cell of the LEF all the same and names the line when one is missing |
 
 ## The platform
 
@@ -65,6 +66,18 @@ has it; the antenna diode is the LEF macro of CLASS CORE ANTENNACELL
 (hs33_antenna), which repair_antennas takes. What the platform of this run
 used or left out is listed under the results.
 
+The antenna diode in the routed netlist: ORFS's final_report.tcl writes
+6_final.v with `-remove_cells [find_physical_only_masters]`, and that list
+takes every CORE ANTENNACELL master by its LEF class alone, Liberty cell and
+signal pin or not. A diode (in the netlist or inserted by repair_antennas)
+then vanishes from 6_final.v while the DEF, GDS, CDL and the SPEF keep its
+pin on its net, and OpenSTA reading 6_final.v with 6_final.spef warns
+"instance u_ant:A not found" (5 warnings a corner: the sta_*_read checks
+failed). The platform's POST_FINAL_REPORT_TCL
+(flow/platform/final_verilog.tcl) writes 6_final.v again from the same
+database, leaving out only the physical-only masters without a signal pin
+(taps, fills, decaps): the diodes stay, with their pin on their net.
+
 The tap as end cap: every row starts and ends with a tie. It was added when
 a row ending in the first hs33_fill_1 (floating n+) gave NBL.e against the
 nBuLay that the kit's DRC derives from the NWell of two mirrored rows.
@@ -76,8 +89,9 @@ RESET (D = !RESET & mux) -> dff17 -> output buffer. inv_1/2/4/8 and
 buf_1/2/4/8 serve bits 0..3; mode_b is a mux2 between the tie cells (S = mode
 picks tiehi or tielo), CLK goes through clkbuf_4 then clkbuf_8. Flop outputs
 are s0-s3, not q0-q3: CDL is case-blind and q0 would be Q0
-(flatten_cdl.py refuses such nets). Non-flop cells carry dont_touch, so the
-flow adds only clock buffers (CTS), taps and fillers.
+(flatten_cdl.py refuses such nets). The antenna diode hs33_antenna sits on
+d3, the data net of the five bit-3 flops. Non-flop cells carry dont_touch,
+so the flow adds only clock buffers (CTS), taps and fillers.
 
 ## How the checks work
 
@@ -88,7 +102,16 @@ that only the block's taps tie to VDD/VSS: cell by cell they never match the
 references (bulks tied inside), and the hierarchical compare fails on every
 cell. Against the flat reference the kit's deck (align) flattens the layout
 cells as well and compares the block device by device; tap and fill, having
-no device, drop out of both sides.
+no device, drop out of both sides. The antenna's two diodes (dantenna,
+dpantenna) are D lines of the reference on d3, VDD and VSS.
+
+Masters: every MACRO of lef/hs33.lef must be placed in the routed block,
+logic, tie, antenna, tap, fill and decap alike, and every input pin of every
+instance must sit on a signal net; a missing cell's known reason (not in the
+typ Liberty, a line of flow/unroutable.txt) is named in the FAIL, it excuses
+nothing. masters_damaged runs the same check on two damaged copies of the
+routed database (flow/damage_odb.tcl): hs33_antenna taken out, and its pin A
+taken off d3; both must FAIL.
 
 Timing: OpenSTA times the routed netlist with the flow's extracted SPEF at
 every corner of flow/corners.txt; setup and hold are both checked at each
@@ -102,38 +125,39 @@ on it and must end in FAIL lines.
 
 ## Results of the run
 
-Written by `make block` (flow/report.tcl) at commit aa0e3fe with uncommitted changes in the work tree,
-2026-12-17 01:27 UTC, NUM_CORES=8.
-The run ended **44 passed, 0 failed**.
+Written by `make block` (flow/report.tcl) at commit 3918069 with uncommitted changes in the work tree,
+2026-12-17 04:36 UTC, NUM_CORES=3.
+The run ended **45 passed, 0 failed**.
 
 | check | result | detail |
 | --- | --- | --- |
 | inputs | PASS | library views present |
 | platform | PASS | no sg13g2_stdcell / CoreSite in config.mk and scripts |
 | sim_gates | PASS (14) | reset: Q3..Q0 = 0000; load 0110 via DL: Q3..Q0 = 0110; shift left 0110 -> 1100: Q3..Q0 = 1100; ... |
-| cdl | PASS | 321 instances with fillers and taps, + library subcircuits |
+| cdl | PASS | 332 instances with fillers and taps, + library subcircuits |
 | antenna_cell | PASS | hs33_antenna is the only CORE ANTENNACELL master (the diode of repair_antennas) |
-| masters | PASS | all 45 library cells placed (hs33_a21oi_1 hs33_and2_1 hs33_buf_1 hs33_buf_2 hs33_buf_4 hs33_buf_8 hs33_clkbuf_12 hs33_clkbuf_16 hs33_clkbuf_4 hs33_clkbuf_8 hs33_decap_4 hs33_decap_8 hs33_dff17 hs33_dfrbp_1 hs33_dlhq_1 hs33_fill_1 hs33_fill_2 hs33_fill_4 hs33_inv_1 hs33_inv_12 hs33_inv_16 hs33_inv_2 hs33_inv_4 hs33_inv_8 hs33_lgcp_1 hs33_lrff19 hs33_mux2_1 hs33_mux2_2 hs33_nand2_1 hs33_nand2_2 hs33_nand2_4 hs33_nand3_1 hs33_nor2_1 hs33_nor2_2 hs33_nor2_4 hs33_nor3_1 hs33_o21ai_1 hs33_or2_1 hs33_tap hs33_tcff21 hs33_tgff24 hs33_tiehi hs33_tielo hs33_xnor2_1 hs33_xor2_1) |
+| masters | PASS | all 46 MACROs of hs33.lef placed, every input pin on a signal net (hs33_a21oi_1 hs33_and2_1 hs33_antenna hs33_buf_1 hs33_buf_2 hs33_buf_4 hs33_buf_8 hs33_clkbuf_12 hs33_clkbuf_16 hs33_clkbuf_4 hs33_clkbuf_8 hs33_decap_4 hs33_decap_8 hs33_dff17 hs33_dfrbp_1 hs33_dlhq_1 hs33_fill_1 hs33_fill_2 hs33_fill_4 hs33_inv_1 hs33_inv_12 hs33_inv_16 hs33_inv_2 hs33_inv_4 hs33_inv_8 hs33_lgcp_1 hs33_lrff19 hs33_mux2_1 hs33_mux2_2 hs33_nand2_1 hs33_nand2_2 hs33_nand2_4 hs33_nand3_1 hs33_nor2_1 hs33_nor2_2 hs33_nor2_4 hs33_nor3_1 hs33_o21ai_1 hs33_or2_1 hs33_tap hs33_tcff21 hs33_tgff24 hs33_tiehi hs33_tielo hs33_xnor2_1 hs33_xor2_1) |
 | route_drc | PASS | 0 violations |
 | kit_drc | PASS | run_drc.py --no_density, every rule table run, 0 violations |
 | kit_lvs | PASS | run_lvs.py --run_mode=deep, netlists match |
-| sta_tt | PASS | clock CLK 10.00 ns, worst setup slack 3.222 ns, worst hold slack 0.990 ns |
+| sta_tt | PASS | clock CLK 10.00 ns, worst setup slack 3.217 ns, worst hold slack 1.032 ns |
 | sta_tt_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
-| sta_ss | PASS | clock CLK 10.00 ns, worst setup slack 0.715 ns, worst hold slack 0.942 ns |
+| sta_ss | PASS | clock CLK 10.00 ns, worst setup slack 0.708 ns, worst hold slack 0.944 ns |
 | sta_ss_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
-| sta_ff | PASS | clock CLK 10.00 ns, worst setup slack 4.545 ns, worst hold slack 0.624 ns |
+| sta_ff | PASS | clock CLK 10.00 ns, worst setup slack 4.541 ns, worst hold slack 0.653 ns |
 | sta_ff_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
 | sim_routed | PASS (14) | reset: Q3..Q0 = 0000; load 0110 via DL: Q3..Q0 = 0110; shift left 0110 -> 1100: Q3..Q0 = 1100; ... |
 | lef_pins | PASS | 46 of 46 macros, every LEF pin on its labelled Metal1 shape |
 | damaged_lef | PASS | the moved pin is caught by the LEF-vs-GDS pin check |
+| masters_damaged | PASS | hs33_antenna taken out, and its pin taken off its net: the masters check fails on both |
 
 ### Timing (OpenSTA on 6_final.v with 6_final.spef, each corner's Liberty)
 
 | corner | Liberty | conditions | clock | setup slack (ns) | hold slack (ns) | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | lib/hs33_tt_3p30V_25C.lib | process mos_tt, VDD 3.30 V, T 25 C | CLK 10.00 ns | 3.222 | 0.990 | PASS |
-| ss | lib/hs33_ss_3p00V_125C.lib | process mos_ss, VDD 3.00 V, T 125 C | CLK 10.00 ns | 0.715 | 0.942 | PASS |
-| ff | lib/hs33_ff_3p60V_m40C.lib | process mos_ff, VDD 3.60 V, T -40 C | CLK 10.00 ns | 4.545 | 0.624 | PASS |
+| tt | lib/hs33_tt_3p30V_25C.lib | process mos_tt, VDD 3.30 V, T 25 C | CLK 10.00 ns | 3.217 | 1.032 | PASS |
+| ss | lib/hs33_ss_3p00V_125C.lib | process mos_ss, VDD 3.00 V, T 125 C | CLK 10.00 ns | 0.708 | 0.944 | PASS |
+| ff | lib/hs33_ff_3p60V_m40C.lib | process mos_ff, VDD 3.60 V, T -40 C | CLK 10.00 ns | 4.541 | 0.653 | PASS |
 
 Optimisation: the flow ran with ORFS CORNERS = `slow fast` (read_liberty.tcl reads
 SLOW_LIB_FILES and FAST_LIB_FILES per corner): the resizer repairs setup
@@ -143,41 +167,41 @@ the typ Liberty (LIB_FILES).
 ### Area and instances (the routed block, flow/masters.tcl)
 
 - die 96.96 x 98.28 um = 9529.2 um2, core 61.44 x 60.48 um = 3715.9 um2
-- cells without fill and decap 1689.2 um2, utilisation 45.5 % of the core; with them 3715.9 um2 (100.0 %)
-- instances: 321, of which 60 logic and clock (without tap, fill and decap)
+- cells without fill and decap 1727.3 um2, utilisation 46.5 % of the core; with them 3715.9 um2 (100.0 %)
+- instances: 332, of which 67 logic and clock (without tap, fill and decap)
 
 | master | count | master | count |
 | --- | --: | --- | --: |
 | hs33_a21oi_1 | 1 | hs33_and2_1 | 1 |
-| hs33_buf_1 | 2 | hs33_buf_2 | 1 |
-| hs33_buf_4 | 2 | hs33_buf_8 | 1 |
-| hs33_clkbuf_12 | 1 | hs33_clkbuf_16 | 1 |
-| hs33_clkbuf_4 | 7 | hs33_clkbuf_8 | 1 |
-| hs33_decap_4 | 40 | hs33_decap_8 | 109 |
-| hs33_dff17 | 4 | hs33_dfrbp_1 | 1 |
-| hs33_dlhq_1 | 1 | hs33_fill_1 | 23 |
-| hs33_fill_2 | 29 | hs33_fill_4 | 1 |
-| hs33_inv_1 | 2 | hs33_inv_12 | 1 |
-| hs33_inv_16 | 1 | hs33_inv_2 | 1 |
-| hs33_inv_4 | 2 | hs33_inv_8 | 1 |
-| hs33_lgcp_1 | 1 | hs33_lrff19 | 1 |
-| hs33_mux2_1 | 5 | hs33_mux2_2 | 1 |
-| hs33_nand2_1 | 1 | hs33_nand2_2 | 1 |
-| hs33_nand2_4 | 1 | hs33_nand3_1 | 1 |
-| hs33_nor2_1 | 4 | hs33_nor2_2 | 2 |
-| hs33_nor2_4 | 1 | hs33_nor3_1 | 1 |
-| hs33_o21ai_1 | 1 | hs33_or2_1 | 1 |
-| hs33_tap | 59 | hs33_tcff21 | 1 |
-| hs33_tgff24 | 1 | hs33_tiehi | 1 |
-| hs33_tielo | 1 | hs33_xnor2_1 | 1 |
-| hs33_xor2_1 | 1 |  |  |
+| hs33_antenna | 7 | hs33_buf_1 | 2 |
+| hs33_buf_2 | 1 | hs33_buf_4 | 2 |
+| hs33_buf_8 | 1 | hs33_clkbuf_12 | 1 |
+| hs33_clkbuf_16 | 1 | hs33_clkbuf_4 | 7 |
+| hs33_clkbuf_8 | 1 | hs33_decap_4 | 37 |
+| hs33_decap_8 | 106 | hs33_dff17 | 4 |
+| hs33_dfrbp_1 | 1 | hs33_dlhq_1 | 1 |
+| hs33_fill_1 | 28 | hs33_fill_2 | 34 |
+| hs33_fill_4 | 1 | hs33_inv_1 | 2 |
+| hs33_inv_12 | 1 | hs33_inv_16 | 1 |
+| hs33_inv_2 | 1 | hs33_inv_4 | 2 |
+| hs33_inv_8 | 1 | hs33_lgcp_1 | 1 |
+| hs33_lrff19 | 1 | hs33_mux2_1 | 5 |
+| hs33_mux2_2 | 1 | hs33_nand2_1 | 1 |
+| hs33_nand2_2 | 1 | hs33_nand2_4 | 1 |
+| hs33_nand3_1 | 1 | hs33_nor2_1 | 4 |
+| hs33_nor2_2 | 2 | hs33_nor2_4 | 1 |
+| hs33_nor3_1 | 1 | hs33_o21ai_1 | 1 |
+| hs33_or2_1 | 1 | hs33_tap | 59 |
+| hs33_tcff21 | 1 | hs33_tgff24 | 1 |
+| hs33_tiehi | 1 | hs33_tielo | 1 |
+| hs33_xnor2_1 | 1 | hs33_xor2_1 | 1 |
 
 ### The platform of this run (flow/platform.tcl)
 
 - uses hs33_dlhq_1: LATCH_MAP_FILE: $_DLATCH_P_ / $_DLATCH_N_ (with hs33_inv_1 on GATE)
 - uses hs33_lgcp_1: CLKGATE_MAP_FILE: OPENROAD_CLKGATE
 - uses hs33_dfrbp_1: synthesis maps flops with asynchronous reset to it (dfflibmap)
-- uses hs33_antenna: antenna diode: repair_antennas takes the LEF's CLASS CORE ANTENNACELL
+- uses hs33_antenna: antenna diode: repair_antennas takes the LEF's CLASS CORE ANTENNACELL; kept in 6_final.v (flow/platform/final_verilog.tcl)
 - uses hs33_decap_8: FILL_CELLS: decap placed in the filler step
 - uses hs33_decap_4: FILL_CELLS: decap placed in the filler step
 - dont_use hs33_tcff21: a known limit makes its Liberty optimistic (tcl/limits.tcl)
@@ -189,29 +213,30 @@ the typ Liberty (LIB_FILES).
 
 | stage | seconds |
 | --- | --: |
-| inputs | 0.5 |
-| platform | 0.3 |
+| inputs | 1.2 |
+| platform | 0.9 |
 | sim_gates | 0.1 |
-| orfs_synth | 4.3 |
-| orfs_floorplan | 3.2 |
-| orfs_place | 3.8 |
-| orfs_cts | 5.0 |
-| orfs_route | 22.2 |
-| orfs_finish | 3.5 |
-| orfs_gds | 3.3 |
+| orfs_synth | 6.7 |
+| orfs_floorplan | 4.6 |
+| orfs_place | 5.5 |
+| orfs_cts | 6.9 |
+| orfs_route | 42.1 |
+| orfs_finish | 4.6 |
+| orfs_gds | 4.5 |
 | cdl | 0.1 |
-| masters | 0.1 |
+| masters | 0.2 |
 | route_drc | 0.0 |
-| kit_drc | 43.7 |
-| kit_lvs | 5.1 |
+| kit_drc | 67.3 |
+| kit_lvs | 6.5 |
 | sta_tt | 0.1 |
 | sta_ss | 0.1 |
 | sta_ff | 0.1 |
-| sim_routed | 0.0 |
-| picture | 2.1 |
-| lef_pins | 1.6 |
-| damaged_lef | 1.6 |
-| total | 101.1 |
+| sim_routed | 0.1 |
+| picture | 3.1 |
+| lef_pins | 2.0 |
+| damaged_lef | 1.9 |
+| masters_damaged | 0.6 |
+| total | 159.4 |
 
 ![routed shiftreg](block.png)
 

@@ -30,6 +30,7 @@ the run ends `block: N passed, N failed`. Results land in build/block
 | flow/platform.tcl, flow/platform_cells.tcl | copy $FLOW_HOME/platforms/ihp-sg13g2 to build/platform and change what names the library (each change must match once, or it stops); optional cells used when the library has them |
 | flow/corners.txt | the Liberty files of the corners (tt typ, ss slow, ff fast): the one place that names them |
 | flow/platform/*.v | latch and clock-gate maps (with hs33_dlhq_1 / hs33_lgcp_1, or without) |
+| flow/platform/final_verilog.tcl | POST_FINAL_REPORT hook: 6_final.v written again with the antenna diodes (below) |
 | flow/common.mk, flow/config.mk | ORFS DESIGN_CONFIG: PLATFORM hs33, the gate netlist as SYNTH_NETLIST_FILES, die/core |
 | flow/constraint.sdc | CLK 10 ns, I/O delays 2 ns, 10 fF loads |
 | flow/dont_touch.tcl | PRE_FLOORPLAN hook: power pins connected, then dont_touch on every non-flop instance |
@@ -37,7 +38,7 @@ the run ends `block: N passed, N failed`. Results land in build/block
 | tests/cases/shiftreg_tb.v | Icarus test bench (gate netlist and routed netlist) |
 | flow/block.sh, flow/flow_lib.sh, flow/block.mk | the driver, the code it shares with make synth-block, the make targets |
 | flow/cdl.tcl, flow/flatten_cdl.py | CDL with fillers; flat transistor reference for the kit LVS |
-| flow/masters.tcl, flow/sta.tcl, flow/damage_lef.tcl, flow/render.py, flow/report.tcl | checks, the picture, this report |
+| flow/masters.tcl, flow/sta.tcl, flow/damage_lef.tcl, flow/damage_odb.tcl, flow/render.py, flow/report.tcl | checks and their damaged copies, the picture, this report |
 | flow/pin_access.tcl, flow/unroutable.txt | `make pin-access`: OpenROAD's pin_access on every cell of the LEF alone, in the four orientations, on the block's tracks (PASS/FAIL per cell; not part of make block, 1-3 min); the cells known to have a pin the router cannot reach (none), kept from synthesis; the masters check requires every cell of the LEF all the same and names the line when one is missing |
 
 ## The platform
@@ -65,6 +66,18 @@ has it; the antenna diode is the LEF macro of CLASS CORE ANTENNACELL
 (hs33_antenna), which repair_antennas takes. What the platform of this run
 used or left out is listed under the results.
 
+The antenna diode in the routed netlist: ORFS's final_report.tcl writes
+6_final.v with `-remove_cells [find_physical_only_masters]`, and that list
+takes every CORE ANTENNACELL master by its LEF class alone, Liberty cell and
+signal pin or not. A diode (in the netlist or inserted by repair_antennas)
+then vanishes from 6_final.v while the DEF, GDS, CDL and the SPEF keep its
+pin on its net, and OpenSTA reading 6_final.v with 6_final.spef warns
+"instance u_ant:A not found" (5 warnings a corner: the sta_*_read checks
+failed). The platform's POST_FINAL_REPORT_TCL
+(flow/platform/final_verilog.tcl) writes 6_final.v again from the same
+database, leaving out only the physical-only masters without a signal pin
+(taps, fills, decaps): the diodes stay, with their pin on their net.
+
 The tap as end cap: every row starts and ends with a tie. It was added when
 a row ending in the first hs33_fill_1 (floating n+) gave NBL.e against the
 nBuLay that the kit's DRC derives from the NWell of two mirrored rows.
@@ -76,8 +89,9 @@ RESET (D = !RESET & mux) -> dff17 -> output buffer. inv_1/2/4/8 and
 buf_1/2/4/8 serve bits 0..3; mode_b is a mux2 between the tie cells (S = mode
 picks tiehi or tielo), CLK goes through clkbuf_4 then clkbuf_8. Flop outputs
 are s0-s3, not q0-q3: CDL is case-blind and q0 would be Q0
-(flatten_cdl.py refuses such nets). Non-flop cells carry dont_touch, so the
-flow adds only clock buffers (CTS), taps and fillers.
+(flatten_cdl.py refuses such nets). The antenna diode hs33_antenna sits on
+d3, the data net of the five bit-3 flops. Non-flop cells carry dont_touch,
+so the flow adds only clock buffers (CTS), taps and fillers.
 
 ## How the checks work
 
@@ -88,7 +102,16 @@ that only the block's taps tie to VDD/VSS: cell by cell they never match the
 references (bulks tied inside), and the hierarchical compare fails on every
 cell. Against the flat reference the kit's deck (align) flattens the layout
 cells as well and compares the block device by device; tap and fill, having
-no device, drop out of both sides.
+no device, drop out of both sides. The antenna's two diodes (dantenna,
+dpantenna) are D lines of the reference on d3, VDD and VSS.
+
+Masters: every MACRO of lef/hs33.lef must be placed in the routed block,
+logic, tie, antenna, tap, fill and decap alike, and every input pin of every
+instance must sit on a signal net; a missing cell's known reason (not in the
+typ Liberty, a line of flow/unroutable.txt) is named in the FAIL, it excuses
+nothing. masters_damaged runs the same check on two damaged copies of the
+routed database (flow/damage_odb.tcl): hs33_antenna taken out, and its pin A
+taken off d3; both must FAIL.
 
 Timing: OpenSTA times the routed netlist with the flow's extracted SPEF at
 every corner of flow/corners.txt; setup and hold are both checked at each
