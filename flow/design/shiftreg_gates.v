@@ -24,8 +24,9 @@
 //          output stage): one gate input on it, well under its Liberty
 //          max_capacitance (30 fF). The clock gate (GATE tied high) clocks the dfrbp_1, the
 //          decaps and a fill_4 on the rails. The antenna diode sits on d3,
-//          the longest data net (five flop D pins); the block's 6_final.v
-//          keeps it (flow/platform/final_verilog.tcl), as its SPEF does.
+//          u_rs3's output, which feeds the five bit-3 flops; the block's
+//          6_final.v keeps it (flow/platform/final_verilog.tcl), as its
+//          SPEF does.
 //          (Cells whose pins the router cannot reach would be named in
 //          flow/unroutable.txt.)
 // Non-flop cells carry dont_touch in the flow (flow/dont_touch.tcl).
@@ -97,7 +98,7 @@ module shiftreg (mode, DR, DL, RESET, CLK, Q0, Q1, Q2, Q3, Q3R, Q3X, Q3Y);
   hs33_clkbuf_16 u_c16 (.A(c12), .X(c16));                    // q
   hs33_dlhq_1   u_lat  (.D(c16), .GATE(one), .Q(Q3Y));        // q
   hs33_lgcp_1   u_cg   (.CLK(clk_b), .GATE(one), .GCLK(gck));
-  hs33_antenna  u_ant  (.A(d3));                          // diode on the flops' D net
+  hs33_antenna  u_ant  (.A(d3));                          // diode on the bit-3 flops' data net
   hs33_decap_4  u_dc4  ();
   hs33_decap_8  u_dc8  ();
   hs33_fill_4   u_f4   ();

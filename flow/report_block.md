@@ -90,7 +90,7 @@ buf_1/2/4/8 serve bits 0..3; mode_b is a mux2 between the tie cells (S = mode
 picks tiehi or tielo), CLK goes through clkbuf_4 then clkbuf_8. Flop outputs
 are s0-s3, not q0-q3: CDL is case-blind and q0 would be Q0
 (flatten_cdl.py refuses such nets). The antenna diode hs33_antenna sits on
-d3, the data net of the five bit-3 flops. Non-flop cells carry dont_touch,
+d3, the output of u_rs3 that feeds the five bit-3 flops. Non-flop cells carry dont_touch,
 so the flow adds only clock buffers (CTS), taps and fillers.
 
 ## How the checks work
