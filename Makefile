@@ -21,7 +21,7 @@ CELLS    := $(shell tclsh tcl/list_cells.tcl)
 TAP      := hs33_tap
 ARRAY_CELLS := $(filter-out $(TAP),$(CELLS))
 
-.PHONY: all cells views extract signoff drc lvs guards lib libregen allcorners report flops-report flopgrid test clean check-pdk
+.PHONY: all cells views verilog extract signoff drc lvs guards lib libregen allcorners report flops-report flopgrid test clean check-pdk
 
 all: cells
 
@@ -37,6 +37,10 @@ extract: check-pdk
 	HATSEL_RUN='foreach c [all_cells] { netlist $$c }' $(MAGIC) build.tcl
 views: check-pdk
 	HATSEL_RUN='foreach c [all_cells] { write_lef $$c; write_verilog $$c }; write_library_views' $(MAGIC) build.tcl
+# The Verilog models alone (tclsh): their timing is read from the typ
+# Liberty, so make lib rewrites them after it
+verilog:
+	echo 'source tcl/hatsel.tcl; foreach c [hatsel::all_cells] { hatsel::write_verilog $$c }; hatsel::write_verilog_library' | tclsh
 
 # Sign-off GDS: every cell alone between taps, the abutment array, LVS tops.
 # Taps in the array as far apart as the template's tap policy allows (LU.a
@@ -82,6 +86,7 @@ signoff: drc lvs
 # (PVT names <process>_<v>V_<t>C or the aliases typ slow fast / tt ss ff)
 lib: check-pdk
 	tclsh tcl/charlib.tcl -corners "$(CORNERS)"
+	$(MAKE) -s verilog
 
 # The 15 PVT corners (mos_tt/ss/ff/sf/fs at -40, 25, 125 C, each process at
 # its nominal supply) into build/lib_all/ (not committed; the committed

@@ -93,24 +93,37 @@ namespace eval hatsel::lib {
     }
     proc nums {s} { regexp -all -inline {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?} [join $s ,] }
 
-    # Value of table TABLE (cell_rise, rise_transition, ...) of the arc
-    # RELATED -> PIN at input slew S (ns) and load C (pF).
-    proc arc {file cell pin related table s c} {
-        set body [cell $file $cell]
-        foreach p [groups $body pin $pin] {
-            foreach tg [groups $p timing] {
-                if {[attr $tg related_pin] ne $related} continue
-                foreach tb [groups $tg $table] {
-                    return [interp2 [nums [complex $tb index_1]] [nums [complex $tb index_2]] [nums [complex $tb values]] $s $c]
-                }
-            }
+    # The parsed body of pin PIN of CELL ("" if absent).
+    proc pin {file cell pin} {
+        foreach p [groups [cell $file $cell] pin $pin] { return $p }
+        return ""
+    }
+    # The timing groups of PIN of CELL whose related_pin is RELATED, in file
+    # order (a when-conditioned arc has one group per condition).
+    proc timings {file cell pin related} {
+        set out {}
+        foreach tg [groups [pin $file $cell $pin] timing] {
+            if {[attr $tg related_pin] eq $related} { lappend out $tg }
+        }
+        return $out
+    }
+    # Table NAME of timing group TG as {index_1 index_2 values} ("" if absent).
+    proc table {tg name} {
+        foreach tb [groups $tg $name] {
+            return [list [nums [complex $tb index_1]] [nums [complex $tb index_2]] [nums [complex $tb values]]]
         }
         return ""
     }
-    proc pincap {file cell pin} {
-        foreach p [groups [cell $file $cell] pin $pin] { return [attr $p capacitance] }
+    # Value of table TABLE (cell_rise, rise_transition, ...) of the arc
+    # RELATED -> PIN at input slew S (ns) and load C (pF).
+    proc arc {file cell pin related table s c} {
+        foreach tg [timings $file $cell $pin $related] {
+            set t [table $tg $table]
+            if {$t ne ""} { return [interp2 {*}$t $s $c] }
+        }
         return ""
     }
+    proc pincap {file cell pin} { attr [pin $file $cell $pin] capacitance }
     proc leakage {file cell} { attr [cell $file $cell] cell_leakage_power }
     proc lib_attr {file name} {
         if {[regexp "\\m$name\\s*:\\s*\"?(\[^;\"\]+)" [text $file] -> v]} { return [string trim $v] }

@@ -126,73 +126,204 @@ namespace eval hatsel {
         return [string map {! ~} $e]
     }
 
-    # Verilog model of a combinational cell: an assign and a specify block
-    # with one path per input -> output arc (the arcs of the Liberty file).
+    # ---- timing of the Verilog models, read from the typ Liberty ----------
+    # The one point the models' timing stands for (README, "Verilog models"):
+    # LIB the Liberty (typ; `make lib` rewrites the models after it), SLEW
+    # the input slew (ns, 20-80 %) and LOAD the output load (pF). Every
+    # specify path delay is its arc's cell_rise / cell_fall at (SLEW, LOAD):
+    # 0.15 ns and 10 fF are index points of the delay tables (and 0.15 ns of
+    # the constraint tables), so each value is a table entry; the datasheets
+    # quote the same point, and the project's blocks drive their cells with
+    # slews of that order (SDC input transition 0.2 ns, docs/block.md).
+    variable verilog_point {lib lib/hs33_tt_3p30V_25C.lib slew 0.15 load 0.010}
+    proc verilog_lib {} {
+        variable root; variable verilog_point
+        file join $root [dict get $verilog_point lib]
+    }
+
+    # Limit of a timing check from constraint table TB {index_1 index_2
+    # values} (ns): the largest value over every constrained and related slew
+    # from the table's smallest index up to SLEW. The table is bilinear, so
+    # that is the largest of its grid points inside the square and of its
+    # values on the square's SLEW edges. Why that rule: a data edge no slower
+    # than SLEW that the cell may miss is flagged (a faster edge can need
+    # more: hs33_dff17's setup for D falling is 0.81 ns at 20 ps, 0.77 ns at
+    # 0.15 ns), while the limits of slow edges (hs33_dff17's setup 3.0 ns at
+    # 2.5 ns) would flag good designs whose edges are far faster; slower
+    # edges are left to STA, which reads the real slews. A limit <= 0 has no
+    # window on its side of the edge and is not checked: a negative hold lies
+    # inside the setup window, a negative recovery inside the removal window
+    # (the two windows add up to a positive width), so the opposite check
+    # already flags what the model, which takes its inputs at the edge, gets
+    # wrong there.
+    proc verilog_limit {tb} {
+        variable verilog_point
+        set s [dict get $verilog_point slew]
+        lassign $tb i1 i2 vals
+        set xs [list $s]; foreach x $i1 { if {$x < $s} { lappend xs $x } }
+        set ys [list $s]; foreach y $i2 { if {$y < $s} { lappend ys $y } }
+        set m ""
+        foreach x $xs { foreach y $ys {
+            set v [hatsel::lib::interp2 $i1 $i2 $vals $x $y]
+            if {$m eq "" || $v > $m} { set m $v }
+        } }
+        return [format %.5f $m]
+    }
+
+    # Specify path lines of CELL in LIB: for each {RELATED PIN TEXT} one line
+    # per Liberty timing group of that arc (a when-conditioned arc gives
+    # state-dependent paths "if (cond) TEXT"), valued (rise, fall) from its
+    # cell_rise and cell_fall at the point, or (v) where the arc has one edge
+    # (a clear). An arc the Liberty lacks stops the writer.
+    proc verilog_paths {cell paths {lib ""}} {
+        variable verilog_point
+        if {$lib eq ""} { set lib [verilog_lib] }
+        set s [dict get $verilog_point slew]; set c [dict get $verilog_point load]
+        set out {}
+        foreach p $paths {
+            lassign $p rel pin text
+            set n 0
+            foreach tg [hatsel::lib::timings $lib $cell $pin $rel] {
+                set v {}
+                foreach t {cell_rise cell_fall} {
+                    set tb [hatsel::lib::table $tg $t]
+                    if {$tb ne ""} { lappend v [format %.5f [hatsel::lib::interp2 {*}$tb $s $c]] }
+                }
+                if {![llength $v]} continue
+                set w [hatsel::lib::attr $tg when]
+                lappend out "    [expr {$w ne "" ? "if ([verilog_expr $w]) " : ""}]$text = ([join $v {, }]);"
+                incr n
+            }
+            if {!$n} { fail "$cell: no $rel -> $pin delay in $lib (make lib)" }
+        }
+        return $out
+    }
+
+    # The timing checks of sequential CELL in LIB, one dict each {kind ref
+    # redge data dedge lim src}: every setup/hold/recovery/removal table on
+    # an input pin (rise_constraint: the pin rising, fall_constraint:
+    # falling; *_rising: against the related pin's rising edge), limit by
+    # verilog_limit, and every min_pulse_width_high/low (kind width, ref =
+    # data = the pin). A lim <= 0 is kept: the model writes it as a comment.
+    proc verilog_checks {cell ins {lib ""}} {
+        if {$lib eq ""} { set lib [verilog_lib] }
+        set out {}
+        foreach p $ins {
+            set pb [hatsel::lib::pin $lib $cell $p]
+            foreach tg [hatsel::lib::groups $pb timing] {
+                set tt [hatsel::lib::attr $tg timing_type]
+                if {![regexp {^(setup|hold|recovery|removal)_(rising|falling)$} $tt -> kind e]} continue
+                if {[hatsel::lib::attr $tg when] ne ""} { fail "$cell: $p's $tt arc has a when condition, which the Verilog writer does not check" }
+                set ref [hatsel::lib::attr $tg related_pin]
+                foreach t {rise_constraint fall_constraint} de {posedge negedge} {
+                    set tb [hatsel::lib::table $tg $t]
+                    if {$tb eq ""} continue
+                    lappend out [dict create kind $kind ref $ref redge [expr {$e eq "rising" ? "posedge" : "negedge"}] \
+                        data $p dedge $de lim [verilog_limit $tb] src "$tt $t"]
+                }
+            }
+            foreach a {min_pulse_width_high min_pulse_width_low} e {posedge negedge} {
+                set v [hatsel::lib::attr $pb $a]
+                if {$v ne ""} { lappend out [dict create kind width ref $p redge $e data $p dedge $e lim [format %.5f $v] src $a] }
+            }
+        }
+        return $out
+    }
+
+    # The timing-check part of a model from CHECKS (verilog_checks), COND an
+    # input gating the checks of the other pins (the active-low clear) or "".
+    # Returns {specparams specify icarus}: the limits as module specparams
+    # (the specify checks and the Icarus code read the same numbers), the
+    # specify checks (a limit <= 0 as a comment), and for Icarus, which
+    # parses specify timing checks but never runs them, the same checks in
+    # behavioural code under __ICARUS__: each violation prints one line
+    # naming the check and toggles the notifier, as a simulator running the
+    # specify checks does. Only one of the two runs in any simulator, so a
+    # violation is reported once. An event at the very instant of the
+    # reference edge is after it for hold and removal: in a zero-delay
+    # simulation a flop's Q, and what it drives, changes in the time step of
+    # the edge that made it (a shift register would fail every hold check
+    # otherwise); a setup, recovery or width window includes the instant.
+    # Events at time 0 (a simulation's initialization, x to a level) start
+    # no window.
+    proc verilog_check_lines {checks cond} {
+        set par {}; set spec {}; set blocks [dict create]; set stamps {}
+        foreach c $checks {
+            dict with c {}
+            set sfx [expr {$kind eq "width" ? ($dedge eq "posedge" ? "high" : "low") : ($dedge eq "posedge" ? "rise" : "fall")}]
+            set name t${kind}_${data}_$sfx
+            set g [expr {$cond ne "" && $cond ni [list $ref $data] ? " &&& $cond" : ""}]
+            switch $kind {
+                setup    { set a "$dedge $data, $redge $ref$g"; set first [list $data $dedge]; set last [list $ref $redge] }
+                hold     { set a "$redge $ref$g, $dedge $data"; set first [list $ref $redge]; set last [list $data $dedge] }
+                recovery { set a "$dedge $data, $redge $ref"; set first [list $data $dedge]; set last [list $ref $redge] }
+                removal  { set a "$dedge $data, $redge $ref"; set first [list $ref $redge]; set last [list $data $dedge] }
+                width    { set a "$dedge $data$g"; set first [list $data $dedge]
+                           set last [list $data [expr {$dedge eq "posedge" ? "negedge" : "posedge"}]] }
+            }
+            if {$lim <= 0} {
+                lappend spec "    // no \$$kind\($a\): the Liberty's $src is $lim ns at most (slews up to the point): no window"
+                continue
+            }
+            lappend par "$name = $lim"
+            lappend spec "    \$$kind\($a, $name[expr {$kind eq "width" ? ", 0" : ""}], notifier);"
+            set ts "t_[lindex $first 0]_[expr {[lindex $first 1] eq "posedge" ? "rise" : "fall"}]"
+            if {$ts ni $stamps} { lappend stamps $ts }
+            set dt "\$realtime - $ts"
+            set when [expr {$kind in {hold removal} ? "$dt > 0 && $dt < $name" : "$dt < $name"}]
+            if {$g ne ""} { set when "$cond && $when" }
+            dict lappend blocks $last "    if ($when) begin" \
+                "      \$display(\"%t %m: \$$kind\($a\) violation: %0.5f ns from [join $first { }] to [join $last { }], limit %0.5f ns\", \$realtime, $dt, $name);" \
+                "      notifier = ~notifier;" "    end"
+            if {![dict exists $blocks $first]} { dict set blocks $first {} }
+        }
+        set ica {}
+        if {[llength $stamps]} { lappend ica "  realtime [join [lmap t $stamps {string cat $t " = -1.0e9"}] {, }];" }
+        dict for {ev lines} $blocks {
+            lassign $ev sig e
+            set ts "t_${sig}_[expr {$e eq "posedge" ? "rise" : "fall"}]"
+            if {$ts in $stamps} { lappend lines "    if (\$realtime > 0) $ts = \$realtime;" }
+            lappend ica "  always @($e $sig) begin" {*}$lines "  end"
+        }
+        return [list [expr {[llength $par] ? "  specparam [join $par {, }];" : ""}] $spec $ica]
+    }
+
+    # Verilog model of cell NAME: an assign per output and a specify block
+    # with one path per input -> output arc, or a sequential model
+    # (write_verilog_seq). The timing is read from the typ Liberty at
+    # verilog_point; a cell not in it gets no specify block (make lib
+    # rewrites the models).
     proc write_verilog {name} {
-        variable root; variable registry
+        variable registry
         lassign [parse_name $name] func drive
         set e [dict get $registry $func]
-        if {[dict exists $e model] && [dict get $e model] ne ""} {
-            return [write_verilog_model $name [dict get $e model]]
+        set f [file join [viewdir] verilog $name.v]
+        set intime [expr {[hatsel::lib::cell [verilog_lib] $name] ne ""}]
+        if {!$intime} { puts stderr "hatsel: WARNING: $name is not in [verilog_lib]: its Verilog model has no timing (make lib)" }
+        if {([dict exists $e model] && [dict get $e model] ne "") || [dict get $e seq] ne ""} {
+            atomic $f { write_verilog_seq $path $name $e $intime }
+            return $f
         }
         set fn [dict get $e function]
-        set pins [dict get $e pins]
         set outs [dict keys $fn]
         set ins {}
-        foreach p $pins { if {$p ni $outs && $p ni {VDD VSS}} { lappend ins $p } }
-        set seq [dict get $e seq]
-        if {$seq ne ""} {
-            set clk [dict get $seq clocked_on]; set d [dict get $seq next_state]; set q [dict get $seq q]
-            set outs [list $q]
-            if {[dict exists $seq qn]} { lappend outs [dict get $seq qn] }
-            set ins {}
-            foreach p $pins { if {$p ni $outs && $p ni {VDD VSS}} { lappend ins $p } }
-        }
-        set f [file join [viewdir] verilog $name.v]
-        if {$seq ne "" && [dict exists $seq clear]} {
-            atomic $f { write_verilog_clear $path $name $seq $ins }
-            return $f
-        }
-        if {$seq ne ""} {
-            atomic $f {
-                set fh [open $path w]
-                puts $fh "// $name: positive-edge D flip-flop, generated by hatsel::views from the registry"
-                puts $fh "`timescale 1ns/1ps"
-                puts $fh "`celldefine"
-                puts $fh "module $name ([join [concat $ins $outs] {, }]);"
-                foreach i $ins { puts $fh "  input $i;" }
-                puts $fh "  output $q;"
-                puts $fh "  reg $q;"
-                puts $fh "  reg notifier;"
-                puts $fh "  always @(posedge $clk) $q <= $d;"
-                puts $fh "  specify"
-                puts $fh "    (posedge $clk => ($q +: $d)) = (0.0, 0.0);"
-                puts $fh "    \$setup($d, posedge $clk, 0.0, notifier);"
-                puts $fh "    \$hold(posedge $clk, $d, 0.0, notifier);"
-                puts $fh "  endspecify"
-                puts $fh "endmodule"
-                puts $fh "`endcelldefine"
-                close $fh
-            }
-            return $f
+        foreach p [dict get $e pins] { if {$p ni $outs && $p ni {VDD VSS}} { lappend ins $p } }
+        set paths {}
+        dict for {o x} $fn {
+            foreach i $ins { if {[regexp "\\m$i\\M" $x]} { lappend paths [list $i $o "($i => $o)"] } }
         }
         atomic $f {
             set fh [open $path w]
             puts $fh "// $name: generated by hatsel::views from tcl/cells (function in the registry)"
+            if {[llength $paths]} { puts $fh [verilog_timing_note $intime] }
             puts $fh "`timescale 1ns/1ps"
             puts $fh "`celldefine"
             puts $fh "module $name ([join [concat $ins $outs] {, }]);"
             foreach i $ins { puts $fh "  input $i;" }
             foreach o $outs { puts $fh "  output $o;" }
             dict for {o x} $fn { puts $fh "  assign $o = [verilog_expr $x];" }
-            if {[llength $ins]} {
-                puts $fh "  specify"
-                dict for {o x} $fn {
-                    foreach i $ins {
-                        if {[regexp "\\m$i\\M" $x]} { puts $fh "    ($i => $o) = (0.0, 0.0);" }
-                    }
-                }
-                puts $fh "  endspecify"
+            if {[llength $paths] && $intime} {
+                puts $fh "  specify\n[join [verilog_paths $name $paths] \n]\n  endspecify"
             }
             puts $fh "endmodule"
             puts $fh "`endcelldefine"
@@ -200,107 +331,82 @@ namespace eval hatsel {
         }
         return $f
     }
-
-    # Verilog model of a sequential kind given by the registry's MODEL:
-    # latch (transparent while the enable is 1; setup/hold of data against
-    # the closing, falling enable) or icg (latch transparent while the clock
-    # is 0, GCLK = clock & latched enable; setup/hold of the enable against
-    # the rising clock).
-    proc write_verilog_model {name m} {
-        set f [file join [viewdir] verilog $name.v]
-        switch -- [dict get $m kind] {
-            latch {
-                set g [dict get $m enable]; set d [dict get $m data]; set q [dict get $m q]
-                set what "positive-level latch"
-                set ports [list $d $g $q]; set outs [list $q]
-                set body [list "  reg $q;" "  always @($d or $g) if ($g) $q = $d;"]
-                set spec [list "    ($d => $q) = (0.0, 0.0);" \
-                    "    (posedge $g => ($q +: $d)) = (0.0, 0.0);" \
-                    "    \$setup($d, negedge $g, 0.0, notifier);" \
-                    "    \$hold(negedge $g, $d, 0.0, notifier);"]
-            }
-            icg {
-                set c [dict get $m clock]; set g [dict get $m enable]; set o [dict get $m gclk]
-                set what "integrated clock gate (latch transparent while $c = 0)"
-                set ports [list $c $g $o]; set outs [list $o]
-                set body [list "  reg q;" "  always @($c or $g) if (!$c) q = $g;" "  assign $o = $c & q;"]
-                set spec [list "    ($c => $o) = (0.0, 0.0);" \
-                    "    \$setup($g, posedge $c, 0.0, notifier);" \
-                    "    \$hold(posedge $c, $g, 0.0, notifier);"]
-            }
-            default { fail "$name: unknown model kind '[dict get $m kind]' (latch, icg)" }
+    proc verilog_timing_note {intime} {
+        variable verilog_point
+        if {!$intime} { return "// no timing: the cell is not in [dict get $verilog_point lib] (make lib)" }
+        dict with verilog_point {
+            return "// timing: $lib (tcl/views.tcl verilog_point): delays at input slew $slew ns, load $load pF; check limits the largest over slews up to $slew ns"
         }
-        atomic $f {
-            set fh [open $path w]
-            puts $fh "// $name: $what, generated by hatsel::views from the registry"
-            puts $fh "`timescale 1ns/1ps\n`celldefine"
-            puts $fh "module $name ([join $ports {, }]);"
-            foreach p $ports { puts $fh "  [expr {$p in $outs ? "output" : "input"}] $p;" }
-            puts $fh "  reg notifier;"
-            puts $fh [join $body \n]
-            puts $fh "  specify\n[join $spec \n]\n  endspecify"
-            puts $fh "endmodule\n`endcelldefine"
-            close $fh
-        }
-        return $f
     }
 
-    # Verilog model of a D flip-flop with an active-low asynchronous clear
-    # (seq: clear "PIN'", q, qn, and the clear's recovery_ps/removal_ps limits
-    # in ps): the clear wins at once; $recovery and $removal check its release
-    # against the clock edge. Icarus Verilog does not run specify timing
-    # checks, so under __ICARUS__ the same two checks are also made in
-    # behavioural code, which prints the violation and makes Q unknown.
-    proc write_verilog_clear {path name seq ins} {
-        set clk [dict get $seq clocked_on]; set d [dict get $seq next_state]
-        set q [dict get $seq q]; set qn [dict get $seq qn]
-        set rb [string trimright [dict get $seq clear] ']
-        set rec [expr {[dict exists $seq recovery_ps] ? [dict get $seq recovery_ps] / 1000.0 : 0}]
-        set rem [expr {[dict exists $seq removal_ps] ? [dict get $seq removal_ps] / 1000.0 : 0}]
+    # Verilog model of a sequential cell E (registry entry) into PATH: a
+    # D flip-flop (seq), with an active-low asynchronous clear (seq clear
+    # "PIN'": the clear wins at once), or a kind given by the registry's
+    # MODEL: latch (transparent while the enable is 1) or icg (latch
+    # transparent while the clock is 0, GCLK = clock & latched enable). A
+    # violated timing check (the notifier toggles) makes the state unknown.
+    proc write_verilog_seq {path name e intime} {
+        set m [expr {[dict exists $e model] ? [dict get $e model] : ""}]
+        set cond ""
+        if {$m ne ""} {
+            switch -- [dict get $m kind] {
+                latch {
+                    set g [dict get $m enable]; set d [dict get $m data]; set q [dict get $m q]
+                    set what "positive-level latch"
+                    set ports [list $d $g $q]; set outs [list $q]
+                    set body [list "  reg $q;" "  always @($d or $g) if ($g) $q = $d;" "  always @(notifier) $q = 1'bx;"]
+                    set paths [list [list $d $q "($d => $q)"] [list $g $q "(posedge $g => ($q +: $d))"]]
+                }
+                icg {
+                    set c [dict get $m clock]; set g [dict get $m enable]; set o [dict get $m gclk]
+                    set what "integrated clock gate (latch transparent while $c = 0)"
+                    set ports [list $c $g $o]; set outs [list $o]
+                    set body [list "  reg q;" "  always @($c or $g) if (!$c) q = $g;" "  always @(notifier) q = 1'bx;" "  assign $o = $c & q;"]
+                    set paths [list [list $c $o "($c => $o)"]]
+                }
+                default { fail "$name: unknown model kind '[dict get $m kind]' (latch, icg)" }
+            }
+        } else {
+            set seq [dict get $e seq]
+            set clk [dict get $seq clocked_on]; set d [dict get $seq next_state]; set q [dict get $seq q]
+            set outs [list $q]
+            set paths [list [list $clk $q "(posedge $clk => ($q +: $d))"]]
+            set body [list "  reg $q;"]
+            if {[dict exists $seq qn]} {
+                set qn [dict get $seq qn]; lappend outs $qn
+                lappend paths [list $clk $qn "(posedge $clk => ($qn -: $d))"]
+                lappend body "  assign $qn = ~$q;"
+            }
+            set what "positive-edge D flip-flop"
+            if {[dict exists $seq clear]} {
+                set cond [string trimright [dict get $seq clear] ']
+                append what ", active-low asynchronous clear $cond"
+                lappend body "  always @(posedge $clk or negedge $cond)" "    if (!$cond) $q <= 1'b0; else $q <= $d;" \
+                    "  always @(notifier) if ($cond) $q <= 1'bx;"
+                foreach o $outs s {+ -} { lappend paths [list $cond $o "(negedge $cond => ($o $s: 1'b0))"] }
+            } else {
+                lappend body "  always @(posedge $clk) $q <= $d;" "  always @(notifier) $q <= 1'bx;"
+            }
+            set ports {}
+            foreach p [dict get $e pins] { if {$p ni $outs && $p ni {VDD VSS}} { lappend ports $p } }
+            lappend ports {*}$outs
+        }
+        set ins [lmap p $ports {expr {$p in $outs ? [continue] : $p}}]
         set fh [open $path w]
-        puts $fh "// $name: positive-edge D flip-flop, active-low asynchronous clear $rb, generated by hatsel::views from the registry"
-        puts $fh "`timescale 1ns/1ps"
-        puts $fh "`celldefine"
-        puts $fh "module $name ([join [concat $ins [list $q $qn]] {, }]);"
-        foreach i $ins { puts $fh "  input $i;" }
-        puts $fh "  output $q, $qn;"
-        puts $fh "  reg $q;"
+        puts $fh "// $name: $what, generated by hatsel::views from the registry"
+        puts $fh [verilog_timing_note $intime]
+        puts $fh "`timescale 1ns/1ps\n`celldefine"
+        puts $fh "module $name ([join $ports {, }]);"
+        foreach p $ports { puts $fh "  [expr {$p in $outs ? "output" : "input"}] $p;" }
         puts $fh "  reg notifier = 1'b0;"
-        puts $fh "  assign $qn = ~$q;"
-        puts $fh "  always @(posedge $clk or negedge $rb)"
-        puts $fh "    if (!$rb) $q <= 1'b0; else $q <= $d;"
-        puts $fh "  // a violated timing check (notifier toggles) makes the state unknown"
-        puts $fh "  always @(notifier) if ($rb) $q <= 1'bx;"
-        puts $fh "  specify"
-        puts $fh "    specparam tREC = $rec, tREM = $rem;"
-        puts $fh "    (posedge $clk => ($q +: $d)) = (0.0, 0.0);"
-        puts $fh "    (posedge $clk => ($qn -: $d)) = (0.0, 0.0);"
-        puts $fh "    (negedge $rb => ($q +: 1'b0)) = (0.0, 0.0);"
-        puts $fh "    (negedge $rb => ($qn -: 1'b0)) = (0.0, 0.0);"
-        puts $fh "    \$setup($d, posedge $clk &&& $rb, 0.0, notifier);"
-        puts $fh "    \$hold(posedge $clk &&& $rb, $d, 0.0, notifier);"
-        puts $fh "    \$recovery(posedge $rb, posedge $clk, tREC, notifier);"
-        puts $fh "    \$removal(posedge $rb, posedge $clk, tREM, notifier);"
-        puts $fh "  endspecify"
-        puts $fh "`ifdef __ICARUS__"
-        puts $fh "  realtime t_rb = -1.0e9, t_clk = -1.0e9;"
-        puts $fh "  always @(posedge $rb) begin"
-        puts $fh "    t_rb = \$realtime;"
-        puts $fh "    if (t_rb - t_clk < $rem) begin"
-        puts $fh "      \$display(\"%t %m: \$removal($rb, $clk) violation: $rb released %0.3f ns after $clk, limit $rem\", \$realtime, t_rb - t_clk);"
-        puts $fh "      notifier = ~notifier;"
-        puts $fh "    end"
-        puts $fh "  end"
-        puts $fh "  always @(posedge $clk) begin"
-        puts $fh "    t_clk = \$realtime;"
-        puts $fh "    if (t_clk - t_rb < $rec) begin"
-        puts $fh "      \$display(\"%t %m: \$recovery($rb, $clk) violation: $rb released %0.3f ns before $clk, limit $rec\", \$realtime, t_clk - t_rb);"
-        puts $fh "      notifier = ~notifier;"
-        puts $fh "    end"
-        puts $fh "  end"
-        puts $fh "`endif"
-        puts $fh "endmodule"
-        puts $fh "`endcelldefine"
+        puts $fh [join $body \n]
+        if {$intime} {
+            lassign [verilog_check_lines [verilog_checks $name $ins] $cond] par spec ica
+            if {$par ne ""} { puts $fh $par }
+            puts $fh "  specify\n[join [concat [verilog_paths $name $paths] $spec] \n]\n  endspecify"
+            if {[llength $ica]} { puts $fh "`ifdef __ICARUS__\n[join $ica \n]\n`endif" }
+        }
+        puts $fh "endmodule\n`endcelldefine"
         close $fh
     }
 
@@ -324,7 +430,7 @@ namespace eval hatsel {
     # lef/hs33.lef (the SITE and every macro) and verilog/hs33.v (every
     # model): what a place-and-route flow reads.
     proc write_library_views {} {
-        variable root; variable prefix
+        variable prefix
         hatsel::tpl::derive
         set root [viewdir]
         atomic [file join $root lef $prefix.lef] {
@@ -349,6 +455,12 @@ namespace eval hatsel {
             puts $fh "END LIBRARY"
             close $fh
         }
+        write_verilog_library
+    }
+    # verilog/hs33.v: every model, from the per-cell files
+    proc write_verilog_library {} {
+        variable prefix
+        set root [viewdir]
         atomic [file join $root verilog $prefix.v] {
             set fh [open $path w]
             foreach c [all_cells] {

@@ -90,6 +90,7 @@ set steps {
     ties       {tclsh tests/test_ties.tcl}
     function   {tclsh tests/test_function.tcl}
     arcs       {tclsh tests/test_arcs.tcl}
+    vtiming    {tclsh tests/test_vtiming.tcl}
     libregen   {tclsh tests/test_libregen.tcl}
     corners    {tclsh tests/test_corners.tcl}
     search     {tclsh tests/test_search.tcl}

@@ -1,5 +1,6 @@
 # Timing arcs from three sources must agree, for every cell of the registry:
-#   Verilog   the specify paths of verilog/<cell>.v (setup/hold included);
+#   Verilog   the specify paths of verilog/<cell>.v (setup/hold included;
+#             the values: tests/test_vtiming.tcl);
 #   Liberty   the (related_pin -> pin) timing groups of lib/hs33_tt_3p30V_25C.lib and
 #             their timing_sense;
 #   function  derived here from the cell's logic, not from either writer:
@@ -92,8 +93,10 @@ foreach cell [expr {[llength $only] ? $only : [hatsel::all_cells]}] {
     set va {}
     foreach {- i o} [regexp -all -inline {\((?:posedge |negedge )?(\w+) =>\s*\(?(\w+)} $v] { lappend va "$i->$o" }
     foreach {- r c} [regexp -all -inline {\$(?:recovery|removal)\((?:pos|neg)edge (\w+), (?:pos|neg)edge (\w+)} $v] { lappend va "$c->$r" }
-    foreach {- d c} [regexp -all -inline {\$setup\((\w+), (?:pos|neg)edge (\w+)} $v] { lappend va "$c->$d" }
-    foreach {- c d} [regexp -all -inline {\$hold\((?:pos|neg)edge (\w+), (\w+)} $v] { lappend va "$c->$d" }
+    # (a check the Liberty gives no window is written as a "// no $hold(...)"
+    # comment: the arc is still named)
+    foreach {- d c} [regexp -all -inline {\$setup\((?:(?:pos|neg)edge )?(\w+), (?:pos|neg)edge (\w+)} $v] { lappend va "$c->$d" }
+    foreach {- c d} [regexp -all -inline {\$hold\((?:pos|neg)edge (\w+)[^,]*, (?:(?:pos|neg)edge )?(\w+)} $v] { lappend va "$c->$d" }
     set body [hatsel::lib::cell $lib $cell]
     if {$body eq ""} {
         # a cell left out of the Liberty on purpose (its characterization

@@ -2,8 +2,9 @@
 # count, function, floating nodes, transparency at tt and ss on the extracted
 # netlist (the CDL when no extraction exists; floating nodes in all 8 states), clocked-gate count on CDL and
 # extraction; for hs33_dfrbp_1 also the reset held while CLK toggles, the
-# release of RESET_B around a clock edge (recovery/removal, measured) and the
-# Verilog model's $recovery check under Icarus. Prints PASS/FAIL lines.
+# release of RESET_B around a clock edge (recovery/removal, measured, against
+# the limits the Verilog writer takes from the Liberty) and the Verilog
+# model's $removal check under Icarus. Prints PASS/FAIL lines.
 #   tclsh tests/test_newflops.tcl ?cells?     (default: all three)
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -103,8 +104,18 @@ foreach cell $cells {
         lassign [flops::deck_recovery $cell $rnet $c] d offs vdd
         lappend decks [flops::writedeck $dir rc_$c.sp $d]; lappend meta [list rec $c $offs $vdd]
     }
-    set seq [dict get $::hatsel::registry [lindex [hatsel::parse_name $cell] 0] seq]
-    foreach m $meta log [flops::run_decks $decks] {
+    # the recovery sweeps' 50 ps brackets refined by a second sweep in 5 ps
+    set logs [flops::run_decks $decks]
+    set fine {}; set fidx {}
+    foreach m $meta log $logs {
+        lassign $m kind c offs vdd
+        if {$kind ne "rec" || [catch {flops::check_recovery $log $offs $vdd "$cell recovery $c"} rr] || "" in $rr} continue
+        lassign [flops::deck_recovery $cell $rnet $c [flops::recovery_fine {*}$rr]] d fo
+        lappend fine [flops::writedeck $dir rf_$c.sp $d]
+        lappend fidx [lsearch -exact $meta $m] $fo
+    }
+    foreach {i fo} $fidx log [flops::run_decks $fine] { lset meta $i 2 $fo; lset logs $i $log }
+    foreach m $meta log $logs {
         lassign $m kind c offs vdd
         if {[catch {
             if {$kind eq "reset"} {
@@ -112,36 +123,56 @@ foreach cell $cells {
                 if {$ok} { pass ${cell}_reset_hold_$c $msg } else { fail ${cell}_reset_hold_$c $msg }
             } else {
                 lassign [flops::check_recovery $log $offs $vdd "$cell recovery $c"] rec rem
-                # the model's limits must cover the circuit: no release the
-                # circuit mishandles may pass the model's checks unflagged
-                set lr [expr {[dict get $seq recovery_ps] / 1000.0}]; set lm [expr {[dict get $seq removal_ps] / 1000.0}]
-                set msg "release before the edge needed $rec ns (model $lr), after the edge $rem ns (model $lm)"
-                if {$rec ne "" && $rem ne "" && $rec <= $lr + 1e-9 && $rem <= $lm + 1e-9} {
+                # the limits the Verilog writer takes from this corner's
+                # Liberty (at tt the model's own) must cover the circuit: no
+                # release the circuit mishandles may pass them unflagged. The
+                # bench's offsets are from CLK's source; the Liberty's from
+                # the pin, which the bench's inverter delays by ckd. No
+                # $recovery (a limit <= 0) accepts every release before the
+                # edge: the circuit must then need none (recovery <= 0).
+                set r [flops::results $log "$cell recovery $c"]
+                set ckd [expr {[flops::val $r ckmid] * 1e9 - 20.025}]
+                set cks [expr {([flops::val $r ck80] - [flops::val $r ck20]) * 1e9}]
+                set lib [dict get {tt lib/hs33_tt_3p30V_25C.lib ss lib/hs33_ss_3p00V_125C.lib} $c]
+                set lr 0; set lm ""
+                foreach k [hatsel::verilog_checks $cell RESET_B $lib] {
+                    set v [dict get $k lim]
+                    if {[dict get $k kind] eq "recovery" && $v > 0} { set lr $v }
+                    if {[dict get $k kind] eq "removal" && $v > 0} { set lm $v }
+                }
+                set smax [dict get $::hatsel::verilog_point slew]
+                if {$rec eq "" || $rem eq ""} { error "no recovery/removal found in the sweep ($rec, $rem)" }
+                set rp [expr {$rec + $ckd}]; set mp [expr {$rem - $ckd}]
+                set msg [format "from the CLK pin (%.3f ns after its source, 20-80 %% %.3f ns): release before the edge needed %.3f ns (limit %s), after the edge %.3f ns (limit %s, [file tail $lib])" \
+                    $ckd $cks $rp [expr {$lr > 0 ? $lr : "none: 0"}] $mp [expr {$lm eq "" ? "none" : $lm}]]
+                if {$cks > $smax} {
+                    fail ${cell}_recovery_$c "$msg; the CLK slew is beyond the $smax ns the limits cover"
+                } elseif {$lm ne "" && $rp <= $lr + 1e-9 && $mp <= $lm + 1e-9} {
                     pass ${cell}_recovery_$c $msg
                 } else { fail ${cell}_recovery_$c $msg }
             }
         } err]} { fail ${cell}_${kind}_$c [lindex [split $err \n] 0] }
     }
 
-    # the Verilog model under Icarus
+    # the Verilog model under Icarus: reset held, a clean release, and a
+    # release REL ns before the edge (negative: after it): inside the
+    # model's removal window (half its limit after the edge) the model
+    # reports $removal and Q is unknown; 2 ns before the edge the edge takes
+    # D; beyond the window after it the edge is ignored, silently
+    set fh [open verilog/$cell.v]; set vt [read $fh]; close $fh
+    if {![regexp {tremoval_RESET_B_rise = ([0-9.]+)} $vt -> rm]} { fail ${cell}_verilog_removal "no removal limit in verilog/$cell.v"; continue }
     file mkdir build/iverilog
-    foreach {case rel} {inside 0.05 outside 2.0} {
+    foreach {case rel q nv} [list inside [expr {-$rm / 2}] x 1 before 2.0 1 0 after [expr {-$rm - 0.5}] 0 0] {
         set out build/iverilog/dfrbp_$case
         if {[catch {exec iverilog -g2012 -DREL_NS=$rel -o $out verilog/$cell.v tests/cases/dfrbp_reset_tb.v 2>@1} err]} {
-            fail ${cell}_verilog_$case "iverilog: $err"; continue
+            fail ${cell}_verilog_removal_$case "iverilog: $err"; continue
         }
         catch {exec vvp -n $out 2>@1} log
-        set viol [regexp {\$recovery\(RESET_B, CLK\) violation} $log]
-        set hold [regexp {TB reset_hold ok} $log]
-        set clean [regexp {TB clean_release Q=1 Q_N=0} $log]
-        if {$case eq "inside"} {
-            set ok [expr {$viol && $hold && $clean && [regexp {TB late_release Q=x} $log]}]
-            set what "release $rel ns before the edge: violation [expr {$viol ? "reported" : "NOT reported"}], reset held [expr {$hold ? "ok" : "NOT"}], clean release [expr {$clean ? "ok" : "NOT"}]"
-        } else {
-            set ok [expr {!$viol && $hold && $clean && [regexp {TB late_release Q=1} $log]}]
-            set what "release $rel ns before the edge: [expr {$viol ? "violation reported (wrongly)" : "no violation"}]"
-        }
-        if {$ok} { pass ${cell}_verilog_recovery_$case $what } else { fail ${cell}_verilog_recovery_$case "$what\n[string range $log 0 600]" }
+        set viol [regexp -all {\$removal\(posedge RESET_B, posedge CLK\) violation} $log]
+        set all [regexp -all {violation} $log]
+        set ok [expr {$viol == $nv && $all == $nv && [regexp {TB reset_hold ok} $log] && [regexp {TB clean_release Q=1 Q_N=0} $log] && [regexp "TB late_release Q=$q" $log]}]
+        set what "release [format %.3f [expr {abs($rel)}]] ns [expr {$rel < 0 ? "after" : "before"}] the edge (\$removal limit $rm): $viol \$removal reports of $all, want $nv; Q=$q wanted, reset held, clean release"
+        if {$ok} { pass ${cell}_verilog_removal_$case $what } else { fail ${cell}_verilog_removal_$case "$what\n[string range $log 0 600]" }
     }
 }
 puts "# test_newflops: [expr {[clock seconds] - $t0}] s"

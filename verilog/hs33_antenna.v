@@ -3,7 +3,5 @@
 `celldefine
 module hs33_antenna (A);
   input A;
-  specify
-  endspecify
 endmodule
 `endcelldefine

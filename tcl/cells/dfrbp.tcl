@@ -68,12 +68,8 @@ namespace eval hatsel::cells {
         finish CORE
     }
 }
-# Sequential with an asynchronous clear (RESET_B low: Q = 0, Q_N = 1).
-# recovery_ps/removal_ps: the Verilog model's limits for the release of
-# RESET_B before / after a CLK edge until Liberty tables exist. Measured on
-# the extraction (bench/flops/reset.tcl, tests/test_newflops.tcl): a release
-# up to 0.30 ns (tt) / 0.50 ns (ss) after the edge still lets the edge take
-# D, from 0.35 / 0.55 ns after it the edge is ignored; removal covers ss,
-# recovery keeps a guard band before the edge (the circuit needs none).
+# Sequential with an asynchronous clear (RESET_B low: Q = 0, Q_N = 1). The
+# Verilog model's recovery/removal limits come from the Liberty's tables
+# (tcl/views.tcl verilog_checks), as every other timing check's.
 hatsel::register dfrbp {1} ::hatsel::cells::dfrbp {D CLK RESET_B Q Q_N VDD VSS} {} \
-    {clocked_on CLK next_state D q Q qn Q_N clear RESET_B' recovery_ps 100 removal_ps 600}
+    {clocked_on CLK next_state D q Q qn Q_N clear RESET_B'}
