@@ -127,15 +127,14 @@ namespace eval hatsel {
     }
 
     # ---- timing of the Verilog models, read from the typ Liberty ----------
-    # The one point the models' timing stands for (README, "Verilog models"):
-    # LIB the Liberty (typ; `make lib` rewrites the models after it), SLEW
-    # the input slew (ns, 20-80 %) and LOAD the output load (pF). Every
-    # specify path delay is its arc's cell_rise / cell_fall at (SLEW, LOAD):
-    # 0.15 ns and 10 fF are index points of the delay tables (and 0.15 ns of
-    # the constraint tables), so each value is a table entry; the datasheets
-    # quote the same point, and the project's blocks drive their cells with
-    # slews of that order (SDC input transition 0.2 ns, docs/block.md).
-    variable verilog_point {lib lib/hs33_tt_3p30V_25C.lib slew 0.15 load 0.010}
+    # The one setting the models' timing comes from (README, "Verilog
+    # models"): LIB the Liberty (typ; `make lib` rewrites the models after
+    # it); SLEW (ns, 20-80 %) and LOAD (pF) the point of every specify path
+    # delay, its arc's cell_rise / cell_fall there: 0.15 ns and 10 fF, index
+    # points of the delay tables (each value a table entry) and the
+    # datasheets' point; CHECK_SLEW (ns) the slowest edge the timing-check
+    # limits cover (verilog_limit).
+    variable verilog_point {lib lib/hs33_tt_3p30V_25C.lib slew 0.15 load 0.010 check_slew 0.6}
     proc verilog_lib {} {
         variable root; variable verilog_point
         file join $root [dict get $verilog_point lib]
@@ -143,22 +142,27 @@ namespace eval hatsel {
 
     # Limit of a timing check from constraint table TB {index_1 index_2
     # values} (ns): the largest value over every constrained and related slew
-    # from the table's smallest index up to SLEW. The table is bilinear, so
-    # that is the largest of its grid points inside the square and of its
-    # values on the square's SLEW edges. Why that rule: a data edge no slower
-    # than SLEW that the cell may miss is flagged (a faster edge can need
-    # more: hs33_dff17's setup for D falling is 0.81 ns at 20 ps, 0.77 ns at
-    # 0.15 ns), while the limits of slow edges (hs33_dff17's setup 3.0 ns at
-    # 2.5 ns) would flag good designs whose edges are far faster; slower
-    # edges are left to STA, which reads the real slews. A limit <= 0 has no
-    # window on its side of the edge and is not checked: a negative hold lies
-    # inside the setup window, a negative recovery inside the removal window
-    # (the two windows add up to a positive width), so the opposite check
-    # already flags what the model, which takes its inputs at the edge, gets
-    # wrong there.
+    # from the table's smallest index up to CHECK_SLEW. The table is
+    # bilinear, so that is the largest of its grid points inside the square
+    # and of its values on the square's CHECK_SLEW edges. Why: the limit
+    # must hold for the edges a design of these cells has, and a check at
+    # one slew would pass a data edge that a slower or faster one makes
+    # fail (hs33_dff17's setup for D rising: 0.39 ns at 0.15 ns, 0.83 ns at
+    # 0.6 ns; for D falling 0.81 ns at 20 ps, 0.72 ns at 0.6 ns). The cells'
+    # outputs make 0.03 ns (hs33_clkbuf_16) to 0.5 ns (a drive-1 cell into
+    # 40 fF), and in the shift register of make block (STA, tt) the clock
+    # pins see 0.14-0.17 ns, the D pins 0.52-0.81 ns, 90 % of all input
+    # pins at most 0.63 ns: 0.6 ns, a table index, covers them. The 2.5 ns
+    # column (hs33_dff17's setup 3.0 ns) is an overloaded net's, whose
+    # limits would flag good designs; such edges are STA's to judge with
+    # the real slews. A limit <= 0 has no window on its side of the edge and
+    # is not checked: a negative hold lies inside the setup window, a
+    # negative recovery inside the removal window (the two windows add up to
+    # a positive width), so the opposite check already flags what the model,
+    # which takes its inputs at the edge, gets wrong there.
     proc verilog_limit {tb} {
         variable verilog_point
-        set s [dict get $verilog_point slew]
+        set s [dict get $verilog_point check_slew]
         lassign $tb i1 i2 vals
         set xs [list $s]; foreach x $i1 { if {$x < $s} { lappend xs $x } }
         set ys [list $s]; foreach y $i2 { if {$y < $s} { lappend ys $y } }
@@ -247,6 +251,8 @@ namespace eval hatsel {
     # Events at time 0 (a simulation's initialization, x to a level) start
     # no window.
     proc verilog_check_lines {checks cond} {
+        variable verilog_point
+        set cs [dict get $verilog_point check_slew]
         set par {}; set spec {}; set blocks [dict create]; set stamps {}
         foreach c $checks {
             dict with c {}
@@ -262,7 +268,7 @@ namespace eval hatsel {
                            set last [list $data [expr {$dedge eq "posedge" ? "negedge" : "posedge"}]] }
             }
             if {$lim <= 0} {
-                lappend spec "    // no \$$kind\($a\): the Liberty's $src is $lim ns at most (slews up to the point): no window"
+                lappend spec "    // no \$$kind\($a\): the Liberty's $src is $lim ns at most (slews up to $cs ns): no window"
                 continue
             }
             lappend par "$name = $lim"
@@ -335,7 +341,7 @@ namespace eval hatsel {
         variable verilog_point
         if {!$intime} { return "// no timing: the cell is not in [dict get $verilog_point lib] (make lib)" }
         dict with verilog_point {
-            return "// timing: $lib (tcl/views.tcl verilog_point): delays at input slew $slew ns, load $load pF; check limits the largest over slews up to $slew ns"
+            return "// timing: $lib (tcl/views.tcl verilog_point): delays at input slew $slew ns, load $load pF; check limits the largest over slews up to $check_slew ns"
         }
     }
 

@@ -104,18 +104,7 @@ foreach cell $cells {
         lassign [flops::deck_recovery $cell $rnet $c] d offs vdd
         lappend decks [flops::writedeck $dir rc_$c.sp $d]; lappend meta [list rec $c $offs $vdd]
     }
-    # the recovery sweeps' 50 ps brackets refined by a second sweep in 5 ps
-    set logs [flops::run_decks $decks]
-    set fine {}; set fidx {}
-    foreach m $meta log $logs {
-        lassign $m kind c offs vdd
-        if {$kind ne "rec" || [catch {flops::check_recovery $log $offs $vdd "$cell recovery $c"} rr] || "" in $rr} continue
-        lassign [flops::deck_recovery $cell $rnet $c [flops::recovery_fine {*}$rr]] d fo
-        lappend fine [flops::writedeck $dir rf_$c.sp $d]
-        lappend fidx [lsearch -exact $meta $m] $fo
-    }
-    foreach {i fo} $fidx log [flops::run_decks $fine] { lset meta $i 2 $fo; lset logs $i $log }
-    foreach m $meta log $logs {
+    foreach m $meta log [flops::run_decks $decks] {
         lassign $m kind c offs vdd
         if {[catch {
             if {$kind eq "reset"} {
@@ -140,7 +129,7 @@ foreach cell $cells {
                     if {[dict get $k kind] eq "recovery" && $v > 0} { set lr $v }
                     if {[dict get $k kind] eq "removal" && $v > 0} { set lm $v }
                 }
-                set smax [dict get $::hatsel::verilog_point slew]
+                set smax [dict get $::hatsel::verilog_point check_slew]
                 if {$rec eq "" || $rem eq ""} { error "no recovery/removal found in the sweep ($rec, $rem)" }
                 set rp [expr {$rec + $ckd}]; set mp [expr {$rem - $ckd}]
                 set msg [format "from the CLK pin (%.3f ns after its source, 20-80 %% %.3f ns): release before the edge needed %.3f ns (limit %s), after the edge %.3f ns (limit %s, [file tail $lib])" \

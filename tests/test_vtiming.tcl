@@ -6,8 +6,9 @@
 #                          and no Liberty delay arc without a path
 #   vtiming_<cell>_checks  each $setup/$hold/$recovery/$removal limit is the
 #                          largest value of its Liberty constraint table over
-#                          constrained and related slews up to the point's
-#                          slew, each $width limit the pin's min_pulse_width;
+#                          constrained and related slews up to the setting's
+#                          check_slew, each $width limit the pin's
+#                          min_pulse_width;
 #                          a table whose largest value is <= 0 is a
 #                          "// no $kind(...)" comment, nothing else; the
 #                          clear gates every check of the other pins
@@ -32,6 +33,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 }
 if {![llength $cells]} { set cells [hatsel::all_cells] }
 set slew [dict get $hatsel::verilog_point slew]; set load [dict get $hatsel::verilog_point load]
+set cslew [dict get $hatsel::verilog_point check_slew]
 set nfail 0
 proc res {ok name msg} {
     if {$ok} { puts "PASS $name ($msg)" } else { puts "FAIL $name: $msg"; incr ::nfail }
@@ -109,7 +111,7 @@ foreach cell $cells {
             set rel [hatsel::lib::attr $tg related_pin]
             foreach t {rise_constraint fall_constraint} pe {posedge negedge} {
                 set tb [hatsel::lib::table $tg $t]
-                if {$tb ne ""} { dict set want [list $kind $pe $p [expr {$re eq "rising" ? "posedge" : "negedge"}] $rel] [table_max $tb $slew] }
+                if {$tb ne ""} { dict set want [list $kind $pe $p [expr {$re eq "rising" ? "posedge" : "negedge"}] $rel] [table_max $tb $cslew] }
             }
         }
         foreach a {min_pulse_width_high min_pulse_width_low} pe {posedge negedge} {
@@ -149,7 +151,7 @@ foreach cell $cells {
         res [expr {![regexp {specify|specparam} $v]}] vtiming_$cell "no timing arc in the Liberty, no specify block in the model"
     }
     if {[dict size $want] || [dict size $got]} {
-        res [expr {![llength $bad]}] vtiming_${cell}_checks [expr {[llength $bad] ? [join $bad {; }] : "$ok limits as the Liberty's largest over slews up to $slew ns or its pulse width, $none without a window (<= 0)"}]
+        res [expr {![llength $bad]}] vtiming_${cell}_checks [expr {[llength $bad] ? [join $bad {; }] : "$ok limits as the Liberty's largest over slews up to $cslew ns or its pulse width, $none without a window (<= 0)"}]
     }
 
     # ---- Icarus: each check of the model, violated and kept

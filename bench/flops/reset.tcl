@@ -68,18 +68,16 @@ namespace eval flops {
     # later); RESET_B (ideal, on the pin, 20-80 % 0.03 ns) released at
     # 20 - off ns. Returns per offset: Q at 31 ns; and from the first run the
     # CLK pin's 50 %, 20 % and 80 % times (ckmid, ck20, ck80, s), so that the
-    # offsets can be taken from the pin, as the Liberty's are. Offsets OFFS
-    # (descending), by default from +1.5 ns (well before the edge) to -1.5 ns
-    # (well after) in 0.05 ns; recovery_fine gives a second sweep's.
-    proc deck_recovery {cell netfile corner {offs ""}} {
+    # offsets can be taken from the pin, as the Liberty's are. Offsets from
+    # +1.5 ns (well before the edge) to -1.5 ns (well after) in 0.05 ns.
+    proc deck_recovery {cell netfile corner} {
         lassign [head $cell $netfile $corner "recovery/removal"] d net vdd
         append d ".param off=1\n"
         append d "VCI CI 0 pwl(0 $vdd 20n $vdd 20.05n 0 40n 0)\nVDI DI 0 0\n"
         append d "VRB n_RESET_B 0 pwl(0 0 {(20-off)*1e-9} 0 {(20.05-off)*1e-9} $vdd 40n $vdd)\n"
         append d ".tran 0.02n 32n\n.control\nset noaskquit\n"
-        if {$offs eq ""} {
-            for {set i 30} {$i >= -30} {incr i -1} { lappend offs [format %.2f [expr {$i * 0.05}]] }
-        }
+        set offs {}
+        for {set i 30} {$i >= -30} {incr i -1} { lappend offs [format %.2f [expr {$i * 0.05}]] }
         set k 0
         foreach o $offs {
             append d "alterparam off=$o\nreset\nrun\nmeas tran qe find v(n_q) at=31n\necho R o$k $o \$&qe\n"
@@ -93,18 +91,6 @@ namespace eval flops {
         }
         append d "echo FLOPS_DONE\n.endc\n.end\n"
         return [list $d $offs $vdd]
-    }
-    # Offsets of a second sweep in 5 ps steps over the 50 ps brackets the
-    # first one left: recovery REC (the first release that failed to capture
-    # was 0.05 ns later) and removal REM (the last one that was not clean
-    # after the edge was 0.05 ns earlier), descending, both ends included:
-    # check_recovery on it gives both to 5 ps.
-    proc recovery_fine {rec rem} {
-        set o {}
-        for {set i 0} {$i <= 10} {incr i} {
-            lappend o [format %.3f [expr {$rec - $i * 0.005}]] [format %.3f [expr {-$rem + 0.05 - $i * 0.005}]]
-        }
-        return [lsort -real -decreasing -unique $o]
     }
     # recovery: the smallest offset before the edge from which every earlier
     # release captures D=1; removal: the smallest delay after the edge from

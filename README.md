@@ -100,6 +100,61 @@ Flops: docs/flops_circuit.md (circuits), docs/flops.md (measurements).
 Blocks: docs/block.md (`make block`), docs/synth_block.md (`make synth-block`, the sensif RTL
 synthesized by the flow). Damaged-copy guards: docs/guards.md (`make guards`).
 
+## Verilog models (verilog/, docs: tcl/views.tcl)
+
+Every model's timing is read from the committed typ Liberty
+`lib/hs33_tt_3p30V_25C.lib` at one point, `verilog_point` in
+tcl/views.tcl:
+
+- **Path delays** are the arc's `cell_rise` / `cell_fall` at **input slew
+  0.15 ns (20-80 %) and load 10 fF** (index points of the tables, the
+  datasheets' point). An arc with `when` conditions (xor2, xnor2,
+  mux2's S) gives one state-dependent path per condition (`if (B) (A =>
+  X)`); a clear arc has its one edge (`(negedge RESET_B => (Q +: 1'b0)) =
+  (v)`).
+- **`$setup`, `$hold`, `$recovery`, `$removal` limits** are the largest
+  value of the Liberty's constraint table over constrained and related
+  slews from 20 ps **up to 0.6 ns** (`check_slew`; one check per
+  constrained edge: `rise_constraint` for the pin rising, `fall_constraint`
+  falling). A limit must hold for the edges a design of these cells has,
+  and a limit at one slew would pass a data edge that a slower or a faster
+  one makes fail (hs33_dff17's setup for D rising is 0.39 ns at 0.15 ns,
+  0.83 ns at 0.6 ns; for D falling 0.81 ns at 20 ps, 0.72 ns at 0.6 ns).
+  The cells' outputs make 0.03 ns (hs33_clkbuf_16) to 0.5 ns (a drive-1
+  cell into 40 fF); in the shift register of `make block` (STA, tt) the
+  clock pins see 0.14-0.17 ns, the D pins 0.52-0.81 ns, 90 % of all input
+  pins at most 0.63 ns. The 2.5 ns column is an overloaded net's (its
+  hs33_dff17 setup 3.0 ns would flag good designs): STA judges such edges
+  with the real slews, and so every edge beyond 0.6 ns. A table whose
+  largest value there is <= 0 has no window and no check (a comment in the
+  model says so): a negative hold lies inside the setup window, a negative
+  recovery inside the removal window. With the Liberty of this writing:
+  hs33_dff17 setup 0.827 (D rising) / 0.976 ns (falling), hold 0.263 ns (D
+  falling; none rising); hs33_dfrbp_1 removal 0.533 ns, no recovery (at
+  most -0.228 ns: RESET_B may rise up to 0.23 ns after the edge and the
+  edge still takes D). **`$width`** limits are the pins'
+  `min_pulse_width_high` / `_low` (hs33_dff17's CLK low 1.176 ns).
+- **Violations**: a violated check toggles the model's notifier, which makes
+  the state unknown (Q, or the clock gate's latched enable, = x). Icarus
+  parses specify timing checks but never runs them: each model repeats its
+  checks under `` `ifdef __ICARUS__ `` in behavioural code printing one line
+  `... tb.u1: $setup(posedge D, posedge CLK) violation: 0.20000 ns from D
+  posedge to CLK posedge, limit 0.82727 ns`; a simulator that runs the
+  specify checks does not see that code, so every violation is reported
+  once. Icarus applies the path delays only with `-gspecify`; the project's
+  gate-level simulations (tests/cases/shiftreg_tb.v, latch_clkgate_tb.v,
+  flow/design/sensif_tb.v) run zero-delay, so a flop's Q and what it drives
+  change in the time step of the edge: the hold and removal checks count an
+  event at the very instant of the reference edge as after it (no report),
+  setup, recovery and width include it; events at time 0 (initialization)
+  start no window.
+- **Regeneration**: `make lib` rewrites verilog/ from the Liberty it wrote
+  (`make verilog`, tclsh; `make views` writes LEF and Verilog);
+  tests/test_views.sh (committed = regenerated) and tests/test_vtiming.tcl
+  (every value = the Liberty's at the point; every check violated and kept
+  in Icarus, with and without `-gspecify`) fail on models older than the
+  Liberty. The models are typ only: other corners are STA's (flow/sta.tcl).
+
 ## make targets
 
 | target | what |
@@ -107,7 +162,8 @@ synthesized by the flow). Damaged-copy guards: docs/guards.md (`make guards`).
 | `make cells` | every cell from its generator: mag/, build/gds |
 | `make extract` | Magic extraction: build/ext/<cell>.spice (simulation), .lvs.spice (netgen) |
 | `make views` | lef/, verilog/ (per cell and lef/hs33.lef, verilog/hs33.v) |
-| `make lib` | Liberty lib/hs33_<corner>.lib at typ tt_3p30V_25C, slow ss_3p00V_125C, fast ff_3p60V_m40C (committed) from ngspice on the extracted netlists; `CORNERS="..."` any PVT name (docs/char.md) |
+| `make verilog` | verilog/ alone, its timing from the typ Liberty (tclsh, no Magic; README "Verilog models") |
+| `make lib` | Liberty lib/hs33_<corner>.lib at typ tt_3p30V_25C, slow ss_3p00V_125C, fast ff_3p60V_m40C (committed) from ngspice on the extracted netlists; `CORNERS="..."` any PVT name (docs/char.md); then `make verilog` |
 | `make allcorners` | Liberty at the 15 PVT corners (mos_tt/ss/ff/sf/fs at -40, 25, 125 C) into build/lib_all/ (not committed), the flop benches (function, transparency, floating nodes) of every D/CLK/Q flop at the 45 grid points (the 15 corners and each process at 3.0/3.3/3.6 V) into docs/flops_grid_all.md, then the reports (49 min on 6 cores beside a test run: the Liberty 38 min, about 750 CPU s a corner, the flop grid 8.6 min; about 31 min estimated on 8 free cores; docs/char_speed.md) |
 | `make report` | datasheets with their layout pictures (docs/cells, needs `make cells`) and docs/library.md |
 | `make drc`, `make lvs` | kit sign-off (below) |

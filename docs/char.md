@@ -366,9 +366,11 @@ end) puts the boundary between 0.30 and 0.35 ns after the edge at tt.
 RESET_B low pulse 0.243 ns, RESET_B 10.6 fF (4 gates), RESET_B->Q 0.168 ns
 and RESET_B->Q_N 0.356 ns at 20 ps / 1 fF. At ss / ff: recovery -0.78 ..
 0.12 / -0.28 .. 0.34 ns, removal 0.42 .. 1.23 / 0.21 .. 0.78 ns, RESET_B low
-pulse 0.359 / 0.181 ns. The Verilog model's fixed limits (registry seq
-recovery 0.1, removal 0.6 ns) do not cover the removal at RESET_B slews of
-0.6 ns and more.
+pulse 0.359 / 0.181 ns. The Verilog model's limits are read from these
+tables (README, "Verilog models"): removal 0.533 ns, the largest at tt over
+RESET_B and CLK slews up to 0.6 ns, and no $recovery (at most -0.23 ns
+there); the removal of slower RESET_B edges (up to 0.95 ns at 2.5 ns) is
+STA's to check, not the model's.
 
 Check: `tclsh tests/test_resetlib.tcl` runs the flop circuit bench's deck
 head (bench/flops/flops.tcl, RESET_B a net driven through an hv inverter as

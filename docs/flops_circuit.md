@@ -305,7 +305,7 @@ the trunk router `tcl/cells/trunk.tcl` (one Metal3 trunk per net, Metal2
 stubs at gate and column centres, a search that keeps the stubs sharing an
 x apart). Test: `tclsh tests/test_newflops.tcl` (count, clocked gates,
 function, float, transparency at tt and ss on the extraction; reset benches
-and the Verilog model's recovery check for dfrbp). Guards:
+and the Verilog model's removal check for dfrbp). Guards:
 `checks/mutate_newflops.tcl`. Reset benches: `bench/flops/reset.tcl`.
 The papers give no schematic for any of these; each circuit below was
 derived here from their words and proven only by simulation.
@@ -432,10 +432,17 @@ Release of RESET_B against the edge (D=1, extraction): a release up to
 0.30 ns (tt) / 0.50 ns (ss) after the CLK edge still lets the edge take D
 (the internal clock CLK -> ckb -> cki lags); from 0.35 / 0.55 ns after the
 edge the edge is ignored. So recovery is negative (-0.30 / -0.50 ns) and
-removal 0.35 / 0.55 ns. The Verilog model checks with tREC = 0.1 ns (a
-guard band) and tREM = 0.6 ns (covers ss) until the characterizer writes
-recovery/removal tables; `tests/test_newflops.tcl` checks that the measured
-values stay inside the model's limits.
+removal 0.35 / 0.55 ns (from CLK's source, which the bench's inverter
+delays by 0.042 / 0.059 ns at the pin). The Verilog model's limits come from
+the Liberty's recovery/removal tables (README, "Verilog models"): at tt
+removal 0.533 ns and no recovery check (negative). `tests/test_newflops.tcl`
+takes the release from the CLK pin and checks the sweep's boundaries (50 ps
+steps, the side that passes the model least) against the limits the writer
+takes from the tt and the ss Liberty: tt -0.258 / 0.308 ns (limits: none,
+0.533), ss -0.441 / 0.491 ns (none, 0.687); a tt Liberty copy with the
+removal table halved fails it (0.308 against 0.266). A 5 ps sweep put the
+boundaries at -0.288 / 0.293 (tt) and -0.441 / 0.446 ns (ss): the unsafe
+window is 5 ps wide there.
 
 Layout: 15 gate columns in three trails with two diffusion breaks, 30
 sites (kit: 29 sites of 1.2 V devices).
@@ -500,9 +507,9 @@ gate, named by the float check: see below).
 Checks that were broken on purpose once and seen to FAIL: the reset bench
 with the slave NAND's RESET_B input tied high (Q stayed 3.35 V under
 reset; the first version of the bench, reset asserted with Q already 0,
-had passed it: it now writes Q=1 first); the Verilog recovery case with
-the release 2 ns before the edge (no violation: the check is not always
-on); the guards of `checks/mutate_newflops.tcl` (docs/guards.md).
+had passed it: it now writes Q=1 first); the Verilog model without its
+Icarus checks (`checks/mutate_vtiming.tcl`: no $removal report); the guards
+of `checks/mutate_newflops.tcl` (docs/guards.md).
 
 Monte Carlo: the kit's `mos_<corner>_mismatch` sections (agauss drawn
 again at each `reset`), 200 samples per corner in four decks of 50 with
