@@ -4,8 +4,18 @@
 namespace eval hatsel::lib {
     variable cache [dict create]
 
+    # A file rewritten since it was read (make lib, then hatsel::views in
+    # the same Magic) is read again: its text and cells leave the cache.
+    proc fresh {file} {
+        variable cache
+        set stamp [list [file mtime $file] [file size $file]]
+        if {[dict exists $cache stamp,$file] && [dict get $cache stamp,$file] eq $stamp} return
+        set cache [dict filter $cache script {k v} {expr {$k ne $file && ![string match "$file|*" $k]}}]
+        dict set cache stamp,$file $stamp
+    }
     proc text {file} {
         variable cache
+        fresh $file
         if {![dict exists $cache $file]} {
             set fh [open $file]; set t [read $fh]; close $fh
             regsub -all {/\*.*?\*/} $t "" t
@@ -60,6 +70,7 @@ namespace eval hatsel::lib {
     # The parsed body of cell NAME in FILE ("" if absent).
     proc cell {file name} {
         variable cache
+        fresh $file
         set key $file|$name
         if {[dict exists $cache $key]} { return [dict get $cache $key] }
         set t [text $file]
