@@ -39,6 +39,15 @@ namespace eval resim {
         proc ::fail {n why} { incr ::nfail; puts "FAIL $n: $why" }
         proc ::pct {x} { format %.1f [expr {$x * 100}] }
     }
+    # Step control of the re-simulation transients (the edge benches; the
+    # leakage transients keep their own): ngspice's truncation-error
+    # tolerance trtol at 0.1 (its default 7) under each bench's step cap,
+    # so that an output edge of tens of ps under a slow input ramp is
+    # resolved. Against a 2 ps cap (tt, hs33_buf_1, and2_1, mux2_1,
+    # clkbuf_4 at 2.5 ns and the smallest load): output slews within
+    # 0.7 %, where the default trtol gave up to 6 % (0.0762 ns for
+    # 0.0731), at no more CPU.
+    proc stepopt {} { return "option trtol=0.1\n" }
     proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
     proc g {x} { format %.6g $x }
 
@@ -76,13 +85,16 @@ namespace eval resim {
                      [hatsel::lib::nums [hatsel::lib::complex $tb values]]]
     }
     proc at {tab x y} { lassign $tab i1 i2 v; hatsel::lib::interp2 $i1 $i2 $v $x $y }
-    # The two test points of a table {i1 i2 v}: its last corner (largest
-    # index_1, largest index_2) and half-way between indices 3 and 4 of
-    # both (where linear interpolation is least exact); fewer than 5
-    # indices: half-way between the two middle ones.
+    # The three test points of a table {i1 i2 v}: its last corner (largest
+    # index_1, largest index_2); the slow-input, light-load corner (largest
+    # index_1, smallest index_2), where a multi-stage cell's output
+    # switches in tens of ps under a slow input ramp, so a step control
+    # that follows the input shows there (issue 20); and half-way between
+    # indices 3 and 4 of both (where linear interpolation is least exact);
+    # fewer than 5 indices: half-way between the two middle ones.
     proc points {tab} {
         lassign $tab i1 i2
-        set out [list [list corner [lindex $i1 end] [lindex $i2 end]]]
+        set out [list [list corner [lindex $i1 end] [lindex $i2 end]] [list slowlight [lindex $i1 end] [lindex $i2 0]]]
         set mid {}
         foreach ix [list $i1 $i2] {
             set k [expr {[llength $ix] >= 5 ? 3 : max(0, [llength $ix] / 2 - 1)}]

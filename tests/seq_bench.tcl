@@ -131,7 +131,7 @@ proc seqb::deck {lib cell pins ci cqtab contabs leakstates} {
     # the timing deck, and the leakage deck (a long transient, Gear, steps
     # up to 100 us, I(VDD) of each state's supply after 10 ms)
     set d [resim::head [list $cell] $ci "$cell at [dict get $ci model]"]
-    append d $body ".control\nset num_threads=1\noption noinit\ntran 40p [resim::g $tend] 0 40p\n$ctl.endc\n.end\n"
+    append d $body ".control\nset num_threads=1\noption noinit\n[resim::stepopt]tran 40p [resim::g $tend] 0 40p\n$ctl.endc\n.end\n"
     set l [resim::head [list $cell] $ci "$cell leakage at [dict get $ci model]"]
     append l $lbody ".control\nset num_threads=1\noption noinit\noption method=gear\ntran 1n 10m 0 100u\n"
     foreach it $items {

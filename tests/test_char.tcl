@@ -11,7 +11,8 @@
 #   - every arc of every combinational cell (every output, input and
 #     when-condition; an arc without a when at every side-input state that
 #     sensitizes it) re-simulated at the table's corner point (largest slew,
-#     largest load) and at an interior point (half-way between indices 3
+#     largest load), its slow-input, light-load corner (largest slew,
+#     smallest load) and an interior point (half-way between indices 3
 #     and 4): delay and output slew, rise and fall, against the Liberty's
 #     tables within 10 % (an arc with no when stands for several states: its
 #     value must lie within 10 % of the range the states give);
@@ -118,7 +119,7 @@ proc cell_deck {lib cell ci} {
     set tmin [lindex [lsort -real [lmap it $items {dict get $it T}]] 0]
     set tmax [resim::g [expr {$tmin eq "" ? 20e-12 : min(20e-12, max(2e-12, $tmin / 4.0))}]]
     set d [resim::head [list $cell] $ci "$cell at [dict get $ci model]"]
-    append d $body ".control\nset num_threads=1\noption noinit\nop\n"
+    append d $body ".control\nset num_threads=1\noption noinit\n[resim::stepopt]op\n"
     foreach l $leak { append d "print -i(vsl[lindex $l 0])\n" }
     if {[llength $items]} { append d "tran $tmax [resim::g $tend] 0 $tmax\n$ctl" }
     append d ".endc\n.end\n"

@@ -2,16 +2,19 @@
 # library is re-characterized from the extracted netlists into build/regen/lib
 # (the same command as make lib) and compared line by line; a difference
 # prints the cell, the group and both values. The pool size is $HATSEL_JOBS,
-# else the machine's cores. Corners: $CORNERS, else typ alone: one corner is
-# 1300-1500 CPU s, all three would be most of the test run's budget on two
-# cores. The slow and fast files are checked in the test run against an
-# independent re-simulation (tests/test_char.tcl, tests/test_seq.tcl);
-# `make libregen` regenerates and compares all three committed corners.
+# else the machine's cores. Corners: $CORNERS, else every committed file
+# lib/hs33_<corner>.lib (typ, slow and fast: each about 700-900 CPU s, the
+# largest stage of the test run), so that a wrong number in any committed
+# file fails the run (issue 19). The characterizer itself is checked against
+# independent benches (tests/test_char.tcl, test_seq.tcl, test_power.tcl).
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 source tcl/libdiff.tcl
-set corners [expr {[info exists ::env(CORNERS)] ? $::env(CORNERS) : "tt_3p30V_25C"}]
+if {[info exists ::env(CORNERS)]} { set corners $::env(CORNERS) } else {
+    set corners [lmap f [lsort [glob -nocomplain lib/hs33_*.lib]] { regsub {^hs33_(.*)\.lib$} [file tail $f] {\1} }]
+    if {![llength $corners]} { puts "FAIL lib_regen: no committed lib/hs33_*.lib"; exit 1 }
+}
 set out build/regen/lib
 file delete -force $out; file mkdir $out
 set t [clock milliseconds]

@@ -11,7 +11,9 @@
 #     constraint load within the cell's min_pulse_width_high/low and Q's
 #     max_capacitance;
 #   - re-simulated by a bench of its own (tests/seq_bench.tcl, nothing of the
-#     characterizer's), at the table's corner point and an interior point:
+#     characterizer's), at the table's corner point, its largest-index_1,
+#     smallest-index_2 corner (slow CLK or D, light load or fast CLK) and an
+#     interior point (resim::points):
 #     clock-to-Q and Q slew, rise and fall, within 10 % of the tables;
 #     setup and hold (each D edge): a capture at the Liberty's value plus the
 #     margin (10 % or 10 ps, the larger) passes (push-out <= 12 %) and one

@@ -176,7 +176,7 @@ module hs33_inv_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.16277, 0.10867);
+    (A => Y) = (0.16276, 0.10866);
   endspecify
 endmodule
 `endcelldefine
@@ -190,7 +190,7 @@ module hs33_inv_2 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.11356, 0.06929);
+    (A => Y) = (0.11357, 0.06925);
   endspecify
 endmodule
 `endcelldefine
@@ -204,7 +204,7 @@ module hs33_inv_4 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.08732, 0.04720);
+    (A => Y) = (0.08732, 0.04719);
   endspecify
 endmodule
 `endcelldefine
@@ -232,7 +232,7 @@ module hs33_inv_12 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.06778, 0.03043);
+    (A => Y) = (0.06779, 0.03042);
   endspecify
 endmodule
 `endcelldefine
@@ -246,7 +246,7 @@ module hs33_inv_16 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.06535, 0.02835);
+    (A => Y) = (0.06535, 0.02833);
   endspecify
 endmodule
 `endcelldefine
@@ -260,7 +260,7 @@ module hs33_buf_1 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.19705, 0.20516);
+    (A => X) = (0.19704, 0.20515);
   endspecify
 endmodule
 `endcelldefine
@@ -274,7 +274,7 @@ module hs33_buf_2 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.18280, 0.21336);
+    (A => X) = (0.18280, 0.21333);
   endspecify
 endmodule
 `endcelldefine
@@ -288,7 +288,7 @@ module hs33_buf_4 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.21476, 0.26604);
+    (A => X) = (0.21474, 0.26595);
   endspecify
 endmodule
 `endcelldefine
@@ -302,7 +302,7 @@ module hs33_buf_8 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.19440, 0.24508);
+    (A => X) = (0.19438, 0.24501);
   endspecify
 endmodule
 `endcelldefine
@@ -316,7 +316,7 @@ module hs33_clkbuf_4 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.15304, 0.18650);
+    (A => X) = (0.15302, 0.18646);
   endspecify
 endmodule
 `endcelldefine
@@ -330,7 +330,7 @@ module hs33_clkbuf_8 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.14044, 0.17524);
+    (A => X) = (0.14044, 0.17522);
   endspecify
 endmodule
 `endcelldefine
@@ -344,7 +344,7 @@ module hs33_clkbuf_12 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.13626, 0.17149);
+    (A => X) = (0.13625, 0.17147);
   endspecify
 endmodule
 `endcelldefine
@@ -358,7 +358,7 @@ module hs33_clkbuf_16 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.13417, 0.16962);
+    (A => X) = (0.13415, 0.16961);
   endspecify
 endmodule
 `endcelldefine
@@ -377,7 +377,7 @@ module hs33_dlhq_1 (D, GATE, Q);
   always @(notifier) Q = 1'bx;
   specparam tsetup_D_rise = 0.30725, tsetup_D_fall = 0.36035, thold_D_fall = 0.05426, twidth_GATE_high = 0.25409;
   specify
-    (D => Q) = (0.28395, 0.31730);
+    (D => Q) = (0.28396, 0.31734);
     (posedge GATE => (Q +: D)) = (0.27774, 0.38078);
     $setup(posedge D, negedge GATE, tsetup_D_rise, notifier);
     $setup(negedge D, negedge GATE, tsetup_D_fall, notifier);
@@ -434,7 +434,7 @@ module hs33_lgcp_1 (CLK, GATE, GCLK);
   assign GCLK = CLK & q;
   specparam tsetup_GATE_rise = 0.22668, tsetup_GATE_fall = 0.55261;
   specify
-    (CLK => GCLK) = (0.35936, 0.26831);
+    (CLK => GCLK) = (0.35951, 0.26830);
     $setup(posedge GATE, posedge CLK, tsetup_GATE_rise, notifier);
     $setup(negedge GATE, posedge CLK, tsetup_GATE_fall, notifier);
     // no $hold(posedge CLK, posedge GATE): the Liberty's hold_rising rise_constraint is -0.04779 ns at most (slews up to 0.6 ns): no window
@@ -533,10 +533,10 @@ module hs33_mux2_1 (A0, A1, S, X);
   output X;
   assign X = (A0&~S)|(A1&S);
   specify
-    (A0 => X) = (0.27411, 0.30955);
-    (A1 => X) = (0.27344, 0.30932);
-    if (~A0&A1) (S => X) = (0.26182, 0.32301);
-    if (A0&~A1) (S => X) = (0.38458, 0.39446);
+    (A0 => X) = (0.27412, 0.30954);
+    (A1 => X) = (0.27347, 0.30930);
+    if (~A0&A1) (S => X) = (0.26183, 0.32302);
+    if (A0&~A1) (S => X) = (0.38458, 0.39440);
   endspecify
 endmodule
 `endcelldefine
@@ -552,10 +552,10 @@ module hs33_mux2_2 (A0, A1, S, X);
   output X;
   assign X = (A0&~S)|(A1&S);
   specify
-    (A0 => X) = (0.26553, 0.32977);
-    (A1 => X) = (0.26482, 0.32971);
-    if (~A0&A1) (S => X) = (0.25294, 0.34767);
-    if (A0&~A1) (S => X) = (0.37629, 0.42037);
+    (A0 => X) = (0.26554, 0.32968);
+    (A1 => X) = (0.26482, 0.32964);
+    if (~A0&A1) (S => X) = (0.25295, 0.34761);
+    if (A0&~A1) (S => X) = (0.37634, 0.42030);
   endspecify
 endmodule
 `endcelldefine
@@ -570,8 +570,8 @@ module hs33_nand2_1 (A, B, Y);
   output Y;
   assign Y = ~(A&B);
   specify
-    (A => Y) = (0.16600, 0.14552);
-    (B => Y) = (0.17654, 0.13921);
+    (A => Y) = (0.16609, 0.14551);
+    (B => Y) = (0.17656, 0.13918);
   endspecify
 endmodule
 `endcelldefine
@@ -586,8 +586,8 @@ module hs33_nand2_2 (A, B, Y);
   output Y;
   assign Y = ~(A&B);
   specify
-    (A => Y) = (0.12969, 0.10929);
-    (B => Y) = (0.13853, 0.09999);
+    (A => Y) = (0.12972, 0.10927);
+    (B => Y) = (0.13855, 0.09998);
   endspecify
 endmodule
 `endcelldefine
@@ -602,8 +602,8 @@ module hs33_nand2_4 (A, B, Y);
   output Y;
   assign Y = ~(A&B);
   specify
-    (A => Y) = (0.09355, 0.07298);
-    (B => Y) = (0.11265, 0.07306);
+    (A => Y) = (0.09357, 0.07297);
+    (B => Y) = (0.11264, 0.07304);
   endspecify
 endmodule
 `endcelldefine
@@ -619,9 +619,9 @@ module hs33_nand3_1 (A, B, C, Y);
   output Y;
   assign Y = ~(A&B&C);
   specify
-    (A => Y) = (0.17403, 0.18783);
-    (B => Y) = (0.18574, 0.19100);
-    (C => Y) = (0.19514, 0.18893);
+    (A => Y) = (0.17405, 0.18783);
+    (B => Y) = (0.18587, 0.19106);
+    (C => Y) = (0.19524, 0.18898);
   endspecify
 endmodule
 `endcelldefine
@@ -636,8 +636,8 @@ module hs33_nor2_1 (A, B, Y);
   output Y;
   assign Y = ~(A|B);
   specify
-    (A => Y) = (0.26555, 0.12157);
-    (B => Y) = (0.26146, 0.11271);
+    (A => Y) = (0.26567, 0.12153);
+    (B => Y) = (0.26162, 0.11268);
   endspecify
 endmodule
 `endcelldefine
@@ -652,8 +652,8 @@ module hs33_nor2_2 (A, B, Y);
   output Y;
   assign Y = ~(A|B);
   specify
-    (A => Y) = (0.17954, 0.08872);
-    (B => Y) = (0.17585, 0.07625);
+    (A => Y) = (0.17958, 0.08865);
+    (B => Y) = (0.17591, 0.07622);
   endspecify
 endmodule
 `endcelldefine
@@ -668,8 +668,8 @@ module hs33_nor2_4 (A, B, Y);
   output Y;
   assign Y = ~(A|B);
   specify
-    (A => Y) = (0.13948, 0.07046);
-    (B => Y) = (0.13354, 0.05463);
+    (A => Y) = (0.13952, 0.07037);
+    (B => Y) = (0.13361, 0.05461);
   endspecify
 endmodule
 `endcelldefine
@@ -685,9 +685,9 @@ module hs33_nor3_1 (A, B, C, Y);
   output Y;
   assign Y = ~(A|B|C);
   specify
-    (A => Y) = (0.41465, 0.13111);
-    (B => Y) = (0.40293, 0.12879);
-    (C => Y) = (0.37122, 0.11853);
+    (A => Y) = (0.41497, 0.13108);
+    (B => Y) = (0.40326, 0.12875);
+    (C => Y) = (0.37129, 0.11849);
   endspecify
 endmodule
 `endcelldefine
@@ -702,8 +702,8 @@ module hs33_and2_1 (A, B, X);
   output X;
   assign X = (A&B);
   specify
-    (A => X) = (0.23875, 0.21199);
-    (B => X) = (0.23414, 0.22846);
+    (A => X) = (0.23874, 0.21197);
+    (B => X) = (0.23417, 0.22841);
   endspecify
 endmodule
 `endcelldefine
@@ -718,8 +718,8 @@ module hs33_or2_1 (A, B, X);
   output X;
   assign X = (A|B);
   specify
-    (A => X) = (0.22060, 0.28758);
-    (B => X) = (0.20602, 0.28309);
+    (A => X) = (0.22053, 0.28758);
+    (B => X) = (0.20594, 0.28313);
   endspecify
 endmodule
 `endcelldefine
@@ -734,10 +734,10 @@ module hs33_xor2_1 (A, B, X);
   output X;
   assign X = (A^B);
   specify
-    if (~B) (A => X) = (0.34137, 0.30912);
-    if (B) (A => X) = (0.28904, 0.17222);
-    if (~A) (B => X) = (0.33605, 0.30672);
-    if (A) (B => X) = (0.31349, 0.16746);
+    if (~B) (A => X) = (0.34156, 0.30915);
+    if (B) (A => X) = (0.28919, 0.17219);
+    if (~A) (B => X) = (0.33615, 0.30674);
+    if (A) (B => X) = (0.31370, 0.16749);
   endspecify
 endmodule
 `endcelldefine
@@ -752,10 +752,10 @@ module hs33_xnor2_1 (A, B, Y);
   output Y;
   assign Y = ~(A^B);
   specify
-    if (~B) (A => Y) = (0.31243, 0.17059);
-    if (B) (A => Y) = (0.24937, 0.27566);
-    if (~A) (B => Y) = (0.30581, 0.15470);
-    if (A) (B => Y) = (0.26037, 0.27484);
+    if (~B) (A => Y) = (0.31264, 0.17060);
+    if (B) (A => Y) = (0.24939, 0.27564);
+    if (~A) (B => Y) = (0.30582, 0.15467);
+    if (A) (B => Y) = (0.26035, 0.27488);
   endspecify
 endmodule
 `endcelldefine
@@ -771,9 +771,9 @@ module hs33_a21oi_1 (A1, A2, B1, Y);
   output Y;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 => Y) = (0.28045, 0.16926);
-    (A2 => Y) = (0.30422, 0.16424);
-    (B1 => Y) = (0.21212, 0.11228);
+    (A1 => Y) = (0.28066, 0.16924);
+    (A2 => Y) = (0.30433, 0.16426);
+    (B1 => Y) = (0.21226, 0.11223);
   endspecify
 endmodule
 `endcelldefine
@@ -789,9 +789,9 @@ module hs33_o21ai_1 (A1, A2, B1, Y);
   output Y;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 => Y) = (0.31238, 0.16897);
-    (A2 => Y) = (0.30566, 0.15357);
-    (B1 => Y) = (0.16630, 0.14465);
+    (A1 => Y) = (0.31265, 0.16897);
+    (A2 => Y) = (0.30584, 0.15357);
+    (B1 => Y) = (0.16636, 0.14463);
   endspecify
 endmodule
 `endcelldefine

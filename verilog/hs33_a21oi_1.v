@@ -9,9 +9,9 @@ module hs33_a21oi_1 (A1, A2, B1, Y);
   output Y;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 => Y) = (0.28045, 0.16926);
-    (A2 => Y) = (0.30422, 0.16424);
-    (B1 => Y) = (0.21212, 0.11228);
+    (A1 => Y) = (0.28066, 0.16924);
+    (A2 => Y) = (0.30433, 0.16426);
+    (B1 => Y) = (0.21226, 0.11223);
   endspecify
 endmodule
 `endcelldefine

@@ -8,8 +8,8 @@ module hs33_and2_1 (A, B, X);
   output X;
   assign X = (A&B);
   specify
-    (A => X) = (0.23875, 0.21199);
-    (B => X) = (0.23414, 0.22846);
+    (A => X) = (0.23874, 0.21197);
+    (B => X) = (0.23417, 0.22841);
   endspecify
 endmodule
 `endcelldefine

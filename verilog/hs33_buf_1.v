@@ -7,7 +7,7 @@ module hs33_buf_1 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.19705, 0.20516);
+    (A => X) = (0.19704, 0.20515);
   endspecify
 endmodule
 `endcelldefine

@@ -7,7 +7,7 @@ module hs33_buf_2 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.18280, 0.21336);
+    (A => X) = (0.18280, 0.21333);
   endspecify
 endmodule
 `endcelldefine

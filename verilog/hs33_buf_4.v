@@ -7,7 +7,7 @@ module hs33_buf_4 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.21476, 0.26604);
+    (A => X) = (0.21474, 0.26595);
   endspecify
 endmodule
 `endcelldefine

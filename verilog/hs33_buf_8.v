@@ -7,7 +7,7 @@ module hs33_buf_8 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.19440, 0.24508);
+    (A => X) = (0.19438, 0.24501);
   endspecify
 endmodule
 `endcelldefine

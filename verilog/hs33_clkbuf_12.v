@@ -7,7 +7,7 @@ module hs33_clkbuf_12 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.13626, 0.17149);
+    (A => X) = (0.13625, 0.17147);
   endspecify
 endmodule
 `endcelldefine

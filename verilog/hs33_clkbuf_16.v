@@ -7,7 +7,7 @@ module hs33_clkbuf_16 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.13417, 0.16962);
+    (A => X) = (0.13415, 0.16961);
   endspecify
 endmodule
 `endcelldefine

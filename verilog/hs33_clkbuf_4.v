@@ -7,7 +7,7 @@ module hs33_clkbuf_4 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.15304, 0.18650);
+    (A => X) = (0.15302, 0.18646);
   endspecify
 endmodule
 `endcelldefine

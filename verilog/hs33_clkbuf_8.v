@@ -7,7 +7,7 @@ module hs33_clkbuf_8 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.14044, 0.17524);
+    (A => X) = (0.14044, 0.17522);
   endspecify
 endmodule
 `endcelldefine

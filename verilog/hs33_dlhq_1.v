@@ -12,7 +12,7 @@ module hs33_dlhq_1 (D, GATE, Q);
   always @(notifier) Q = 1'bx;
   specparam tsetup_D_rise = 0.30725, tsetup_D_fall = 0.36035, thold_D_fall = 0.05426, twidth_GATE_high = 0.25409;
   specify
-    (D => Q) = (0.28395, 0.31730);
+    (D => Q) = (0.28396, 0.31734);
     (posedge GATE => (Q +: D)) = (0.27774, 0.38078);
     $setup(posedge D, negedge GATE, tsetup_D_rise, notifier);
     $setup(negedge D, negedge GATE, tsetup_D_fall, notifier);

@@ -7,7 +7,7 @@ module hs33_inv_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.16277, 0.10867);
+    (A => Y) = (0.16276, 0.10866);
   endspecify
 endmodule
 `endcelldefine

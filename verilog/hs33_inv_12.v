@@ -7,7 +7,7 @@ module hs33_inv_12 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.06778, 0.03043);
+    (A => Y) = (0.06779, 0.03042);
   endspecify
 endmodule
 `endcelldefine

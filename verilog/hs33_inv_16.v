@@ -7,7 +7,7 @@ module hs33_inv_16 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.06535, 0.02835);
+    (A => Y) = (0.06535, 0.02833);
   endspecify
 endmodule
 `endcelldefine

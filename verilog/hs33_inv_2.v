@@ -7,7 +7,7 @@ module hs33_inv_2 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.11356, 0.06929);
+    (A => Y) = (0.11357, 0.06925);
   endspecify
 endmodule
 `endcelldefine

@@ -7,7 +7,7 @@ module hs33_inv_4 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.08732, 0.04720);
+    (A => Y) = (0.08732, 0.04719);
   endspecify
 endmodule
 `endcelldefine

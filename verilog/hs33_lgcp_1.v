@@ -13,7 +13,7 @@ module hs33_lgcp_1 (CLK, GATE, GCLK);
   assign GCLK = CLK & q;
   specparam tsetup_GATE_rise = 0.22668, tsetup_GATE_fall = 0.55261;
   specify
-    (CLK => GCLK) = (0.35936, 0.26831);
+    (CLK => GCLK) = (0.35951, 0.26830);
     $setup(posedge GATE, posedge CLK, tsetup_GATE_rise, notifier);
     $setup(negedge GATE, posedge CLK, tsetup_GATE_fall, notifier);
     // no $hold(posedge CLK, posedge GATE): the Liberty's hold_rising rise_constraint is -0.04779 ns at most (slews up to 0.6 ns): no window

@@ -8,8 +8,8 @@ module hs33_nand2_1 (A, B, Y);
   output Y;
   assign Y = ~(A&B);
   specify
-    (A => Y) = (0.16600, 0.14552);
-    (B => Y) = (0.17654, 0.13921);
+    (A => Y) = (0.16609, 0.14551);
+    (B => Y) = (0.17656, 0.13918);
   endspecify
 endmodule
 `endcelldefine

@@ -8,8 +8,8 @@ module hs33_nand2_2 (A, B, Y);
   output Y;
   assign Y = ~(A&B);
   specify
-    (A => Y) = (0.12969, 0.10929);
-    (B => Y) = (0.13853, 0.09999);
+    (A => Y) = (0.12972, 0.10927);
+    (B => Y) = (0.13855, 0.09998);
   endspecify
 endmodule
 `endcelldefine

@@ -8,8 +8,8 @@ module hs33_nand2_4 (A, B, Y);
   output Y;
   assign Y = ~(A&B);
   specify
-    (A => Y) = (0.09355, 0.07298);
-    (B => Y) = (0.11265, 0.07306);
+    (A => Y) = (0.09357, 0.07297);
+    (B => Y) = (0.11264, 0.07304);
   endspecify
 endmodule
 `endcelldefine

@@ -9,9 +9,9 @@ module hs33_nand3_1 (A, B, C, Y);
   output Y;
   assign Y = ~(A&B&C);
   specify
-    (A => Y) = (0.17403, 0.18783);
-    (B => Y) = (0.18574, 0.19100);
-    (C => Y) = (0.19514, 0.18893);
+    (A => Y) = (0.17405, 0.18783);
+    (B => Y) = (0.18587, 0.19106);
+    (C => Y) = (0.19524, 0.18898);
   endspecify
 endmodule
 `endcelldefine

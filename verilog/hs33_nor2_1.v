@@ -8,8 +8,8 @@ module hs33_nor2_1 (A, B, Y);
   output Y;
   assign Y = ~(A|B);
   specify
-    (A => Y) = (0.26555, 0.12157);
-    (B => Y) = (0.26146, 0.11271);
+    (A => Y) = (0.26567, 0.12153);
+    (B => Y) = (0.26162, 0.11268);
   endspecify
 endmodule
 `endcelldefine

@@ -8,8 +8,8 @@ module hs33_nor2_2 (A, B, Y);
   output Y;
   assign Y = ~(A|B);
   specify
-    (A => Y) = (0.17954, 0.08872);
-    (B => Y) = (0.17585, 0.07625);
+    (A => Y) = (0.17958, 0.08865);
+    (B => Y) = (0.17591, 0.07622);
   endspecify
 endmodule
 `endcelldefine

@@ -8,8 +8,8 @@ module hs33_nor2_4 (A, B, Y);
   output Y;
   assign Y = ~(A|B);
   specify
-    (A => Y) = (0.13948, 0.07046);
-    (B => Y) = (0.13354, 0.05463);
+    (A => Y) = (0.13952, 0.07037);
+    (B => Y) = (0.13361, 0.05461);
   endspecify
 endmodule
 `endcelldefine

@@ -9,9 +9,9 @@ module hs33_nor3_1 (A, B, C, Y);
   output Y;
   assign Y = ~(A|B|C);
   specify
-    (A => Y) = (0.41465, 0.13111);
-    (B => Y) = (0.40293, 0.12879);
-    (C => Y) = (0.37122, 0.11853);
+    (A => Y) = (0.41497, 0.13108);
+    (B => Y) = (0.40326, 0.12875);
+    (C => Y) = (0.37129, 0.11849);
   endspecify
 endmodule
 `endcelldefine

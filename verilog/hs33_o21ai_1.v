@@ -9,9 +9,9 @@ module hs33_o21ai_1 (A1, A2, B1, Y);
   output Y;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 => Y) = (0.31238, 0.16897);
-    (A2 => Y) = (0.30566, 0.15357);
-    (B1 => Y) = (0.16630, 0.14465);
+    (A1 => Y) = (0.31265, 0.16897);
+    (A2 => Y) = (0.30584, 0.15357);
+    (B1 => Y) = (0.16636, 0.14463);
   endspecify
 endmodule
 `endcelldefine

@@ -8,8 +8,8 @@ module hs33_or2_1 (A, B, X);
   output X;
   assign X = (A|B);
   specify
-    (A => X) = (0.22060, 0.28758);
-    (B => X) = (0.20602, 0.28309);
+    (A => X) = (0.22053, 0.28758);
+    (B => X) = (0.20594, 0.28313);
   endspecify
 endmodule
 `endcelldefine

@@ -8,10 +8,10 @@ module hs33_xnor2_1 (A, B, Y);
   output Y;
   assign Y = ~(A^B);
   specify
-    if (~B) (A => Y) = (0.31243, 0.17059);
-    if (B) (A => Y) = (0.24937, 0.27566);
-    if (~A) (B => Y) = (0.30581, 0.15470);
-    if (A) (B => Y) = (0.26037, 0.27484);
+    if (~B) (A => Y) = (0.31264, 0.17060);
+    if (B) (A => Y) = (0.24939, 0.27564);
+    if (~A) (B => Y) = (0.30582, 0.15467);
+    if (A) (B => Y) = (0.26035, 0.27488);
   endspecify
 endmodule
 `endcelldefine

@@ -8,10 +8,10 @@ module hs33_xor2_1 (A, B, X);
   output X;
   assign X = (A^B);
   specify
-    if (~B) (A => X) = (0.34137, 0.30912);
-    if (B) (A => X) = (0.28904, 0.17222);
-    if (~A) (B => X) = (0.33605, 0.30672);
-    if (A) (B => X) = (0.31349, 0.16746);
+    if (~B) (A => X) = (0.34156, 0.30915);
+    if (B) (A => X) = (0.28919, 0.17219);
+    if (~A) (B => X) = (0.33615, 0.30674);
+    if (A) (B => X) = (0.31370, 0.16749);
   endspecify
 endmodule
 `endcelldefine

@@ -20,20 +20,20 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_a21oi_1 tt | A1 -> Y | 0.280 | 0.169 | 0.282 | 0.161 | 0.000565 |
+| hs33_a21oi_1 tt | A1 -> Y | 0.281 | 0.169 | 0.283 | 0.161 | 0.000565 |
 | sg13g2_a21oi_1 typ 1.2 V | A1 -> Y | 0.142 | 0.130 | 0.112 | 0.097 | 0.114 |
-| hs33_a21oi_1 ss | A1 -> Y | 0.431 | 0.247 | 0.453 | 0.244 | 0.0528 |
+| hs33_a21oi_1 ss | A1 -> Y | 0.432 | 0.247 | 0.454 | 0.244 | 0.0528 |
 | sg13g2_a21oi_1 slow 1.08 V | A1 -> Y | 0.205 | 0.182 | 0.163 | 0.141 | 0.439 |
 
 Corner order exceptions (ss_3p00V_125C > tt_3p30V_25C > ff_3p60V_m40C does not hold; tests/test_corners.tcl):
 
 | arc | table | input slew (ns) | load (pF) | ss 125 C | tt 25 C | ff -40 C |
 |---|---|---|---|---|---|---|
-| A1 -> Y | fall_transition | 2.50000 | 0.001000 | 0.47116 | 0.43917 | 0.44584 |
-| A2 -> Y | fall_transition | 1.20000 | 0.001000 | 0.27896 | 0.25576 | 0.25674 |
-| A2 -> Y | fall_transition | 2.50000 | 0.001000 | 0.46255 | 0.43534 | 0.44905 |
-| A2 -> Y | fall_transition | 2.50000 | 0.004000 | 0.53508 | 0.49546 | 0.50006 |
-| B1 -> Y | cell_rise | 2.50000 | 0.001000 | 0.58600 | 0.58735 | 0.59665 |
+| A1 -> Y | fall_transition | 2.50000 | 0.001000 | 0.47234 | 0.43755 | 0.44469 |
+| A2 -> Y | fall_transition | 1.20000 | 0.001000 | 0.27896 | 0.25664 | 0.25670 |
+| A2 -> Y | fall_transition | 2.50000 | 0.001000 | 0.46261 | 0.43461 | 0.44797 |
+| A2 -> Y | fall_transition | 2.50000 | 0.004000 | 0.53551 | 0.49388 | 0.49825 |
+| B1 -> Y | cell_rise | 2.50000 | 0.001000 | 0.58501 | 0.58737 | 0.59686 |
 
 At the slowest input ramp and the lightest load the delay is the time the input ramp takes from 50 % to the cell's switching point, not a matter of drive current; the switching point moves with the threshold voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest. The same holds for an output transition at a slow input ramp and a light load: the output moves while the input is still ramping, so its edge is set by the input ramp and the gate's gain around the switching point rather than by drive current, and the fast corner's edge is not the shortest.
 

@@ -19,9 +19,9 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_and2_1 tt | A -> X | 0.239 | 0.212 | 0.146 | 0.088 | 0.00112 |
+| hs33_and2_1 tt | A -> X | 0.239 | 0.212 | 0.147 | 0.088 | 0.00112 |
 | sg13g2_and2_1 typ 1.2 V | A -> X | 0.141 | 0.128 | 0.057 | 0.045 | 0.138 |
-| hs33_and2_1 ss | A -> X | 0.357 | 0.297 | 0.232 | 0.132 | 0.0832 |
+| hs33_and2_1 ss | A -> X | 0.357 | 0.297 | 0.233 | 0.132 | 0.0832 |
 | sg13g2_and2_1 slow 1.08 V | A -> X | 0.203 | 0.182 | 0.086 | 0.069 | 0.635 |
 
 ![layout of hs33_and2_1](hs33_and2_1.png)

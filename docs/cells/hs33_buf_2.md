@@ -20,7 +20,7 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 |---|---|---|---|---|---|---|
 | hs33_buf_2 tt | A -> X | 0.183 | 0.213 | 0.080 | 0.063 | 0.00149 |
 | sg13g2_buf_2 typ 1.2 V | A -> X | 0.124 | 0.126 | 0.038 | 0.033 | 0.182 |
-| hs33_buf_2 ss | A -> X | 0.259 | 0.301 | 0.125 | 0.095 | 0.11 |
+| hs33_buf_2 ss | A -> X | 0.259 | 0.301 | 0.126 | 0.096 | 0.11 |
 | sg13g2_buf_2 slow 1.08 V | A -> X | 0.173 | 0.175 | 0.055 | 0.050 | 0.882 |
 
 ![layout of hs33_buf_2](hs33_buf_2.png)

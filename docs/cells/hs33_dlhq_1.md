@@ -19,7 +19,7 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_dlhq_1 tt | D -> Q | 0.284 | 0.317 | 0.197 | 0.139 | 0.0015 |
+| hs33_dlhq_1 tt | D -> Q | 0.284 | 0.317 | 0.198 | 0.139 | 0.0015 |
 | sg13g2_dlhq_1 typ 1.2 V | D -> Q | 0.252 | 0.227 | 0.052 | 0.041 | 0.369 |
 | hs33_dlhq_1 ss | D -> Q | 0.427 | 0.468 | 0.310 | 0.208 | 0.138 |
 | sg13g2_dlhq_1 slow 1.08 V | D -> Q | 0.376 | 0.338 | 0.080 | 0.067 | 1.7 |

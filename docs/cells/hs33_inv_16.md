@@ -20,15 +20,15 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 |---|---|---|---|---|---|---|
 | hs33_inv_16 tt | A -> Y | 0.065 | 0.028 | 0.042 | 0.035 | 0.00792 |
 | sg13g2_inv_16 typ 1.2 V | A -> Y | 0.041 | 0.043 | 0.033 | 0.029 | 1.01 |
-| hs33_inv_16 ss | A -> Y | 0.081 | 0.048 | 0.057 | 0.040 | 0.584 |
+| hs33_inv_16 ss | A -> Y | 0.081 | 0.048 | 0.058 | 0.040 | 0.584 |
 | sg13g2_inv_16 slow 1.08 V | A -> Y | 0.057 | 0.058 | 0.040 | 0.036 | 4.9 |
 
 Corner order exceptions (ss_3p00V_125C > tt_3p30V_25C > ff_3p60V_m40C does not hold; tests/test_corners.tcl):
 
 | arc | table | input slew (ns) | load (pF) | ss 125 C | tt 25 C | ff -40 C |
 |---|---|---|---|---|---|---|
-| A -> Y | cell_rise | 2.50000 | 0.016000 | 0.41062 | 0.43198 | 0.44315 |
-| A -> Y | fall_transition | 2.50000 | 0.016000 | 0.28514 | 0.26695 | 0.26962 |
+| A -> Y | cell_rise | 2.50000 | 0.016000 | 0.41111 | 0.43232 | 0.44320 |
+| A -> Y | fall_transition | 2.50000 | 0.016000 | 0.28350 | 0.26528 | 0.26825 |
 
 At the slowest input ramp and the lightest load the delay is the time the input ramp takes from 50 % to the cell's switching point, not a matter of drive current; the switching point moves with the threshold voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest. The same holds for an output transition at a slow input ramp and a light load: the output moves while the input is still ramping, so its edge is set by the input ramp and the gate's gain around the switching point rather than by drive current, and the fast corner's edge is not the shortest.
 

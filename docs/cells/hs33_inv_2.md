@@ -20,15 +20,15 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 |---|---|---|---|---|---|---|
 | hs33_inv_2 tt | A -> Y | 0.114 | 0.069 | 0.087 | 0.065 | 0.00099 |
 | sg13g2_inv_2 typ 1.2 V | A -> Y | 0.061 | 0.060 | 0.050 | 0.043 | 0.126 |
-| hs33_inv_2 ss | A -> Y | 0.149 | 0.099 | 0.123 | 0.078 | 0.073 |
+| hs33_inv_2 ss | A -> Y | 0.149 | 0.099 | 0.124 | 0.078 | 0.073 |
 | sg13g2_inv_2 slow 1.08 V | A -> Y | 0.085 | 0.083 | 0.065 | 0.057 | 0.613 |
 
 Corner order exceptions (ss_3p00V_125C > tt_3p30V_25C > ff_3p60V_m40C does not hold; tests/test_corners.tcl):
 
 | arc | table | input slew (ns) | load (pF) | ss 125 C | tt 25 C | ff -40 C |
 |---|---|---|---|---|---|---|
-| A -> Y | cell_rise | 2.50000 | 0.002000 | 0.40951 | 0.43109 | 0.44250 |
-| A -> Y | fall_transition | 2.50000 | 0.002000 | 0.28533 | 0.26835 | 0.27138 |
+| A -> Y | cell_rise | 2.50000 | 0.002000 | 0.41004 | 0.43137 | 0.44251 |
+| A -> Y | fall_transition | 2.50000 | 0.002000 | 0.28351 | 0.26535 | 0.26805 |
 
 At the slowest input ramp and the lightest load the delay is the time the input ramp takes from 50 % to the cell's switching point, not a matter of drive current; the switching point moves with the threshold voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest. The same holds for an output transition at a slow input ramp and a light load: the output moves while the input is still ramping, so its edge is set by the input ramp and the gate's gain around the switching point rather than by drive current, and the fast corner's edge is not the shortest.
 

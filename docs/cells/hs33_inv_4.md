@@ -18,17 +18,17 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_inv_4 tt | A -> Y | 0.087 | 0.047 | 0.061 | 0.049 | 0.00198 |
+| hs33_inv_4 tt | A -> Y | 0.087 | 0.047 | 0.062 | 0.049 | 0.00198 |
 | sg13g2_inv_4 typ 1.2 V | A -> Y | 0.047 | 0.048 | 0.039 | 0.034 | 0.252 |
-| hs33_inv_4 ss | A -> Y | 0.111 | 0.072 | 0.084 | 0.057 | 0.146 |
+| hs33_inv_4 ss | A -> Y | 0.111 | 0.072 | 0.085 | 0.057 | 0.146 |
 | sg13g2_inv_4 slow 1.08 V | A -> Y | 0.067 | 0.066 | 0.050 | 0.044 | 1.23 |
 
 Corner order exceptions (ss_3p00V_125C > tt_3p30V_25C > ff_3p60V_m40C does not hold; tests/test_corners.tcl):
 
 | arc | table | input slew (ns) | load (pF) | ss 125 C | tt 25 C | ff -40 C |
 |---|---|---|---|---|---|---|
-| A -> Y | cell_rise | 2.50000 | 0.004000 | 0.41015 | 0.43160 | 0.44287 |
-| A -> Y | fall_transition | 2.50000 | 0.004000 | 0.28569 | 0.26871 | 0.27164 |
+| A -> Y | cell_rise | 2.50000 | 0.004000 | 0.41067 | 0.43191 | 0.44289 |
+| A -> Y | fall_transition | 2.50000 | 0.004000 | 0.28325 | 0.26557 | 0.26808 |
 
 At the slowest input ramp and the lightest load the delay is the time the input ramp takes from 50 % to the cell's switching point, not a matter of drive current; the switching point moves with the threshold voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest. The same holds for an output transition at a slow input ramp and a light load: the output moves while the input is still ramping, so its edge is set by the input ramp and the gate's gain around the switching point rather than by drive current, and the fast corner's edge is not the shortest.
 

@@ -18,17 +18,17 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_inv_8 tt | A -> Y | 0.073 | 0.035 | 0.049 | 0.039 | 0.00396 |
+| hs33_inv_8 tt | A -> Y | 0.073 | 0.035 | 0.049 | 0.040 | 0.00396 |
 | sg13g2_inv_8 typ 1.2 V | A -> Y | 0.040 | 0.041 | 0.034 | 0.030 | 0.504 |
-| hs33_inv_8 ss | A -> Y | 0.091 | 0.056 | 0.066 | 0.046 | 0.292 |
+| hs33_inv_8 ss | A -> Y | 0.091 | 0.056 | 0.067 | 0.046 | 0.292 |
 | sg13g2_inv_8 slow 1.08 V | A -> Y | 0.058 | 0.058 | 0.042 | 0.038 | 2.45 |
 
 Corner order exceptions (ss_3p00V_125C > tt_3p30V_25C > ff_3p60V_m40C does not hold; tests/test_corners.tcl):
 
 | arc | table | input slew (ns) | load (pF) | ss 125 C | tt 25 C | ff -40 C |
 |---|---|---|---|---|---|---|
-| A -> Y | cell_rise | 2.50000 | 0.008000 | 0.41046 | 0.43185 | 0.44306 |
-| A -> Y | fall_transition | 2.50000 | 0.008000 | 0.28586 | 0.26741 | 0.26967 |
+| A -> Y | cell_rise | 2.50000 | 0.008000 | 0.41103 | 0.43220 | 0.44310 |
+| A -> Y | fall_transition | 2.50000 | 0.008000 | 0.28300 | 0.26570 | 0.26826 |
 
 At the slowest input ramp and the lightest load the delay is the time the input ramp takes from 50 % to the cell's switching point, not a matter of drive current; the switching point moves with the threshold voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest. The same holds for an output transition at a slow input ramp and a light load: the output moves while the input is still ramping, so its edge is set by the input ramp and the gate's gain around the switching point rather than by drive current, and the fast corner's edge is not the shortest.
 

@@ -19,9 +19,9 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_lgcp_1 tt | CLK -> GCLK | 0.359 | 0.268 | 0.283 | 0.111 | 0.00216 |
+| hs33_lgcp_1 tt | CLK -> GCLK | 0.360 | 0.268 | 0.284 | 0.111 | 0.00216 |
 | sg13g2_lgcp_1 typ 1.2 V | CLK -> GCLK | 0.148 | 0.136 | 0.056 | 0.044 | 0.39 |
-| hs33_lgcp_1 ss | CLK -> GCLK | 0.543 | 0.385 | 0.454 | 0.165 | 0.184 |
+| hs33_lgcp_1 ss | CLK -> GCLK | 0.543 | 0.385 | 0.455 | 0.165 | 0.184 |
 | sg13g2_lgcp_1 slow 1.08 V | CLK -> GCLK | 0.211 | 0.192 | 0.085 | 0.069 | 1.82 |
 
 ![layout of hs33_lgcp_1](hs33_lgcp_1.png)

@@ -22,7 +22,7 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 |---|---|---|---|---|---|---|
 | hs33_mux2_2 tt | A0 -> X | 0.266 | 0.330 | 0.094 | 0.102 | 0.00225 |
 | sg13g2_mux2_2 typ 1.2 V | A0 -> X | 0.162 | 0.187 | 0.043 | 0.050 | 0.309 |
-| hs33_mux2_2 ss | A0 -> X | 0.389 | 0.497 | 0.147 | 0.156 | 0.178 |
+| hs33_mux2_2 ss | A0 -> X | 0.389 | 0.497 | 0.148 | 0.157 | 0.178 |
 | sg13g2_mux2_2 slow 1.08 V | A0 -> X | 0.229 | 0.264 | 0.064 | 0.076 | 1.36 |
 
 ![layout of hs33_mux2_2](hs33_mux2_2.png)

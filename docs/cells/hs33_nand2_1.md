@@ -19,9 +19,9 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_nand2_1 tt | A -> Y | 0.166 | 0.146 | 0.144 | 0.137 | 0.000494 |
+| hs33_nand2_1 tt | A -> Y | 0.166 | 0.146 | 0.145 | 0.137 | 0.000494 |
 | sg13g2_nand2_1 typ 1.2 V | A -> Y | 0.092 | 0.113 | 0.074 | 0.089 | 0.0812 |
-| hs33_nand2_1 ss | A -> Y | 0.232 | 0.209 | 0.224 | 0.204 | 0.0369 |
+| hs33_nand2_1 ss | A -> Y | 0.232 | 0.209 | 0.225 | 0.204 | 0.0369 |
 | sg13g2_nand2_1 slow 1.08 V | A -> Y | 0.126 | 0.160 | 0.099 | 0.130 | 0.316 |
 
 ![layout of hs33_nand2_1](hs33_nand2_1.png)

@@ -21,7 +21,7 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 |---|---|---|---|---|---|---|
 | hs33_nand2_2 tt | A -> Y | 0.130 | 0.109 | 0.097 | 0.096 | 0.000991 |
 | sg13g2_nand2_2 typ 1.2 V | A -> Y | 0.066 | 0.084 | 0.054 | 0.063 | 0.161 |
-| hs33_nand2_2 ss | A -> Y | 0.174 | 0.157 | 0.141 | 0.131 | 0.0739 |
+| hs33_nand2_2 ss | A -> Y | 0.174 | 0.157 | 0.142 | 0.132 | 0.0739 |
 | sg13g2_nand2_2 slow 1.08 V | A -> Y | 0.092 | 0.118 | 0.070 | 0.089 | 0.627 |
 
 ![layout of hs33_nand2_2](hs33_nand2_2.png)

@@ -22,7 +22,7 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 |---|---|---|---|---|---|---|
 | hs33_nand3_1 tt | A -> Y | 0.174 | 0.188 | 0.153 | 0.198 | 0.00038 |
 | sg13g2_nand3_1 typ 1.2 V | A -> Y | 0.097 | 0.145 | 0.078 | 0.124 | 0.0872 |
-| hs33_nand3_1 ss | A -> Y | 0.245 | 0.285 | 0.240 | 0.315 | 0.0288 |
+| hs33_nand3_1 ss | A -> Y | 0.245 | 0.285 | 0.241 | 0.316 | 0.0288 |
 | sg13g2_nand3_1 slow 1.08 V | A -> Y | 0.133 | 0.211 | 0.104 | 0.188 | 0.251 |
 
 ![layout of hs33_nand3_1](hs33_nand3_1.png)

@@ -19,21 +19,21 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_nor2_1 tt | A -> Y | 0.266 | 0.122 | 0.279 | 0.105 | 0.000516 |
+| hs33_nor2_1 tt | A -> Y | 0.266 | 0.122 | 0.280 | 0.105 | 0.000516 |
 | sg13g2_nor2_1 typ 1.2 V | A -> Y | 0.134 | 0.096 | 0.112 | 0.066 | 0.0829 |
-| hs33_nor2_1 ss | A -> Y | 0.407 | 0.163 | 0.448 | 0.139 | 0.0505 |
+| hs33_nor2_1 ss | A -> Y | 0.407 | 0.163 | 0.449 | 0.139 | 0.0505 |
 | sg13g2_nor2_1 slow 1.08 V | A -> Y | 0.194 | 0.131 | 0.163 | 0.089 | 0.409 |
 
 Corner order exceptions (ss_3p00V_125C > tt_3p30V_25C > ff_3p60V_m40C does not hold; tests/test_corners.tcl):
 
 | arc | table | input slew (ns) | load (pF) | ss 125 C | tt 25 C | ff -40 C |
 |---|---|---|---|---|---|---|
-| A -> Y | cell_rise | 2.50000 | 0.001000 | 0.52973 | 0.53745 | 0.54864 |
-| A -> Y | fall_transition | 1.20000 | 0.001000 | 0.24539 | 0.22910 | 0.23239 |
-| A -> Y | fall_transition | 2.50000 | 0.001000 | 0.41652 | 0.39900 | 0.41567 |
-| A -> Y | fall_transition | 2.50000 | 0.004000 | 0.49811 | 0.46774 | 0.47573 |
-| B -> Y | cell_rise | 2.50000 | 0.001000 | 0.67901 | 0.67654 | 0.69202 |
-| B -> Y | fall_transition | 2.50000 | 0.001000 | 0.33356 | 0.30695 | 0.30909 |
+| A -> Y | cell_rise | 2.50000 | 0.001000 | 0.52952 | 0.53718 | 0.54837 |
+| A -> Y | fall_transition | 1.20000 | 0.001000 | 0.24597 | 0.22868 | 0.23187 |
+| A -> Y | fall_transition | 2.50000 | 0.001000 | 0.41635 | 0.39868 | 0.41284 |
+| A -> Y | fall_transition | 2.50000 | 0.004000 | 0.49720 | 0.46699 | 0.47444 |
+| B -> Y | cell_rise | 2.50000 | 0.001000 | 0.67906 | 0.67657 | 0.69190 |
+| B -> Y | fall_transition | 2.50000 | 0.001000 | 0.33192 | 0.30557 | 0.30735 |
 
 At the slowest input ramp and the lightest load the delay is the time the input ramp takes from 50 % to the cell's switching point, not a matter of drive current; the switching point moves with the threshold voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest. The same holds for an output transition at a slow input ramp and a light load: the output moves while the input is still ramping, so its edge is set by the input ramp and the gate's gain around the switching point rather than by drive current, and the fast corner's edge is not the shortest.
 

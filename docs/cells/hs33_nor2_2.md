@@ -19,21 +19,21 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_nor2_2 tt | A -> Y | 0.180 | 0.089 | 0.164 | 0.078 | 0.00103 |
+| hs33_nor2_2 tt | A -> Y | 0.180 | 0.089 | 0.165 | 0.078 | 0.00103 |
 | sg13g2_nor2_2 typ 1.2 V | A -> Y | 0.104 | 0.080 | 0.072 | 0.052 | 0.166 |
-| hs33_nor2_2 ss | A -> Y | 0.267 | 0.122 | 0.256 | 0.094 | 0.1 |
+| hs33_nor2_2 ss | A -> Y | 0.267 | 0.122 | 0.257 | 0.094 | 0.1 |
 | sg13g2_nor2_2 slow 1.08 V | A -> Y | 0.149 | 0.108 | 0.100 | 0.066 | 0.818 |
 
 Corner order exceptions (ss_3p00V_125C > tt_3p30V_25C > ff_3p60V_m40C does not hold; tests/test_corners.tcl):
 
 | arc | table | input slew (ns) | load (pF) | ss 125 C | tt 25 C | ff -40 C |
 |---|---|---|---|---|---|---|
-| A -> Y | cell_rise | 2.50000 | 0.002000 | 0.51424 | 0.52665 | 0.54070 |
-| A -> Y | fall_transition | 1.20000 | 0.002000 | 0.23960 | 0.22441 | 0.22808 |
-| A -> Y | fall_transition | 2.50000 | 0.002000 | 0.40855 | 0.39226 | 0.40801 |
-| A -> Y | fall_transition | 2.50000 | 0.008000 | 0.49149 | 0.46278 | 0.47153 |
-| B -> Y | cell_rise | 2.50000 | 0.002000 | 0.65961 | 0.66321 | 0.68192 |
-| B -> Y | fall_transition | 2.50000 | 0.002000 | 0.32036 | 0.29690 | 0.30118 |
+| A -> Y | cell_rise | 2.50000 | 0.002000 | 0.51416 | 0.52644 | 0.54028 |
+| A -> Y | fall_transition | 1.20000 | 0.002000 | 0.23940 | 0.22419 | 0.22793 |
+| A -> Y | fall_transition | 2.50000 | 0.002000 | 0.40837 | 0.39103 | 0.40772 |
+| A -> Y | fall_transition | 2.50000 | 0.008000 | 0.49127 | 0.46117 | 0.47032 |
+| B -> Y | cell_rise | 2.50000 | 0.002000 | 0.65990 | 0.66358 | 0.68217 |
+| B -> Y | fall_transition | 2.50000 | 0.002000 | 0.31979 | 0.29615 | 0.29866 |
 
 At the slowest input ramp and the lightest load the delay is the time the input ramp takes from 50 % to the cell's switching point, not a matter of drive current; the switching point moves with the threshold voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest. The same holds for an output transition at a slow input ramp and a light load: the output moves while the input is still ramping, so its edge is set by the input ramp and the gate's gain around the switching point rather than by drive current, and the fast corner's edge is not the shortest.
 

@@ -20,19 +20,19 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_o21ai_1 tt | A1 -> Y | 0.312 | 0.169 | 0.328 | 0.154 | 0.000626 |
+| hs33_o21ai_1 tt | A1 -> Y | 0.313 | 0.169 | 0.328 | 0.154 | 0.000626 |
 | sg13g2_o21ai_1 typ 1.2 V | A1 -> Y | 0.175 | 0.130 | 0.143 | 0.090 | 0.127 |
-| hs33_o21ai_1 ss | A1 -> Y | 0.482 | 0.253 | 0.520 | 0.233 | 0.0525 |
+| hs33_o21ai_1 ss | A1 -> Y | 0.482 | 0.253 | 0.521 | 0.234 | 0.0525 |
 | sg13g2_o21ai_1 slow 1.08 V | A1 -> Y | 0.248 | 0.190 | 0.208 | 0.137 | 0.493 |
 
 Corner order exceptions (ss_3p00V_125C > tt_3p30V_25C > ff_3p60V_m40C does not hold; tests/test_corners.tcl):
 
 | arc | table | input slew (ns) | load (pF) | ss 125 C | tt 25 C | ff -40 C |
 |---|---|---|---|---|---|---|
-| A1 -> Y | fall_transition | 0.60000 | 0.001000 | 0.16634 | 0.15343 | 0.15483 |
-| A1 -> Y | fall_transition | 1.20000 | 0.001000 | 0.27049 | 0.25673 | 0.26129 |
-| A1 -> Y | fall_transition | 2.50000 | 0.001000 | 0.46470 | 0.44515 | 0.46022 |
-| A1 -> Y | fall_transition | 2.50000 | 0.004000 | 0.53272 | 0.49949 | 0.50730 |
+| A1 -> Y | fall_transition | 0.60000 | 0.001000 | 0.16707 | 0.15388 | 0.15512 |
+| A1 -> Y | fall_transition | 1.20000 | 0.001000 | 0.27167 | 0.25659 | 0.26113 |
+| A1 -> Y | fall_transition | 2.50000 | 0.001000 | 0.46607 | 0.44442 | 0.45846 |
+| A1 -> Y | fall_transition | 2.50000 | 0.004000 | 0.53296 | 0.49847 | 0.50527 |
 
 At the slowest input ramp and the lightest load the delay is the time the input ramp takes from 50 % to the cell's switching point, not a matter of drive current; the switching point moves with the threshold voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest. The same holds for an output transition at a slow input ramp and a light load: the output moves while the input is still ramping, so its edge is set by the input ramp and the gate's gain around the switching point rather than by drive current, and the fast corner's edge is not the shortest.
 

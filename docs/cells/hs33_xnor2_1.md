@@ -19,18 +19,18 @@ Delay and transition (ns) on the first arc at input slew 0.15 ns and load 10.0 f
 
 | | arc | rise delay | fall delay | rise tran | fall tran | leakage |
 |---|---|---|---|---|---|---|
-| hs33_xnor2_1 tt | A -> Y | 0.312 | 0.171 | 0.337 | 0.161 | 0.00126 |
+| hs33_xnor2_1 tt | A -> Y | 0.313 | 0.171 | 0.337 | 0.161 | 0.00126 |
 | sg13g2_xnor2_1 typ 1.2 V | A -> Y | 0.147 | 0.162 | 0.058 | 0.074 | 0.195 |
-| hs33_xnor2_1 ss | A -> Y | 0.482 | 0.258 | 0.536 | 0.247 | 0.109 |
+| hs33_xnor2_1 ss | A -> Y | 0.482 | 0.258 | 0.538 | 0.247 | 0.109 |
 | sg13g2_xnor2_1 slow 1.08 V | A -> Y | 0.213 | 0.234 | 0.088 | 0.119 | 0.857 |
 
 Corner order exceptions (ss_3p00V_125C > tt_3p30V_25C > ff_3p60V_m40C does not hold; tests/test_corners.tcl):
 
 | arc | table | input slew (ns) | load (pF) | ss 125 C | tt 25 C | ff -40 C |
 |---|---|---|---|---|---|---|
-| A -> Y when !B | fall_transition | 1.20000 | 0.001000 | 0.27857 | 0.26097 | 0.26383 |
-| A -> Y when !B | fall_transition | 2.50000 | 0.001000 | 0.47337 | 0.45063 | 0.46403 |
-| A -> Y when !B | fall_transition | 2.50000 | 0.004000 | 0.54165 | 0.50371 | 0.51092 |
+| A -> Y when !B | fall_transition | 1.20000 | 0.001000 | 0.27944 | 0.26116 | 0.26398 |
+| A -> Y when !B | fall_transition | 2.50000 | 0.001000 | 0.47305 | 0.45047 | 0.46195 |
+| A -> Y when !B | fall_transition | 2.50000 | 0.004000 | 0.54122 | 0.50386 | 0.50939 |
 
 At the slowest input ramp and the lightest load the delay is the time the input ramp takes from 50 % to the cell's switching point, not a matter of drive current; the switching point moves with the threshold voltages (higher at -40 C) against VDD, so here the fast corner is not the fastest. The same holds for an output transition at a slow input ramp and a light load: the output moves while the input is still ramping, so its edge is set by the input ramp and the gate's gain around the switching point rather than by drive current, and the fast corner's edge is not the shortest.
 
