@@ -105,6 +105,7 @@ set steps {
 }
 # a missing test script is a FAIL (tclsh cannot open it), never a silent skip
 foreach f {test_char.tcl test_seq.tcl test_flops_circuit.tcl test_latchlib.tcl test_resetlib.tcl test_latch.tcl test_newflops.tcl test_flopgrid.tcl test_cleanq.tcl} { lappend steps [file rootname $f] "tclsh tests/$f" }
+lappend steps test_power {tclsh tests/test_power.tcl}
 lappend steps test_synth_flops {sh tests/test_synth_flops.sh}
 lappend steps test_synth_latch {tclsh tests/test_synth_latch.tcl}
 foreach {name cmd} $steps { run $name $cmd }

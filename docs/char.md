@@ -252,7 +252,25 @@ phases at least the Liberty's min_pulse_width_high/low and its 10 fF
 constraint load at most Q's max_capacitance (read from the Liberty). Damaged copies (a halved table, a doubled pin
 capacitance, tripled leakage) must FAIL: docs/guards.md. `tclsh
 tests/test_arcs.tcl` checks the Verilog and Liberty arcs against arcs derived
-from each cell's function.
+from each cell's function. `tclsh tests/test_power.tcl` (its bench
+tests/power_bench.tcl, kept apart from the characterizer the same way, at
+the same corners) compares the entries those do not, within 10 %: every
+internal_power group of every cell (an arc at its table's corner point, at
+index 3 of both axes and at the slowest slew into the lightest load, by the
+output's edge, an arc without a when against the range of the states it
+stands for; the clock, data and RESET_B pins at every slew of their tables;
+the flops' arcs by the subtractions above, Q_N's with a floor of 0.2 % of
+the energy subtracted, the stated accuracy of each of the two edges), every
+`*_capacitance_range` (both ends, over the states and slews) and RESET_B's
+capacitance, every `min_pulse_width_*` (10 % longer passes in every case, 10
+% shorter fails in one) and every recovery/removal table at four points (a
+release max(10 %, 2 ps) later than the table's passes, as much earlier
+fails); an entry no bench measured FAILs. A pin's edge is measured after
+8 ns of quiet and over its ramp and 10 ns; an output edge not finished at
+the window's end is completed from the load's voltage. Its damaged copies
+(a doubled rise_power, rise and fall swapped, a halved pulse width, the
+smaller of a pulse width's two cases, a recovery table shifted by 0.1 ns):
+checks/mutate_power.tcl.
 
 ## Latch, clock gate, antenna (tcl/charlatch.tcl)
 
