@@ -261,8 +261,8 @@ output's edge, an arc without a when against the range of the states it
 stands for; the clock, data and RESET_B pins at every slew of their tables;
 the flops' arcs by the subtractions above, Q_N's with a floor of 0.2 % of
 the energy subtracted, the stated accuracy of each of the two edges), every
-`*_capacitance_range` (both ends, over the states and slews) and RESET_B's
-capacitance, every `min_pulse_width_*` (10 % longer passes in every case, 10
+`*_capacitance_range` (both ends, over the states and slews) and the
+clocked cells' pin capacitances (middle slew, against the states), every `min_pulse_width_*` (10 % longer passes in every case, 10
 % shorter fails in one) and every recovery/removal table at four points (a
 release max(10 %, 2 ps) later than the table's passes, as much earlier
 fails); an entry no bench measured FAILs. A pin's edge is measured after
@@ -270,7 +270,8 @@ fails); an entry no bench measured FAILs. A pin's edge is measured after
 the window's end is completed from the load's voltage. Its damaged copies
 (a doubled rise_power, rise and fall swapped, a halved pulse width, the
 smaller of a pulse width's two cases, a recovery table shifted by 0.1 ns):
-checks/mutate_power.tcl.
+checks/mutate_power.tcl. CPU: about 80 s a corner (0.2 s a deck, one deck
+per point or pin slew).
 
 ## Latch, clock gate, antenna (tcl/charlatch.tcl)
 
