@@ -310,7 +310,7 @@ foreach corner $corners {
         if {[catch {
             set done [expr {$r eq "" ? [pw::arc_check $cell $corner $ci $items $v] : [pw::seq_check $lib $cell $corner $ci $r $items $v]}]
             pw::coverage $lib $cell $corner $done
-        } err]} { fail power_${cell}_$corner "$err (log: [string range [string trim $log] end-300 end])"; if {[info exists ::env(PWDEBUG)]} { puts stderr $::errorInfo } }
+        } err]} { fail power_${cell}_$corner "$err (log: [string range [string trim $log] end-300 end])" }
     }
 }
 exit [expr {$::nfail ? 1 : 0}]
