@@ -113,15 +113,29 @@ namespace eval hatsel::char {
                 }
                 append d [meas_charge $k $s $e vin]
                 append d "meas tran ve_$k find v($out) at=[fmt $e]\n"
+                append d "meas tran vs_$k find v($out) at=[fmt $s]\n"
             }
             set vals {}
             foreach k {1 2} {
-                foreach nm {o50 o20 o80 qdd qss qin ve} { lappend vals "\$&${nm}_$k" }
+                foreach nm {o50 o20 o80 qdd qss qin ve vs} { lappend vals "\$&${nm}_$k" }
             }
             append d "echo R $tag [fmt $s1] [fmt $s2] [fmt $T] [fmt $W] [join $vals { }]\n"
             append d "destroy all\n"
         }
         return [::hatsel::spice::done $d]
+    }
+
+    # The load's share of an edge's supply energy (pJ) in window K of the
+    # measurement R (vs_K, ve_K: the output at the window's start and end):
+    # C V dV / 2 for the swing dV the window saw, which is C V^2 / 2 for a
+    # full swing. A window counts as settled with the output within
+    # settle_tol (1 %) of the rail; the supply charge then lacks that part
+    # of C dV, and subtracting the full C V^2 / 2 took it off an internal
+    # energy a tenth its size (hs33_nor3_1 rise_power at ss, 2.5 ns and
+    # 0.15 pF: 10-17 % low, found by tests/test_power.tcl).
+    proc load_energy {load V r k} {
+        set dv [expr {abs([dict get $r ve_$k] - [dict get $r vs_$k])}]
+        return [expr {0.5 * $load * $V * $dv}]
     }
 
     # Charges over the window S..E (s): qdd_K from VDD, qss_K into VSS and,
@@ -169,9 +183,10 @@ namespace eval hatsel::char {
             lassign [lrange $f 1 4] s1 s2 T W
             set r [dict create]
             set vals [lrange $f 5 end]
-            set names {o50 o20 o80 qdd qss qin ve}
+            set names {o50 o20 o80 qdd qss qin ve vs}
+            set n [llength $names]
             foreach k {1 2} {
-                foreach nm $names v [lrange $vals [expr {($k - 1) * 7}] [expr {$k * 7 - 1}]] {
+                foreach nm $names v [lrange $vals [expr {($k - 1) * $n}] [expr {$k * $n - 1}]] {
                     dict set r ${nm}_$k [expr {[string is double -strict $v] ? $v : ""}]
                 }
             }
@@ -191,7 +206,7 @@ namespace eval hatsel::char {
             # window k: input edge k (1 rise, 2 fall); output edge
             set oedge [expr {($k == 1) == $pos ? "rise" : "fall"}]
             # a crossing not found in the window: not settled (re-run longer)
-            foreach nm {o50 o20 o80 qdd qss qin ve} {
+            foreach nm {o50 o20 o80 qdd qss qin ve vs} {
                 if {[dict get $r ${nm}_$k] eq ""} { return [dict create settled 0] }
             }
             set s [dict get $r s[expr {$k == 1 ? 1 : 2}]]
@@ -206,7 +221,7 @@ namespace eval hatsel::char {
             set qss [dict get $r qss_$k]
             # internal energy (pJ): average supply charge, less the part the
             # tool counts as switching power (C V^2 / 2 per transition)
-            set e [expr {$V * ($qdd + $qss) / 2.0 * 1e12 - 0.5 * $load * $V * $V}]
+            set e [expr {$V * ($qdd + $qss) / 2.0 * 1e12 - [load_energy $load $V $r $k]}]
             set qin [expr {abs([dict get $r qin_$k]) * 1e12}]
             set target [expr {$oedge eq "rise" ? $V : 0.0}]
             if {abs([dict get $r ve_$k] - $target) > $settle_tol * $V} { set ok 0 }

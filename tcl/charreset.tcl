@@ -40,7 +40,7 @@ namespace eval hatsel::char {
     # was still rising 2 ns after the edge); window 1: RESET_B falls at the point's slew
     # (OUT moves: Q falls, or Q_N rises with INV); window 2: RESET_B rises,
     # window 3: falls again (Q stays 0: the pin's own energy and charge).
-    # OUT alone is loaded. Lines: R tag T W o50 o20 o80 ve1 ve3 (qdd qss qin) x3
+    # OUT alone is loaded. Lines: R tag T W o50 o20 o80 ve1 ve3 vs1 (qdd qss qin) x3
     proc rst_deck_arc {info cinfo net outp inv points wf} {
         use seq_fast seq_thigh
         lassign [seq_pins $info] ck dp
@@ -71,12 +71,13 @@ namespace eval hatsel::char {
                 append d "meas tran $nm when v($out)=[fmt [expr {$V * $f}]] $edge=1 td=[fmt $tA]\nlet $nm = $nm - [fmt $tA]\n"
             }
             append d "meas tran ve1 find v($out) at=[fmt $tB]\nmeas tran ve3 find v($out) at=[fmt [expr {$tC + $W}]]\n"
+            append d "meas tran vs1 find v($out) at=[fmt $tA]\n"
             set vals {}
             foreach k {1 2 3} s [list $tA $tB $tC] {
                 append d [meas_charge $k $s [expr {$s + $W}] vrb]
                 lappend vals "\$&qdd_$k" "\$&qss_$k" "\$&qin_$k"
             }
-            append d "echo R $tag [fmt $T] [fmt $W] \$&o50 \$&o20 \$&o80 \$&ve1 \$&ve3 [join $vals { }]\ndestroy all\n"
+            append d "echo R $tag [fmt $T] [fmt $W] \$&o50 \$&o20 \$&o80 \$&ve1 \$&ve3 \$&vs1 [join $vals { }]\ndestroy all\n"
         }
         return [::hatsel::spice::done $d]
     }
@@ -240,17 +241,17 @@ namespace eval hatsel::char {
     proc rst_point {r V load inv what} {
         use settle_tol
         # a crossing not found leaves its value out of the line
-        if {[llength $r] != 16} { return "" }
-        lassign $r T W o50 o20 o80 ve1 ve3
+        if {[llength $r] != 17} { return "" }
+        lassign $r T W o50 o20 o80 ve1 ve3 vs1
         set target [expr {$inv ? $V : 0.0}]
         foreach x [list $o50 $o20 $o80] { if {![string is double -strict $x]} { return "" } }
         if {abs($ve1 - $target) > $settle_tol * $V || abs($ve3 - $target) > $settle_tol * $V} { return "" }
         set p [dict create delay [expr {($o50 - $T / 2.0) * 1e9}] tran [expr {abs($o80 - $o20) * 1e9}]]
-        foreach {qdd qss qin} [lrange $r 7 end] k {1 2 3} {
+        foreach {qdd qss qin} [lrange $r 8 end] k {1 2 3} {
             dict set p e$k [expr {$V * (-$qdd + $qss) / 2.0 * 1e12}]
             dict set p c$k [expr {abs($qin) * 1e12 / $V}]
         }
-        dict set p e1 [expr {[dict get $p e1] - 0.5 * $load * $V * $V}]
+        dict set p e1 [expr {[dict get $p e1] - [load_energy $load $V [dict create vs_1 $vs1 ve_1 $ve1] 1]}]
         return $p
     }
 

@@ -45,6 +45,17 @@ namespace eval hatsel::char {
     variable seq_tmax 100e-12
     # settling allowance for clock-to-Q (s) added to the window
     variable seq_add 2.0e-9
+    # the pin bench's allowance (s): each energy window, and the quiet time
+    # before each measured edge, is the ramp plus this. With 2 ns (seq_add)
+    # an internal node of hs33_lrff19 was still moving when its D window
+    # closed at ss (D pin energy 0.251 pJ for 0.428 once settled after
+    # 10 ns) and its CLK fall came 2.1 ns after the CLK rise
+    # (tests/test_power.tcl). The pin's capacitance stays the charge of the
+    # ramp and seq_add after it, what loads the driver's edge: a pin that
+    # feeds a pass device (hs33_lrff19's D) goes on drawing charge for ns
+    # (at ss 0.035 pF within 2 ns, 0.052 pF within 10 ns), which is energy,
+    # not load (docs/char.md)
+    variable seq_pin_add 10.0e-9
     # low phase before a capture edge in the table benches (ns): longer than
     # any setup time (checked against the constraint tables)
     variable seq_tlow 7.5
@@ -144,9 +155,10 @@ namespace eval hatsel::char {
                 }
                 append d [meas_charge $k $s $e]
                 append d "meas tran ve_$k find v($out) at=[fmt $e]\n"
+                append d "meas tran vs_$k find v($out) at=[fmt $s]\n"
             }
             set vals {}
-            foreach k {1 2} { foreach nm {o50 o20 o80 qdd qss ve} { lappend vals "\$&${nm}_$k" } }
+            foreach k {1 2} { foreach nm {o50 o20 o80 qdd qss ve vs} { lappend vals "\$&${nm}_$k" } }
             append d "echo Q $tag [fmt $T] [fmt $W] [join $vals { }]\n"
             append d "destroy all\n"
         }
@@ -161,7 +173,7 @@ namespace eval hatsel::char {
             set vals [lrange $l 3 end]
             set i 0
             foreach k {1 2} {
-                foreach nm {o50 o20 o80 qdd qss ve} {
+                foreach nm {o50 o20 o80 qdd qss ve vs} {
                     set v [lindex $vals $i]
                     dict set r ${nm}_$k [expr {[string is double -strict $v] ? $v : ""}]
                     incr i
@@ -177,7 +189,7 @@ namespace eval hatsel::char {
         use settle_tol
         set out [dict create settled 1]
         foreach k {1 2} oedge [lindex {{rise fall} {fall rise}} $inv] {
-            foreach nm {o50 o20 o80 qdd qss ve} {
+            foreach nm {o50 o20 o80 qdd qss ve vs} {
                 if {[dict get $r ${nm}_$k] eq ""} { return [dict create settled 0] }
             }
             set T [dict get $r T]
@@ -187,7 +199,7 @@ namespace eval hatsel::char {
             set qss [dict get $r qss_$k]
             # total energy of the edge (pJ) less the load's C V^2 / 2; the
             # clock pin's own energy is taken off later (seq_reduce)
-            set e [expr {$V * ($qdd + $qss) / 2.0 * 1e12 - 0.5 * $load * $V * $V}]
+            set e [expr {$V * ($qdd + $qss) / 2.0 * 1e12 - [load_energy $load $V $r $k]}]
             set target [expr {$oedge eq "rise" ? $V : 0.0}]
             if {abs([dict get $r ve_$k] - $target) > $settle_tol * $V} { dict set out settled 0 }
             dict set out $oedge [dict create delay $delay tran $tran etot $e]
@@ -202,7 +214,7 @@ namespace eval hatsel::char {
     # rise, 2 D fall with Q=0, 3 D fall, 4 D rise with Q=1 (CLK low). Lines:
     # P tag T W qdd qss qin (x4).
     proc seq_deck_pins {info cinfo net} {
-        use slews loads rguess settle_tau seq_add seq_fast seq_tlow
+        use slews loads rguess settle_tau seq_pin_add seq_add seq_fast seq_tlow
         lassign [seq_pins $info] ck dp qp
         set V [dict get $cinfo vdd]
         set ds [dict get $info dscale]
@@ -216,7 +228,7 @@ namespace eval hatsel::char {
         set i 0
         foreach slew $slews {
             set T [seq_ramp $slew]
-            set W [expr {round(($T + $settle_tau * $tau + $seq_add) * 1e15) * 1e-15}]
+            set W [expr {round(($T + $settle_tau * $tau + $seq_pin_add) * 1e15) * 1e-15}]
             set tmax [tstep $tau $T]
             # CLK point
             set p0 0.1e-9
@@ -238,8 +250,7 @@ namespace eval hatsel::char {
             set k 0
             foreach s [list $w1 $w2 $w3 $w4] {
                 incr k
-                set e [expr {$s + $W}]
-                append d [meas_charge $k $s $e vclk]
+                append d [pin_charges $k $s $W $T vclk]
                 lappend vals "\$&qdd_$k" "\$&qss_$k" "\$&qin_$k"
             }
             append d "echo P c$i [fmt $T] [fmt $W] [join $vals { }]\ndestroy all\n"
@@ -266,14 +277,23 @@ namespace eval hatsel::char {
             set k 0
             foreach s [list $w1 $w2 $w3 $w4] {
                 incr k
-                set e [expr {$s + $W}]
-                append d [meas_charge $k $s $e vd]
+                append d [pin_charges $k $s $W $T vd]
                 lappend vals "\$&qdd_$k" "\$&qss_$k" "\$&qin_$k"
             }
             append d "echo P d$i [fmt $T] [fmt $W] [join $vals { }]\ndestroy all\n"
             incr i
         }
         return [::hatsel::spice::done $d]
+    }
+
+    # A pin window from S (s) with ramp T: the supply charges over W (the
+    # energy), the pin source SRC's charge over the ramp and seq_add (the
+    # capacitance; seq_pin_add above)
+    proc pin_charges {k s W T src} {
+        use seq_add
+        set m [meas_charge $k $s [expr {$s + $W}]]
+        append m "meas tran qin_$k integ i($src) from=[fmt $s] to=[fmt [expr {$s + $T + $seq_add}]]\n"
+        return $m
     }
 
     # -> dict c<i>/d<i> -> list of {energy_pJ cin_pF} per window

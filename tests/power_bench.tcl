@@ -23,6 +23,12 @@ namespace eval pw {
     # 0.0157 / 0.0027 / 0.0021 pJ; hs33_dff17's least CLK fall charge after
     # 8 / 20 ns high: 5.54 / 5.10 fF (a node that floats drifts)
     variable quiet 8e-9
+    # a pin's capacitance is the charge of its ramp and the 2 ns after it,
+    # what loads the driver's edge; the charge a pin feeding a pass device
+    # draws later (hs33_lrff19's D: 0.035 pF within 2 ns at ss, 0.052 pF
+    # within 10 ns) is in its energy window, not in its capacitance
+    # (docs/char.md)
+    variable cwin 2e-9
     # pulse-width and constraint benches: slew (20-80 %) and Q load
     variable pw_slew 0.06e-9; variable pw_load 0.01
     # the push-out criterion and the characterizer's constraint grid (s)
@@ -62,10 +68,10 @@ proc pw::go {pin to dt} { variable fast; wait [expr {[edge $pin $to $fast] + $dt
 # a measured edge: PIN to TO over SLEW, window TAG from its start for W;
 # the charge of PIN's source and OUT's voltage are measured too
 proc pw::window {tag pin to slew W {out ""}} {
-    variable tl
+    variable tl; variable cwin
     set t [now]
-    edge $pin $to $slew
-    dict lappend tl win [list $tag $t [expr {$t + $W}] $pin $out]
+    set R [edge $pin $to $slew]
+    dict lappend tl win [list $tag $t [expr {$t + $W}] $pin $out [expr {$t + min($W, $R + $cwin)}]]
     wait $W
 }
 # the preset: a fast pulse of PIN, high for hold (left high with KEEP)
@@ -100,10 +106,10 @@ proc pw::emit {cell tie load} {
     }
     append body [resim::inst p$k $cell $conn] \n
     foreach w [dict get $tl win] {
-        lassign $w tag a b pin out
+        lassign $w tag a b pin out c
         set f [resim::g $a]; set e [resim::g $b]
         append ctl "meas tran qd_${k}_$tag integ i(vdd$k) from=$f to=$e\nmeas tran qs_${k}_$tag integ i(vss$k) from=$f to=$e\n"
-        append ctl "meas tran qi_${k}_$tag integ i(vi${k}_$pin) from=$f to=$e\n"
+        append ctl "meas tran qi_${k}_$tag integ i(vi${k}_$pin) from=$f to=[resim::g $c]\n"
         if {$out ne ""} {
             set n [string tolower n${k}_$out]
             append ctl "meas tran va_${k}_$tag find v($n) at=$f\nmeas tran vb_${k}_$tag find v($n) at=$e\n"

@@ -26,6 +26,12 @@ namespace eval seqb {
     # operating point: its clock-to-Q there is over 3 ns)
     variable presets {2.5e-9 8.5e-9}; variable t_low 8.5e-9; variable fast 0.02e-9
     variable low_phase 8e-9; variable con_load 0.01; variable sep_ref 5e-9
+    # quiet time before a measured D edge: a pin's capacitance is taken in
+    # a settled state (docs/char.md). 2 ns after a CLK fall hs33_lrff19's
+    # master node at ss is still moving, and its D rise drew 0.035 pF
+    # there against 0.052 pF settled (the characterizer's and
+    # tests/test_power.tcl's value)
+    variable dquiet 8e-9
 }
 proc seqb::win {T load} { expr {2 * $T + 4e-9 + 40e3 * $load * 1e-12} }
 # PWL text of a source from a list of {time value} corners
@@ -181,9 +187,10 @@ proc seqb::ev_pulse {rtag ftag} {
 # D to value TO from the cursor (charge TAG, over the point's slew; no
 # TAG: a fast edge)
 proc seqb::ev_dmove {tag to} {
-    variable ev; variable fast
+    variable ev; variable fast; variable dquiet
     set R [expr {$tag eq "" ? $fast : [dict get $ev T]}]
     set gap [expr {$tag eq "" ? 0.1e-9 : 2e-9}]
+    if {$tag ne ""} { dict set ev cur [expr {[dict get $ev cur] + $dquiet}] }
     dict with ev {
         lappend dp {*}[ramp [expr {$cur + $R / 2}] $R [expr {$d * $V}] [expr {$to * $V}]]
         set c0 $cur; set d $to; set cur [expr {$cur + $R + $gap}]

@@ -14,8 +14,9 @@
 #     largest load), its slow-input, light-load corner (largest slew,
 #     smallest load) and an interior point (half-way between indices 3
 #     and 4): delay and output slew, rise and fall, against the Liberty's
-#     tables within 10 % (an arc with no when stands for several states: its
-#     value must lie within 10 % of the range the states give);
+#     tables within 10 % (a delay: or 2 ps, below; an arc with no when
+#     stands for several states: its value must lie within 10 % of the
+#     range the states give);
 #   - each input's rise/fall capacitance against the input charge of the
 #     interior-point edges over VDD, within 10 %;
 #   - leakage per input state (the when-groups) and the cell's mean, within
@@ -126,6 +127,14 @@ proc cell_deck {lib cell ci} {
     return [list $d $items $leak]
 }
 
+# A delay within delay_floor (ns) of the Liberty's passes even beyond 10 %:
+# at a slow input into a light load the 50 % crossings of input and output
+# nearly coincide (hs33_nand2_1 A->Y cell_fall at 2.5 ns, 1 fF: -9 ps),
+# where 10 % is a fraction of a ps; against a 0.5 ps-step reference at tt
+# every delay of the typ Liberty is within 10 % or 1.9 ps (docs/char.md).
+# Slews (30 ps and more) and every delay above 20 ps keep the 10 %.
+set ::delay_floor 0.002
+
 # leakage off: beyond 10 % and beyond 1e-7 nW (ten units of the Liberty's
 # last printed digit, %.8f nW: a tie cell's leakage is a few fW of solver
 # noise, printed as 0.00000000)
@@ -172,8 +181,9 @@ proc check_cell {lib cell corner ci items leak log} {
             set xs [lsort -real [dict get $sims $q]]
             set lo [lindex $xs 0]; set hi [lindex $xs end]
             set err [expr {$l < $lo ? [resim::rel $lo $l] : ($l > $hi ? [resim::rel $hi $l] : 0.0)}]
+            set dist [expr {$l < $lo ? $lo - $l : ($l > $hi ? $l - $hi : 0.0)}]
             lappend msg [format "%s sim %s lib %.5f (%s %%)" $q [join [lmap x [lsort -unique $xs] {format %.5f $x}] /] $l [pct $err]]
-            if {$err > $tol} { lappend off $q }
+            if {$err > $tol && !([string match *_delay $q] && $dist <= $::delay_floor)} { lappend off $q }
         }
         set what [format "%s->%s at %.3f ns, %.4f pF, %d state(s): %s" $in $o $slew $load [llength $its] [join $msg {; }]]
         if {[llength $off]} { fail $name "$what -- beyond [pct $tol] %: $off" } else { pass $name $what }

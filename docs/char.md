@@ -41,11 +41,13 @@ every combination (the flop grid uses the three supplies at every process);
 
 The three in bold are committed (lib/hs33_tt_3p30V_25C.lib,
 lib/hs33_ss_3p00V_125C.lib, lib/hs33_ff_3p60V_m40C.lib: `make lib`). `make test`
-regenerates the typ file and compares it byte for byte
-(tests/test_libregen.tcl) and re-simulates the slow and fast files with its
-own bench (tests/test_char.tcl, tests/test_seq.tcl, below), so every committed
-file is checked in the test run within the two-core budget; `make libregen`
-compares all three byte for byte (about 3700 CPU s). The other twelve are built into
+regenerates every committed file and compares it byte for byte
+(tests/test_libregen.tcl, also `make libregen`; about 1850 CPU s for the
+three), so a wrong number anywhere in them fails the run (until 2026-12-17
+only typ was, and a doubled slow cell_rise or fast rise_power passed: issue
+19); the characterizer itself is checked against benches of their own at
+slow and fast (tests/test_char.tcl, test_seq.tcl, test_power.tcl, below),
+which a fault that regenerates identically would not pass. The other twelve are built into
 build/lib_all/ by `make allcorners` and not committed. An unknown name, process,
 supply or temperature stops `make lib`, charlib.tcl and `hatsel::char` with one
 line naming what is allowed, before anything is written. Each file's `comment`
@@ -115,8 +117,8 @@ the model section for Monte Carlo.
   cell_fall, both transitions and both powers come from one transient).
   Settling window after each edge: ramp + 6 x (20 kohm/drive x load) + 0.1 ns;
   points whose output is not within 1 % of the rail (or lacks a crossing) are
-  re-run with a 4x, then 16x window. Step cap max(tau, ramp/4)/25 (checked on
-  inv_1/inv_8 ss against a 10x finer step: delay/slew within 1 %, power within 5 %).
+  re-run with a 4x, then 16x window. Step control: below (one for every
+  bench that measures an output edge).
 - Netlist: the extraction with parallel fingers merged (`merge_parallel` in
   tcl/spice.tcl): fingers with the same model, gate, bulk, drain/source pair
   and areas become one instance with `m=N`, the kit's multiplier (PSP's
@@ -135,10 +137,23 @@ the model section for Monte Carlo.
   toggling it toggles the output. One sense for all states: one timing group
   (first sensitizing state, no `when`). Both senses (mux2 S): one group per
   sensitizing state with `when`/`sdf_cond` and its own timing_sense.
-- Pin capacitance: input charge over the edge / VDD at slew 0.06 ns, load
-  0.01 pF x drive (rise_capacitance, fall_capacitance; capacitance = mean).
+- Pin capacitance: input charge over the edge / VDD at slew 0.3 ns, load
+  0.01 pF x drive (`cap_point`; rise_capacitance, fall_capacitance;
+  capacitance = mean). A flop's, latch's or clock gate's pins: the charge of
+  the ramp and the 2 ns after it (`seq_add`), what loads the driver's edge;
+  a pin that feeds a pass device goes on drawing charge for ns (hs33_lrff19's
+  D at ss: 0.035 pF within 2 ns, 0.052 pF within 10 ns), and that tail is
+  in the pin's energy, whose window is the ramp and 10 ns (`seq_pin_add`),
+  each measured edge after as much quiet time (with 2 ns, lrff19's D energy
+  at ss read 0.251 pJ for 0.396 and its CLK fall came 2.1 ns after the
+  rise: tests/test_power.tcl found both).
 - Internal energy (pJ, `rise_power`/`fall_power` by output edge):
-  VDD x (charge from VDD + charge into VSS)/2 - C_load VDD^2/2. Leakage is not
+  VDD x (charge from VDD + charge into VSS)/2 - C_load VDD dV/2, dV the
+  output's swing in the window (`load_energy`: VDD^2/2 for a full swing). A
+  window counts as settled with the output within 1 % of the rail; the
+  supply charge then lacks that part of the load's, and subtracting the
+  full C_load VDD^2/2 took 10-17 % off hs33_nor3_1's rise_power at ss
+  (2.5 ns, 0.15 pF; found by tests/test_power.tcl). Leakage is not
   subtracted (pW x ns is negligible).
 - Leakage: DC operating point per input state (`leakage_power` with `when`),
   `cell_leakage_power` = mean; power from VDD.
@@ -166,20 +181,34 @@ resolve a bistable):
 |---|---|---|
 | cq | CLK slew (7) | `rising_edge` CLK->Q `cell_rise/cell_fall/rise_transition/fall_transition` over CLK slew x load (7 x 7, the drive-1 loads 0.001-0.15 pF, times the registry's load scale: hs33_tcff21 0.0002-0.03 pF); D ramp 0.06 ns, set 7.5 ns before the edge; one transient per point: Q rises, then falls; windows and re-runs as for the logic cells (allowance for clock-to-Q 2 ns); step control below |
 | con | constraint kind x CLK slew (4 x 4) | `setup_rising` / `hold_rising` `rise_constraint/fall_constraint` over D slew (index_1, constrained_pin_transition) x CLK slew (index_2, related_pin_transition), 4 x 4: 0.02 0.15 0.6 2.5 ns; load 0.01 pF (every flop, whatever its load scale) |
-| pins | cell | CLK and D pin energy and capacitance over the 7 slews |
+| pins | cell | CLK and D pin energy (window: ramp + 10 ns, after as much quiet) and capacitance (ramp + 2 ns) over the 7 slews |
 | misc | cell | leakage per state (CLK, D, Q) and the two pulse widths |
 
-**Step control of the cq, pins and RESET_B->Q benches.** Step cap
-max(100 ps, the logic cells' cap) with ngspice's truncation-error tolerance
-trtol at 0.2 (its default 7): the quiet low phases take large steps, the
-edges small ones (`seq_tstep_floor`, `seq_trtol` in tcl/charseq.tcl).
-Against a 1 ps cap (tt, all loads of one CLK slew, hs33_tgff24, dfrbp_1,
-dff17, lrff19, tcff21): delay within 0.22 %, Q transition 0.94 %, energy
-0.2 %. The former fixed cap (max(10 ps, the logic cells' cap), default
-trtol) gave 0.45 %, 1.73 % and 1.3 % at a 20 ps CLK slew and, at a 2.5 ns
-CLK slew, where its cap grew to 42 ps with the CLK ramp, a Q transition
-21.7 % too slow at the smallest load (hs33_tgff24: 0.061 ns for 0.051 ns;
-now 0.75 %); 20-36 % less CPU per deck (docs/char_speed.md).
+**Step control (`tstep`, `step_opts` in tcl/char.tcl): every bench that
+measures an output edge** (logic arcs, clock-to-Q, pins, RESET_B->Q). Step
+cap max(100 ps, max(tau, ramp/4)/25) (at most 200 ps) with ngspice's
+truncation-error tolerance trtol at 0.2 (its default 7): the simulator takes
+small steps where a node moves fast and large ones in quiet phases,
+whatever the input ramp. Until 2026-12-17 the logic arcs had the cap alone,
+max(tau, ramp/4)/25 from 1 ps, default trtol: at a 2.5 ns input the cap
+grew to 41 ps while the second stage of a buffer, AND or mux switches in
+tens of ps, and their output transitions at the smallest load came out
+11-25 % too slow (hs33_mux2_1 S->X rise transition 0.0631 ns for 0.0505;
+issue 20). Against the same decks with a 0.5 ps cap, at all 49 points of
+every logic, latch and clock-gate arc (tt; points the first window leaves
+unsettled with 4x windows; ss and ff below): transitions within 1.3 %
+(before: 25 %), energies within 1.6 % (5.9 %), delays within 10 % or
+1.9 ps (a delay near zero, a slow input into a light load, is the
+difference of two 50 % crossings ns apart), for 31 % less CPU (121 against
+175 s for the logic arcs at tt). tests/test_step.tcl checks hs33_buf_1 and
+hs33_mux2_1's S->X arcs and the clock-to-Q bench of two flops at the
+input-slew ends into 1 fF against a 0.5 ps cap (2 %) and catches both
+former controls. Flops (clock-to-Q, against a 1 ps cap, tt, all loads of
+one CLK slew, hs33_tgff24, dfrbp_1, dff17, lrff19, tcff21): delay within
+0.22 %, Q transition 0.94 %, energy 0.2 %; their former fixed cap (at least
+10 ps, growing with the CLK ramp, default trtol) gave a Q transition 21.7 %
+too slow at a 2.5 ns CLK slew (hs33_tgff24). trtol 0.05 halves the
+remaining error for 34 % more CPU of the logic arcs (not taken).
 
 **Setup, hold and pulse-width criterion: 10 % clock-to-Q push-out.** A capture
 passes when Q reaches the right value (within 10 % of the rail at the end) and
@@ -239,11 +268,16 @@ the library with a bench of their own (tests/resim.tcl, tests/seq_bench.tcl:
 no deck, stimulus or measure of tcl/char.tcl or tcl/charseq.tcl; corner,
 thresholds and tables read from the Liberty under test), one ngspice process
 per cell and corner with every point a separate instance of the extracted
-cell in one transient. Every arc of every cell (each input, each
-when-condition; an arc without a when at every side-input state that
-sensitizes it) at the table's corner point (largest slew and load) and
-half-way between indices 3 and 4: delay and output slew against the tables
-within 10 %; pin rise/fall capacitance (input charge / VDD) and leakage per
+cell in one transient (trtol 0.1 under the bench's step cap: output
+slews within 0.7 % of a 2 ps cap at a 2.5 ns input into the smallest load,
+where ngspice's default trtol was 6 % off). Every arc of every cell (each
+input, each when-condition; an arc without a when at every side-input
+state that sensitizes it) at three points of its table (`resim::points`):
+the corner (largest slew and load), the slow-input, light-load corner
+(largest slew, smallest load: where a step control that follows the input
+shows, issue 20) and half-way between indices 3 and 4: delay and output
+slew against the tables within 10 % (a delay: or within 2 ps, for delays
+near zero at a slow input); pin rise/fall capacitance (input charge / VDD) and leakage per
 state within 10 %; flops: clock-to-Q and Q slew, setup and hold bracketed
 at the Liberty's value +- max(10 %, 10 ps) by the 10 % push-out criterion
 (+- 2 points of push-out), CLK/D capacitance over Q states, leakage per

@@ -9,7 +9,7 @@ Function: Q = D at each rising edge of CLK (D flip-flop). Thick-oxide sg13_hv_nm
 
 | pin | direction | capacitance tt (pF) | capacitance ss (pF) |
 |---|---|---|---|
-| D | input | 0.044 | 0.034 |
+| D | input | 0.044 | 0.041 |
 | CLK | input | 0.009 | 0.009 |
 | Q | output | - | - |
 | VDD | power | - | - |
