@@ -125,8 +125,8 @@ on it and must end in FAIL lines.
 
 ## Results of the run
 
-Written by `make block` (flow/report.tcl) at commit 35d1b49,
-2026-12-17 05:14 UTC, NUM_CORES=3.
+Written by `make block` (flow/report.tcl) at commit e8c82b8 with uncommitted changes in the work tree,
+2026-12-17 06:41 UTC, NUM_CORES=3.
 The run ended **45 passed, 0 failed**.
 
 | check | result | detail |
@@ -134,17 +134,17 @@ The run ended **45 passed, 0 failed**.
 | inputs | PASS | library views present |
 | platform | PASS | no sg13g2_stdcell / CoreSite in config.mk and scripts |
 | sim_gates | PASS (14) | reset: Q3..Q0 = 0000; load 0110 via DL: Q3..Q0 = 0110; shift left 0110 -> 1100: Q3..Q0 = 1100; ... |
-| cdl | PASS | 324 instances with fillers and taps, + library subcircuits |
+| cdl | PASS | 322 instances with fillers and taps, + library subcircuits |
 | antenna_cell | PASS | hs33_antenna is the only CORE ANTENNACELL master (the diode of repair_antennas) |
 | masters | PASS | all 46 MACROs of hs33.lef placed, every input pin on a signal net (hs33_a21oi_1 hs33_and2_1 hs33_antenna hs33_buf_1 hs33_buf_2 hs33_buf_4 hs33_buf_8 hs33_clkbuf_12 hs33_clkbuf_16 hs33_clkbuf_4 hs33_clkbuf_8 hs33_decap_4 hs33_decap_8 hs33_dff17 hs33_dfrbp_1 hs33_dlhq_1 hs33_fill_1 hs33_fill_2 hs33_fill_4 hs33_inv_1 hs33_inv_12 hs33_inv_16 hs33_inv_2 hs33_inv_4 hs33_inv_8 hs33_lgcp_1 hs33_lrff19 hs33_mux2_1 hs33_mux2_2 hs33_nand2_1 hs33_nand2_2 hs33_nand2_4 hs33_nand3_1 hs33_nor2_1 hs33_nor2_2 hs33_nor2_4 hs33_nor3_1 hs33_o21ai_1 hs33_or2_1 hs33_tap hs33_tcff21 hs33_tgff24 hs33_tiehi hs33_tielo hs33_xnor2_1 hs33_xor2_1) |
 | route_drc | PASS | 0 violations |
 | kit_drc | PASS | run_drc.py --no_density, every rule table run, 0 violations |
 | kit_lvs | PASS | run_lvs.py --run_mode=deep, netlists match |
-| sta_tt | PASS | clock CLK 10.00 ns, worst setup slack 3.199 ns, worst hold slack 0.985 ns |
+| sta_tt | PASS | clock CLK 10.00 ns, worst setup slack 3.218 ns, worst hold slack 1.019 ns |
 | sta_tt_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
-| sta_ss | PASS | clock CLK 10.00 ns, worst setup slack 0.671 ns, worst hold slack 0.943 ns |
+| sta_ss | PASS | clock CLK 10.00 ns, worst setup slack 0.710 ns, worst hold slack 0.930 ns |
 | sta_ss_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
-| sta_ff | PASS | clock CLK 10.00 ns, worst setup slack 4.527 ns, worst hold slack 0.620 ns |
+| sta_ff | PASS | clock CLK 10.00 ns, worst setup slack 4.539 ns, worst hold slack 0.644 ns |
 | sta_ff_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
 | sim_routed | PASS (14) | reset: Q3..Q0 = 0000; load 0110 via DL: Q3..Q0 = 0110; shift left 0110 -> 1100: Q3..Q0 = 1100; ... |
 | lef_pins | PASS | 46 of 46 macros, every LEF pin on its labelled Metal1 shape |
@@ -155,9 +155,9 @@ The run ended **45 passed, 0 failed**.
 
 | corner | Liberty | conditions | clock | setup slack (ns) | hold slack (ns) | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | lib/hs33_tt_3p30V_25C.lib | process mos_tt, VDD 3.30 V, T 25 C | CLK 10.00 ns | 3.199 | 0.985 | PASS |
-| ss | lib/hs33_ss_3p00V_125C.lib | process mos_ss, VDD 3.00 V, T 125 C | CLK 10.00 ns | 0.671 | 0.943 | PASS |
-| ff | lib/hs33_ff_3p60V_m40C.lib | process mos_ff, VDD 3.60 V, T -40 C | CLK 10.00 ns | 4.527 | 0.620 | PASS |
+| tt | lib/hs33_tt_3p30V_25C.lib | process mos_tt, VDD 3.30 V, T 25 C | CLK 10.00 ns | 3.218 | 1.019 | PASS |
+| ss | lib/hs33_ss_3p00V_125C.lib | process mos_ss, VDD 3.00 V, T 125 C | CLK 10.00 ns | 0.710 | 0.930 | PASS |
+| ff | lib/hs33_ff_3p60V_m40C.lib | process mos_ff, VDD 3.60 V, T -40 C | CLK 10.00 ns | 4.539 | 0.644 | PASS |
 
 Optimisation: the flow ran with ORFS CORNERS = `slow fast` (read_liberty.tcl reads
 SLOW_LIB_FILES and FAST_LIB_FILES per corner): the resizer repairs setup
@@ -168,7 +168,7 @@ the typ Liberty (LIB_FILES).
 
 - die 96.96 x 98.28 um = 9529.2 um2, core 61.44 x 60.48 um = 3715.9 um2
 - cells without fill and decap 1694.6 um2, utilisation 45.6 % of the core; with them 3715.9 um2 (100.0 %)
-- instances: 324, of which 61 logic and clock (without tap, fill and decap)
+- instances: 322, of which 61 logic and clock (without tap, fill and decap)
 
 | master | count | master | count |
 | --- | --: | --- | --: |
@@ -177,10 +177,10 @@ the typ Liberty (LIB_FILES).
 | hs33_buf_2 | 1 | hs33_buf_4 | 2 |
 | hs33_buf_8 | 1 | hs33_clkbuf_12 | 1 |
 | hs33_clkbuf_16 | 1 | hs33_clkbuf_4 | 7 |
-| hs33_clkbuf_8 | 1 | hs33_decap_4 | 31 |
-| hs33_decap_8 | 111 | hs33_dff17 | 4 |
+| hs33_clkbuf_8 | 1 | hs33_decap_4 | 35 |
+| hs33_decap_8 | 110 | hs33_dff17 | 4 |
 | hs33_dfrbp_1 | 1 | hs33_dlhq_1 | 1 |
-| hs33_fill_1 | 24 | hs33_fill_2 | 37 |
+| hs33_fill_1 | 22 | hs33_fill_2 | 34 |
 | hs33_fill_4 | 1 | hs33_inv_1 | 2 |
 | hs33_inv_12 | 1 | hs33_inv_16 | 1 |
 | hs33_inv_2 | 1 | hs33_inv_4 | 2 |
@@ -213,30 +213,30 @@ the typ Liberty (LIB_FILES).
 
 | stage | seconds |
 | --- | --: |
-| inputs | 0.5 |
-| platform | 0.3 |
+| inputs | 0.8 |
+| platform | 0.5 |
 | sim_gates | 0.1 |
-| orfs_synth | 4.9 |
-| orfs_floorplan | 3.2 |
-| orfs_place | 3.9 |
-| orfs_cts | 4.7 |
-| orfs_route | 20.3 |
-| orfs_finish | 3.6 |
-| orfs_gds | 3.4 |
+| orfs_synth | 6.2 |
+| orfs_floorplan | 4.5 |
+| orfs_place | 5.4 |
+| orfs_cts | 6.1 |
+| orfs_route | 27.7 |
+| orfs_finish | 4.2 |
+| orfs_gds | 4.2 |
 | cdl | 0.1 |
-| masters | 0.1 |
+| masters | 0.2 |
 | route_drc | 0.0 |
-| kit_drc | 43.5 |
-| kit_lvs | 5.9 |
+| kit_drc | 56.1 |
+| kit_lvs | 8.1 |
 | sta_tt | 0.1 |
 | sta_ss | 0.1 |
 | sta_ff | 0.1 |
-| sim_routed | 0.0 |
+| sim_routed | 0.1 |
 | picture | 2.4 |
-| lef_pins | 2.0 |
-| damaged_lef | 2.2 |
+| lef_pins | 2.2 |
+| damaged_lef | 3.3 |
 | masters_damaged | 0.6 |
-| total | 102.4 |
+| total | 133.4 |
 
 ![routed shiftreg](block.png)
 

@@ -195,12 +195,14 @@ grew to 41 ps while the second stage of a buffer, AND or mux switches in
 tens of ps, and their output transitions at the smallest load came out
 11-25 % too slow (hs33_mux2_1 S->X rise transition 0.0631 ns for 0.0505;
 issue 20). Against the same decks with a 0.5 ps cap, at all 49 points of
-every logic, latch and clock-gate arc (tt; points the first window leaves
-unsettled with 4x windows; ss and ff below): transitions within 1.3 %
-(before: 25 %), energies within 1.6 % (5.9 %), delays within 10 % or
-1.9 ps (a delay near zero, a slow input into a light load, is the
-difference of two 50 % crossings ns apart), for 31 % less CPU (121 against
-175 s for the logic arcs at tt). tests/test_step.tcl checks hs33_buf_1 and
+every logic, latch and clock-gate arc, the committed typ, slow and fast
+files: transitions within 1.4 % (before: 25 % at tt and ff, 13 % at ss),
+delays within 10 % or 2.7 ps (a delay near zero, a slow input into a light
+load, is the difference of two 50 % crossings ns apart; at most 1.9 ps off
+there), energies within 1.6 % (before: 5.9 / 10.6 / 13.2 % at tt / ss /
+ff); the points the first window leaves unsettled (fast input, light load)
+checked at tt with 4x windows: within 1.1 %. CPU of the logic arcs: 121
+against 175 s at tt, 118 / 158 at ss, 133 / 155 at ff. tests/test_step.tcl checks hs33_buf_1 and
 hs33_mux2_1's S->X arcs and the clock-to-Q bench of two flops at the
 input-slew ends into 1 fF against a 0.5 ps cap (2 %) and catches both
 former controls. Flops (clock-to-Q, against a 1 ps cap, tt, all loads of
