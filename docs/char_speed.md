@@ -49,7 +49,13 @@ of the edge at every corner, the bracket is -7 to 6 ns for every flop,
 and the probes' low phases follow it), and the logic arcs' step control
 (the same trtol approach; at the largest input slew their step cap grows
 with the ramp: hs33_clkbuf_4's smallest transition is 7 % off a 10x finer
-step).
+step). The last one is done (2026-12-17, issue 20: one step control for
+every edge bench, docs/char.md): the logic arcs take 118-133 s of CPU a
+corner instead of 155-175 s, and their transitions are within 1.4 % of a
+0.5 ps step; the three committed corners in one run, 5 jobs on a shared
+host: about 1850 CPU s (about 620 a corner). The flop pin bench's windows grew
+to the ramp + 10 ns at the same time (its energies had not settled),
+which costs little: the quiet phases take 100 ps steps.
 
 ## The 15 corners in one run (2026-12-16, after the pool fix; before the changes above)
 
