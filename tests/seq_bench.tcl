@@ -60,6 +60,7 @@ proc seqb::deck {lib cell pins ci cqtab contabs leakstates} {
     set vlo [resim::g [expr {$V * [dict get $ci lo]}]]; set vhi [resim::g [expr {$V * [dict get $ci hi]}]]
     set ck [dict get $pins clk]; set dp [dict get $pins d]; set qp [dict get $pins q]
     set body ""; set ctl ""; set items {}; set k 0; set tend 0
+    set qbody ""; set qctl ""; set qend 0
     set pre [list [list 0 0]]
     foreach {a b} $presets { lappend pre {*}[ramp $a $fast 0 $V] {*}[ramp $b $fast $V 0] }
     # ---- clock-to-Q (and, at the interior point, the pin charges) --------
@@ -69,10 +70,10 @@ proc seqb::deck {lib cell pins ci cqtab contabs leakstates} {
         set T [expr {$slew * $r * 1e-9}]; set W [win $T $load]
         set ev [cq_events $k $T $W [expr {$tag eq "interior"}] $vh $vo $vlo $vhi $V]
         lassign $ev cpts dpts mc end
-        set tend [expr {max($tend, $end)}]
-        append body [src vc$k c$k [concat $pre $cpts]] [src vd$k d$k [concat [list [list 0 0]] $dpts]]
-        append body [resim::inst f$k $cell [conn $pins $k]] \n "cl$k q$k 0 [resim::g [expr {$load * 1e-12}]]\n"
-        append ctl $mc
+        set qend [expr {max($qend, $end)}]
+        append qbody [src vc$k c$k [concat $pre $cpts]] [src vd$k d$k [concat [list [list 0 0]] $dpts]]
+        append qbody [resim::inst f$k $cell [conn $pins $k]] \n "cl$k q$k 0 [resim::g [expr {$load * 1e-12}]]\n"
+        append qctl $mc
         lappend items [dict create kind cq k $k tag $tag slew $slew load $load]
     }
     # ---- setup and hold -----------------------------------------------------
@@ -134,10 +135,16 @@ proc seqb::deck {lib cell pins ci cqtab contabs leakstates} {
         append lbody "vsl$k vl$k 0 [resim::g $V]\n" [resim::inst f$k $cell [dict merge [conn $pins $k $s] [dict create VDD vl$k]]] \n
         lappend items [dict create kind leak k $k state $s]
     }
-    # the timing deck, and the leakage deck (a long transient, Gear, steps
-    # up to 100 us, I(VDD) of each state's supply after 10 ms)
-    set d [resim::head [list $cell] $ci "$cell at [dict get $ci model]"]
-    append d $body ".control\nset num_threads=1\noption noinit\n[resim::stepopt]tran 40p [resim::g $tend] 0 40p\n$ctl.endc\n.end\n"
+    # the decks: clock-to-Q and pin charges (the re-simulation's step
+    # control: a Q edge of tens of ps under a 2.5 ns CLK ramp), setup and
+    # hold (40 ps, ngspice's default trtol: a capture or not, bracketed by
+    # max(10 %, 10 ps); with trtol 0.1 their long transient of many
+    # instances cost 20 times the CPU), and leakage (a long transient,
+    # Gear, steps up to 100 us, I(VDD) of each state's supply after 10 ms)
+    set q [resim::head [list $cell] $ci "$cell clock-to-Q at [dict get $ci model]"]
+    append q $qbody ".control\nset num_threads=1\noption noinit\n[resim::stepopt]tran 40p [resim::g $qend] 0 40p\n$qctl.endc\n.end\n"
+    set d [resim::head [list $cell] $ci "$cell setup and hold at [dict get $ci model]"]
+    append d $body ".control\nset num_threads=1\noption noinit\ntran 40p [resim::g $tend] 0 40p\n$ctl.endc\n.end\n"
     set l [resim::head [list $cell] $ci "$cell leakage at [dict get $ci model]"]
     append l $lbody ".control\nset num_threads=1\noption noinit\noption method=gear\ntran 1n 10m 0 100u\n"
     foreach it $items {
@@ -146,7 +153,7 @@ proc seqb::deck {lib cell pins ci cqtab contabs leakstates} {
         append l "meas tran lk_$k find i(vsl$k) at=10m\nmeas tran lq_$k find v(q$k) at=10m\n"
     }
     append l ".endc\n.end\n"
-    return [list $d $l $items]
+    return [list [list $q $d] $l $items]
 
 }
 # The CLK and D corners (after the preset) and the measures of a cq

@@ -209,13 +209,14 @@ foreach corner $corners {
             lassign [seqb::deck $lib $cell $pins $ci [dict get $tabs cell_rise] $contabs $st] d l items
         } err]} { fail seq_${cell}_$corner $err; continue }
         set f $work/${cell}_$corner.sp
-        resim::spit $f $d; resim::spit $work/${cell}_${corner}_leak.sp $l
-        lappend decks $f $work/${cell}_${corner}_leak.sp; dict set meta $f [list $cell $pins $items]
+        lassign $d dq dc
+        resim::spit $work/${cell}_${corner}_cq.sp $dq; resim::spit $f $dc; resim::spit $work/${cell}_${corner}_leak.sp $l
+        lappend decks $f $work/${cell}_${corner}_cq.sp $work/${cell}_${corner}_leak.sp; dict set meta $f [list $cell $pins $items]
     }
     set logs [resim::run $decks]
     dict for {f m} $meta {
         lassign $m cell pins items
-        set v [resim::values "[dict get $logs $f]\n[dict get $logs [file rootname $f]_leak.sp]"]
+        set v [resim::values "[dict get $logs $f]\n[dict get $logs [file rootname $f]_cq.sp]\n[dict get $logs [file rootname $f]_leak.sp]"]
         if {[catch {
             foreach c [compare $lib $cell $corner $pins $items $v $ci] {
                 lassign $c n ok msg
