@@ -41,8 +41,11 @@ proc sta_run {name script} {
     return [list $rc $out]
 }
 
-# ---- the deck of one combinational cell ------------------------------------
-# Returns {deck items}: items describe each instance for the comparison.
+# ---- the decks of one combinational cell -----------------------------------
+# Returns {decks items leak}: the leakage operating points, then one deck
+# per kind of test point (the corner, slow-input and interior points: each
+# transient as long as its own windows, cheaper than one for all); items
+# describe each instance for the comparison, leak the leakage instances.
 proc cell_deck {lib cell ci} {
     set V [dict get $ci vdd]
     set pins [resim::pins $lib $cell]
@@ -50,9 +53,9 @@ proc cell_deck {lib cell ci} {
     dict for {p g} $pins {
         if {[hatsel::lib::attr $g direction] eq "input"} { lappend ins $p } elseif {[hatsel::lib::attr $g direction] eq "output"} { lappend outs $p }
     }
-    set body ""; set ctl ""; set items {}; set k 0
+    set body [dict create]; set ctl [dict create]; set items {}; set k 0
     set r [expr {1.0 / ([dict get $ci hi] - [dict get $ci lo])}]
-    set t0 0.2e-9; set wmax 0
+    set t0 0.2e-9; set wmax [dict create]
     foreach o $outs {
         set fn [hatsel::lib::attr [dict get $pins $o] function]
         foreach tg [hatsel::lib::groups [dict get $pins $o] timing] {
@@ -78,54 +81,61 @@ proc cell_deck {lib cell ci} {
                 # window per edge: ramp plus a generous settling time (100 kohm x load:
                 # a three-high pMOS stack at ss, hs33_nor3_1, needs more than 40)
                 set W [expr {2 * $T + 4e-9 + 100e3 * $load * 1e-12}]
-                set wmax [expr {max($wmax, $W)}]
+                dict set wmax $tag [expr {[dict exists $wmax $tag] ? max([dict get $wmax $tag], $W) : $W}]
                 foreach s $sts {
                     incr k
                     set conn [dict create $in i$k $o o$k]
                     foreach p $side { dict set conn $p [expr {[dict get $s $p] ? "vdd" : 0}] }
                     foreach p $outs { if {$p ne $o} { dict set conn $p x${k}_$p } }
-                    append body [resim::inst d$k $cell $conn] \n "cl$k o$k 0 [resim::g [expr {$load * 1e-12}]]\n"
+                    dict append body $tag [resim::inst d$k $cell $conn] \n "cl$k o$k 0 [resim::g [expr {$load * 1e-12}]]\n"
                     lappend items [dict create k $k in $in out $o when $w state $s sense $sense tag $tag slew $slew load $load T $T tabs $tabs]
                 }
             }
         }
     }
-    # edges: every input rises at t0 and falls at t1 = t0 + wmax
-    set t1 [expr {$t0 + $wmax}]; set tend [expr {$t1 + $wmax}]
+    # edges: every input of a deck rises at t0 and falls at t1 = t0 + its
+    # longest window
     set vh [resim::g [expr {$V * [dict get $ci in]}]]
     set vo [resim::g [expr {$V * [dict get $ci out]}]]
     set vlo [resim::g [expr {$V * [dict get $ci lo]}]]; set vhi [resim::g [expr {$V * [dict get $ci hi]}]]
     foreach it $items {
-        set k [dict get $it k]; set T [dict get $it T]
-        append body [resim::pwl vi$k i$k $V $t0 $t1 $T]
+        set k [dict get $it k]; set T [dict get $it T]; set tag [dict get $it tag]
+        set t1 [expr {$t0 + [dict get $wmax $tag]}]; set tend [expr {$t1 + [dict get $wmax $tag]}]
+        dict append body $tag [resim::pwl vi$k i$k $V $t0 $t1 $T]
         set pos [expr {[dict get $it sense] eq "positive_unate"}]
         foreach {e ie tstart tstop} [list 1 rise $t0 $t1 2 fall $t1 $tend] {
             set oe [expr {($ie eq "rise") == $pos ? "rise" : "fall"}]
-            append ctl "meas tran d${e}_$k trig v(i$k) val=$vh $ie=1 targ v(o$k) val=$vo $oe=1 td=[resim::g $tstart]\n"
             lassign [expr {$oe eq "rise" ? [list $vlo $vhi] : [list $vhi $vlo]}] a b
-            append ctl "meas tran s${e}_$k trig v(o$k) val=$a $oe=1 td=[resim::g $tstart] targ v(o$k) val=$b $oe=1 td=[resim::g $tstart]\n"
-            append ctl "meas tran q${e}_$k integ i(vi$k) from=[resim::g $tstart] to=[resim::g $tstop]\n"
-            append ctl "meas tran e${e}_$k find v(o$k) at=[resim::g [expr {$tstop - 1e-12}]]\n"
+            dict append ctl $tag "meas tran d${e}_$k trig v(i$k) val=$vh $ie=1 targ v(o$k) val=$vo $oe=1 td=[resim::g $tstart]\n" \
+                "meas tran s${e}_$k trig v(o$k) val=$a $oe=1 td=[resim::g $tstart] targ v(o$k) val=$b $oe=1 td=[resim::g $tstart]\n" \
+                "meas tran q${e}_$k integ i(vi$k) from=[resim::g $tstart] to=[resim::g $tstop]\n" \
+                "meas tran e${e}_$k find v(o$k) at=[resim::g [expr {$tstop - 1e-12}]]\n"
         }
     }
     # leakage: one instance per input state, each on a supply of its own
-    set leak {}
+    set leak {}; set lbody ""
     foreach s [resim::states $ins] {
         incr k
         set conn [dict create VDD vl$k]
         foreach p $ins { dict set conn $p [expr {[dict get $s $p] ? "vdd" : 0}] }
         foreach p $outs { dict set conn $p x${k}_$p }
-        append body "vsl$k vl$k 0 [resim::g $V]\n" [resim::inst d$k $cell $conn] \n
+        append lbody "vsl$k vl$k 0 [resim::g $V]\n" [resim::inst d$k $cell $conn] \n
         lappend leak [list $k $s]
     }
-    set tmin [lindex [lsort -real [lmap it $items {dict get $it T}]] 0]
-    set tmax [resim::g [expr {$tmin eq "" ? 20e-12 : min(20e-12, max(2e-12, $tmin / 4.0))}]]
-    set d [resim::head [list $cell] $ci "$cell at [dict get $ci model]"]
-    append d $body ".control\nset num_threads=1\noption noinit\n[resim::stepopt]op\n"
+    set d [resim::head [list $cell] $ci "$cell leakage at [dict get $ci model]"]
+    append d $lbody ".control\nset num_threads=1\noption noinit\nop\n"
     foreach l $leak { append d "print -i(vsl[lindex $l 0])\n" }
-    if {[llength $items]} { append d "tran $tmax [resim::g $tend] 0 $tmax\n$ctl" }
-    append d ".endc\n.end\n"
-    return [list $d $items $leak]
+    set decks [list "$d.endc\n.end\n"]
+    dict for {tag b} $body {
+        set its [lmap it $items {expr {[dict get $it tag] eq $tag ? $it : [continue]}}]
+        set tmin [lindex [lsort -real [lmap it $its {dict get $it T}]] 0]
+        set tmax [resim::g [expr {min(20e-12, max(2e-12, $tmin / 4.0))}]]
+        set d [resim::head [list $cell] $ci "$cell at [dict get $ci model], $tag points"]
+        append d $b ".control\nset num_threads=1\noption noinit\n[resim::stepopt]"
+        append d "tran $tmax [resim::g [expr {$t0 + 2 * [dict get $wmax $tag]}]] 0 $tmax\n[dict get $ctl $tag].endc\n.end\n"
+        lappend decks $d
+    }
+    return [list $decks $items $leak]
 }
 
 # A delay within delay_floor (ns) of the Liberty's passes even beyond 10 %:
@@ -253,16 +263,20 @@ foreach corner $corners {
         }
         lappend cells $cell
         if {[catch {cell_deck $lib $cell $ci} r]} { fail sim_${cell}_$corner $r; continue }
-        set f [file join $work ${cell}_$corner.sp]
-        spit $f [lindex $r 0]
-        lappend decks $f; dict set meta $f [list $cell {*}[lrange $r 1 end]]
+        set fs {}
+        foreach d [lindex $r 0] {
+            set f [file join $work ${cell}_${corner}_[llength $fs].sp]
+            spit $f $d; lappend fs $f
+        }
+        lappend decks {*}$fs; dict set meta $fs [list $cell {*}[lrange $r 1 end]]
     }
     if {![llength $cells]} { fail sim_$corner "no combinational cell in $lib" }
     lappend decks {*}[chain_decks $lib $corner $ci]
     set logs [resim::run $decks]
-    dict for {f m} $meta {
+    dict for {fs m} $meta {
         lassign $m cell items leak
-        if {[catch {check_cell $lib $cell $corner $ci $items $leak [dict get $logs $f]} err]} { fail sim_${cell}_$corner $err }
+        set log [join [lmap f $fs {dict get $logs $f}] \n]
+        if {[catch {check_cell $lib $cell $corner $ci $items $leak $log} err]} { fail sim_${cell}_$corner $err }
     }
     chain_check $lib $corner $ci $logs
 }

@@ -268,11 +268,16 @@ two stable states (a test op drew 172 uA).
 Checks: `tclsh tests/test_char.tcl` and `tclsh tests/test_seq.tcl` re-simulate
 the library with a bench of their own (tests/resim.tcl, tests/seq_bench.tcl:
 no deck, stimulus or measure of tcl/char.tcl or tcl/charseq.tcl; corner,
-thresholds and tables read from the Liberty under test), one ngspice process
-per cell and corner with every point a separate instance of the extracted
-cell in one transient (trtol 0.1 under the bench's step cap: output
-slews within 0.7 % of a 2 ps cap at a 2.5 ns input into the smallest load,
-where ngspice's default trtol was 6 % off). Every arc of every cell (each
+thresholds and tables read from the Liberty under test), every point a
+separate instance of the extracted cell, one transient per cell, corner and
+kind of point for the logic cells (each as long as its own windows; the
+leakage operating points apart), one for a flop's clock-to-Q and pin
+charges and one for its setup/hold trials. The transients that measure
+edges run at trtol 0.1 under the bench's step cap (output slews within
+0.7 % of a 2 ps cap at a 2.5 ns input into the smallest load, where
+ngspice's default trtol was 6 % off); the setup/hold trials (a capture or
+not) keep the default, which with many instances in one long transient is
+20 times cheaper. Every arc of every cell (each
 input, each when-condition; an arc without a when at every side-input
 state that sensitizes it) at three points of its table (`resim::points`):
 the corner (largest slew and load), the slow-input, light-load corner
