@@ -153,6 +153,8 @@ puts $fh "|---|---|---|---|"
 foreach {g f what sees} {
     guard_lvs_crash_is_error tests/test_lvs.sh "CDL naming no such cell (run_lvs.py crashes); no lvs.gds over a stale \"match\" log" "LVS state ERROR, never \"differ\" or \"match\""
     lvs_damaged_cdl_caught tests/test_lvs.sh "tiehi CDL with its pMOS gate on Y" "run_lvs.py ran to the end: netlists differ"
+    lvs_props_*_caught tests/test_lvs.sh "one device's W (nand2_1) or L (nor2_1) 1 nm longer in the CDL" "run_lvs.py: netlists differ (the KLayout deck compares W and L exactly)"
+    netgen_props_* tests/test_netgen.sh "one device of a21oi_1's CDL with W or L x(1 +/- 1.25 tol), and x(1 -/+ 0.5 tol), tol from the kit's netgen setup (1 %)" "past: FAIL (property errors); inside: PASS"
     guard_lefgds_no_topcell tests/test_views.sh "one cell's GDS without its top cell" "that macro FAILs, every other macro still checked, non-zero exit"
     guard_xor_fake_* tests/test_xor.sh "kit cells renamed, mirrored and shifted, kept under their kit name, instanced, and with one rectangle added, removed or shifted" "a FAIL line for each fake (XOR under 20 % of the cell's area, or a kit cell name)"
     rules_manual_guard tests/test_rules.tcl "each manual rule offered the next rule's value" "refused (only the rule's own value, or a value its text states as its condition)"

@@ -102,6 +102,7 @@ set steps {
     drc        {sh tests/test_drc.sh}
     lvs        {sh tests/test_lvs.sh}
     netgen     {sh tests/test_netgen.sh}
+    case_netgen_props {python3 ../shared/cases/c-netgen-props/check.py}
     xor        {bash tests/test_xor.sh}
     guards     {tclsh checks/mutate.tcl}
     block      {make -s block REPORT=build/block/block.md}

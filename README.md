@@ -206,3 +206,9 @@ other, both orientations, rows mirrored); rules tripped are printed by name.
 `make lvs`: the kit's run_lvs.py (--run_mode=deep) on every cell placed
 between two taps (the cells are tapless) against its hand-written CDL.
 A new cell joins both by registering in `tcl/cells/` (one line).
+`make test` adds netgen as a second opinion (tests/test_netgen.sh: Magic's
+extraction against the same CDL with the kit's netgen setup). Both compare
+device sizes: the KLayout deck W and L exactly, netgen within the setup's
+tolerance (1 % for sg13_hv_nmos/pmos); a netgen "match" with property
+errors is a FAIL. Guards in both scripts move one device's W or L just past
+each tolerance (and, for netgen, just inside it).
