@@ -4,8 +4,9 @@
 # from elsewhere: the Liberty under test (read with tcl/liberty.tcl: corner,
 # thresholds, tables, when-conditions, functions), the registry (cell list),
 # the Magic extraction build/ext/<cell>.spice and the kit's models.
-# Corner: the model section is mos_<corner> of cornerMOShv.lib, VDD and
-# temperature are the Liberty's nom_voltage / nom_temperature.
+# Corner: the model section, VDD and temperature as the file's corner name
+# spells them (mos_ss, 3.00 V, 125 C for hs33_ss_3p00V_125C.lib); a file
+# whose nom_voltage / nom_temperature differ is refused.
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 set ::env(PDK) ihp-sg13g2
 set ::env(OMP_NUM_THREADS) 1
@@ -55,17 +56,26 @@ namespace eval resim {
 
     # ---- the Liberty -----------------------------------------------------
     # Corner facts of LIB (file hs33_<corner>.lib): dict model vdd temp and
-    # the thresholds as fractions: in out lo hi.
+    # the thresholds as fractions: in out lo hi. Model, VDD and temperature
+    # come from the corner's name as it is spelled (ss_3p00V_125C: mos_ss,
+    # 3.00 V, 125 C), never from the file under test nor from the engine's
+    # table (tcl/spice.tcl) that wrote it; a file whose nom_voltage or
+    # nom_temperature says otherwise is refused (issue 26).
     proc corner {lib} {
-        if {![regexp {_(\w+)\.lib$} [file tail $lib] -> c]} { error "no corner in the name of $lib" }
-        # a PVT name (hs33_ss_3p00V_125C.lib): the model section of its process
-        regexp {^(tt|ss|ff|sf|fs)_\d} $c -> c
-        set d [dict create model mos_$c]
-        foreach {k a} {vdd nom_voltage temp nom_temperature in input_threshold_pct_rise
-                       out output_threshold_pct_rise lo slew_lower_threshold_pct_rise hi slew_upper_threshold_pct_rise} {
+        if {![regexp {^hs33_(tt|ss|ff|sf|fs)_([0-9])p([0-9]{2})V_(m?)([0-9]+)C\.lib$} [file tail $lib] -> p v1 v2 m t]} {
+            error "[file tail $lib]: not hs33_<process>_<v>V_<t>C.lib, no corner in its name"
+        }
+        set d [dict create model mos_$p vdd [expr {double("$v1.$v2")}] temp [expr {$m eq "m" ? -$t : $t}]]
+        foreach {k a} {vdd nom_voltage temp nom_temperature} {
+            set v [hatsel::lib::lib_attr $lib $a]
+            if {![string is double -strict $v] || abs($v - [dict get $d $k]) > 1e-9} {
+                error "[file tail $lib]: $a $v, but its name says [dict get $d $k]"
+            }
+        }
+        foreach {k a} {in input_threshold_pct_rise out output_threshold_pct_rise lo slew_lower_threshold_pct_rise hi slew_upper_threshold_pct_rise} {
             set v [hatsel::lib::lib_attr $lib $a]
             if {![string is double -strict $v]} { error "$lib: no $a" }
-            dict set d $k [expr {$k in {vdd temp} ? $v : $v / 100.0}]
+            dict set d $k [expr {$v / 100.0}]
         }
         if {[hatsel::lib::lib_attr $lib slew_derate_from_library] ni {1 1.0}} { error "$lib: slew_derate_from_library is not 1" }
         return $d

@@ -81,6 +81,8 @@ set steps {
     setup      {sh tests/setup.sh}
     rules      {tclsh tests/test_rules.tcl}
     limits     {tclsh tests/test_limits.tcl}
+    pvt        {tclsh tests/test_pvt.tcl}
+    case_lib_pvt {python3 ../shared/cases/c-lib-pvt/check.py}
     cells      {make -s cells >/dev/null 2>&1 && echo "PASS cells_build" || echo "FAIL cells_build: make cells failed"}
     extract    {make -s extract >/dev/null 2>&1 && echo "PASS extract" || echo "FAIL extract: make extract failed"}
     views      {sh tests/test_views.sh}

@@ -32,7 +32,7 @@ the run ends `block: N passed, N failed`. Results land in build/block
 | flow/platform/*.v | latch and clock-gate maps (with hs33_dlhq_1 / hs33_lgcp_1, or without) |
 | flow/platform/final_verilog.tcl | POST_FINAL_REPORT hook: 6_final.v written again with the antenna diodes (below) |
 | flow/common.mk, flow/config.mk | ORFS DESIGN_CONFIG: PLATFORM hs33, the gate netlist as SYNTH_NETLIST_FILES, die/core |
-| flow/constraint.sdc | CLK 10 ns, I/O delays 2 ns, 10 fF loads |
+| flow/constraint.sdc | CLK 10 ns (uncertainty 0.1 ns), I/O delays 2 ns, input transitions 0.2 ns, 10 fF loads, no derates |
 | flow/dont_touch.tcl | PRE_FLOORPLAN hook: power pins connected, then dont_touch on every non-flop instance |
 | flow/design/shiftreg.v, flow/design/shiftreg_gates.v | RTL (the reference model); hand-written gate netlist in HATSEL cells |
 | tests/cases/shiftreg_tb.v | Icarus test bench (gate netlist and routed netlist) |

@@ -53,7 +53,11 @@ supply or temperature stops `make lib`, charlib.tcl and `hatsel::char` with one
 line naming what is allowed, before anything is written. Each file's `comment`
 and its `operating_conditions` group (named after the corner) state the model
 section, supply and temperature; `nom_voltage`/`nom_temperature` and
-`voltage_map` VDD/VSS follow the corner, pg_pins VDD/VSS on every cell.
+`voltage_map` VDD/VSS follow the corner, pg_pins VDD/VSS on every cell. tests/test_pvt.tcl
+decodes each committed file's name on its own (ss_3p00V_125C: mos_ss,
+3.00 V, 125 C) and compares every one of these fields, the engine's PVT
+table (tcl/spice.tcl) for every name it accepts, the README's corners and
+flow/corners.txt with it.
 
 ## Netlists
 
@@ -267,8 +271,10 @@ two stable states (a test op drew 172 uA).
 
 Checks: `tclsh tests/test_char.tcl` and `tclsh tests/test_seq.tcl` re-simulate
 the library with a bench of their own (tests/resim.tcl, tests/seq_bench.tcl:
-no deck, stimulus or measure of tcl/char.tcl or tcl/charseq.tcl; corner,
-thresholds and tables read from the Liberty under test), every point a
+no deck, stimulus or measure of tcl/char.tcl or tcl/charseq.tcl; model,
+supply and temperature from the file's corner name, a file whose
+`nom_voltage`/`nom_temperature` differ refused; thresholds and tables read
+from the Liberty under test), every point a
 separate instance of the extracted cell, one transient per cell, corner and
 kind of point for the logic cells (each as long as its own windows; the
 leakage operating points apart), one for a flop's clock-to-Q and pin
