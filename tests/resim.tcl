@@ -216,6 +216,47 @@ namespace eval resim {
         }
         return $v
     }
+    # ---- limit guards (issue 28) ------------------------------------------
+    # The stated limit of GATE: the row `GATE` of docs/char.md "Limits of the
+    # checks" -> dict limit (a fraction for %, else ns or nW) floor (same
+    # units, 0 for "-"). Read from the document, never from the tests'
+    # own constants, so a test whose limit moved is caught by its guards.
+    proc stated {gate} {
+        variable root
+        set h [open [file join $root docs char.md]]; set t [read $h]; close $h
+        set num {([-0-9.e]+) (%|ns|ps|nW)}
+        if {![regexp -line "^\\| `$gate` \\| $num \\| (?:$num|-) \\|" $t -> v u fv fu]} {
+            error "docs/char.md: no row `$gate` in the limits table"
+        }
+        set conv {% 0.01 ns 1.0 ps 0.001 nW 1.0}
+        return [dict create limit [expr {$v * [dict get $conv $u]}] floor [expr {$fv eq "" ? 0.0 : $fv * [dict get $conv $fu]}]]
+    }
+    # Liberty text T with one number replaced: from the cell's opening
+    # "cell (CELL)", each of MARKS found in turn (plain strings, e.g.
+    # "pin (Y)" {related_pin : "A";} "cell_rise ("), then the N-th number
+    # (0-based) after the last mark (in a "values (...)" the table's
+    # entries row by row, index_1 major) set to X (%.8g). Errors when a mark
+    # is missing: a guard whose damage did not apply must not pass.
+    proc lib_set {t cell marks n x} {
+        set i [string first "cell ($cell)" $t]
+        if {$i < 0} { error "lib_set: no cell $cell" }
+        set end [string first "\n  cell (" $t [expr {$i + 1}]]
+        if {$end < 0} { set end [string length $t] }
+        foreach m $marks {
+            set i [string first $m $t $i]
+            if {$i < 0 || $i > $end} { error "lib_set: $cell: no \"$m\" (marks [join $marks { / }])" }
+        }
+        set i [expr {$i + [string length [lindex $marks end]]}]
+        if {[string match "*values (" [lindex $marks end]] || [string match "*(" [lindex $marks end]]} {
+            # a table: skip to its values
+            set j [string first "values (" $t $i]
+            if {$j >= 0 && $j < $end} { set i [expr {$j + 8}] }
+        }
+        set hits [regexp -all -inline -indices -start $i -- {-?[0-9]+\.?[0-9]*(?:[eE][-+]?[0-9]+)?} $t]
+        set hit [lindex $hits $n]
+        if {$hit eq "" || [lindex $hit 0] > $end} { error "lib_set: $cell: no number $n after [lindex $marks end]" }
+        return [string replace $t {*}$hit [format %.8g $x]]
+    }
     # relative error, guarded for values near 0
     proc rel {sim lib} { expr {abs($lib - $sim) / max(abs($sim), 1e-12)} }
 }

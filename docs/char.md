@@ -514,6 +514,33 @@ chgtol (ngspice's default 1e-14 C, more than a 1 fF node holds at 3.3 V) at
 chgtol=1e-16 and charlib prints each rerun ("hatsel: NOTE 1 deck(s) rerun
 with chgtol=1e-16 ...").
 
+## Limits of the checks
+
+The limits the re-simulation and the block state, one row a gate. The
+tests keep their own copy of each number (tests/resim.tcl `::tol`, the
+benches' margins); the limit guards of issue 28 read this table
+(`resim::stated`), put damaged copies just past each limit on both sides
+and one just inside it, and FAIL when a test's verdict does not follow
+these numbers: a limit loosened in a test, or stated here but not kept,
+is caught.
+
+| gate | limit | or within | what it bounds |
+|---|---|---|---|
+| `delay` | 10 % | 2 ps | a delay (cell_rise/fall, clock-to-Q) against the simulated one (or its states' range) |
+| `slew` | 10 % | - | an output transition |
+| `capacitance` | 10 % | - | a pin capacitance or capacitance-range end against input charge / VDD |
+| `leakage` | 10 % | 1e-7 nW | leakage per state and the cell's mean |
+| `energy` | 10 % | - | an internal_power entry |
+| `chain_delay` | 10 % | - | OpenSTA's arrival through tests/cases/char_chain.v against the chain simulated whole |
+| `setup_hold` | 10 % | 10 ps | the trial margin around a setup/hold value: a capture at the value plus it, none at the value minus it |
+| `capture_pushout` | 12 % | - | a capture counts while clock-to-Q is at most this much over a capture with D long settled |
+| `miss_pushout` | 8 % | - | the minus trial counts as a miss from this much push-out on |
+| `pulse_width` | 10 % | - | min_pulse_width: a pulse this much longer passes in every case, this much shorter fails in one |
+| `pulse_pass` | 10 % | - | a pulse passes while Q's delay is at most this much over a long pulse's |
+| `recovery_removal` | 10 % | 2 ps | the release margin around a recovery/removal value |
+| `block_slack` | 0 ns | - | the routed block's worst setup and hold slack at every corner (flow/sta.tcl) |
+| `verilog_value` | 0.00001 ns | - | a Verilog model's delay or check limit against its Liberty value (printed to 5 decimals) |
+
 ## Run time and make allcorners
 
 Measured CPU per corner and per cell (a combinational cell against a flop),
