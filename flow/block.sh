@@ -8,7 +8,7 @@
 # With SC_LEF_DAMAGED=1 the flow runs on a damaged LEF copy (one pin moved)
 # in build/block_damaged: the run must end in FAIL lines (report in there).
 DAMAGED=${SC_LEF_DAMAGED:-0}
-TARGET=block DESIGN=shiftreg CONFIG=flow/config.mk
+TARGET=block DESIGN=shiftreg CONFIG=flow/config.mk SLEW_CORNER=tt
 if [ "$DAMAGED" = 1 ]; then
   : "${BLOCK_DIR:=$(cd "$(dirname "$0")/.." && pwd)/build/block_damaged}"
   : "${REPORT:=$BLOCK_DIR/block.md}"
@@ -17,6 +17,8 @@ source "$(dirname "$0")/flow_lib.sh"
 TB="tests/cases/shiftreg_tb.v flow/design/shiftreg.v"
 CELLS=$(sed -n 's/^ *\(hs33_[a-z0-9_]*\) .*/\1/p' flow/design/shiftreg_gates.v | sort -u)
 start
+# no section or slews of an earlier run may reach this run's report
+rm -f "$BLOCK_DIR"/extra_*.md "$BLOCK_DIR"/slews_*.txt
 if [ "$DAMAGED" = 1 ]; then
   SC_LEF=$BLOCK_DIR/hs33_damaged.lef
   tclsh flow/damage_lef.tcl lef/hs33.lef "$SC_LEF" || exit 1
@@ -60,5 +62,31 @@ if [ "$DAMAGED" != 1 ]; then
     else echo "FAIL masters_damaged: the masters check passes a block with $m taken out or floating"; return 1; fi
   }
   check masters_damaged masters_damaged
+  # the slews check on damaged inputs, each must FAIL: OpenSTA without the
+  # SPEF (as written, and with this run's SPEF named in it: its nets'
+  # drivers unannotated), one pin left out of the dump (a wrong count), one
+  # slew 0, a dump of an older SPEF; the undamaged dump must PASS the same call
+  slews_damaged() {
+    local d=$BLOCK_DIR/slews_damaged dump=$BLOCK_DIR/slews_tt.txt lib k out ok=1
+    lib=$(lib_of tt)
+    [ -s "$dump" ] || { echo "FAIL slews_damaged: no $dump to damage"; return 1; }
+    rm -rf "$d"; mkdir -p "$d"
+    printf 'read_liberty %s\nread_verilog %s\nlink_design %s\nread_sdc %s\nsource flow/slews_sta.tcl\n' \
+      "$ROOT/$lib" "$RES/6_final.v" "$DESIGN" "$RES/6_final.sdc" > "$d/nospef.tcl"
+    env SLEWS="$d/nospef.txt" LIB="$ROOT/$lib" sta -no_splash -exit "$d/nospef.tcl" > "$d/nospef.log" 2>&1
+    awk '/^pin / && !n++ { next } 1' "$dump" > "$d/pin_left_out.txt"
+    awk '/^pin / && !n++ { $NF = 0 } 1' "$dump" > "$d/slew_zero.txt"
+    awk 'NR == FNR { if ($1 == "spef") s = $0; next } $1 == "spef" { $0 = s } 1' "$dump" "$d/nospef.txt" > "$d/unannotated.txt"
+    awk '$1 == "spef" { $3 -= 60 } 1' "$dump" > "$d/stale.txt"
+    tclsh flow/slews.tcl "$dump" "$RES/6_final.v" "$lib" "$RES/6_final.spef" tt "" | grep -q "^PASS slews:" \
+      || { echo "FAIL slews_damaged: the undamaged dump does not pass"; return 1; }
+    for k in nospef unannotated pin_left_out slew_zero stale; do
+      out=$(tclsh flow/slews.tcl "$d/$k.txt" "$RES/6_final.v" "$lib" "$RES/6_final.spef" tt "" | grep "^FAIL slews:")
+      if [ -n "$out" ]; then echo "  caught ($k): ${out#FAIL slews: }"; else echo "  not caught ($k)"; ok=0; fi
+    done
+    if [ $ok = 1 ]; then echo "PASS slews_damaged: no SPEF read (named or not), a pin left out, a slew 0, a stale dump: the slews check fails on each"
+    else echo "FAIL slews_damaged: the slews check passes a damaged dump"; return 1; fi
+  }
+  check slews_damaged slews_damaged
 fi
 finish

@@ -4,7 +4,8 @@
 # OpenSTA at every corner of flow/corners.txt, routed simulation, picture),
 # then the generated report. Sourced after setting:
 #   TARGET (make target), DESIGN (top module), CONFIG (ORFS DESIGN_CONFIG)
-# and optionally BLOCK_DIR, REPORT (default docs/TARGET.md), SC_LEF.
+# and optionally BLOCK_DIR, REPORT (default docs/TARGET.md), SC_LEF,
+# SLEW_CORNER (the corner whose input-pin slews the report gives).
 set -u
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 cd "$ROOT"
@@ -163,16 +164,26 @@ kit_lvs() {
     --run_dir="$BLOCK_DIR/lvs" --run_mode=deep
 }
 # OpenSTA on the routed netlist + SPEF at every corner of flow/corners.txt:
-# setup and hold at each; a negative slack anywhere fails that corner
+# setup and hold at each; a negative slack anywhere fails that corner. At
+# SLEW_CORNER (set by the driver) the same run writes every input pin's
+# slew (flow/slews_sta.tcl): the report's section and the slews check.
 sta_corners() {
-  local c w e
+  local c w e sl
   for c in $CORNER_NAMES; do
-    stage "sta_$c" env LIB="$ROOT/$(lib_of "$c")" CORNER="$c" DESIGN="$DESIGN" RESULTS="$RES" sta -no_splash -exit flow/sta.tcl
+    sl=
+    if [ "$c" = "${SLEW_CORNER:-}" ]; then sl=$BLOCK_DIR/slews_$c.txt; rm -f "$sl" "$BLOCK_DIR/extra_slews.md"; fi
+    stage "sta_$c" env ${sl:+SLEWS="$sl"} LIB="$ROOT/$(lib_of "$c")" CORNER="$c" DESIGN="$DESIGN" RESULTS="$RES" sta -no_splash -exit flow/sta.tcl
     w=$(grep -c "^Warning" "$LOG/sta_$c.log"); e=$(grep -c "^Error" "$LOG/sta_$c.log")
     grep -q "^\(PASS\|FAIL\) sta_$c" "$LOG/sta_$c.log" || echo "FAIL sta_$c: no slack reported" | tee -a "$CHK"
     [ "$w$e" = 00 ] && echo "PASS sta_${c}_read: Liberty, netlist, SDC, SPEF read with no warning" | tee -a "$CHK" \
       || echo "FAIL sta_${c}_read: $w warnings, $e errors" | tee -a "$CHK"
+    [ -z "$sl" ] || check slews slews "$sl" "$c"
   done
+}
+# slews DUMP CORNER: the input-pin slews counted against 6_final.v, checked,
+# and written as the report's section $BLOCK_DIR/extra_slews.md
+slews() {
+  tclsh flow/slews.tcl "$1" "$RES/6_final.v" "$(lib_of "$2")" "$RES/6_final.spef" "$2" "$BLOCK_DIR/extra_slews.md"
 }
 
 # ---- the end: times, counts, the generated report; exit 1 on any FAIL

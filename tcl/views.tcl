@@ -150,12 +150,15 @@ namespace eval hatsel {
     # fail (hs33_dff17's setup for D rising: 0.39 ns at 0.15 ns, 0.83 ns at
     # 0.6 ns; for D falling 0.81 ns at 20 ps, 0.72 ns at 0.6 ns). The cells'
     # outputs make 0.03 ns (hs33_clkbuf_16) to 0.5 ns (a drive-1 cell into
-    # 40 fF), and in the shift register of make block (STA, tt) the clock
-    # pins see 0.14-0.17 ns, the D pins 0.52-0.81 ns, 90 % of all input
-    # pins at most 0.63 ns: 0.6 ns, a table index, covers them. The 2.5 ns
-    # column (hs33_dff17's setup 3.0 ns) is an overloaded net's, whose
-    # limits would flag good designs; such edges are STA's to judge with
-    # the real slews. A limit <= 0 has no window on its side of the edge and
+    # 40 fF); the slews of a routed design of them are measured by every
+    # make block (docs/block.md, "Input-pin slews": per pin class, and the
+    # pins above 0.6 ns by name). 0.6 ns, a table index, lies well above
+    # the clock pins' slews but not above every data pin's: for a pin
+    # beyond it the limit is the table's at 0.6 ns, not at its slew, and
+    # STA judges that edge with the real slew. The 2.5 ns column
+    # (hs33_dff17's setup 3.0 ns) is an overloaded net's, whose limits
+    # would flag good designs; such edges are STA's to judge with the real
+    # slews. A limit <= 0 has no window on its side of the edge and
     # is not checked: a negative hold lies inside the setup window, a
     # negative recovery inside the removal window (the two windows add up to
     # a positive width), so the opposite check already flags what the model,

@@ -39,6 +39,7 @@ the run ends `block: N passed, N failed`. Results land in build/block
 | flow/block.sh, flow/flow_lib.sh, flow/block.mk | the driver, the code it shares with make synth-block, the make targets |
 | flow/cdl.tcl, flow/flatten_cdl.py | CDL with fillers; flat transistor reference for the kit LVS |
 | flow/masters.tcl, flow/sta.tcl, flow/damage_lef.tcl, flow/damage_odb.tcl, flow/render.py, flow/report.tcl | checks and their damaged copies, the picture, this report |
+| flow/slews_sta.tcl, flow/slews.tcl | the input-pin slews at tt (OpenSTA's, written in sta_tt), counted against 6_final.v, checked, and the report's section "Input-pin slews" |
 | flow/pin_access.tcl, flow/unroutable.txt | `make pin-access`: OpenROAD's pin_access on every cell of the LEF alone, in the four orientations, on the block's tracks (PASS/FAIL per cell; not part of make block, 1-3 min); the cells known to have a pin the router cannot reach (none), kept from synthesis; the masters check requires every cell of the LEF all the same and names the line when one is missing |
 
 ## The platform
@@ -118,6 +119,17 @@ every corner of flow/corners.txt; setup and hold are both checked at each
 (setup limits at ss, hold at ff), and a negative slack at any corner fails
 that corner's check. The clock period, 10 ns (flow/constraint.sdc), is chosen
 to close at ss; the table shows whether it does.
+
+Input-pin slews: sta_tt also writes OpenSTA's slew (the larger of rise and
+fall) at every input pin of the routed block with its SPEF
+(flow/slews_sta.tcl); flow/slews.tcl counts the input pins itself from
+6_final.v and the Liberty's pin directions and requires each to have one
+slew > 0, every connected driver to have parasitics, and the dump to name
+this run's SPEF (slews). README "Verilog models" cites the section for the
+slews a design of these cells sees. slews_damaged runs the same check on
+OpenSTA without the SPEF (as written, and with this run's SPEF named), a
+dump with one pin left out, one with a slew 0 and one of an older SPEF;
+each must FAIL.
 
 The damaged LEF (hs33_nor2_1 pin B moved 0.84 um up) must be caught by the
 LEF-vs-GDS pin check (damaged_lef); `make block-damaged` runs the whole flow
