@@ -39,6 +39,7 @@ the run ends `block: N passed, N failed`. Results land in build/block
 | flow/block.sh, flow/flow_lib.sh, flow/block.mk | the driver, the code it shares with make synth-block, the make targets |
 | flow/cdl.tcl, flow/flatten_cdl.py | CDL with fillers; flat transistor reference for the kit LVS |
 | flow/masters.tcl, flow/sta.tcl, flow/damage_lef.tcl, flow/damage_odb.tcl, flow/render.py, flow/report.tcl | checks and their damaged copies, the picture, this report |
+| flow/slews_sta.tcl, flow/slews.tcl | the input-pin slews at tt (OpenSTA's, written in sta_tt), counted against 6_final.v, checked, and the report's section "Input-pin slews" |
 | flow/pin_access.tcl, flow/unroutable.txt | `make pin-access`: OpenROAD's pin_access on every cell of the LEF alone, in the four orientations, on the block's tracks (PASS/FAIL per cell; not part of make block, 1-3 min); the cells known to have a pin the router cannot reach (none), kept from synthesis; the masters check requires every cell of the LEF all the same and names the line when one is missing |
 
 ## The platform
@@ -119,15 +120,26 @@ every corner of flow/corners.txt; setup and hold are both checked at each
 that corner's check. The clock period, 10 ns (flow/constraint.sdc), is chosen
 to close at ss; the table shows whether it does.
 
+Input-pin slews: sta_tt also writes OpenSTA's slew (the larger of rise and
+fall) at every input pin of the routed block with its SPEF
+(flow/slews_sta.tcl); flow/slews.tcl counts the input pins itself from
+6_final.v and the Liberty's pin directions and requires each to have one
+slew > 0, every connected driver to have parasitics, and the dump to name
+this run's SPEF (slews). README "Verilog models" cites the section for the
+slews a design of these cells sees. slews_damaged runs the same check on
+OpenSTA without the SPEF (as written, and with this run's SPEF named), a
+dump with one pin left out, one with a slew 0 and one of an older SPEF;
+each must FAIL.
+
 The damaged LEF (hs33_nor2_1 pin B moved 0.84 um up) must be caught by the
 LEF-vs-GDS pin check (damaged_lef); `make block-damaged` runs the whole flow
 on it and must end in FAIL lines.
 
 ## Results of the run
 
-Written by `make block` (flow/report.tcl) at commit e8c82b8 with uncommitted changes in the work tree,
-2026-12-17 06:41 UTC, NUM_CORES=3.
-The run ended **45 passed, 0 failed**.
+Written by `make block` (flow/report.tcl) at commit af45403,
+2026-12-17 12:04 UTC, NUM_CORES=2.
+The run ended **47 passed, 0 failed**.
 
 | check | result | detail |
 | --- | --- | --- |
@@ -142,6 +154,7 @@ The run ended **45 passed, 0 failed**.
 | kit_lvs | PASS | run_lvs.py --run_mode=deep, netlists match |
 | sta_tt | PASS | clock CLK 10.00 ns, worst setup slack 3.218 ns, worst hold slack 1.019 ns |
 | sta_tt_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
+| slews | PASS | 104 input pins of 6_final.v (counted from the netlist and the Liberty), each with one OpenSTA slew > 0 at tt with this run's SPEF, every connected driver annotated; 0.001-1.108 ns, 90th percentile 0.644 ns, largest at u_a1/B (hs33_and2_1, net x2); 15 above 0.600 ns |
 | sta_ss | PASS | clock CLK 10.00 ns, worst setup slack 0.710 ns, worst hold slack 0.930 ns |
 | sta_ss_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
 | sta_ff | PASS | clock CLK 10.00 ns, worst setup slack 4.539 ns, worst hold slack 0.644 ns |
@@ -150,6 +163,7 @@ The run ended **45 passed, 0 failed**.
 | lef_pins | PASS | 46 of 46 macros, every LEF pin on its labelled Metal1 shape |
 | damaged_lef | PASS | the moved pin is caught by the LEF-vs-GDS pin check |
 | masters_damaged | PASS | hs33_antenna taken out, and its pin taken off its net: the masters check fails on both |
+| slews_damaged | PASS | no SPEF read (named or not), a pin left out, a slew 0, a stale dump: the slews check fails on each |
 
 ### Timing (OpenSTA on 6_final.v with 6_final.spef, each corner's Liberty)
 
@@ -196,6 +210,24 @@ the typ Liberty (LIB_FILES).
 | hs33_tiehi | 1 | hs33_tielo | 1 |
 | hs33_xnor2_1 | 1 | hs33_xor2_1 | 1 |
 
+### Input-pin slews (OpenSTA, tt, 6_final.v with 6_final.spef)
+
+The slew at every input pin of the routed block (OpenSTA's slew_max: the larger of rise and
+fall, hs33_tt_3p30V_25C.lib thresholds), from sta_tt of this run (flow/slews_sta.tcl, flow/slews.tcl);
+the pins are counted from 6_final.v and the Liberty's pin directions. 90th percentile: the
+smallest slew that at least 90 % of the pins do not exceed.
+
+| pins | count | min (ns) | max (ns) | 90th percentile (ns) | largest at |
+| --- | --: | --: | --: | --: | --- |
+| flop CLK (clocked_on of an ff cell) | 8 | 0.138 | 0.173 | 0.173 | u_ffc/CLK (hs33_dfrbp_1, net gck) |
+| clock gate CLK (clock_gate_clock_pin) | 1 | 0.050 | 0.050 | 0.050 | u_cg/CLK (hs33_lgcp_1, net clknet_1_0__leaf_clk_b) |
+| flop D (next_state of an ff cell) | 8 | 0.520 | 0.836 | 0.836 | u_ff2/D (hs33_dff17, net d2) |
+| all input pins | 104 | 0.001 | 1.108 | 0.644 | u_a1/B (hs33_and2_1, net x2) |
+
+Above check_slew 0.600 ns (verilog_point in tcl/views.tcl: the slews up to which the
+Verilog models' timing-check limits are taken; STA judges every edge with its real slew):
+15 of 104 input pins: u_a1/B (hs33_and2_1, net x2) 1.108, u_k4/B (hs33_nand3_1, net x2) 1.108, u_a2/A2 (hs33_a21oi_1, net x2) 1.108, u_a3/B1 (hs33_o21ai_1, net x2) 1.108, u_k2/B (hs33_nand2_2, net x2) 1.108, u_k1/A (hs33_nand2_1, net x2) 1.108, u_x1/A (hs33_nor2_2, net x2) 1.108, u_ff2/D (hs33_dff17, net d2) 0.836, u_ff1/D (hs33_dff17, net d1) 0.828, u_ff0/D (hs33_dff17, net d0) 0.806, u_mx/A0 (hs33_mux2_2, net qt) 0.644, u_mx3/S (hs33_mux2_1, net mode_b) 0.611, u_mx0/S (hs33_mux2_1, net mode_b) 0.611, u_mx1/S (hs33_mux2_1, net mode_b) 0.611, u_mx2/S (hs33_mux2_1, net mode_b) 0.611.
+
 ### The platform of this run (flow/platform.tcl)
 
 - uses hs33_dlhq_1: LATCH_MAP_FILE: $_DLATCH_P_ / $_DLATCH_N_ (with hs33_inv_1 on GATE)
@@ -213,30 +245,32 @@ the typ Liberty (LIB_FILES).
 
 | stage | seconds |
 | --- | --: |
-| inputs | 0.8 |
-| platform | 0.5 |
-| sim_gates | 0.1 |
-| orfs_synth | 6.2 |
-| orfs_floorplan | 4.5 |
-| orfs_place | 5.4 |
-| orfs_cts | 6.1 |
-| orfs_route | 27.7 |
-| orfs_finish | 4.2 |
-| orfs_gds | 4.2 |
-| cdl | 0.1 |
-| masters | 0.2 |
+| inputs | 1.1 |
+| platform | 0.8 |
+| sim_gates | 0.2 |
+| orfs_synth | 12.6 |
+| orfs_floorplan | 8.2 |
+| orfs_place | 9.7 |
+| orfs_cts | 14.0 |
+| orfs_route | 82.2 |
+| orfs_finish | 8.0 |
+| orfs_gds | 6.5 |
+| cdl | 0.3 |
+| masters | 0.3 |
 | route_drc | 0.0 |
-| kit_drc | 56.1 |
-| kit_lvs | 8.1 |
-| sta_tt | 0.1 |
-| sta_ss | 0.1 |
-| sta_ff | 0.1 |
+| kit_drc | 72.2 |
+| kit_lvs | 12.4 |
+| sta_tt | 0.2 |
+| slews | 0.5 |
+| sta_ss | 0.2 |
+| sta_ff | 0.2 |
 | sim_routed | 0.1 |
-| picture | 2.4 |
-| lef_pins | 2.2 |
-| damaged_lef | 3.3 |
+| picture | 4.4 |
+| lef_pins | 3.0 |
+| damaged_lef | 3.7 |
 | masters_damaged | 0.6 |
-| total | 133.4 |
+| slews_damaged | 2.5 |
+| total | 244.3 |
 
 ![routed shiftreg](block.png)
 
