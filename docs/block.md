@@ -115,7 +115,9 @@ routed database (flow/damage_odb.tcl): hs33_antenna taken out, and its pin A
 taken off d3; both must FAIL.
 
 Timing: OpenSTA times the routed netlist with the flow's extracted SPEF at
-every corner of flow/corners.txt; setup and hold are both checked at each
+every corner of flow/corners.txt (one SPEF, from OpenRCX with the kit
+platform's one rule file, rcx_patterns.rules: the wire RC does not follow
+the Liberty's corner); setup and hold are both checked at each
 (setup limits at ss, hold at ff), and a negative slack at any corner fails
 that corner's check. The clock period, 10 ns (flow/constraint.sdc), is chosen
 to close at ss; the table shows whether it does.
