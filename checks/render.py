@@ -2,15 +2,17 @@
 #   klayout -zz -r checks/render.py -rd gds=build/gds/X.gds -rd cell=X -rd out=docs/cells/X.png
 # Options: -rd ppu=100 (pixels per um; 100 puts one 0.48 um site at 48 px),
 # -rd size=N (fit the longer side into N pixels instead), -rd labels=0 (no
-# pin names). The top cell's texts become pin names drawn as white letters
-# (0.4 um, at least 24 px high); prBoundary (189/4) is drawn as a magenta
-# frame; a scale bar under the layout. flow/render.py uses this for the block. Written as an indexed-colour PNG (drawn without
-# anti-aliasing, so the colours are few), through a temporary file.
+# pin names), -rd batch=FILE (many pictures in one KLayout, see the end).
+# The top cell's texts become pin names drawn as white letters (0.4 um, at
+# least 24 px high); prBoundary (189/4) is drawn as a magenta frame; a scale
+# bar under the layout. flow/render.py uses this for the block. Written as
+# an indexed-colour PNG (drawn without anti-aliasing, so the colours are
+# few), through a temporary file.
 import pya, os, struct, zlib
 import xml.etree.ElementTree as ET
 
 G = globals()
-ppu = float(G.get("ppu", "100"))
+PPU = float(G.get("ppu", "100"))
 size = int(G.get("size", "0"))
 labels = G.get("labels", "1") != "0"
 BG, TEXT, BOUND = 0x000000, 0xffffff, 0xff00ff   # the test looks for these
@@ -124,48 +126,62 @@ def write_png_indexed(pb, path):
         f.write(data)
 
 
-ly = pya.Layout()
-ly.read(gds)  # noqa: F821
-top = ly.cell(G["cell"]) if G.get("cell") else ly.top_cell()
-# pin names: the texts of the top cell itself (a block's cells keep theirs)
-pins = []
-if labels:
-    for li in ly.layer_indexes():
-        pins += [(s.text_string, s.dtext.x, s.dtext.y) for s in top.shapes(li).each() if s.is_text()]
-ly.delete_cells([c.cell_index() for c in ly.top_cells() if c.cell_index() != top.cell_index()])
-# the boundary of the top cell only (a block's placed cells keep theirs)
-lb = ly.layer(189, 4)
-own = pya.Region(top.shapes(lb))
-ly.flatten(top.cell_index(), -1, True)
-top.shapes(lb).clear()
-top.shapes(lb).insert(own)
-box = (top.bbox_per_layer(lb) if not own.is_empty() else top.bbox()).to_dtype(ly.dbu)
-full = top.bbox().to_dtype(ly.dbu)
-if size:
-    ppu = size / max(full.width(), full.height())
-# letters at least 0.4 um and 24 px high
-h = max(0.4, 24.0 / ppu)
-annotate(ly, top, pins, box, h)
-view = top.bbox().to_dtype(ly.dbu).enlarged(h * 0.75, h * 0.75)
-W, H = int(round(view.width() * ppu)), int(round(view.height() * ppu))
+# One picture: cell CELL (the top cell if empty) of GDS into the PNG OUT.
+def render(gds, cell, out):
+    ly = pya.Layout()
+    ly.read(gds)
+    top = ly.cell(cell) if cell else ly.top_cell()
+    # pin names: the texts of the top cell itself (a block's cells keep theirs)
+    pins = []
+    if labels:
+        for li in ly.layer_indexes():
+            pins += [(s.text_string, s.dtext.x, s.dtext.y) for s in top.shapes(li).each() if s.is_text()]
+    ly.delete_cells([c.cell_index() for c in ly.top_cells() if c.cell_index() != top.cell_index()])
+    # the boundary of the top cell only (a block's placed cells keep theirs)
+    lb = ly.layer(189, 4)
+    own = pya.Region(top.shapes(lb))
+    ly.flatten(top.cell_index(), -1, True)
+    top.shapes(lb).clear()
+    top.shapes(lb).insert(own)
+    box = (top.bbox_per_layer(lb) if not own.is_empty() else top.bbox()).to_dtype(ly.dbu)
+    full = top.bbox().to_dtype(ly.dbu)
+    ppu = size / max(full.width(), full.height()) if size else PPU
+    # letters at least 0.4 um and 24 px high
+    h = max(0.4, 24.0 / ppu)
+    annotate(ly, top, pins, box, h)
+    view = top.bbox().to_dtype(ly.dbu).enlarged(h * 0.75, h * 0.75)
+    W, H = int(round(view.width() * ppu)), int(round(view.height() * ppu))
 
-lv = pya.LayoutView()
-lv.set_config("background-color", "#%06x" % BG)
-lv.set_config("grid-visible", "false")
-lv.set_config("text-visible", "false")
-cv = lv.create_layout(True)
-lv.cellview(cv).layout().assign(ly)
-lv.cellview(cv).cell = lv.cellview(cv).layout().cell(top.name)
-col = kit_colours()
-# KLayout draws a later layer over an earlier one: bottom first
-for name, src, st in reversed(SHOW):
-    add_layer(lv, src, col.get(src, col.get(name + ".drawing", 0x808080)), stipple(lv, st), name=name)
-add_layer(lv, "189/4", BOUND, 1, width=3, name="boundary")
-add_layer(lv, "1000/1", BG, 0, name="rim")
-add_layer(lv, "1000/0", TEXT, 0, name="pin names")
-lv.max_hier()
-pb = lv.get_pixels_with_options(W, H, 1, 1, 0, view)
-tmp = os.path.join(os.path.dirname(out) or ".", ".tmp." + os.path.basename(out))  # noqa: F821
-write_png_indexed(pb, tmp)
-os.replace(tmp, out)  # noqa: F821
-print("render: %s %dx%d px, %.1f px per um" % (out, W, H, ppu))  # noqa: F821
+    lv = pya.LayoutView()
+    lv.set_config("background-color", "#%06x" % BG)
+    lv.set_config("grid-visible", "false")
+    lv.set_config("text-visible", "false")
+    cv = lv.create_layout(True)
+    lv.cellview(cv).layout().assign(ly)
+    lv.cellview(cv).cell = lv.cellview(cv).layout().cell(top.name)
+    col = kit_colours()
+    # KLayout draws a later layer over an earlier one: bottom first
+    for name, src, st in reversed(SHOW):
+        add_layer(lv, src, col.get(src, col.get(name + ".drawing", 0x808080)), stipple(lv, st), name=name)
+    add_layer(lv, "189/4", BOUND, 1, width=3, name="boundary")
+    add_layer(lv, "1000/1", BG, 0, name="rim")
+    add_layer(lv, "1000/0", TEXT, 0, name="pin names")
+    lv.max_hier()
+    pb = lv.get_pixels_with_options(W, H, 1, 1, 0, view)
+    tmp = os.path.join(os.path.dirname(out) or ".", ".tmp." + os.path.basename(out))
+    write_png_indexed(pb, tmp)
+    os.replace(tmp, out)
+    lv._destroy()
+    print("render: %s %dx%d px, %.1f px per um" % (out, W, H, ppu))
+
+
+# -rd batch=FILE: one picture per line "gds<TAB>cell<TAB>out", all in this
+# one KLayout (tcl/report.tcl: KLayout's start-up, some 4 s, is paid once,
+# not once a cell)
+if G.get("batch"):
+    with open(G["batch"]) as f:
+        for line in f:
+            if line.strip():
+                render(*line.rstrip("\n").split("\t"))
+else:
+    render(gds, G.get("cell"), out)  # noqa: F821

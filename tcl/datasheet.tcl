@@ -215,15 +215,31 @@ namespace eval hatsel {
     }
 
     # The layout picture of NAME (checks/render.py, KLayout) from its GDS.
+    # While picture_batch names a file (tcl/report.tcl), the picture is only
+    # listed there, and pictures_draw draws the whole list in one KLayout:
+    # the same drawing, without KLayout's start-up (some 4 s) for each cell.
+    variable picture_batch ""
     proc picture {name png} {
-        variable root
+        variable root; variable picture_batch
         set gds [file join [builddir] gds $name.gds]
         if {![file exists $gds]} { fail "no layout $gds for the picture of $name: run make cells first" }
         file mkdir [file dirname $png]
+        if {$picture_batch ne ""} {
+            set fh [open $picture_batch a]; puts $fh [join [list $gds $name $png] \t]; close $fh
+            return $png
+        }
         if {[catch {exec klayout -zz -r [file join $root checks render.py] -rd gds=$gds -rd cell=$name -rd out=$png 2>@1} err]} {
             fail "KLayout could not draw $name: [lindex [split $err \n] end]"
         }
         return $png
+    }
+    proc pictures_draw {} {
+        variable root; variable picture_batch
+        set b $picture_batch; set picture_batch ""
+        if {$b eq "" || ![file exists $b]} return
+        set rc [catch {exec klayout -zz -r [file join $root checks render.py] -rd batch=$b 2>@1} err]
+        file delete $b
+        if {$rc} { fail "KLayout could not draw the pictures: [lindex [split $err \n] end]" }
     }
 
     # docs/library.md: every cell beside the kit's matching cell.

@@ -93,6 +93,7 @@ set steps {
     vtiming    {tclsh tests/test_vtiming.tcl}
     case_verilog_timing {python3 ../shared/cases/c-verilog-timing/check.py}
     case_lib_slewcorner {python3 ../shared/cases/c-lib-slewcorner/check.py}
+    case_datasheet {python3 ../shared/cases/c-datasheet/check.py}
     libregen   {tclsh tests/test_libregen.tcl}
     corners    {tclsh tests/test_corners.tcl}
     search     {tclsh tests/test_search.tcl}

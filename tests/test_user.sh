@@ -4,8 +4,12 @@
 #    so with the cell's width in sites, and writes nothing to build/mag;
 #    with HATSEL_BUILD set (damaged copies) it writes there and not to mag/;
 #  - hatsel::views writes byte for byte the datasheet (and picture) that
-#    make report writes (tcl/report.tcl), on a flop and on a logic cell,
-#    and both equal the committed docs/cells files;
+#    make report writes (tcl/report.tcl), on a flop and on a logic cell;
+#  - every committed datasheet (docs/cells/<cell>.md and .png) and
+#    docs/library.md equals its regeneration by make report, all cells in
+#    one run into build/user/report; a stale file under docs/cells or a
+#    cell without its datasheet FAILs (tests/test_datasheets.tcl, issue 27;
+#    checks/mutate_datasheets.tcl reuses that folder for its guard);
 #  - the committed datasheet pictures pass tests/picture_check.py.
 M="magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc build.tcl"
 T=build/user; rm -rf $T build/mag; mkdir -p $T
@@ -31,7 +35,8 @@ else
   echo "FAIL user_cell_mag_copy: HATSEL_BUILD=$T/copy wrote '$msg'; mag/ $( [ "$want" -nt $T/start2 ] && echo overwritten || echo untouched)"
 fi
 
-# 2. hatsel::views and make report write the same datasheet
+# 2. hatsel::views and make report write the same datasheet; the report of
+# every cell equals the committed docs
 cells=$(echo 'source tcl/hatsel.tcl; set f ""; set l ""
   foreach c [hatsel::all_cells] { lassign [hatsel::parse_name $c] fn
     set e [dict get $hatsel::registry $fn]
@@ -39,18 +44,19 @@ cells=$(echo 'source tcl/hatsel.tcl; set f ""; set l ""
     if {$l eq "" && [llength [dict get $e function]] && [llength [dict get $e pins]] > 4} { set l $c } }
   puts "$f $l"' | tclsh)
 HATSEL_VIEWS=$T/views HATSEL_RUN="foreach c {$cells} { views \$c }" $M > $T/views.log 2>&1 || echo "FAIL user_views_run: see $T/views.log"
-HATSEL_VIEWS=$T/report tclsh tcl/report.tcl $cells > $T/report.log 2>&1 || echo "FAIL user_report_run: see $T/report.log"
+HATSEL_VIEWS=$T/report tclsh tcl/report.tcl > $T/report.log 2>&1 || echo "FAIL user_report_run: see $T/report.log"
 for c in $cells; do
   for x in md png; do
     f=docs/cells/$c.$x
-    if [ -f $T/views/$f ] && cmp -s $T/views/$f $T/report/$f && cmp -s $f $T/report/$f; then
-      echo "PASS user_views_$c.$x (hatsel::views = make report = committed)"
+    if [ -f $T/views/$f ] && cmp -s $T/views/$f $T/report/$f; then
+      echo "PASS user_views_$c.$x (hatsel::views = make report)"
     else
-      echo "FAIL user_views_$c.$x: hatsel::views, make report and the committed file differ:"
-      diff $T/views/$f $T/report/$f | head -5; diff $f $T/report/$f | head -5
+      echo "FAIL user_views_$c.$x: hatsel::views and make report differ:"
+      diff $T/views/$f $T/report/$f | head -5
     fi
   done
 done
+tclsh tests/test_datasheets.tcl $T/report
 
 # 3. the pictures
 klayout -zz -r tests/picture_check.py -rd lef=lef/hs33.lef -rd dir=docs/cells -rd cells="$(tclsh tcl/list_cells.tcl)"
