@@ -159,6 +159,9 @@ foreach {g f what sees} {
     guard_xor_fake_* tests/test_xor.sh "kit cells renamed, mirrored and shifted, kept under their kit name, instanced, and with one rectangle added, removed or shifted" "a FAIL line for each fake (XOR under 20 % of the cell's area, or a kit cell name)"
     rules_manual_guard tests/test_rules.tcl "each manual rule offered the next rule's value" "refused (only the rule's own value, or a value its text states as its condition)"
     seq_*_damaged tests/test_seq.tcl "CLK->Q cell_rise and setup rise_constraint tables halved" "the re-simulation flags both"
+    limit_verilog_value_* checks/mutate_vtiming.tcl "one model's path delay (nand2_1, nor2_1) or check limit (tgff24 hold, dlhq_1 setup) one unit of the stated verilog_value limit up or down; and2_1 and dff17 moved by the largest 5-decimal offset below it (0)" "past: that paths/checks line FAILs naming that item only, the values the offset apart; inside: PASS; every other line of the run PASS"
+    limit_verilog_icarus_* tests/test_vtiming.tcl "every check of every sequential model: events the model's limit - min(2 ps, limit/2) and + that apart, in Icarus with and without -gspecify" "past: one report naming the check, output x; inside: no report, output known"
+    limit_block_slack_* flow/slack_guard.tcl "the routed block at ss: the clock period (setup) or the hold uncertainty moved so the worst slack is the stated block_slack limit -/+ 2 ps" "flow/sta.tcl FAILs past, PASSes inside, with the slack it prints within 1.5 ps of the aim and the other slack unmoved (make block)"
 } { puts $fh "| $g | $f | $what | $sees |" }
 close $fh
 file rename -force $out_md.tmp $out_md

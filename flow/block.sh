@@ -23,6 +23,8 @@ if [ "$DAMAGED" = 1 ]; then
 fi
 check sim_gates sim sim_gates $TB flow/design/shiftreg_gates.v
 run_orfs && signoff
+# the limit guard of the sta verdict, on the same routed block (flow/slack_guard.tcl)
+stage slack_guard tclsh flow/slack_guard.tcl "$DESIGN" "$RES" "$BLOCK_DIR" || grep -q '^FAIL' "$LOG/slack_guard.log" || echo "FAIL limit_block_slack: flow/slack_guard.tcl stopped (${LOG#$ROOT/}/slack_guard.log)" | tee -a "$CHK"
 
 # ---- LEF pins against the cell GDS (KLayout): the LEF used by this run must
 # pass; a copy with one pin moved off its shape must be caught

@@ -17,6 +17,14 @@
 #                          reported once, naming the check, and leave the
 #                          output unknown; events the limit + 0.1 ns apart
 #                          give no report and a known output
+#   limit_verilog_icarus_<cell>_<past|inside>_<mode>  the limit guards (issue
+#                          28): events the limit - min(2 ps, limit/2) apart
+#                          reported for every check of the model, the limit
+#                          + that apart not; the distance on Icarus's 1 ps
+#                          grid must lie on its side of the limit
+# The values are compared exactly as printed (5 decimals: the stated
+# `verilog_value` limit of docs/char.md); checks/mutate_vtiming.tcl holds
+# the value guards (limit_verilog_value_*).
 # Usage: tclsh tests/test_vtiming.tcl ?-verilog DIR? ?-lib FILE? ?CELL ...?
 # (defaults: verilog/, the Liberty of hatsel::verilog_point; the guard
 # checks/mutate_vtiming.tcl runs it on damaged copies).
@@ -34,6 +42,10 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 if {![llength $cells]} { set cells [hatsel::all_cells] }
 set slew [dict get $hatsel::verilog_point slew]; set load [dict get $hatsel::verilog_point load]
 set cslew [dict get $hatsel::verilog_point check_slew]
+# the limit guards' distance from a check's limit in Icarus (half the limit
+# when that is less): 2 ticks of the models' 1 ps precision, so the events
+# stay on their side of the limit however Icarus rounds them to the tick
+set icarus_margin 0.002
 set nfail 0
 proc res {ok name msg} {
     if {$ok} { puts "PASS $name ($msg)" } else { puts "FAIL $name: $msg"; incr ::nfail }
@@ -164,7 +176,9 @@ foreach cell $cells {
     set n 0
     dict for {k lim} $checks {
         lassign $k kind pe p re r
-        foreach {how d} [list violated [expr {$lim / 2.0}] kept [expr {$lim + 0.1}]] {
+        # (the limit guards: just past and just inside the model's limit)
+        set gm [expr {min($::icarus_margin, $lim / 2.0)}]
+        foreach {how d} [list violated [expr {$lim / 2.0}] kept [expr {$lim + 0.1}] past [expr {$lim - $gm}] inside [expr {$lim + $gm}]] {
             set u u$n; incr n
             lappend cases [list $u $k $how $d $lim]
             # idle levels: the clear 1, every other input 0; the checked
@@ -207,19 +221,38 @@ foreach cell $cells {
         if {[catch {exec iverilog -g2005 $opt -o $work/$cell.$mode $tbf $vf 2>@1} err] || [catch {exec vvp -n $work/$cell.$mode} log]} {
             res 0 vtiming_${cell}_icarus_$mode "Icarus: [string range $err 0 200]"; continue
         }
+        set guard [dict create past {} inside {}]; set gbad [dict create past {} inside {}]
         foreach c $cases {
             lassign $c u k how d lim
             lassign $k kind pe p re r
             set lines [regexp -all -inline -line "^.*tb\\.$u: .*violation.*\$" $log]
-            regexp -line "^END $u (\\S+)" $log -> q
+            set q ?; regexp -line "^END $u (\\S+)" $log -> q
             set name "vtiming_${cell}_${kind}_${pe}_${p}_${how}_$mode"
             set what "[expr {$kind eq "width" ? "$p $pe pulse" : "$re $r, $pe $p"}] [format %.3f $d] ns apart (limit $lim)"
-            if {$how eq "violated"} {
-                set ok [expr {[llength $lines] == 1 && [string match "*\$$kind\(*$p*violation*" [lindex $lines 0]] && $q eq "x"}]
-                res $ok $name "$what: [llength $lines] report(s)[expr {[llength $lines] ? " ([string trim [lindex [split [lindex $lines 0] :] 1]])" : ""}], $out=$q"
-            } else {
-                res [expr {![llength $lines] && $q in {0 1}}] $name "$what: [llength $lines] report(s), $out=$q"
+            set rep "[llength $lines] report(s)[expr {[llength $lines] ? " ([string trim [lindex [split [lindex $lines 0] :] 1]])" : ""}], $out=$q"
+            set hit [expr {[llength $lines] == 1 && [string match "*\$$kind\(*$p*violation*" [lindex $lines 0]] && $q eq "x"}]
+            set clean [expr {![llength $lines] && $q in {0 1}}]
+            switch $how {
+                violated { res $hit $name "$what: $rep" }
+                kept     { res $clean $name "$what: $rep" }
+                default {
+                    # the distance Icarus simulates (event times on the 1 ps
+                    # grid) must lie on the intended side of the limit, or
+                    # the guard proves nothing
+                    set dg [expr {round($d * 1000) / 1000.0}]
+                    set side [expr {$how eq "past" ? $dg < $lim && $dg > 0 : $dg > $lim}]
+                    set item "$kind $pe $p [format %.3f $dg] ns (limit $lim): $rep"
+                    if {!$side} {
+                        dict lappend gbad $how "$kind $pe $p: [format %.3f $dg] ns on the 1 ps grid is not [expr {$how eq "past" ? "inside (0, $lim)" : "past $lim"}]"
+                    } elseif {!($how eq "past" ? $hit : $clean)} { dict lappend gbad $how $item } else { dict lappend guard $how "$kind $pe $p [format %.3f $dg] [expr {$how eq "past" ? "<" : ">"}] $lim" }
+                }
             }
+        }
+        foreach how {past inside} {
+            set bad [dict get $gbad $how]; set ok [dict get $guard $how]
+            res [expr {![llength $bad] && [llength $ok]}] limit_verilog_icarus_${cell}_${how}_$mode \
+                [expr {[llength $bad] ? "[llength $bad] of [expr {[llength $bad] + [llength $ok]}] checks [expr {$how eq "past" ? "not reported with $out unknown" : "reported or $out unknown"}]: [join $bad {; }]" : \
+                       "events the limit [expr {$how eq "past" ? "-" : "+"}] min($::icarus_margin, limit/2) ns apart, [expr {$how eq "past" ? "each reported, $out=x" : "no report, $out known"}]: [join $ok {, }]"}]
         }
     }
 }

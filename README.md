@@ -151,9 +151,10 @@ tcl/views.tcl:
 - **Regeneration**: `make lib` rewrites verilog/ from the Liberty it wrote
   (`make verilog`, tclsh; `make views` writes LEF and Verilog);
   tests/test_views.sh (committed = regenerated) and tests/test_vtiming.tcl
-  (every value = the Liberty's at the point; every check violated and kept
-  in Icarus, with and without `-gspecify`) fail on models older than the
-  Liberty. The models are typ only: other corners are STA's (flow/sta.tcl).
+  (every value = the Liberty's at the point, compared exactly at 5
+  decimals; every check violated and kept in Icarus, with and without
+  `-gspecify`, and 2 ps either side of its limit) fail on models older than
+  the Liberty. The models are typ only: other corners are STA's (flow/sta.tcl).
 
 ## make targets
 

@@ -538,8 +538,8 @@ is caught.
 | `pulse_width` | 10 % | - | min_pulse_width: a pulse this much longer passes in every case, this much shorter fails in one |
 | `pulse_pass` | 10 % | - | a pulse passes while Q's delay is at most this much over a long pulse's |
 | `recovery_removal` | 10 % | 2 ps | the release margin around a recovery/removal value |
-| `block_slack` | 0 ns | - | the routed block's worst setup and hold slack at every corner (flow/sta.tcl) |
-| `verilog_value` | 0.00001 ns | - | a Verilog model's delay or check limit against its Liberty value (printed to 5 decimals) |
+| `block_slack` | 0 ns | - | the routed block's worst setup and hold slack at every corner (flow/sta.tcl); guards `limit_block_slack_*` (flow/slack_guard.tcl, in `make block`): sta.tcl again at ss with the period or the hold uncertainty moved so a slack lands 2 ps past (FAIL) or inside (PASS) |
+| `verilog_value` | 0.00001 ns | - | a Verilog model's delay or check limit against its Liberty value (printed to 5 decimals; tests/test_vtiming.tcl compares the printed values exactly); guards `limit_verilog_value_*` (checks/mutate_vtiming.tcl): a path delay and a check limit one unit up and down FAIL alone, kept values PASS; in Icarus `limit_verilog_icarus_*` (tests/test_vtiming.tcl): events the model's limit - 2 ps apart are reported, + 2 ps not |
 
 ## Run time and make allcorners
 

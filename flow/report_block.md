@@ -119,6 +119,14 @@ every corner of flow/corners.txt; setup and hold are both checked at each
 that corner's check. The clock period, 10 ns (flow/constraint.sdc), is chosen
 to close at ss; the table shows whether it does.
 
+The limit guard of that verdict (flow/slack_guard.tcl, issue 28) runs
+flow/sta.tcl again at ss on the same routed netlist and SPEF, with the
+clock period or the hold uncertainty of a copy of 6_final.sdc moved so the
+worst setup or hold slack lands 2 ps past the stated limit (0 ns,
+docs/char.md `block_slack`; sta.tcl must FAIL) or 2 ps inside it (PASS):
+limit_block_slack_{setup,hold}_{past,inside}, each also requiring the
+printed slack within 1.5 ps of its aim and the other slack unmoved.
+
 The damaged LEF (hs33_nor2_1 pin B moved 0.84 um up) must be caught by the
 LEF-vs-GDS pin check (damaged_lef); `make block-damaged` runs the whole flow
 on it and must end in FAIL lines.
