@@ -122,6 +122,14 @@ the Liberty's corner); setup and hold are both checked at each
 that corner's check. The clock period, 10 ns (flow/constraint.sdc), is chosen
 to close at ss; the table shows whether it does.
 
+The limit guard of that verdict (flow/slack_guard.tcl, issue 28) runs
+flow/sta.tcl again at ss on the same routed netlist and SPEF, with the
+clock period or the hold uncertainty of a copy of 6_final.sdc moved so the
+worst setup or hold slack lands 2 ps past the stated limit (0 ns,
+docs/char.md `block_slack`; sta.tcl must FAIL) or 2 ps inside it (PASS):
+limit_block_slack_{setup,hold}_{past,inside}, each also requiring the
+printed slack within 1.5 ps of its aim and the other slack unmoved.
+
 Input-pin slews: sta_tt also writes OpenSTA's slew (the larger of rise and
 fall) at every input pin of the routed block with its SPEF
 (flow/slews_sta.tcl); flow/slews.tcl counts the input pins itself from
