@@ -159,6 +159,8 @@ foreach {g f what sees} {
     guard_xor_fake_* tests/test_xor.sh "kit cells renamed, mirrored and shifted, kept under their kit name, instanced, and with one rectangle added, removed or shifted" "a FAIL line for each fake (XOR under 20 % of the cell's area, or a kit cell name)"
     rules_manual_guard tests/test_rules.tcl "each manual rule offered the next rule's value" "refused (only the rule's own value, or a value its text states as its condition)"
     seq_*_damaged tests/test_seq.tcl "CLK->Q cell_rise and setup rise_constraint tables halved" "the re-simulation flags both"
+    limit_*_x1.11_fails/x0.89_fails/x1.09_passes/x0.91_passes tests/test_char.tcl "(tests/char_limits.tcl) one Liberty value of hs33_a21oi_1 at the first corner - a multi-state arc's cell_rise and rise_transition at the table's corner point (past the states' highest / lowest), B1 rise_capacitance, its highest-leakage state, cell_leakage_power - and the chain's y-rise delay tables, set 1.1 x the stated limit (docs/char.md) past the simulated value on each side, and 0.9 x inside" "past: the test's own line FAILs for that value alone; inside: PASS; every other line of the cell (chain: the y-fall edge) PASS"
+    limit_delay_floor_*/limit_leakage_floor_* tests/test_char.tcl "the run's delay nearest 0 (10 % of it under the 2 ps floor) and the tie cell's leakage (under 1e-7 nW) set 1.1 and 0.9 floors off" "1.1 floors: FAIL; 0.9 floors: PASS"
 } { puts $fh "| $g | $f | $what | $sees |" }
 close $fh
 file rename -force $out_md.tmp $out_md

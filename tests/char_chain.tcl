@@ -4,6 +4,8 @@
 # 0.01 pF on y, both edges of a - and the arrival OpenSTA computes at y for
 # y rising and y falling (input transition 0.1 ns, load 0.01 pF, input delay
 # 0) must equal the simulated a 50 % -> y 50 % delay within 10 %.
+# chain_check returns dict sim arr (edge -> ns) off (the edges beyond or
+# missing), for the limit guards (tests/char_limits.tcl).
 set chain_v [file normalize tests/cases/char_chain.v]
 set chain_slew 0.1; set chain_load 0.01
 proc chain_insts {} {
@@ -42,7 +44,7 @@ proc chain_decks {lib corner ci} {
 proc chain_check {lib corner ci logs} {
     global chain_slew chain_load tol
     set f [file join $::work chain_$corner.sp]
-    if {![dict exists $logs $f]} return
+    if {![dict exists $logs $f]} { return "" }
     set v [resim::values [dict get $logs $f]]
     # each input edge gives one output edge: the first crossing after it
     set sim [dict create]
@@ -53,19 +55,21 @@ proc chain_check {lib corner ci logs} {
         }
         if {$best ne ""} { dict set sim [lindex $best 0] [expr {[lindex $best 1] * 1e9}] }
     }
-    set msg {}; set bad 0
+    set msg {}; set off {}; set arrs [dict create]
     foreach oe {rise fall} {
         lassign [sta_run chain_${oe}_$corner [join [list "read_liberty $lib" "read_verilog $::chain_v" \
             "link_design char_chain" "create_clock -name vclk -period 100" \
             "set_input_delay 0 -clock vclk \[all_inputs\]" "set_output_delay 0 -clock vclk \[all_outputs\]" \
             "set_input_transition $chain_slew \[all_inputs\]" "set_load $chain_load \[all_outputs\]" \
             "report_checks -${oe}_to \[get_ports y\] -digits 5"] \n]] rc out
-        if {$rc || ![regexp {(-?[0-9.]+)\s+data arrival time} $out -> arr]} { lappend msg "$oe: no OpenSTA arrival"; set bad 1; continue }
-        if {![dict exists $sim $oe]} { lappend msg "$oe: no simulated crossing"; set bad 1; continue }
+        if {$rc || ![regexp {(-?[0-9.]+)\s+data arrival time} $out -> arr]} { lappend msg "$oe: no OpenSTA arrival"; lappend off $oe; continue }
+        dict set arrs $oe $arr
+        if {![dict exists $sim $oe]} { lappend msg "$oe: no simulated crossing"; lappend off $oe; continue }
         set s [dict get $sim $oe]; set err [resim::rel $s $arr]
         lappend msg [format "y %s: OpenSTA %.5f ns, simulated %.5f ns (%s %%)" $oe $arr $s [pct $err]]
-        if {$err > $tol} { set bad 1 }
+        if {$err > $tol} { lappend off $oe }
     }
     set what "[join [lmap i [chain_insts] {lindex $i 0}] { -> }]: [join $msg {; }]"
-    if {$bad} { fail chain_delay_$corner "$what -- beyond [pct $tol] % or missing" } else { pass chain_delay_$corner $what }
+    if {[llength $off]} { fail chain_delay_$corner "$what -- beyond [pct $tol] % or missing: $off" } else { pass chain_delay_$corner $what }
+    return [dict create sim $sim arr $arrs off $off]
 }

@@ -23,6 +23,10 @@
 #   - leakage per input state (the when-groups) and the cell's mean, within
 #     10 % (or 1e-7 nW, ten units of the Liberty's last digit), from a DC
 #     operating point per state with its own supply.
+# Limit guards (tests/char_limits.tcl, lines limit_*): at the first corner,
+# damaged copies of the Liberty just past each stated limit (docs/char.md
+# "Limits of the checks") must FAIL, just inside it PASS, judged by this
+# test's own comparison against the logs already simulated.
 # The bench (tests/resim.tcl) shares no code with the characterizer: one
 # ngspice process per cell and corner, every point a separate instance of
 # the extracted cell with its own ramp source and load in one transient.
@@ -152,8 +156,13 @@ set ::delay_floor 0.002
 proc leak_off {sim lib} { expr {abs($lib - $sim) > max($::tol * abs($sim), 1e-7)} }
 
 # ---- comparison of one cell --------------------------------------------------
-proc check_cell {lib cell corner ci items leak log} {
-    global tol
+# The simulated values of one cell from its log (shared by check_cell and
+# the limit guards, tests/char_limits.tcl): dict
+#   arcs  (in out when tag) -> dict its sims bad: sims rise_delay ... ->
+#         one value per state (ns), bad the measures missing;
+#   cap   "in,rise|fall" -> input charge / VDD (pF), mean over the states;
+#   leak  {state nW} per state ("" where the operating point is missing).
+proc cell_sims {ci items leak log} {
     set v [resim::values $log]
     set V [dict get $ci vdd]
     # print lines of the op: "-i(vslK) = x"
@@ -162,13 +171,10 @@ proc check_cell {lib cell corner ci items leak log} {
     # arcs: group items by (in, out, when, point)
     set groups [dict create]
     foreach it $items { dict lappend groups [list [dict get $it in] [dict get $it out] [dict get $it when] [dict get $it tag]] $it }
-    set qin [dict create]
+    set qin [dict create]; set arcs [dict create]
     dict for {key its} $groups {
-        lassign $key in o w tag
-        set name sim_${cell}_${in}[expr {$w ne "" ? "_[string map {& _ ! n} $w]" : ""}]_${tag}_$corner
-        set it0 [lindex $its 0]
-        set slew [dict get $it0 slew]; set load [dict get $it0 load]; set tabs [dict get $it0 tabs]
-        set pos [expr {[dict get $it0 sense] eq "positive_unate"}]
+        set tag [lindex $key 3]; set in [lindex $key 0]
+        set pos [expr {[dict get [lindex $its 0] sense] eq "positive_unate"}]
         set sims [dict create]; set bad {}
         foreach it $its {
             set k [dict get $it k]
@@ -185,15 +191,44 @@ proc check_cell {lib cell corner ci items leak log} {
                 }
             }
         }
+        dict set arcs $key [dict create its $its sims $sims bad $bad]
+    }
+    set cap [dict create]
+    foreach key [lsort [dict keys $qin]] {
+        dict set cap $key [expr {[tcl::mathop::+ {*}[dict get $qin $key]] / [llength [dict get $qin $key]]}]
+    }
+    set lw {}
+    foreach l $leak {
+        lassign $l kk s
+        lappend lw [list $s [expr {[dict exists $lk $kk] ? [dict get $lk $kk] * $V * 1e9 : ""}]]
+    }
+    return [dict create arcs $arcs cap $cap leak $lw]
+}
+# The range lo..hi of the simulated values XS (the states of an arc) and
+# the Liberty's L against it: {lo hi err dist}, err and dist 0 inside.
+proc range_err {xs l} {
+    set xs [lsort -real $xs]
+    set lo [lindex $xs 0]; set hi [lindex $xs end]
+    set err [expr {$l < $lo ? [resim::rel $lo $l] : ($l > $hi ? [resim::rel $hi $l] : 0.0)}]
+    set dist [expr {$l < $lo ? $lo - $l : ($l > $hi ? $l - $hi : 0.0)}]
+    return [list $lo $hi $err $dist]
+}
+proc check_cell {lib cell corner ci items leak log} {
+    global tol
+    set S [cell_sims $ci $items $leak $log]
+    dict for {key a} [dict get $S arcs] {
+        lassign $key in o w tag
+        set name sim_${cell}_${in}[expr {$w ne "" ? "_[string map {& _ ! n} $w]" : ""}]_${tag}_$corner
+        set its [dict get $a its]; set sims [dict get $a sims]; set bad [dict get $a bad]
+        set it0 [lindex $its 0]
+        set slew [dict get $it0 slew]; set load [dict get $it0 load]; set tabs [dict get $it0 tabs]
         if {[llength $bad]} { fail $name [join [lsort -unique $bad] "; "]; continue }
         set msg {}; set off {}
         foreach {q tn} {rise_delay cell_rise fall_delay cell_fall rise_slew rise_transition fall_slew fall_transition} {
             set l [resim::at [dict get $tabs $tn] $slew $load]
-            set xs [lsort -real [dict get $sims $q]]
-            set lo [lindex $xs 0]; set hi [lindex $xs end]
-            set err [expr {$l < $lo ? [resim::rel $lo $l] : ($l > $hi ? [resim::rel $hi $l] : 0.0)}]
-            set dist [expr {$l < $lo ? $lo - $l : ($l > $hi ? $l - $hi : 0.0)}]
-            lappend msg [format "%s sim %s lib %.5f (%s %%)" $q [join [lmap x [lsort -unique $xs] {format %.5f $x}] /] $l [pct $err]]
+            set xs [dict get $sims $q]
+            lassign [range_err $xs $l] lo hi err dist
+            lappend msg [format "%s sim %s lib %.5f (%s %%)" $q [join [lmap x [lsort -unique [lsort -real $xs]] {format %.5f $x}] /] $l [pct $err]]
             if {$err > $tol && !([string match *_delay $q] && $dist <= $::delay_floor)} { lappend off $q }
         }
         set what [format "%s->%s at %.3f ns, %.4f pF, %d state(s): %s" $in $o $slew $load [llength $its] [join $msg {; }]]
@@ -201,9 +236,8 @@ proc check_cell {lib cell corner ci items leak log} {
     }
     # input capacitance
     set pins [resim::pins $lib $cell]
-    foreach key [lsort [dict keys $qin]] {
+    dict for {key c} [dict get $S cap] {
         lassign [split $key ,] in e
-        set c [expr {[tcl::mathop::+ {*}[dict get $qin $key]] / [llength [dict get $qin $key]]}]
         set l [hatsel::lib::attr [dict get $pins $in] ${e}_capacitance]
         if {$l eq ""} { set l [hatsel::lib::attr [dict get $pins $in] capacitance] }
         set err [resim::rel $c $l]
@@ -216,10 +250,9 @@ proc check_cell {lib cell corner ci items leak log} {
     set lw [dict create]
     foreach g [hatsel::lib::groups $body leakage_power] { dict set lw [hatsel::lib::attr $g when] [hatsel::lib::attr $g value] }
     set sum 0.0; set bad {}; set n 0
-    foreach l $leak {
-        lassign $l kk s
-        if {![dict exists $lk $kk]} { lappend bad "no operating point for state $s"; continue }
-        set pw [expr {[dict get $lk $kk] * $V * 1e9}]
+    foreach l [dict get $S leak] {
+        lassign $l s pw
+        if {$pw eq ""} { lappend bad "no operating point for state $s"; continue }
         set sum [expr {$sum + $pw}]; incr n
         set w [join [lmap {pin x} $s {expr {$x ? $pin : "!$pin"}}] &]
         # a cell with no input (tie) has only cell_leakage_power
@@ -236,6 +269,7 @@ proc check_cell {lib cell corner ci items leak log} {
 }
 
 source tests/char_chain.tcl
+source tests/char_limits.tcl
 foreach corner $corners {
     set lib [file normalize [file join $libdir hs33_$corner.lib]]
     if {![file readable $lib]} { fail lib_exists_$corner "no $lib (make lib)"; continue }
@@ -273,12 +307,20 @@ foreach corner $corners {
     if {![llength $cells]} { fail sim_$corner "no combinational cell in $lib" }
     lappend decks {*}[chain_decks $lib $corner $ci]
     set logs [resim::run $decks]
+    # the cells whose lines all PASS, with their logs: for the limit guards
+    set clean [dict create]
     dict for {fs m} $meta {
         lassign $m cell items leak
         set log [join [lmap f $fs {dict get $logs $f}] \n]
+        set n0 $::nfail
         if {[catch {check_cell $lib $cell $corner $ci $items $leak $log} err]} { fail sim_${cell}_$corner $err }
+        if {$::nfail == $n0} { dict set clean $cell [list $items $leak $log] }
     }
-    chain_check $lib $corner $ci $logs
+    set chain [chain_check $lib $corner $ci $logs]
+    # the limit guards (tests/char_limits.tcl), on the first corner's logs
+    if {$corner eq [lindex $corners 0]} {
+        if {[catch {limit_guards $lib $corner $ci $cells $clean $logs $chain} err]} { fail limit_guards_$corner $err }
+    }
 }
 source tests/char_badinput.tcl
 exit [expr {$::nfail ? 1 : 0}]

@@ -297,7 +297,15 @@ at the Liberty's value +- max(10 %, 10 ps) by the 10 % push-out criterion
 state after 10 ms; the flop bench's own 6 ns preset pulse and 8 ns low
 phases at least the Liberty's min_pulse_width_high/low and its 10 fF
 constraint load at most Q's max_capacitance (read from the Liberty). Damaged copies (a halved table, a doubled pin
-capacitance, tripled leakage) must FAIL: docs/guards.md. `tclsh
+capacitance, tripled leakage) must FAIL: docs/guards.md. The limit
+guards of test_char (tests/char_limits.tcl, lines `limit_delay_*`,
+`limit_slew_*`, `limit_capacitance_*`, `limit_leakage_*`,
+`limit_delay_floor_*`, `limit_leakage_floor_*`, `limit_chain_delay_*`) put
+one Liberty value of hs33_a21oi_1 (or the delay tables of the chain's
+y-rise path) 1.1 x the stated limit (below) past the simulated value on
+each side and 0.9 x inside it (the floors: at the run's delay and leakage
+nearest 0, 1.1 / 0.9 x the floor), at the first corner, and judge them with the
+test's own comparison against the logs already simulated (about 3 s). `tclsh
 tests/test_arcs.tcl` checks the Verilog and Liberty arcs against arcs derived
 from each cell's function. `tclsh tests/test_power.tcl` (its bench
 tests/power_bench.tcl, kept apart from the characterizer the same way, at
