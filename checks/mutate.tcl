@@ -159,6 +159,8 @@ foreach {g f what sees} {
     guard_xor_fake_* tests/test_xor.sh "kit cells renamed, mirrored and shifted, kept under their kit name, instanced, and with one rectangle added, removed or shifted" "a FAIL line for each fake (XOR under 20 % of the cell's area, or a kit cell name)"
     rules_manual_guard tests/test_rules.tcl "each manual rule offered the next rule's value" "refused (only the rule's own value, or a value its text states as its condition)"
     seq_*_damaged tests/test_seq.tcl "CLK->Q cell_rise and setup rise_constraint tables halved" "the re-simulation flags both"
+    limit_energy_*,limit_capacitance_* tests/test_power.tcl "at ss: hs33_nand2_1 A->Y rise_power (table corner), hs33_dff17 CLK rise_power (2.5 ns), rise_capacitance, fall_capacitance_range's upper end set to the simulated value x(1 +/- 1.1 limit) and x(1 +/- 0.9 limit), limit from docs/char.md" "past: that comparison alone FAILs; inside: PASS; the cell's other lines PASS"
+    limit_pulse_width_*,limit_recovery_removal_*,limit_pulse_pass_* tests/test_power.tcl "at ss: hs33_dff17 CLK min_pulse_width_high and hs33_dfrbp_1 recovery (slow point) placed so that the test's trial lands just past / just inside the boundary the guard bisects with the stated push-out" "past: FAIL; inside: PASS; pw::passes fails the last failing trial and passes the first passing one"
 } { puts $fh "| $g | $f | $what | $sees |" }
 close $fh
 file rename -force $out_md.tmp $out_md

@@ -377,6 +377,13 @@ proc pw::i_release {cell ci r kind rsl csl x} {
     return $k
 }
 
+# Q's load in the clock pulse trials (pF): 10 fF, a storage-node Q
+# (registry q_storage) at its largest
+proc pw::pulse_load {cell pins r} {
+    lassign [hatsel::parse_name $cell] func
+    if {[dict get $hatsel::registry $func q_storage]} { return [hatsel::lib::attr [dict get $pins [dict get $r q]] max_capacitance] }
+    return $::pw::pw_load
+}
 proc pw::seq_jobs {lib cell ci r} {
     variable pw_slew; variable pw_load
     set pins [resim::pins $lib $cell]
@@ -462,10 +469,7 @@ proc pw::seq_jobs {lib cell ci r} {
         set p [dict get $r $role]
         if {$p eq ""} continue
         set pg [dict get $pins $p]
-        # Q's load: 10 fF, a storage-node Q (registry q_storage) at its largest
-        set load $pw_load
-        lassign [hatsel::parse_name $cell] func
-        if {$role eq "ck" && [dict get $hatsel::registry $func q_storage]} { set load [hatsel::lib::attr [dict get $pins [dict get $r q]] max_capacitance] }
+        set load [pulse_load $cell $pins $r]
         foreach kind {high low} {
             set v [hatsel::lib::attr $pg min_pulse_width_$kind]
             if {$v eq ""} continue

@@ -41,6 +41,10 @@
 #     much earlier fails (recovery: push-out of the capture of D = 1 over a
 #     release long before; removal: Q stays below 10 % of VDD).
 # The bench (tests/power_bench.tcl) shares no code with the characterizer.
+# Limit guards (issue 28; "limit guards" below, not under $RESIM_CELLS):
+# limit_* lines, at ss: damaged copies just past and just inside the
+# limits docs/char.md states (energy, capacitance, pulse_width, pulse_pass,
+# recovery_removal) through this test's own comparison code.
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source tests/resim.tcl
@@ -59,6 +63,8 @@ proc pw::fmtv {sims} { join [lmap x [lsort -unique [lmap x $sims {format %.5f $x
 # One PASS/FAIL line NAME for a list of {what sims lib ?floor?}
 # comparisons: within 10 % of the simulated range, or within FLOOR of it
 proc pw::judge {name head cmps} {
+    # (kept for the limit guards: the simulated values they damage against)
+    variable judged; dict set judged $name $cmps
     set msg {}; set bad {}
     foreach c $cmps {
         lassign $c what sims l floor
@@ -277,6 +283,284 @@ proc pw::seq_check {lib cell corner ci r items v} {
     return [lsort -unique $done]
 }
 
+# ---- limit guards (issue 28) --------------------------------------------------------
+# At ss_3p00V_125C on a full run, this test's own comparison code is given
+# damaged copies of the Liberty just past each limit docs/char.md states
+# ("Limits of the checks", resim::stated: never ::tol nor the bench's
+# constants) on both sides, which it must FAIL, and just inside, which it
+# must PASS, the other lines of the same check passing:
+#   - energy, capacitance: hs33_nand2_1 A->Y rise_power at its table's
+#     corner, hs33_dff17 CLK's rise_power at the largest slew, its CLK
+#     rise_capacitance (against the states' range) and the upper end of
+#     its fall_capacitance_range, set to the simulated value (the range's
+#     end) x(1 +- 1.1 limit) and x(1 +- 0.9 limit), judged on the main
+#     run's values (no new transient);
+#   - pulse_width, pulse_pass, recovery_removal: hs33_dff17's CLK
+#     min_pulse_width_high and hs33_dfrbp_1's RESET_B recovery at the
+#     slow-RESET_B, fast-CLK point (its smallest value: the 10 % margin,
+#     12 ps, nearest the 2 ps floor): the boundary bisected by trials of
+#     the guard's own, judged by the stated push-out (pulse_pass); the
+#     Liberty's value placed so that the test's trial lands on the last
+#     failing or the first passing trial, through the test's own decks
+#     and judge (new transients).
+namespace eval pw {
+    variable gcorner ss_3p00V_125C
+    variable gcells {hs33_nand2_1 hs33_dff17 hs33_dfrbp_1}
+    # per guarded cell: lib ci r k0 (the instance count before its decks:
+    # the main run's values are named by instance) items v
+    variable kept {}
+    # name -> the comparisons pw::judge made of that line
+    variable judged {}
+    # bisection rounds of the bracket guards: the stated margins on both
+    # sides of the Liberty's value, to 1/64 (2.5 ps of the pulse, 0.4 ps
+    # of the recovery at ss)
+    variable grounds 6
+}
+# The lines SCRIPT (run in the caller) prints, as {PASS|FAIL name text}
+# items, neither printed nor counted
+proc pw::verdicts {script} {
+    rename ::pass ::pw::pass_; rename ::fail ::pw::fail_
+    set ::pw::got {}
+    proc ::pass {n {why ""}} { lappend ::pw::got [list PASS $n $why] }
+    proc ::fail {n why} { lappend ::pw::got [list FAIL $n $why] }
+    set rc [catch {uplevel 1 $script} err opts]
+    rename ::pass {}; rename ::fail {}; rename ::pw::pass_ ::pass; rename ::pw::fail_ ::fail
+    if {$rc} { return -options $opts $err }
+    return $::pw::got
+}
+# A copy of the guarded corner's Liberty with EDITS ({cell marks n x}
+# each, resim::lib_set) as limit_TAG.lib in the work folder (a name of
+# its own: the reader caches by path)
+proc pw::gcopy {tag edits} {
+    set h [open [dict get $::pw::kept [lindex $edits 0 0] lib]]; set t [read $h]; close $h
+    foreach e $edits { set t [resim::lib_set $t {*}$e] }
+    set f [file join $::work limit_$tag.lib]
+    resim::spit $f $t
+    return $f
+}
+# CELL's check at the guarded corner on the Liberty DLIB against the main
+# run's values, its items rebuilt from DLIB with the main run's instance
+# numbers -> its lines
+proc pw::gcheck {dlib cell} {
+    variable k
+    dict with ::pw::kept $cell {}
+    set k1 $k; set k $k0
+    lassign [expr {$r eq "" ? [comb_jobs $dlib $cell $ci] : [seq_jobs $dlib $cell $ci $r]}] - its
+    set k $k1
+    if {[lmap x $its {gsig $x}] ne [lmap x $items {gsig $x}]} { error "$cell: the items rebuilt from [file tail $dlib] are not the main run's" }
+    verdicts { expr {$r eq "" ? [arc_check $cell $::pw::gcorner $ci $its $v] : [seq_check $dlib $cell $::pw::gcorner $ci $r $its $v]} }
+}
+proc pw::gsig {it} { expr {[dict exists $it k] ? [dict get $it k] : [dict get $it ks]} }
+# The ITEMS whose fields match every key and value of SEL
+proc pw::gsel {items sel} {
+    lmap it $items {
+        set ok 1
+        dict for {a b} $sel { if {![dict exists $it $a] || [dict get $it $a] ne $b} { set ok 0 } }
+        expr {$ok ? $it : [continue]}
+    }
+}
+# LINES against the stated verdict: line NAME's is WANT (a FAIL naming
+# only WHAT among its comparisons, when WHAT is given), every other line
+# PASSes -> {ok text}
+proc pw::gverdict {lines name want {what ""}} {
+    set mine [lsearch -inline -exact -index 1 $lines $name]
+    if {$mine eq ""} { return [list 0 "no line $name"] }
+    lassign $mine got - text
+    set bad [lmap l $lines {expr {[lindex $l 1] eq $name || [lindex $l 0] eq "PASS" ? [continue] : [lindex $l 1]}}]
+    set ok [expr {$got eq $want && ![llength $bad]}]
+    set items ""
+    if {$want eq "FAIL" && $what ne "" && (![regexp { -- beyond [0-9.]+ %: (.*)$} $text -> items] || $items ne $what)} { set ok 0 }
+    set n [expr {[llength $lines] - 1}]
+    set m "test: $got[expr {$items ne "" ? " ($items)" : ""}]"
+    if {$n} { append m "; [expr {$n - [llength $bad]}] of $n other lines PASS" }
+    if {[llength $bad]} { append m ", FAIL: [join $bad {, }]" }
+    if {!$ok} { append m " -- [string range $text 0 300]" }
+    list $ok $m
+}
+proc pw::gline {name ok m} { if {$ok} { pass $name $m } else { fail $name $m } }
+
+# A direct gate: on line NAME of CELL the comparison WHAT (its Liberty
+# number at MARKS / N) set past and inside the stated limit at either end
+# of the simulated range
+proc pw::guard_direct {gate id cell name what marks n} {
+    set L [dict get [resim::stated $gate] limit]
+    if {![dict exists $::pw::judged $name]} { error "no line $name in the main run" }
+    set c [lsearch -inline -exact -index 0 [dict get $::pw::judged $name] $what]
+    lassign $c - sims l floor
+    if {$c eq "" || $floor ne ""} { error "$name: no comparison $what without a floor" }
+    set s [lsort -real $sims]; set lo [lindex $s 0]; set hi [lindex $s end]
+    if {$lo <= 0} { error "$name $what: simulated $lo, not a positive value to scale" }
+    foreach {f side want} {1.1 hi FAIL 1.1 lo FAIL 0.9 hi PASS 0.9 lo PASS} {
+        set fac [expr {$side eq "hi" ? 1 + $f * $L : 1 - $f * $L}]
+        set x [expr {($side eq "hi" ? $hi : $lo) * $fac}]
+        set var [format x%.2f $fac]
+        set lines [gcheck [gcopy ${gate}${id}_$var [list [list $cell $marks $n $x]]] $cell]
+        lassign [gverdict $lines $name $want $what] ok m
+        gline limit_${gate}${id}_${var}_[expr {$want eq "FAIL" ? "fails" : "passes"}] $ok [format "%s %s of %s: sim%s %.5f, lib %.5f -> %.6g (stated %s %%); %s" \
+            $cell $what $name [expr {$lo == $hi ? "" : " $side"}] [expr {$side eq "hi" ? $hi : $lo}] $l $x [pct $L] $m]
+    }
+}
+
+# A trial passes by the stated criterion (docs/char.md, pulse_pass): Q
+# crossed VDD/2 (the delay dl), ended within 10 % of VDD of its new rail,
+# with a delay at most (1 + P) x REF
+proc pw::gpass {v k rise V ref P} {
+    if {![dict exists $v dl_$k] || ![dict exists $v qe_$k]} { return 0 }
+    expr {abs([dict get $v qe_$k] - ($rise ? $V : 0.0)) <= 0.1 * $V && [dict get $v dl_$k] <= (1.0 + $P) * $ref}
+}
+proc pw::gpo {v k ref} { expr {[dict exists $v dl_$k] ? [format "%.2f %%" [expr {([dict get $v dl_$k] / $ref - 1) * 100}]] : "no Q edge"} }
+# The decks of the instances emitted since the last pw::decks, written to
+# the work folder -> files
+proc pw::gdecks {cell ci tag} {
+    lmap x [decks $cell $ci $tag] {
+        set f [file join $::work limit_${cell}_[lindex $x 0].sp]
+        resim::spit $f [lindex $x 1]
+        set f
+    }
+}
+proc pw::grun {fs} { resim::values [join [dict values [resim::run $fs]] \n] }
+# The value v whose stated margin max(L |v|, F) puts v + S x margin at T
+# (S = 1 or -1; increasing in v: bisected)
+proc pw::gsolve {T S L F} {
+    set a [expr {$T - 4 * (abs($T) + $F) - 1}]; set b [expr {$T + 4 * (abs($T) + $F) + 1}]
+    for {set i 0} {$i < 100} {incr i} {
+        set m [expr {($a + $b) / 2.0}]
+        if {$m + $S * max($L * abs($m), $F) < $T} { set a $m } else { set b $m }
+    }
+    expr {($a + $b) / 2.0}
+}
+
+# The bracket gates: hs33_dff17 CLK min_pulse_width_high, hs33_dfrbp_1
+# RESET_B recovery_rising at the slow point
+proc pw::guard_brackets {} {
+    variable grounds
+    set P [dict get [resim::stated pulse_pass] limit]
+    set Lw [dict get [resim::stated pulse_width] limit]
+    set rr [resim::stated recovery_removal]; set Lr [dict get $rr limit]; set Fr [dict get $rr floor]
+    set pc hs33_dff17; set rc hs33_dfrbp_1
+    foreach c [list $pc $rc] { if {![dict exists $::pw::kept $c]} { error "$c: not in the main run" } }
+    set ci [dict get $::pw::kept $pc ci]; set V [dict get $ci vdd]
+    # the pulse: its two cases (Q rising, falling), their long pulse's delay
+    set pr [dict get $::pw::kept $pc r]; set pv [dict get $::pw::kept $pc v]
+    set psel {what mpw key CLK|min_pulse_width_high}
+    set pits [gsel [dict get $::pw::kept $pc items] $psel]
+    set pval [dict get [lindex $pits 0] value]
+    set pref [dict create]
+    foreach it $pits { dict set pref [dict get $it case] [dict get $pv dl_[lindex [dict get $it ks] 0]] }
+    set qload [pulse_load $pc [resim::pins [dict get $::pw::kept $pc lib] $pc] $pr]
+    # the recovery point, its release long before
+    set rroles [dict get $::pw::kept $rc r]
+    set rsel {what con key RESET_B|recovery_rising tag slow}
+    set rit [lindex [gsel [dict get $::pw::kept $rc items] $rsel] 0]
+    if {$rit eq ""} { error "$rc: no recovery item at the slow point" }
+    set rval [dict get $rit value]
+    set rref [dict get $::pw::kept $rc v dl_[lindex [dict get $rit ks] 0]]
+    # brackets {fail pass} (ns): the stated margins around the Liberty's
+    # values, then bisected; every trial's values kept (trial -> {v ks})
+    set pb [list [expr {$pval * (1 - $Lw)}] [expr {$pval * (1 + $Lw)}]]
+    set rm [expr {max($Lr * abs($rval), $Fr)}]
+    set rb [list [expr {$rval - $rm}] [expr {$rval + $rm}]]
+    set tri [dict create]
+    for {set round 0} {$round <= $grounds} {incr round} {
+        set ws [expr {$round ? [list [expr {[tcl::mathop::+ {*}$pb] / 2.0}]] : $pb}]
+        set xs [expr {$round ? [list [expr {[tcl::mathop::+ {*}$rb] / 2.0}]] : $rb}]
+        set pk {}; set rk {}
+        foreach w $ws { lappend pk [lmap c {1 0} {i_pulse $pc $ci $pr high $c [expr {$w * 1e-9}] $qload}] }
+        set fs [gdecks $pc $ci g$round]
+        foreach x $xs { lappend rk [i_release $rc $ci $rroles recovery [expr {[dict get $rit rsl] * 1e-9}] [expr {[dict get $rit csl] * 1e-9}] [expr {$x * 1e-9}]] }
+        set v [grun [concat $fs [gdecks $rc $ci g$round]]]
+        foreach w $ws ks $pk {
+            dict set tri p$w [list $v $ks]
+            set ok [expr {[gpass $v [lindex $ks 0] 1 $V [dict get $pref 1] $P] && [gpass $v [lindex $ks 1] 0 $V [dict get $pref 0] $P]}]
+            if {$round} { lset pb [expr {$ok ? 1 : 0}] $w } elseif {$ok != ($w == [lindex $pb 1])} {
+                error [format "hs33_dff17 CLK: a %.5f ns pulse %s by the stated push-out: the boundary is not within the stated %s %% of the Liberty's %.5f ns" $w [expr {$ok ? "passes" : "fails"}] [pct $Lw] $pval]
+            }
+        }
+        foreach x $xs k $rk {
+            dict set tri r$x [list $v $k]
+            set ok [gpass $v $k 1 $V $rref $P]
+            if {$round} { lset rb [expr {$ok ? 1 : 0}] $x } elseif {$ok != ($x == [lindex $rb 1])} {
+                error [format "hs33_dfrbp_1 recovery: a release %.5f ns before CLK %s by the stated push-out: the boundary is not within the stated margin of the Liberty's %.5f ns" $x [expr {$ok ? "passes" : "fails"}] $rval]
+            }
+        }
+    }
+    lassign $pb wf wp; lassign $rb xf xp
+    # pulse_pass, recovery: the test's own trial judge on the last failing
+    # and the first passing trial
+    set po {}
+    foreach w $pb { lassign [dict get $tri p$w] v ks; lappend po [format "Q rising %s, Q falling %s" [gpo $v [lindex $ks 0] [dict get $pref 1]] [gpo $v [lindex $ks 1] [dict get $pref 0]]] }
+    foreach w $pb want {0 1} side {fails passes} text $po {
+        lassign [dict get $tri p$w] v ks
+        set got [expr {[lindex [passes $v [lindex $ks 0] rise $V [dict get $pref 1]] 0] && [lindex [passes $v [lindex $ks 1] fall $V [dict get $pref 0]] 0]}]
+        gline limit_pulse_pass_$side [expr {$got == $want}] [format "hs33_dff17 CLK high pulse %.5f ns, push-out %s (stated pass up to %s %%): pw::passes says %s" $w $text [pct $P] [expr {$got ? "every case passes" : "a case fails"}]]
+    }
+    foreach x $rb want {0 1} side {fails passes} {
+        lassign [dict get $tri r$x] v k
+        set got [lindex [passes $v $k rise $V $rref] 0]
+        gline limit_pulse_pass_recovery_$side [expr {$got == $want}] [format "hs33_dfrbp_1 RESET_B released %.5f ns before CLK, push-out %s (stated pass up to %s %%): pw::passes says %s" $x [gpo $v $k $rref] [pct $P] [expr {$got ? "passes" : "fails"}]]
+    }
+    # the damaged values: the test's trial on the last failing / first
+    # passing trial of the bisection
+    set rlib [dict get $::pw::kept $rc lib]
+    foreach tg [hatsel::lib::groups [dict get [resim::pins $rlib $rc] RESET_B] timing] {
+        if {[hatsel::lib::attr $tg timing_type] eq "recovery_rising"} { lassign [resim::table $tg rise_constraint] i1 i2 }
+    }
+    set rn [expr {[lsearch -exact $i1 [dict get $rit rsl]] * [llength $i2] + [lsearch -exact $i2 [dict get $rit csl]]}]
+    set vars [list \
+        low_fails     [expr {$wf / (1 + $Lw)}] [gsolve $xf 1 $Lr $Fr] FAIL "its +margin trial at the last failing one" \
+        high_fails    [expr {$wp / (1 - $Lw)}] [gsolve $xp -1 $Lr $Fr] FAIL "its -margin trial at the first passing one" \
+        low_inside_passes  [expr {$wp / (1 + $Lw)}] [gsolve $xp 1 $Lr $Fr] PASS "its +margin trial at the first passing one" \
+        high_inside_passes [expr {$wf / (1 - $Lw)}] [gsolve $xf -1 $Lr $Fr] PASS "its -margin trial at the last failing one"]
+    set fs {}; set runs {}
+    foreach {var pw rw want how} $vars {
+        set dlib [gcopy bracket_$var [list [list $pc {"pin (CLK)" "min_pulse_width_high :"} 0 $pw] \
+            [list $rc {"pin (RESET_B)" "timing_type : recovery_rising;" "rise_constraint ("} $rn $rw]]]
+        foreach c [list $pc $rc] sel [list $psel $rsel] x [list $pw $rw] {
+            lassign [seq_jobs $dlib $c $ci [dict get $::pw::kept $c r]] ds its
+            set its [gsel $its $sel]
+            foreach it $its { if {abs([dict get $it value] - $x) > 1e-6 * abs($x)} { error "$c: the damaged value $x read as [dict get $it value]" } }
+            set names [concat {*}[lmap it $its {lmap k [dict get $it ks] {expr {$k eq "" ? [continue] : "limits_i$k"}}}]]
+            set mine {}
+            foreach d $ds {
+                if {[lindex $d 0] ni $names} continue
+                set f [file join $::work limit_${var}_${c}_[lindex $d 0].sp]
+                resim::spit $f [lindex $d 1]; lappend fs $f; lappend mine $f
+            }
+            lappend runs [list $var $c $dlib $its $mine $x $want $how]
+        }
+    }
+    set logs [resim::run $fs]
+    foreach x $runs {
+        lassign $x var c dlib its mine val want how
+        set v [resim::values [join [lmap f $mine {dict get $logs $f}] \n]]
+        set lines [verdicts { seq_check $dlib $c $::pw::gcorner $ci [dict get $::pw::kept $c r] $its $v }]
+        if {$c eq $pc} {
+            set name power_${pc}_CLK_min_pulse_width_high_$::pw::gcorner
+            set head [format "hs33_dff17 CLK min_pulse_width_high: a pulse passes by the stated push-out from between %.5f and %.5f ns on (bisection); lib %.5f -> %.5f, %s" $wf $wp $pval $val $how]
+            set g limit_pulse_width_$var
+        } else {
+            set name power_${rc}_RESET_B_recovery_slow_$::pw::gcorner
+            set head [format "hs33_dfrbp_1 RESET_B recovery_rising at %s / %s ns: a release passes by the stated push-out from between %.5f and %.5f ns before CLK on (bisection); lib %.5f -> %.5f, %s" [dict get $rit rsl] [dict get $rit csl] $xf $xp $rval $val $how]
+            set g limit_recovery_removal_$var
+        }
+        lassign [gverdict $lines $name $want] ok m
+        gline $g $ok "$head; $m"
+    }
+}
+proc pw::guards {} {
+    set c $::pw::gcorner
+    foreach g {
+        {energy _arc hs33_nand2_1 power_hs33_nand2_1_Y_A_corner_@ rise_power {"pin (Y)" "internal_power ()" {related_pin : "A";} "rise_power ("} 48}
+        {energy _pin hs33_dff17 power_hs33_dff17_CLK_pin_@ rise@2.50000 {"pin (CLK)" "internal_power ()" "rise_power ("} 6}
+        {capacitance "" hs33_dff17 simcap_hs33_dff17_CLK_@ rise_capacitance@0.30000 {"pin (CLK)" "rise_capacitance :"} 0}
+        {capacitance _range hs33_dff17 simcap_hs33_dff17_CLK_@ fall_range_max {"pin (CLK)" "fall_capacitance_range"} 1}
+    } {
+        lassign $g gate id cell name what marks n
+        if {[catch {guard_direct $gate $id $cell [string map [list @ $c] $name] $what $marks $n} err]} { fail limit_${gate}$id $err }
+    }
+    if {[catch guard_brackets err]} { fail limit_brackets $err }
+}
+
 foreach corner $corners {
     set lib [file normalize [file join $libdir hs33_$corner.lib]]
     if {![file readable $lib]} { fail power_lib_$corner "no $lib (make lib)"; continue }
@@ -289,6 +573,7 @@ foreach corner $corners {
         if {$body eq ""} continue
         if {[catch {
             set r [pw::roles $lib $cell]
+            set k0 $pw::k
             lassign [expr {$r eq "" ? [pw::comb_jobs $lib $cell $ci] : [pw::seq_jobs $lib $cell $ci $r]}] ds items
         } err]} { fail power_${cell}_$corner $err; continue }
         set fs {}
@@ -298,19 +583,27 @@ foreach corner $corners {
             resim::spit $f $text
             lappend decks $f; lappend fs $f
         }
-        if {[llength $fs]} { lappend jobs [list $cell $r $fs $items] }
+        if {[llength $fs]} { lappend jobs [list $cell $r $fs $items $k0] }
         incr ncells
     }
     if {!$ncells} { fail power_$corner "no cell of the registry in $lib"; continue }
     set logs [resim::run $decks]
     foreach j $jobs {
-        lassign $j cell r fs items
+        lassign $j cell r fs items k0
         set log [join [lmap f $fs {dict get $logs $f}] \n]
         set v [resim::values $log]
+        if {$corner eq $pw::gcorner && $cell in $pw::gcells} { dict set pw::kept $cell [dict create lib $lib ci $ci r $r k0 $k0 items $items v $v] }
         if {[catch {
             set done [expr {$r eq "" ? [pw::arc_check $cell $corner $ci $items $v] : [pw::seq_check $lib $cell $corner $ci $r $items $v]}]
             pw::coverage $lib $cell $corner $done
         } err]} { fail power_${cell}_$corner "$err (log: [string range [string trim $log] end-300 end])" }
     }
+}
+# the limit guards: not on the damaged copies of checks/mutate_power.tcl
+# ($RESIM_CELLS), nor without the slow corner
+if {![llength $only] && $pw::gcorner in $corners} {
+    set t0 [clock milliseconds]
+    pw::guards
+    puts stderr [format "test_power: limit guards %.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
 }
 exit [expr {$::nfail ? 1 : 0}]

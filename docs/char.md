@@ -317,7 +317,12 @@ fails); an entry no bench measured FAILs. A pin's edge is measured after
 the window's end is completed from the load's voltage. Its damaged copies
 (a doubled rise_power, rise and fall swapped, a halved pulse width, the
 smaller of a pulse width's two cases, a recovery table shifted by 0.1 ns):
-checks/mutate_power.tcl. CPU: about 80 s a corner (0.2 s a deck, one deck
+checks/mutate_power.tcl. Its limit guards (the `limit_*` lines, at ss,
+in tests/test_power.tcl): damaged copies just past each stated limit (below)
+on both sides FAIL and just inside PASS, by the test's own code: energy and
+capacitance on the simulated values, min_pulse_width_high (hs33_dff17) and
+a recovery point (hs33_dfrbp_1) around a boundary the guard bisects with
+the stated push-out. CPU: about 80 s a corner (0.2 s a deck, one deck
 per point or pin slew).
 
 ## Latch, clock gate, antenna (tcl/charlatch.tcl)
@@ -536,7 +541,7 @@ is caught.
 | `capture_pushout` | 12 % | - | a capture counts while clock-to-Q is at most this much over a capture with D long settled |
 | `miss_pushout` | 8 % | - | the minus trial counts as a miss from this much push-out on |
 | `pulse_width` | 10 % | - | min_pulse_width: a pulse this much longer passes in every case, this much shorter fails in one |
-| `pulse_pass` | 10 % | - | a pulse passes while Q's delay is at most this much over a long pulse's |
+| `pulse_pass` | 10 % | - | a pulse passes while Q's delay is at most this much over a long pulse's (a recovery trial: over a release long before) |
 | `recovery_removal` | 10 % | 2 ps | the release margin around a recovery/removal value |
 | `block_slack` | 0 ns | - | the routed block's worst setup and hold slack at every corner (flow/sta.tcl) |
 | `verilog_value` | 0.00001 ns | - | a Verilog model's delay or check limit against its Liberty value (printed to 5 decimals) |
