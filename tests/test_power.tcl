@@ -552,7 +552,7 @@ proc pw::guards {} {
     foreach g {
         {energy _arc hs33_nand2_1 power_hs33_nand2_1_Y_A_corner_@ rise_power {"pin (Y)" "internal_power ()" {related_pin : "A";} "rise_power ("} 48}
         {energy _pin hs33_dff17 power_hs33_dff17_CLK_pin_@ rise@2.50000 {"pin (CLK)" "internal_power ()" "rise_power ("} 6}
-        {capacitance "" hs33_dff17 simcap_hs33_dff17_CLK_@ rise_capacitance@0.30000 {"pin (CLK)" "rise_capacitance :"} 0}
+        {capacitance _clk hs33_dff17 simcap_hs33_dff17_CLK_@ rise_capacitance@0.30000 {"pin (CLK)" "rise_capacitance :"} 0}
         {capacitance _range hs33_dff17 simcap_hs33_dff17_CLK_@ fall_range_max {"pin (CLK)" "fall_capacitance_range"} 1}
     } {
         lassign $g gate id cell name what marks n
