@@ -159,6 +159,8 @@ foreach {g f what sees} {
     guard_xor_fake_* tests/test_xor.sh "kit cells renamed, mirrored and shifted, kept under their kit name, instanced, and with one rectangle added, removed or shifted" "a FAIL line for each fake (XOR under 20 % of the cell's area, or a kit cell name)"
     rules_manual_guard tests/test_rules.tcl "each manual rule offered the next rule's value" "refused (only the rule's own value, or a value its text states as its condition)"
     seq_*_damaged tests/test_seq.tcl "CLK->Q cell_rise and setup rise_constraint tables halved" "the re-simulation flags both"
+    limit_{delay,slew,capacitance,leakage}_* tests/test_seq.tcl "hs33_dff17 at ss: one CLK->Q cell_rise / fall_transition entry, D rise_capacitance, a CLK rise_capacitance_range end, one state's leakage or the mean at x(1 +- 1.1 limit) and x(1 +- 0.9 limit) of the simulated value, limit from docs/char.md" "past: that line FAILs, the cell's other lines PASS; inside: PASS"
+    limit_setup_hold_* tests/test_seq.tcl "hs33_dff17 setup rise at ss: the value set so that the test's plus trial sits at 1.1 / 0.9 x the stated capture_pushout, or its minus trial at 0.9 / 1.1 x the stated miss_pushout (found by a search of its own)" "the test's deck and judge: FAIL / PASS as stated, the other setup rise lines PASS"
 } { puts $fh "| $g | $f | $what | $sees |" }
 close $fh
 file rename -force $out_md.tmp $out_md

@@ -54,7 +54,7 @@ proc seqb::conn {pins k {state ""}} {
 }
 # Returns {timing_deck leakage_deck items}; PINS: dict clk d q names; CI the corner.
 proc seqb::deck {lib cell pins ci cqtab contabs leakstates} {
-    variable presets; variable t_low; variable fast; variable low_phase; variable con_load; variable sep_ref
+    variable presets; variable t_low; variable fast; variable sep_ref
     set V [dict get $ci vdd]; set r [expr {1.0 / ([dict get $ci hi] - [dict get $ci lo])}]
     set vh [resim::g [expr {$V * [dict get $ci in]}]]; set vo [resim::g [expr {$V * [dict get $ci out]}]]
     set vlo [resim::g [expr {$V * [dict get $ci lo]}]]; set vhi [resim::g [expr {$V * [dict get $ci hi]}]]
@@ -81,43 +81,22 @@ proc seqb::deck {lib cell pins ci cqtab contabs leakstates} {
     # reference capture per captured value and CLK slew (D 5 ns clear)
     set refs [dict create]
     foreach {kind e tab} $contabs {
-        # the value captured and the D edge: setup rise: D rises s before
-        # CLK, 1 captured; hold rise: D rises h after CLK, 0 captured
+        # the value captured: setup rise: D rises s before CLK, 1 captured;
+        # hold rise: D rises h after CLK, 0 captured
         set cap [expr {($kind eq "setup") == ($e eq "rise") ? 1 : 0}]
-        set pv [expr {$cap ? 0 : $V}]; set cv [expr {$cap ? $V : 0}]
         foreach pt [resim::points $tab] {
             lassign $pt tag dslew cslew
             set v [resim::at $tab $dslew $cslew]
             set m [margin $v]
-            set Td [expr {$dslew * $r * 1e-9}]; set Tc [expr {$cslew * $r * 1e-9}]
-            set W [win $Tc $con_load]
-            set tC [expr {$t_low + $low_phase + $Tc / 2}]
-            set tend [expr {max($tend, $tC + $Tc + $W + $sep_ref + $Td)}]
             set trials [list plus [expr {($v + $m) * 1e-9}] minus [expr {($v - $m) * 1e-9}]]
             if {![dict exists $refs $cap,$cslew]} { set trials [concat [list ref $sep_ref] $trials] }
             foreach {trial sep} $trials {
                 incr k
-                # the preset captured the opposite value (pv) first
-                set dpts [list [list 0 $pv]]
+                lassign [con_inst $cell $pins $ci $kind $cap $dslew $cslew $trial $sep $k] b c end
+                append body $b; append ctl $c; set tend [expr {max($tend, $end)}]
                 if {$trial eq "ref"} {
-                    lappend dpts {*}[ramp [expr {$tC - $sep_ref}] $fast $pv $cv]
                     dict set refs $cap,$cslew $k
-                } elseif {$kind eq "setup"} {
-                    lappend dpts {*}[ramp [expr {$tC - $sep}] $Td $pv $cv]
                 } else {
-                    # hold: D at the captured value 5 ns before it leaves
-                    # again SEP after the edge (after the preset at least)
-                    set ta [expr {max($t_low + 0.5e-9, min($tC - $sep_ref, $tC + $sep - $Td / 2 - $sep_ref))}]
-                    lappend dpts {*}[ramp $ta $fast $pv $cv] {*}[ramp [expr {$tC + $sep}] $Td $cv $pv]
-                }
-                append body [src vc$k c$k [concat $pre [ramp $tC $Tc 0 $V]]]
-                append body [src vd$k d$k $dpts]
-                append body [resim::inst f$k $cell [conn $pins $k]] \n "cl$k q$k 0 [resim::g [expr {$con_load * 1e-12}]]\n"
-                set oe [expr {$cap ? "rise" : "fall"}]
-                set t0 [expr {$tC - $Tc}]
-                append ctl "meas tran cq_$k trig v(c$k) val=$vh rise=1 td=[resim::g $t0] targ v(q$k) val=$vo $oe=1 td=[resim::g $t0]\n"
-                append ctl "meas tran qe_$k find v(q$k) at=[resim::g [expr {$tC + $Tc + $W}]]\n"
-                if {$trial ne "ref"} {
                     lappend items [dict create kind $kind e $e k $k tag $tag trial $trial cap $cap dslew $dslew cslew $cslew value $v margin $m ref [dict get $refs $cap,$cslew]]
                 }
             }
@@ -155,6 +134,42 @@ proc seqb::deck {lib cell pins ci cqtab contabs leakstates} {
     append l ".endc\n.end\n"
     return [list [list $q $d] $l $items]
 
+}
+# Instance K of the setup and hold deck (KIND setup/hold, CAP the value
+# captured, slews DSLEW/CSLEW in ns as the table's): the preset captured the
+# opposite value; CLK's 50 % point after 8 ns low; D's edge SEP (s) before
+# it (setup) or after it (hold), or, TRIAL ref, 5 ns clear (the reference
+# capture). Also the guards of tests/seq_limits.tcl build their trials with
+# it. Returns {netlist measures end_time}.
+proc seqb::con_inst {cell pins ci kind cap dslew cslew trial sep k} {
+    variable presets; variable t_low; variable fast; variable low_phase; variable con_load; variable sep_ref
+    set V [dict get $ci vdd]; set r [expr {1.0 / ([dict get $ci hi] - [dict get $ci lo])}]
+    set vh [resim::g [expr {$V * [dict get $ci in]}]]; set vo [resim::g [expr {$V * [dict get $ci out]}]]
+    set pre [list [list 0 0]]
+    foreach {a b} $presets { lappend pre {*}[ramp $a $fast 0 $V] {*}[ramp $b $fast $V 0] }
+    set pv [expr {$cap ? 0 : $V}]; set cv [expr {$cap ? $V : 0}]
+    set Td [expr {$dslew * $r * 1e-9}]; set Tc [expr {$cslew * $r * 1e-9}]
+    set W [win $Tc $con_load]
+    set tC [expr {$t_low + $low_phase + $Tc / 2}]
+    set dpts [list [list 0 $pv]]
+    if {$trial eq "ref"} {
+        lappend dpts {*}[ramp [expr {$tC - $sep_ref}] $fast $pv $cv]
+    } elseif {$kind eq "setup"} {
+        lappend dpts {*}[ramp [expr {$tC - $sep}] $Td $pv $cv]
+    } else {
+        # hold: D at the captured value 5 ns before it leaves
+        # again SEP after the edge (after the preset at least)
+        set ta [expr {max($t_low + 0.5e-9, min($tC - $sep_ref, $tC + $sep - $Td / 2 - $sep_ref))}]
+        lappend dpts {*}[ramp $ta $fast $pv $cv] {*}[ramp [expr {$tC + $sep}] $Td $cv $pv]
+    }
+    set body [src vc$k c$k [concat $pre [ramp $tC $Tc 0 $V]]]
+    append body [src vd$k d$k $dpts]
+    append body [resim::inst f$k $cell [conn $pins $k]] \n "cl$k q$k 0 [resim::g [expr {$con_load * 1e-12}]]\n"
+    set oe [expr {$cap ? "rise" : "fall"}]
+    set t0 [expr {$tC - $Tc}]
+    set ctl "meas tran cq_$k trig v(c$k) val=$vh rise=1 td=[resim::g $t0] targ v(q$k) val=$vo $oe=1 td=[resim::g $t0]\n"
+    append ctl "meas tran qe_$k find v(q$k) at=[resim::g [expr {$tC + $Tc + $W}]]\n"
+    return [list $body $ctl [expr {$tC + $Tc + $W + $sep_ref + $Td}]]
 }
 # The CLK and D corners (after the preset) and the measures of a cq
 # instance K: Q 0 -> 1 captured (cqr, slr), Q 1 -> 0 (cqf, slf), each after

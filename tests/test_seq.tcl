@@ -25,7 +25,12 @@
 #     one, holding the value and every state within 10 %); leakage per state and the mean within 10 % (or
 #     1e-7 nW) after 10 ms in the state;
 #   - the same comparison against a damaged copy of the library (CLK->Q
-#     cell_rise and the setup rise_constraint tables halved) must fail.
+#     cell_rise and the setup rise_constraint tables halved) must fail;
+#   - limit guards (tests/seq_limits.tcl, hs33_dff17 at ss, lines limit_*):
+#     one Liberty number put just past / just inside the limit docs/char.md
+#     states (delay, slew, capacitance, leakage; a setup value whose trial
+#     sits at 1.1 / 0.9 x the stated push-outs) must make this test's own
+#     comparison FAIL / PASS that line, the cell's other lines PASS.
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source tests/resim.tcl
@@ -153,12 +158,15 @@ proc pin_checks {lib cell corner pins items v ci} {
             set err [expr {$l < $lo ? [resim::rel $lo $l] : ($l > $hi ? [resim::rel $hi $l] : 0.0)}]
             set msg [format "sim %s pF over %d edges, lib %.6f pF (%s %% outside)" [join [lmap c $cs {format %.6f $c}] /] [llength $cs] $l [pct $err]]
             # a range (the pin's charge over the table slews) must hold the
-            # value and every measured edge, within the same tolerance
+            # value and every measured edge, within the same tolerance; a
+            # range min above the lowest state is off by the difference over
+            # the simulated value (taken over the min, a min at 1.11 x the
+            # lowest state passed: limit_capacitance_range_min_x1.11_fails)
             set rg [hatsel::lib::complex [dict get $p $pn] ${e}_capacitance_range]
             if {$rg ne ""} {
                 lassign [hatsel::lib::nums $rg] rmin rmax
                 set rerr [expr {max(0.0, $l < $rmin ? [resim::rel $rmin $l] : 0.0, $l > $rmax ? [resim::rel $rmax $l] : 0.0, \
-                    $lo < $rmin ? [resim::rel $rmin $lo] : 0.0, $hi > $rmax ? [resim::rel $rmax $hi] : 0.0)}]
+                    $lo < $rmin ? [resim::rel $lo $rmin] : 0.0, $hi > $rmax ? [resim::rel $rmax $hi] : 0.0)}]
                 append msg [format ", range %.6f-%.6f" $rmin $rmax]
                 set err [expr {max($err, $rerr)}]
             }
@@ -189,6 +197,8 @@ proc pin_checks {lib cell corner pins items v ci} {
 }
 
 source tests/seq_structure.tcl
+source tests/seq_limits.tcl
+set lim_ran 0
 foreach corner $corners {
     set lib [file normalize [file join $libdir hs33_$corner.lib]]
     if {![file readable $lib]} { fail seq_lib_$corner "no $lib (make lib)"; continue }
@@ -233,6 +243,13 @@ foreach corner $corners {
             if {$caught eq {cq_rise setup_rise}} { pass seq_${cell}_${corner}_damaged "halved tables caught: $caught" } else {
                 fail seq_${cell}_${corner}_damaged "damaged copy not caught (flagged: $caught)" }
         } err]} { fail seq_${cell}_$corner "$err (log: [string range [dict get $logs $f] end-300 end])" }
+        # the limit guards (tests/seq_limits.tcl), at one flop and corner
+        if {$cell eq $lim::cell && $corner eq $lim::corner} {
+            if {[catch {lim::direct $lib $cell $corner $pins $items $v $ci} err]} { fail limit_guards_$corner $err }
+            lim::setup_hold $lib $cell $corner $pins $ci
+            set lim_ran 1
+        }
     }
 }
+if {!$lim_ran} { fail limit_guards "not run: they need $lim::cell at $lim::corner (CORNERS: $corners)" }
 exit [expr {$::nfail ? 1 : 0}]

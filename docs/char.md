@@ -541,6 +541,12 @@ is caught.
 | `block_slack` | 0 ns | - | the routed block's worst setup and hold slack at every corner (flow/sta.tcl) |
 | `verilog_value` | 0.00001 ns | - | a Verilog model's delay or check limit against its Liberty value (printed to 5 decimals) |
 
+Where the guards are: tests/test_seq.tcl (tests/seq_limits.tcl, lines
+`limit_*`) for `delay`, `slew`, `capacitance`, `leakage` (hs33_dff17 at
+ss, re-judged against the main run's simulation) and `setup_hold` with
+`capture_pushout` / `miss_pushout` (a push-out search of its own, then the
+test's deck on damaged setup values).
+
 ## Run time and make allcorners
 
 Measured CPU per corner and per cell (a combinational cell against a flop),
