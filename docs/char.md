@@ -554,6 +554,12 @@ is caught.
 | `block_slack` | 0 ns | - | the routed block's worst setup and hold slack at every corner (flow/sta.tcl); guards `limit_block_slack_*` (flow/slack_guard.tcl, in `make block`): sta.tcl again at ss with the period or the hold uncertainty moved so a slack lands 2 ps past (FAIL) or inside (PASS) |
 | `verilog_value` | 0.00001 ns | - | a Verilog model's delay or check limit against its Liberty value (printed to 5 decimals; tests/test_vtiming.tcl compares the printed values exactly); guards `limit_verilog_value_*` (checks/mutate_vtiming.tcl): a path delay and a check limit one unit up and down FAIL alone, kept values PASS; in Icarus `limit_verilog_icarus_*` (tests/test_vtiming.tcl): events the model's limit - 2 ps apart are reported, + 2 ps not |
 
+Where the guards are: tests/test_seq.tcl (tests/seq_limits.tcl, lines
+`limit_*`) for `delay`, `slew`, `capacitance`, `leakage` (hs33_dff17 at
+ss, re-judged against the main run's simulation) and `setup_hold` with
+`capture_pushout` / `miss_pushout` (a push-out search of its own, then the
+test's deck on damaged setup values).
+
 ## Run time and make allcorners
 
 Measured CPU per corner and per cell (a combinational cell against a flop),
