@@ -66,7 +66,7 @@ proc lim::around {gate x} {
     set a [allowed $gate $x]
     lmap {f e} {1.1 0 -1.1 0 0.9 1 -0.9 1} { list $f $e [expr {$x + $f * $a}] }
 }
-proc lim::name {gate x y e} { format "limit_%s_x%.2f_%s" $gate [expr {$y / $x}] [expr {$e ? "passes" : "fails"}] }
+proc lim::name {gate x y e} { format "limit_%s_flop_x%.2f_%s" $gate [expr {$y / $x}] [expr {$e ? "passes" : "fails"}] }
 
 # ---- delay, slew, capacitance, leakage: the main run's simulated values --
 proc lim::direct {lib cell corner pins items v ci} {
