@@ -257,6 +257,51 @@ namespace eval resim {
         if {$hit eq "" || [lindex $hit 0] > $end} { error "lib_set: $cell: no number $n after [lindex $marks end]" }
         return [string replace $t {*}$hit [format %.8g $x]]
     }
+    # Liberty text T with every entry of one table scaled by F: the table
+    # after MARKS (as lib_set; the last mark e.g. "cell_rise ("). A value
+    # read from it by interpolation scales by F too.
+    proc lib_scale {t cell marks f} {
+        set i [string first "cell ($cell)" $t]
+        if {$i < 0} { error "lib_scale: no cell $cell" }
+        foreach m $marks {
+            set i [string first $m $t $i]
+            if {$i < 0} { error "lib_scale: $cell: no \"$m\"" }
+        }
+        set a [string first "values (" $t $i]; set b [string first ");" $t $a]
+        if {$a < 0 || $b < 0} { error "lib_scale: $cell: no values after [lindex $marks end]" }
+        set out ""; set p $a
+        foreach m [regexp -all -inline -indices -start $a -- {-?[0-9]+\.[0-9]+} [string range $t 0 $b]] {
+            lassign $m x y
+            append out [string range $t $p [expr {$x - 1}]] [format %.6f [expr {[string range $t $x $y] * $f}]]
+            set p [expr {$y + 1}]
+        }
+        return "[string range $t 0 [expr {$a - 1}]]$out[string range $t $p end]"
+    }
+    # Limit guards of a delay read from one arc's table (tests whose bench
+    # measures a delay SIM, ns, and reads the Liberty at slew S / load C):
+    # copies of LIB with that table scaled so the value read lands 1.1 x
+    # the stated `delay` limit (docs/char.md) past SIM on each side and
+    # 0.9 x inside; JUDGE (a command prefix, called with the value and SIM,
+    # returning 1 for a pass) is the test's own verdict. Prints
+    # PASS/FAIL limit_NAME_x<f>_fails|passes; returns the number of FAILs.
+    proc scale_guards {name dir lib cell pin rel table s c sim judge} {
+        set L [dict get [stated delay] limit]
+        set h [open $lib]; set t [read $h]; close $h
+        set v [hatsel::lib::arc $lib $cell $pin $rel $table $s $c]
+        set nf 0
+        foreach {k want} [list [expr {1 + 1.1 * $L}] 0 [expr {1 + 0.9 * $L}] 1 [expr {1 - 1.1 * $L}] 0 [expr {1 - 0.9 * $L}] 1] {
+            set g limit_${name}_x[format %.2f $k]_[expr {$want ? "passes" : "fails"}]
+            set f [file join $dir $g.lib]
+            set h [open $f w]; puts -nonewline $h [lib_scale $t $cell [list "pin ($pin)" "related_pin : \"$rel\";" "$table ("] [expr {$k * $sim / $v}]]; close $h
+            set d [hatsel::lib::arc $f $cell $pin $rel $table $s $c]
+            set ok [{*}$judge $d $sim]
+            set msg [format "%s %s->%s %s at %.3f ns, %.3f pF: bench %.5f ns, damaged lib %.5f ns (x%.4f), stated limit %.0f %%: %s" \
+                $cell $rel $pin $table $s $c $sim $d [expr {$d / $sim}] [expr {100 * $L}] [expr {$ok ? "passes" : "fails"}]]
+            if {abs($d / ($k * $sim) - 1) > 1e-3} { puts "FAIL $g: the damage missed its aim ($msg)"; incr nf
+            } elseif {$ok == $want} { puts "PASS $g ($msg as stated)" } else { puts "FAIL $g: $msg, the stated limit wants [expr {$want ? "a pass" : "a FAIL"}]"; incr nf }
+        }
+        return $nf
+    }
     # relative error, guarded for values near 0
     proc rel {sim lib} { expr {abs($lib - $sim) / max(abs($sim), 1e-12)} }
 }

@@ -24,6 +24,9 @@
 # against the same simulation); a copy of hs33_dff17's extraction with its
 # Q joined to a capacitance through a resistance (a slow tail) must fail the
 # shape check on an edge whose undamaged shape passes.
+# Limit guards (limit_cleanq_delay_*): hs33_dff17's CLK->Q table scaled
+# so OpenSTA lands just past the stated 10 % (docs/char.md) on each side
+# (must FAIL) and just inside (must PASS).
 # Decks: the engine (tcl/spice.tcl: pvt, subckt, head, instance, run,
 # lines); Liberty: tcl/liberty.tcl and tests/resim.tcl (corner, thresholds).
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -266,6 +269,35 @@ if {[dict exists $libs $dcorner]} {
         if {[llength $missed] || ![llength $caught]} { fail $g "not caught for [join $missed {; }] ($txt; caught: [join $caught {; }])" } else { pass $g "caught for all [llength $caught]: $txt: [join $caught {; }]" }
     }
 }
+
+# Limit guards (issue 28): hs33_dff17's CLK->Q cell_rise at the first
+# corner scaled in a copy so OpenSTA's CLK->Q lands 1.1 x the stated delay
+# limit (docs/char.md) past the simulated one on each side (compare must
+# fail Q rise) and 0.9 x inside (must pass it), each with OpenSTA's value
+# checked to have landed where aimed.
+if {[dict exists $libs $dcorner] && [dict exists $stas $dcell,$dcorner]} {
+    lassign [dict get $libs $dcorner] lib thr pvt
+    set fp [dict get [lib_flops $lib] $dcell]
+    set v [dict get $sims lib,$dcell,$dcorner]
+    set sim [expr {[dict get $v r cq] * 1e9}]
+    set s0 [dict get $stas $dcell,$dcorner rise cq]
+    set L [dict get [resim::stated delay] limit]
+    set t [hatsel::spice::slurp $lib]
+    foreach {k want} [list [expr {1 + 1.1 * $L}] 0 [expr {1 + 0.9 * $L}] 1 [expr {1 - 1.1 * $L}] 0 [expr {1 - 0.9 * $L}] 1] {
+        set g limit_cleanq_delay_x[format %.2f $k]_[expr {$want ? "passes" : "fails"}]
+        set dl [file join $dir $g [file tail $lib]]; file mkdir [file dirname $dl]
+        if {[catch {
+            hatsel::spice::write_file $dl [resim::lib_scale $t $dcell [list "pin ([dict get $fp q])" "related_pin : \"[dict get $fp clk]\";" "cell_rise ("] [expr {$k * $sim / $s0}]]
+            set sta [sta_path $dl $dcell $fp $g]
+        } err]} { fail $g $err; continue }
+        set got [dict get $sta rise cq]
+        lassign [dict get [compare $v $sta [dict get $pvt vdd]] rise] ok txt
+        set msg [format "%s at %s, Q rise: SPICE CLK->Q %.5f ns, OpenSTA on the copy %.5f ns (x%.4f), stated limit %.0f %%: the comparison %s" \
+            $dcell $dcorner $sim $got [expr {$got / $sim}] [expr {100 * $L}] [expr {$ok ? "passes" : "fails"}]]
+        if {abs($got / ($k * $sim) - 1) > 2e-4} { fail $g "the damage missed its aim ($msg)"
+        } elseif {$ok == $want} { pass $g "$msg, as stated" } else { fail $g "$msg; the stated limit wants [expr {$want ? "a pass" : "a FAIL"}]" }
+    }
+} else { fail limit_cleanq_delay "no OpenSTA path of $dcell at $dcorner to guard" }
 
 hatsel::limits::unseen cleanq_ fail
 puts [format "# test_cleanq: %d decks, %.1f s" [llength $jobs] [expr {([clock milliseconds] - $t_start) / 1000.0}]]

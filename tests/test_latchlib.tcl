@@ -6,15 +6,23 @@
 # Liberty tables are read at that slew and 10 fF (bilinear, as a timer
 # does) and must agree within 10 %: hs33_dlhq_1 D->Q and GATE->Q, hs33_lgcp_1
 # CLK->GCLK, rise and fall. The same comparison on a copy whose cell_rise /
-# cell_fall tables are halved must fail.
+# cell_fall tables are halved must fail. Limit guards (issue 28,
+# resim::scale_guards): D->Q rise's table scaled so the value read lands
+# 1.1 x the stated delay limit (docs/char.md) past the bench's on each side
+# (must FAIL) and 0.9 x inside (must PASS), judged by the same `within`.
 # Liberty: $HATSEL_LIB if it holds the cell, else build/char/tt_3p30V_25C/
 # <cell>.lib (hatsel::char <cell> -corner tt), else lib/hs33_tt_3p30V_25C.lib.
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
+# the limits table and guards (first: it sources tcl/hatsel.tcl, which
+# sets globals of its own)
+source [file join $root tests resim.tcl]
 source [file join $root bench latch latch.tcl]
 source [file join $root tcl liberty.tcl]
 set tol 0.10
+# the test's verdict: the table's value V within tol of the bench's SIM
+proc within {v sim} { expr {abs(($v - $sim) / $sim) <= $::tol} }
 set ext [file join [::hatsel::spice::builddir] ext]
 
 proc libfile {cell} {
@@ -85,7 +93,8 @@ dict for {nm c} $checks {
     set v [hatsel::lib::arc [dict get $libs $cell] $cell $pin $rel $table $sl 0.01]
     set e [expr {($v - $sim) / $sim}]
     set msg [format "%s %s->%s %s at slew %.3f ns, 10 fF: bench %.4f ns, table %.4f ns (%+.1f %%)" $cell $rel $pin $table $sl $sim $v [expr {100 * $e}]]
-    if {abs($e) <= $tol} { puts "PASS latchlib_$nm ($msg)" } else { puts "FAIL latchlib_$nm: $msg" }
+    if {[within $v $sim]} { puts "PASS latchlib_$nm ($msg)" } else { puts "FAIL latchlib_$nm: $msg" }
+    if {$nm eq "dq_r"} { resim::scale_guards latchlib_delay [file dirname $dmg] [dict get $libs $cell] $cell $pin $rel $table $sl 0.01 $sim within }
     set d [hatsel::lib::arc [expr {$cell eq "hs33_dlhq_1" ? $dmg : $dmg2}] $cell $pin $rel $table $sl 0.01]
     set de [expr {($d - $sim) / $sim}]
     if {abs($de) > $tol} { puts [format "PASS latchlib_${nm}_damaged (halved table caught: %+.1f %%)" [expr {100 * $de}]] } else {

@@ -8,15 +8,23 @@
 # The 20-80 % slew of the driven input is measured at each edge and the
 # table read there at 10 fF (bilinear, as a timer does): RESET_B->Q
 # cell_fall, RESET_B->Q_N cell_rise, CLK->Q_N cell_fall and cell_rise must
-# agree within 10 %. A copy with those tables doubled must fail.
+# agree within 10 %. A copy with those tables doubled must fail. Limit
+# guards (issue 28, resim::scale_guards): RESET_B->Q cell_fall's table
+# scaled so the value read lands 1.1 x the stated delay limit
+# (docs/char.md) past the bench's on each side (must FAIL) and 0.9 x inside
+# (must PASS), judged by the same `within`.
 # Liberty: $HATSEL_LIB if it holds the cell, else build/char/tt_3p30V_25C/
 # hs33_dfrbp_1.lib (hatsel::char hs33_dfrbp_1 -corner tt), else lib/.
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
+# the limits table and guards (first: it sources tcl/hatsel.tcl)
+source tests/resim.tcl
 foreach f {bench/flops/flops.tcl bench/flops/reset.tcl tcl/liberty.tcl} { source $f }
 set cell hs33_dfrbp_1
 set tol 0.10
+# the test's verdict: the table's value V within tol of the bench's SIM
+proc within {v sim} { expr {abs(($v - $sim) / $sim) <= $::tol} }
 set lib ""
 set cands [list [file join [::hatsel::spice::builddir] char tt_3p30V_25C $cell.lib] lib/hs33_tt_3p30V_25C.lib]
 if {[info exists ::env(HATSEL_LIB)] && $::env(HATSEL_LIB) ne ""} { set cands [linsert $cands 0 $::env(HATSEL_LIB)] }
@@ -69,7 +77,8 @@ dict for {nm c} $checks {
     set v [hatsel::lib::arc $lib $cell $pin $rel $table $sl 0.01]
     set e [expr {($v - $sim) / $sim}]
     set msg [format "%s->%s %s at slew %.3f ns, 10 fF: bench %.4f ns, table %.4f ns (%+.1f %%)" $rel $pin $table $sl $sim $v [expr {100 * $e}]]
-    if {abs($e) <= $tol} { puts "PASS resetlib_$nm ($msg)" } else { puts "FAIL resetlib_$nm: $msg"; incr nf }
+    if {[within $v $sim]} { puts "PASS resetlib_$nm ($msg)" } else { puts "FAIL resetlib_$nm: $msg"; incr nf }
+    if {$nm eq "rq"} { incr nf [resim::scale_guards resetlib_delay [file dirname $dmg] $lib $cell $pin $rel $table $sl 0.01 $sim within] }
     set de [expr {([hatsel::lib::arc $dmg $cell $pin $rel $table $sl 0.01] - $sim) / $sim}]
     if {abs($de) > $tol} { puts [format "PASS resetlib_${nm}_damaged (doubled table caught: %+.1f %%)" [expr {100 * $de}]] } else {
         puts [format "FAIL resetlib_${nm}_damaged: the doubled table passed (%+.1f %%)" [expr {100 * $de}]]; incr nf

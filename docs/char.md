@@ -560,6 +560,13 @@ ss, re-judged against the main run's simulation) and `setup_hold` with
 `capture_pushout` / `miss_pushout` (a push-out search of its own, then the
 test's deck on damaged setup values).
 
+The other benches that judge a delay against a Liberty with the same 10 %
+carry guards of the same kind: tests/test_latchlib.tcl
+(`limit_latchlib_delay_*`), test_resetlib.tcl (`limit_resetlib_delay_*`)
+and test_cleanq.tcl (`limit_cleanq_delay_*`) scale one arc's table so the
+value the test reads lands 1.1 x the stated `delay` limit past the
+bench's on each side and 0.9 x inside (`resim::scale_guards`).
+
 ## Run time and make allcorners
 
 Measured CPU per corner and per cell (a combinational cell against a flop),
