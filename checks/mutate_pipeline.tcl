@@ -101,7 +101,9 @@ foreach c $cells {
     set fh [open $pd/badext/ext/$c.lvs.spice w]; puts $fh "* garbage"; close $fh
 }
 lassign [exit_of "NETGEN_EXT=$pd/badext/ext NETGEN_OUT=$pd/netgen_out sh tests/test_netgen.sh"] st out
-set np [regexp -all -line {^PASS} $out]; set nf [regexp -all -line {^FAIL} $out]
+# the cells' lines only: the netgen_props_* guards that follow them in the
+# test (issue 24) judge their own damaged CDL on the same extraction
+set np [regexp -all -line {^PASS netgen_hs33_} $out]; set nf [regexp -all -line {^FAIL netgen_hs33_} $out]
 record netgen_stale_output - test_netgen $t [list [expr {$np == 0 && $nf == [llength $cells]}] "$np PASS, $nf FAIL of [llength $cells] cells"]
 
 # ---- block STA without its SPEF -------------------------------------------

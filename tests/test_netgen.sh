@@ -55,8 +55,10 @@ for k in "w $(awk -v t=$tw 'BEGIN{print 1 + 1.25 * t}') FAIL" "l $(awk -v t=$tl 
   set -- $k; p=$1; f=$2; want=$3
   damage $p $f $G/${g}_$p$f.cdl
   r=$(ngcheck $g $G/${g}_$p$f.cdl $G/${g}_$p$f.out)
-  case "$r" in
-    "$want "*) echo "PASS netgen_props_${p}_x$f (tolerance ${p} $( [ $p = w ] && echo $tw || echo $tl ): $want wanted, got: $(echo "$r" | cut -c1-140))";;
+  # a FAIL counts only for the property error itself (not, say, an
+  # unreadable extraction that fails every cell)
+  case "$want:$r" in
+    "FAIL:FAIL netgen_$g: property errors"*|"PASS:PASS "*) echo "PASS netgen_props_${p}_x$f (tolerance ${p} $( [ $p = w ] && echo $tw || echo $tl ): $want wanted, got: $(echo "$r" | cut -c1-140))";;
     *) echo "FAIL netgen_props_${p}_x$f: a $p x$f on one device of $g wants $want, got: $r";;
   esac
 done
