@@ -381,8 +381,32 @@ namespace eval hatsel::spice {
         return $out
     }
 
-    # Deck D with its end: the DONE marker that lines looks for.
-    proc done {d} { return "${d}echo DONE\n.endc\n.end\n" }
+    # Deck D with its end: the DONE marker that lines looks for, and a save
+    # of the vectors its .control reads (saves).
+    proc done {d} { return [saves "${d}echo DONE\n.endc\n.end\n"] }
+
+    # Deck D with "save" first in its .control, naming every v(node) and
+    # i(source) the section reads. Without it ngspice keeps every node and
+    # branch of the extracted netlist at every time point, a third of a
+    # transient's run time; the time points and the solution are the same
+    # (the Liberty files regenerate byte for byte). D is left as it is when
+    # its .control may read a vector some other way (a device's @param, a
+    # meas without v() or i()): an unsaved vector read there would fail the
+    # measure, not change it.
+    proc saves {d} {
+        set i [string first "\n.control\n" $d]
+        if {$i < 0} { return $d }
+        set ctl [string range $d [expr {$i + 10}] end]
+        foreach l [split $ctl \n] {
+            set l [string trim $l]
+            if {[string match -nocase "alter *" $l]} continue
+            if {[string first @ $l] >= 0} { return $d }
+            if {[string match -nocase "meas*" $l] && ![regexp -nocase {\m[vi]\(} $l]} { return $d }
+        }
+        set vs [lsort -unique [regexp -all -inline -nocase {\m[vi]\([^()\s]+\)} $ctl]]
+        if {![llength $vs]} { return $d }
+        return "[string range $d 0 [expr {$i + 9}]]save [join $vs]\n$ctl"
+    }
 
     proc num {x what} {
         if {![string is double -strict $x]} { fail "simulation gave no value for $what ('$x')" }
