@@ -57,15 +57,19 @@ $(B)/signoff/abut.gds: $(wildcard $(B)/gds/*.gds)
 # The report must come from this run (drc.start), every rule table must have
 # finished and each run_drc.py's exit status is checked (checks/drc_report.py).
 # DRC_MP 1 (the kit's default): every table in one KLayout plus the maximal
-# deck, far cheaper than one KLayout per table (DRC_MP > 1) for our small
-# GDS; the report check handles both.
+# deck, far cheaper than one KLayout per table (DRC_MP > 1) for the small
+# alone.gds (5 k polygons, about 65 s). The abutment array (1.1 M polygons)
+# takes the machine's cores, DRC_MP_ABUT (one KLayout per table, pool of
+# N): 290 s with 1, 172 s with 2 on a 2-core machine, alone.gds beside it.
+# The report check handles both.
 DRC_MP ?= 1
+DRC_MP_ABUT ?= $(NPROC)
 drc: $(B)/signoff/abut.gds
 	rm -rf $(B)/signoff/drc_alone $(B)/signoff/drc_abut $(B)/signoff/drc_alone.status $(B)/signoff/drc_abut.status
 	touch $(B)/signoff/drc.start
 	{ $(PY) $(KIT_DRC) --path=$(B)/signoff/alone.gds --topcell=hs33_alone --run_dir=$(B)/signoff/drc_alone --no_density --mp=$(DRC_MP) > $(B)/signoff/drc_alone.log 2>&1; \
 	  echo $$? > $(B)/signoff/drc_alone.status; } & \
-	$(PY) $(KIT_DRC) --path=$(B)/signoff/abut.gds --topcell=hs33_abut --run_dir=$(B)/signoff/drc_abut --no_density --mp=$(DRC_MP) > $(B)/signoff/drc_abut.log 2>&1; \
+	$(PY) $(KIT_DRC) --path=$(B)/signoff/abut.gds --topcell=hs33_abut --run_dir=$(B)/signoff/drc_abut --no_density --mp=$(DRC_MP_ABUT) > $(B)/signoff/drc_abut.log 2>&1; \
 	echo $$? > $(B)/signoff/drc_abut.status; wait
 	python3 checks/drc_report.py --since $(B)/signoff/drc.start \
 	  --status "$$(cat $(B)/signoff/drc_alone.status 2>/dev/null)" --status "$$(cat $(B)/signoff/drc_abut.status 2>/dev/null)" \
