@@ -14,10 +14,17 @@ kit's tech file, signed off with the kit's KLayout DRC and LVS decks.
 `build/`, installs what a new machine lacks (`tests/setup.sh`: the PyPI
 package liberty-parser), runs the kit's DRC and LVS and every test, prints
 the wall and CPU time of each stage and ends with `N passed, N failed`.
-Measured on a clean clone with `taskset -c 0,1` (2 cores, the host's
-other cores idle): 25.6 min wall, 2608 CPU s, 1696 passed (2026-12-17;
-the longest stages: the typ Liberty regenerated, 5.6 min; test_char,
-3.6 min; the kit's DRC, 2.4 min).
+Measured on a clean clone at 52eb9f9 with `CI=true taskset -c 0,1 bash
+.ci/run` (2 cores, the host's other cores idle; 2026-12-17 15:01 UTC):
+43.4 min wall (2607 s), 4674 CPU s, 3050 passed, 0 failed, 4 known
+limits. The longest stages: the three committed Liberty files regenerated
+(libregen), 17.4 min; the kit's DRC, 3.3 min; test_seq, 3.3 min; the
+guards, 3.2 min; test_flops_circuit, 2.5 min. The same host an hour before,
+at 4905561 (before the decks saved only what they read, 9f4780c, and the
+abutment array's DRC used both cores, 52eb9f9), took 63.0 min (libregen
+27.3 min); the stages those commits did not touch ran 1.3-1.8 x slower
+then (the kit's LVS 180 s against 101 s, make block 172 s against
+115 s): the host's speed moves this figure as much as the code does.
 Checks a cell still fails at a named point are known limits
 (`tcl/limits.tcl`, each with its open issue): the run prints them as
 `XFAIL`, lists them above its count, fails as soon as one passes, and the

@@ -122,6 +122,14 @@ the Liberty's corner); setup and hold are both checked at each
 that corner's check. The clock period, 10 ns (flow/constraint.sdc), is chosen
 to close at ss; the table shows whether it does.
 
+The limit guard of that verdict (flow/slack_guard.tcl, issue 28) runs
+flow/sta.tcl again at ss on the same routed netlist and SPEF, with the
+clock period or the hold uncertainty of a copy of 6_final.sdc moved so the
+worst setup or hold slack lands 2 ps past the stated limit (0 ns,
+docs/char.md `block_slack`; sta.tcl must FAIL) or 2 ps inside it (PASS):
+limit_block_slack_{setup,hold}_{past,inside}, each also requiring the
+printed slack within 1.5 ps of its aim and the other slack unmoved.
+
 Input-pin slews: sta_tt also writes OpenSTA's slew (the larger of rise and
 fall) at every input pin of the routed block with its SPEF
 (flow/slews_sta.tcl); flow/slews.tcl counts the input pins itself from
@@ -139,9 +147,9 @@ on it and must end in FAIL lines.
 
 ## Results of the run
 
-Written by `make block` (flow/report.tcl) at commit af45403,
-2026-12-17 12:04 UTC, NUM_CORES=2.
-The run ended **47 passed, 0 failed**.
+Written by `make block` (flow/report.tcl) at commit 52eb9f9,
+2026-12-17 15:31 UTC, NUM_CORES=2.
+The run ended **51 passed, 0 failed**.
 
 | check | result | detail |
 | --- | --- | --- |
@@ -162,6 +170,10 @@ The run ended **47 passed, 0 failed**.
 | sta_ff | PASS | clock CLK 10.00 ns, worst setup slack 4.539 ns, worst hold slack 0.644 ns |
 | sta_ff_read | PASS | Liberty, netlist, SDC, SPEF read with no warning |
 | sim_routed | PASS (14) | reset: Q3..Q0 = 0000; load 0110 via DL: Q3..Q0 = 0110; shift left 0110 -> 1100: Q3..Q0 = 1100; ... |
+| limit_block_slack_setup_past | PASS | (ss, period 10.0000 -> 9.2880 ns: sta.tcl FAIL, setup slack -0.002 ns (aimed at -0.002, the stated limit 0.0 ns - 0.002), hold 0.930 (was 0.930)) |
+| limit_block_slack_setup_inside | PASS | (ss, period 10.0000 -> 9.2920 ns: sta.tcl PASS, setup slack 0.002 ns (aimed at 0.002, the stated limit 0.0 ns + 0.002), hold 0.930 (was 0.930)) |
+| limit_block_slack_hold_past | PASS | (ss, hold uncertainty 0.1000 -> 1.0320 ns: sta.tcl FAIL, hold slack -0.002 ns (aimed at -0.002, the stated limit 0.0 ns - 0.002), setup 0.710 (was 0.710)) |
+| limit_block_slack_hold_inside | PASS | (ss, hold uncertainty 0.1000 -> 1.0280 ns: sta.tcl PASS, hold slack 0.002 ns (aimed at 0.002, the stated limit 0.0 ns + 0.002), setup 0.710 (was 0.710)) |
 | lef_pins | PASS | 46 of 46 macros, every LEF pin on its labelled Metal1 shape |
 | damaged_lef | PASS | the moved pin is caught by the LEF-vs-GDS pin check |
 | masters_damaged | PASS | hs33_antenna taken out, and its pin taken off its net: the masters check fails on both |
@@ -247,32 +259,33 @@ Verilog models' timing-check limits are taken; STA judges every edge with its re
 
 | stage | seconds |
 | --- | --: |
-| inputs | 1.1 |
-| platform | 0.8 |
-| sim_gates | 0.2 |
-| orfs_synth | 12.6 |
-| orfs_floorplan | 8.2 |
-| orfs_place | 9.7 |
-| orfs_cts | 14.0 |
-| orfs_route | 82.2 |
-| orfs_finish | 8.0 |
-| orfs_gds | 6.5 |
-| cdl | 0.3 |
-| masters | 0.3 |
+| inputs | 0.6 |
+| platform | 0.3 |
+| sim_gates | 0.0 |
+| orfs_synth | 5.0 |
+| orfs_floorplan | 3.9 |
+| orfs_place | 4.1 |
+| orfs_cts | 4.7 |
+| orfs_route | 26.1 |
+| orfs_finish | 3.5 |
+| orfs_gds | 3.6 |
+| cdl | 0.2 |
+| masters | 0.2 |
 | route_drc | 0.0 |
-| kit_drc | 72.2 |
-| kit_lvs | 12.4 |
-| sta_tt | 0.2 |
-| slews | 0.5 |
-| sta_ss | 0.2 |
-| sta_ff | 0.2 |
+| kit_drc | 48.5 |
+| kit_lvs | 5.6 |
+| sta_tt | 0.1 |
+| slews | 0.2 |
+| sta_ss | 0.1 |
+| sta_ff | 0.1 |
 | sim_routed | 0.1 |
-| picture | 4.4 |
-| lef_pins | 3.0 |
-| damaged_lef | 3.7 |
-| masters_damaged | 0.6 |
-| slews_damaged | 2.5 |
-| total | 244.3 |
+| picture | 2.3 |
+| slack_guard | 0.2 |
+| lef_pins | 2.2 |
+| damaged_lef | 1.9 |
+| masters_damaged | 0.4 |
+| slews_damaged | 1.2 |
+| total | 115.1 |
 
 ![routed shiftreg](block.png)
 

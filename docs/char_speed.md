@@ -1,5 +1,16 @@
 # Characterization run time and make allcorners
 
+## Decks save only what they read (9f4780c)
+
+Every characterization deck now names in a `save` line the vectors its
+.control reads (tcl/spice.tcl `saves`); ngspice kept every node of the
+extracted netlist at every time point before. The three committed Liberty
+files regenerate byte for byte. Three corners, 6 jobs on cores 2-7: 2220
+user s (tt alone: 903 -> 760 s, 16 % less; a logic arc deck of
+hs33_lgcp_1, 49 transients: 6.3 -> 4.6 s). In the test run on 2 cores the
+regeneration took 1047 s wall, 2085 CPU s (27.3 min, 3251 CPU s an hour
+earlier on the same host, whose speed also changed: README).
+
 ## make allcorners after the 2026-12-17 changes
 
 What changed (no bench's criterion or tolerance; every value change
