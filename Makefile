@@ -61,9 +61,10 @@ $(B)/signoff/abut.gds: $(wildcard $(B)/gds/*.gds)
 # alone.gds (5 k polygons, about 65 s). The abutment array (1.1 M polygons)
 # takes the machine's cores, DRC_MP_ABUT (one KLayout per table, pool of
 # N): 290 s with 1, 172 s with 2 on a 2-core machine, alone.gds beside it.
-# The report check handles both.
+# At most 8: each KLayout holds the array (about 0.45 GB). The report
+# check handles both.
 DRC_MP ?= 1
-DRC_MP_ABUT ?= $(NPROC)
+DRC_MP_ABUT ?= $(shell n=$(NPROC); echo $$(( n < 8 ? n : 8 )))
 drc: $(B)/signoff/abut.gds
 	rm -rf $(B)/signoff/drc_alone $(B)/signoff/drc_abut $(B)/signoff/drc_alone.status $(B)/signoff/drc_abut.status
 	touch $(B)/signoff/drc.start
