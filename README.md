@@ -19,7 +19,9 @@ Measured on a clean clone at 52eb9f9 with `CI=true taskset -c 0,1 bash
 43.4 min wall (2607 s), 4674 CPU s, 3050 passed, 0 failed, 4 known
 limits. The longest stages: the three committed Liberty files regenerated
 (libregen), 17.4 min; the kit's DRC, 3.3 min; test_seq, 3.3 min; the
-guards, 3.2 min; test_flops_circuit, 2.5 min. The same host an hour before,
+guards, 3.2 min; test_flops_circuit, 2.5 min. Again at 646935b (only
+documents changed), 15:51 UTC: 47.0 min (2818 s wall, 5095 CPU s), 3050
+passed, 0 failed, libregen 19.8 min. The same host an hour before,
 at 4905561 (before the decks saved only what they read, 9f4780c, and the
 abutment array's DRC used both cores, 52eb9f9), took 63.0 min (libregen
 27.3 min); the stages those commits did not touch ran 1.3-1.8 x slower
